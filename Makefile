@@ -1,0 +1,58 @@
+CORNER ?= typical
+CONFIG := signoff/allstow.toml
+PYTHON ?= python3
+export PDK ?= ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+corner_name = $(or $(filter typical slow fast,$(1)),$(if $(filter tt,$(1)),typical),$(if $(filter ss,$(1)),slow),$(if $(filter ff,$(1)),fast),$(error CORNER must be typical, slow or fast (or tt, ss, ff)))
+SIM = signoff sim $(CONFIG) $(1) --corner $(call corner_name,$(CORNER)) --out build/sim/$(1)-$(call corner_name,$(CORNER))
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlists cosim loop loop-behavioural ring blocks test logic model budget ring-layout datasheet signoff clean
+
+all: netlists cosim
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o ../$(@D) $*.sch
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# LOGIC IN D_COSIM
+include cosim/cosim.mk
+
+# LOOP AND BENCHES
+loop: netlists cosim
+	$(call SIM,loop)
+
+loop-behavioural: netlists cosim
+	$(call SIM,loop_behavioural)
+
+ring: netlists
+	$(call SIM,ring)
+
+blocks: netlists
+	$(call SIM,ring)
+	$(call SIM,pump)
+	$(call SIM,hold)
+	$(call SIM,divider)
+	$(call SIM,pfd)
+	$(call SIM,outbuf)
+
+# TESTS
+test: logic
+	$(PYTHON) -m pytest -q tests
+
+# NOT BUILT YET
+model budget ring-layout datasheet:
+	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1
+
+signoff: netlists cosim
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,269 @@
+"""The closed loop at 800 MHz on transistors: writes the corner's deck, runs ngspice, prints the lock figures."""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from allstow.deck import DeckError, subcircuits, top_netlist
+from allstow.measure import MeasureError, crossings, phase_errors, settle_time
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAVES = ["vco", "cp_integ", "cp_prop", "loop_filter", "divider", "pfd", "outbuf"]
+STANDARD_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+REFERENCE_HZ = 133.33e6
+RATIO = 6
+PHASE_STEP_S = 2.0e-9       # reference phase step, so that the error is at least 1 ns
+SETTLED_S = 100e-12         # phase error bound for settled
+HOLD_CYCLES = 20            # reference cycles that lock and the bound must hold
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+# STIMULUS
+
+def reference_pwl(vdd, stop, step_at, step, period=1 / REFERENCE_HZ, edge=60e-12, start=2e-9):
+    """A reference with real edges whose phase moves late by step from the edge at step_at on."""
+    points, time, shift = [(0.0, 0.0)], start, 0.0
+    while time + shift < stop:
+        if time >= step_at:
+            shift = step
+        rise = time + shift
+        fall = rise + period / 2
+        points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
+        time += period
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+# DECK
+
+COSIM_INPUTS = ["clk_ref", "rst_n", "sleep", "reg_we", "reg_addr2", "reg_addr1", "reg_addr0"] + [
+    f"reg_wdata{bit}" for bit in range(7, -1, -1)] + ["div_clk", "late"]
+COSIM_OUTPUTS = [f"reg_rdata{bit}" for bit in range(7, -1, -1)] + [
+    "band2", "band1", "band0", "nsel1", "nsel0", "en_analog", "en_pump", "en_pfd", "hold", "preset", "psel1", "psel0",
+    "div_rst", "en_out", "lock", "lock_lost", "cal_error"]
+PLL_CONTROLS = ["band2", "band1", "band0", "nsel1", "nsel0", "en_analog", "en_pump", "en_pfd", "en_out", "hold", "preset",
+                "psel1", "psel0", "div_rst"]
+
+
+def edge_time(index, period=1 / REFERENCE_HZ, start=2e-9):
+    return start + index * period
+
+
+def logic_fragment(mode, vdd, band, reset_edge):
+    """The controls of allstow_pll: the logic in d_cosim, or sources while the logic is not in the loop.
+
+    The cosim object starts in band override straight from reset; the bench writes BAND through the
+    register port on the fourth edge after reset, ahead of the loop's release on the seventh.
+    """
+    bits = {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
+    if mode == "sources":
+        lines = ["* controls from sources, each through the kit buffers at allstow_pll's inputs"]
+        levels = {**bits, "nsel1": 1, "nsel0": 0, "en_analog": 1, "en_out": 1, "hold": 0, "preset": 0, "psel1": 0,
+                  "psel0": 0}
+        release = edge_time(reset_edge + 7)
+        for name, level in levels.items():
+            lines.append(f"v{name} {name} 0 {vdd * level:g}")
+        for name in ("en_pump", "en_pfd"):
+            lines.append(f"v{name} {name} 0 pwl(0 0 {release:.4e} 0 {release + 50e-12:.4e} {vdd:g})")
+        lines.append(f"vdiv_rst div_rst 0 pwl(0 {vdd:g} {release:.4e} {vdd:g} {release + 50e-12:.4e} 0)")
+        lines.append("vlock lock_pin 0 0")
+        return "\n".join(lines)
+
+    half = 0.5 / REFERENCE_HZ
+    reset_at = edge_time(reset_edge) + half
+    write_from, write_to = edge_time(reset_edge + 3) + half, edge_time(reset_edge + 4) + half
+    pulse = f"pwl(0 0 {write_from:.4e} 0 {write_from + 30e-12:.4e} {vdd:g} {write_to:.4e} {vdd:g} {write_to + 30e-12:.4e} 0)"
+    sources = {"rst_n": f"pwl(0 0 {reset_at:.4e} 0 {reset_at + 30e-12:.4e} {vdd:g})", "reg_we": pulse,
+               "reg_addr0": pulse}
+    sources.update({f"reg_wdata{bit}": pulse if bits[f"band{bit}"] else "0" for bit in range(3)})
+    # The register port and reset are the bench's own stimulus and enter the logic's domain directly.
+    # ref_clk, div_clk and late come from kit buffers inside allstow_pll, and every control that
+    # the logic drives enters allstow_pll through a kit buffer there.
+    lines = ["* REGISTER PORT AND RESET"]
+    digital = {}
+    for name in COSIM_INPUTS:
+        if name in ("clk_ref", "div_clk", "late"):
+            continue
+        lines.append(f"v{name} {name}_source 0 {sources.get(name, '0')}")
+        lines.append(f"a{name} [{name}_source] [{name}_d] logic_adc")
+        digital[name] = f"{name}_d"
+    lines.append("* CLOCKS AND LATE FROM THE PLL")
+    for name, net in (("clk_ref", "ref_clk"), ("div_clk", "div_clk"), ("late", "late")):
+        lines.append(f"a{name} [{net}] [{name}_d] logic_adc")
+        digital[name] = f"{name}_d"
+    lines.append("* LOGIC")
+    lines.append("alogic [" + " ".join(digital[name] for name in COSIM_INPUTS) + "]")
+    lines.append("+ [" + " ".join(f"{name}_d" for name in COSIM_OUTPUTS) + "] logic_model")
+    lines.append("* CONTROLS TO THE PLL")
+    for name in COSIM_OUTPUTS:
+        if name in PLL_CONTROLS:
+            lines.append(f"a{name}_out [{name}_d] [{name}] logic_dac")
+    lines.append("alock_out [lock_d] [lock_pin] logic_dac")
+    lines.append(f'.model logic_model d_cosim simulation="{ROOT}/build/cosim/allstow_ctrl_fast.so" delay=10p')
+    lines.append(f".model logic_adc adc_bridge in_low={0.4 * vdd:g} in_high={0.6 * vdd:g} rise_delay=10p fall_delay=10p")
+    lines.append(f".model logic_dac dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=30p t_fall=30p")
+    return "\n".join(lines)
+
+
+def top_ports(top):
+    match = re.search(r"(?im)^\.subckt\s+allstow_pll\s+([^\n]*(?:\n\+[^\n]*)*)", top)
+    if not match:
+        raise DeckError("the top netlist defines no allstow_pll")
+    return match[1].replace("\n+", " ").split()
+
+
+def compose(header, cells, top, logic, vdd, vctrl, stop, step_at):
+    step = 1 / REFERENCE_HZ / RATIO / 50
+    return "\n".join([
+        "* allstow_pll closed loop at 800 MHz",
+        f'.include "{header}"',
+        f'.include "{cells}"',
+        f'.include "{os.path.expandvars(STANDARD_CELLS)}"',
+        top,
+        "",
+        "* SUPPLY AND REFERENCE",
+        f"vsupply vdd 0 {vdd:g}",
+        f"vreference ref_source 0 pwl({reference_pwl(vdd, stop, step_at, PHASE_STEP_S)})",
+        "xsource ref_source ref sub! rppd w=2u l=1u m=1 b=0",
+        "vsubstrate sub! 0 0",
+        "",
+        "* LOGIC",
+        logic,
+        "",
+        "* PLL",
+        "xpll " + " ".join("0" if port == "vss" else port for port in top_ports(top)) + " allstow_pll",
+        "xload clk_out 0 cap_cmim w=11.5u l=11.5u m=1",
+        "",
+        f".ic v(xpll.vctrl)={vctrl:g} v(xpll.xfilter.c1)={vctrl:g} v(xpll.vbp)={vctrl:g}",
+        ".options method=trap",
+        ".control",
+        "save v(xpll.ref_i) v(xpll.div) v(lock_pin) v(xpll.vctrl) v(late)",
+        f"tran {step:.4e} {stop:.4e} uic",
+        "wrdata loop.dat v(xpll.ref_i) v(xpll.div) v(lock_pin) v(xpll.vctrl) v(late)",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run(deck, folder, minutes):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / "loop.log", "w") as log:
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                  timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise LoopError(f"ngspice ran over {minutes} minutes") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if done.returncode != 0:
+        raise LoopError(f"ngspice exited with {done.returncode}; see {folder / 'loop.log'}")
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+# JUDGEMENT
+
+def judge(data, vdd, step_at):
+    """Figures of one loop run from the columns time, ref, div, lock, vctrl, late of wrdata."""
+    if data.ndim != 2 or data.shape[1] < 10 or data.shape[0] < 100:
+        raise MeasureError("the loop's data has the wrong shape")
+    time = data[:, 0]
+    reference = crossings(time, data[:, 1], vdd / 2)
+    divided = crossings(time, data[:, 3], vdd / 2)
+    lock = data[:, 5]
+    errors, _ = phase_errors(reference, divided)
+    after = divided > step_at
+    if np.count_nonzero(after) < HOLD_CYCLES:
+        raise MeasureError("too few divided edges after the phase step")
+    step_error = float(errors[after][0])
+    settled = settle_time(divided[after], errors[after], SETTLED_S, HOLD_CYCLES)
+
+    high = lock > vdd / 2
+    lock_rise = None
+    if high[-1]:
+        low = np.nonzero(~high)[0]
+        lock_rise = float(time[low[-1] + 1]) if low.size else float(time[0])
+    held = lock_rise is not None and np.count_nonzero(divided > lock_rise) >= HOLD_CYCLES
+    locked = settled is not None and held
+    figures = {
+        "locked": int(locked),
+        "initial_error_ps": step_error * 1e12,
+        "phase_error_ps": float(np.mean(errors[-HOLD_CYCLES:])) * 1e12,
+        "phase_spread_ps": float(np.ptp(errors[-HOLD_CYCLES:])) * 1e12,
+        "vctrl_v": float(np.mean(data[-200:, 7])),
+    }
+    if settled is not None:
+        figures["settle_us"] = (settled - step_at) * 1e6
+    if lock_rise is not None:
+        figures["lock_time_us"] = (lock_rise - step_at) * 1e6
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="allstow.loop")
+    parser.add_argument("--logic", choices=("cosim", "sources"), default="cosim")
+    parser.add_argument("--behavioural", default="", help="leaf cells replaced by behavioural/CELL.spice, with commas")
+    parser.add_argument("--band", type=int, default=3)
+    parser.add_argument("--vctrl", type=float, help="preset control voltage")
+    parser.add_argument("--stop", type=float, default=2.5e-6)
+    parser.add_argument("--reset-edge", type=int, default=1, help="reference edge after which reset is released")
+    parser.add_argument("--minutes", type=float, default=40)
+    arguments = parser.parse_args(argv)
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/loop")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    header = os.environ.get("SIGNOFF_HEADER")
+    cells = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not cells:
+        print("loop: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and the cells' netlist", file=sys.stderr)
+        return 2
+
+    try:
+        behavioural = [name for name in arguments.behavioural.split(",") if name]
+        unknown = [name for name in behavioural if name not in LEAVES]
+        if unknown:
+            raise LoopError(f"no behavioural model of {', '.join(unknown)}")
+        cell_text = Path(cells).read_text()
+        present = subcircuits(cell_text)
+        absent = [name for name in LEAVES if name not in present and name not in behavioural]
+        if absent:
+            raise LoopError(f"the cells' netlist lacks {', '.join(absent)}")
+        if behavioural:
+            mixed = folder / "cells_mixed.spice"
+            from allstow.deck import without
+            mixed.write_text(without(cell_text, behavioural) + "\n" + "\n".join(
+                (ROOT / "behavioural" / f"{name}.spice").read_text() for name in behavioural))
+            cells = str(mixed)
+        top = top_netlist(ROOT / "build" / "netlist" / "allstow_pll.spice", LEAVES)
+        vctrl = arguments.vctrl if arguments.vctrl is not None else 0.45 * vdd
+        deck = folder / "loop.sp"
+        # the loop closes on the seventh edge after reset, and the next edge comes late by the phase step
+        step_at = edge_time(arguments.reset_edge + 8) - 0.5 / REFERENCE_HZ
+        logic = logic_fragment(arguments.logic, vdd, arguments.band, arguments.reset_edge)
+        deck.write_text(compose(header, cells, top, logic, vdd, vctrl, arguments.stop, step_at))
+        seconds = run(deck, folder, arguments.minutes)
+        data = np.loadtxt(folder / "loop.dat")
+        figures = judge(data, vdd, step_at)
+    except (LoopError, DeckError, MeasureError, OSError, ValueError) as problem:
+        print(f"loop: {problem}", file=sys.stderr)
+        return 1
+
+    figures["cpu_s"] = seconds
+    figures["simulated_us"] = arguments.stop * 1e6
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,82 @@
+Allstow ring oscillator, eight bands at both ends of the control window
+
+* CONTROL WINDOW
+.param vlo_frac=0.36 vhi_frac=0.48
+.param side=0 bit2=0 bit1=0 bit0=0
+
+* SUPPLY AND CONTROL
+vsup vdd 0 {vdd}
+vctl vctrl_src 0 {vdd*(vlo_frac + side*(vhi_frac - vlo_frac))}
+xrctl vctrl_src vctrl 0 rppd w=0.5e-6 l=2e-6 b=0 m=1
+ven en_src 0 {vdd}
+xren en_src en 0 rppd w=0.5e-6 l=2e-6 b=0 m=1
+
+* BAND CODE
+vb2 b2_src 0 {bit2*vdd}
+vb1 b1_src 0 {bit1*vdd}
+vb0 b0_src 0 {bit0*vdd}
+xrb2 b2_src band2 0 rppd w=0.5e-6 l=2e-6 b=0 m=1
+xrb1 b1_src band1 0 rppd w=0.5e-6 l=2e-6 b=0 m=1
+xrb0 b0_src band0 0 rppd w=0.5e-6 l=2e-6 b=0 m=1
+
+xdut vdd 0 vctrl vbp vbn band2 band1 band0 en outp outn vco
+
+* LOADS
+* 15 fF a side stands in for the outbuf and divider inputs until those blocks exist.
+cinp outp 0 15f
+cinn outn 0 15f
+* About 2 pF stands in for C2 of loop_filter, and 40 fF for the pump mirror gates.
+xc2 vbp 0 cap_cmim w=36e-6 l=36e-6 m=1
+cmirror vbn 0 40f
+
+* The ring starts from its bias point with a differential kick.
+.ic v(outp)=0.9 v(outn)=0.7
+
+.control
+set fstep = 4e9
+set fstop = 7e8
+foreach side 0 1
+  alterparam side = $side
+  if $side = 0
+    set tag = lo
+  else
+    set tag = hi
+  end
+  let code = 0
+  while code < 8
+    let b2 = floor(code / 4)
+    let b1 = floor((code - 4 * b2) / 2)
+    let b0 = code - 4 * b2 - 2 * b1
+    alterparam bit2 = $&b2
+    alterparam bit1 = $&b1
+    alterparam bit0 = $&b0
+    reset
+
+    let tstep = 1 / (50 * $fstep)
+    let tstop = 24 / $fstop
+    tran $&tstep $&tstop 0 $&tstep
+    let diff = v(outp) - v(outn)
+    meas tran ta when diff=0 rise=8
+    meas tran tb when diff=0 rise=18
+    let fcur = 10 / (tb - ta)
+    let f_b{$&code}_$tag = fcur
+    print f_b{$&code}_$tag
+
+    * Bands run from fast to slow, so this band's frequency bounds the next one from above.
+    if code = 0
+      let fnext = 0.3 * fcur
+      set fside = "$&fcur"
+      set fsidestop = "$&fnext"
+    end
+    let fnext = 0.6 * fcur
+    set fstep = "$&fcur"
+    set fstop = "$&fnext"
+    destroy all
+    let code = code + 1
+  end
+  set fstep = $fside
+  set fstop = $fsidestop
+end
+.endc
+
+.end

@@ -1,0 +1,34 @@
+// Single-vector wrapper of allstow_ctrl for d_cosim, whose port order Verilator would otherwise choose.
+`timescale 1ns / 1ps
+
+module allstow_ctrl_cosim (
+    input  logic [16:0] din,
+    output logic [24:0] dout
+);
+
+  allstow_ctrl u_ctrl (
+      .clk_ref  (din[16]),
+      .rst_n    (din[15]),
+      .sleep    (din[14]),
+      .reg_we   (din[13]),
+      .reg_addr (din[12:10]),
+      .reg_wdata(din[9:2]),
+      .div_clk  (din[1]),
+      .late     (din[0]),
+      .reg_rdata(dout[24:17]),
+      .band     (dout[16:14]),
+      .nsel     (dout[13:12]),
+      .en_analog(dout[11]),
+      .en_pump  (dout[10]),
+      .en_pfd   (dout[9]),
+      .hold     (dout[8]),
+      .preset   (dout[7]),
+      .psel     (dout[6:5]),
+      .div_rst  (dout[4]),
+      .en_out   (dout[3]),
+      .lock     (dout[2]),
+      .lock_lost(dout[1]),
+      .cal_error(dout[0])
+  );
+
+endmodule

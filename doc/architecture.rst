@@ -1,0 +1,55 @@
+Architecture
+============
+
+Allstow is a self-biased ring PLL after Maneatis ("Low-Jitter Process-Independent DLL and PLL Based on Self-Biased Techniques", IEEE JSSC, November 1996). The ring's replica bias sets the tail current of every stage, and both charge pumps mirror their currents from the same bias (vbn). The integral pump charges C1 on vctrl. The proportional pump injects its current into vbp, the output of the replica buffer that drives the ring's load gates, and so stands in for the filter resistor. The equivalent resistance is the buffer's output impedance scaled by the pump ratio, so the loop's damping and bandwidth track the ring's bias and the reference.
+
+Blocks
+------
+
+Every analog block is one xschem schematic in ``xschem/``, netlisted by xschem. The top cell ``allstow_pll`` joins them and is drawn by ``tools/draw_top.py`` from the leaf symbols.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - Ports, in order
+   * - vco
+     - replica bias with start-up, three symmetric-load stages, three bits of cap_cmim on every ring node
+     - vdd vss vctrl vbp vbn band[2] band[1] band[0] en outp outn
+   * - cp_integ
+     - integral pump into vctrl, mirrored from vbn
+     - vdd vss up upb dn dnb vbn en out
+   * - cp_prop
+     - proportional pump into vbp, mirrored from vbn
+     - vdd vss up upb dn dnb vbn en out
+   * - loop_filter
+     - C1 behind a T-shaped hold switch with its standby buffer, the three-level preset, C2 on vbp
+     - vdd vss vctrl vbp hold preset psel[1] psel[0]
+   * - divider
+     - CML master-slave flip-flops counting 4, 5 or 6, CML-to-CMOS output
+     - vdd vss inp inn nsel[1] nsel[0] en rst div
+   * - pfd
+     - tristate PFD of kit flip-flops with a delayed reset, the phase-error ``late`` detector, reference gate
+     - vdd vss ref div en up upb dn dnb late
+   * - outbuf
+     - differential-to-CMOS buffer with a glitch-free enable, driving 200 fF
+     - vdd vss inp inn en clk_out
+
+Conventions
+-----------
+
+- Frequency falls as vctrl rises, so an early reference edge (up) lowers vctrl. cp_integ sinks on up and cp_prop moves vbp the same way.
+- Band code 0 is the fastest band and 7 the slowest. Bit k switches in the cap_cmim of weight 2^k on every ring node.
+- N = nsel + 4. psel selects the preset level: 00 mid-window, 01 V_lo, 10 V_hi.
+- ``hold`` high isolates C1 (standby). ``div_rst`` high holds the divider. Every enable is active high.
+- Bus ports are written bit by bit, most significant bit first.
+
+Top level and deviations
+------------------------
+
+``allstow_pll`` has the ports vdd, vss, ref, band2 to band0, nsel1, nsel0, en_analog, en_pump, en_pfd, en_out, hold, preset, psel1, psel0 and div_rst as inputs, and clk_out, div_clk, late and ref_clk as outputs. It differs from the plan in these points:
+
+- Every control input, the reference input and the clocks returned to the logic pass through a kit buffer inside ``allstow_pll``. The logic's outputs therefore reach the analog blocks through kit cells on transistors, and the reference reaches the PFD with kit-cell edges.
+- The logic has one more output, ``en_out``, which enables the output buffer. The plan's port list gives the buffer an enable but no signal to drive it. ``en_out`` rises in the run state once lock is seen and falls when the run ends (standby, restart), and the buffer makes both edges glitch-free.
+- The divider and the ring share ``en_analog``. The divider is held by ``div_rst`` until the logic closes the loop, which keeps it from counting on an unsettled bias.
