@@ -19,7 +19,10 @@ STANDARD_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdc
 
 REFERENCE_HZ = 133.33e6
 RATIO = 6
-PHASE_STEP_S = 2.0e-9       # reference phase step, so that the error is at least 1 ns
+PHASE_STEP_S = -1.2e-9      # reference phase step, early, adding to the divider's own latency
+
+# Band and vctrl that hold 800 MHz at each corner, from the ring bench (schematic)
+PRESETS = {"typical": (1, 0.530), "slow": (0, 0.514), "fast": (4, 0.515)}
 SETTLED_S = 100e-12         # phase error bound for settled
 HOLD_CYCLES = 20            # reference cycles that lock and the bound must hold
 
@@ -147,7 +150,7 @@ def compose(header, cells, top, logic, vdd, vctrl, stop, step_at):
         ".options method=trap",
         ".control",
         "save v(xpll.ref_i) v(xpll.div) v(lock_pin) v(xpll.vctrl) v(late)",
-        f"tran {step:.4e} {stop:.4e} uic",
+        f"tran {step:.4e} {stop:.4e}",
         "wrdata loop.dat v(xpll.ref_i) v(xpll.div) v(lock_pin) v(xpll.vctrl) v(late)",
         "quit",
         ".endc",
@@ -212,9 +215,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="allstow.loop")
     parser.add_argument("--logic", choices=("cosim", "sources"), default="cosim")
     parser.add_argument("--behavioural", default="", help="leaf cells replaced by behavioural/CELL.spice, with commas")
-    parser.add_argument("--band", type=int, default=3)
-    parser.add_argument("--vctrl", type=float, help="preset control voltage")
-    parser.add_argument("--stop", type=float, default=2.5e-6)
+    parser.add_argument("--band", type=int, help="override band (default: the corner's preset)")
+    parser.add_argument("--vctrl", type=float, help="preset control voltage (default: the corner's preset)")
+    parser.add_argument("--stop", type=float, default=1.3e-6)
     parser.add_argument("--reset-edge", type=int, default=1, help="reference edge after which reset is released")
     parser.add_argument("--minutes", type=float, default=40)
     arguments = parser.parse_args(argv)
@@ -245,11 +248,15 @@ def main(argv=None):
                 (ROOT / "behavioural" / f"{name}.spice").read_text() for name in behavioural))
             cells = str(mixed)
         top = top_netlist(ROOT / "build" / "netlist" / "allstow_pll.spice", LEAVES)
-        vctrl = arguments.vctrl if arguments.vctrl is not None else 0.45 * vdd
+        corner = os.environ.get("SIGNOFF_CORNER", "typical")
+        if corner not in PRESETS and (arguments.band is None or arguments.vctrl is None):
+            raise LoopError(f"no preset band and vctrl for the corner {corner}")
+        band = arguments.band if arguments.band is not None else PRESETS[corner][0]
+        vctrl = arguments.vctrl if arguments.vctrl is not None else PRESETS[corner][1]
         deck = folder / "loop.sp"
         # the loop closes on the seventh edge after reset, and the next edge comes late by the phase step
         step_at = edge_time(arguments.reset_edge + 8) - 0.5 / REFERENCE_HZ
-        logic = logic_fragment(arguments.logic, vdd, arguments.band, arguments.reset_edge)
+        logic = logic_fragment(arguments.logic, vdd, band, arguments.reset_edge)
         deck.write_text(compose(header, cells, top, logic, vdd, vctrl, arguments.stop, step_at))
         seconds = run(deck, folder, arguments.minutes)
         data = np.loadtxt(folder / "loop.dat")

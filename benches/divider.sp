@@ -2,7 +2,7 @@
 
 .param fin=1.8e9 nratio=6
 .param per={1/fin} edge={0.25/fin}
-.param vlo={0.45*vdd}
+.param vfrac=0.45 vlo={vfrac*vdd}
 .param trel={6/fin} tend={trel + 5.5*nratio/fin}
 .param n1={nratio > 5.5 ? 1 : 0} n0={abs(nratio - 5) < 0.5 ? 1 : 0}
 
@@ -51,7 +51,7 @@ let ladder[3] = 2.2e9
 let ladder[4] = 2.6e9
 let ladder[5] = 3.0e9
 
-* required frequency follows the corner's supply
+* REQUIRED FREQUENCY BY CORNER SUPPLY
 let freq_req = 1.8e9
 if vsup < 1.17
   let freq_req = 1.5e9
@@ -61,6 +61,8 @@ if vsup > 1.23
 end
 let half = vsup/2
 
+* FREQUENCY LADDER
+* Only two steps above the required frequency are run, to keep the bench short.
 let count_all = 1
 let fmax_ok = 0
 let climbing = 1
@@ -84,8 +86,8 @@ while i < length(ladder)
       alterparam fin = $&f
       alterparam nratio = $nval
       reset
-      let tstop = 6/f + 5.5*$nval/f + 8/f
-      let tstep = 1/(40*f)
+      let tstop = 6/f + 5.5*$nval/f + 5/f
+      let tstep = 1/(32*f)
       tran $&tstep $&tstop
       let td_meas = 6/f
       meas tran t2 when v(dsafe)=$&half rise=2 td=$&td_meas
@@ -125,7 +127,8 @@ while i < length(ladder)
   let i = i + 1
 end
 
-* supply current at 800 MHz, N = 6, over eight output periods
+* SUPPLY CURRENT
+* 800 MHz input, N = 6, over eight output periods
 alterparam fin = 0.8e9
 alterparam nratio = 6
 reset

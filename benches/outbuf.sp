@@ -2,7 +2,7 @@
 
 .param fin=0.8e9 phase=0
 .param per={1/fin} edge={0.25/fin}
-.param vlo={0.45*vdd}
+.param vfrac=0.45 vlo={vfrac*vdd}
 .param toff={30*per + phase*per} ton={toff + 12.3*per}
 
 * SUPPLIES
@@ -36,7 +36,7 @@ let duty_n = 0
 let duty_worst = 50
 let idd_sum = 0
 
-* four phases of en against the clock
+* EN AT FOUR CLOCK PHASES
 foreach ph 0 0.25 0.5 0.75
   alterparam phase = $ph
   reset

@@ -37,16 +37,19 @@ set num_threads=1
 
 op
 let vsup = v(vdd)
+
+* SWEEP
+* The end is half a step past 0.65 of vdd so that rounding cannot drop the last point.
 let lo = 0.30*vsup
-let hi = 0.65*vsup
-let step = 0.05*vsup
+let hi = 0.655*vsup
+let step = 0.01*vsup
 set lo = "$&lo"
 set hi = "$&hi"
 set step = "$&step"
 set supply = "$&vsup"
 
 * IDLE
-* en high with up and dn low: only the reference branches draw current.
+* en high with up and dn low: the reference, the follower and both steered currents draw from the supply.
 let integ_idle = -i(vsi)
 let prop_idle = -i(vsp)
 let integ_idle_ua = integ_idle*1e6
@@ -70,18 +73,18 @@ let id_integ = i(vint)
 let id_prop = i(vprop)
 
 * FIGURES
-* The sweep points are 0.30 to 0.65 of vdd in steps of 0.05, so index 3 is 0.45 of vdd.
+* The sweep points are 0.30 to 0.65 of vdd in steps of 0.01, so index 12 is mid-window (0.42 of vdd).
 let iu_integ = {$upplot}.iu_integ
 let iu_prop = {$upplot}.iu_prop
-let integ_dev_pct = 100*max(vecmax(abs(iu_integ/25e-6 - 1)), vecmax(abs(id_integ/25e-6 - 1)))
-let prop_dev_pct = 100*max(vecmax(abs(iu_prop/150e-6 - 1)), vecmax(abs(id_prop/150e-6 - 1)))
-let integ_match_pct = 100*vecmax(abs(iu_integ - id_integ))/25e-6
-let prop_match_pct = 100*vecmax(abs(iu_prop - id_prop))/150e-6
-let integ_up_ua = iu_integ[3]*1e6
-let integ_dn_ua = id_integ[3]*1e6
-let prop_up_ua = iu_prop[3]*1e6
-let prop_dn_ua = id_prop[3]*1e6
-let vbn_mv = v(vbn)[3]*1e3
+let integ_dev_pct = 100*max(vecmax(abs(iu_integ/3.125e-6 - 1)), vecmax(abs(id_integ/3.125e-6 - 1)))
+let prop_dev_pct = 100*max(vecmax(abs(iu_prop/200e-6 - 1)), vecmax(abs(id_prop/200e-6 - 1)))
+let integ_match_pct = 100*vecmax(abs(iu_integ - id_integ))/3.125e-6
+let prop_match_pct = 100*vecmax(abs(iu_prop - id_prop))/200e-6
+let integ_up_ua = iu_integ[12]*1e6
+let integ_dn_ua = id_integ[12]*1e6
+let prop_up_ua = iu_prop[12]*1e6
+let prop_dn_ua = id_prop[12]*1e6
+let vbn_mv = v(vbn)[12]*1e3
 echo "integ_dev_pct = $&integ_dev_pct"
 echo "integ_match_pct = $&integ_match_pct"
 echo "prop_dev_pct = $&prop_dev_pct"

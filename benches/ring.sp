@@ -22,11 +22,18 @@ xrb0 b0_src band0 0 rppd w=0.5e-6 l=2e-6 b=0 m=1
 xdut vdd 0 vctrl vbp vbn band2 band1 band0 en outp outn vco
 
 * LOADS
-* 15 fF a side stands in for the outbuf and divider inputs until those blocks exist.
-cinp outp 0 15f
-cinn outn 0 15f
-* About 2 pF stands in for C2 of loop_filter, and 40 fF for the pump mirror gates.
-xc2 vbp 0 cap_cmim w=36e-6 l=36e-6 m=1
+* The output buffer into 200 fF and the divider counting 6, whose clock goes to a kit cell as at the PFD
+xbuffer vdd 0 outp outn en clk_out outbuf
+xclk_load clk_out 0 cap_cmim w=11.5e-6 l=11.5e-6 m=1
+vratio ratio_src 0 {vdd}
+xrratio ratio_src ratio 0 rppd w=0.5e-6 l=2e-6 b=0 m=1
+xdivider vdd 0 outp outn ratio 0 en 0 div divider
+xdiv_load div_load div vdd 0 sg13g2_buf_1
+* 16 pF stands in for C2 of loop_filter, and 40 fF for the pump mirror gates.
+xc2a vbp 0 cap_cmim w=51.6e-6 l=51.6e-6 m=1
+xc2b vbp 0 cap_cmim w=51.6e-6 l=51.6e-6 m=1
+xc2c vbp 0 cap_cmim w=51.6e-6 l=51.6e-6 m=1
+xc2d vbp 0 cap_cmim w=51.6e-6 l=51.6e-6 m=1
 cmirror vbn 0 40f
 
 * The ring starts from its bias point with a differential kick.

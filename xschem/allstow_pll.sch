@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Drawn by tools/draw_top.py from the leaf symbols; run it again after a symbol changes.} 0 -400 0 0 0.3 0.3 {}
+T {Drawn by tools/schematics/draw_top.py from the leaf symbols; edit the script, not this file.} 0 -400 0 0 0.3 0.3 {}
 C {vco.sym} 0 0 0 0 {name=xvco}
 C {devices/lab_pin.sym} 0 -140 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 140 0 0 {name=l2 lab=vss}

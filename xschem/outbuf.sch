@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drawn by tools/schematics/draw_cml.py; edit the script, not this file.} -300 -500 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 -380 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -300 -360 0 0 {name=p3 lab=inp}
@@ -52,7 +53,7 @@ C {devices/lab_pin.sym} 20 550 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 580 0 0 {name=l26 sig_type=std_logic lab=penb}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l27 sig_type=std_logic lab=rtop}
 C {devices/lab_pin.sym} 20 580 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {bias switch: 10 mV drop at 25 uA} 50 540 0 0 0.2 0.2 {}
+T {bias switch, 50 mV drop at 25 uA} 50 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 710 0 0 {name=RBIAS w=0.5e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 680 0 1 {name=l29 sig_type=std_logic lab=rtop}
 C {devices/lab_pin.sym} 0 740 0 1 {name=l30 sig_type=std_logic lab=nbias}
@@ -81,7 +82,7 @@ C {devices/lab_pin.sym} 440 -100 0 1 {name=l43 sig_type=std_logic lab=pan}
 C {devices/lab_pin.sym} 400 -70 0 0 {name=l44 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 440 -40 0 1 {name=l45 sig_type=std_logic lab=t_pa}
 C {devices/lab_pin.sym} 440 -70 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {4u: about 6 fF on each ring output} 470 -110 0 0 0.2 0.2 {}
+T {4u: about 7 fF on each ring output} 470 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 60 0 0 {name=MI_N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l47 sig_type=std_logic lab=pap}
 C {devices/lab_pin.sym} 400 60 0 0 {name=l48 sig_type=std_logic lab=inn}
@@ -91,7 +92,7 @@ T {matches MI_P} 470 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 190 0 0 {name=RL_PA_P w=0.5e-6 l=4.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 420 160 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 220 0 1 {name=l52 sig_type=std_logic lab=pap}
-T {2.6 kohm: gain 3, so mirror mismatch costs a third of the time} 470 150 0 0 0.2 0.2 {}
+T {2.6 kohm: gain 3 ahead of the mirrors} 470 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 320 0 0 {name=RL_PA_N w=0.5e-6 l=4.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 420 290 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 350 0 1 {name=l54 sig_type=std_logic lab=pan}
@@ -368,13 +369,13 @@ C {devices/lab_pin.sym} 2960 290 0 1 {name=l221 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2920 320 0 0 {name=l222 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 2960 350 0 1 {name=l223 sig_type=std_logic lab=clk_out}
 C {devices/lab_pin.sym} 2960 320 0 1 {name=l224 sig_type=std_logic lab=vdd}
-T {18u: 200 fF in 45 ps, rise equals fall} 2990 280 0 0 0.2 0.2 {}
+T {18u: 200 fF in 40 ps, rise equals fall} 2990 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2940 450 0 0 {name=IDRV_N l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2960 420 0 1 {name=l225 sig_type=std_logic lab=clk_out}
 C {devices/lab_pin.sym} 2920 450 0 0 {name=l226 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 2960 480 0 1 {name=l227 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2960 450 0 1 {name=l228 sig_type=std_logic lab=vss}
-T {8u: 200 fF in 45 ps} 2990 410 0 0 0.2 0.2 {}
+T {8u: 200 fF in 40 ps} 2990 410 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2940 580 0 0 {name=cw_g m=1 value=1f}
 C {devices/lab_pin.sym} 2940 550 0 1 {name=l229 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 2940 610 0 1 {name=l230 sig_type=std_logic lab=vss}

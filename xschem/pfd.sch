@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drawn by tools/schematics/draw_pfd.py; edit the script, not this file.} -300 -500 0 0 0.3 0.3 {}
 T {INPUT GATING, PFD AND RESET} 0 -80 0 0 0.4 0.4 {}
 T {LOCK WINDOW AND LATE} 0 620 0 0 0.4 0.4 {}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 100 60 0 0 {name=xenbuf VDD=vdd VSS=vss prefix=sg13g2_ }

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Drawn by tools/schematics/draw_vco.py; edit the script, not this file.} -300 -500 0 0 0.3 0.3 {}
 T {RING} -40 -40 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=MT1 l=0.5u w=13.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 50 2 0 {name=l1 lab=tail1}

@@ -1,12 +1,12 @@
 """Draws xschem/allstow_pll.sch: the leaf blocks, the kit buffers at the control inputs, and a label on every pin.
 
-Run again after a leaf symbol's pins move: python3 tools/draw_top.py
+Run again after a leaf symbol's pins move: python3 tools/schematics/draw_top.py
 """
 
 import re
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 XSCHEM = ROOT / "xschem"
 
 # BLOCKS AND THEIR NETS, pin by pin
@@ -57,7 +57,7 @@ def label(name, x, y, net, flip=0):
 
 def main():
     lines = ["v {xschem version=3.4.8RC file_version=1.3}", "G {}", "K {}", "V {}", "S {}", "E {}",
-             "T {Drawn by tools/draw_top.py from the leaf symbols; run it again after a symbol changes.} 0 -400 0 0 0.3 0.3 {}"]
+             "T {Drawn by tools/schematics/draw_top.py from the leaf symbols; edit the script, not this file.} 0 -400 0 0 0.3 0.3 {}"]
     count = 0
 
     for column, (instance, cell, nets) in enumerate(BLOCKS):

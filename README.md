@@ -1,0 +1,60 @@
+# Allstow
+
+Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 MHz reference it makes the 533.3, 666.7 and 800 MHz interface clocks (N = 4, 5, 6). It is a self-biased ring PLL: a three-stage symmetric-load ring with replica bias, eight bands of switched cap_cmim, and a second charge pump into the replica-bias output in place of a filter resistor. The logic calibrates the band, detects lock, holds the control voltage in standby and relocks on wake.
+
+```
+                 +--------------------------------------------------------------+
+ ref --[buf]--+->| pfd |--up/dn-->| cp_integ |--> vctrl --+-- loop_filter (C1, hold, preset)
+              |  |     |--up/dn-->| cp_prop  |--> vbp  ---+-- C2
+              |  |  ^  |                                    |
+              |  |  |  +-- late                             v
+              |  |  +--- div --| divider (CML /4 /5 /6) |<-- vco (replica bias, 3 stages, 8 bands)
+              |  |                                           |
+              |  |                          clk_out <--| outbuf |<--+
+              |  +--------------------------------------------------------------+
+              |        ^ band, nsel, enables, hold, preset, div_rst (kit buffers)
+              v        |
+          allstow_ctrl (SystemVerilog, clocked by the reference): sequencer, band search,
+          lock and loss of lock, standby controller, registers
+```
+
+## Results
+
+Every figure names the run that made it. "Schematic" means the xschem netlist with the kit's junction areas and estimated wire loads; nothing has been extracted yet.
+
+RESULTS_TABLE
+
+## Set-up and use
+
+The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Icarus Verilog and Yosys on the path, and the sign-off command `signoff`. Only a run of `signoff` that ends in SIGNOFF PASS is signed off. Two commands set up and check a fresh clone:
+
+```
+make loop CORNER=typical     # netlists, the logic's cosim object, and the closed loop at 800 MHz
+make test                    # logic testbench, reset test and the measurement tests
+```
+
+`bash .ci/run` runs everything as CI does: it installs the Python packages, netlists every schematic, runs `make test` and `signoff run` on each configuration in signoff/, and prints signoff/pending.
+
+| target | what it runs |
+|---|---|
+| `make netlists` | xschem netlists of every schematic into build/netlist |
+| `make cosim` | the logic as d_cosim objects for ngspice (Verilator) |
+| `make loop CORNER=typical` | the closed loop on transistors at 800 MHz (also slow, fast) |
+| `make ring CORNER=...` | the ring bench: eight bands at both ends of the control window |
+| `make blocks CORNER=...` | the ring, pump, hold, divider, PFD and output buffer benches |
+| `make test` | logic testbench and reset test in Icarus, measurement tests |
+
+Runs land in build/sim/BENCH-CORNER. The targets `model`, `budget`, `ring-layout` and `datasheet` are not built yet and say so.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| xschem/ | one schematic and symbol a block, and the top cell allstow_pll |
+| tools/schematics/ | the scripts that draw the schematics |
+| benches/ | ngspice benches |
+| allstow/ | the loop bench, measurements and loop sizing (Python) |
+| behavioural/ | behavioural models with the blocks' ports, for loop bring-up and the model's fits |
+| rtl/, tb/, cosim/ | the logic, its testbenches and its d_cosim wrapper |
+| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| doc/ | architecture, design review, registers, design failures |
