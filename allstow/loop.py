@@ -219,7 +219,7 @@ def main(argv=None):
     parser.add_argument("--vctrl", type=float, help="preset control voltage (default: the corner's preset)")
     parser.add_argument("--stop", type=float, default=1.3e-6)
     parser.add_argument("--reset-edge", type=int, default=1, help="reference edge after which reset is released")
-    parser.add_argument("--minutes", type=float, default=40)
+    parser.add_argument("--minutes", type=float, default=100)
     arguments = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/loop")).resolve()

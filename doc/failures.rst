@@ -117,3 +117,23 @@ Reset test showed X everywhere
 ------------------------------
 
 With ``rst_n`` initialised to 0 at time zero there was no falling edge, and no flip-flop was reset in Icarus. The test now starts ``rst_n`` unknown and drives it low, an edge as at power-up.
+
+Slow charge tail of source-switched pumps
+-----------------------------------------
+
+With the switches at the mirror sources, an opened switch left its source node discharging through the long mirror device into the output for several ns. The PMOS side delivered up to 96 % more than I×t, and with up and dn on together (the locked case) the integral pump's net charge was 84 % of one pulse, about 0.4 ns of static phase offset. The loop with these pumps on transistors and the ring, divider and filter behavioural settled with a 346 ps static error (bring-up run 2). Both pumps now steer their currents between the output and a dummy node that a PMOS-pair follower holds at the output. The net charge with both on is 0.05 fC (about 16 ps) for the integral pump at typical and 0.13 fC (45 ps) at slow (pump transient, own deck).
+
+Preset levels pulled toward mid-ladder
+--------------------------------------
+
+The ladder's end switches dropped 31 mV in all at 200 µA, so V_hi came out at 0.477 of vdd. Switches three times wider bring every level within 0.0005 of vdd of its target.
+
+Kick on preset release
+----------------------
+
+The bottom of the preset ladder was switched straight from ``preset``, so it opened while the tap was still closed and pulled C1 up by up to 4 mV. The ladder ends now switch through a kit delay cell, the taps open first, and the step is about 2.3 mV, hold switch included.
+
+C1 started at 0 V in the loop bench
+-----------------------------------
+
+Bring-up run 3 (PFD, pumps and filter on transistors) started with vctrl near 0 V and spent the whole run pulling in. The bench set vctrl, C1 and vbp by ``.ic`` with ``uic``, but cap_cmim is a subcircuit with a 55 mΩ series resistor, so its inner node started at 0 V and discharged C1's top plate at once. The bench now computes an operating point with the ``.ic`` values held, and vctrl starts at its preset.

@@ -48,7 +48,7 @@ module allstow_ctrl_tb;
   logic       late;
   logic [2:0] band;
   logic [1:0] nsel;
-  logic       en_analog, en_pump, en_pfd, hold, preset, div_rst;
+  logic       en_analog, en_pump, en_pfd, hold, preset, div_rst, en_out;
   logic [1:0] psel;
   logic       lock, lock_lost, cal_error;
 
@@ -74,6 +74,7 @@ module allstow_ctrl_tb;
       .preset   (preset),
       .psel     (psel),
       .div_rst  (div_rst),
+      .en_out   (en_out),
       .lock     (lock),
       .lock_lost(lock_lost),
       .cal_error(cal_error)
@@ -337,6 +338,10 @@ module allstow_ctrl_tb;
     check(!div_rst && en_pump && en_pfd, "divider, pumps and PFD together one cycle later");
     `WAIT_FOR(lock, 60, cycles)
     check(lock && cycles >= 32 && cycles <= 36, "lock after 32 clean cycles");
+    check(!en_out, "output still off on the lock edge");
+    @(posedge clk_ref);
+    #1;
+    check(en_out, "output on one cycle after lock");
     check(band == 3'd2 && !cal_error && !lock_lost, "band and flags in override lock");
     end_case();
 
@@ -450,7 +455,7 @@ module allstow_ctrl_tb;
     droop_per_cycle = 2.0e-7;  // 2 mV over 10 us
     sleep = 1'b1;
     `WAIT_FOR(!en_pump, 6, cycles)
-    check(!en_pump && en_analog && !hold, "pumps off first");
+    check(!en_pump && en_analog && !hold && !en_out, "output and pumps off first");
     `WAIT_FOR(hold, 4, cycles)
     check(hold && en_analog, "hold opened next");
     `WAIT_FOR(!en_analog, 4, cycles)
