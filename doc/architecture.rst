@@ -41,6 +41,7 @@ Conventions
 
 - Frequency falls as vctrl rises, so an early reference edge (up) lowers vctrl. cp_integ sinks on up and cp_prop moves vbp the same way.
 - Band code 0 is the fastest band and 7 the slowest. Bit k switches in the cap_cmim of weight 2^k on every ring node.
+- The control window runs from V_lo = 0.36 to V_hi = 0.48 of vdd, one constant for every bench. The ring's bands are measured at its ends, the pumps are held to their current and matching over it, and the preset levels are V_lo, 0.42 of vdd (mid-window) and V_hi.
 - N = nsel + 4. psel selects the preset level: 00 mid-window, 01 V_lo, 10 V_hi.
 - ``hold`` high isolates C1 (standby). ``div_rst`` high holds the divider. Every enable is active high.
 - Bus ports are written bit by bit, most significant bit first.
@@ -52,4 +53,6 @@ Top level and deviations
 
 - Every control input, the reference input and the clocks returned to the logic pass through a kit buffer inside ``allstow_pll``. The logic's outputs therefore reach the analog blocks through kit cells on transistors, and the reference reaches the PFD with kit-cell edges.
 - The logic has one more output, ``en_out``, which enables the output buffer. The plan's port list gives the buffer an enable but no signal to drive it. ``en_out`` rises in the run state once lock is seen and falls when the run ends (standby, restart), and the buffer makes both edges glitch-free.
+- The band spans are 1.6 to 2.9:1 rather than the plan's 1.35:1. The ring's frequency at one vctrl fraction moves by 2.1 to 2.5:1 between the fast and slow corners, and eight binary bands of 1.35:1 with 30 % overlap could not cover that. The wider window raises K_vco to about 4 GHz/V, so the integral pump runs at 3.1 µA.
+- The lock window of ``late`` is 0.38 ns at typical (0.28 to 0.53 ns over the corners) rather than 0.5 ns, because the kit delay cells spread 2:1 and the window must stay under 0.6 ns at the slow corner.
 - The divider and the ring share ``en_analog``. The divider is held by ``div_rst`` until the logic closes the loop, which keeps it from counting on an unsettled bias.

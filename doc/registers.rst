@@ -184,8 +184,9 @@ Some details that are easy to miss:
 - In standby only the reset and ``sleep`` synchronisers are clocked. A register
   write opens the clock gate for its own cycle, so CTRL.STANDBY can be cleared
   while the clock is stopped.
-- There is no output enable port. The output buffer's enable is left to the top
-  level.
+- ``en_out`` enables the output buffer. It rises one cycle after lock in the run
+  state and falls with the pumps as the run ends (standby entry, restart).
+  The buffer itself stops and starts its output glitch-free.
 
 Fast start for transistor runs
 ------------------------------
@@ -238,9 +239,9 @@ from the most significant down, so the deck lists them in this order:
      - Bits, most significant first
    * - ``din[16:0]``
      - clk_ref, rst_n, sleep, reg_we, reg_addr[2:0], reg_wdata[7:0], div_clk, late
-   * - ``dout[23:0]``
+   * - ``dout[24:0]``
      - reg_rdata[7:0], band[2:0], nsel[1:0], en_analog, en_pump, en_pfd, hold,
-       preset, psel[1:0], div_rst, lock, lock_lost, cal_error
+       preset, psel[1:0], div_rst, en_out, lock, lock_lost, cal_error
 
 ``sh cosim/build.sh`` (or ``make cosim`` with ``cosim/cosim.mk`` included) runs
 ngspice's vlnggen script in a fresh folder for each object and leaves
@@ -249,6 +250,6 @@ takes about 15 s. vlnggen names its object after a source ending in ``.v``. Our
 sources end in ``.sv``, so it writes a file named ``.so``, which the script renames.
 A deck loads an object as ``simulation="$ROOT/build/cosim/allstow_ctrl_fast.so"``,
 feeds d_cosim through ``adc_bridge`` and takes its outputs through ``dac_bridge``,
-and every bridge sits behind or in front of a kit cell. Note that d_cosim and both
+and every control that a bridge drives reaches the analog blocks through a kit cell. Note that d_cosim and both
 bridges default to 1 ns of delay, which must be set small (10 ps in
 ``benches/pll_smoke.sp``).
