@@ -19,7 +19,7 @@ STANDARD_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdc
 
 REFERENCE_HZ = 133.33e6
 RATIO = 6
-PHASE_STEP_S = -1.2e-9      # reference phase step, early, adding to the divider's own latency
+PHASE_STEP_S = 0.5e-9       # reference phase step, late, so that about 1.3 ns of the divider's 1.8 ns latency is left
 
 # Band and vctrl that hold 800 MHz at each corner, from the ring bench (schematic)
 PRESETS = {"typical": (1, 0.530), "slow": (0, 0.514), "fast": (4, 0.515)}
@@ -217,7 +217,7 @@ def main(argv=None):
     parser.add_argument("--behavioural", default="", help="leaf cells replaced by behavioural/CELL.spice, with commas")
     parser.add_argument("--band", type=int, help="override band (default: the corner's preset)")
     parser.add_argument("--vctrl", type=float, help="preset control voltage (default: the corner's preset)")
-    parser.add_argument("--stop", type=float, default=1.3e-6)
+    parser.add_argument("--stop", type=float, default=2.0e-6)
     parser.add_argument("--reset-edge", type=int, default=1, help="reference edge after which reset is released")
     parser.add_argument("--minutes", type=float, default=100)
     arguments = parser.parse_args(argv)

@@ -137,3 +137,13 @@ C1 started at 0 V in the loop bench
 -----------------------------------
 
 Bring-up run 3 (PFD, pumps and filter on transistors) started with vctrl near 0 V and spent the whole run pulling in. The bench set vctrl, C1 and vbp by ``.ic`` with ``uic``, but cap_cmim is a subcircuit with a 55 mΩ series resistor, so its inner node started at 0 V and discharged C1's top plate at once. The bench now computes an operating point with the ``.ic`` values held, and vctrl starts at its preset.
+
+Output enable kicks the locked loop
+-----------------------------------
+
+The first transistor loops (CI run, typical and slow, 1.3 µs) raised the lock flag and then lost phase. The logic enables the output buffer one cycle after lock, and the buffer's input pair is biased only while it is enabled, so its load on the ring changes at that moment. The phase error jumped by about 0.2 ns at typical and 0.28 ns at slow, where it crossed the 0.53 ns window and dropped lock. This is still open: the buffer's input stage must stay biased while the ring runs, with only its output gated. The loop bench runs long enough to relock after the kick.
+
+Reference step caused a cycle slip
+----------------------------------
+
+The first loop bench stepped the reference 1.2 ns early at the loop's release, on top of the divider's own 1.8 ns of latency. The 2.6 ns error slipped a cycle at typical, and the lock flag came only 0.99 µs after the step (CI run). The step is now 0.5 ns late, which leaves about 1.3 ns of error.

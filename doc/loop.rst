@@ -80,5 +80,5 @@ The bench ``loop`` (``python3 -m allstow.loop``) writes the corner's deck from s
 
 - The cosim object of the logic starts in band override straight from reset with a two-cycle bias wait, so that little transistor time is spent before the loop closes. The bench writes the band through the register port on the fourth reference edge after reset. The logic closes the loop on the seventh.
 - vctrl, C1 and vbp start at the corner's preset from an operating point. The band and vctrl that hold 800 MHz at each corner come from the ring bench.
-- The reference edge after the release comes 1.2 ns early, on top of the divider's own latency, so the first phase error is over 1 ns.
+- The divided clock comes about 1.8 ns late on its first edges, from the divider's latency after its release. The reference edge after the release comes 0.5 ns late as well, so the first phase error is about 1.3 ns at typical, and the bench prints it. A first bench stepped the reference 1.2 ns early instead, which made 2.6 ns of error, a cycle slip and a lock flag only at 0.99 µs (CI run, typical).
 - The phase error is taken between the reference and divided clocks at the PFD's inputs. The loop counts as locked when the error stays within 100 ps for the last 20 reference cycles and the logic's lock flag has been high for at least 20 reference cycles at the end of the run.
