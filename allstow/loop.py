@@ -23,8 +23,10 @@ PHASE_STEP_S = 0.5e-9       # reference phase step, late, so that about 1.3 ns o
 
 # Band and vctrl that hold 800 MHz at each corner, from the ring bench (schematic)
 PRESETS = {"typical": (1, 0.530), "slow": (0, 0.514), "fast": (4, 0.515)}
-SETTLED_S = 100e-12         # phase error bound for settled
-HOLD_CYCLES = 20            # reference cycles that lock and the bound must hold
+SETTLED_S = 20e-12          # distance from the final phase error, for settled
+LOCK_WINDOW_S = 0.28e-9     # narrowest lock window of the pfd bench over the corners
+HOLD_CYCLES = 20            # reference cycles that lock and settling must hold
+FINAL_CYCLES = 4            # last reference cycles whose mean is the final phase error
 
 
 class LoopError(RuntimeError):
@@ -175,32 +177,48 @@ def run(deck, folder, minutes):
 
 # JUDGEMENT
 
+def enable_kick(divided, errors, enable_rise, before=5, after=10):
+    """Largest move of the phase error over the cycles after en_out rises, from its mean over the cycles before."""
+    ahead = np.nonzero(divided < enable_rise)[0][-before:]
+    behind = np.nonzero(divided > enable_rise)[0][:after]
+    if ahead.size < before or behind.size < after:
+        raise MeasureError("too few divided edges around the output enable")
+    return float(np.max(np.abs(errors[behind] - np.mean(errors[ahead]))))
+
+
+def rise_time(time, level, vdd):
+    """The last rise of a logic level that ends high, or None."""
+    high = level > vdd / 2
+    if not high[-1]:
+        return None
+    low = np.nonzero(~high)[0]
+    return float(time[low[-1] + 1]) if low.size else float(time[0])
+
+
 def judge(data, vdd, step_at):
-    """Figures of one loop run from the columns time, ref, div, lock, vctrl, late of wrdata."""
+    """Figures of one loop run from the columns time, ref, div, lock, vctrl, late[, en_out] of wrdata."""
     if data.ndim != 2 or data.shape[1] < 10 or data.shape[0] < 100:
         raise MeasureError("the loop's data has the wrong shape")
     time = data[:, 0]
     reference = crossings(time, data[:, 1], vdd / 2)
     divided = crossings(time, data[:, 3], vdd / 2)
-    lock = data[:, 5]
     errors, _ = phase_errors(reference, divided)
     after = divided > step_at
     if np.count_nonzero(after) < HOLD_CYCLES:
         raise MeasureError("too few divided edges after the phase step")
     step_error = float(errors[after][0])
-    settled = settle_time(divided[after], errors[after], SETTLED_S, HOLD_CYCLES)
+    final = float(np.mean(errors[-FINAL_CYCLES:]))
+    settled = settle_time(divided[after], errors[after] - final, SETTLED_S, HOLD_CYCLES)
+    in_window = abs(final) < LOCK_WINDOW_S
 
-    high = lock > vdd / 2
-    lock_rise = None
-    if high[-1]:
-        low = np.nonzero(~high)[0]
-        lock_rise = float(time[low[-1] + 1]) if low.size else float(time[0])
+    lock_rise = rise_time(time, data[:, 5], vdd)
     held = lock_rise is not None and np.count_nonzero(divided > lock_rise) >= HOLD_CYCLES
-    locked = settled is not None and held
+    locked = settled is not None and in_window and held
     figures = {
         "locked": int(locked),
         "initial_error_ps": step_error * 1e12,
-        "phase_error_ps": float(np.mean(errors[-HOLD_CYCLES:])) * 1e12,
+        "phase_error_ps": final * 1e12,
+        "static_offset_ps": abs(final) * 1e12,
         "phase_spread_ps": float(np.ptp(errors[-HOLD_CYCLES:])) * 1e12,
         "vctrl_v": float(np.mean(data[-200:, 7])),
     }
@@ -208,6 +226,10 @@ def judge(data, vdd, step_at):
         figures["settle_us"] = (settled - step_at) * 1e6
     if lock_rise is not None:
         figures["lock_time_us"] = (lock_rise - step_at) * 1e6
+    if data.shape[1] >= 12:
+        enable_rise = rise_time(time, data[:, 11], vdd)
+        if enable_rise is not None and enable_rise > step_at:
+            figures["en_out_kick_ps"] = enable_kick(divided, errors, enable_rise) * 1e12
     return figures
 
 

@@ -3,6 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand with the kit's Liberty tables and model libraries; nothing was simulated at that stage. Every finding below changed the plan. The last column names the bench or row that must show the fix; where that bench is not built yet, the finding stands in signoff/pending under the same name.
 
+C1 to C4 come from a second reading of the plan, and R11 to R18 from a review of the revised plan with the first transistor loop's figures and waveforms. Both were done by hand, with nothing simulated.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
@@ -62,5 +64,65 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - minor
      - A 10-bit count in COUNT_LO and COUNT_HI.
      - logic bench register case
+   * - C1
+     - Cold start at −40 °C puts the lock point near one end of a band's window. When the die warms to 105 °C in standby the held vctrl may no longer reach the target, and every row calibrates and runs at one temperature.
+     - moderate
+     - A temperature-drift case in the model: band and vctrl held at one temperature extreme, relock at the other (made dynamic by R15).
+     - drift_relock_us of the model bench at every corner
+   * - C2
+     - With ``div`` stuck high, the reference-side window flip-flop samples a high ``div`` and the other keeps its old sample, so ``late`` stays low and lock is declared with no clock; loss of lock had no action, so en_out stayed high.
+     - serious
+     - A reference cycle with no divider edge, or the reverse, raises ``late``; loss of lock drops en_out and starts the 2 µs relock timer, then a cold start.
+     - pfd bench with ``div`` stuck high and low; logic bench cases for a stopped divider and for loss of lock while running
+   * - C3
+     - Band override from power-up skipped the preset, so the loop closed on a discharged C1 with vctrl at a rail, where the self-biased ring and pumps cannot pull in.
+     - serious
+     - Override skips only the search; vctrl is preset to mid-window before the pumps are enabled.
+     - logic bench case for override from power-up with C1 discharged, through the model
+   * - C4
+     - The plan gave the output buffer an enable but no signal to drive it, so clk_out would run through the search and acquisition.
+     - serious
+     - ``en_out`` rises only after lock and falls first on any exit from lock, with the ring running long enough for the last whole pulse.
+     - outbuf bench (no runt pulse at either enable edge, every corner); logic bench checks that en_out is never high without lock
+   * - R11
+     - The hand sizing gave ζ of 1.22 to 1.50 at typical from a development deck's proportional gain; the transistor loop's 0.4 µs tail implies ζ near 1.8, and with the review's reading of the proportional kick ζ reaches 3.9 at about 10 MHz. No CI bench measured the gains.
+     - serious
+     - Size the loop from the proportional gain and K_vco measured at each corner, and retrim to ζ of 1.1 to 2.0 and 5 to 8 MHz, with both pump currents scaled with N.
+     - bandwidth and peaking rows for N = 4, 5, 6 at every corner; model_agreement
+   * - R12
+     - The override preset of C3 would overwrite the transistor bench's starting vctrl, and the divider's realignment would replace its phase error, turning the run into a frequency acquisition that the model's phase step does not reproduce.
+     - serious
+     - The transistor benches start the logic in its run state with the bench's band through the cosim build's parameters (never a product switch), and apply the phase error by shifting the reference edge after realignment.
+     - the loop bench at every corner
+   * - R13
+     - A slip that doubled vbp's drive impedance would double the proportional gain (ζ from 1.5 to 3.0, 6.5 to 12 MHz) while the ring bench, a fitted ring and a sign-only transistor check all still passed.
+     - serious
+     - The model takes the ring's phase shift for a known charge into vbp from a measurement at each corner; the transistor loop's step response is compared with the model's.
+     - model_agreement; the planted fault that doubles vbp's drive impedance
+   * - R14
+     - Ten transistor cycles last 75 ns, shorter than the 240 ns before en_out rises, so power would leave out the buffer and its load, and gate-level logic from reset would hold the analog blocks off.
+     - moderate
+     - Analog power from the locked part of the transistor loop with en_out high, plus the logic's own power from a gate-level run of the synthesised logic alone.
+     - power row
+   * - R15
+     - A lock point that moves 0.4 of the window between −40 and 105 °C passes a static reach test, but the integral pump slews C1 at about 0.1 V/µs, so relock takes 1.5 µs or more and a larger move runs into the 2 µs timer.
+     - moderate
+     - The drift case relocks in the model from the vctrl held at the other temperature, within the 2 µs timer, recorded against 1.5 µs.
+     - drift_relock_us of the model bench
+   * - R16
+     - The first loop ended with 50 ps (typical), 122 ps (slow) and 37 ps (fast) of static phase error, so slow failed a 100 ps bound although it had settled; vctrl also fell 80 to 120 mV just after the release and the phase slipped for about 130 ns.
+     - serious
+     - Settled means the error stays within ±20 ps of its final value for 20 cycles inside the lock window, and the static phase offset is its own figure of at most 50 ps; a larger integral current lowers the offset.
+     - lock_typical, lock_corners and the static offset row of the loop bench
+   * - R17
+     - At the start of hold the vctrl side fell 75 mV within 5 ns while the standby buffer was still turning on; C1 itself moved about 2.5 mV. A wake soon after would start the bias from a voltage 77 mV off.
+     - minor
+     - The wake wait covers the buffer's restoring time after a short standby.
+     - short-standby case of the logic bench and the model's relock
+   * - R18
+     - The divider, released 25 ns after the ring while vbp was still falling on C2, free-ran at a 1.48 ns period for 48 ns, and the PFD took those edges; a search count would read them too.
+     - serious
+     - The bias wait is measured on vbp with C2 from the disabled state and the divider is released only after it; a count above the highest the ring can reach is an error.
+     - divider bench with no input and the smallest swing; the loop bench's start; the logic bench's count ceiling case
 
-The CPU time of the transistor loop was estimated at 10 to 40 minutes a corner. The first loop measures it (see the README's results), and a corner over 30 minutes uses the specification's two runs in its place.
+The CPU time of the transistor loop was estimated at 10 to 40 minutes a corner before it was built. The first loop took 1805 to 2432 s of CPU for 2 µs of loop in a clean CI run, so a loop that settles within 1 µs fits whole at every corner, and a corner over 30 minutes uses the specification's two runs in its place.

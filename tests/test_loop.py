@@ -16,14 +16,16 @@ def square(time, edges, width):
     return VDD * value
 
 
-def loop_data(error_of_cycle, lock_at, cycles=120):
-    """wrdata columns (time, ref, time, div, time, lock, time, vctrl, time, late) of a made-up run."""
+def loop_data(error_of_cycle, lock_at, cycles=120, enable_at=None):
+    """wrdata columns (time, ref, time, div, time, lock, time, vctrl, time, late[, time, en_out]) of a made-up run."""
     time = np.arange(0, (cycles + 1) * PERIOD, 10e-12)
     reference = 2e-9 + PERIOD * np.arange(cycles)
     divided = reference + np.array([error_of_cycle(k) for k in range(cycles)])
     lock = VDD * (time > lock_at)
     columns = [square(time, reference, PERIOD / 2), square(time, divided, 1e-9), lock, np.full_like(time, 0.53),
                np.zeros_like(time)]
+    if enable_at is not None:
+        columns.append(VDD * (time > enable_at))
     return np.column_stack([column for series in columns for column in (time, series)])
 
 
@@ -35,8 +37,8 @@ def test_settling_loop_is_locked_with_its_lock_time():
     assert figures["initial_error_ps"] == pytest.approx(1500, rel=0.02)
     assert figures["lock_time_us"] == pytest.approx(50 * PERIOD * 1e6, abs=0.01)
     assert abs(figures["phase_error_ps"]) < 10
-    # 1.5 ns exp(-n/8) is under 100 ps from n = 22 on
-    assert figures["settle_us"] == pytest.approx(22 * PERIOD * 1e6, abs=0.01)
+    # 1.5 ns exp(-n/8) is within 20 ps of its final value from n = 35 on
+    assert figures["settle_us"] == pytest.approx(35 * PERIOD * 1e6, abs=0.01)
 
 
 def test_late_divided_clock_has_positive_error():
@@ -77,3 +79,28 @@ def test_reference_phase_step_moves_the_edges_early():
     assert periods[0] == pytest.approx(PERIOD, rel=1e-6)
     assert np.min(periods) == pytest.approx(PERIOD - 1.2e-9, rel=1e-6)
     assert np.count_nonzero(np.abs(periods - PERIOD) > 1e-12) == 1
+
+
+def test_static_offset_is_settled_inside_the_window_only():
+    inside = judge(loop_data(lambda k: 0.2e-9 if k >= 10 else 0.0, lock_at=40 * PERIOD), VDD, 10 * PERIOD)
+    assert inside["locked"] == 1
+    assert inside["static_offset_ps"] == pytest.approx(200, rel=0.02)
+    outside = judge(loop_data(lambda k: -0.4e-9 if k >= 10 else 0.0, lock_at=40 * PERIOD), VDD, 10 * PERIOD)
+    assert outside["locked"] == 0
+    assert outside["static_offset_ps"] == pytest.approx(400, rel=0.02)
+    assert outside["phase_error_ps"] == pytest.approx(-400, rel=0.02)
+
+
+def test_slow_drift_is_not_settled():
+    # 2 ps a cycle stays within 100 ps of zero but moves 40 ps over the last 20 cycles
+    figures = judge(loop_data(lambda k: 2e-12 * (k - 70) if k >= 10 else 0.0, lock_at=40 * PERIOD), VDD, 10 * PERIOD)
+    assert figures["locked"] == 0
+
+
+def test_output_enable_kick_is_the_largest_move_either_sign():
+    for sign in (1, -1):
+        kick = lambda k: sign * (30e-12 if 80 <= k < 84 else 10e-12 if k >= 84 else 0.0)
+        figures = judge(loop_data(kick, lock_at=40 * PERIOD, enable_at=79.5 * PERIOD + 2e-9), VDD, 10 * PERIOD)
+        assert figures["en_out_kick_ps"] == pytest.approx(30, abs=1)
+    quiet = judge(loop_data(lambda k: 0.0, lock_at=40 * PERIOD, enable_at=79.5 * PERIOD + 2e-9), VDD, 10 * PERIOD)
+    assert quiet["en_out_kick_ps"] == pytest.approx(0, abs=1)
