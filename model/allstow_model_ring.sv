@@ -1,0 +1,126 @@
+// Ring oscillator with replica bias: eight tuning curves and the vbp node.
+`timescale 1ns / 1ps
+
+module allstow_model_ring (
+    input  logic       en,
+    input  logic       biased,
+    input  logic [2:0] band,
+    input  real        vctrl,
+    input  real        vctrl_slope,
+    input  real        i_proportional,
+    output logic       clk,
+    output real        f_hz,
+    output real        vbp
+);
+
+  localparam int POINTS = 16;
+
+  // TUNING TABLE
+  // Frequency against vbp for each band, on one set of control voltages.
+  // Beyond the table the end segments are extended.
+  int  points = 2;
+  real tune_v [0:POINTS-1];
+  real tune_f [0:7][0:POINTS-1];
+  real f_floor_hz = 50e6;
+
+  // PROPORTIONAL PATH
+  real kq_cycles_per_c = 8.0e12;  // ring phase per charge into vbp
+  real vbp_tau_s = 7.7e-9;        // R_b C2
+  real c2_f = 16e-12;
+
+  // STATE
+  real phase = 0.0;   // cycles since the last edge of clk
+  real x = 0.0;       // vbp - vctrl
+  real updated = 0.0;
+  real v_start = 0.0;
+  real v_slope = 0.0;
+  real v_time = 0.0;
+  real i_used = 0.0;
+  event retune;
+
+  initial begin
+    clk = 1'b0;
+    f_hz = 0.0;
+    vbp = 0.0;
+  end
+
+  function automatic real tuning(input logic [2:0] code, input real volts);
+    int k;
+    k = 0;
+    while (k < points - 2 && volts > tune_v[k + 1]) k = k + 1;
+    tuning = tune_f[code][k] + (tune_f[code][k + 1] - tune_f[code][k]) *
+        (volts - tune_v[k]) / (tune_v[k + 1] - tune_v[k]);
+    if (tuning < f_floor_hz) tuning = f_floor_hz;
+  endfunction
+
+  function automatic real kvco(input logic [2:0] code, input real volts);
+    kvco = (tuning(code, volts + 1e-3) - tuning(code, volts - 1e-3)) / 2e-3;
+  endfunction
+
+  function automatic real r_bias();
+    r_bias = vbp_tau_s / c2_f;
+  endfunction
+
+  function automatic real frequency_now();
+    real volts;
+    volts = v_start + v_slope * (updated - v_time);
+    frequency_now = tuning(band, volts) - kq_cycles_per_c / r_bias() * x;
+    if (frequency_now < f_floor_hz) frequency_now = f_floor_hz;
+  endfunction
+
+  // PHASE INTEGRATION
+  // vctrl moves linearly and vbp relaxes to vctrl plus I R_b between events,
+  // so the phase gained over a step is integrated in closed form.
+  task automatic advance;
+    real now, dt, volts, settled, decay, x_integral, gain;
+    now = $realtime * 1e-9;
+    dt = now - updated;
+    if (dt > 0.0) begin
+      volts = v_start + v_slope * (updated - v_time);
+      gain = kq_cycles_per_c / r_bias();
+      settled = i_used * r_bias();
+      decay = $exp(-dt / vbp_tau_s);
+      x_integral = settled * dt + (x - settled) * vbp_tau_s * (1.0 - decay);
+      if (en && biased)
+        phase = phase + tuning(band, volts) * dt + kvco(band, volts) * v_slope * dt * dt / 2 -
+            gain * x_integral;
+      x = settled + (x - settled) * decay;
+      updated = now;
+    end
+    f_hz = (en && biased) ? frequency_now() : 0.0;
+    vbp = v_start + v_slope * (updated - v_time) + x;
+  endtask
+
+  always @(vctrl, vctrl_slope, i_proportional, band, en, biased, retune) begin
+    advance();
+    v_start = vctrl;
+    v_slope = vctrl_slope;
+    v_time = $realtime * 1e-9;
+    i_used = i_proportional;
+    if (!(en && biased)) begin
+      phase = 0.0;
+      x = 0.0;
+    end
+    f_hz = (en && biased) ? frequency_now() : 0.0;
+    disable edges.waiting;
+  end
+
+  // EDGES
+  always begin : edges
+    real wait_s;
+    if (!(en && biased)) begin
+      clk = 1'b0;
+      @(en, biased);
+    end else begin
+      advance();
+      wait_s = (0.5 - phase) / f_hz;
+      if (wait_s < 0.5e-12) begin
+        clk = !clk;
+        phase = phase - 0.5;
+      end else begin : waiting
+        #(wait_s * 1e9);
+      end
+    end
+  end
+
+endmodule
