@@ -1,0 +1,27 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -40 -40 40 -40 {}
+L 4 40 -40 40 40 {}
+L 4 40 40 -40 40 {}
+L 4 -40 40 -40 -40 {}
+L 4 -60 -20 -40 -20 {}
+L 4 -60 20 -40 20 {}
+L 4 40 0 60 0 {}
+L 4 0 -60 0 -40 {}
+L 4 0 40 0 60 {}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=sel dir=in}
+B 5 -62.5 17.5 -57.5 22.5 {name=tap dir=inout}
+B 5 57.5 -2.5 62.5 2.5 {name=vctrl dir=inout}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+T {sel} -36 -26 0 0 0.15 0.15 {}
+T {tap} -36 14 0 0 0.15 0.15 {}
+T {vctrl} 36 -6 0 1 0.15 0.15 {}
+T {@name} 45 -55 0 0 0.2 0.2 {}
