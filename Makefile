@@ -42,13 +42,18 @@ blocks: netlists
 	$(call SIM,divider)
 	$(call SIM,pfd)
 	$(call SIM,outbuf)
+	$(PYTHON) -m allstow.fit --corner $(call corner_name,$(CORNER)) --write model/params/$(call corner_name,$(CORNER)).txt
+
+# REAL-NUMBER MODEL AROUND THE LOGIC
+model:
+	$(PYTHON) -m allstow.model --params model/params/$(call corner_name,$(CORNER)).txt --no-drift --strict
 
 # TESTS
 test: logic
 	$(PYTHON) -m pytest -q tests
 
 # NOT BUILT YET
-model budget ring-layout datasheet:
+budget ring-layout datasheet:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1
 
 signoff: netlists cosim

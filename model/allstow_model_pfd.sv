@@ -60,6 +60,7 @@ module allstow_model_pfd (
     end else begin
       early_count = early_count + 1;
       early_time = now;
+      // provisional until the reference edge comes
       if (ref_seen) phase_error_s = now - last_ref - ref_period;
     end
   end
@@ -70,6 +71,7 @@ module allstow_model_pfd (
     if (ref_seen && now - last_ref < 2 * ref_period) ref_period = now - last_ref;
     cycle_count = early_count;
     cycle_best = (early_count > 0) ? now - early_time : 1.0;
+    if (early_count > 0) phase_error_s = early_time - now;
     early_count = 0;
     last_ref = now;
     ref_seen = en;

@@ -1,0 +1,542 @@
+"""Block simulations at one corner, fitted into the parameters of the real-number model."""
+
+import argparse
+import os
+import resource
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from allstow.deck import restore_top
+from allstow.measure import MeasureError, crossings
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAVES = ["vco", "cp_integ", "cp_prop", "loop_filter", "divider", "pfd", "outbuf"]
+STANDARD_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SPICEINIT = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+
+WINDOW = (0.36, 0.48)
+TUNING_FRACTIONS = [0.32, 0.36, 0.42, 0.48, 0.52]
+KQ_BAND = 3
+C1 = 30e-12
+C2 = 16e-12
+SETTLE_FRACTION = 0.01
+
+# From the pfd bench's figures (schematic): reset path and lock window
+PFD_FIGURES = {"typical": (0.6e-9, 0.38e-9), "slow": (0.8e-9, 0.53e-9), "fast": (0.4e-9, 0.28e-9)}
+DIVIDER_DELAY_S = 0.3e-9
+DIVIDER_FREERUN_S = 1.48e-9
+
+
+# the kit's .spiceinit finds its OSDI models through these
+KIT_ENVIRONMENT = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+class FitError(RuntimeError):
+    pass
+
+
+# CORNER AND CELLS
+
+class Corner:
+    def __init__(self, name, process, vdd, temp, res, cap, hbt):
+        self.name, self.process, self.vdd, self.temp = name, process, float(vdd), float(temp)
+        self.res, self.cap, self.hbt = res, cap, hbt
+
+    def header(self, temp=None):
+        models = Path(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"))
+        return "\n".join([
+            f"* {self.name}",
+            f".lib {models}/cornerMOSlv.lib mos_{self.process}",
+            f".lib {models}/cornerMOShv.lib mos_{self.process}",
+            f".lib {models}/cornerRES.lib res_{self.res}",
+            f".lib {models}/cornerCAP.lib cap_{self.cap}",
+            f".lib {models}/cornerHBT.lib hbt_{self.hbt}",
+            f".lib {models}/cornerDIO.lib dio_{self.process}",
+            f".option seed=1 method=trap",
+            f".temp {self.temp if temp is None else temp:g}",
+            f".param vdd={self.vdd:g}",
+            "",
+        ])
+
+
+def corner_from_environment():
+    names = ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    if not all(os.environ.get(name) for name in names):
+        return None
+    return Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"], os.environ["SIGNOFF_VDD"],
+                  os.environ["SIGNOFF_TEMP"], os.environ.get("SIGNOFF_RES", "typ"), os.environ.get("SIGNOFF_CAP", "typ"),
+                  os.environ.get("SIGNOFF_HBT", "typ"))
+
+
+def corner_from_limits(name):
+    limits = tomllib.loads((ROOT / "signoff" / "allstow.limits.toml").read_text())
+    for corner in limits.get("corner", []):
+        if corner["name"] == name:
+            return Corner(name, corner["process"], corner["vdd"], corner["temp"], corner.get("res", "typ"),
+                          corner.get("cap", "typ"), corner.get("hbt", "typ"))
+    raise FitError(f"no corner {name} in the limits")
+
+
+def cells_netlist(folder):
+    """The leaf cells: signoff's netlist when it gives one, else the xschem netlists and the kit's cells."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return Path(given)
+    parts = []
+    for leaf in LEAVES:
+        path = ROOT / "build" / "netlist" / f"{leaf}.spice"
+        if not path.is_file():
+            raise FitError(f"no netlist at {path}; run make netlists")
+        parts.append(restore_top(path.read_text()))
+    parts.append(f'.include "{os.path.expandvars(STANDARD_CELLS)}"')
+    path = folder / "cells.spice"
+    path.write_text("\n".join(parts) + "\n")
+    return path
+
+
+# NGSPICE
+
+class Runner:
+    def __init__(self, folder, corner, cells, minutes=10):
+        self.folder, self.corner, self.cells, self.minutes = folder, corner, cells, minutes
+        self.cpu_s = 0.0
+        spiceinit = Path(SPICEINIT.replace("$PDK_ROOT", KIT_ENVIRONMENT["PDK_ROOT"]))
+        if spiceinit.is_file():
+            shutil.copy(spiceinit, folder / ".spiceinit")
+
+    def run(self, name, body, temp=None):
+        header = self.folder / f"{name}.header.spice"
+        header.write_text(self.corner.header(temp))
+        deck = self.folder / f"{name}.sp"
+        deck.write_text("\n".join([
+            f"Allstow model fit: {name}",
+            f'.include "{header}"',
+            f'.include "{self.cells}"',
+            body,
+            ".end",
+            "",
+        ]))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(self.folder / f"{name}.log", "w") as log:
+            try:
+                done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=log,
+                                      stderr=subprocess.STDOUT, timeout=self.minutes * 60, env=KIT_ENVIRONMENT)
+            except subprocess.TimeoutExpired:
+                raise FitError(f"{name}: ngspice ran over {self.minutes} minutes") from None
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_s += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        text = (self.folder / f"{name}.log").read_text(errors="replace")
+        # a failed meas keeps its old value, so any failure voids the run
+        if done.returncode != 0 or "simulation interrupted" in text or "failed!" in text or "Error" in text:
+            raise FitError(f"{name}: ngspice failed; see {self.folder / (name + '.log')}")
+        return text
+
+
+# DECKS
+
+PORTS = {}
+
+
+def learn_ports(cells):
+    """Port lists of the cells, from their .subckt lines."""
+    import re
+    text = Path(cells).read_text()
+    for match in re.finditer(r"(?im)^\.subckt\s+(\S+)\s+([^\n]*(?:\n\+[^\n]*)*)", text):
+        PORTS[match[1].lower()] = match[2].replace("\n+", " ").split()
+
+
+def instance(name, cell, nets):
+    """An instance line with its nets in the cell's port order; a port missing from nets is an error."""
+    ports = PORTS.get(cell)
+    if ports is None:
+        raise FitError(f"the cells' netlist defines no {cell}")
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise FitError(f"{cell} has ports {', '.join(missing)} that the fit does not drive")
+    return f"{name} " + " ".join(nets[port] for port in ports) + f" {cell}"
+
+
+def pump(name, cell, up, upb, dn, dnb, enable, out, nsel=("high", "low")):
+    return instance(name, cell, {"vdd": "vdd", "vss": "0", "up": up, "upb": upb, "dn": dn, "dnb": dnb, "vbn": "vbn",
+                                 "en": enable, "out": out, "nsel[1]": nsel[0], "nsel[0]": nsel[1]})
+
+def ring_fixture(vctrl, band, pump_enable="0", pump_dn="0"):
+    """The vco loaded by its output buffer, divider, both pumps and C2, as in the ring bench."""
+    if band is None:
+        levels = ["{bit2*vdd}", "{bit1*vdd}", "{bit0*vdd}"]
+    else:
+        levels = [f"{{vdd*{(band >> bit) & 1}}}" for bit in (2, 1, 0)]
+    return "\n".join([
+        "vsup vdd 0 {vdd}",
+        f"vctl vctrl_src 0 {vctrl}",
+        "xrctl vctrl_src vctrl 0 rppd w=0.5e-6 l=2e-6 b=0 m=1",
+        "ven en_src 0 {vdd}",
+        "xren en_src en 0 rppd w=0.5e-6 l=2e-6 b=0 m=1",
+        *[f"vb{bit} b{bit}_src 0 {level}\nxrb{bit} b{bit}_src band{bit} 0 rppd w=0.5e-6 l=2e-6 b=0 m=1"
+          for bit, level in zip((2, 1, 0), levels)],
+        instance("xdut", "vco", {"vdd": "vdd", "vss": "0", "vctrl": "vctrl", "vbp": "vbp", "vbn": "vbn",
+                                 "band[2]": "band2", "band[1]": "band1", "band[0]": "band0", "en": "en",
+                                 "outp": "outp", "outn": "outn"}),
+        instance("xbuffer", "outbuf", {"vdd": "vdd", "vss": "0", "inp": "outp", "inn": "outn", "en": "en",
+                                       "en_bias": "en", "clk_out": "clk_out"}),
+        "xclk_load clk_out 0 cap_cmim w=11.5e-6 l=11.5e-6 m=1",
+        "vratio ratio_src 0 {vdd}",
+        "xrratio ratio_src ratio 0 rppd w=0.5e-6 l=2e-6 b=0 m=1",
+        instance("xdivider", "divider", {"vdd": "vdd", "vss": "0", "inp": "outp", "inn": "outn", "nsel[1]": "ratio",
+                                         "nsel[0]": "0", "en": "en", "rst": "0", "div": "div"}),
+        "xdiv_load div_load div vdd 0 sg13g2_buf_1",
+        "* C2 of loop_filter on vbp, and both pumps on vbn",
+        *[f"xc2{index} vbp 0 cap_cmim w=51.6e-6 l=51.6e-6 m=1" for index in range(4)],
+        f"vpen pen_src 0 {pump_enable}",
+        "xpenbuf pen pen_src vdd 0 sg13g2_buf_1",
+        f"vdnsrc dn_src 0 {pump_dn}",
+        "xdninv1 dnb dn_src vdd 0 sg13g2_inv_1",
+        "xdninv2 dn dnb vdd 0 sg13g2_inv_1",
+        "vupsrc up_src 0 0",
+        "xupinv1 upb up_src vdd 0 sg13g2_inv_1",
+        "xupinv2 up upb vdd 0 sg13g2_inv_1",
+        "vhigh high 0 {vdd}",
+        "vlow low 0 0",
+        pump("xinteg", "cp_integ", "up", "upb", "dn", "dnb", "0", "vctrl"),
+        pump("xprop", "cp_prop", "up", "upb", "dn", "dnb", "pen", "prop_out"),
+        "vcharge prop_out vbp 0",
+        ".ic v(outp)=0.9 v(outn)=0.7",
+    ])
+
+
+def tuning_body(corner, fractions, bands=8):
+    """Every band at every control point, one transient each, printed as tune B K F.
+
+    Bands and points run from fast to slow, so each stop time is set from the frequency
+    measured before it, with some margin.
+    """
+    lines = [ring_fixture("{vdd*frac}", None), ".param frac=0.42 bit2=0 bit1=0 bit0=0"]
+    control = [".control", "set num_threads=1", "let fband = 2.2e9", "let fcur = 2.2e9"]
+    for band in range(bands):
+        for point, fraction in enumerate(fractions):
+            control += [
+                f"alterparam frac = {fraction}",
+                f"alterparam bit2 = {(band >> 2) & 1}",
+                f"alterparam bit1 = {(band >> 1) & 1}",
+                f"alterparam bit0 = {band & 1}",
+                "reset",
+                "let tstep = 1 / (30 * fcur)",
+                "let tstop = 11 / (0.7 * fcur)",
+                "tran $&tstep $&tstop 0 $&tstep",
+                "let diff = v(outp) - v(outn)",
+                "meas tran ta when diff=0 rise=3",
+                "meas tran tb when diff=0 rise=8",
+                "let fcur = 5 / (tb - ta)",
+                f"echo tune {band} {point} $&fcur",
+            ]
+            if point == 0:
+                control.append("let fband = fcur")
+            control.append("destroy all")
+        control.append("let fcur = 0.95 * fband")
+    control += [".endc"]
+    return "\n".join(lines + control)
+
+
+def charge_body(pulse_at, width, stop):
+    """A dn pulse of the real cp_prop into vbp while the ring runs; waveforms for the phase shift."""
+    edge = 50e-12
+    dn = f"pwl(0 0 {pulse_at:.4e} 0 {pulse_at + edge:.4e} {{vdd}} {pulse_at + width:.4e} {{vdd}} {pulse_at + width + edge:.4e} 0)"
+    return "\n".join([
+        ring_fixture("{vdd*0.42}", KQ_BAND, pump_enable="{vdd}", pump_dn=dn),
+        ".control",
+        "set num_threads=1",
+        f"tran 20p {stop:.4e} 0 20p",
+        "wrdata charge.dat v(outp)-v(outn) v(vbp) i(vcharge)",
+        ".endc",
+    ])
+
+
+def bias_body(enable_at, stop):
+    """The vco and C2 from the disabled state; vbp's waveform after enable."""
+    body = ring_fixture("{vdd*0.42}", KQ_BAND)
+    body = body.replace("ven en_src 0 {vdd}", f"ven en_src 0 pwl(0 0 {enable_at:.4e} 0 {enable_at + 50e-12:.4e} {{vdd}})")
+    return "\n".join([
+        body.replace(".ic v(outp)=0.9 v(outn)=0.7", ""),
+        ".control",
+        "set num_threads=1",
+        f"tran 50p {stop:.4e} 0 50p",
+        "wrdata bias.dat v(vbp) v(en)",
+        ".endc",
+    ])
+
+
+def pump_body(fraction):
+    """Both pumps' up and dn currents into a node held at the control point, biased from the running vco's vbn,
+    at each ratio. Printed as pump NAME WAY RATIO AMPS."""
+    fixture = ring_fixture(f"{{vdd*{fraction}}}", KQ_BAND).split("\n")
+    lines = [line for line in fixture if not line.startswith(("xinteg", "xprop", "vcharge"))]
+    lines += [f"vhold held 0 {{vdd*{fraction}}}", "vsel1 sel1 0 0", "vsel0 sel0 0 0"]
+    for cell in ("integ", "prop"):
+        for way in ("up", "dn"):
+            on = ("high", "low", "low", "high") if way == "up" else ("low", "high", "high", "low")
+            lines.append(pump(f"x{cell}_{way}", f"cp_{cell}", *on, "high", f"{cell}_{way}_out", ("sel1", "sel0")))
+            lines.append(f"vm_{cell}_{way} {cell}_{way}_out held 0")
+    lines += [".control", "set num_threads=1", "op", "let vsup = v(vdd)", 'set supply = "$&vsup"']
+    for ratio, (bit1, bit0) in ((4, (0, 0)), (5, (0, 1)), (6, (1, 0))):
+        lines += [f"alter vsel1 dc = {'$supply' if bit1 else 0}", f"alter vsel0 dc = {'$supply' if bit0 else 0}", "op"]
+        for cell in ("integ", "prop"):
+            for way in ("up", "dn"):
+                lines.append(f"echo pump {cell} {way} {ratio} $&i(vm_{cell}_{way})")
+    lines += [".endc"]
+    return "\n".join(lines)
+
+
+# MEASUREMENTS
+
+def read_tuning(text, bands, points):
+    table = np.full((bands, points), np.nan)
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "tune":
+            try:
+                band, point, value = int(words[1]), int(words[2]), float(words[3])
+            except ValueError:
+                raise MeasureError(f"garbled tuning line: {line!r}") from None
+            if not (0 <= band < bands and 0 <= point < points):
+                raise MeasureError(f"tuning point outside the table: {line!r}")
+            table[band, point] = value
+    if np.isnan(table).any():
+        missing = np.argwhere(np.isnan(table))
+        raise MeasureError(f"{len(missing)} tuning points were not measured, first band {missing[0][0]} point {missing[0][1]}")
+    if (table <= 0).any():
+        raise MeasureError("a tuning frequency is not positive")
+    return table
+
+
+def read_pumps(text):
+    """{(pump, way, ratio): amps} from the pump lines; every pump, way and ratio must be there."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 5 and words[0] == "pump":
+            try:
+                found[words[1], words[2], int(words[3])] = float(words[4])
+            except ValueError:
+                raise MeasureError(f"garbled pump line: {line!r}") from None
+    missing = [f"{cell} {way} N = {ratio}" for cell in ("integ", "prop") for way in ("up", "dn") for ratio in (4, 5, 6)
+               if (cell, way, ratio) not in found]
+    if missing:
+        raise MeasureError(f"no pump current for {', '.join(missing)}")
+    return found
+
+
+def pump_currents(found, ratio):
+    """Mean magnitude of each pump at a ratio and the up excess, (I_up - I_dn) / I, of each.
+
+    The ammeter reads current from the pump into the held node: up must sink (negative), dn source.
+    """
+    result = {}
+    for cell in ("integ", "prop"):
+        up, dn = found[cell, "up", ratio], found[cell, "dn", ratio]
+        if not (up < 0 < dn):
+            raise MeasureError(f"{cell} pump at N = {ratio}: up must sink and dn source, got up {up:.3g} A and dn {dn:.3g} A")
+        result[cell] = (abs(up) + dn) / 2
+        result[cell + "_excess"] = (abs(up) - dn) / result[cell]
+    return result
+
+
+def phase_shift(time, diff, charge_current, pulse_at, settle_after):
+    """Ring phase shift (cycles, positive = lag) and the charge (C) that the pulse put into vbp.
+
+    The ring's rising crossings before the pulse give its period; the edges that come
+    settle_after past the pulse are compared with that line.
+    """
+    edges = crossings(time, diff, 0.0)
+    before = edges[(edges > pulse_at - 25e-9) & (edges < pulse_at - 1e-9)]
+    after = edges[edges > pulse_at + settle_after]
+    if before.size < 8 or after.size < 8:
+        raise MeasureError(f"too few ring edges around the pulse ({before.size} before, {after.size} after)")
+    index_before = np.nonzero(np.isin(edges, before))[0]
+    index_after = np.nonzero(np.isin(edges, after))[0]
+    slope, offset = np.polyfit(index_before, before, 1)
+    slope_after, _ = np.polyfit(index_after, after, 1)
+    if abs(slope_after - slope) > 0.01 * slope:
+        raise MeasureError(f"the ring's period moved from {slope:.4g} to {slope_after:.4g} s across the pulse")
+    lag = float(np.mean(after - (slope * index_after + offset))) / slope
+
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(charge_current, dtype=float)
+    quiet = (time > pulse_at - 20e-9) & (time < pulse_at - 1e-9)
+    during = (time >= pulse_at - 0.5e-9) & (time <= pulse_at + settle_after)
+    baseline = float(np.mean(current[quiet]))
+    charge = float(np.trapezoid(current[during] - baseline, time[during]))
+    if charge == 0:
+        raise MeasureError("the pulse put no charge into vbp")
+    return lag, charge
+
+
+def decay_time(time, value, start, stop):
+    """Time constant of an exponential relaxation from start to stop, from the 1/e point of its step."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError("too few points for a decay time")
+    t, v = time[inside], value[inside]
+    final = float(np.mean(v[-max(3, v.size // 20):]))
+    peak_index = int(np.argmax(np.abs(v - final)))
+    step = v[peak_index] - final
+    if abs(step) < 1e-4:
+        raise MeasureError("no step to relax")
+    level = final + step / np.e
+    after = slice(peak_index, None)
+    cross = crossings(t[after], v[after], level, "fall" if step > 0 else "rise")
+    if cross.size == 0:
+        raise MeasureError("the step does not relax to 1/e within the record")
+    return float(cross[0] - t[peak_index])
+
+
+def settling_time(time, value, start, fraction=SETTLE_FRACTION):
+    """Time from start until value stays within fraction of its step of its final value."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    after = time >= start
+    if np.count_nonzero(after) < 10:
+        raise MeasureError("too few points after the start")
+    t, v = time[after], value[after]
+    final = float(np.mean(v[-max(3, v.size // 50):]))
+    step = abs(v[0] - final)
+    if step < 1e-3:
+        raise MeasureError("no step to settle")
+    outside = np.nonzero(np.abs(v - final) > fraction * step)[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] >= v.size - max(3, v.size // 50):
+        raise MeasureError("the waveform has not settled by the end of the record")
+    return float(t[outside[-1] + 1] - start)
+
+
+# FITS
+
+def fit_corner(corner, folder, temps=(), minutes=10):
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = cells_netlist(folder)
+    learn_ports(cells)
+    runner = Runner(folder, corner, cells, minutes)
+    points = len(TUNING_FRACTIONS)
+    params = {"vdd": corner.vdd, "temp": corner.temp,
+              "window_lo": WINDOW[0] * corner.vdd, "window_hi": WINDOW[1] * corner.vdd, "c1": C1, "c2": C2}
+
+    tables = {}
+    for temp in [corner.temp, *temps]:
+        text = runner.run(f"tuning_{temp:g}", tuning_body(corner, TUNING_FRACTIONS), temp=temp)
+        tables[temp] = read_tuning(text, 8, points)
+
+    pulse_at, width, settle_after = 30e-9, 1e-9, 60e-9
+    runner.run("charge", charge_body(pulse_at, width, pulse_at + settle_after + 25e-9))
+    data = np.loadtxt(folder / "charge.dat")
+    lag, charge = phase_shift(data[:, 0], data[:, 1], data[:, 5], pulse_at, settle_after)
+    if lag <= 0 or charge <= 0:
+        raise FitError(f"charge into vbp of {charge:.3g} C gave a ring phase shift of {lag:.3g} cycles: "
+                       "the proportional path has the wrong sign")
+    params["kq_cycles_per_c"] = lag / charge
+    params["vbp_tau_s"] = decay_time(data[:, 0], data[:, 3], pulse_at + width, pulse_at + settle_after)
+
+    enable_at = 5e-9
+    runner.run("bias", bias_body(enable_at, 250e-9))
+    data = np.loadtxt(folder / "bias.dat")
+    params["bias_settle_s"] = settling_time(data[:, 0], data[:, 1], enable_at)
+
+    found = read_pumps(runner.run("pumps", pump_body(sum(WINDOW) / 2)))
+    for ratio in (4, 5, 6):
+        currents = pump_currents(found, ratio)
+        params[f"i_integral_n{ratio}"] = currents["integ"]
+        params[f"i_proportional_n{ratio}"] = currents["prop"]
+    params["pump_up_excess"] = pump_currents(found, 6)["integ_excess"]
+
+    hold = hold_figures(runner)
+    params.update(hold)
+    reset_delay, window = PFD_FIGURES.get(corner.name, PFD_FIGURES["typical"])
+    params.update({"pfd_reset_delay_s": reset_delay, "pfd_window_s": window, "div_delay_s": DIVIDER_DELAY_S,
+                   "div_freerun_period_s": DIVIDER_FREERUN_S})
+
+    result = {corner.temp: dict(params)}
+    for temp, table in tables.items():
+        if temp not in result:
+            result[temp] = dict(params, temp=temp)
+        for point, fraction in enumerate(TUNING_FRACTIONS):
+            result[temp][f"tune_v{point}"] = fraction * corner.vdd
+            for band in range(8):
+                result[temp][f"tune_f{band}_{point}"] = float(table[band, point])
+    return result, runner.cpu_s
+
+
+def hold_figures(runner):
+    """Droop and preset settling from the hold bench's own deck at this corner."""
+    deck = (ROOT / "benches" / "hold.sp").read_text().split("\n", 1)[1]
+    deck = deck.replace(".control", ".control\nset num_threads=1", 1).replace("\n.end\n", "\n")
+    text = runner.run("hold", deck)
+    figures = {}
+    for line in text.splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) == 3 and words[1] == "=":
+            try:
+                figures[words[0]] = float(words[2])
+            except ValueError:
+                continue
+    for name in ("droop_mv", "preset_settle_us", "wake_step_mv"):
+        if name not in figures:
+            raise FitError(f"the hold deck printed no {name}")
+    # the bench prints the droop as a magnitude; leakage pulls C1 towards ground
+    return {"droop_v_per_s": -figures["droop_mv"] * 1e-3 / 100e-6,
+            "preset_settle_s": figures["preset_settle_us"] * 1e-6,
+            "wake_step_v": -figures["wake_step_mv"] * 1e-3}
+
+
+ORDER = ["vdd", "temp", "window_lo", "window_hi", "c1", "c2", "kq_cycles_per_c", "vbp_tau_s", "bias_settle_s",
+         "preset_settle_s", "droop_v_per_s", "wake_step_v", "i_integral_n4", "i_integral_n5", "i_integral_n6",
+         "i_proportional_n4", "i_proportional_n5", "i_proportional_n6", "pump_up_excess", "pfd_reset_delay_s",
+         "pfd_window_s", "div_delay_s", "div_freerun_period_s"]
+
+
+def write_params(params, path, command):
+    lines = [f"# generated by {command}"]
+    for name in ORDER:
+        lines.append(f"{name} {params[name]:.6g}")
+    for name in sorted(key for key in params if key.startswith("tune_v")):
+        lines.append(f"{name} {params[name]:.6g}")
+    for name in sorted(key for key in params if key.startswith("tune_f")):
+        lines.append(f"{name} {params[name]:.6g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="allstow.fit")
+    parser.add_argument("--corner", help="corner of the limits (default: signoff's)")
+    parser.add_argument("--write", help="parameter file to write")
+    parser.add_argument("--folder", default="build/fit")
+    parser.add_argument("--temps", type=float, nargs="*", default=[], help="more temperatures for the tuning table")
+    arguments = parser.parse_args(argv)
+    corner = corner_from_environment() if not arguments.corner else corner_from_limits(arguments.corner)
+    if corner is None:
+        print("fit: no corner given and no SIGNOFF_ corner set", file=sys.stderr)
+        return 2
+    try:
+        results, cpu = fit_corner(corner, Path(arguments.folder).resolve() / corner.name, arguments.temps)
+    except (FitError, MeasureError, OSError, ValueError) as problem:
+        print(f"fit: {problem}", file=sys.stderr)
+        return 1
+    params = results[corner.temp]
+    if arguments.write:
+        write_params(params, arguments.write, f"make blocks CORNER={corner.name}")
+        for temp in arguments.temps:
+            write_params(results[temp], Path(arguments.write).with_suffix(f".{temp:g}C.txt"),
+                         f"allstow.fit at {corner.name} process and supply, {temp:g} C")
+    for name in ORDER:
+        print(f"{name} = {params[name]:.6g}")
+    print(f"fit_cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

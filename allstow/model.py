@@ -1,0 +1,281 @@
+"""The real-number model around the logic: block fits at the corner, then loop figures, cold start and relock."""
+
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from allstow import fit, sizing
+from allstow.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+REFERENCE_HZ = 133.33e6
+RATIOS = (4, 5, 6)
+NSEL = {4: 0, 5: 1, 6: 2}
+STEP_PS = 200.0
+DRIFT_TEMPS = (-40.0, 105.0)
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# PARAMETER FILES
+
+def read_params(path):
+    params = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        if len(words) != 2:
+            raise ModelError(f"{path}:{number}: expected 'name value', got {line!r}")
+        try:
+            params[words[0]] = float(words[1])
+        except ValueError:
+            raise ModelError(f"{path}:{number}: {words[1]!r} is not a number") from None
+    return params
+
+
+def tuning(params, band, volts):
+    """The ring's frequency in a band at vbp = volts, interpolated as the model does."""
+    points = sorted(int(key[6:]) for key in params if key.startswith("tune_v"))
+    if len(points) < 2:
+        raise ModelError("the parameters hold no tuning table")
+    v = np.array([params[f"tune_v{k}"] for k in points])
+    f = np.array([params[f"tune_f{band}_{k}"] for k in points])
+    k = int(np.clip(np.searchsorted(v, volts) - 1, 0, len(v) - 2))
+    return float(f[k] + (f[k + 1] - f[k]) * (volts - v[k]) / (v[k + 1] - v[k]))
+
+
+def kvco(params, band, volts):
+    return (tuning(params, band, volts + 1e-3) - tuning(params, band, volts - 1e-3)) / 2e-3
+
+
+# RUNS
+
+def build(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    models = sorted(str(path) for path in (ROOT / "model").glob("allstow_model_*.sv") if "_tb" not in path.name)
+    built = {}
+    for bench in ("allstow_model_tb", "allstow_model_step_tb"):
+        target = folder / f"{bench}.vvp"
+        extra = sources if bench == "allstow_model_tb" else []
+        command = ["iverilog", "-g2012", "-s", bench, "-o", str(target), *extra, *models,
+                   str(ROOT / "model" / "allstow_pll_model.sv"), str(ROOT / "model" / f"{bench}.sv")]
+        done = subprocess.run(command, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise ModelError(f"iverilog failed for {bench}:\n{done.stdout}{done.stderr}")
+        built[bench] = target
+    return built
+
+
+def parse_run(text):
+    """Figures, records and failures from the bench's output.
+
+    Lines are 'figure NAME VALUE', 'RECORD K VALUE', 'FAIL ...' and 'failures N'.
+    """
+    figures, records, failed, count = {}, {}, [], None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "figure":
+            if len(words) != 3:
+                raise ModelError(f"garbled figure line: {line!r}")
+            try:
+                figures.setdefault(words[1], []).append(float(words[2]))
+            except ValueError:
+                raise ModelError(f"garbled figure line: {line!r}") from None
+        elif words[0] == "FAIL" or words[0].startswith("FAIL"):
+            failed.append(line)
+        elif words[0] == "failures" and len(words) == 2:
+            count = int(words[1])
+        elif len(words) == 3 and words[0] in ("settled", "phase", "frequency", "frequency_back", "step"):
+            try:
+                index, value = int(words[1]), float(words[2])
+            except ValueError:
+                raise ModelError(f"garbled record line: {line!r}") from None
+            record = records.setdefault(words[0], [])
+            if index != len(record):
+                raise ModelError(f"record {words[0]} skips from {len(record)} to {index}")
+            record.append(value)
+    return figures, {name: np.array(values) for name, values in records.items()}, failed, count
+
+
+def run_bench(vvp, plusargs, folder, name):
+    log = folder / f"{name}.log"
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["vvp", "-n", str(vvp), *plusargs], capture_output=True, text=True, cwd=ROOT, timeout=600)
+    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log.write_text(done.stdout + done.stderr)
+    cpu = (ended.ru_utime - started.ru_utime) + (ended.ru_stime - started.ru_stime)
+    figures, records, failed, count = parse_run(done.stdout)
+    if count is None:
+        failed.append(f"{name}: the bench stopped before its end (exit {done.returncode}); see {log}")
+    return figures, records, failed, cpu
+
+
+# LOOP FIGURES
+
+def transfer(errors_s, step_s, period_s=1 / REFERENCE_HZ, baseline_s=0.0):
+    """-3 dB bandwidth (Hz) and peaking (dB) of the closed loop from its response to a reference phase step.
+
+    errors_s holds the phase error (divided minus reference) at each reference cycle from the
+    first one after a step of step_s (reference late). The output's step response is
+    1 + (error - baseline) / step, which must start near 0 and end near 1.
+    """
+    errors = np.asarray(errors_s, dtype=float)
+    if errors.ndim != 1 or errors.size < 50 or not np.all(np.isfinite(errors)):
+        raise MeasureError("the step response must be 50 or more finite samples")
+    if step_s == 0 or not math.isfinite(step_s):
+        raise MeasureError("the phase step must be a non-zero number")
+    response = 1.0 + (errors - baseline_s) / step_s
+    if abs(response[0]) > 0.5:
+        raise MeasureError(f"the response starts at {response[0]:.3g} of the step, not near 0: wrong sign or step")
+    if abs(np.mean(response[-10:]) - 1.0) > 0.1:
+        raise MeasureError(f"the response ends at {np.mean(response[-10:]):.3g} of the step, not settled near 1")
+    impulse = np.diff(np.concatenate(([0.0], response)))
+    frequency = np.logspace(4, math.log10(0.5 / period_s), 4000)
+    k = np.arange(impulse.size)
+    closed = np.abs(np.exp(-2j * np.pi * np.outer(frequency, k) * period_s) @ impulse)
+    closed /= closed[0]
+    below = np.nonzero(closed < 1 / math.sqrt(2))[0]
+    if below.size == 0:
+        raise MeasureError("the response does not fall 3 dB below the reference's Nyquist frequency")
+    i = below[0]
+    f0, f1, c0, c1 = frequency[i - 1], frequency[i], closed[i - 1], closed[i]
+    bandwidth = math.exp(math.log(f0) + (1 / math.sqrt(2) - c0) / (c1 - c0) * (math.log(f1) - math.log(f0)))
+    return bandwidth, max(0.0, 20 * math.log10(float(closed.max())))
+
+
+def analytic(params, band, ratio, vctrl):
+    """zeta and f_-3dB of the continuous-time loop with the fitted gains."""
+    rbias = params["vbp_tau_s"] / params["c2"]
+    kbias = params["kq_cycles_per_c"] / rbias
+    figures = sizing.report(params[f"i_integral_n{ratio}"], params[f"i_proportional_n{ratio}"],
+                            abs(kvco(params, band, vctrl)), kbias, rbias, params["c1"], params["c2"], ratio)
+    return figures["zeta"], figures["bw_mhz"]
+
+
+# TRANSISTOR LOOP COMPARISON
+
+def phase_step(params, band, nsel, vctrl, step_s, cycles, folder=None):
+    """Phase error (s) at each reference cycle after a reference phase step, from the loop bench's start state.
+
+    params is a parameter file, band and nsel the codes, vctrl the start voltage on C1; the
+    divider is realigned at a reference edge with the pumps on and vbp at its equilibrium, and
+    the reference comes step_s late from the first edge after that. The first value is the
+    error at the first divided edge after realignment.
+    """
+    folder = Path(folder or ROOT / "build" / "model" / "step")
+    built = build(folder)
+    plusargs = [f"+params={Path(params).resolve()}", f"+band={band}", f"+nsel={nsel}", f"+vctrl={vctrl}",
+                f"+step_ps={step_s * 1e12}", f"+cycles={cycles}"]
+    figures, records, failed, _ = run_bench(built["allstow_model_step_tb"], plusargs, folder, "phase_step")
+    if failed or "step" not in records or records["step"].size != cycles:
+        raise ModelError("the model's phase step did not run: " + "; ".join(failed))
+    return records["step"] * 1e-12
+
+
+# COMMAND BENCH
+
+def ratio_figures(built, params_path, params, ratio, folder, drift=None):
+    plusargs = [f"+params={params_path}", f"+ratio={ratio}", f"+step_ps={STEP_PS}"]
+    if drift:
+        plusargs.append(f"+drift={drift}")
+    return run_bench(built["allstow_model_tb"], plusargs, folder, f"n{ratio}" + ("_drift" if drift else ""))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="allstow.model")
+    parser.add_argument("--params", help="use this parameter file instead of fitting the blocks")
+    parser.add_argument("--no-drift", action="store_true", help="skip the temperature-drift relock")
+    parser.add_argument("--strict", action="store_true", help="exit non-zero on any failed check of the bench")
+    arguments = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/model/run")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.process_time()
+    problems = []
+
+    try:
+        fit_cpu = 0.0
+        drift_files = {}
+        if arguments.params:
+            params_path = Path(arguments.params).resolve()
+        else:
+            corner = fit.corner_from_environment()
+            if corner is None:
+                raise ModelError("no corner: run under signoff or give --params")
+            temps = [] if arguments.no_drift else [temp for temp in DRIFT_TEMPS if temp != corner.temp]
+            results, fit_cpu = fit.fit_corner(corner, folder / "fit", temps)
+            params_path = folder / f"{corner.name}.txt"
+            fit.write_params(results[corner.temp], params_path, f"allstow.model at {corner.name}")
+            for temp, values in results.items():
+                path = folder / f"{corner.name}_{temp:g}C.txt"
+                fit.write_params(values, path, f"allstow.model at {corner.name} process and supply, {temp:g} C")
+                drift_files[temp] = path
+        params = read_params(params_path)
+        built = build(folder / "vvp")
+        sim_cpu = 0.0
+        lines = []
+        for ratio in RATIOS:
+            figures, records, failed, cpu = ratio_figures(built, params_path, params, ratio, folder)
+            sim_cpu += cpu
+            problems += [f"N = {ratio}: {line}" for line in failed]
+            for name in ("coldstart_us", "band", "vctrl_v"):
+                if name not in figures:
+                    raise ModelError(f"N = {ratio}: the bench printed no {name}; " + "; ".join(failed))
+            band = int(figures["band"][0])
+            vctrl = figures["vctrl_v"][0]
+            lines.append(f"coldstart_us = {figures['coldstart_us'][0]:.4g}")
+            if "phase" in records and "settled" in records:
+                baseline = float(np.mean(records["settled"])) * 1e-12
+                bandwidth, peaking = transfer(records["phase"] * 1e-12, STEP_PS * 1e-12, baseline_s=baseline)
+                lines.append(f"bw_mhz = {bandwidth / 1e6:.4g}")
+                lines.append(f"peaking_db = {peaking:.3g}")
+            zeta, f3db = analytic(params, band, ratio, vctrl)
+            lines.append(f"band_n{ratio} = {band}")
+            lines.append(f"vctrl_n{ratio}_v = {vctrl:.4g}")
+            lines.append(f"zeta_analytic_n{ratio} = {zeta:.3g}")
+            lines.append(f"bw_analytic_n{ratio}_mhz = {f3db:.4g}")
+            for name in ("relock_us", "relock_short_us", "static_offset_ps"):
+                if name in figures:
+                    lines.append(f"{name} = {figures[name][0]:.4g}")
+
+            if drift_files and not arguments.no_drift:
+                for cold, hot in ((DRIFT_TEMPS[0], DRIFT_TEMPS[1]), (DRIFT_TEMPS[1], DRIFT_TEMPS[0])):
+                    figures, _, failed, cpu = run_bench(
+                        built["allstow_model_tb"],
+                        [f"+params={drift_files[cold]}", f"+drift={drift_files[hot]}", f"+ratio={ratio}",
+                         f"+step_ps={STEP_PS}"], folder, f"drift_n{ratio}_{cold:g}_to_{hot:g}")
+                    sim_cpu += cpu
+                    if "drift_relock_us" not in figures or figures["drift_relock_us"][0] <= 0:
+                        raise ModelError(f"N = {ratio}, {cold:g} C to {hot:g} C: no lock within 20 us of the wake; "
+                                         + "; ".join(failed))
+                    lines.append(f"drift_relock_us = {figures['drift_relock_us'][0]:.4g}")
+                    problems += [f"N = {ratio}, {cold:g} C to {hot:g} C: {line}" for line in failed]
+    except (ModelError, MeasureError, fit.FitError, OSError, ValueError, subprocess.TimeoutExpired) as problem:
+        print(f"model: {problem}", file=sys.stderr)
+        return 1
+
+    for line in lines:
+        print(line)
+    cpu = time.process_time() - started + fit_cpu + sim_cpu
+    print(f"fit_cpu_s = {fit_cpu:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
+    for problem in problems:
+        print(f"model: {problem}", file=sys.stderr)
+    return 1 if problems and arguments.strict else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
