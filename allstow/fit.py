@@ -408,11 +408,11 @@ def settling_time(time, value, start, fraction=SETTLE_FRACTION):
     step = abs(v[0] - final)
     if step < 1e-3:
         raise MeasureError("no step to settle")
+    if np.ptp(v[-max(3, v.size // 10):]) > fraction * step:
+        raise MeasureError("the waveform has not settled by the end of the record")
     outside = np.nonzero(np.abs(v - final) > fraction * step)[0]
     if outside.size == 0:
         return 0.0
-    if outside[-1] >= v.size - max(3, v.size // 50):
-        raise MeasureError("the waveform has not settled by the end of the record")
     return float(t[outside[-1] + 1] - start)
 
 

@@ -1,0 +1,102 @@
+import numpy as np
+import pytest
+
+from allstow.fit import decay_time, phase_shift, pump_currents, read_pumps, read_tuning, settling_time
+from allstow.measure import MeasureError
+
+F0 = 800e6
+
+
+def ring(lag_cycles, charge, pulse_at=30e-9, width=1e-9, stop=120e-9, step=10e-12):
+    """A ring whose phase falls behind by lag_cycles across a current pulse of the given charge."""
+    t = np.arange(0, stop, step)
+    ramp = np.clip((t - pulse_at) / 10e-9, 0, 1)
+    diff = np.sin(2 * np.pi * (F0 * t - lag_cycles * ramp))
+    current = np.where((t >= pulse_at) & (t < pulse_at + width), charge / width, 0.0) + 1e-9
+    return t, diff, current
+
+
+# PHASE SHIFT FOR A CHARGE
+
+def test_phase_shift_known_answer():
+    t, diff, current = ring(0.1, 200e-15)
+    lag, charge = phase_shift(t, diff, current, 30e-9, 60e-9)
+    assert lag == pytest.approx(0.1, rel=0.02)
+    assert charge == pytest.approx(200e-15, rel=0.02)
+
+
+def test_phase_lead_is_negative():
+    t, diff, current = ring(-0.05, 100e-15)
+    lag, _ = phase_shift(t, diff, current, 30e-9, 60e-9)
+    assert lag == pytest.approx(-0.05, rel=0.02)
+
+
+def test_phase_shift_without_edges_fails():
+    t = np.arange(0, 120e-9, 10e-12)
+    with pytest.raises(MeasureError):
+        phase_shift(t, np.zeros_like(t) - 1, np.zeros_like(t), 30e-9, 60e-9)
+
+
+# RELAXATION AND SETTLING
+
+def test_decay_time_known_answer():
+    t = np.arange(0, 100e-9, 20e-12)
+    v = 0.5 + np.where(t > 31e-9, 0.012 * np.exp(-(t - 31e-9) / 7.5e-9), 0.0)
+    assert decay_time(t, v, 31e-9, 90e-9) == pytest.approx(7.5e-9, rel=0.02)
+    # a downward step relaxes with the same constant
+    assert decay_time(t, 1 - v, 31e-9, 90e-9) == pytest.approx(7.5e-9, rel=0.02)
+
+
+def test_settling_time_known_answer():
+    t = np.arange(0, 400e-9, 50e-12)
+    v = np.where(t < 5e-9, 1.2, 0.5 + 0.7 * np.exp(-(t - 5e-9) / 20e-9))
+    assert settling_time(t, v, 5e-9) == pytest.approx(20e-9 * np.log(100), rel=0.03)
+    # rising the other way
+    assert settling_time(t, 1.7 - v, 5e-9) == pytest.approx(20e-9 * np.log(100), rel=0.03)
+
+
+def test_settling_time_unsettled_fails():
+    t = np.arange(0, 100e-9, 50e-12)
+    with pytest.raises(MeasureError):
+        settling_time(t, 1.2 - t * 5e6, 5e-9)
+
+
+# TABLES FROM THE LOGS
+
+def test_read_tuning():
+    text = "\n".join(f"tune {b} {k} {1e9 - b * 1e8 - k * 1e7:.6e}" for b in range(2) for k in range(3))
+    table = read_tuning(text, 2, 3)
+    assert table[1, 2] == pytest.approx(0.88e9)
+
+
+@pytest.mark.parametrize("text", ["tune 0 0 1e9\n", "tune 0 0 x\n", "tune 0 0 1e9\ntune 0 1 -1\n"])
+def test_read_tuning_garbled_or_missing_fails(text):
+    with pytest.raises(MeasureError):
+        read_tuning(text, 1, 2)
+
+
+def pump_log(up_sign=-1):
+    lines = []
+    for ratio in (4, 5, 6):
+        for cell, unit in (("integ", 1.3e-6), ("prop", 28e-6)):
+            lines.append(f"pump {cell} up {ratio} {up_sign * ratio * unit * 1.02:.6e}")
+            lines.append(f"pump {cell} dn {ratio} {ratio * unit * 0.98:.6e}")
+    return "\n".join(lines)
+
+
+def test_pump_currents_known_answer():
+    found = read_pumps(pump_log())
+    currents = pump_currents(found, 5)
+    assert currents["integ"] == pytest.approx(6.5e-6, rel=1e-4)
+    assert currents["prop"] == pytest.approx(140e-6, rel=1e-4)
+    assert currents["integ_excess"] == pytest.approx(0.04, rel=1e-3)
+
+
+def test_pump_wrong_sign_fails():
+    with pytest.raises(MeasureError):
+        pump_currents(read_pumps(pump_log(up_sign=1)), 4)
+
+
+def test_pump_missing_ratio_fails():
+    with pytest.raises(MeasureError):
+        read_pumps("\n".join(line for line in pump_log().splitlines() if " 6 " not in line))

@@ -1,0 +1,104 @@
+import math
+
+import numpy as np
+import pytest
+
+from allstow.measure import MeasureError
+from allstow.model import ModelError, parse_run, read_params, transfer, tuning
+
+PERIOD = 1 / 133.33e6
+STEP = 200e-12
+
+
+def errors_from(response, baseline=0.0):
+    return (np.asarray(response) - 1.0) * STEP + baseline
+
+
+def first_order(bandwidth, cycles=600):
+    t = np.arange(cycles) * PERIOD
+    return 1 - np.exp(-2 * np.pi * bandwidth * t)
+
+
+def second_order(fn, zeta, cycles=800):
+    t = np.arange(cycles) * PERIOD
+    wn = 2 * np.pi * fn
+    wd = wn * math.sqrt(1 - zeta**2)
+    return 1 - np.exp(-zeta * wn * t) / math.sqrt(1 - zeta**2) * np.sin(wd * t + math.acos(zeta))
+
+
+# TRANSFER FROM THE STEP RESPONSE
+
+def test_first_order_bandwidth():
+    bandwidth, peaking = transfer(errors_from(first_order(5e6)), STEP)
+    assert bandwidth == pytest.approx(5e6, rel=0.05)
+    assert peaking < 0.05
+
+
+def test_second_order_peaking_and_bandwidth():
+    bandwidth, peaking = transfer(errors_from(second_order(3e6, 0.5)), STEP)
+    assert peaking == pytest.approx(1.25, abs=0.1)
+    assert bandwidth == pytest.approx(1.272 * 3e6, rel=0.05)
+
+
+def test_baseline_is_removed():
+    bandwidth, _ = transfer(errors_from(first_order(6e6), baseline=30e-12), STEP, baseline_s=30e-12)
+    assert bandwidth == pytest.approx(6e6, rel=0.05)
+
+
+def test_wrong_sign_fails():
+    with pytest.raises(MeasureError):
+        transfer(-errors_from(first_order(5e6)), STEP)
+
+
+def test_unsettled_fails():
+    with pytest.raises(MeasureError):
+        transfer(errors_from(first_order(5e6, cycles=60) * 0.5), STEP)
+
+
+@pytest.mark.parametrize("bad", [np.full(10, -STEP), np.array([np.nan] * 100)])
+def test_garbled_response_fails(bad):
+    with pytest.raises(MeasureError):
+        transfer(bad, STEP)
+
+
+# BENCH OUTPUT
+
+def test_parse_run_reads_figures_and_records():
+    text = "figure coldstart_us 7.2\nphase 0 -200.0\nphase 1 -150.5\nFAIL 10 ns: late\nfailures 1\n"
+    figures, records, failed, count = parse_run(text)
+    assert figures["coldstart_us"] == [7.2]
+    assert list(records["phase"]) == [-200.0, -150.5]
+    assert failed == ["FAIL 10 ns: late"]
+    assert count == 1
+
+
+@pytest.mark.parametrize("text", ["figure coldstart_us x\n", "figure coldstart_us\n", "phase 0 1\nphase 2 3\n",
+                                  "phase 0 abc\n"])
+def test_parse_run_garbled_fails(text):
+    with pytest.raises(ModelError):
+        parse_run(text)
+
+
+def test_no_end_line_reads_as_unfinished():
+    assert parse_run("figure band 3\n")[3] is None
+
+
+# PARAMETERS
+
+def test_params_and_tuning(tmp_path):
+    path = tmp_path / "p.txt"
+    path.write_text("# generated\ntune_v0 0.4\ntune_v1 0.6\ntune_f2_0 1.0e9\ntune_f2_1 0.6e9\n")
+    params = read_params(path)
+    assert tuning(params, 2, 0.5) == pytest.approx(0.8e9)
+    # beyond the table the end segment is extended, as in the model
+    assert tuning(params, 2, 0.7) == pytest.approx(0.4e9)
+
+
+def test_params_garbled_fails(tmp_path):
+    path = tmp_path / "p.txt"
+    path.write_text("tune_v0 0.4 extra\n")
+    with pytest.raises(ModelError):
+        read_params(path)
+    path.write_text("tune_v0 zero\n")
+    with pytest.raises(ModelError):
+        read_params(path)
