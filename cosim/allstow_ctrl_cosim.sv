@@ -1,12 +1,23 @@
 // Single-vector wrapper of allstow_ctrl for d_cosim, whose port order Verilator would otherwise choose.
 `timescale 1ns / 1ps
 
-module allstow_ctrl_cosim (
+// Integer parameters, so that Verilator's -G values need no width.
+module allstow_ctrl_cosim #(
+    parameter int BIAS_CYCLES = 67,
+    parameter int RESET_BAND  = 4,
+    parameter int RESET_NSEL  = 2,
+    parameter int BENCH_START = 0
+) (
     input  logic [16:0] din,
     output logic [24:0] dout
 );
 
-  allstow_ctrl u_ctrl (
+  allstow_ctrl #(
+      .BIAS_CYCLES(BIAS_CYCLES),
+      .RESET_BAND (3'(RESET_BAND)),
+      .RESET_NSEL (2'(RESET_NSEL)),
+      .BENCH_START(BENCH_START != 0)
+  ) u_ctrl (
       .clk_ref  (din[16]),
       .rst_n    (din[15]),
       .sleep    (din[14]),

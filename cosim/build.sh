@@ -6,7 +6,7 @@ out="$root/build/cosim"
 sources="$root/rtl/allstow_sync.sv $root/rtl/allstow_clock_gate.sv $root/rtl/allstow_div_counter.sv
  $root/rtl/allstow_lock_detect.sv $root/rtl/allstow_ctrl.sv $root/cosim/allstow_ctrl_cosim.sv"
 
-# Reset values of the fast build, for the transistor loop
+# Bench start of the transistor loop: band and ratio, ratio as nsel (2 is N = 6)
 fast_band=${ALLSTOW_FAST_BAND:-3}
 fast_nsel=${ALLSTOW_FAST_NSEL:-2}
 
@@ -30,5 +30,4 @@ build() {
 }
 
 build allstow_ctrl
-build allstow_ctrl_fast -DALLSTOW_RESET_OVERRIDE=1 -DALLSTOW_BIAS_CYCLES=2 \
-  -DALLSTOW_RESET_BAND="$fast_band" -DALLSTOW_RESET_NSEL="$fast_nsel"
+build allstow_ctrl_fast -GBENCH_START=1 -GBIAS_CYCLES=2 -GRESET_BAND="$fast_band" -GRESET_NSEL="$fast_nsel"

@@ -1,30 +1,14 @@
 // Control logic of the Allstow PLL, clocked by the reference.
 `timescale 1ns / 1ps
 
-// Build-time defaults, so that a cosim object can start in band override
-// straight out of reset with a short bias wait.
-`ifndef ALLSTOW_BIAS_CYCLES
-`define ALLSTOW_BIAS_CYCLES 67
-`endif
-`ifndef ALLSTOW_WAKE_CYCLES
-`define ALLSTOW_WAKE_CYCLES 27
-`endif
-`ifndef ALLSTOW_RESET_OVERRIDE
-`define ALLSTOW_RESET_OVERRIDE 0
-`endif
-`ifndef ALLSTOW_RESET_BAND
-`define ALLSTOW_RESET_BAND 4
-`endif
-`ifndef ALLSTOW_RESET_NSEL
-`define ALLSTOW_RESET_NSEL 2
-`endif
-
 module allstow_ctrl #(
-    parameter int         BIAS_CYCLES    = `ALLSTOW_BIAS_CYCLES,     // cold start, 0.5 us
-    parameter int         WAKE_CYCLES    = `ALLSTOW_WAKE_CYCLES,     // wake, 0.2 us
-    parameter bit         RESET_OVERRIDE = `ALLSTOW_RESET_OVERRIDE,
-    parameter logic [2:0] RESET_BAND     = `ALLSTOW_RESET_BAND,
-    parameter logic [1:0] RESET_NSEL     = `ALLSTOW_RESET_NSEL
+    parameter int         BIAS_CYCLES  = 67,    // cold start, 0.5 us, covers vbp on C2
+    parameter int         WAKE_CYCLES  = 27,    // wake, 0.2 us at least
+    parameter int         EDGE_CYCLES  = 48,    // preset step to a window edge, 0.36 us
+    parameter int         RING_MAX_MHZ = 2700,  // count ceiling, fast ring at V_lo
+    parameter logic [2:0] RESET_BAND   = 3'd4,
+    parameter logic [1:0] RESET_NSEL   = 2'd2,
+    parameter bit         BENCH_START  = 1'b0
 ) (
     input  logic       clk_ref,
     input  logic       rst_n,
@@ -54,7 +38,13 @@ module allstow_ctrl #(
   localparam int COUNT_CYCLES = 256;
   localparam int LOCK_TIMEOUT_CYCLES = 533;  // 4 us
   localparam int RELOCK_TIMEOUT_CYCLES = 267;  // 2 us
-  localparam logic [9:0] TARGET = 10'd256;
+  localparam int COUNT_WIDTH = 11;
+  localparam logic [COUNT_WIDTH-1:0] TARGET = 11'd256;
+
+  // Counts over 256 reference cycles of 7.5 ns at the ring's highest frequency.
+  localparam int CEILING_N4 = 256 * RING_MAX_MHZ * 3 / (400 * 4);
+  localparam int CEILING_N5 = 256 * RING_MAX_MHZ * 3 / (400 * 5);
+  localparam int CEILING_N6 = 256 * RING_MAX_MHZ * 3 / (400 * 6);
 
   localparam logic [2:0] ADDR_CTRL = 3'd0;
   localparam logic [2:0] ADDR_BAND = 3'd1;
@@ -75,10 +65,11 @@ module allstow_ctrl #(
     ST_CLOSE     = 4'd5,
     ST_RUN       = 4'd6,
     ST_FAIL      = 4'd7,
-    ST_PUMPS_OFF = 4'd8,
-    ST_HOLD      = 4'd9,
-    ST_STANDBY   = 4'd10,
-    ST_WAKE      = 4'd11
+    ST_STOP      = 4'd8,
+    ST_PUMPS_OFF = 4'd9,
+    ST_HOLD      = 4'd10,
+    ST_STANDBY   = 4'd11,
+    ST_WAKE      = 4'd12
   } state_t;
 
   typedef enum logic [1:0] {
@@ -113,11 +104,11 @@ module allstow_ctrl #(
   // CLOCK GATE
   // In standby only the two synchronisers above see clk_ref. A register
   // write opens the gate for its own cycle.
-  logic   clk_gated;
-  logic   clock_enable;
-  logic   asleep;
-  logic   ctrl_standby;
-  logic   standby_request;
+  logic clk_gated;
+  logic clock_enable;
+  logic asleep;
+  logic ctrl_standby;
+  logic standby_request;
 
   assign standby_request = sleep_synced | ctrl_standby;
   assign clock_enable = !asleep || reg_we || !standby_request;
@@ -129,20 +120,20 @@ module allstow_ctrl #(
   );
 
   // REGISTERS
-  logic [1:0] ctrl_nsel;
-  logic       ctrl_override;
-  logic [2:0] override_band;
-  logic       lost_sticky;
-  logic [9:0] last_count;
-  logic [1:0] write_nsel;
-  logic       write_ctrl;
-  logic       restart_write;
-  logic       ratio_write;
-  logic       detector_lock;
-  logic       detector_lost;
-  logic       cal_done;
-  logic       cal_failed;
-  state_t     state;
+  logic [1:0]             ctrl_nsel;
+  logic                   ctrl_override;
+  logic [2:0]             override_band;
+  logic                   lost_sticky;
+  logic [COUNT_WIDTH-1:0] last_count;
+  logic [1:0]             write_nsel;
+  logic                   write_ctrl;
+  logic                   restart_write;
+  logic                   ratio_write;
+  logic                   detector_lock;
+  logic                   detector_lost;
+  logic                   cal_done;
+  logic                   cal_failed;
+  state_t                 state;
 
   // RATIO 3 is not a divider setting and is stored as N = 6.
   assign write_nsel = (reg_wdata[1:0] == 2'b11) ? 2'b10 : reg_wdata[1:0];
@@ -154,7 +145,7 @@ module allstow_ctrl #(
     if (!rst_sync_n) begin
       ctrl_nsel     <= RESET_NSEL;
       ctrl_standby  <= 1'b0;
-      ctrl_override <= RESET_OVERRIDE;
+      ctrl_override <= BENCH_START;
       override_band <= RESET_BAND;
     end else if (reg_we) begin
       case (reg_addr)
@@ -176,11 +167,15 @@ module allstow_ctrl #(
     else if (reg_we && reg_addr == ADDR_STATUS && reg_wdata[1]) lost_sticky <= 1'b0;
   end
 
+  // The count register saturates, since the fast ring in band 0 can count
+  // past 1023 at N = 4.
+  logic [9:0] count_read;
   logic [7:0] count_low;
   logic [1:0] count_high;
 
-  assign count_low = last_count[7:0];
-  assign count_high = last_count[9:8];
+  assign count_read = last_count[10] ? 10'h3FF : last_count[9:0];
+  assign count_low = count_read[7:0];
+  assign count_high = count_read[9:8];
 
   always_comb begin
     case (reg_addr)
@@ -194,10 +189,10 @@ module allstow_ctrl #(
   end
 
   // DIVIDED CLOCK COUNT
-  logic [9:0] div_count;
+  logic [COUNT_WIDTH-1:0] div_count;
 
   allstow_div_counter #(
-      .WIDTH(10)
+      .WIDTH(COUNT_WIDTH)
   ) u_div_counter (
       .div_clk(div_clk),
       .clk    (clk_gated),
@@ -206,7 +201,9 @@ module allstow_ctrl #(
   );
 
   // LOCK DETECTOR
-  allstow_lock_detect u_lock_detect (
+  allstow_lock_detect #(
+      .WIDTH(COUNT_WIDTH)
+  ) u_lock_detect (
       .clk      (clk_gated),
       .rst_n    (rst_sync_n),
       .active   (en_pump),
@@ -217,45 +214,63 @@ module allstow_ctrl #(
   );
 
   // SEQUENCER
-  phase_t     phase;
-  logic [9:0] timer;
-  logic       mode_override;
-  logic       from_wake;
-  logic       deadline_active;
-  logic       band_valid;
-  logic [2:0] search_code;
-  logic [1:0] bit_index;
-  logic [1:0] level;
-  logic [9:0] count_start;
-  logic [9:0] measured;
-  logic       above_valid;
-  logic [2:0] above_code;
-  logic [9:0] above_count;
-  logic       below_valid;
-  logic [2:0] below_code;
-  logic [9:0] below_count;
+  phase_t                 phase;
+  logic [9:0]             timer;
+  logic                   mode_override;
+  logic                   skip_preset;
+  logic                   from_wake;
+  logic                   deadline_active;
+  logic                   relock_deadline;
+  logic                   band_valid;
+  logic                   stop_to_standby;
+  logic [2:0]             search_code;
+  logic [1:0]             bit_index;
+  logic [1:0]             level;
+  logic [COUNT_WIDTH-1:0] count_start;
+  logic [COUNT_WIDTH-1:0] measured;
+  logic                   above_valid;
+  logic [2:0]             above_code;
+  logic [COUNT_WIDTH-1:0] above_count;
+  logic                   below_valid;
+  logic [2:0]             below_code;
+  logic [COUNT_WIDTH-1:0] below_count;
 
-  logic       in_standby_entry;
-  logic       enter_standby;
-  logic       start;
-  logic       measured_above;
-  logic       edge_ok;
-  logic [2:0] trial_bit;
-  logic [2:0] next_trial_bit;
-  logic [2:0] nearer_code;
+  logic                   standby_path;
+  logic                   enter_standby;
+  logic                   leave_request;
+  logic                   start_now;
+  logic                   measured_above;
+  logic                   over_ceiling;
+  logic                   edge_ok;
+  logic [2:0]             trial_bit;
+  logic [2:0]             next_trial_bit;
+  logic [2:0]             nearer_code;
+  logic [COUNT_WIDTH-1:0] ceiling;
 
-  assign in_standby_entry = (state == ST_PUMPS_OFF) || (state == ST_HOLD) || (state == ST_STANDBY);
-  assign enter_standby = standby_request && !in_standby_entry;
+  // Standby entry and a stop already heading there ignore a second request.
+  assign standby_path = (state == ST_PUMPS_OFF) || (state == ST_HOLD) || (state == ST_STANDBY) ||
+      (state == ST_STOP && stop_to_standby);
+  assign enter_standby = standby_request && !standby_path;
+  assign leave_request = (restart_write || ratio_write) && !standby_path && state != ST_STOP;
 
   always_comb begin
-    start = 1'b0;
-    if (!in_standby_entry && (restart_write || ratio_write)) start = 1'b1;
-    if (state == ST_RESET) start = 1'b1;
-    if (state == ST_RUN && deadline_active && timer == '0 && from_wake) start = 1'b1;
-    if (state == ST_STANDBY && !standby_request && (!band_valid || ratio_write)) start = 1'b1;
+    start_now = 1'b0;
+    if (state == ST_RESET) start_now = 1'b1;
+    if (state == ST_STOP && !stop_to_standby) start_now = 1'b1;
+    if (state == ST_RUN && deadline_active && relock_deadline && timer == '0 && !detector_lock) start_now = 1'b1;
+    if (state == ST_STANDBY && !standby_request && !band_valid) start_now = 1'b1;
+  end
+
+  always_comb begin
+    case (ctrl_nsel)
+      2'd0:    ceiling = COUNT_WIDTH'(CEILING_N4);
+      2'd1:    ceiling = COUNT_WIDTH'(CEILING_N5);
+      default: ceiling = COUNT_WIDTH'(CEILING_N6);
+    endcase
   end
 
   assign measured_above = measured > TARGET;
+  assign over_ceiling = measured > ceiling;
   assign edge_ok = (level == LEVEL_LOW) ? (measured >= TARGET) : (measured <= TARGET);
   assign trial_bit = 3'b001 << bit_index;
   assign next_trial_bit = trial_bit >> 1;
@@ -266,10 +281,13 @@ module allstow_ctrl #(
       state           <= ST_RESET;
       phase           <= PH_SAR;
       timer           <= '0;
-      mode_override   <= RESET_OVERRIDE;
+      mode_override   <= BENCH_START;
+      skip_preset     <= BENCH_START;
       from_wake       <= 1'b0;
       deadline_active <= 1'b0;
+      relock_deadline <= 1'b0;
       band_valid      <= 1'b0;
+      stop_to_standby <= 1'b0;
       asleep          <= 1'b0;
       search_code     <= 3'b100;
       bit_index       <= 2'd2;
@@ -286,19 +304,23 @@ module allstow_ctrl #(
       cal_done        <= 1'b0;
       cal_failed      <= 1'b0;
     end else if (enter_standby) begin
-      // Standby keeps the band only when it is entered in lock.
-      state  <= ST_PUMPS_OFF;
-      asleep <= 1'b0;
-      if (state == ST_RUN) band_valid <= detector_lock;
-      else if (state != ST_WAKE && state != ST_CLOSE) band_valid <= 1'b0;
-      if (ratio_write) band_valid <= 1'b0;
-    end else if (start) begin
+      // The band is kept for the wake only when standby starts in lock.
+      state           <= ST_STOP;
+      stop_to_standby <= 1'b1;
+      asleep          <= 1'b0;
+      band_valid      <= (state == ST_RUN) && detector_lock && !detector_lost && !restart_write && !ratio_write;
+    end else if (leave_request) begin
+      state           <= ST_STOP;
+      stop_to_standby <= 1'b0;
+    end else if (start_now) begin
       state           <= ST_BIAS;
       timer           <= 10'(BIAS_CYCLES - 1);
       asleep          <= 1'b0;
-      mode_override   <= write_ctrl ? reg_wdata[3] : ctrl_override;
+      mode_override   <= (state == ST_RESET) ? mode_override : ctrl_override;
+      skip_preset     <= (state == ST_RESET) && skip_preset;
       from_wake       <= 1'b0;
       deadline_active <= 1'b0;
+      relock_deadline <= 1'b0;
       band_valid      <= 1'b0;
       phase           <= PH_SAR;
       search_code     <= 3'b100;
@@ -309,7 +331,7 @@ module allstow_ctrl #(
       cal_done        <= 1'b0;
       cal_failed      <= 1'b0;
     end else begin
-      if (in_standby_entry && ratio_write) band_valid <= 1'b0;
+      if (standby_path && (ratio_write || restart_write)) band_valid <= 1'b0;
 
       case (state)
         ST_BIAS: begin
@@ -344,88 +366,105 @@ module allstow_ctrl #(
         end
 
         ST_DECIDE: begin
-          case (phase)
-            PH_SAR, PH_EXTRA: begin
-              if (measured_above) begin
-                above_valid <= 1'b1;
-                above_code  <= search_code;
-                above_count <= measured;
-              end else begin
-                below_valid <= 1'b1;
-                below_code  <= search_code;
-                below_count <= measured;
+          if (over_ceiling) begin
+            // No band can count this fast, so the divider is not following the ring.
+            level      <= LEVEL_MID;
+            cal_failed <= 1'b1;
+            state      <= ST_FAIL;
+          end else begin
+            case (phase)
+              PH_SAR, PH_EXTRA: begin
+                if (measured_above) begin
+                  above_valid <= 1'b1;
+                  above_code  <= search_code;
+                  above_count <= measured;
+                end else begin
+                  below_valid <= 1'b1;
+                  below_code  <= search_code;
+                  below_count <= measured;
+                end
+
+                // A bit is kept when the count is still above target.
+                if (phase == PH_SAR && bit_index != 2'd0) begin
+                  search_code <= (measured_above ? search_code : (search_code & ~trial_bit)) | next_trial_bit;
+                  bit_index   <= bit_index - 1'b1;
+                  state       <= ST_SETTLE;
+                  timer       <= 10'(SETTLE_CYCLES - 1);
+                end else begin
+                  phase <= PH_PICK;
+                end
               end
 
-              // A bit is kept when the count is still above target.
-              if (phase == PH_SAR && bit_index != 2'd0) begin
-                search_code <= (measured_above ? search_code : (search_code & ~trial_bit)) | next_trial_bit;
-                bit_index   <= bit_index - 1'b1;
-                state       <= ST_SETTLE;
-                timer       <= 10'(SETTLE_CYCLES - 1);
-              end else begin
-                phase <= PH_PICK;
+              PH_PICK: begin
+                // The search only leaves code 0 untested, so the fourth count
+                // is taken there when the pair is still open.
+                if (above_valid && below_valid) begin
+                  search_code <= nearer_code;
+                  cal_done    <= 1'b1;
+                  state       <= ST_CLOSE;
+                end else if (!above_valid && below_code != 3'd0) begin
+                  search_code <= 3'd0;
+                  phase       <= PH_EXTRA;
+                  state       <= ST_SETTLE;
+                  timer       <= 10'(SETTLE_CYCLES - 1);
+                end else if (!above_valid && below_count == TARGET) begin
+                  search_code <= 3'd0;
+                  cal_done    <= 1'b1;
+                  state       <= ST_CLOSE;
+                end else begin
+                  // End code: count once more at the window edge that moves
+                  // the frequency towards the target.
+                  search_code <= above_valid ? 3'd7 : 3'd0;
+                  level       <= above_valid ? LEVEL_HIGH : LEVEL_LOW;
+                  phase       <= PH_EDGE;
+                  state       <= ST_SETTLE;
+                  timer       <= 10'(EDGE_CYCLES - 1);
+                end
               end
-            end
 
-            PH_PICK: begin
-              if (above_valid && below_valid) begin
-                search_code <= nearer_code;
-                cal_done    <= 1'b1;
-                state       <= ST_CLOSE;
-              end else if (!above_valid && below_code != 3'd0) begin
-                search_code <= 3'd0;
-                phase       <= PH_EXTRA;
-                state       <= ST_SETTLE;
-                timer       <= 10'(SETTLE_CYCLES - 1);
-              end else if (!above_valid && below_count == TARGET) begin
-                search_code <= 3'd0;
-                cal_done    <= 1'b1;
-                state       <= ST_CLOSE;
-              end else begin
-                // End code: count once more at the window edge that moves
-                // the frequency towards the target.
-                search_code <= above_valid ? 3'd7 : 3'd0;
-                level       <= above_valid ? LEVEL_HIGH : LEVEL_LOW;
-                phase       <= PH_EDGE;
-                state       <= ST_SETTLE;
-                timer       <= 10'(SETTLE_CYCLES - 1);
+              PH_EDGE: begin
+                level <= LEVEL_MID;
+                if (edge_ok) begin
+                  cal_done <= 1'b1;
+                  state    <= ST_CLOSE;
+                end else begin
+                  cal_failed <= 1'b1;
+                  state      <= ST_FAIL;
+                end
               end
-            end
 
-            PH_EDGE: begin
-              if (edge_ok) begin
-                level    <= LEVEL_MID;
-                cal_done <= 1'b1;
-                state    <= ST_CLOSE;
-              end else begin
-                level      <= LEVEL_MID;
-                cal_failed <= 1'b1;
-                state      <= ST_FAIL;
-              end
-            end
-
-            default: phase <= PH_SAR;
-          endcase
+              default: phase <= PH_SAR;
+            endcase
+          end
         end
 
         ST_CLOSE: begin
           state           <= ST_RUN;
-          deadline_active <= from_wake || !mode_override;
+          deadline_active <= 1'b1;
+          relock_deadline <= from_wake;
           timer           <= from_wake ? 10'(RELOCK_TIMEOUT_CYCLES - 1) : 10'(LOCK_TIMEOUT_CYCLES - 1);
         end
 
+        // A first lock missing after 4 us is a calibration error. Any later
+        // lock missing after 2 us, on wake or after a loss, ends in a cold start.
         ST_RUN: begin
-          if (detector_lock) begin
+          if (detector_lost) begin
+            deadline_active <= 1'b1;
+            relock_deadline <= 1'b1;
+            timer           <= 10'(RELOCK_TIMEOUT_CYCLES - 1);
+          end else if (detector_lock) begin
             deadline_active <= 1'b0;
           end else if (deadline_active) begin
             if (timer != '0) begin
               timer <= timer - 1'b1;
-            end else begin
+            end else if (!relock_deadline) begin
               cal_failed <= 1'b1;
               state      <= ST_FAIL;
             end
           end
         end
+
+        ST_STOP: state <= ST_PUMPS_OFF;
 
         ST_PUMPS_OFF: state <= ST_HOLD;
 
@@ -435,19 +474,16 @@ module allstow_ctrl #(
           if (standby_request) begin
             asleep <= 1'b1;
           end else begin
-            asleep <= 1'b0;
-            state  <= ST_WAKE;
-            timer  <= 10'(WAKE_CYCLES - 1);
+            asleep    <= 1'b0;
+            state     <= ST_WAKE;
+            timer     <= 10'(WAKE_CYCLES - 1);
+            from_wake <= 1'b1;
           end
         end
 
         ST_WAKE: begin
-          if (timer != '0) begin
-            timer <= timer - 1'b1;
-          end else begin
-            state     <= ST_CLOSE;
-            from_wake <= 1'b1;
-          end
+          if (timer != '0) timer <= timer - 1'b1;
+          else state <= ST_CLOSE;
         end
 
         default: ;
@@ -458,6 +494,7 @@ module allstow_ctrl #(
   // OUTPUTS
   // Every analog control is a flip-flop decoded from the state, one cycle
   // behind it, so that no decode glitch reaches the pumps or the divider.
+  // The stop state keeps them as they are for one cycle after en_out falls.
   logic next_en_analog;
   logic next_en_pump;
   logic next_en_pfd;
@@ -466,56 +503,65 @@ module allstow_ctrl #(
   logic next_div_rst;
 
   always_comb begin
-    next_en_analog = 1'b1;
-    next_en_pump   = 1'b0;
-    next_en_pfd    = 1'b0;
-    next_hold      = 1'b0;
-    next_preset    = 1'b0;
-    next_div_rst   = 1'b1;
+    next_en_analog = en_analog;
+    next_en_pump   = en_pump;
+    next_en_pfd    = en_pfd;
+    next_hold      = hold;
+    next_preset    = preset;
+    next_div_rst   = div_rst;
     case (state)
       ST_RESET: begin
         next_en_analog = 1'b0;
-        next_hold      = 1'b1;
+        next_en_pump   = 1'b0;
+        next_en_pfd    = 1'b0;
+        next_hold      = 1'b0;
+        next_preset    = 1'b0;
+        next_div_rst   = 1'b1;
       end
-      ST_BIAS: begin
-        next_hold   = mode_override;
-        next_preset = !mode_override;
+      ST_BIAS, ST_CLOSE, ST_FAIL: begin
+        next_en_analog = 1'b1;
+        next_en_pump   = 1'b0;
+        next_en_pfd    = 1'b0;
+        next_hold      = 1'b0;
+        next_preset    = (state == ST_FAIL) || (state == ST_BIAS && !skip_preset);
+        next_div_rst   = 1'b1;
       end
       ST_SETTLE, ST_COUNT, ST_DECIDE: begin
-        next_preset  = 1'b1;
-        next_div_rst = 1'b0;
+        next_en_analog = 1'b1;
+        next_en_pump   = 1'b0;
+        next_en_pfd    = 1'b0;
+        next_hold      = 1'b0;
+        next_preset    = 1'b1;
+        next_div_rst   = 1'b0;
       end
-      ST_CLOSE: ;
       ST_RUN: begin
-        next_en_pump = 1'b1;
-        next_en_pfd  = 1'b1;
-        next_div_rst = 1'b0;
+        next_en_analog = 1'b1;
+        next_en_pump   = 1'b1;
+        next_en_pfd    = 1'b1;
+        next_hold      = 1'b0;
+        next_preset    = 1'b0;
+        next_div_rst   = 1'b0;
       end
-      ST_FAIL: next_preset = 1'b1;
-      ST_PUMPS_OFF: begin
-        next_en_pfd  = 1'b1;
-        next_div_rst = 1'b0;
-      end
+      ST_PUMPS_OFF: next_en_pump = 1'b0;
       ST_HOLD: begin
-        next_en_pfd  = 1'b1;
-        next_hold    = 1'b1;
-        next_div_rst = 1'b0;
+        next_hold   = 1'b1;
+        next_preset = 1'b0;
       end
       ST_STANDBY: begin
         next_en_analog = 1'b0;
-        next_hold      = 1'b1;
+        next_en_pfd    = 1'b0;
+        next_div_rst   = 1'b1;
       end
-      ST_WAKE: next_hold = 1'b1;
+      ST_WAKE: begin
+        next_en_analog = 1'b1;
+        next_en_pump   = 1'b0;
+        next_en_pfd    = 1'b0;
+        next_hold      = 1'b1;
+        next_preset    = 1'b0;
+        next_div_rst   = 1'b1;
+      end
       default: ;
     endcase
-  end
-
-  // The output starts once the loop has locked and stops as the run ends;
-  // the buffer itself makes both edges glitch-free.
-  always_ff @(posedge clk_gated or negedge rst_sync_n) begin
-    if (!rst_sync_n) en_out <= 1'b0;
-    else if (state != ST_RUN) en_out <= 1'b0;
-    else if (detector_lock) en_out <= 1'b1;
   end
 
   always_ff @(posedge clk_gated or negedge rst_sync_n) begin
@@ -523,7 +569,7 @@ module allstow_ctrl #(
       en_analog <= 1'b0;
       en_pump   <= 1'b0;
       en_pfd    <= 1'b0;
-      hold      <= 1'b1;
+      hold      <= 1'b0;
       preset    <= 1'b0;
       psel      <= LEVEL_MID;
       div_rst   <= 1'b1;
@@ -536,6 +582,13 @@ module allstow_ctrl #(
       psel      <= next_preset ? level : LEVEL_MID;
       div_rst   <= next_div_rst;
     end
+  end
+
+  // The output starts one cycle after lock and stops on the edge that lock
+  // falls or the run is left, ahead of every other control.
+  always_ff @(posedge clk_gated or negedge rst_sync_n) begin
+    if (!rst_sync_n) en_out <= 1'b0;
+    else en_out <= (state == ST_RUN) && detector_lock && !detector_lost && !enter_standby && !leave_request;
   end
 
   assign band = mode_override ? override_band : search_code;

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module allstow_div_counter #(
-    parameter int WIDTH = 10
+    parameter int WIDTH = 11
 ) (
     input  logic             div_clk,
     input  logic             clk,

@@ -17,7 +17,7 @@ module allstow_reset_tb;
   logic [OUTPUT_BITS-1:0] outputs_default;
   logic [OUTPUT_BITS-1:0] outputs_fast;
 
-  // Default build and the fast override build used by the transistor loop
+  // Product build and the bench start build of the transistor loop
   allstow_ctrl dut_default (
       .clk_ref  (clk_ref),
       .rst_n    (rst_n),
@@ -44,9 +44,10 @@ module allstow_reset_tb;
   );
 
   allstow_ctrl #(
-      .BIAS_CYCLES   (2),
-      .RESET_OVERRIDE(1'b1),
-      .RESET_BAND    (3'd3)
+      .BIAS_CYCLES(2),
+      .RESET_BAND (3'd3),
+      .RESET_NSEL (2'd2),
+      .BENCH_START(1'b1)
   ) dut_fast (
       .clk_ref  (clk_ref),
       .rst_n    (rst_n),
