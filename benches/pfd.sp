@@ -3,8 +3,10 @@
 .param period=7.5n
 .param err=0
 .param tedge=1n
-.param enstart=0
 .param ton=8.8n
+.param npulse=1000
+.param stuck=0
+.param tstick={tedge+err+npulse*period}
 
 * SUPPLIES
 * The source buffers have their own supply, so i(vs) is the block alone.
@@ -14,10 +16,13 @@ vsrc vdd_src 0 {vdd}
 * STIMULUS
 * Both clocks and en reach the block through kit buffers, as they will from the
 * reference input and the divider. In the first run en rises just after a ref
-* edge, as the logic drives it, and in the others it is high from the start.
+* edge, as the logic drives it, and in the others just before the first edge.
+* The divider stops after npulse cycles, low, or high where vstick steps up at
+* its next rising edge.
 vref ref_src 0 pulse(0 {vdd} {tedge} 100p 100p {period/2-100p} {period})
-vdiv div_src 0 pulse(0 {vdd} {tedge+err} 100p 100p {period/2-100p} {period})
-ven en_src 0 pwl(0 {enstart*vdd} {ton} {enstart*vdd} {ton+0.1n} {vdd})
+vdiv div_run 0 pulse(0 {vdd} {tedge+err} 100p 100p {period/2-100p} {period} {npulse})
+vstick div_src div_run pwl(0 0 {tstick} 0 {tstick+100p} {stuck*vdd})
+ven en_src 0 pwl(0 0 {ton} 0 {ton+0.1n} {vdd})
 xrefbuf ref ref_src vdd_src 0 sg13g2_buf_1
 xdivbuf div div_src vdd_src 0 sg13g2_buf_1
 xenbuf en en_src vdd_src 0 sg13g2_buf_1
@@ -105,14 +110,16 @@ echo "power_uw = $&power_uw"
 
 * LATE AT FIXED ERRORS
 * late is read at the ref edges of the second and third cycles. A reading of 0.5
-* means it changed between them.
-alterparam enstart=1
+* means it changed between them. From here on en rises at 0.3 ns, so every
+* flip-flop starts from reset, and the first edges come at 2 ns, after it.
+alterparam tedge=2n
+alterparam ton=0.3n
 set names = ( plus minus plus_small minus_small )
 set count = 1
 foreach error 0.6n -0.6n 0.3n -0.3n
   alterparam err=$error
   reset
-  tran 5p 17n 0 200p
+  tran 5p 18n 0 200p
   meas tran ref_edge2 when v(ref)=$half rise=2
   meas tran ref_edge3 when v(ref)=$half rise=3
   meas tran late_a find v(late) at=$&ref_edge2
@@ -129,7 +136,7 @@ set count = 1
 foreach error 20p -20p
   alterparam err=$error
   reset
-  tran 5p 17n 0 200p
+  tran 5p 18n 0 200p
   meas tran ref_edge2 when v(ref)=$half rise=2
   let cycle_end = ref_edge2 + 7.5e-9
   meas tran up_area integ v(up) from=$&ref_edge2 to=$&cycle_end
@@ -158,7 +165,7 @@ foreach sign 1 -1
     let trial = $sign*middle
     alterparam err=$&trial
     reset
-    tran 5p 9n 0 200p
+    tran 5p 10n 0 200p
     meas tran ref_edge2 when v(ref)=$half rise=2
     meas tran late_a find v(late) at=$&ref_edge2
     let middle = ($low + $high)/2
@@ -182,6 +189,27 @@ end
 echo "window_plus_ns = $&window_plus_ns"
 echo "window_minus_ns = $&window_minus_ns"
 echo "window_ns = $&window_ns"
+
+* STOPPED DIVIDER
+* Four good cycles, then div stays high or low from the edge at which it should
+* next rise (ref edge 5). late must be low at that edge and high two ref edges later.
+alterparam err=0
+alterparam npulse=4
+set levels = ( low high )
+set count = 1
+foreach level 0 1
+  alterparam stuck=$level
+  reset
+  tran 5p 48n 0 200p
+  meas tran ref_edge5 when v(ref)=$half rise=5
+  meas tran ref_edge7 when v(ref)=$half rise=7
+  meas tran late_a find v(late) at=$&ref_edge5
+  meas tran late_b find v(late) at=$&ref_edge7
+  let stopped_read = (late_a lt $half) * (late_b gt $half)
+  echo "late_div_$levels[$count] = $&stopped_read"
+  let next = $count + 1
+  set count = "$&next"
+end
 .endc
 
 .end
