@@ -94,11 +94,15 @@ Register map
      - 0
      - Last search count, bits 9 and 8
 
-The reset values of RATIO, OVERRIDE and the override code can be changed at
-build time (see below). A write to CTRL that changes RATIO starts a cold start at
-once, except in standby, where it only marks the held band invalid so that the
-wake becomes a cold start. RESTART clears CAL_ERROR, CAL_DONE and LOST. When the
-sequence was started in override, a BAND write reaches ``band`` on its own edge.
+A write to CTRL that changes RATIO starts a cold start, except in standby, where
+it only marks the held band invalid so that the wake becomes a cold start. A
+RESTART or a ratio change first stops the output (the stop state) and starts the
+cold start on the next edge. RESTART clears CAL_ERROR, CAL_DONE and LOST. While
+the logic runs in band override, a BAND write reaches ``band`` on its own edge.
+
+COUNT_LO and COUNT_HI read the last search count. The count itself is 11 bits wide,
+because the fast ring in band 0 can count past 1023 at N = 4, and the registers
+read 1023 for any count above that.
 
 .. list-table:: Sequencer states
    :header-rows: 1
@@ -108,10 +112,10 @@ sequence was started in override, a BAND write reaches ``band`` on its own edge.
      - Outputs
    * - 0
      - reset
-     - everything off, ``hold`` and ``div_rst`` asserted
+     - everything off, ``div_rst`` asserted
    * - 1
      - bias
-     - ``en_analog``; preset to mid-window (cold start) or C1 held (override)
+     - ``en_analog``, vctrl preset to mid-window, divider held
    * - 2, 3, 4
      - settle, count, decide
      - band search with the divider running and vctrl preset
@@ -120,19 +124,22 @@ sequence was started in override, a BAND write reaches ``band`` on its own edge.
      - preset released, C1 connected, divider held for realignment
    * - 6
      - run
-     - ``en_pump``, ``en_pfd``, divider running
+     - ``en_pump``, ``en_pfd``, divider running, ``en_out`` once locked
    * - 7
      - fail
      - loop open with vctrl preset to mid-window, ``cal_error`` set
-   * - 8, 9
+   * - 8
+     - stop
+     - ``en_out`` low, every other control unchanged for one cycle
+   * - 9, 10
      - pumps off, hold
      - standby entry
-   * - 10
+   * - 11
      - standby
      - analog off, C1 held, logic clock stopped
-   * - 11
+   * - 12
      - wake
-     - ``en_analog`` with C1 still held
+     - ``en_analog`` with C1 still held, divider held
 
 Every analog control is a flip-flop that follows the state one edge later.
 
@@ -147,83 +154,102 @@ architecture. The figures that the testbench holds them to are these:
 
    * - Step
      - Reference cycles
-   * - bias wait, cold start (``ALLSTOW_BIAS_CYCLES``)
+   * - bias wait, cold start (``BIAS_CYCLES``)
      - 67 (0.5 us)
-   * - bias wait, wake (``ALLSTOW_WAKE_CYCLES``)
+   * - bias wait, wake (``WAKE_CYCLES``)
      - 27 (0.2 us)
-   * - settling before each count
+   * - settling before each count at mid-window
      - 8
+   * - settling before the end-code count at V_lo or V_hi (``EDGE_CYCLES``)
+     - 48 (0.36 us)
    * - count window (target 256 divided-clock edges)
      - 256
-   * - lock: consecutive cycles without ``late``
+   * - lock: consecutive cycles without ``late``, with 31 to 33 divided edges
      - 32
    * - loss of lock: ``late`` cycles out of the last 8
      - 4
    * - loss of lock: count over 256 cycles in lock outside 255 to 257
      - checked every 256
-   * - lock timeout after a search, then CAL_ERROR and the loop opened
+   * - first lock after a search or an override start, then CAL_ERROR
      - 533 (4 us)
-   * - relock timeout after a wake, then a cold start
+   * - relock after a wake or a loss of lock, then a cold start
      - 267 (2 us)
+   * - output stopped ahead of the pumps, the divider and the ring
+     - 1 at least
 
 Some details that are easy to miss:
 
 - ``late`` passes a two-flip-flop synchroniser, because the PFD's window
   flip-flops can switch near a reference edge when the phase error is close to a
   full cycle. Lock is counted from the edge that enables the pumps.
-- The divided clock drives a 10-bit Gray counter in its own domain. The reference
-  domain synchronises it and takes differences, so a count can be one edge off
-  but is never torn.
-- A search whose three steps all count above target ends on code 7 and is checked
-  once more with vctrl preset to V_hi. One whose steps all count below target
-  counts code 0, and when that is still below target it is checked with vctrl
-  preset to V_lo. A count that still misses ends in the fail state.
-- Standby is always entered on request. The band is kept for the wake only when
-  the request came in lock and no ratio change followed. Otherwise the wake is a
+- Lock also needs the divided clock to advance once a reference cycle over the
+  clean cycles, so a stopped divider cannot lock even where ``late`` stays low.
+- The divided clock drives an 11-bit Gray counter in its own domain. The
+  reference domain synchronises it and takes differences, so a count can be one
+  edge off but is never torn.
+- A search count above the highest that the ring can reach (``RING_MAX_MHZ``,
+  2700 MHz, giving 1296, 1036 and 864 for N = 4, 5 and 6) ends the search with
+  CAL_ERROR. Such a count means the divider is not following the ring. Note that
+  at N = 4 the divider's free-running output lies at that ceiling, so the bias
+  wait, and not the ceiling, is what keeps it out of the search.
+- The search only leaves code 0 untested, so the fourth count falls on code 0
+  when the three steps end on codes 0 and 1. A search whose steps all count above
+  target ends on code 7 and is checked once more with vctrl preset to V_hi. One
+  whose counts stay below target on code 0 is checked with vctrl preset to V_lo.
+  A count that still misses ends in the fail state.
+- Band override skips only the search. vctrl is preset to mid-window through the
+  bias wait, so a discharged C1 at power-up is no hazard.
+- Loss of lock drops ``en_out`` on the same edge as ``lock`` and starts the 2 us
+  relock timer with the loop still closed. A relock that times out starts a
   cold start.
+- Standby is always entered on request. The band is kept for the wake only when
+  the request came in lock and no ratio change or RESTART followed. Otherwise the
+  wake is a cold start.
 - In standby only the reset and ``sleep`` synchronisers are clocked. A register
   write opens the clock gate for its own cycle, so CTRL.STANDBY can be cleared
   while the clock is stopped.
-- ``en_out`` enables the output buffer. It rises one cycle after lock in the run
-  state and falls with the pumps as the run ends (standby entry, restart).
-  The buffer itself stops and starts its output glitch-free.
+- An asynchronous reset stops the ring and drops ``en_out`` at once, so the
+  output buffer's own synchroniser is left set and can pass a pulse when the ring
+  next starts. The testbench stops the PLL through standby before each reset.
 
-Fast start for transistor runs
-------------------------------
+Bench start for transistor runs
+-------------------------------
 
-Every reference cycle of a transistor run costs time, so the cosim build script
-makes a second object that starts in band override straight out of reset with a
-two-cycle bias wait. The build defines and their values are:
+Every reference cycle of a transistor run costs time, and the preset of a band
+override would overwrite the bench's own starting vctrl. The logic therefore
+has a bench start, a module parameter that is off in the product and set only
+by the cosim build. From reset it enables the bias and ring, waits
+``BIAS_CYCLES``, releases the divider at a reference edge together with the pumps
+and the PFD, and waits for lock, with no preset, no hold and no search. The band
+comes from the override register, so a BAND write reaches it at once.
 
 .. list-table::
    :header-rows: 1
 
-   * - Define
-     - Default build
-     - Fast build
-   * - ``ALLSTOW_BIAS_CYCLES``
-     - 67
-     - 2
-   * - ``ALLSTOW_WAKE_CYCLES``
-     - 27
-     - 27
-   * - ``ALLSTOW_RESET_OVERRIDE``
+   * - Parameter
+     - Product
+     - ``allstow_ctrl_fast.so``
+   * - ``BENCH_START``
      - 0
      - 1
-   * - ``ALLSTOW_RESET_BAND``
+   * - ``BIAS_CYCLES``
+     - 67
+     - 2
+   * - ``RESET_BAND``
      - 4
      - ``$ALLSTOW_FAST_BAND``, 3 if unset
-   * - ``ALLSTOW_RESET_NSEL``
-     - 2
+   * - ``RESET_NSEL``
+     - 2 (N = 6)
      - ``$ALLSTOW_FAST_NSEL``, 2 if unset
+   * - ``WAKE_CYCLES``, ``EDGE_CYCLES``, ``RING_MAX_MHZ``
+     - 27, 48, 2700
+     - as the product
 
-The same values are module parameters (``BIAS_CYCLES``, ``WAKE_CYCLES``,
-``RESET_OVERRIDE``, ``RESET_BAND``, ``RESET_NSEL``) for a testbench. In override
-the pumps, the PFD and the divider are released together on the edge
-5 + ``BIAS_CYCLES`` after ``rst_n`` rises, which is the 7th edge in the fast build.
-With ``late`` low, lock follows 32 cycles later, 39 cycles (0.29 us) after reset.
-A restart written through CTRL releases the loop ``BIAS_CYCLES`` + 2 edges after
-the write.
+In the fast build the divider, pumps and PFD are released on the 7th reference
+edge after ``rst_n`` rises (5 + ``BIAS_CYCLES``). With ``late`` low and the divided
+clock running, lock follows 32 cycles later, 39 cycles (0.29 us) after reset.
+A RESTART through CTRL in band override releases the loop ``BIAS_CYCLES`` + 3 edges
+after the write.
 
 Co-simulation
 -------------
@@ -244,7 +270,8 @@ from the most significant down, so the deck lists them in this order:
        preset, psel[1:0], div_rst, en_out, lock, lock_lost, cal_error
 
 ``sh cosim/build.sh`` (or ``make cosim`` with ``cosim/cosim.mk`` included) runs
-ngspice's vlnggen script in a fresh folder for each object and leaves
+ngspice's vlnggen script in a fresh folder for each object, with the fast
+build's parameters as Verilator ``-G`` values on the wrapper, and leaves
 ``build/cosim/allstow_ctrl.so`` and ``build/cosim/allstow_ctrl_fast.so``. Each build
 takes about 15 s. vlnggen names its object after a source ending in ``.v``. Our
 sources end in ``.sv``, so it writes a file named ``.so``, which the script renames.
