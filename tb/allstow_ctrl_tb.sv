@@ -114,6 +114,9 @@ module allstow_ctrl_tb;
   // BENCH START BUILD AND ITS MODEL
   // The transistor loop benches start the logic this way, in band 3 at N = 6.
   logic       bench_rst_n = 1'b0;
+  logic       bench_we = 1'b0;
+  logic [2:0] bench_addr = '0;
+  logic [7:0] bench_wdata = '0;
   logic       bench_div_clk, bench_late, bench_clk_out;
   logic [2:0] bench_band;
   logic [1:0] bench_nsel, bench_psel;
@@ -130,9 +133,9 @@ module allstow_ctrl_tb;
       .clk_ref  (clk_ref),
       .rst_n    (bench_rst_n),
       .sleep    (1'b0),
-      .reg_addr (3'd0),
-      .reg_wdata(8'h00),
-      .reg_we   (1'b0),
+      .reg_addr (bench_addr),
+      .reg_wdata(bench_wdata),
+      .reg_we   (bench_we),
       .reg_rdata(),
       .div_clk  (bench_div_clk),
       .late     (bench_late),
@@ -575,9 +578,12 @@ module allstow_ctrl_tb;
     void'(read_table("typical"));
 
     // BENCH START
-    begin_case("bench start in band 3 at N = 6");
+    // The loop bench writes its band on the 4th edge after reset, ahead of
+    // the release on the 7th.
+    begin_case("bench start at N = 6, band written before the release");
+    code = middle_band(800.0e6);
     bench_pll.load_params({params_dir, "/typical.txt"});
-    bench_pll.set_c1(0.47);
+    bench_pll.set_c1(0.5 * (window_lo + window_hi));
     @(negedge clk_ref);
     bench_rst_n = 1'b1;
     check(bench_band == 3'd3 && bench_nsel == 2'd2 && !bench_en_analog && bench_div_rst, "reset values");
@@ -587,14 +593,22 @@ module allstow_ctrl_tb;
       @(posedge clk_ref);
       #1 cycles++;
       if (bench_preset || bench_hold) lock_seen = 1'b1;
+      if (cycles == 3) begin
+        bench_addr  = ADDR_BAND;
+        bench_wdata = 8'(code);
+        bench_we    = 1'b1;
+      end else begin
+        bench_we = 1'b0;
+      end
     end
     check(cycles == 7 && !bench_div_rst && bench_en_pfd && bench_en_analog,
           $sformatf("divider, pumps and PFD released on edge %0d", cycles));
     check(!lock_seen && !bench_preset && !bench_hold, "no preset and no hold");
+    check(bench_band == 3'(code), $sformatf("band %0d at the release", bench_band));
     `WAIT_FOR(bench_lock, 600, more)
     check(bench_lock, $sformatf("lock %0d cycles after reset", cycles + more));
     @(posedge clk_ref);
-    #1 check(bench_en_out && bench_band == 3'd3, "en_out one cycle after lock, band 3");
+    #1 check(bench_en_out && bench_band == 3'(code), "en_out one cycle after lock");
     bench_rst_n = 1'b0;
     end_case();
 
