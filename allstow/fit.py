@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from allstow.deck import restore_top
-from allstow.measure import MeasureError, crossings
+from allstow.measure import MeasureError, crossings, frequency
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["vco", "cp_integ", "cp_prop", "loop_filter", "divider", "pfd", "outbuf"]
@@ -22,6 +22,7 @@ SPICEINIT = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 WINDOW = (0.36, 0.48)
 TUNING_FRACTIONS = [0.32, 0.36, 0.42, 0.48, 0.52]
 KQ_BAND = 3
+KQ_BANDS = (1, 4)             # about 0.9 and 0.45 GHz at 0.42 of vdd, typical
 C1 = 30e-12
 C2 = 16e-12
 SETTLE_FRACTION = 0.01
@@ -109,7 +110,7 @@ class Runner:
         if spiceinit.is_file():
             shutil.copy(spiceinit, folder / ".spiceinit")
 
-    def run(self, name, body, temp=None):
+    def run(self, name, body, temp=None, data=None):
         header = self.folder / f"{name}.header.spice"
         header.write_text(self.corner.header(temp))
         deck = self.folder / f"{name}.sp"
@@ -131,6 +132,8 @@ class Runner:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu_s += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         text = (self.folder / f"{name}.log").read_text(errors="replace")
+        if data and not (self.folder / data).is_file():
+            raise FitError(f"{name}: ngspice wrote no {data}")
         # a failed meas keeps its old value, so any failure voids the run
         if done.returncode != 0 or "simulation interrupted" in text or "failed!" in text or "Error" in text:
             raise FitError(f"{name}: ngspice failed; see {self.folder / (name + '.log')}")
@@ -226,7 +229,7 @@ def tuning_body(corner, fractions, bands=8):
                 f"alterparam bit0 = {band & 1}",
                 "reset",
                 "let tstep = 1 / (30 * fcur)",
-                "let tstop = 11 / (0.7 * fcur)",
+                "let tstop = 12 / (0.55 * fcur)",
                 "tran $&tstep $&tstop 0 $&tstep",
                 "let diff = v(outp) - v(outn)",
                 "meas tran ta when diff=0 rise=3",
@@ -242,16 +245,16 @@ def tuning_body(corner, fractions, bands=8):
     return "\n".join(lines + control)
 
 
-def charge_body(pulse_at, width, stop):
+def charge_body(pulse_at, width, stop, band=KQ_BAND):
     """A dn pulse of the real cp_prop into vbp while the ring runs; waveforms for the phase shift."""
     edge = 50e-12
     dn = f"pwl(0 0 {pulse_at:.4e} 0 {pulse_at + edge:.4e} {{vdd}} {pulse_at + width:.4e} {{vdd}} {pulse_at + width + edge:.4e} 0)"
     return "\n".join([
-        ring_fixture("{vdd*0.42}", KQ_BAND, pump_enable="{vdd}", pump_dn=dn),
+        ring_fixture("{vdd*0.42}", band, pump_enable="{vdd}", pump_dn=dn),
         ".control",
         "set num_threads=1",
         f"tran 20p {stop:.4e} 0 20p",
-        "wrdata charge.dat v(outp)-v(outn) v(vbp) i(vcharge)",
+        f"wrdata charge_b{band}.dat v(outp)-v(outn) v(vbp) i(vcharge)",
         ".endc",
     ])
 
@@ -427,23 +430,26 @@ def fit_corner(corner, folder, temps=(), minutes=10):
     params = {"vdd": corner.vdd, "temp": corner.temp,
               "window_lo": WINDOW[0] * corner.vdd, "window_hi": WINDOW[1] * corner.vdd, "c1": C1, "c2": C2}
 
-    tables = {}
-    for temp in [corner.temp, *temps]:
-        text = runner.run(f"tuning_{temp:g}", tuning_body(corner, TUNING_FRACTIONS), temp=temp)
-        tables[temp] = read_tuning(text, 8, points)
-
     pulse_at, width, settle_after = 30e-9, 1e-9, 60e-9
-    runner.run("charge", charge_body(pulse_at, width, pulse_at + settle_after + 25e-9))
-    data = np.loadtxt(folder / "charge.dat")
-    lag, charge = phase_shift(data[:, 0], data[:, 1], data[:, 5], pulse_at, settle_after)
-    if lag <= 0 or charge <= 0:
-        raise FitError(f"charge into vbp of {charge:.3g} C gave a ring phase shift of {lag:.3g} cycles: "
-                       "the proportional path has the wrong sign")
-    params["kq_cycles_per_c"] = lag / charge
-    params["vbp_tau_s"] = decay_time(data[:, 0], data[:, 3], pulse_at + width, pulse_at + settle_after)
+    gains = []
+    for band in KQ_BANDS:
+        runner.run(f"charge_b{band}", charge_body(pulse_at, width, pulse_at + settle_after + 25e-9, band),
+                   data=f"charge_b{band}.dat")
+        data = np.loadtxt(folder / f"charge_b{band}.dat")
+        lag, charge = phase_shift(data[:, 0], data[:, 1], data[:, 5], pulse_at, settle_after)
+        if lag <= 0 or charge <= 0:
+            raise FitError(f"band {band}: charge into vbp of {charge:.3g} C gave a ring phase shift of {lag:.3g} "
+                           "cycles: the proportional path has the wrong sign")
+        ring_hz = frequency(data[:, 0], data[:, 1], 0.0, pulse_at - 25e-9)
+        tau = decay_time(data[:, 0], data[:, 3], pulse_at + width, pulse_at + settle_after)
+        gains.append((ring_hz, lag / charge, tau))
+    gains.sort()
+    params["kq_low_hz"], params["kq_low_cycles_per_c"] = gains[0][0], gains[0][1]
+    params["kq_high_hz"], params["kq_high_cycles_per_c"] = gains[1][0], gains[1][1]
+    params["vbp_tau_s"] = (gains[0][2] + gains[1][2]) / 2
 
     enable_at = 5e-9
-    runner.run("bias", bias_body(enable_at, 250e-9))
+    runner.run("bias", bias_body(enable_at, 250e-9), data="bias.dat")
     data = np.loadtxt(folder / "bias.dat")
     params["bias_settle_s"] = settling_time(data[:, 0], data[:, 1], enable_at)
 
@@ -460,6 +466,11 @@ def fit_corner(corner, folder, temps=(), minutes=10):
     params.update({"pfd_reset_delay_s": reset_delay, "pfd_window_s": window, "div_delay_s": DIVIDER_DELAY_S,
                    "div_freerun_period_s": DIVIDER_FREERUN_S})
 
+    tables = {}
+    for temp in [corner.temp, *temps]:
+        text = runner.run(f"tuning_{temp:g}", tuning_body(corner, TUNING_FRACTIONS), temp=temp)
+        tables[temp] = read_tuning(text, 8, points)
+
     result = {corner.temp: dict(params)}
     for temp, table in tables.items():
         if temp not in result:
@@ -471,9 +482,24 @@ def fit_corner(corner, folder, temps=(), minutes=10):
     return result, runner.cpu_s
 
 
+def tie_missing_ratio(deck):
+    """Tie low the nsel ports that an instance in a deck leaves off, since the idle pumps there ignore them."""
+    lines = []
+    for line in deck.split("\n"):
+        words = line.split()
+        if len(words) > 2 and words[0].lower().startswith("x") and words[-1].lower() in PORTS:
+            ports = PORTS[words[-1].lower()]
+            nets = words[1:-1]
+            missing = ports[len(nets):]
+            if missing and all(port.startswith("nsel") for port in missing):
+                line = " ".join([words[0], *nets, *["0"] * len(missing), words[-1]])
+        lines.append(line)
+    return "\n".join(lines)
+
+
 def hold_figures(runner):
     """Droop and preset settling from the hold bench's own deck at this corner."""
-    deck = (ROOT / "benches" / "hold.sp").read_text().split("\n", 1)[1]
+    deck = tie_missing_ratio((ROOT / "benches" / "hold.sp").read_text().split("\n", 1)[1])
     deck = deck.replace(".control", ".control\nset num_threads=1", 1).replace("\n.end\n", "\n")
     text = runner.run("hold", deck)
     figures = {}
@@ -493,7 +519,8 @@ def hold_figures(runner):
             "wake_step_v": -figures["wake_step_mv"] * 1e-3}
 
 
-ORDER = ["vdd", "temp", "window_lo", "window_hi", "c1", "c2", "kq_cycles_per_c", "vbp_tau_s", "bias_settle_s",
+ORDER = ["vdd", "temp", "window_lo", "window_hi", "c1", "c2", "kq_low_hz", "kq_low_cycles_per_c", "kq_high_hz",
+         "kq_high_cycles_per_c", "vbp_tau_s", "bias_settle_s",
          "preset_settle_s", "droop_v_per_s", "wake_step_v", "i_integral_n4", "i_integral_n5", "i_integral_n6",
          "i_proportional_n4", "i_proportional_n5", "i_proportional_n6", "pump_up_excess", "pfd_reset_delay_s",
          "pfd_window_s", "div_delay_s", "div_freerun_period_s"]
@@ -528,10 +555,10 @@ def main(argv=None):
         return 1
     params = results[corner.temp]
     if arguments.write:
-        write_params(params, arguments.write, f"make blocks CORNER={corner.name}")
+        write_params(params, arguments.write, f"allstow.fit at the {corner.name} corner (make blocks CORNER={corner.name})")
         for temp in arguments.temps:
             write_params(results[temp], Path(arguments.write).with_suffix(f".{temp:g}C.txt"),
-                         f"allstow.fit at {corner.name} process and supply, {temp:g} C")
+                         f"allstow.fit at the {corner.name} corner's process and supply, {temp:g} C")
     for name in ORDER:
         print(f"{name} = {params[name]:.6g}")
     print(f"fit_cpu_s = {cpu:.1f}")

@@ -160,7 +160,10 @@ def transfer(errors_s, step_s, period_s=1 / REFERENCE_HZ, baseline_s=0.0):
 def analytic(params, band, ratio, vctrl):
     """zeta and f_-3dB of the continuous-time loop with the fitted gains."""
     rbias = params["vbp_tau_s"] / params["c2"]
-    kbias = params["kq_cycles_per_c"] / rbias
+    f_ring = tuning(params, band, vctrl)
+    kq = params["kq_low_cycles_per_c"] + (params["kq_high_cycles_per_c"] - params["kq_low_cycles_per_c"]) * (
+        f_ring - params["kq_low_hz"]) / (params["kq_high_hz"] - params["kq_low_hz"])
+    kbias = max(kq, 0.0) / rbias
     figures = sizing.report(params[f"i_integral_n{ratio}"], params[f"i_proportional_n{ratio}"],
                             abs(kvco(params, band, vctrl)), kbias, rbias, params["c1"], params["c2"], ratio)
     return figures["zeta"], figures["bw_mhz"]
@@ -168,22 +171,30 @@ def analytic(params, band, ratio, vctrl):
 
 # TRANSISTOR LOOP COMPARISON
 
-def phase_step(params, band, nsel, vctrl, step_s, cycles, folder=None):
+def phase_step(params, band, nsel, vctrl, step_s, cycles, folder=None, initial_error_s=None):
     """Phase error (s) at each reference cycle after a reference phase step, from the loop bench's start state.
 
-    params is a parameter file, band and nsel the codes, vctrl the start voltage on C1; the
-    divider is realigned at a reference edge with the pumps on and vbp at its equilibrium, and
-    the reference comes step_s late from the first edge after that. The first value is the
-    error at the first divided edge after realignment.
+    params is a parameter file, band and nsel the codes, vctrl the start voltage on C1. The
+    divider is realigned 0.1 ns after a reference edge with the pumps on and vbp at its
+    equilibrium, and the reference comes step_s late from the next edge on (positive: divided
+    clock early). The first value is the error at the first divided edge after realignment,
+    which also holds the ring's phase at the release. Where initial_error_s is given, the step is
+    chosen so that this first error equals it, for a start from the same error as a transistor run.
     """
     folder = Path(folder or ROOT / "build" / "model" / "step")
     built = build(folder)
-    plusargs = [f"+params={Path(params).resolve()}", f"+band={band}", f"+nsel={nsel}", f"+vctrl={vctrl}",
-                f"+step_ps={step_s * 1e12}", f"+cycles={cycles}"]
-    figures, records, failed, _ = run_bench(built["allstow_model_step_tb"], plusargs, folder, "phase_step")
-    if failed or "step" not in records or records["step"].size != cycles:
-        raise ModelError("the model's phase step did not run: " + "; ".join(failed))
-    return records["step"] * 1e-12
+
+    def run(step, count):
+        plusargs = [f"+params={Path(params).resolve()}", f"+band={band}", f"+nsel={nsel}", f"+vctrl={vctrl}",
+                    f"+step_ps={step * 1e12}", f"+cycles={count}"]
+        _, records, failed, _ = run_bench(built["allstow_model_step_tb"], plusargs, folder, "phase_step")
+        if failed or "step" not in records or records["step"].size != count:
+            raise ModelError("the model's phase step did not run: " + "; ".join(failed))
+        return records["step"] * 1e-12
+
+    if initial_error_s is not None:
+        step_s = float(run(0.0, 1)[0]) - initial_error_s
+    return run(step_s, cycles)
 
 
 # COMMAND BENCH
@@ -218,10 +229,11 @@ def main(argv=None):
             temps = [] if arguments.no_drift else [temp for temp in DRIFT_TEMPS if temp != corner.temp]
             results, fit_cpu = fit.fit_corner(corner, folder / "fit", temps)
             params_path = folder / f"{corner.name}.txt"
-            fit.write_params(results[corner.temp], params_path, f"allstow.model at {corner.name}")
+            fit.write_params(results[corner.temp], params_path,
+                             f"allstow.fit at the {corner.name} corner (make blocks CORNER={corner.name})")
             for temp, values in results.items():
                 path = folder / f"{corner.name}_{temp:g}C.txt"
-                fit.write_params(values, path, f"allstow.model at {corner.name} process and supply, {temp:g} C")
+                fit.write_params(values, path, f"allstow.fit at the {corner.name} corner's process and supply, {temp:g} C")
                 drift_files[temp] = path
         params = read_params(params_path)
         built = build(folder / "vvp")

@@ -24,7 +24,12 @@ module allstow_model_ring (
   real f_floor_hz = 50e6;
 
   // PROPORTIONAL PATH
-  real kq_cycles_per_c = 8.0e12;  // ring phase per charge into vbp
+  // Ring phase per charge into vbp, measured at two ring frequencies and
+  // interpolated linearly in frequency between and beyond them.
+  real kq_low_hz = 500e6;
+  real kq_low = 1.9e12;           // cycles/C
+  real kq_high_hz = 900e6;
+  real kq_high = 1.9e12;
   real vbp_tau_s = 7.7e-9;        // R_b C2
   real c2_f = 16e-12;
 
@@ -57,6 +62,11 @@ module allstow_model_ring (
     kvco = (tuning(code, volts + 1e-3) - tuning(code, volts - 1e-3)) / 2e-3;
   endfunction
 
+  function automatic real kq(input real f_ring);
+    kq = kq_low + (kq_high - kq_low) * (f_ring - kq_low_hz) / (kq_high_hz - kq_low_hz);
+    if (kq < 0.0) kq = 0.0;
+  endfunction
+
   function automatic real r_bias();
     r_bias = vbp_tau_s / c2_f;
   endfunction
@@ -64,7 +74,7 @@ module allstow_model_ring (
   function automatic real frequency_now();
     real volts;
     volts = v_start + v_slope * (updated - v_time);
-    frequency_now = tuning(band, volts) - kq_cycles_per_c / r_bias() * x;
+    frequency_now = tuning(band, volts) - kq(tuning(band, volts)) / r_bias() * x;
     if (frequency_now < f_floor_hz) frequency_now = f_floor_hz;
   endfunction
 
@@ -77,7 +87,7 @@ module allstow_model_ring (
     dt = now - updated;
     if (dt > 0.0) begin
       volts = v_start + v_slope * (updated - v_time);
-      gain = kq_cycles_per_c / r_bias();
+      gain = kq(tuning(band, volts)) / r_bias();
       settled = i_used * r_bias();
       decay = $exp(-dt / vbp_tau_s);
       x_integral = settled * dt + (x - settled) * vbp_tau_s * (1.0 - decay);

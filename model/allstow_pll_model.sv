@@ -110,7 +110,10 @@ module allstow_pll_model (
     else if (name == "droop_v_per_s") u_filter.droop_v_per_s = value;
     else if (name == "wake_step_v") u_filter.wake_step_v = value;
     else if (name == "c2") u_ring.c2_f = value;
-    else if (name == "kq_cycles_per_c") u_ring.kq_cycles_per_c = value;
+    else if (name == "kq_low_hz") u_ring.kq_low_hz = value;
+    else if (name == "kq_low_cycles_per_c") u_ring.kq_low = value;
+    else if (name == "kq_high_hz") u_ring.kq_high_hz = value;
+    else if (name == "kq_high_cycles_per_c") u_ring.kq_high = value;
     else if (name == "vbp_tau_s") u_ring.vbp_tau_s = value;
     else if (name == "bias_settle_s") u_bias.settle_s = value;
     else if (name == "i_integral_n4") u_pumps.integral_a[0] = value;
