@@ -817,6 +817,29 @@ module allstow_ctrl_tb;
       end_case();
     end
 
+    // The PFD of the first build kept late low on a stopped divider, so the
+    // count alone must drop lock and keep it from coming back.
+    begin_case("divider stuck high with late held low");
+    locked_at_800("typical");
+    force dut.late = 1'b0;
+    pll.stop_divider(1'b1);
+    `WAIT_FOR(!lock, 300, cycles)
+    check(!lock && !en_out && lock_lost, $sformatf("count window drops lock after %0d cycles", cycles));
+    lock_seen = 1'b0;
+    cold_start_seen = 1'b0;
+    cycles = 0;
+    while (!cal_error && cycles < 2400) begin
+      @(posedge clk_ref);
+      #1 cycles++;
+      lock_seen |= lock | en_out;
+    end
+    check(!lock_seen, "never locked on a stopped divider");
+    check(cold_start_seen && cal_error && dut.state == ST_FAIL,
+          "relock timeout, then a cold start that ends in a calibration error");
+    release dut.late;
+    pll.release_divider();
+    end_case();
+
     begin_case("divider stuck low before the first lock");
     reset_pll("typical", NOMINAL_PERIOD, 0.0);
     `WAIT_FOR(en_pump, 2000, cycles)
