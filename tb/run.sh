@@ -1,5 +1,4 @@
 #!/bin/sh
-# Logic testbench around the real-number model, and the reset test, in Icarus.
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
