@@ -730,6 +730,24 @@ module allstow_ctrl_tb;
     check(lock && !cold_start_seen && band == 3'(held_band), "relock in the held band");
     end_case();
 
+    // A sleep pulse shorter than the entry still runs the whole entry and the
+    // whole wake wait, so the hold buffer has restored the vctrl side first.
+    begin_case("sleep pulse of two cycles");
+    locked_at_800("typical");
+    held_band = band;
+    @(negedge clk_ref);
+    sleep = 1'b1;
+    repeat (2) @(negedge clk_ref);
+    sleep = 1'b0;
+    cold_start_seen = 1'b0;
+    @(posedge hold) hold_rise = $realtime;
+    @(negedge hold) hold_fall = $realtime;
+    check(hold_fall - hold_rise > (WAKE_CYCLES + 1) * ref_period - 0.01,
+          $sformatf("hold open %0.1f ns", hold_fall - hold_rise));
+    `WAIT_FOR(lock || cold_start_seen, RELOCK_TIMEOUT_CYCLES + 10, cycles)
+    check(lock && !cold_start_seen && band == 3'(held_band), "relock in the held band");
+    end_case();
+
     // STANDBY BY REGISTER
     begin_case("standby by the CTRL register");
     locked_at_800("typical");
