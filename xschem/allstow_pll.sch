@@ -118,19 +118,15 @@ N 1060 -60 1100 -60 {}
 N 840 -20 900 -20 {}
 N 980 -20 1100 -20 {}
 N 840 40 900 40 {}
-N 980 40 1040 40 {}
-N 1040 40 1040 20 {}
-N 1040 20 1100 20 {}
 N 840 120 900 120 {}
-N 980 120 1060 120 {}
-N 1060 120 1060 60 {}
-N 1060 60 1100 60 {}
 C {devices/lab_wire.sym} 1000 -400 0 0 {name=w9 lab=vctrl}
 C {devices/lab_wire.sym} 1000 200 0 0 {name=w10 lab=vbp}
-C {devices/lab_wire.sym} 1020 -100 0 0 {name=w11 lab=hold_i}
-C {devices/lab_wire.sym} 1040 -20 0 0 {name=w12 lab=preset_i}
-C {devices/lab_wire.sym} 1010 40 0 0 {name=w13 lab=psel_i[1]}
-C {devices/lab_wire.sym} 1010 120 0 0 {name=w14 lab=psel_i[0]}
+C {devices/lab_wire.sym} 1040 -100 0 0 {name=w11 lab=hold_i}
+C {devices/lab_wire.sym} 1080 -20 0 0 {name=w12 lab=preset_i}
+C {devices/lab_pin.sym} 980 40 0 1 {name=s27 lab=psel_i[1]}
+C {devices/lab_pin.sym} 980 120 0 1 {name=s28 lab=psel_i[0]}
+C {devices/lab_pin.sym} 1100 20 0 0 {name=s29 lab=psel_i[1]}
+C {devices/lab_pin.sym} 1100 60 0 0 {name=s30 lab=psel_i[0]}
 C {vco.sym} 1700 0 0 0 {name=xvco}
 C {devices/lab_pin.sym} 1700 -140 0 0 {name=s10 lab=vdd}
 C {devices/lab_pin.sym} 1700 140 0 0 {name=s11 lab=vss}
@@ -153,7 +149,7 @@ N 1380 500 1560 500 {}
 N 1560 90 1560 500 {}
 N 1560 90 1600 90 {}
 N 1560 320 2200 320 {}
-C {devices/lab_wire.sym} 1480 500 0 0 {name=w15 lab=en_analog_i}
+C {devices/lab_wire.sym} 1420 500 0 0 {name=w15 lab=en_analog_i}
 C {outbuf.sym} 2300 -200 0 0 {name=xoutbuf}
 C {devices/lab_pin.sym} 2300 -270 0 0 {name=s19 lab=vdd}
 C {devices/lab_pin.sym} 2300 -130 0 0 {name=s20 lab=vss}
@@ -173,7 +169,7 @@ N 2160 -190 2200 -190 {}
 N 2400 -230 2500 -230 {}
 C {devices/lab_wire.sym} 2000 -230 0 0 {name=w16 lab=outp}
 C {devices/lab_wire.sym} 2000 -210 0 0 {name=w17 lab=outn}
-C {devices/lab_wire.sym} 2140 -120 0 0 {name=w18 lab=en_out_i}
+C {devices/lab_wire.sym} 2160 -150 0 0 {name=w18 lab=en_out_i}
 C {divider.sym} 2300 300 0 0 {name=xdivider}
 C {devices/lab_pin.sym} 2300 200 0 0 {name=s21 lab=vdd}
 C {devices/lab_pin.sym} 2300 400 0 0 {name=s22 lab=vss}
@@ -195,4 +191,109 @@ N 2400 240 2460 240 {}
 N 2460 160 2460 640 {}
 N 2460 160 2500 160 {}
 N 2580 160 2660 160 {}
-C {devices/lab_wire.sym} 2180 340 0 0 {name=w19 lab=div_rst_i}
+C {devices/lab_wire.sym} 2160 340 0 0 {name=w19 lab=div_rst_i}
+C {devices/lab_pin.sym} 600 -180 0 0 {name=s31 lab=nsel_i[1]}
+C {devices/lab_pin.sym} 600 -160 0 0 {name=s32 lab=nsel_i[0]}
+C {devices/lab_pin.sym} 600 420 0 0 {name=s33 lab=nsel_i[1]}
+C {devices/lab_pin.sym} 600 440 0 0 {name=s34 lab=nsel_i[0]}
+N 2180 320 2180 -170 {}
+N 2180 -170 2200 -170 {}
+T {ESTIMATED WIRE LOADS} -700 760 0 0 0.4 0.4 {}
+T {0.2 fF/um of minimum-width Metal2 or Metal3 with its vias. Route lengths are taken from a floorplan with the
+blocks in a row in the order drawn, the pumps stacked beside the PFD, and the input buffers along the logic side.
+The divided clock runs back past the loop filter to the PFD. Bus and bias loads are drawn below with labels.} -700 820 0 0 0.2 0.2 {}
+C {devices/capa.sym} -250 -10 0 0 {name=cwref_i m=1 value=4f}
+C {devices/lab_pin.sym} -250 20 0 0 {name=s101 lab=vss}
+T {20 um} -240 -10 0 0 0.15 0.15 {}
+C {devices/capa.sym} -300 70 0 0 {name=cwen_pfd_i m=1 value=4f}
+C {devices/lab_pin.sym} -300 100 0 0 {name=s102 lab=vss}
+T {20 um} -290 70 0 0 0.15 0.15 {}
+C {devices/capa.sym} 140 550 0 0 {name=cwlate_i m=1 value=2f}
+C {devices/lab_pin.sym} 140 580 0 0 {name=s103 lab=vss}
+T {10 um} 150 550 0 0 0.15 0.15 {}
+C {devices/capa.sym} 300 260 0 0 {name=cwup m=1 value=8f}
+C {devices/lab_pin.sym} 300 290 0 0 {name=s104 lab=vss}
+T {40 um} 310 260 0 0 0.15 0.15 {}
+C {devices/capa.sym} 340 300 0 0 {name=cwupb m=1 value=8f}
+C {devices/lab_pin.sym} 340 330 0 0 {name=s105 lab=vss}
+T {40 um} 350 300 0 0 0.15 0.15 {}
+C {devices/capa.sym} 380 340 0 0 {name=cwdn m=1 value=8f}
+C {devices/lab_pin.sym} 380 370 0 0 {name=s106 lab=vss}
+T {40 um} 390 340 0 0 0.15 0.15 {}
+C {devices/capa.sym} 420 380 0 0 {name=cwdnb m=1 value=8f}
+C {devices/lab_pin.sym} 420 410 0 0 {name=s107 lab=vss}
+T {40 um} 430 380 0 0 0.15 0.15 {}
+C {devices/capa.sym} 540 510 0 0 {name=cwen_pump_i m=1 value=12f}
+C {devices/lab_pin.sym} 540 540 0 0 {name=s108 lab=vss}
+T {60 um} 550 510 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1200 -370 0 0 {name=cwvctrl m=1 value=30f}
+C {devices/lab_pin.sym} 1200 -340 0 0 {name=s109 lab=vss}
+T {150 um} 1210 -370 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1200 230 0 0 {name=cwvbp m=1 value=30f}
+C {devices/lab_pin.sym} 1200 260 0 0 {name=s110 lab=vss}
+T {150 um} 1210 230 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1010 -70 0 0 {name=cwhold_i m=1 value=12f}
+C {devices/lab_pin.sym} 1010 -40 0 0 {name=s111 lab=vss}
+T {60 um} 1020 -70 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1040 10 0 0 {name=cwpreset_i m=1 value=12f}
+C {devices/lab_pin.sym} 1040 40 0 0 {name=s112 lab=vss}
+T {60 um} 1050 10 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1830 130 0 0 {name=cwoutp m=1 value=6f}
+C {devices/lab_pin.sym} 1830 160 0 0 {name=s113 lab=vss}
+T {30 um} 1840 130 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1930 130 0 0 {name=cwoutn m=1 value=6f}
+C {devices/lab_pin.sym} 1930 160 0 0 {name=s114 lab=vss}
+T {30 um} 1940 130 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1000 670 0 0 {name=cwdiv m=1 value=50f}
+C {devices/lab_pin.sym} 1000 700 0 0 {name=s115 lab=vss}
+T {250 um} 1010 670 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2450 -200 0 0 {name=cwclk_out m=1 value=10f}
+C {devices/lab_pin.sym} 2450 -170 0 0 {name=s116 lab=vss}
+T {50 um} 2460 -200 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1470 530 0 0 {name=cwen_analog_i m=1 value=40f}
+C {devices/lab_pin.sym} 1470 560 0 0 {name=s117 lab=vss}
+T {200 um} 1480 530 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2140 -90 0 0 {name=cwen_out_i m=1 value=16f}
+C {devices/lab_pin.sym} 2140 -60 0 0 {name=s118 lab=vss}
+T {80 um} 2150 -90 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2190 370 0 0 {name=cwdiv_rst_i m=1 value=16f}
+C {devices/lab_pin.sym} 2190 400 0 0 {name=s119 lab=vss}
+T {80 um} 2200 370 0 0 0.15 0.15 {}
+N 300 200 300 230 {}
+N 340 240 340 270 {}
+N 380 280 380 310 {}
+N 420 320 420 350 {}
+N 1830 100 1860 100 {}
+N 1900 100 1930 100 {}
+C {devices/capa.sym} -600 960 0 0 {name=cwvbn m=1 value=40f}
+C {devices/lab_pin.sym} -600 930 0 0 {name=s120 lab=vbn}
+C {devices/lab_pin.sym} -600 990 0 0 {name=s121 lab=vss}
+T {200 um} -590 960 0 0 0.15 0.15 {}
+C {devices/capa.sym} -440 960 0 0 {name=cwband_i2 m=1 value=20f}
+C {devices/lab_pin.sym} -440 930 0 0 {name=s122 lab=band_i[2]}
+C {devices/lab_pin.sym} -440 990 0 0 {name=s123 lab=vss}
+T {100 um} -430 960 0 0 0.15 0.15 {}
+C {devices/capa.sym} -280 960 0 0 {name=cwband_i1 m=1 value=20f}
+C {devices/lab_pin.sym} -280 930 0 0 {name=s124 lab=band_i[1]}
+C {devices/lab_pin.sym} -280 990 0 0 {name=s125 lab=vss}
+T {100 um} -270 960 0 0 0.15 0.15 {}
+C {devices/capa.sym} -120 960 0 0 {name=cwband_i0 m=1 value=20f}
+C {devices/lab_pin.sym} -120 930 0 0 {name=s126 lab=band_i[0]}
+C {devices/lab_pin.sym} -120 990 0 0 {name=s127 lab=vss}
+T {100 um} -110 960 0 0 0.15 0.15 {}
+C {devices/capa.sym} 40 960 0 0 {name=cwnsel_i1 m=1 value=40f}
+C {devices/lab_pin.sym} 40 930 0 0 {name=s128 lab=nsel_i[1]}
+C {devices/lab_pin.sym} 40 990 0 0 {name=s129 lab=vss}
+T {200 um} 50 960 0 0 0.15 0.15 {}
+C {devices/capa.sym} 200 960 0 0 {name=cwnsel_i0 m=1 value=40f}
+C {devices/lab_pin.sym} 200 930 0 0 {name=s130 lab=nsel_i[0]}
+C {devices/lab_pin.sym} 200 990 0 0 {name=s131 lab=vss}
+T {200 um} 210 960 0 0 0.15 0.15 {}
+C {devices/capa.sym} 360 960 0 0 {name=cwpsel_i1 m=1 value=12f}
+C {devices/lab_pin.sym} 360 930 0 0 {name=s132 lab=psel_i[1]}
+C {devices/lab_pin.sym} 360 990 0 0 {name=s133 lab=vss}
+T {60 um} 370 960 0 0 0.15 0.15 {}
+C {devices/capa.sym} 520 960 0 0 {name=cwpsel_i0 m=1 value=12f}
+C {devices/lab_pin.sym} 520 930 0 0 {name=s134 lab=psel_i[0]}
+C {devices/lab_pin.sym} 520 990 0 0 {name=s135 lab=vss}
+T {60 um} 530 960 0 0 0.15 0.15 {}
