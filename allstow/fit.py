@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import resource
 import shutil
 import subprocess
@@ -21,6 +22,7 @@ SPICEINIT = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 WINDOW = (0.36, 0.48)
 TUNING_FRACTIONS = [0.32, 0.36, 0.42, 0.48, 0.52]
+DRIFT_FRACTIONS = [0.36, 0.42, 0.48]  # the other temperatures of the drift row, to save time
 KQ_BAND = 3
 KQ_BANDS = (1, 4)             # about 0.9 and 0.45 GHz at 0.42 of vdd, typical
 C1 = 30e-12
@@ -110,7 +112,7 @@ class Runner:
         if spiceinit.is_file():
             shutil.copy(spiceinit, folder / ".spiceinit")
 
-    def run(self, name, body, temp=None, data=None):
+    def run(self, name, body, temp=None, data=None, strict=True):
         header = self.folder / f"{name}.header.spice"
         header.write_text(self.corner.header(temp))
         deck = self.folder / f"{name}.sp"
@@ -135,7 +137,7 @@ class Runner:
         if data and not (self.folder / data).is_file():
             raise FitError(f"{name}: ngspice wrote no {data}")
         # a failed meas keeps its old value, so any failure voids the run
-        if done.returncode != 0 or "simulation interrupted" in text or "failed!" in text or "Error" in text:
+        if done.returncode != 0 or "simulation interrupted" in text or (strict and ("failed!" in text or "Error" in text)):
             raise FitError(f"{name}: ngspice failed; see {self.folder / (name + '.log')}")
         return text
 
@@ -147,7 +149,6 @@ PORTS = {}
 
 def learn_ports(cells):
     """Port lists of the cells, from their .subckt lines."""
-    import re
     text = Path(cells).read_text()
     for match in re.finditer(r"(?im)^\.subckt\s+(\S+)\s+([^\n]*(?:\n\+[^\n]*)*)", text):
         PORTS[match[1].lower()] = match[2].replace("\n+", " ").split()
@@ -426,7 +427,6 @@ def fit_corner(corner, folder, temps=(), minutes=10):
     cells = cells_netlist(folder)
     learn_ports(cells)
     runner = Runner(folder, corner, cells, minutes)
-    points = len(TUNING_FRACTIONS)
     params = {"vdd": corner.vdd, "temp": corner.temp,
               "window_lo": WINDOW[0] * corner.vdd, "window_hi": WINDOW[1] * corner.vdd, "c1": C1, "c2": C2}
 
@@ -466,16 +466,13 @@ def fit_corner(corner, folder, temps=(), minutes=10):
     params.update({"pfd_reset_delay_s": reset_delay, "pfd_window_s": window, "div_delay_s": DIVIDER_DELAY_S,
                    "div_freerun_period_s": DIVIDER_FREERUN_S})
 
-    tables = {}
+    result = {}
     for temp in [corner.temp, *temps]:
-        text = runner.run(f"tuning_{temp:g}", tuning_body(corner, TUNING_FRACTIONS), temp=temp)
-        tables[temp] = read_tuning(text, 8, points)
-
-    result = {corner.temp: dict(params)}
-    for temp, table in tables.items():
-        if temp not in result:
-            result[temp] = dict(params, temp=temp)
-        for point, fraction in enumerate(TUNING_FRACTIONS):
+        fractions = TUNING_FRACTIONS if temp == corner.temp else DRIFT_FRACTIONS
+        text = runner.run(f"tuning_{temp:g}", tuning_body(corner, fractions), temp=temp)
+        table = read_tuning(text, 8, len(fractions))
+        result[temp] = dict(params, temp=temp)
+        for point, fraction in enumerate(fractions):
             result[temp][f"tune_v{point}"] = fraction * corner.vdd
             for band in range(8):
                 result[temp][f"tune_f{band}_{point}"] = float(table[band, point])
@@ -501,7 +498,11 @@ def hold_figures(runner):
     """Droop and preset settling from the hold bench's own deck at this corner."""
     deck = tie_missing_ratio((ROOT / "benches" / "hold.sp").read_text().split("\n", 1)[1])
     deck = deck.replace(".control", ".control\nset num_threads=1", 1).replace("\n.end\n", "\n")
-    text = runner.run("hold", deck)
+    # Only the droop, preset and wake measures are used, so only their failures void the run.
+    text = runner.run("hold", deck, strict=False)
+    for measure in ("vpreset", "tsettle", "vstart", "vend", "vwake", "vbefore"):
+        if re.search(rf"(?m)^\s*meas tran {measure} .*failed!", text) or f"no such vector as {measure}" in text:
+            raise FitError(f"hold: the measure {measure} failed")
     figures = {}
     for line in text.splitlines():
         words = line.replace("=", " = ").split()
