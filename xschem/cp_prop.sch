@@ -6,18 +6,17 @@ S {}
 E {}
 T {ENABLE} 0 -60 0 0 0.4 0.4 {}
 T {REFERENCE FROM VBN} 500 -60 0 0 0.4 0.4 {}
-T {NMOS CASCODE BIAS} 1200 -60 0 0 0.4 0.4 {}
-T {SOURCE AND SINK, STEERED} 1900 -60 0 0 0.4 0.4 {}
-T {DUMMY FOLLOWER} 2900 -60 0 0 0.4 0.4 {}
+T {NMOS CASCODE BIAS} 1800 -60 0 0 0.4 0.4 {}
+T {SOURCE AND SINK, STEERED} 2500 -60 0 0 0.4 0.4 {}
+T {DUMMY FOLLOWER} 3500 -60 0 0 0.4 0.4 {}
 C {devices/iopin.sym} 20 -120 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 20 -90 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} 1920 340 0 0 {name=p3 lab=upb}
-C {devices/ipin.sym} 2220 340 0 0 {name=p4 lab=up}
-C {devices/ipin.sym} 1920 220 0 0 {name=p5 lab=dn}
-C {devices/ipin.sym} 2220 220 0 0 {name=p6 lab=dnb}
-C {devices/ipin.sym} 520 340 0 0 {name=p7 lab=vbn}
+C {devices/ipin.sym} 2520 340 0 0 {name=p3 lab=upb}
+C {devices/ipin.sym} 2820 340 0 0 {name=p4 lab=up}
+C {devices/ipin.sym} 2520 220 0 0 {name=p5 lab=dn}
+C {devices/ipin.sym} 2820 220 0 0 {name=p6 lab=dnb}
 C {devices/ipin.sym} 20 160 0 0 {name=p8 lab=en}
-C {devices/opin.sym} 2540 0 0 0 {name=p9 lab=out}
+C {devices/opin.sym} 3140 0 0 0 {name=p9 lab=out}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=MIE1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 220 0 0 {name=MIE2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 340 0 0 {name=MPU l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -48,178 +47,219 @@ T {enable inverter, static load only} 240 85 0 0 0.2 0.2 {}
 T {enable inverter} 240 205 0 0 0.2 0.2 {}
 T {pd to vdd when disabled} 240 325 0 0 0.2 0.2 {}
 T {na and nb to vss when disabled} 240 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=MPD l=1u w=70u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 220 0 0 {name=MRC l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 340 0 0 {name=MR l=0.5u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=MPD l=1u w=35u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 620 130 620 160 {}
-N 620 160 620 190 {}
 N 580 100 580 160 {}
 N 580 160 620 160 {}
-N 620 250 620 280 {lab=rs}
-N 620 280 620 310 {}
-N 620 280 680 280 {}
-N 520 340 580 340 {}
 C {devices/lab_pin.sym} 580 160 0 0 {name=l14 lab=pd}
-C {devices/capa.sym} 680 310 0 0 {name=cwrs m=1 value=2f}
-C {devices/lab_pin.sym} 680 340 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 620 70 0 1 {name=l16 lab=vdd}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} 580 220 0 0 {name=l18 lab=en}
-C {devices/lab_pin.sym} 620 220 0 1 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 620 340 0 1 {name=l20 lab=vss}
-C {devices/lab_pin.sym} 620 370 0 1 {name=l21 lab=vss}
-T {7 fingers a unit, so every 1.25u/1u finger carries 3.125 uA} 720 85 0 0 0.2 0.2 {}
-T {cascode and enable, holds MR near the tail's Vds} 720 205 0 0 0.2 0.2 {}
-T {8 x 1u/0.5u: a 1 um finger runs at 0.87 of the tail density, 21.9 uA} 720 325 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 100 0 0 {name=MPC l=1u w=80u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1320 190 0 0 {name=RSB w=0.5u l=1.16u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 280 0 0 {name=MNRC l=0.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=MNR l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1320 130 1320 145 {}
-N 1320 145 1320 160 {}
-N 1320 220 1320 235 {}
-N 1320 235 1320 250 {}
-N 1320 310 1320 340 {lab=nmid}
-N 1320 340 1320 370 {}
-N 1320 340 1360 340 {}
-C {devices/lab_pin.sym} 1320 145 0 1 {name=l22 lab=na}
-C {devices/lab_pin.sym} 1320 235 0 1 {name=l23 lab=nb}
-C {devices/capa.sym} 1360 370 0 0 {name=cwnmid m=1 value=2f}
-C {devices/lab_pin.sym} 1360 400 0 1 {name=l24 lab=vss}
-C {devices/lab_pin.sym} 1320 70 0 1 {name=l25 lab=vdd}
-C {devices/lab_pin.sym} 1320 100 0 1 {name=l26 lab=vdd}
-C {devices/lab_pin.sym} 1280 100 0 0 {name=l27 lab=pd}
-C {devices/lab_pin.sym} 1280 280 0 0 {name=l28 lab=na}
-C {devices/lab_pin.sym} 1320 280 0 1 {name=l29 lab=vss}
-C {devices/lab_pin.sym} 1280 400 0 0 {name=l30 lab=nb}
-C {devices/lab_pin.sym} 1320 400 0 1 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 1320 430 0 1 {name=l32 lab=vss}
-T {200 uA into the NMOS bias, same fingers as MPO} 1420 85 0 0 0.2 0.2 {}
-T {0.74 kOhm: 0.15 V of margin on MNR's drain at 200 uA} 1420 175 0 0 0.2 0.2 {}
-T {wide cascode, low Vdsat} 1420 265 0 0 0.2 0.2 {}
-T {L 1u for output resistance, 6.25 uA per um} 1420 385 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 560 0 0 {name=cwpd m=1 value=10f}
-C {devices/capa.sym} 1420 560 0 0 {name=cwna m=1 value=6f}
-C {devices/capa.sym} 1540 560 0 0 {name=cwnb m=1 value=6f}
-C {devices/lab_pin.sym} 1300 530 0 1 {name=l33 lab=pd}
-C {devices/lab_pin.sym} 1420 530 0 1 {name=l34 lab=na}
-C {devices/lab_pin.sym} 1540 530 0 1 {name=l35 lab=nb}
-C {devices/lab_pin.sym} 1300 590 0 1 {name=l36 lab=vss}
-C {devices/lab_pin.sym} 1420 590 0 1 {name=l37 lab=vss}
-C {devices/lab_pin.sym} 1540 590 0 1 {name=l38 lab=vss}
-T {bias line wire loads} 1280 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 100 0 0 {name=MPO l=1u w=80u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 220 0 0 {name=MPSX l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 220 0 0 {name=MPSW l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 340 0 0 {name=MNSX l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 340 0 0 {name=MNSW l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 460 0 0 {name=MNC l=0.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 580 0 0 {name=MNO l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2020 130 2020 160 {lab=psw}
-N 2020 160 2020 190 {}
-N 2020 160 2100 160 {}
-N 2100 160 2320 160 {}
-N 2320 160 2320 190 {}
-C {devices/capa.sym} 2100 190 0 0 {name=cwpsw m=1 value=4f}
-C {devices/lab_pin.sym} 2100 220 0 1 {name=l39 lab=vss}
-N 2020 250 2020 280 {lab=dummy}
-N 2020 280 2020 310 {}
-N 2020 280 2100 280 {}
-N 2100 280 2100 680 {}
-N 2320 250 2320 280 {}
-N 2320 280 2320 310 {}
-N 2320 280 2380 280 {}
-N 2380 280 2440 280 {}
-N 2440 280 2440 40 {}
-N 2440 40 2540 40 {}
-N 2540 40 2540 0 {}
-N 2540 40 2940 40 {}
-N 2940 40 2940 220 {}
-N 2940 220 2980 220 {}
-C {devices/capa.sym} 2380 310 0 0 {name=cwout m=1 value=5f}
-C {devices/lab_pin.sym} 2380 340 0 1 {name=l40 lab=vss}
-N 2020 370 2200 370 {lab=nsw}
-N 2200 370 2320 370 {}
-N 2320 370 2320 400 {}
-N 2320 400 2320 430 {}
-C {devices/capa.sym} 2200 400 0 0 {name=cwnsw m=1 value=4f}
-C {devices/lab_pin.sym} 2200 430 0 1 {name=l41 lab=vss}
-N 2320 490 2320 520 {lab=nom}
-N 2320 520 2320 550 {}
-N 2320 520 2380 520 {}
-C {devices/capa.sym} 2380 550 0 0 {name=cwnom m=1 value=2f}
-C {devices/lab_pin.sym} 2380 580 0 1 {name=l42 lab=vss}
-N 1920 220 1980 220 {}
-N 1920 340 1980 340 {}
-N 2220 220 2280 220 {}
-N 2220 340 2280 340 {}
-C {devices/lab_pin.sym} 1980 100 0 0 {name=l43 lab=pd}
-C {devices/lab_pin.sym} 2280 460 0 0 {name=l44 lab=na}
-C {devices/lab_pin.sym} 2280 580 0 0 {name=l45 lab=nb}
-C {devices/lab_pin.sym} 2020 70 0 1 {name=l46 lab=vdd}
-C {devices/lab_pin.sym} 2020 100 0 1 {name=l47 lab=vdd}
-C {devices/lab_pin.sym} 2020 220 0 1 {name=l48 lab=vdd}
-C {devices/lab_pin.sym} 2320 220 0 1 {name=l49 lab=vdd}
-C {devices/lab_pin.sym} 2020 340 0 1 {name=l50 lab=vss}
-C {devices/lab_pin.sym} 2320 340 0 1 {name=l51 lab=vss}
-C {devices/lab_pin.sym} 2320 460 0 1 {name=l52 lab=vss}
-C {devices/lab_pin.sym} 2320 580 0 1 {name=l53 lab=vss}
-C {devices/lab_pin.sym} 2320 610 0 1 {name=l54 lab=vss}
-T {200 uA, L 1u keeps it flat up to 0.65 of vdd} 2060 85 0 0 0.2 0.2 {}
-T {MPSW to out on dn, MPSX the same size} 2470 205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 100 0 0 {name=MPC l=1u w=45u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1920 190 0 0 {name=RSB w=0.5u l=1.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 280 0 0 {name=MNRC l=0.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 400 0 0 {name=MNR l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1920 130 1920 145 {}
+N 1920 145 1920 160 {}
+N 1920 220 1920 235 {}
+N 1920 235 1920 250 {}
+N 1920 310 1920 340 {}
+N 1920 340 1920 370 {}
+N 1920 340 1960 340 {}
+C {devices/lab_pin.sym} 1920 145 0 1 {name=l22 lab=na}
+C {devices/lab_pin.sym} 1920 235 0 1 {name=l23 lab=nb}
+C {devices/capa.sym} 1960 370 0 0 {name=cwnmid m=1 value=2f}
+C {devices/lab_pin.sym} 1960 400 0 1 {name=l24 lab=vss}
+C {devices/lab_pin.sym} 1920 70 0 1 {name=l25 lab=vdd}
+C {devices/lab_pin.sym} 1920 100 0 1 {name=l26 lab=vdd}
+C {devices/lab_pin.sym} 1880 100 0 0 {name=l27 lab=pd}
+C {devices/lab_pin.sym} 1880 280 0 0 {name=l28 lab=na}
+C {devices/lab_pin.sym} 1920 280 0 1 {name=l29 lab=vss}
+C {devices/lab_pin.sym} 1880 400 0 0 {name=l30 lab=nb}
+C {devices/lab_pin.sym} 1920 400 0 1 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 1920 430 0 1 {name=l32 lab=vss}
+T {N x 28.2 uA into the NMOS bias, same fingers as MPO} 2020 85 0 0 0.2 0.2 {}
+T {1 kOhm: 0.15 V of margin on MNR's drain at N = 5} 2020 175 0 0 0.2 0.2 {}
+T {wide cascode, low Vdsat} 2020 265 0 0 0.2 0.2 {}
+T {L 1u for output resistance, 3.5 to 5.3 uA per um} 2020 385 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1900 560 0 0 {name=cwpd m=1 value=10f}
+C {devices/capa.sym} 2020 560 0 0 {name=cwna m=1 value=6f}
+C {devices/capa.sym} 2140 560 0 0 {name=cwnb m=1 value=6f}
+C {devices/lab_pin.sym} 1900 530 0 1 {name=l33 lab=pd}
+C {devices/lab_pin.sym} 2020 530 0 1 {name=l34 lab=na}
+C {devices/lab_pin.sym} 2140 530 0 1 {name=l35 lab=nb}
+C {devices/lab_pin.sym} 1900 590 0 1 {name=l36 lab=vss}
+C {devices/lab_pin.sym} 2020 590 0 1 {name=l37 lab=vss}
+C {devices/lab_pin.sym} 2140 590 0 1 {name=l38 lab=vss}
+T {bias line wire loads} 1880 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 100 0 0 {name=MPO l=1u w=45u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 220 0 0 {name=MPSX l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 220 0 0 {name=MPSW l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 340 0 0 {name=MNSX l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 340 0 0 {name=MNSW l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 460 0 0 {name=MNC l=0.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 580 0 0 {name=MNO l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2620 130 2620 160 {}
+N 2620 160 2620 190 {}
+N 2620 160 2700 160 {}
+N 2700 160 2920 160 {}
+N 2920 160 2920 190 {}
+C {devices/capa.sym} 2700 190 0 0 {name=cwpsw m=1 value=4f}
+C {devices/lab_pin.sym} 2700 220 0 1 {name=l39 lab=vss}
+N 2620 250 2620 280 {}
+N 2620 280 2620 310 {}
+N 2620 280 2700 280 {}
+N 2700 280 2700 680 {}
+N 2920 250 2920 280 {}
+N 2920 280 2920 310 {}
+N 2920 280 2980 280 {}
+N 2980 280 3040 280 {}
+N 3040 280 3040 40 {}
+N 3040 40 3140 40 {}
+N 3140 40 3140 0 {}
+N 3140 40 3540 40 {}
+N 3540 40 3540 220 {}
+N 3540 220 3580 220 {}
+C {devices/capa.sym} 2980 310 0 0 {name=cwout m=1 value=5f}
+C {devices/lab_pin.sym} 2980 340 0 1 {name=l40 lab=vss}
+N 2620 370 2800 370 {}
+N 2800 370 2920 370 {}
+N 2920 370 2920 400 {}
+N 2920 400 2920 430 {}
+C {devices/capa.sym} 2800 400 0 0 {name=cwnsw m=1 value=4f}
+C {devices/lab_pin.sym} 2800 430 0 1 {name=l41 lab=vss}
+N 2920 490 2920 520 {}
+N 2920 520 2920 550 {}
+N 2920 520 2980 520 {}
+C {devices/capa.sym} 2980 550 0 0 {name=cwnom m=1 value=2f}
+C {devices/lab_pin.sym} 2980 580 0 1 {name=l42 lab=vss}
+N 2520 220 2580 220 {}
+N 2520 340 2580 340 {}
+N 2820 220 2880 220 {}
+N 2820 340 2880 340 {}
+C {devices/lab_pin.sym} 2580 100 0 0 {name=l43 lab=pd}
+C {devices/lab_pin.sym} 2880 460 0 0 {name=l44 lab=na}
+C {devices/lab_pin.sym} 2880 580 0 0 {name=l45 lab=nb}
+C {devices/lab_pin.sym} 2620 70 0 1 {name=l46 lab=vdd}
+C {devices/lab_pin.sym} 2620 100 0 1 {name=l47 lab=vdd}
+C {devices/lab_pin.sym} 2620 220 0 1 {name=l48 lab=vdd}
+C {devices/lab_pin.sym} 2920 220 0 1 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} 2620 340 0 1 {name=l50 lab=vss}
+C {devices/lab_pin.sym} 2920 340 0 1 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 2920 460 0 1 {name=l52 lab=vss}
+C {devices/lab_pin.sym} 2920 580 0 1 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 2920 610 0 1 {name=l54 lab=vss}
+T {N x 28.2 uA, L 1u for output resistance} 2660 85 0 0 0.2 0.2 {}
+T {MPSW to out on dn, MPSX the same size} 3070 205 0 0 0.2 0.2 {}
 T {MNSW to out on up, MNSX the same size,
-equal gate area on up and upb} 2470 325 0 0 0.2 0.2 {}
-T {cascode keeps the sink flat down to 0.3 of vdd} 2470 445 0 0 0.2 0.2 {}
-T {same as MNR} 2470 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 100 0 0 {name=MFT l=1u w=10u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 220 0 0 {name=MFA l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3240 220 0 1 {name=MFB l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 340 0 0 {name=MFLA l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 340 0 0 {name=MFLB l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3020 130 3020 160 {lab=tail}
-N 3020 160 3020 190 {}
-N 3020 160 3060 160 {}
-N 3060 160 3120 160 {}
-N 3120 160 3180 160 {}
-N 3180 160 3220 160 {}
-N 3220 160 3220 190 {}
-N 3020 220 3060 220 {}
-N 3060 220 3060 160 {}
-N 3220 220 3180 220 {}
-N 3180 220 3180 160 {}
-C {devices/capa.sym} 3120 190 0 0 {name=cwtail m=1 value=0.5f}
-C {devices/lab_pin.sym} 3120 220 0 1 {name=l55 lab=vss}
-N 3020 250 3020 280 {lab=fold}
-N 3020 280 3020 310 {}
-N 2980 280 3020 280 {}
-N 2980 280 2980 340 {}
-N 3020 280 3100 280 {}
-N 3100 280 3100 340 {}
-N 3100 340 3180 340 {}
-C {devices/capa.sym} 3100 370 0 0 {name=cwfold m=1 value=1f}
-C {devices/lab_pin.sym} 3100 400 0 1 {name=l56 lab=vss}
-N 3220 250 3220 280 {}
-N 3220 280 3220 310 {}
-N 3260 220 3260 280 {}
-N 3260 280 3220 280 {}
-N 3300 280 3260 280 {}
-N 2100 680 3300 680 {}
-N 3300 680 3300 280 {}
-N 3300 680 3300 710 {}
-N 3300 680 3400 680 {}
-C {sg13g2_pr/cap_cmim.sym} 3300 740 0 0 {name=CD model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {devices/capa.sym} 3400 710 0 0 {name=cwdummy m=1 value=6f}
-C {devices/lab_pin.sym} 3300 770 0 1 {name=l57 lab=vss}
-C {devices/lab_pin.sym} 3400 740 0 1 {name=l58 lab=vss}
-C {devices/lab_pin.sym} 2980 100 0 0 {name=l59 lab=pd}
-C {devices/lab_pin.sym} 3020 70 0 1 {name=l60 lab=vdd}
-C {devices/lab_pin.sym} 3020 100 0 1 {name=l61 lab=vdd}
-C {devices/lab_pin.sym} 3020 340 0 1 {name=l62 lab=vss}
-C {devices/lab_pin.sym} 3020 370 0 1 {name=l63 lab=vss}
-C {devices/lab_pin.sym} 3220 340 0 1 {name=l64 lab=vss}
-C {devices/lab_pin.sym} 3220 370 0 1 {name=l65 lab=vss}
-T {25 uA tail from pd, off with the pump} 3060 85 0 0 0.2 0.2 {}
+equal gate area on up and upb} 3070 325 0 0 0.2 0.2 {}
+T {cascode keeps the sink flat down to 0.3 of vdd} 3070 445 0 0 0.2 0.2 {}
+T {same as MNR} 3070 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 100 0 0 {name=MFT l=1u w=10u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 220 0 0 {name=MFA l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3840 220 0 1 {name=MFB l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 340 0 0 {name=MFLA l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 340 0 0 {name=MFLB l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3620 130 3620 160 {}
+N 3620 160 3620 190 {}
+N 3620 160 3660 160 {}
+N 3660 160 3720 160 {}
+N 3720 160 3780 160 {}
+N 3780 160 3820 160 {}
+N 3820 160 3820 190 {}
+N 3620 220 3660 220 {}
+N 3660 220 3660 160 {}
+N 3820 220 3780 220 {}
+N 3780 220 3780 160 {}
+C {devices/capa.sym} 3720 190 0 0 {name=cwtail m=1 value=0.5f}
+C {devices/lab_pin.sym} 3720 220 0 1 {name=l55 lab=vss}
+N 3620 250 3620 280 {}
+N 3620 280 3620 310 {}
+N 3580 280 3620 280 {}
+N 3580 280 3580 340 {}
+N 3620 280 3700 280 {}
+N 3700 280 3700 340 {}
+N 3700 340 3780 340 {}
+C {devices/capa.sym} 3700 370 0 0 {name=cwfold m=1 value=1f}
+C {devices/lab_pin.sym} 3700 400 0 1 {name=l56 lab=vss}
+N 3820 250 3820 280 {}
+N 3820 280 3820 310 {}
+N 3860 220 3860 280 {}
+N 3860 280 3820 280 {}
+N 3900 280 3860 280 {}
+N 2700 680 3900 680 {}
+N 3900 680 3900 280 {}
+N 3900 680 3900 710 {}
+N 3900 680 4000 680 {}
+C {sg13g2_pr/cap_cmim.sym} 3900 740 0 0 {name=CD model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {devices/capa.sym} 4000 710 0 0 {name=cwdummy m=1 value=6f}
+C {devices/lab_pin.sym} 3900 770 0 1 {name=l57 lab=vss}
+C {devices/lab_pin.sym} 4000 740 0 1 {name=l58 lab=vss}
+C {devices/lab_pin.sym} 3580 100 0 0 {name=l59 lab=pd}
+C {devices/lab_pin.sym} 3620 70 0 1 {name=l60 lab=vdd}
+C {devices/lab_pin.sym} 3620 100 0 1 {name=l61 lab=vdd}
+C {devices/lab_pin.sym} 3620 340 0 1 {name=l62 lab=vss}
+C {devices/lab_pin.sym} 3620 370 0 1 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 3820 340 0 1 {name=l64 lab=vss}
+C {devices/lab_pin.sym} 3820 370 0 1 {name=l65 lab=vss}
+T {8 of pd's fingers, 25 to 38 uA tail, off with the pump} 3660 85 0 0 0.2 0.2 {}
 T {MFA: PMOS pair, bulk on source for headroom at the top of the window
-MFB: same as MFA, unity-gain feedback holds dummy at out} 3340 205 0 0 0.2 0.2 {}
-T {mirror load, L 1u} 3340 325 0 0 0.2 0.2 {}
-T {holds the dummy node while one path alone is steered to out} 3450 725 0 0 0.2 0.2 {}
+MFB: same as MFA, unity-gain feedback holds dummy at out} 3940 205 0 0 0.2 0.2 {}
+T {mirror load, L 1u} 3940 325 0 0 0.2 0.2 {}
+T {holds the dummy node while one path alone is steered to out} 4050 725 0 0 0.2 0.2 {}
+C {devices/ipin.sym} 20 620 0 0 {name=p10 lab=nsel[1]}
+C {devices/ipin.sym} 20 650 0 0 {name=p11 lab=nsel[0]}
+C {devices/ipin.sym} 480 320 0 0 {name=p7 lab=vbn}
+N 480 320 560 320 {}
+N 620 160 620 200 {}
+C {prop_ref_unit.sym} 620 300 0 0 {name=xu1}
+N 620 200 620 240 {}
+N 620 200 780 200 {}
+C {devices/lab_pin.sym} 560 280 0 0 {name=le0 lab=en}
+C {devices/lab_pin.sym} 620 360 0 1 {name=ls0 lab=vss}
+C {prop_ref_unit.sym} 780 300 0 0 {name=xu2}
+N 780 200 780 240 {}
+N 780 200 940 200 {}
+C {devices/lab_pin.sym} 720 280 0 0 {name=le1 lab=en}
+C {devices/lab_pin.sym} 720 320 0 0 {name=lb1 lab=vbn}
+C {devices/lab_pin.sym} 780 360 0 1 {name=ls1 lab=vss}
+C {prop_ref_unit.sym} 940 300 0 0 {name=xu3}
+N 940 200 940 240 {}
+N 940 200 1100 200 {}
+C {devices/lab_pin.sym} 880 280 0 0 {name=le2 lab=en}
+C {devices/lab_pin.sym} 880 320 0 0 {name=lb2 lab=vbn}
+C {devices/lab_pin.sym} 940 360 0 1 {name=ls2 lab=vss}
+C {prop_ref_unit.sym} 1100 300 0 0 {name=xu4}
+N 1100 200 1100 240 {}
+N 1100 200 1260 200 {}
+C {devices/lab_pin.sym} 1040 280 0 0 {name=le3 lab=en}
+C {devices/lab_pin.sym} 1040 320 0 0 {name=lb3 lab=vbn}
+C {devices/lab_pin.sym} 1100 360 0 1 {name=ls3 lab=vss}
+C {prop_ref_unit.sym} 1260 300 0 0 {name=xu5}
+N 1260 200 1260 240 {}
+N 1260 200 1420 200 {}
+C {devices/lab_pin.sym} 1200 280 0 0 {name=le4 lab=en5}
+C {devices/lab_pin.sym} 1200 320 0 0 {name=lb4 lab=vbn}
+C {devices/lab_pin.sym} 1260 360 0 1 {name=ls4 lab=vss}
+C {prop_ref_unit.sym} 1420 300 0 0 {name=xu6}
+N 1420 200 1420 240 {}
+C {devices/lab_pin.sym} 1360 280 0 0 {name=le5 lab=en6}
+C {devices/lab_pin.sym} 1360 320 0 0 {name=lb5 lab=vbn}
+C {devices/lab_pin.sym} 1420 360 0 1 {name=ls5 lab=vss}
+T {28 fingers against 36 in MPC and MPO: a unit gives 28.2 uA} 700 85 0 0 0.2 0.2 {}
+T {N units of 1u/0.5u from vbn (21.9 uA each), four always on, en5 and en6 add the fifth and sixth} 500 400 0 0 0.2 0.2 {}
+T {UNIT SELECT} 0 560 0 0 0.4 0.4 {}
+C {sg13g2_stdcells/sg13g2_or2_1.sym} 200 700 0 0 {name=xsel5 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 420 680 0 0 {name=xen5 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 420 820 0 0 {name=xen6 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {devices/lab_pin.sym} 140 680 0 0 {name=l70 lab=nsel[0]}
+C {devices/lab_pin.sym} 140 720 0 0 {name=l71 lab=nsel[1]}
+N 260 700 360 700 {}
+C {devices/lab_pin.sym} 360 660 0 0 {name=l72 lab=en}
+C {devices/lab_pin.sym} 360 800 0 0 {name=l73 lab=en}
+C {devices/lab_pin.sym} 360 840 0 0 {name=l74 lab=nsel[1]}
+N 480 680 540 680 {}
+N 480 820 540 820 {}
+C {devices/lab_pin.sym} 540 680 0 1 {name=l75 lab=en5}
+C {devices/lab_pin.sym} 540 820 0 1 {name=l76 lab=en6}
+T {nsel 2'b00, 2'b01, 2'b10 select N = 4, 5, 6 (2'b11 does not occur)} 0 900 0 0 0.2 0.2 {}
+T {static select} 0 925 0 0 0.2 0.2 {}

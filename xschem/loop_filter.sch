@@ -351,6 +351,7 @@ N 2960 600 3040 600 {}
 N 3040 600 3400 600 {}
 N 3400 600 3400 820 {}
 N 3400 820 3320 820 {}
+C {devices/lab_pin.sym} 2960 600 0 0 {name=l113 lab=bo}
 C {devices/capa.sym} 3040 630 0 0 {name=cwbo m=1 value=2f}
 C {devices/lab_pin.sym} 3040 660 0 1 {name=l62 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 700 0 0 {name=MBS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
