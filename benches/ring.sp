@@ -23,7 +23,7 @@ xdut vdd 0 vctrl vbp vbn band2 band1 band0 en outp outn vco
 
 * LOADS
 * The output buffer into 200 fF and the divider counting 6, whose clock goes to a kit cell as at the PFD
-xbuffer vdd 0 outp outn en clk_out outbuf
+xbuffer vdd 0 outp outn en en clk_out outbuf
 xclk_load clk_out 0 cap_cmim w=11.5e-6 l=11.5e-6 m=1
 vratio ratio_src 0 {vdd}
 xrratio ratio_src ratio 0 rppd w=0.5e-6 l=2e-6 b=0 m=1
