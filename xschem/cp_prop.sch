@@ -47,18 +47,16 @@ T {enable inverter, static load only} 240 85 0 0 0.2 0.2 {}
 T {enable inverter} 240 205 0 0 0.2 0.2 {}
 T {pd to vdd when disabled} 240 325 0 0 0.2 0.2 {}
 T {na and nb to vss when disabled} 240 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=MPD l=1u w=35u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=MPD l=1u w=31.25u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 620 130 620 160 {}
 N 580 100 580 160 {}
 N 580 160 620 160 {}
 C {devices/lab_pin.sym} 580 160 0 0 {name=l14 lab=pd}
 C {devices/lab_pin.sym} 620 70 0 1 {name=l16 lab=vdd}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l17 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 100 0 0 {name=MPC l=1u w=45u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1920 190 0 0 {name=RSB w=0.5u l=1.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 280 0 0 {name=MNRC l=0.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 400 0 0 {name=MNR l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1920 130 1920 145 {}
 N 1920 145 1920 160 {}
 N 1920 220 1920 235 {}
 N 1920 235 1920 250 {}
@@ -69,15 +67,11 @@ C {devices/lab_pin.sym} 1920 145 0 1 {name=l22 lab=na}
 C {devices/lab_pin.sym} 1920 235 0 1 {name=l23 lab=nb}
 C {devices/capa.sym} 1960 370 0 0 {name=cwnmid m=1 value=2f}
 C {devices/lab_pin.sym} 1960 400 0 1 {name=l24 lab=vss}
-C {devices/lab_pin.sym} 1920 70 0 1 {name=l25 lab=vdd}
-C {devices/lab_pin.sym} 1920 100 0 1 {name=l26 lab=vdd}
-C {devices/lab_pin.sym} 1880 100 0 0 {name=l27 lab=pd}
 C {devices/lab_pin.sym} 1880 280 0 0 {name=l28 lab=na}
 C {devices/lab_pin.sym} 1920 280 0 1 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 1880 400 0 0 {name=l30 lab=nb}
 C {devices/lab_pin.sym} 1920 400 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1920 430 0 1 {name=l32 lab=vss}
-T {N x 28.2 uA into the NMOS bias, same fingers as MPO} 2020 85 0 0 0.2 0.2 {}
 T {1 kOhm: 0.15 V of margin on MNR's drain at N = 5} 2020 175 0 0 0.2 0.2 {}
 T {wide cascode, low Vdsat} 2020 265 0 0 0.2 0.2 {}
 T {L 1u for output resistance, 3.5 to 5.3 uA per um} 2020 385 0 0 0.2 0.2 {}
@@ -91,14 +85,12 @@ C {devices/lab_pin.sym} 1900 590 0 1 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 2020 590 0 1 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 2140 590 0 1 {name=l38 lab=vss}
 T {bias line wire loads} 1880 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 100 0 0 {name=MPO l=1u w=45u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 220 0 0 {name=MPSX l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 220 0 0 {name=MPSW l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 340 0 0 {name=MNSX l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 340 0 0 {name=MNSW l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 460 0 0 {name=MNC l=0.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 580 0 0 {name=MNO l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2620 130 2620 160 {}
 N 2620 160 2620 190 {}
 N 2620 160 2700 160 {}
 N 2700 160 2920 160 {}
@@ -136,11 +128,8 @@ N 2520 220 2580 220 {}
 N 2520 340 2580 340 {}
 N 2820 220 2880 220 {}
 N 2820 340 2880 340 {}
-C {devices/lab_pin.sym} 2580 100 0 0 {name=l43 lab=pd}
 C {devices/lab_pin.sym} 2880 460 0 0 {name=l44 lab=na}
 C {devices/lab_pin.sym} 2880 580 0 0 {name=l45 lab=nb}
-C {devices/lab_pin.sym} 2620 70 0 1 {name=l46 lab=vdd}
-C {devices/lab_pin.sym} 2620 100 0 1 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 2620 220 0 1 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} 2920 220 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 2620 340 0 1 {name=l50 lab=vss}
@@ -148,7 +137,6 @@ C {devices/lab_pin.sym} 2920 340 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 2920 460 0 1 {name=l52 lab=vss}
 C {devices/lab_pin.sym} 2920 580 0 1 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 2920 610 0 1 {name=l54 lab=vss}
-T {N x 28.2 uA, L 1u for output resistance} 2660 85 0 0 0.2 0.2 {}
 T {MPSW to out on dn, MPSX the same size} 3070 205 0 0 0.2 0.2 {}
 T {MNSW to out on up, MNSX the same size,
 equal gate area on up and upb} 3070 325 0 0 0.2 0.2 {}
@@ -201,65 +189,113 @@ C {devices/lab_pin.sym} 3620 340 0 1 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 3620 370 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 3820 340 0 1 {name=l64 lab=vss}
 C {devices/lab_pin.sym} 3820 370 0 1 {name=l65 lab=vss}
-T {8 of pd's fingers, 25 to 38 uA tail, off with the pump} 3660 85 0 0 0.2 0.2 {}
+T {eight fingers, 32 uA tail from pd, off with the pump} 3660 85 0 0 0.2 0.2 {}
 T {MFA: PMOS pair, bulk on source for headroom at the top of the window
 MFB: same as MFA, unity-gain feedback holds dummy at out} 3940 205 0 0 0.2 0.2 {}
 T {mirror load, L 1u} 3940 325 0 0 0.2 0.2 {}
 T {holds the dummy node while one path alone is steered to out} 4050 725 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 20 620 0 0 {name=p10 lab=nsel[1]}
 C {devices/ipin.sym} 20 650 0 0 {name=p11 lab=nsel[0]}
-C {devices/ipin.sym} 480 320 0 0 {name=p7 lab=vbn}
-N 480 320 560 320 {}
-N 620 160 620 200 {}
-C {prop_ref_unit.sym} 620 300 0 0 {name=xu1}
-N 620 200 620 240 {}
-N 620 200 780 200 {}
-C {devices/lab_pin.sym} 560 280 0 0 {name=le0 lab=en}
-C {devices/lab_pin.sym} 620 360 0 1 {name=ls0 lab=vss}
-C {prop_ref_unit.sym} 780 300 0 0 {name=xu2}
-N 780 200 780 240 {}
-N 780 200 940 200 {}
-C {devices/lab_pin.sym} 720 280 0 0 {name=le1 lab=en}
-C {devices/lab_pin.sym} 720 320 0 0 {name=lb1 lab=vbn}
-C {devices/lab_pin.sym} 780 360 0 1 {name=ls1 lab=vss}
-C {prop_ref_unit.sym} 940 300 0 0 {name=xu3}
-N 940 200 940 240 {}
-N 940 200 1100 200 {}
-C {devices/lab_pin.sym} 880 280 0 0 {name=le2 lab=en}
-C {devices/lab_pin.sym} 880 320 0 0 {name=lb2 lab=vbn}
-C {devices/lab_pin.sym} 940 360 0 1 {name=ls2 lab=vss}
-C {prop_ref_unit.sym} 1100 300 0 0 {name=xu4}
-N 1100 200 1100 240 {}
-N 1100 200 1260 200 {}
-C {devices/lab_pin.sym} 1040 280 0 0 {name=le3 lab=en}
-C {devices/lab_pin.sym} 1040 320 0 0 {name=lb3 lab=vbn}
-C {devices/lab_pin.sym} 1100 360 0 1 {name=ls3 lab=vss}
-C {prop_ref_unit.sym} 1260 300 0 0 {name=xu5}
-N 1260 200 1260 240 {}
-N 1260 200 1420 200 {}
-C {devices/lab_pin.sym} 1200 280 0 0 {name=le4 lab=en5}
-C {devices/lab_pin.sym} 1200 320 0 0 {name=lb4 lab=vbn}
-C {devices/lab_pin.sym} 1260 360 0 1 {name=ls4 lab=vss}
-C {prop_ref_unit.sym} 1420 300 0 0 {name=xu6}
-N 1420 200 1420 240 {}
-C {devices/lab_pin.sym} 1360 280 0 0 {name=le5 lab=en6}
-C {devices/lab_pin.sym} 1360 320 0 0 {name=lb5 lab=vbn}
-C {devices/lab_pin.sym} 1420 360 0 1 {name=ls5 lab=vss}
-T {28 fingers against 36 in MPC and MPO: a unit gives 28.2 uA} 700 85 0 0 0.2 0.2 {}
-T {N units of 1u/0.5u from vbn (21.9 uA each), four always on, en5 and en6 add the fifth and sixth} 500 400 0 0 0.2 0.2 {}
 T {UNIT SELECT} 0 560 0 0 0.4 0.4 {}
 C {sg13g2_stdcells/sg13g2_or2_1.sym} 200 700 0 0 {name=xsel5 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 420 680 0 0 {name=xen5 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 420 820 0 0 {name=xen6 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} 140 680 0 0 {name=l70 lab=nsel[0]}
 C {devices/lab_pin.sym} 140 720 0 0 {name=l71 lab=nsel[1]}
-N 260 700 360 700 {}
-C {devices/lab_pin.sym} 360 660 0 0 {name=l72 lab=en}
-C {devices/lab_pin.sym} 360 800 0 0 {name=l73 lab=en}
-C {devices/lab_pin.sym} 360 840 0 0 {name=l74 lab=nsel[1]}
-N 480 680 540 680 {}
-N 480 820 540 820 {}
-C {devices/lab_pin.sym} 540 680 0 1 {name=l75 lab=en5}
-C {devices/lab_pin.sym} 540 820 0 1 {name=l76 lab=en6}
 T {nsel 2'b00, 2'b01, 2'b10 select N = 4, 5, 6 (2'b11 does not occur)} 0 900 0 0 0.2 0.2 {}
 T {static select} 0 925 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 220 0 0 {name=MRC l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 340 0 0 {name=MR l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 620 160 620 190 {}
+N 620 250 620 280 {}
+N 620 280 620 310 {}
+N 620 280 680 280 {}
+C {devices/capa.sym} 680 310 0 0 {name=cwrs m=1 value=0.5f}
+C {devices/lab_pin.sym} 680 340 0 1 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 580 220 0 0 {name=l18 lab=en}
+C {devices/lab_pin.sym} 620 220 0 1 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 620 340 0 1 {name=l20 lab=vss}
+C {devices/lab_pin.sym} 620 370 0 1 {name=l21 lab=vss}
+C {devices/ipin.sym} 520 340 0 0 {name=p7 lab=vbn}
+N 520 340 580 340 {}
+T {MRC: cascode and enable, holds MR near the tail's Vds} 480 420 0 0 0.2 0.2 {}
+T {MR: 4u/0.5u, one finger as wide as the ring's tail fingers, so 100 uA with no narrow-width error} 480 445 0 0 0.2 0.2 {}
+N 620 160 920 160 {}
+C {prop_unit.sym} 900 300 0 0 {name=xu1}
+N 920 160 920 240 {}
+N 920 160 1080 160 {}
+N 900 400 1060 400 {}
+N 920 420 1080 420 {}
+N 900 360 900 400 {}
+N 920 360 920 420 {}
+C {devices/lab_pin.sym} 880 240 0 0 {name=lv0 lab=vdd}
+C {devices/lab_pin.sym} 880 360 0 0 {name=lg0 lab=vss}
+C {devices/lab_pin.sym} 840 280 0 0 {name=ls0 lab=vdd}
+C {devices/lab_pin.sym} 840 320 0 0 {name=lt0 lab=vss}
+C {prop_unit.sym} 1060 300 0 0 {name=xu2}
+N 1080 160 1080 240 {}
+N 1080 160 1240 160 {}
+N 1060 400 1220 400 {}
+N 1080 420 1240 420 {}
+N 1060 360 1060 400 {}
+N 1080 360 1080 420 {}
+C {devices/lab_pin.sym} 1040 240 0 0 {name=lv1 lab=vdd}
+C {devices/lab_pin.sym} 1040 360 0 0 {name=lg1 lab=vss}
+C {devices/lab_pin.sym} 1000 280 0 0 {name=ls1 lab=vdd}
+C {devices/lab_pin.sym} 1000 320 0 0 {name=lt1 lab=vss}
+C {prop_unit.sym} 1220 300 0 0 {name=xu3}
+N 1240 160 1240 240 {}
+N 1240 160 1400 160 {}
+N 1220 400 1380 400 {}
+N 1240 420 1400 420 {}
+N 1220 360 1220 400 {}
+N 1240 360 1240 420 {}
+C {devices/lab_pin.sym} 1200 240 0 0 {name=lv2 lab=vdd}
+C {devices/lab_pin.sym} 1200 360 0 0 {name=lg2 lab=vss}
+C {devices/lab_pin.sym} 1160 280 0 0 {name=ls2 lab=vdd}
+C {devices/lab_pin.sym} 1160 320 0 0 {name=lt2 lab=vss}
+C {prop_unit.sym} 1380 300 0 0 {name=xu4}
+N 1400 160 1400 240 {}
+N 1400 160 1560 160 {}
+N 1380 400 1540 400 {}
+N 1400 420 1560 420 {}
+N 1380 360 1380 400 {}
+N 1400 360 1400 420 {}
+C {devices/lab_pin.sym} 1360 240 0 0 {name=lv3 lab=vdd}
+C {devices/lab_pin.sym} 1360 360 0 0 {name=lg3 lab=vss}
+C {devices/lab_pin.sym} 1320 280 0 0 {name=ls3 lab=vdd}
+C {devices/lab_pin.sym} 1320 320 0 0 {name=lt3 lab=vss}
+C {prop_unit.sym} 1540 300 0 0 {name=xu5}
+N 1560 160 1560 240 {}
+N 1560 160 1720 160 {}
+N 1540 400 1700 400 {}
+N 1560 420 1720 420 {}
+N 1540 360 1540 400 {}
+N 1560 360 1560 420 {}
+C {devices/lab_pin.sym} 1520 240 0 0 {name=lv4 lab=vdd}
+C {devices/lab_pin.sym} 1520 360 0 0 {name=lg4 lab=vss}
+C {devices/lab_pin.sym} 1480 280 0 0 {name=ls4 lab=sel5}
+C {devices/lab_pin.sym} 1480 320 0 0 {name=lt4 lab=sel5b}
+C {prop_unit.sym} 1700 300 0 0 {name=xu6}
+N 1720 160 1720 240 {}
+N 1700 360 1700 400 {}
+N 1720 360 1720 420 {}
+C {devices/lab_pin.sym} 1680 240 0 0 {name=lv5 lab=vdd}
+C {devices/lab_pin.sym} 1680 360 0 0 {name=lg5 lab=vss}
+C {devices/lab_pin.sym} 1640 280 0 0 {name=ls5 lab=nsel[1]}
+C {devices/lab_pin.sym} 1640 320 0 0 {name=lt5 lab=sel6b}
+N 1700 400 1760 400 {}
+N 1720 420 1780 420 {}
+C {devices/lab_pin.sym} 1760 400 0 1 {name=lna lab=na}
+C {devices/lab_pin.sym} 1780 420 0 1 {name=lpsw lab=psw}
+C {devices/lab_pin.sym} 2620 160 0 0 {name=lpsw2 lab=psw}
+T {N units, four always on, sel5 and nsel[1] add the fifth and sixth} 880 480 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 360 700 0 0 {name=xsel5inv VDD=vdd VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 360 820 0 0 {name=xsel6inv VDD=vdd VSS=vss prefix=sg13g2_ }
+N 260 700 290 700 {}
+N 290 700 320 700 {}
+C {devices/lab_pin.sym} 290 700 0 0 {name=l72 lab=sel5}
+C {devices/lab_pin.sym} 320 820 0 0 {name=l74 lab=nsel[1]}
+N 400 700 440 700 {}
+N 400 820 440 820 {}
+C {devices/lab_pin.sym} 440 700 0 1 {name=l75 lab=sel5b}
+C {devices/lab_pin.sym} 440 820 0 1 {name=l76 lab=sel6b}
+T {25 fingers, so MR's 100 uA gives 4 uA a finger} 700 85 0 0 0.2 0.2 {}
