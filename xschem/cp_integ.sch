@@ -220,8 +220,8 @@ C {devices/lab_pin.sym} 620 340 0 1 {name=l20 lab=vss}
 C {devices/lab_pin.sym} 620 370 0 1 {name=l21 lab=vss}
 C {devices/ipin.sym} 520 340 0 0 {name=p7 lab=vbn}
 N 520 340 580 340 {}
-T {MRC: cascode and enable, holds MR near the tail's Vds} 480 420 0 0 0.2 0.2 {}
-T {MR: 4u/0.5u, one finger as wide as the ring's tail fingers, so 100 uA with no narrow-width error} 480 445 0 0 0.2 0.2 {}
+T {MRC: cascode and enable, holds MR near the tail's Vds} 480 520 0 0 0.2 0.2 {}
+T {MR: 4u/0.5u, one finger as wide as the ring's tail fingers, 100 uA} 480 545 0 0 0.2 0.2 {}
 N 620 160 920 160 {}
 C {integ_unit.sym} 900 300 0 0 {name=xu1}
 N 920 160 920 240 {}
@@ -291,7 +291,7 @@ N 1720 420 1780 420 {}
 C {devices/lab_pin.sym} 1760 400 0 1 {name=lna lab=na}
 C {devices/lab_pin.sym} 1780 420 0 1 {name=lpsw lab=psw}
 C {devices/lab_pin.sym} 2620 160 0 0 {name=lpsw2 lab=psw}
-T {N units, four always on, sel5 and nsel[1] add the fifth and sixth} 880 480 0 0 0.2 0.2 {}
+T {N units, four always on, sel5 and nsel[1] add the fifth and sixth} 860 450 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 360 700 0 0 {name=xsel5inv VDD=vdd VSS=vss prefix=sg13g2_ }
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 360 820 0 0 {name=xsel6inv VDD=vdd VSS=vss prefix=sg13g2_ }
 N 260 700 290 700 {}
