@@ -217,7 +217,7 @@ def tuning_body(corner, fractions, bands=8):
     """Every band at every control point, one transient each, printed as tune B K F.
 
     Bands and points run from fast to slow, so each stop time is set from the frequency
-    measured before it, with some margin.
+    measured before it, with some margin. A point where the ring does not run prints 0.
     """
     lines = [ring_fixture("{vdd*frac}", None), ".param frac=0.42 bit2=0 bit1=0 bit0=0"]
     control = [".control", "set num_threads=1", "let fband = 2.2e9", "let fcur = 2.2e9"]
@@ -233,10 +233,14 @@ def tuning_body(corner, fractions, bands=8):
                 "let tstop = 12 / (0.55 * fcur)",
                 "tran $&tstep $&tstop 0 $&tstep",
                 "let diff = v(outp) - v(outn)",
+                "let fmeas = 0",
                 "meas tran ta when diff=0 rise=3",
                 "meas tran tb when diff=0 rise=8",
-                "let fcur = 5 / (tb - ta)",
-                f"echo tune {band} {point} $&fcur",
+                "let fmeas = 5 / (tb - ta)",
+                f"echo tune {band} {point} $&fmeas",
+                "if fmeas > 0",
+                "let fcur = fmeas",
+                "end",
             ]
             if point == 0:
                 control.append("let fband = fcur")
@@ -297,7 +301,11 @@ def pump_body(fraction):
 
 # MEASUREMENTS
 
-def read_tuning(text, bands, points):
+def read_tuning(text, bands, points, required=None):
+    """The tuning table from the tune lines. A point outside the window that the ring could not
+    be measured at (printed as 0) is extended linearly from its two neighbours; a point in
+    required (indices, default all) must be measured."""
+    required = range(points) if required is None else required
     table = np.full((bands, points), np.nan)
     for line in text.splitlines():
         words = line.split()
@@ -312,8 +320,17 @@ def read_tuning(text, bands, points):
     if np.isnan(table).any():
         missing = np.argwhere(np.isnan(table))
         raise MeasureError(f"{len(missing)} tuning points were not measured, first band {missing[0][0]} point {missing[0][1]}")
-    if (table <= 0).any():
-        raise MeasureError("a tuning frequency is not positive")
+    if (table < 0).any():
+        raise MeasureError("a tuning frequency is negative")
+    for band, point in np.argwhere(table == 0):
+        if point in required:
+            raise MeasureError(f"the ring did not run in band {band} at control point {point}")
+        near = [point + 1, point + 2] if point == 0 else [point - 1, point - 2]
+        if any(table[band, k] <= 0 for k in near):
+            raise MeasureError(f"band {band}: too few measured points to extend to control point {point}")
+        table[band, point] = 2 * table[band, near[0]] - table[band, near[1]]
+        if table[band, point] <= 0:
+            table[band, point] = 0.5 * table[band, near[0]]
     return table
 
 
@@ -469,8 +486,10 @@ def fit_corner(corner, folder, temps=(), minutes=10):
     result = {}
     for temp in [corner.temp, *temps]:
         fractions = TUNING_FRACTIONS if temp == corner.temp else DRIFT_FRACTIONS
-        text = runner.run(f"tuning_{temp:g}", tuning_body(corner, fractions), temp=temp)
-        table = read_tuning(text, 8, len(fractions))
+        # ngspice reports the points where the ring does not run as errors; read_tuning judges them
+        text = runner.run(f"tuning_{temp:g}", tuning_body(corner, fractions), temp=temp, strict=False)
+        required = [k for k, fraction in enumerate(fractions) if WINDOW[0] <= fraction <= WINDOW[1]]
+        table = read_tuning(text, 8, len(fractions), required)
         result[temp] = dict(params, temp=temp)
         for point, fraction in enumerate(fractions):
             result[temp][f"tune_v{point}"] = fraction * corner.vdd

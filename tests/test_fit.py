@@ -100,3 +100,15 @@ def test_pump_wrong_sign_fails():
 def test_pump_missing_ratio_fails():
     with pytest.raises(MeasureError):
         read_pumps("\n".join(line for line in pump_log().splitlines() if " 6 " not in line))
+
+
+def test_unmeasured_point_outside_the_window_is_extended():
+    text = "tune 0 0 0\ntune 0 1 0.9e9\ntune 0 2 0.8e9\n"
+    assert read_tuning(text, 1, 3, required=[1, 2])[0, 0] == pytest.approx(1.0e9)
+    text = "tune 0 0 1.0e9\ntune 0 1 0.9e9\ntune 0 2 0\n"
+    assert read_tuning(text, 1, 3, required=[0, 1])[0, 2] == pytest.approx(0.8e9)
+
+
+def test_unmeasured_point_inside_the_window_fails():
+    with pytest.raises(MeasureError):
+        read_tuning("tune 0 0 1.0e9\ntune 0 1 0\ntune 0 2 0.8e9\n", 1, 3, required=[1])
