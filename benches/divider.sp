@@ -1,8 +1,12 @@
-* divider counting test, N = 4 5 6 from 0.4 GHz to above the ring's highest frequency
+* divider counting test, N = 4 5 6 from 0.4 GHz to above the ring's highest frequency, with no input and at the ring's smallest swing
 
-.param fin=1.8e9 nratio=6
+.param fin=1.8e9 nratio=6 mode=0
 .param per={1/fin} edge={0.25/fin}
-.param vfrac=0.45 vlo={vfrac*vdd}
+.param vfrac=0.45 cm_drop=0.29
+* Input levels: mode 0 from vctrl to vdd, mode 1 no swing at the ring's common mode,
+* mode 2 the ring's smallest swing (slow, band 0 at the top of the window: 1.074 V to 0.626 V at 1.14 V)
+.param vhi_in={mode < 0.5 ? vdd : (mode < 1.5 ? vdd - cm_drop : vdd - 0.066)}
+.param vlo_in={mode < 0.5 ? vfrac*vdd : (mode < 1.5 ? vdd - cm_drop : vdd - 0.066 - 0.448)}
 .param trel={6/fin} tend={trel + 5.5*nratio/fin}
 .param n1={nratio > 5.5 ? 1 : 0} n0={abs(nratio - 5) < 0.5 ? 1 : 0}
 
@@ -12,8 +16,8 @@ vl vdl 0 {vdd}
 
 * RING STAND-IN
 * Trapezoids between vdd and vctrl, with the ring's output resistance in series.
-vp srcp 0 pulse({vlo} {vdd} 0 {edge} {edge} {per/2 - edge} {per})
-vn srcn 0 pulse({vdd} {vlo} 0 {edge} {edge} {per/2 - edge} {per})
+vp srcp 0 pulse({vlo_in} {vhi_in} 0 {edge} {edge} {per/2 - edge} {per})
+vn srcn 0 pulse({vhi_in} {vlo_in} 0 {edge} {edge} {per/2 - edge} {per})
 xrp srcp inp 0 rppd w=0.5e-6 l=1.67e-6 m=1 b=0
 xrn srcn inn 0 rppd w=0.5e-6 l=1.67e-6 m=1 b=0
 
@@ -64,6 +68,10 @@ let half = vsup/2
 * FREQUENCY LADDER
 * Only two steps above the required frequency are run, to keep the bench short.
 let count_all = 1
+let freerun = 0
+let freerun_mhz = 0
+let small_ok = 1
+let reset_toggles = 0
 let fmax_ok = 0
 let climbing = 1
 let above = 0
@@ -127,6 +135,95 @@ while i < length(ladder)
   let i = i + 1
 end
 
+* NO INPUT
+* Both inputs at the ring's common mode, reset released at 6/fin = 5 ns; div is watched from 10 to 45 ns,
+* and from 2 to 5 ns, where reset must hold it.
+* Two common modes: 0.29 V below vdd (slow, top of the window) and 0.35 V below (slow, bottom).
+alterparam fin = 1.2e9
+alterparam mode = 1
+foreach cmd 0.29 0.35
+  alterparam cm_drop = $cmd
+  foreach nval 4 5 6
+    alterparam nratio = $nval
+    reset
+    tran 10p 45n
+    let dsel = v(div)
+    meas tran dtop max dsel from=10n to=45n
+    meas tran dbot min dsel from=10n to=45n
+    meas tran rtop max dsel from=2n to=5n
+    meas tran rbot min dsel from=2n to=5n
+    if rtop - rbot > half
+      let reset_toggles = 1
+    end
+    let f_free = 0
+    if dtop - dbot > half
+      let tt = time
+      let j = 0
+      let n_rise = 0
+      let t_first = 0
+      let t_last = 0
+      let above = 0
+      if dsel[0] > half
+        let above = 1
+      end
+      while j < length(tt)
+        if tt[j] > 10n
+          if dsel[j] > half
+            if above = 0
+              let n_rise = n_rise + 1
+              if n_rise = 1
+                let t_first = tt[j]
+              end
+              let t_last = tt[j]
+            end
+            let above = 1
+          else
+            let above = 0
+          end
+        end
+        let j = j + 1
+      end
+      if n_rise > 1
+        let f_free = (n_rise - 1)/(t_last - t_first)/1e6
+        let freerun = 1
+      end
+    end
+    echo "case no input, common mode $cmd V below vdd, N=$nval: div free-runs at $&f_free MHz"
+    if f_free > freerun_mhz
+      let freerun_mhz = f_free
+    end
+  end
+end
+alterparam cm_drop = 0.29
+
+* SMALLEST RING SWING
+* 0.448 V at 661 MHz, as the ring gives at slow in band 0 at the top of the window.
+alterparam mode = 2
+let f = 0.661e9
+foreach nval 4 5 6
+  alterparam fin = $&f
+  alterparam nratio = $nval
+  reset
+  let tstop = 6/f + 5.5*$nval/f + 5/f
+  let tstep = 1/(32*f)
+  tran $&tstep $&tstop
+  let td_meas = 6/f
+  meas tran t2 when v(dsafe)=$&half rise=2 td=$&td_meas
+  meas tran t3 when v(dsafe)=$&half rise=3 td=$&td_meas
+  meas tran t4 when v(dsafe)=$&half rise=4 td=$&td_meas
+  meas tran t5 when v(dsafe)=$&half rise=5 td=$&td_meas
+  let counts = vector(3)
+  let counts[0] = (t3 - t2)*f
+  let counts[1] = (t4 - t3)*f
+  let counts[2] = (t5 - t4)*f
+  let worst = vecmax(abs(counts - $nval))
+  echo "case smallest swing, f=0.661 GHz N=$nval counts $&counts"
+  if worst > 0.25
+    let small_ok = 0
+  end
+end
+alterparam mode = 0
+
 * SUPPLY CURRENT
 * 800 MHz input, N = 6, over eight output periods
 alterparam fin = 0.8e9
@@ -141,6 +238,10 @@ echo "count_ok = $&count_all"
 echo "fmax_ok_ghz = $&fmax_ok"
 echo "fmax_required_ghz = $&req"
 echo "idd_ma = $&idd"
+echo "freerun = $&freerun"
+echo "freerun_mhz = $&freerun_mhz"
+echo "small_swing_ok = $&small_ok"
+echo "freerun_in_reset = $&reset_toggles"
 .endc
 
 .end
