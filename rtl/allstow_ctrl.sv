@@ -8,7 +8,7 @@ module allstow_ctrl #(
     parameter int         RING_MAX_MHZ = 2700,  // count ceiling, fast ring at V_lo
     parameter logic [2:0] RESET_BAND   = 3'd4,
     parameter logic [1:0] RESET_NSEL   = 2'd2,
-    parameter bit         BENCH_START  = 1'b0
+    parameter bit         BENCH_START  = 1'b0   // transistor benches only, set by the cosim build
 ) (
     input  logic       clk_ref,
     input  logic       rst_n,
