@@ -44,7 +44,9 @@ cdnb dnb 0 20f
 clate late 0 5f
 
 * A tighter reltol lets the step grow between edges and still resolves them to a few ps.
-.option reltol=2e-4 gminsteps=0
+* rshunt puts 1 Tohm on every node, about 1 pA, because without it the operating
+* point does not converge at slow, -40 C.
+.option reltol=2e-4 gminsteps=0 rshunt=1e12
 .tran 5p 32n 0 200p
 
 .control
