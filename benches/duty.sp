@@ -1,0 +1,123 @@
+* oscillator and output buffer at 800 MHz: duty cycle at clk_out, vctrl searched in the band that holds 800 MHz
+
+.param vctl=0.53 bit2=0 bit1=0 bit0=1
+
+* SUPPLY AND CONTROL
+vsup vdd 0 {vdd}
+vctl vctrl_src 0 {vctl}
+xrctl vctrl_src vctrl 0 rppd w=0.5e-6 l=2e-6 b=0 m=1
+ven en_src 0 {vdd}
+xren en_src en 0 rppd w=0.5e-6 l=2e-6 b=0 m=1
+
+* BAND CODE
+vb2 b2_src 0 {bit2*vdd}
+vb1 b1_src 0 {bit1*vdd}
+vb0 b0_src 0 {bit0*vdd}
+xrb2 b2_src band2 0 rppd w=0.5e-6 l=2e-6 b=0 m=1
+xrb1 b1_src band1 0 rppd w=0.5e-6 l=2e-6 b=0 m=1
+xrb0 b0_src band0 0 rppd w=0.5e-6 l=2e-6 b=0 m=1
+
+xdut vdd 0 vctrl vbp vbn band2 band1 band0 en outp outn vco
+
+* BUFFER UNDER TEST AND ITS LOAD
+xbuffer vdd 0 outp outn en en clk_out outbuf
+xclk_load clk_out 0 cap_cmim w=11.5e-6 l=11.5e-6 m=1
+
+* OTHER RING LOADS
+* The divider counting 6, whose clock goes to a kit cell as at the PFD
+vratio ratio_src 0 {vdd}
+xrratio ratio_src ratio 0 rppd w=0.5e-6 l=2e-6 b=0 m=1
+xdivider vdd 0 outp outn ratio 0 en 0 div divider
+xdiv_load div_load div vdd 0 sg13g2_buf_1
+* 16 pF stands in for C2 of loop_filter, and 40 fF for the pump mirror gates.
+xc2a vbp 0 cap_cmim w=51.6e-6 l=51.6e-6 m=1
+xc2b vbp 0 cap_cmim w=51.6e-6 l=51.6e-6 m=1
+xc2c vbp 0 cap_cmim w=51.6e-6 l=51.6e-6 m=1
+xc2d vbp 0 cap_cmim w=51.6e-6 l=51.6e-6 m=1
+cmirror vbn 0 40f
+
+* C2 starts at vctrl, near where the replica bias holds it, to shorten each settling.
+.ic v(outp)=0.9 v(outn)=0.7 v(vbp)={vctl}
+
+.csparam vsup={vdd}
+
+.control
+set num_threads=1
+let ftarget = 0.8e9
+let half = vsup/2
+
+* BAND AND START POINT BY CORNER SUPPLY
+* typical band 1 near 0.530 V, slow band 0 near 0.514 V, fast band 4 near 0.515 V
+let code = 1
+let v_a = 0.530
+if vsup < 1.17
+  let code = 0
+  let v_a = 0.514
+end
+if vsup > 1.23
+  let code = 4
+  let v_a = 0.515
+end
+let b2 = floor(code / 4)
+let b1 = floor((code - 4 * b2) / 2)
+let b0 = code - 4 * b2 - 2 * b1
+alterparam bit2 = $&b2
+alterparam bit1 = $&b1
+alterparam bit0 = $&b0
+
+* SECANT SEARCH ON VCTRL
+* Frequency over cycles 6 to 14 of a 20 ns run; three steps land within a few MHz.
+let v_now = v_a
+let v_prev = 0
+let f_prev = 0
+let step = 0
+while step < 4
+  alterparam vctl = $&v_now
+  reset
+  tran 12.5p 20n 0 12.5p
+  let diff = v(outp) - v(outn)
+  meas tran ta when diff=0 rise=6
+  meas tran tb when diff=0 rise=14
+  let f_now = 8 / (tb - ta)
+  let fmhz = f_now/1e6
+  echo "step $&step: vctrl $&v_now V, $&fmhz MHz"
+  if step = 0
+    let v_next = v_now + 0.01
+  else
+    let v_next = v_now + (ftarget - f_now)*(v_now - v_prev)/(f_now - f_prev)
+  end
+  let v_prev = v_now
+  let f_prev = f_now
+  let v_now = v_next
+  let step = step + 1
+end
+
+* DUTY AT CLK_OUT
+* 30 whole periods after 12 ns of settling
+alterparam vctl = $&v_now
+reset
+tran 12.5p 58n 0 12.5p
+let diff = v(outp) - v(outn)
+meas tran ta when diff=0 rise=12
+meas tran tb when diff=0 rise=42
+let f_ring = 30 / (tb - ta)
+meas tran tr0 when v(clk_out)=$&half rise=1 td=12n
+let high = 0
+let k = 0
+let tr = tr0
+while k < 30
+  meas tran tf when v(clk_out)=$&half fall=1 td=$&tr
+  meas tran tn when v(clk_out)=$&half rise=1 td=$&tf
+  let high = high + (tf - tr)
+  let tr = tn
+  let k = k + 1
+end
+let duty = 100*high/(tr - tr0)
+let f_mhz = f_ring/1e6
+echo "band = $&code"
+echo "vctrl_v = $&v_now"
+echo "f_mhz = $&f_mhz"
+echo "duty_pct = $&duty"
+.endc
+
+.end
