@@ -137,7 +137,9 @@ class Runner:
         if data and not (self.folder / data).is_file():
             raise FitError(f"{name}: ngspice wrote no {data}")
         # a failed meas keeps its old value, so any failure voids the run
-        if done.returncode != 0 or "simulation interrupted" in text or (strict and ("failed!" in text or "Error" in text)):
+        # A non-strict run (the tuning sweep, the hold deck) is judged by its caller from what it printed, since
+        # ngspice exits non-zero where one transient of a sweep stops early.
+        if strict and (done.returncode != 0 or "failed!" in text or "Error" in text) or "simulation interrupted" in text:
             raise FitError(f"{name}: ngspice failed; see {self.folder / (name + '.log')}")
         return text
 
