@@ -13,7 +13,8 @@ C {devices/iopin.sym} 20 -120 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 20 -90 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 2520 340 0 0 {name=p3 lab=upb}
 C {devices/ipin.sym} 2820 340 0 0 {name=p4 lab=up}
-C {devices/ipin.sym} 2520 220 0 0 {name=p5 lab=dn}
+C {devices/ipin.sym} 2460 220 0 0 {name=p5 lab=dn}
+C {sg13g2_stdcells/sg13g2_buf_4.sym} 2500 220 0 0 {name=xdndly VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/ipin.sym} 2820 220 0 0 {name=p6 lab=dnb}
 C {devices/ipin.sym} 20 160 0 0 {name=p8 lab=en}
 C {devices/opin.sym} 3140 0 0 0 {name=p9 lab=out}
@@ -124,7 +125,7 @@ N 2920 520 2920 550 {}
 N 2920 520 2980 520 {}
 C {devices/capa.sym} 2980 550 0 0 {name=cwnom m=1 value=2f}
 C {devices/lab_pin.sym} 2980 580 0 1 {name=l42 lab=vss}
-N 2520 220 2580 220 {}
+N 2540 220 2580 220 {}
 N 2520 340 2580 340 {}
 N 2820 220 2880 220 {}
 N 2820 340 2880 340 {}
@@ -137,7 +138,10 @@ C {devices/lab_pin.sym} 2920 340 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 2920 460 0 1 {name=l52 lab=vss}
 C {devices/lab_pin.sym} 2920 580 0 1 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 2920 610 0 1 {name=l54 lab=vss}
-T {MPSW to out on dn, MPSX the same size} 3070 205 0 0 0.2 0.2 {}
+T {MPSW to out on dn, MPSX the same size.
+xdndly delays dn to MPSX so that the source side makes before it breaks,
+as the sink side does with the pfd's drive. Without it the pump netted
+up to 8.1 fC a cycle with equal up and dn (ss, N = 6).} 3070 150 0 0 0.2 0.2 {}
 T {MNSW to out on up, MNSX the same size,
 equal gate area on up and upb} 3070 325 0 0 0.2 0.2 {}
 T {cascode keeps the sink flat down to 0.3 of vdd} 3070 445 0 0 0.2 0.2 {}
