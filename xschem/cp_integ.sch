@@ -142,8 +142,8 @@ T {MPSW to out on dn, MPSX the same size} 3070 205 0 0 0.2 0.2 {}
 T {MNSW to out on up, MNSX the same size,
 equal gate area on up and upb.
 xupdly delays up to line up with upb from the pfd's buf_16, so both
-sides break before make. Without it the source side alone did, and
-the pump netted 0.26 to 0.44 fC a cycle with equal up and dn.} 3070 325 0 0 0.2 0.2 {}
+sides break before they make. Without it only the source side did,
+and psw added its charge to out.} 3070 325 0 0 0.2 0.2 {}
 T {cascode keeps the sink flat down to 0.3 of vdd} 3070 445 0 0 0.2 0.2 {}
 T {same as MNR} 3070 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 100 0 0 {name=MFT l=1u w=2.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
