@@ -54,7 +54,7 @@ set step = "$&step"
 set supply = "$&vsup"
 
 * ONE PASS FOR EACH N
-* nsel is 2'b00, 2'b01, 2'b10 for N = 4, 5, 6. Deviation is from N units (1.3 uA and 28 uA).
+* nsel is 2'b00, 2'b01, 2'b10 for N = 4, 5, 6. Deviation is from N units (1.3 uA and 40 uA).
 foreach n 4 5 6
   alter vn1src dc = 0
   alter vn0src dc = 0
@@ -92,7 +92,7 @@ foreach n 4 5 6
   let iu_integ = {$upplot}.iu_integ
   let iu_prop = {$upplot}.iu_prop
   let integ_nom = $n*1.3e-6
-  let prop_nom = $n*28e-6
+  let prop_nom = $n*40e-6
   let integ_dev_pct = 100*max(vecmax(abs(iu_integ/integ_nom - 1)), vecmax(abs(id_integ/integ_nom - 1)))
   let prop_dev_pct = 100*max(vecmax(abs(iu_prop/prop_nom - 1)), vecmax(abs(id_prop/prop_nom - 1)))
   let integ_match_pct = 100*vecmax(abs(iu_integ - id_integ))/integ_nom

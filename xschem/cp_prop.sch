@@ -55,9 +55,9 @@ N 580 160 620 160 {}
 C {devices/lab_pin.sym} 580 160 0 0 {name=l14 lab=pd}
 C {devices/lab_pin.sym} 620 70 0 1 {name=l16 lab=vdd}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l17 lab=vdd}
-C {sg13g2_pr/rppd.sym} 1920 190 0 0 {name=RSB w=0.5u l=1.8u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 280 0 0 {name=MNRC l=0.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 400 0 0 {name=MNR l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1920 190 0 0 {name=RSB w=0.5u l=1.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 280 0 0 {name=MNRC l=0.5u w=88u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 400 0 0 {name=MNR l=1u w=44u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1920 145 1920 160 {}
 N 1920 220 1920 235 {}
 N 1920 235 1920 250 {}
@@ -73,9 +73,9 @@ C {devices/lab_pin.sym} 1920 280 0 1 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 1880 400 0 0 {name=l30 lab=nb}
 C {devices/lab_pin.sym} 1920 400 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1920 430 0 1 {name=l32 lab=vss}
-T {1 kOhm: 0.15 V of margin on MNR's drain at N = 5} 2020 175 0 0 0.2 0.2 {}
+T {750 Ohm: 0.15 V of margin on MNR's drain at N = 5} 2020 175 0 0 0.2 0.2 {}
 T {wide cascode, low Vdsat} 2020 265 0 0 0.2 0.2 {}
-T {L 1u for output resistance, 3.5 to 5.3 uA per um} 2020 385 0 0 0.2 0.2 {}
+T {L 1u for output resistance, 3.6 to 5.5 uA per um} 2020 385 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1900 560 0 0 {name=cwpd m=1 value=10f}
 C {devices/capa.sym} 2020 560 0 0 {name=cwna m=1 value=6f}
 C {devices/capa.sym} 2140 560 0 0 {name=cwnb m=1 value=6f}
@@ -86,12 +86,12 @@ C {devices/lab_pin.sym} 1900 590 0 1 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 2020 590 0 1 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 2140 590 0 1 {name=l38 lab=vss}
 T {bias line wire loads} 1880 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 220 0 0 {name=MPSX l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 220 0 0 {name=MPSW l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 340 0 0 {name=MNSX l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 340 0 0 {name=MNSW l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 460 0 0 {name=MNC l=0.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 580 0 0 {name=MNO l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 220 0 0 {name=MPSX l=0.13u w=44u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 220 0 0 {name=MPSW l=0.13u w=44u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 340 0 0 {name=MNSX l=0.13u w=22u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 340 0 0 {name=MNSW l=0.13u w=22u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 460 0 0 {name=MNC l=0.5u w=88u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 580 0 0 {name=MNO l=1u w=44u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 160 2620 190 {}
 N 2620 160 2700 160 {}
 N 2700 160 2920 160 {}

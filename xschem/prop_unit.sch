@@ -14,8 +14,8 @@ C {devices/opin.sym} 600 120 0 0 {name=p7 lab=psw}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -60 0 0 {name=MSP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=MSN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -60 0 0 {name=MUP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=MC l=1u w=8.75u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 0 0 0 {name=MO l=1u w=8.75u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=MC l=1u w=12.5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 0 0 0 {name=MO l=1u w=12.5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -40 -120 40 -120 {}
 N 40 -120 120 -120 {}
 N 120 -120 120 -90 {}
@@ -51,4 +51,4 @@ C {devices/lab_pin.sym} 600 0 0 1 {name=l10 lab=vdd}
 T {static select of the mirror gate, no DC current} 0 150 0 0 0.2 0.2 {}
 T {gate to vdd when not selected} 220 -140 0 0 0.2 0.2 {}
 T {MC into the NMOS bias, MO to the steering switches,
-seven 1.25u/1u fingers at the density of MPD: 28 uA each} 380 -120 0 0 0.2 0.2 {}
+ten 1.25u/1u fingers at the density of MPD: 40 uA each} 380 -120 0 0 0.2 0.2 {}
