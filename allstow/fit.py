@@ -371,11 +371,11 @@ def pump_currents(found, ratio):
 def phase_shift(time, diff, charge_current, pulse_at, settle_after):
     """Ring phase shift (cycles, positive = lag) and the charge (C) that the pulse put into vbp.
 
-    The ring's rising crossings before the pulse give its period; the edges that come
+    The ring's rising crossings in the 40 ns before the pulse give its period; the edges that come
     settle_after past the pulse are compared with that line.
     """
     edges = crossings(time, diff, 0.0)
-    before = edges[(edges > pulse_at - 25e-9) & (edges < pulse_at - 1e-9)]
+    before = edges[(edges > pulse_at - 40e-9) & (edges < pulse_at - 1e-9)]
     after = edges[edges > pulse_at + settle_after]
     if before.size < 8 or after.size < 8:
         raise MeasureError(f"too few ring edges around the pulse ({before.size} before, {after.size} after)")
@@ -389,7 +389,7 @@ def phase_shift(time, diff, charge_current, pulse_at, settle_after):
 
     time = np.asarray(time, dtype=float)
     current = np.asarray(charge_current, dtype=float)
-    quiet = (time > pulse_at - 20e-9) & (time < pulse_at - 1e-9)
+    quiet = (time > pulse_at - 30e-9) & (time < pulse_at - 1e-9)
     during = (time >= pulse_at - 0.5e-9) & (time <= pulse_at + settle_after)
     baseline = float(np.mean(current[quiet]))
     charge = float(np.trapezoid(current[during] - baseline, time[during]))
@@ -449,17 +449,17 @@ def fit_corner(corner, folder, temps=(), minutes=10):
     params = {"vdd": corner.vdd, "temp": corner.temp,
               "window_lo": WINDOW[0] * corner.vdd, "window_hi": WINDOW[1] * corner.vdd, "c1": C1, "c2": C2}
 
-    pulse_at, width, settle_after = 30e-9, 1e-9, 60e-9
+    pulse_at, width, settle_after = 50e-9, 1e-9, 60e-9
     gains = []
     for band in KQ_BANDS:
-        runner.run(f"charge_b{band}", charge_body(pulse_at, width, pulse_at + settle_after + 25e-9, band),
+        runner.run(f"charge_b{band}", charge_body(pulse_at, width, pulse_at + settle_after + 40e-9, band),
                    data=f"charge_b{band}.dat")
         data = np.loadtxt(folder / f"charge_b{band}.dat")
         lag, charge = phase_shift(data[:, 0], data[:, 1], data[:, 5], pulse_at, settle_after)
         if lag <= 0 or charge <= 0:
             raise FitError(f"band {band}: charge into vbp of {charge:.3g} C gave a ring phase shift of {lag:.3g} "
                            "cycles: the proportional path has the wrong sign")
-        ring_hz = frequency(data[:, 0], data[:, 1], 0.0, pulse_at - 25e-9)
+        ring_hz = frequency(data[:, 0], data[:, 1], 0.0, pulse_at - 40e-9)
         tau = decay_time(data[:, 0], data[:, 3], pulse_at + width, pulse_at + settle_after)
         gains.append((ring_hz, lag / charge, tau))
     gains.sort()

@@ -7,7 +7,7 @@ from allstow.measure import MeasureError
 F0 = 800e6
 
 
-def ring(lag_cycles, charge, pulse_at=30e-9, width=1e-9, stop=120e-9, step=10e-12):
+def ring(lag_cycles, charge, pulse_at=50e-9, width=1e-9, stop=150e-9, step=10e-12):
     """A ring whose phase falls behind by lag_cycles across a current pulse of the given charge."""
     t = np.arange(0, stop, step)
     ramp = np.clip((t - pulse_at) / 10e-9, 0, 1)
@@ -20,14 +20,14 @@ def ring(lag_cycles, charge, pulse_at=30e-9, width=1e-9, stop=120e-9, step=10e-1
 
 def test_phase_shift_known_answer():
     t, diff, current = ring(0.1, 200e-15)
-    lag, charge = phase_shift(t, diff, current, 30e-9, 60e-9)
+    lag, charge = phase_shift(t, diff, current, 50e-9, 60e-9)
     assert lag == pytest.approx(0.1, rel=0.02)
     assert charge == pytest.approx(200e-15, rel=0.02)
 
 
 def test_phase_lead_is_negative():
     t, diff, current = ring(-0.05, 100e-15)
-    lag, _ = phase_shift(t, diff, current, 30e-9, 60e-9)
+    lag, _ = phase_shift(t, diff, current, 50e-9, 60e-9)
     assert lag == pytest.approx(-0.05, rel=0.02)
 
 
