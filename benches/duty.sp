@@ -81,10 +81,12 @@ while step < 4
   let f_now = 8 / (tb - ta)
   let fmhz = f_now/1e6
   echo "step $&step: vctrl $&v_now V, $&fmhz MHz"
-  if step = 0
-    let v_next = v_now + 0.01
-  else
-    let v_next = v_now + (ftarget - f_now)*(v_now - v_prev)/(f_now - f_prev)
+  let v_next = v_now + 0.01
+  if step > 0
+    let v_next = v_now
+    if abs(f_now - f_prev) > 1e4
+      let v_next = v_now + (ftarget - f_now)*(v_now - v_prev)/(f_now - f_prev)
+    end
   end
   let v_prev = v_now
   let f_prev = f_now
