@@ -321,6 +321,16 @@ N 2780 400 2860 400 {}
 N 2860 400 2940 400 {}
 N 2940 400 3020 400 {}
 N 3020 400 3100 400 {}
+N 3100 400 3180 400 {}
+N 3180 400 3260 400 {}
+N 3260 400 3340 400 {}
+N 3340 400 3420 400 {}
+N 3420 400 3500 400 {}
+N 3100 400 3100 430 {}
+N 3180 400 3180 430 {}
+N 3260 400 3260 430 {}
+N 3340 400 3340 430 {}
+N 3420 400 3420 430 {}
 N 2700 400 2700 430 {}
 N 2780 400 2780 430 {}
 N 2860 400 2860 430 {}
@@ -332,14 +342,26 @@ C {sg13g2_pr/cap_cmim.sym} 2780 460 0 0 {name=C1b model=cap_cmim w=63.2u l=63.2u
 C {sg13g2_pr/cap_cmim.sym} 2860 460 0 0 {name=C1c model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2940 460 0 0 {name=C1d model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3020 460 0 0 {name=C1e model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
-C {devices/capa.sym} 3100 430 0 0 {name=cwc1 m=1 value=35f}
+C {sg13g2_pr/cap_cmim.sym} 3100 460 0 0 {name=C1f model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3180 460 0 0 {name=C1g model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3260 460 0 0 {name=C1h model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3340 460 0 0 {name=C1i model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3420 460 0 0 {name=C1j model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
+C {devices/capa.sym} 3500 430 0 0 {name=cwc1 m=1 value=70f}
 C {devices/lab_pin.sym} 2700 490 0 1 {name=l56 lab=vss}
 C {devices/lab_pin.sym} 2780 490 0 1 {name=l57 lab=vss}
 C {devices/lab_pin.sym} 2860 490 0 1 {name=l58 lab=vss}
 C {devices/lab_pin.sym} 2940 490 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 3020 490 0 1 {name=l60 lab=vss}
-C {devices/lab_pin.sym} 3100 460 0 1 {name=l61 lab=vss}
-T {6 pF unit, five make C1 = 30 pF} 2700 340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3100 490 0 1 {name=l114 lab=vss}
+C {devices/lab_pin.sym} 3180 490 0 1 {name=l115 lab=vss}
+C {devices/lab_pin.sym} 3260 490 0 1 {name=l116 lab=vss}
+C {devices/lab_pin.sym} 3340 490 0 1 {name=l117 lab=vss}
+C {devices/lab_pin.sym} 3420 490 0 1 {name=l118 lab=vss}
+C {devices/lab_pin.sym} 3500 460 0 1 {name=l61 lab=vss}
+T {6 pF unit, ten make C1 = 60 pF. Sized with the 40 uA
+proportional units for a damping factor of 1.1 to 1.7} 2700 320 0 0 0.2 0.2 {}
+T {plate route over ten units} 3400 340 0 0 0.2 0.2 {}
 N 2300 460 2300 520 {}
 N 2560 460 2560 520 {}
 N 2300 520 2560 520 {}
