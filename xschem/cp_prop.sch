@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 2920 610 0 1 {name=l54 lab=vss}
 T {MPSW to out on dn, MPSX the same size.
 xdndly delays dn to MPSX so that the source side makes before it breaks,
 as the sink side does with the pfd's drive. Without it the pump netted
-up to 8.1 fC a cycle with equal up and dn (ss, N = 6).} 3070 150 0 0 0.2 0.2 {}
+10.8 fC a cycle with equal up and dn (ss, N = 6).} 3070 150 0 0 0.2 0.2 {}
 T {MNSW to out on up, MNSX the same size,
 equal gate area on up and upb} 3070 325 0 0 0.2 0.2 {}
 T {cascode keeps the sink flat down to 0.3 of vdd} 3070 445 0 0 0.2 0.2 {}
