@@ -330,6 +330,19 @@ module allstow_ctrl_tb;
     return target_hz <= band_top(code) && target_hz >= band_bottom(code);
   endfunction
 
+  // vctrl at which a band runs at the target, by bisection
+  function automatic real lock_volts(input int code, input real target_hz);
+    real low, high, middle;
+    low  = window_lo;
+    high = window_hi;
+    repeat (30) begin
+      middle = 0.5 * (low + high);
+      if (band_hz(code, middle) > target_hz) low = middle;
+      else high = middle;
+    end
+    return 0.5 * (low + high);
+  endfunction
+
   // Band whose middle lies nearest the target
   function automatic int middle_band(input real target_hz);
     real best, distance;
@@ -431,6 +444,7 @@ module allstow_ctrl_tb;
   int         code;
   real        target;
   real        time_mark;
+  real        count_period;
   real        out_fall, pump_fall, hold_rise, analog_fall, analog_rise, hold_fall, release_rise, lock_rise;
   int         held_band;
   string      corners[3] = '{"typical", "slow", "fast"};
@@ -460,17 +474,31 @@ module allstow_ctrl_tb;
     end_case();
   endtask
 
-  // Calibration against a target placed by the reference
+  // Calibration against a target placed by the reference. The loop is sized
+  // for 133.33 MHz, so lock is judged only where the reference lies within
+  // 90 to 180 MHz, and elsewhere the search's outcome alone.
   task automatic target_case(input string name, input real target_hz, input bit reachable);
-    int ratio;
+    int  ratio;
+    real reference_hz;
+    bit  closes;
     ratio = ratio_for(target_hz);
+    reference_hz = target_hz / ratio;
+    closes = reference_hz > 90.0e6 && reference_hz < 180.0e6;
     begin_case($sformatf("%s (%0.1f MHz, N = %0d), %s", name, target_hz / 1.0e6, ratio, corner));
-    power_up(corner, ratio, target_hz, 0.0, cycles);
-    if (reachable) begin
+    if (reachable && !closes) begin
+      reset_pll(corner, 1.0e9 / reference_hz, 0.0);
+      repeat (2) @(posedge clk_ref);
+      write_reg(ADDR_CTRL, 8'(ratio - 4));
+      `WAIT_FOR(dut.state == ST_RUN || cal_error, 2600, cycles)
+      check(dut.cal_done && !cal_error, "search ends on a code without calibration error");
+      check(reaches(band, target_hz), $sformatf("band %0d reaches the target", band));
+    end else if (reachable) begin
+      power_up(corner, ratio, target_hz, 0.0, cycles);
       check(lock && !cal_error, "lock without calibration error");
       check(reaches(band, target_hz), $sformatf("band %0d reaches the target", band));
       check(cycles * NOMINAL_PERIOD < 15000.0, $sformatf("lock %0d cycles after reset", cycles));
     end else begin
+      power_up(corner, ratio, target_hz, 0.0, cycles);
       check(cal_error && !lock, "calibration error");
       repeat (4) @(posedge clk_ref);
       #1;
@@ -490,11 +518,12 @@ module allstow_ctrl_tb;
     void'($value$plusargs("params=%s", params_dir));
 
     // REGISTERS
-    // The reference is halved so that the first count passes 511 and every
-    // bit of COUNT_HI is seen.
+    // The reference is slowed so that the first count, code 4 at N = 4, comes
+    // to about 640 and every bit of COUNT_HI is seen.
     begin_case("registers");
     void'(read_table("typical"));
-    reset_pll("typical", 2.0 * NOMINAL_PERIOD, 0.0);
+    count_period = 640.0 * 4.0 / (256.0 * band_hz(4, 0.5 * (window_lo + window_hi))) * 1.0e9;
+    reset_pll("typical", count_period, 0.0);
     repeat (4) @(posedge clk_ref);
     read_reg(ADDR_CTRL, value);
     check(value == 8'h02, $sformatf("CTRL reset value %02h", value));
@@ -521,7 +550,7 @@ module allstow_ctrl_tb;
     check(value == 8'h00 && nsel == 2'd0, "ratio write of N = 4");
     `WAIT_FOR(dut.state == ST_COUNT, 200, cycles)
     `WAIT_FOR(dut.state == ST_DECIDE, 300, cycles)
-    target = 256.0 * f_ring_hz * 2.0 * NOMINAL_PERIOD * 1.0e-9 / 4.0;
+    target = 256.0 * f_ring_hz * count_period * 1.0e-9 / 4.0;
     read_reg(ADDR_COUNT_LO, value);
     read_reg(ADDR_COUNT_HI, value_high);
     check(value_high[7:2] == 0 && {value_high[1:0], value} == dut.last_count[9:0] && !dut.last_count[10],
@@ -578,12 +607,14 @@ module allstow_ctrl_tb;
     void'(read_table("typical"));
 
     // BENCH START
-    // The loop bench writes its band on the 4th edge after reset, ahead of
-    // the release on the 7th.
+    // The loop bench starts from an operating point, biased and with C1 at
+    // its lock point, and writes its band on the 4th edge after reset, ahead
+    // of the release on the 7th.
     begin_case("bench start at N = 6, band written before the release");
     code = middle_band(800.0e6);
     bench_pll.load_params({params_dir, "/typical.txt"});
-    bench_pll.set_c1(0.5 * (window_lo + window_hi));
+    bench_pll.set_c1(lock_volts(code, 800.0e6));
+    bench_pll.set_param("bias_settle_s", 1.0e-9);
     @(negedge clk_ref);
     bench_rst_n = 1'b1;
     check(bench_band == 3'd3 && bench_nsel == 2'd2 && !bench_en_analog && bench_div_rst, "reset values");
@@ -667,20 +698,14 @@ module allstow_ctrl_tb;
     held_band = band;
     @(negedge clk_ref);
     sleep = 1'b1;
-    fork
-      begin
-        @(negedge en_out) out_fall = $realtime;
-      end
-      begin
-        @(negedge en_pump) pump_fall = $realtime;
-      end
-      begin
-        @(posedge hold) hold_rise = $realtime;
-      end
-      begin
-        @(negedge en_analog) analog_fall = $realtime;
-      end
-    join
+    `WAIT_FOR(!en_out, 10, cycles)
+    out_fall = $realtime;
+    `WAIT_FOR(!en_pump, 10, cycles)
+    pump_fall = $realtime;
+    `WAIT_FOR(hold, 10, cycles)
+    hold_rise = $realtime;
+    `WAIT_FOR(!en_analog, 10, cycles)
+    analog_fall = $realtime;
     check(out_fall < pump_fall - ref_period + 0.01, "output stopped a cycle before the pumps");
     check(pump_fall <= hold_rise, "pumps off before hold");
     check(hold_rise < analog_fall, "hold before the ring and bias");
@@ -698,11 +723,14 @@ module allstow_ctrl_tb;
     cold_start_seen = 1'b0;
     @(negedge clk_ref);
     sleep = 1'b0;
-    @(posedge en_analog) analog_rise = $realtime;
-    check(hold, "bias and ring on with hold still open");
-    @(negedge hold) hold_fall = $realtime;
+    `WAIT_FOR(en_analog, 10, cycles)
+    analog_rise = $realtime;
+    check(en_analog && hold, "bias and ring on with hold still open");
+    `WAIT_FOR(!hold, WAKE_CYCLES + 10, cycles)
+    hold_fall = $realtime;
     check(hold_fall - analog_rise > WAKE_CYCLES * ref_period - 0.01, "bias wait before hold closes");
-    @(negedge div_rst) release_rise = $realtime;
+    `WAIT_FOR(!div_rst, 10, cycles)
+    release_rise = $realtime;
     check(release_rise > hold_fall && en_pump && en_pfd, "divider realigned and pumps on after hold");
     `WAIT_FOR(lock || cold_start_seen, RELOCK_TIMEOUT_CYCLES + 10, cycles)
     check(lock && !cold_start_seen && band == 3'(held_band), "relock in the held band");
@@ -722,9 +750,11 @@ module allstow_ctrl_tb;
     #(3000.0 - ($realtime - time_mark));
     cold_start_seen = 1'b0;
     sleep = 1'b0;
-    @(posedge en_analog) analog_rise = $realtime;
-    check(hold, "bias and ring on with hold still open");
-    @(negedge hold) hold_fall = $realtime;
+    `WAIT_FOR(en_analog, 10, cycles)
+    analog_rise = $realtime;
+    check(en_analog && hold, "bias and ring on with hold still open");
+    `WAIT_FOR(!hold, WAKE_CYCLES + 10, cycles)
+    hold_fall = $realtime;
     check(hold_fall - analog_rise > WAKE_CYCLES * ref_period - 0.01, "full bias wait after a short standby");
     `WAIT_FOR(lock || cold_start_seen, RELOCK_TIMEOUT_CYCLES + 10, cycles)
     check(lock && !cold_start_seen && band == 3'(held_band), "relock in the held band");
@@ -740,8 +770,10 @@ module allstow_ctrl_tb;
     repeat (2) @(negedge clk_ref);
     sleep = 1'b0;
     cold_start_seen = 1'b0;
-    @(posedge hold) hold_rise = $realtime;
-    @(negedge hold) hold_fall = $realtime;
+    `WAIT_FOR(hold, 10, cycles)
+    hold_rise = $realtime;
+    `WAIT_FOR(!hold, WAKE_CYCLES + 10, cycles)
+    hold_fall = $realtime;
     check(hold_fall - hold_rise > (WAKE_CYCLES + 1) * ref_period - 0.01,
           $sformatf("hold open %0.1f ns", hold_fall - hold_rise));
     `WAIT_FOR(lock || cold_start_seen, RELOCK_TIMEOUT_CYCLES + 10, cycles)
