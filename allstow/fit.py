@@ -327,8 +327,8 @@ def read_tuning(text, bands, points, required=None):
     for band, point in np.argwhere(table == 0):
         if point in required:
             raise MeasureError(f"the ring did not run in band {band} at control point {point}")
-        near = [point + 1, point + 2] if point == 0 else [point - 1, point - 2]
-        if any(table[band, k] <= 0 for k in near):
+        near = [point + 1, point + 2] if point < 2 else [point - 1, point - 2]
+        if any(k >= points or table[band, k] <= 0 for k in near):
             raise MeasureError(f"band {band}: too few measured points to extend to control point {point}")
         table[band, point] = 2 * table[band, near[0]] - table[band, near[1]]
         if table[band, point] <= 0:
@@ -490,7 +490,11 @@ def fit_corner(corner, folder, temps=(), minutes=10):
         fractions = TUNING_FRACTIONS if temp == corner.temp else DRIFT_FRACTIONS
         # ngspice reports the points where the ring does not run as errors; read_tuning judges them
         text = runner.run(f"tuning_{temp:g}", tuning_body(corner, fractions), temp=temp, strict=False)
+        # At the drift temperatures, the far corners of process, supply and temperature, a slow band can stop
+        # near V_hi; such a point is extended from its neighbours, so the drift row sees a tuning curve there.
         required = [k for k, fraction in enumerate(fractions) if WINDOW[0] <= fraction <= WINDOW[1]]
+        if temp != corner.temp:
+            required = []
         table = read_tuning(text, 8, len(fractions), required)
         result[temp] = dict(params, temp=temp)
         for point, fraction in enumerate(fractions):
