@@ -612,6 +612,7 @@ module allstow_ctrl_tb;
     // of the release on the 7th.
     begin_case("bench start at N = 6, band written before the release");
     code = middle_band(800.0e6);
+    ref_period = NOMINAL_PERIOD;
     bench_pll.load_params({params_dir, "/typical.txt"});
     bench_pll.set_c1(lock_volts(code, 800.0e6));
     bench_pll.set_param("bias_settle_s", 1.0e-9);
