@@ -161,7 +161,7 @@ architecture. The figures that the testbench holds them to are these:
    * - settling before each count at mid-window
      - 8
    * - settling before the end-code count at V_lo or V_hi (``EDGE_CYCLES``)
-     - 48 (0.36 us)
+     - 64 (0.48 us)
    * - count window (target 256 divided-clock edges)
      - 256
    * - lock: consecutive cycles without ``late``, with 31 to 33 divided edges
@@ -242,7 +242,7 @@ comes from the override register, so a BAND write reaches it at once.
      - 2 (N = 6)
      - ``$ALLSTOW_FAST_NSEL``, 2 if unset
    * - ``WAKE_CYCLES``, ``EDGE_CYCLES``, ``RING_MAX_MHZ``
-     - 27, 48, 2700
+     - 27, 64, 2700
      - as the product
 
 In the fast build the divider, pumps and PFD are released on the 7th reference

@@ -4,7 +4,7 @@
 module allstow_ctrl #(
     parameter int         BIAS_CYCLES  = 67,    // cold start, 0.5 us, covers vbp on C2
     parameter int         WAKE_CYCLES  = 27,    // wake, 0.2 us at least
-    parameter int         EDGE_CYCLES  = 48,    // preset step to a window edge, 0.36 us
+    parameter int         EDGE_CYCLES  = 64,    // preset step to a window edge, 0.48 us
     parameter int         RING_MAX_MHZ = 2700,  // count ceiling, fast ring at V_lo
     parameter logic [2:0] RESET_BAND   = 3'd4,
     parameter logic [1:0] RESET_NSEL   = 2'd2,
