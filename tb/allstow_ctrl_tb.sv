@@ -398,6 +398,10 @@ module allstow_ctrl_tb;
     pll.release_divider();
     repeat (2) @(posedge clk_ref);
     ref_period = period;
+
+    // The model's PFD learns the reference period only while enabled and in
+    // steps below 2:1, so it is told when the bench moves the reference.
+    pll.u_pfd.ref_period = period * 1.0e-9;
     pll.load_params({params_dir, "/", corner_name, ".txt"});
     pll.set_c1(c1_volts);
     repeat (3) @(posedge clk_ref);
@@ -613,6 +617,7 @@ module allstow_ctrl_tb;
     begin_case("bench start at N = 6, band written before the release");
     code = middle_band(800.0e6);
     ref_period = NOMINAL_PERIOD;
+    bench_pll.u_pfd.ref_period = NOMINAL_PERIOD * 1.0e-9;
     bench_pll.load_params({params_dir, "/typical.txt"});
     bench_pll.set_c1(lock_volts(code, 800.0e6));
     bench_pll.set_param("bias_settle_s", 1.0e-9);
