@@ -25,8 +25,6 @@ TUNING_FRACTIONS = [0.32, 0.36, 0.42, 0.48, 0.52]
 DRIFT_FRACTIONS = [0.36, 0.42, 0.48]  # the other temperatures of the drift row, to save time
 KQ_BAND = 3
 KQ_BANDS = (1, 4)             # about 0.9 and 0.45 GHz at 0.42 of vdd, typical
-C1 = 30e-12
-C2 = 16e-12
 SETTLE_FRACTION = 0.01
 
 # From the pfd bench's figures (schematic): reset path and lock window
@@ -100,6 +98,26 @@ def cells_netlist(folder):
     path = folder / "cells.spice"
     path.write_text("\n".join(parts) + "\n")
     return path
+
+
+def filter_capacitors(cells):
+    """C1 and C2 of loop_filter from its cap_cmim instances on the nodes c1 and vbp, at the kit's nominal
+    1.5 fF/um2 (the corner's cap spread is left out)."""
+    text = Path(cells).read_text()
+    match = re.search(r"(?ims)^\.subckt\s+loop_filter\b.*?^\.ends", text)
+    if not match:
+        raise FitError("the cells' netlist defines no loop_filter")
+    totals = {"c1": 0.0, "vbp": 0.0}
+    for line in match[0].splitlines():
+        words = line.lower().split()
+        if len(words) >= 4 and words[3] == "cap_cmim" and words[1] in totals:
+            size = dict(word.split("=", 1) for word in words[4:] if "=" in word)
+            width, length = (float(size[key].rstrip("u")) * (1e-6 if size[key].endswith("u") else 1.0)
+                             for key in ("w", "l"))
+            totals[words[1]] += 1.5e-3 * width * length
+    if not totals["c1"] or not totals["vbp"]:
+        raise FitError("loop_filter holds no cap_cmim on c1 or on vbp")
+    return totals["c1"], totals["vbp"]
 
 
 # NGSPICE
@@ -446,8 +464,9 @@ def fit_corner(corner, folder, temps=(), minutes=10):
     cells = cells_netlist(folder)
     learn_ports(cells)
     runner = Runner(folder, corner, cells, minutes)
+    c_one, c_two = filter_capacitors(cells)
     params = {"vdd": corner.vdd, "temp": corner.temp,
-              "window_lo": WINDOW[0] * corner.vdd, "window_hi": WINDOW[1] * corner.vdd, "c1": C1, "c2": C2}
+              "window_lo": WINDOW[0] * corner.vdd, "window_hi": WINDOW[1] * corner.vdd, "c1": c_one, "c2": c_two}
 
     pulse_at, width, settle_after = 50e-9, 1e-9, 60e-9
     gains = []
