@@ -95,8 +95,7 @@ C {sg13g2_pr/rppd.sym} 700 -300 0 0 {name=RL_PA_N w=0.5e-6 l=4.8e-6 model=rppd b
 C {devices/lab_pin.sym} 700 -330 0 1 {name=l23 lab=vdd}
 C {sg13g2_pr/rppd.sym} 820 -300 0 0 {name=RL_PA_P w=0.5e-6 l=4.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 820 -330 0 1 {name=l24 lab=vdd}
-T {2.6 kohm: gain 3
-ahead of the mirrors} 660 -400 0 0 0.2 0.2 {}
+T {2.6 kohm: gain 3} 660 -400 0 0 0.2 0.2 {}
 N 700 -270 700 -230 {lab=pan}
 N 820 -270 820 -230 {lab=pap}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 -200 0 0 {name=MI_P l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -116,76 +115,66 @@ C {devices/lab_pin.sym} 760 -100 0 1 {name=l28 lab=vss}
 C {devices/lab_pin.sym} 760 -70 0 1 {name=l29 lab=vss}
 T {6x MREF: 150 uA} 780 -80 0 0 0.2 0.2 {}
 N 820 -250 880 -250 {lab=pap}
-N 880 -250 940 -250 {lab=pap}
-N 940 -250 940 -200 {lab=pap}
-N 940 -200 960 -200 {lab=pap}
 C {devices/capa.sym} 880 -220 0 0 {name=cw_pap m=1 value=0.5f}
 C {devices/lab_pin.sym} 880 -190 0 1 {name=l30 lab=vss}
 N 700 -260 900 -260 {lab=pan}
-N 900 -260 1050 -260 {lab=pan}
-N 1050 -260 1050 -200 {lab=pan}
-N 1050 -200 1080 -200 {lab=pan}
 C {devices/capa.sym} 900 -290 2 0 {name=cw_pan m=1 value=0.5f}
 C {devices/lab_pin.sym} 900 -320 0 1 {name=l31 lab=vss}
 T {5 um} 910 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 -200 0 0 {name=MJ_P l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -200 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -200 0 0 {name=MJ_N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -200 0 1 {name=l33 lab=vss}
-T {full steer on the
-0.4 V preamp swing} 1000 -30 0 0 0.2 0.2 {}
-N 1000 -170 1000 -150 {lab=tail}
-N 1120 -170 1120 -150 {lab=tail}
-N 1000 -150 1060 -150 {lab=tail}
-N 1060 -150 1120 -150 {lab=tail}
-N 1060 -150 1060 -130 {lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -100 0 0 {name=MT l=0.26u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -100 0 0 {name=l34 lab=nbias}
-C {devices/lab_pin.sym} 1060 -100 0 1 {name=l35 lab=vss}
-C {devices/lab_pin.sym} 1060 -70 0 1 {name=l36 lab=vss}
-T {6x MREF: 150 uA} 1080 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 -330 0 0 {name=ML_P l=0.26u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -360 0 1 {name=l37 lab=vdd}
-C {devices/lab_pin.sym} 1000 -330 0 1 {name=l38 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -330 0 0 {name=ML_N l=0.26u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -360 0 1 {name=l39 lab=vdd}
-C {devices/lab_pin.sym} 1120 -330 0 1 {name=l40 lab=vdd}
-T {diode loads, halves matched} 960 -560 0 0 0.2 0.2 {}
-N 1000 -300 1000 -280 {lab=x1}
-N 1000 -280 1000 -230 {lab=x1}
-N 960 -330 950 -330 {lab=x1}
-N 950 -330 950 -280 {lab=x1}
-N 950 -280 1000 -280 {lab=x1}
-N 1120 -300 1120 -280 {lab=x2}
-N 1120 -280 1120 -230 {lab=x2}
-N 1080 -330 1070 -330 {lab=x2}
-N 1070 -330 1070 -280 {lab=x2}
-N 1070 -280 1120 -280 {lab=x2}
-N 950 -330 950 -440 {lab=x1}
-N 950 -440 1150 -440 {lab=x1}
-N 1150 -440 1200 -440 {lab=x1}
-N 1200 -440 1240 -440 {lab=x1}
-N 1200 -440 1200 -140 {lab=x1}
-N 1200 -140 1240 -140 {lab=x1}
-C {devices/capa.sym} 1150 -470 2 0 {name=cw_x1 m=1 value=0.5f}
-C {devices/lab_pin.sym} 1150 -500 0 1 {name=l41 lab=vss}
-N 1070 -330 1070 -400 {lab=x2}
-N 1070 -400 1220 -400 {lab=x2}
-N 1220 -400 1240 -400 {lab=x2}
-N 1220 -400 1220 -300 {lab=x2}
-N 1220 -300 1220 -180 {lab=x2}
-N 1220 -180 1240 -180 {lab=x2}
-N 1220 -300 1260 -300 {lab=x2}
-C {devices/capa.sym} 1260 -270 0 0 {name=cw_x2 m=1 value=0.5f}
-C {devices/lab_pin.sym} 1260 -240 0 1 {name=l42 lab=vss}
-T {5 um each} 1270 -290 0 0 0.2 0.2 {}
-C {cml_fold.sym} 1320 -420 0 0 {name=xfa}
-C {devices/lab_pin.sym} 1320 -480 0 1 {name=l43 lab=vdd}
-C {devices/lab_pin.sym} 1320 -360 0 1 {name=l44 lab=vss}
-C {cml_fold.sym} 1320 -160 0 0 {name=xfb}
-C {devices/lab_pin.sym} 1320 -220 0 1 {name=l45 lab=vdd}
-C {devices/lab_pin.sym} 1320 -100 0 1 {name=l46 lab=vss}
-T {oa follows x1, ob follows x2} 1240 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 -450 0 0 {name=CA model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -480 0 0 {name=l101 lab=pap}
+C {devices/lab_pin.sym} 1000 -420 0 0 {name=l102 lab=ga}
+C {sg13g2_pr/rhigh.sym} 1120 -540 0 0 {name=RFA w=0.5e-6 l=15e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1120 -570 0 1 {name=l104 lab=ga}
+C {devices/lab_pin.sym} 1120 -510 0 1 {name=l105 lab=oa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -480 0 0 {name=SA_P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1240 -480 0 0 {name=l107 lab=ga}
+C {devices/lab_pin.sym} 1280 -510 0 1 {name=l108 lab=vdd}
+C {devices/lab_pin.sym} 1280 -480 0 1 {name=l109 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -390 0 0 {name=SA_N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1240 -390 0 0 {name=l111 lab=ga}
+C {devices/lab_pin.sym} 1280 -390 0 1 {name=l112 lab=vss}
+N 1280 -450 1280 -420 {lab=oa}
+N 1280 -420 1400 -420 {lab=oa}
+N 1280 -360 1280 -340 {lab=fa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -310 0 0 {name=SA_F l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1240 -310 0 0 {name=l117 lab=pen}
+C {devices/lab_pin.sym} 1280 -310 0 1 {name=l118 lab=vss}
+C {devices/lab_pin.sym} 1280 -280 0 1 {name=l119 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1000 -190 0 0 {name=CB model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -220 0 0 {name=l121 lab=pan}
+C {devices/lab_pin.sym} 1000 -160 0 0 {name=l122 lab=gb}
+C {sg13g2_pr/rhigh.sym} 1120 -60 0 0 {name=RFB w=0.5e-6 l=15e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1120 -90 0 1 {name=l124 lab=gb}
+C {devices/lab_pin.sym} 1120 -30 0 1 {name=l125 lab=ob}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -270 0 0 {name=SB_H l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -270 0 0 {name=l127 lab=penb}
+C {devices/lab_pin.sym} 1340 -300 0 1 {name=l128 lab=vdd}
+C {devices/lab_pin.sym} 1340 -270 0 1 {name=l129 lab=vdd}
+N 1340 -240 1340 -230 {lab=hb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -200 0 0 {name=SB_P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -200 0 0 {name=l132 lab=gb}
+C {devices/lab_pin.sym} 1340 -200 0 1 {name=l133 lab=vdd}
+N 1340 -170 1340 -160 {lab=ob}
+N 1340 -160 1340 -150 {lab=ob}
+N 1340 -160 1400 -160 {lab=ob}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -120 0 0 {name=SB_N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -120 0 0 {name=l138 lab=gb}
+C {devices/lab_pin.sym} 1340 -120 0 1 {name=l139 lab=vss}
+C {devices/lab_pin.sym} 1340 -90 0 1 {name=l140 lab=vss}
+T {each inverter is biased at its own
+threshold through its feedback resistor,
+so its mismatch does not reach the duty} 960 -620 0 0 0.2 0.2 {}
+T {100 fF} 1020 -470 0 0 0.2 0.2 {}
+T {100 fF} 1020 -210 0 0 0.2 0.2 {}
+T {40 kohm} 1140 -560 0 0 0.2 0.2 {}
+T {40 kohm} 1140 -80 0 0 0.2 0.2 {}
+T {footer and header: no current
+while oa and ob are parked} 1160 -260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 880 -250 0 1 {name=l150 lab=pap}
+C {devices/lab_pin.sym} 900 -260 0 1 {name=l151 lab=pan}
+C {devices/lab_pin.sym} 1400 -420 0 1 {name=l152 lab=oa}
+C {devices/lab_pin.sym} 1400 -160 0 1 {name=l153 lab=ob}
 N 1400 -420 1460 -420 {lab=oa}
 N 1460 -450 1460 -420 {lab=oa}
 N 1460 -420 1500 -420 {lab=oa}
@@ -216,23 +205,10 @@ C {devices/lab_pin.sym} 1620 -210 0 1 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 1620 -110 0 1 {name=l58 lab=vss}
 T {threshold near mid supply} 1570 -80 0 0 0.2 0.2 {}
 N 1680 -420 1700 -420 {lab=a1}
-N 1700 -420 1700 -340 {lab=a1}
-N 1700 -340 1700 -220 {lab=a1}
 N 1700 -420 1790 -420 {lab=a1}
 N 1790 -420 1880 -420 {lab=a1}
 C {devices/capa.sym} 1790 -450 2 0 {name=cw_a1 m=1 value=0.5f}
 C {devices/lab_pin.sym} 1790 -480 0 1 {name=l59 lab=vss}
-C {inv_p2n1.sym} 1760 -340 0 0 {name=xxa}
-C {devices/lab_pin.sym} 1760 -390 0 1 {name=l60 lab=vdd}
-C {devices/lab_pin.sym} 1760 -290 0 1 {name=l61 lab=vss}
-C {inv_p2n1.sym} 1760 -220 0 1 {name=xxb}
-C {devices/lab_pin.sym} 1760 -270 0 1 {name=l62 lab=vdd}
-C {devices/lab_pin.sym} 1760 -170 0 1 {name=l63 lab=vss}
-T {as strong as the first
-inverters, so a1 and b1
-meet halfway} 1850 -320 0 0 0.2 0.2 {}
-N 1820 -340 1820 -220 {lab=b1}
-N 1820 -220 1820 -160 {lab=b1}
 N 1680 -160 1790 -160 {lab=b1}
 N 1790 -160 1820 -160 {lab=b1}
 N 1820 -160 1880 -160 {lab=b1}
