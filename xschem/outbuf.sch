@@ -122,8 +122,8 @@ C {devices/capa.sym} 900 -290 2 0 {name=cw_pan m=1 value=0.5f}
 C {devices/lab_pin.sym} 900 -320 0 1 {name=l31 lab=vss}
 T {5 um} 910 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -450 0 0 {name=CA model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -480 0 0 {name=l101 lab=pap}
-C {devices/lab_pin.sym} 1000 -420 0 0 {name=l102 lab=ga}
+C {devices/lab_pin.sym} 1000 -480 0 0 {name=l101 lab=ga}
+C {devices/lab_pin.sym} 1000 -420 0 0 {name=l102 lab=pap}
 C {sg13g2_pr/rhigh.sym} 1120 -540 0 0 {name=RFA w=0.5e-6 l=15e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1120 -570 0 1 {name=l104 lab=ga}
 C {devices/lab_pin.sym} 1120 -510 0 1 {name=l105 lab=oa}
@@ -142,8 +142,8 @@ C {devices/lab_pin.sym} 1240 -310 0 0 {name=l117 lab=pen}
 C {devices/lab_pin.sym} 1280 -310 0 1 {name=l118 lab=vss}
 C {devices/lab_pin.sym} 1280 -280 0 1 {name=l119 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1000 -190 0 0 {name=CB model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -220 0 0 {name=l121 lab=pan}
-C {devices/lab_pin.sym} 1000 -160 0 0 {name=l122 lab=gb}
+C {devices/lab_pin.sym} 1000 -220 0 0 {name=l121 lab=gb}
+C {devices/lab_pin.sym} 1000 -160 0 0 {name=l122 lab=pan}
 C {sg13g2_pr/rhigh.sym} 1120 -60 0 0 {name=RFB w=0.5e-6 l=15e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1120 -90 0 1 {name=l124 lab=gb}
 C {devices/lab_pin.sym} 1120 -30 0 1 {name=l125 lab=ob}
@@ -165,12 +165,13 @@ C {devices/lab_pin.sym} 1340 -90 0 1 {name=l140 lab=vss}
 T {each inverter is biased at its own
 threshold through its feedback resistor,
 so its mismatch does not reach the duty} 960 -620 0 0 0.2 0.2 {}
-T {100 fF} 1020 -470 0 0 0.2 0.2 {}
+T {100 fF, bottom plate
+on the driven side} 1020 -470 0 0 0.2 0.2 {}
 T {100 fF} 1020 -210 0 0 0.2 0.2 {}
-T {40 kohm} 1140 -560 0 0 0.2 0.2 {}
-T {40 kohm} 1140 -80 0 0 0.2 0.2 {}
+T {45 kohm} 1140 -530 0 0 0.2 0.2 {}
+T {45 kohm} 1140 -55 0 0 0.2 0.2 {}
 T {footer and header: no current
-while oa and ob are parked} 1160 -260 0 0 0.2 0.2 {}
+while oa and ob are parked} 960 -360 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 880 -250 0 1 {name=l150 lab=pap}
 C {devices/lab_pin.sym} 900 -260 0 1 {name=l151 lab=pan}
 C {devices/lab_pin.sym} 1400 -420 0 1 {name=l152 lab=oa}
