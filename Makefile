@@ -17,7 +17,7 @@ all: netlists cosim
 # NETLISTS
 netlists: $(NETLISTS)
 
-build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+build/netlist/%.spice: xschem/%.sch $(SCHEMATICS) $(wildcard xschem/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o ../$(@D) $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }

@@ -11,7 +11,10 @@ from pathlib import Path
 import numpy as np
 
 from allstow.deck import DeckError, subcircuits, top_netlist
+from allstow import fit
+from allstow.fit import FitError
 from allstow.measure import MeasureError, crossings, phase_errors, settle_time
+from allstow.model import ModelError, phase_step
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["vco", "cp_integ", "cp_prop", "loop_filter", "divider", "pfd", "outbuf"]
@@ -19,12 +22,12 @@ STANDARD_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdc
 
 REFERENCE_HZ = 133.33e6
 RATIO = 6
-PHASE_STEP_S = 0.5e-9       # reference phase step, late, so that about 1.3 ns of the divider's 1.8 ns latency is left
+PHASE_STEP_S = -0.6e-9      # reference phase step after the divider's release, early, added to its latency
 
 # Band and vctrl that hold 800 MHz at each corner, from the ring bench (schematic)
 PRESETS = {"typical": (1, 0.530), "slow": (0, 0.514), "fast": (4, 0.515)}
 SETTLED_S = 20e-12          # distance from the final phase error, for settled
-LOCK_WINDOW_S = 0.28e-9     # narrowest lock window of the pfd bench over the corners
+LOCK_WINDOW_S = 0.265e-9    # narrowest lock window of the pfd bench over the corners (fast)
 HOLD_CYCLES = 20            # reference cycles that lock and settling must hold
 FINAL_CYCLES = 4            # last reference cycles whose mean is the final phase error
 
@@ -119,6 +122,10 @@ def logic_fragment(mode, vdd, band, reset_edge):
     return "\n".join(lines)
 
 
+# columns of loop.dat after time: reference and divided clock at the pfd, lock flag, vctrl, late, and the enables
+SAVED = "v(xpll.ref_i) v(xpll.div) v(lock_pin) v(xpll.vctrl) v(late) v(en_out) v(en_pump) v(div_rst) v(xpll.vbp)"
+
+
 def top_ports(top):
     match = re.search(r"(?im)^\.subckt\s+allstow_pll\s+([^\n]*(?:\n\+[^\n]*)*)", top)
     if not match:
@@ -151,9 +158,9 @@ def compose(header, cells, top, logic, vdd, vctrl, stop, step_at):
         f".ic v(xpll.vctrl)={vctrl:g} v(xpll.xfilter.c1)={vctrl:g} v(xpll.vbp)={vctrl:g}",
         ".options method=trap",
         ".control",
-        "save v(xpll.ref_i) v(xpll.div) v(lock_pin) v(xpll.vctrl) v(late)",
+        "save " + SAVED,
         f"tran {step:.4e} {stop:.4e}",
-        "wrdata loop.dat v(xpll.ref_i) v(xpll.div) v(lock_pin) v(xpll.vctrl) v(late)",
+        "wrdata loop.dat " + SAVED,
         "quit",
         ".endc",
         ".end",
@@ -176,6 +183,27 @@ def run(deck, folder, minutes):
 
 
 # JUDGEMENT
+
+def model_error(transistor, model):
+    """Largest difference of two phase-error trajectories, as a percentage of the first transistor error."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.size < 2 or model.size < transistor.size:
+        raise MeasureError("the model's trajectory is shorter than the transistor loop's")
+    if not np.all(np.isfinite(transistor)) or not np.all(np.isfinite(model)):
+        raise MeasureError("a phase error is not a number")
+    if abs(transistor[0]) < 100e-12:
+        raise MeasureError("the first phase error is too small to compare against")
+    return float(100 * np.max(np.abs(transistor - model[:transistor.size])) / abs(transistor[0]))
+
+
+def trajectory(data, vdd, step_at):
+    """Phase error at each divided edge after the step."""
+    time = data[:, 0]
+    reference = crossings(time, data[:, 1], vdd / 2)
+    divided = crossings(time, data[:, 3], vdd / 2)
+    errors, _ = phase_errors(reference, divided)
+    return errors[divided > step_at]
 
 def enable_kick(divided, errors, enable_rise, before=5, after=10):
     """Largest move of the phase error over the cycles after en_out rises, from its mean over the cycles before."""
@@ -242,6 +270,7 @@ def main(argv=None):
     parser.add_argument("--stop", type=float, default=2.0e-6)
     parser.add_argument("--reset-edge", type=int, default=1, help="reference edge after which reset is released")
     parser.add_argument("--minutes", type=float, default=100)
+    parser.add_argument("--compare", action="store_true", help="fit the blocks and compare the model's phase step")
     arguments = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/loop")).resolve()
@@ -283,15 +312,32 @@ def main(argv=None):
         seconds = run(deck, folder, arguments.minutes)
         data = np.loadtxt(folder / "loop.dat")
         figures = judge(data, vdd, step_at)
-    except (LoopError, DeckError, MeasureError, OSError, ValueError) as problem:
+        figures["cpu_s"] = seconds
+        figures["simulated_us"] = arguments.stop * 1e6
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}", flush=True)
+        if arguments.compare:
+            for name, value in compare(folder, data, vdd, step_at, band, vctrl).items():
+                print(f"{name} = {value:.6g}")
+    except (LoopError, DeckError, MeasureError, ModelError, FitError, OSError, ValueError) as problem:
         print(f"loop: {problem}", file=sys.stderr)
         return 1
-
-    figures["cpu_s"] = seconds
-    figures["simulated_us"] = arguments.stop * 1e6
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
     return 0
+
+
+def compare(folder, data, vdd, step_at, band, vctrl):
+    """Fit the blocks at this corner, run the model's phase step from the same start and first error, compare."""
+    corner = fit.corner_from_environment()
+    if corner is None:
+        raise LoopError("no corner in the environment for the model's fits")
+    results, fit_cpu = fit.fit_corner(corner, folder / "fit")
+    params = folder / f"{corner.name}.txt"
+    fit.write_params(results[corner.temp], params, f"allstow.fit at the {corner.name} corner, loop bench")
+    transistor = trajectory(data, vdd, step_at)
+    model = phase_step(params, band, RATIO - 4, vctrl, 0.0, transistor.size, folder=folder / "model",
+                       initial_error_s=float(transistor[0]))
+    return {"model_error_pct": model_error(transistor, model), "model_final_error_ps": float(model[-1]) * 1e12,
+            "fit_cpu_s": fit_cpu}
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ Allstow is a self-biased ring PLL after Maneatis ("Low-Jitter Process-Independen
 Blocks
 ------
 
-Every analog block is one xschem schematic in ``xschem/``, netlisted by xschem. The top cell ``allstow_pll`` joins them and is drawn by ``tools/draw_top.py`` from the leaf symbols.
+Every analog block is one xschem schematic in ``xschem/``, drawn by hand and netlisted by xschem. A repeated structure is a subcell of its own (a ring stage, a band bank, a CML latch, a pump output unit, a preset ladder unit). The top cell ``allstow_pll`` joins the blocks, with estimated wire loads on the nets between them.
 
 .. list-table::
    :header-rows: 1
@@ -18,13 +18,13 @@ Every analog block is one xschem schematic in ``xschem/``, netlisted by xschem. 
      - replica bias with start-up, three symmetric-load stages, three bits of cap_cmim on every ring node
      - vdd vss vctrl vbp vbn band[2] band[1] band[0] en outp outn
    * - cp_integ
-     - integral pump into vctrl, mirrored from vbn
-     - vdd vss up upb dn dnb vbn en out
+     - integral pump into vctrl, N units of 1.3 µA mirrored from vbn
+     - vdd vss up upb dn dnb vbn en out nsel[1] nsel[0]
    * - cp_prop
-     - proportional pump into vbp, mirrored from vbn
-     - vdd vss up upb dn dnb vbn en out
+     - proportional pump into vbp, N units of 40 µA mirrored from vbn
+     - vdd vss up upb dn dnb vbn en out nsel[1] nsel[0]
    * - loop_filter
-     - C1 behind a T-shaped hold switch with its standby buffer, the three-level preset, C2 on vbp
+     - C1 (60 pF) behind a T-shaped hold switch with its standby buffer, the three-level preset, C2 (16 pF) on vbp
      - vdd vss vctrl vbp hold preset psel[1] psel[0]
    * - divider
      - CML master-slave flip-flops counting 4, 5 or 6, CML-to-CMOS output
@@ -33,8 +33,8 @@ Every analog block is one xschem schematic in ``xschem/``, netlisted by xschem. 
      - tristate PFD of kit flip-flops with a delayed reset, the phase-error ``late`` detector, reference gate
      - vdd vss ref div en up upb dn dnb late
    * - outbuf
-     - differential-to-CMOS buffer with a glitch-free enable, driving 200 fF
-     - vdd vss inp inn en clk_out
+     - differential-to-CMOS buffer with a glitch-free enable, driving 200 fF; en_bias keeps its input stage biased while the ring runs
+     - vdd vss inp inn en en_bias clk_out
 
 Conventions
 -----------
@@ -52,7 +52,9 @@ Top level and deviations
 ``allstow_pll`` has the ports vdd, vss, ref, band2 to band0, nsel1, nsel0, en_analog, en_pump, en_pfd, en_out, hold, preset, psel1, psel0 and div_rst as inputs, and clk_out, div_clk, late and ref_clk as outputs. It differs from the plan in these points:
 
 - Every control input, the reference input and the clocks returned to the logic pass through a kit buffer inside ``allstow_pll``. The logic's outputs therefore reach the analog blocks through kit cells on transistors, and the reference reaches the PFD with kit-cell edges.
-- The logic has one more output, ``en_out``, which enables the output buffer. The plan's port list gives the buffer an enable but no signal to drive it. ``en_out`` rises in the run state once lock is seen and falls when the run ends (standby, restart), and the buffer makes both edges glitch-free.
-- The band spans are 1.6 to 2.9:1 rather than the plan's 1.35:1. The ring's frequency at one vctrl fraction moves by 2.1 to 2.5:1 between the fast and slow corners, and eight binary bands of 1.35:1 with 30 % overlap could not cover that. The wider window raises K_vco to about 4 GHz/V, so the integral pump runs at 3.1 µA.
-- The lock window of ``late`` is 0.38 ns at typical (0.28 to 0.53 ns over the corners) rather than 0.5 ns, because the kit delay cells spread 2:1 and the window must stay under 0.6 ns at the slow corner.
-- The divider and the ring share ``en_analog``. The divider is held by ``div_rst`` until the logic closes the loop, which keeps it from counting on an unsettled bias.
+- The logic has one more output, ``en_out``, which enables the output buffer. ``en_out`` rises only after lock and falls first on any exit from lock (standby, loss of lock, restart), and the buffer makes both edges glitch-free. The buffer's input stage is biased by ``en_bias``, tied to the ring's enable, so the output enable changes no load on the ring.
+- Both pump currents scale with the ratio through ``nsel``, so the loop's bandwidth and damping hold across N = 4, 5 and 6.
+- The band spans are 1.6 to 2.9:1 rather than the plan's 1.35:1. The ring's frequency at one vctrl fraction moves by 2.1 to 2.5:1 between the fast and slow corners, and eight binary bands of 1.35:1 with 30 % overlap could not cover that. The wider window raises K_vco to about 4.3 GHz/V.
+- The lock window of ``late`` is 0.36 ns at typical (0.27 to 0.51 ns over the corners) rather than 0.5 ns, because the kit delay cells spread 2:1 and the window must stay under 0.6 ns at the slow corner. A reference cycle with no divider edge, or the reverse, also raises ``late``.
+- The divider and the ring share ``en_analog``. The divider is held by ``div_rst`` through the bias wait, since with no input swing it free-runs at 0.6 to 1.1 GHz. The search counter is 12 bits wide, so such a count can never wrap into a band, and a count above the highest that the ring can reach is a calibration error.
+- The transistor loop benches start the logic in its run state through a parameter of the cosim build (``BENCH_START``), never a product switch: the ring is enabled from reset with the bench's band, and the divider, pumps and pfd are released on the seventh reference edge.

@@ -141,9 +141,49 @@ Bring-up run 3 (PFD, pumps and filter on transistors) started with vctrl near 0 
 Output enable kicks the locked loop
 -----------------------------------
 
-The first transistor loops (CI run, typical and slow, 1.3 µs) raised the lock flag and then lost phase. The logic enables the output buffer one cycle after lock, and the buffer's input pair is biased only while it is enabled, so its load on the ring changes at that moment. The phase error jumped by about 0.2 ns at typical and 0.28 ns at slow, where it crossed the 0.53 ns window and dropped lock. This is still open: the buffer's input stage must stay biased while the ring runs, with only its output gated. The loop bench runs long enough to relock after the kick.
+The first transistor loops (CI run, typical and slow, 1.3 µs) raised the lock flag and then lost phase. The logic enables the output buffer one cycle after lock, and the buffer's input pair is biased only while it is enabled, so its load on the ring changes at that moment. The phase error jumped by about 0.2 ns at typical and 0.28 ns at slow, where it crossed the 0.53 ns window and dropped lock. The buffer's bias followed its output enable, so the input stage turned on at lock and loaded the ring with its gate and Miller capacitance. A separate input, en_bias, tied to the ring's enable, now biases the input stage and converter whenever the ring runs, and en reaches only the synchroniser that gates the output. On the outbuf bench the input crossing moved 3.66 ps with the old buffer and moves less than 0.01 ps now at every corner; the loop bench prints the kick as en_out_kick_ps.
 
 Reference step caused a cycle slip
 ----------------------------------
 
 The first loop bench stepped the reference 1.2 ns early at the loop's release, on top of the divider's own 1.8 ns of latency. The 2.6 ns error slipped a cycle at typical, and the lock flag came only 0.99 µs after the step (CI run). The step is now 0.5 ns late, which leaves about 1.3 ns of error.
+
+Narrow pump reference fingers drifted with temperature
+------------------------------------------------------
+
+The first N-scaled pumps switched N narrow reference fingers from vbn. They came out 13 to 16 % low at slow and −40 °C and 11.6 % high at fast, 105 °C, 1.14 V (pump bench crossings), from the narrow fingers' error against the ring's 4 µm tail fingers. The bias node between the NMOS reference and the PMOS diode also fell with N, and the integral pump lost 3 to 6 % at N = 6. One fixed 4 µm reference finger with N switched PMOS output units replaced them.
+
+Pump switches made after they broke
+-----------------------------------
+
+The pfd drives up and dn through an inv_2 and upb and dnb through a buf_16, so the complementary switch gates lag, and only the source side of each pump broke before it made. With equal up and dn pulses the integral pump netted 0.26 to 0.44 fC a cycle and the proportional pump up to 8.1 fC (own transient deck). A kit delay cell on up in cp_integ and on dn in cp_prop brought the nets to 0.09 fC and 3 fC at the corners.
+
+Loop gains from the hand sizing
+-------------------------------
+
+With the first pumps scaled by N (1.3 µA and 28 µA a unit) and C1 = 30 pF, the ring gains measured at typical (K_vco of about 4.3 GHz/V, and 5.5 to 7.1·10^11 cycles per coulomb into vbp) gave ζ of 0.6 to 0.8 and 2 to 3 dB of peaking (allstow.sizing). The proportional unit went to 40 µA and C1 to 60 pF, for ζ of 1.1 to 1.7 and 6 to 8.4 MHz over that spread of gains. The preset's settling doubled with C1 (0.72 µs at slow on the hold bench), and the logic's bias and end-code waits grew to 133 and 104 reference cycles.
+
+Stopped divider read as lock
+----------------------------
+
+With div stuck high the reference-side window flip-flop sampled a high div and the other kept its old sample, so late stayed low (the old pfd gives late_div_high = 0 on the new pfd bench). A toggle of div sampled at each reference edge, and the reverse, now raise late on a cycle with a missing edge. The first draft clocked these checks from ref_n, which is also the window flip-flop's data, and narrowed one side of the window from 0.378 to 0.341 ns. One buffer on each side restored 0.359 ns.
+
+Free-running divider counted as a band
+--------------------------------------
+
+With no input swing every CML latch is half transparent and the divider oscillates, 611 to 1116 MHz at div depending on N and corner (divider bench). The first loop released the divider while vbp was still settling and took 1.48 ns divided periods for 48 ns. The logic now holds the divider in reset through the bias wait, reset holds div still at every corner, and a count above the highest the ring can reach is an error. The count was first 11 bits wide, and a free-running count of up to 2142 in 256 reference cycles would have wrapped to 94, a plausible band. The counter is now 12 bits.
+
+Ring disabled at the loop bench's start
+---------------------------------------
+
+The transistor loop's start (typical) showed vbp rising from its preset 0.53 V to 1.11 V in the first 40 ns, then falling, while the divider was released at 62 ns with vbp still at 0.91 V. The cosim logic held en_analog low through its reset, so the ring was off and vbp charged to the supply, and the two-cycle bias wait of the bench start left the divider free-running on an unsettled ring. The slip and the slow pull-in that followed explain the start-up dip of the first loop. With the bench start, en_analog is now high from reset, so vbp and vctrl keep their preset.
+
+Ring bench stops at slow, −40 °C
+--------------------------------
+
+With the divider loading the ring, ngspice's time step collapses in the V_hi sweep of the slowest bands at slow and −40 °C (``Timestep too small``, at vctrl), with the divider netlists of this round and the one before, and not without the divider. The ring covers 0.48 to 0.88 GHz with band 0 alone there (0.402 to 1.160 GHz), and the single-band runs without the divider give overlaps of 67 % and more. This crossing stays open.
+
+Output duty under mismatch
+--------------------------
+
+The duty bench (vco and outbuf at 800 MHz, 12 mismatch samples) put seed 6 at 45.9 % at typical, 44.5 % at slow and 46.6 % at fast. In that sample the ring and input stage are within 0.7 % of 50 %, the folded converter adds 3.6 % and the CMOS stages 1.2 %. Doubling the converter mirrors' W and L made it 41.5 %, and doubling L alone 44.4 %, so mirror area alone is not the cause.

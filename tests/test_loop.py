@@ -104,3 +104,22 @@ def test_output_enable_kick_is_the_largest_move_either_sign():
         assert figures["en_out_kick_ps"] == pytest.approx(30, abs=1)
     quiet = judge(loop_data(lambda k: 0.0, lock_at=40 * PERIOD, enable_at=79.5 * PERIOD + 2e-9), VDD, 10 * PERIOD)
     assert quiet["en_out_kick_ps"] == pytest.approx(0, abs=1)
+
+
+def test_model_error_is_the_largest_gap_over_the_first_error():
+    from allstow.loop import model_error
+    transistor = np.array([1.0e-9, 0.6e-9, 0.3e-9, 0.1e-9])
+    assert model_error(transistor, np.array([1.0e-9, 0.5e-9, 0.3e-9, 0.15e-9, 0.0])) == pytest.approx(10.0)
+    assert model_error(-transistor, np.array([-1.0e-9, -0.6e-9, -0.1e-9, -0.1e-9])) == pytest.approx(20.0)
+    # a model twice as slow is far off
+    assert model_error(transistor, 2 * transistor) == pytest.approx(100.0)
+
+
+def test_model_error_refuses_short_or_garbled_input():
+    from allstow.loop import model_error
+    with pytest.raises(MeasureError):
+        model_error(np.array([1e-9, 0.5e-9, 0.2e-9]), np.array([1e-9, 0.5e-9]))
+    with pytest.raises(MeasureError):
+        model_error(np.array([1e-9, np.nan]), np.array([1e-9, 0.5e-9]))
+    with pytest.raises(MeasureError):
+        model_error(np.array([10e-12, 5e-12]), np.array([10e-12, 5e-12]))
