@@ -2,9 +2,9 @@
 `timescale 1ns / 1ps
 
 module allstow_ctrl #(
-    parameter int         BIAS_CYCLES  = 67,    // cold start, 0.5 us, covers vbp on C2
+    parameter int         BIAS_CYCLES  = 133,   // cold start, 1.0 us, covers C1's first preset at slow
     parameter int         WAKE_CYCLES  = 27,    // wake, 0.2 us at least
-    parameter int         EDGE_CYCLES  = 64,    // preset step to a window edge, 0.48 us
+    parameter int         EDGE_CYCLES  = 104,   // preset step to a window edge, 0.78 us
     parameter int         RING_MAX_MHZ = 2700,  // count ceiling, fast ring at V_lo
     parameter logic [2:0] RESET_BAND   = 3'd4,
     parameter logic [1:0] RESET_NSEL   = 2'd2,
@@ -38,8 +38,10 @@ module allstow_ctrl #(
   localparam int COUNT_CYCLES = 256;
   localparam int LOCK_TIMEOUT_CYCLES = 533;  // 4 us
   localparam int RELOCK_TIMEOUT_CYCLES = 267;  // 2 us
-  localparam int COUNT_WIDTH = 11;
-  localparam logic [COUNT_WIDTH-1:0] TARGET = 11'd256;
+  // A free-running divider gives up to about 2200 edges in a count, so 11 bits would wrap
+  // it into a plausible band.
+  localparam int COUNT_WIDTH = 12;
+  localparam logic [COUNT_WIDTH-1:0] TARGET = 12'd256;
 
   // Counts over 256 reference cycles of 7.5 ns at the ring's highest frequency.
   localparam int CEILING_N4 = 256 * RING_MAX_MHZ * 3 / (400 * 4);
@@ -173,7 +175,7 @@ module allstow_ctrl #(
   logic [7:0] count_low;
   logic [1:0] count_high;
 
-  assign count_read = last_count[10] ? 10'h3FF : last_count[9:0];
+  assign count_read = (last_count[COUNT_WIDTH-1:10] != '0) ? 10'h3FF : last_count[9:0];
   assign count_low = count_read[7:0];
   assign count_high = count_read[9:8];
 
@@ -511,7 +513,7 @@ module allstow_ctrl #(
     next_div_rst   = div_rst;
     case (state)
       ST_RESET: begin
-        next_en_analog = 1'b0;
+        next_en_analog = BENCH_START;
         next_en_pump   = 1'b0;
         next_en_pfd    = 1'b0;
         next_hold      = 1'b0;
@@ -566,7 +568,7 @@ module allstow_ctrl #(
 
   always_ff @(posedge clk_gated or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
-      en_analog <= 1'b0;
+      en_analog <= BENCH_START;  // the transistor benches start from a running ring
       en_pump   <= 1'b0;
       en_pfd    <= 1'b0;
       hold      <= 1'b0;

@@ -14,7 +14,7 @@
 module allstow_ctrl_tb;
 
   localparam real NOMINAL_PERIOD = 7.5;  // ns
-  localparam int BIAS_CYCLES = 67;
+  localparam int BIAS_CYCLES = 133;
   localparam int WAKE_CYCLES = 27;
   localparam int RELOCK_TIMEOUT_CYCLES = 267;
   localparam int LOCK_TIMEOUT_CYCLES = 533;
@@ -114,6 +114,7 @@ module allstow_ctrl_tb;
   // BENCH START BUILD AND ITS MODEL
   // The transistor loop benches start the logic this way, in band 3 at N = 6.
   logic       bench_rst_n = 1'b0;
+  logic       bench_active = 1'b0;  // keeps the bench model's ring off outside its case
   logic       bench_we = 1'b0;
   logic [2:0] bench_addr = '0;
   logic [7:0] bench_wdata = '0;
@@ -158,7 +159,7 @@ module allstow_ctrl_tb;
       .ref_clk      (clk_ref),
       .band         (bench_band),
       .nsel         (bench_nsel),
-      .en_analog    (bench_en_analog),
+      .en_analog    (bench_en_analog && bench_active),
       .en_pump      (bench_en_pump),
       .en_pfd       (bench_en_pfd),
       .en_out       (bench_en_out),
@@ -621,9 +622,10 @@ module allstow_ctrl_tb;
     bench_pll.load_params({params_dir, "/typical.txt"});
     bench_pll.set_c1(lock_volts(code, 800.0e6));
     bench_pll.set_param("bias_settle_s", 1.0e-9);
+    bench_active = 1'b1;
     @(negedge clk_ref);
     bench_rst_n = 1'b1;
-    check(bench_band == 3'd3 && bench_nsel == 2'd2 && !bench_en_analog && bench_div_rst, "reset values");
+    check(bench_band == 3'd3 && bench_nsel == 2'd2 && bench_en_analog && bench_div_rst, "reset values, ring running");
     cycles = 0;
     lock_seen = 1'b0;
     while (!bench_en_pump && cycles < 20) begin
@@ -647,6 +649,7 @@ module allstow_ctrl_tb;
     @(posedge clk_ref);
     #1 check(bench_en_out && bench_band == 3'(code), "en_out one cycle after lock");
     bench_rst_n = 1'b0;
+    bench_active = 1'b0;
     end_case();
 
     // OVERRIDE FROM POWER-UP
@@ -915,11 +918,11 @@ module allstow_ctrl_tb;
     end_case();
 
     // COUNT CEILING
-    // A bias four times slower than the wait leaves the divider free-running
+    // A bias eight times slower than the wait leaves the divider free-running
     // through the first count. set_param is the model's own loader step.
     begin_case("free-running divider counts above the ceiling");
     reset_pll("typical", NOMINAL_PERIOD, 0.0);
-    pll.set_param("bias_settle_s", 2.0e-6);
+    pll.set_param("bias_settle_s", 8.0e-6);
     `WAIT_FOR(cal_error || lock, 2000, cycles)
     read_reg(ADDR_COUNT_LO, value);
     read_reg(ADDR_COUNT_HI, value_high);
