@@ -185,9 +185,9 @@ def instance(name, cell, nets):
     return f"{name} " + " ".join(nets[port] for port in ports) + f" {cell}"
 
 
-def pump(name, cell, up, upb, dn, dnb, enable, out, nsel=("high", "low")):
+def pump(name, cell, up, upb, dn, dnb, enable, out):
     return instance(name, cell, {"vdd": "vdd", "vss": "0", "up": up, "upb": upb, "dn": dn, "dnb": dnb, "vbn": "vbn",
-                                 "en": enable, "out": out, "nsel[1]": nsel[0], "nsel[0]": nsel[1]})
+                                 "en": enable, "out": out})
 
 def ring_fixture(vctrl, band, pump_enable="0", pump_dn="0"):
     """The vco loaded by its output buffer, divider, both pumps and C2, as in the ring bench."""
@@ -299,22 +299,20 @@ def bias_body(enable_at, stop):
 
 
 def pump_body(fraction):
-    """Both pumps' up and dn currents into a node held at the control point, biased from the running vco's vbn,
-    at each ratio. Printed as pump NAME WAY RATIO AMPS."""
+    """Both pumps' up and dn currents into a node held at the control point, biased from the running vco's vbn.
+    Printed as pump NAME WAY AMPS."""
     fixture = ring_fixture(f"{{vdd*{fraction}}}", KQ_BAND).split("\n")
     lines = [line for line in fixture if not line.startswith(("xinteg", "xprop", "vcharge"))]
-    lines += [f"vhold held 0 {{vdd*{fraction}}}", "vsel1 sel1 0 0", "vsel0 sel0 0 0"]
+    lines += [f"vhold held 0 {{vdd*{fraction}}}"]
     for cell in ("integ", "prop"):
         for way in ("up", "dn"):
             on = ("high", "low", "low", "high") if way == "up" else ("low", "high", "high", "low")
-            lines.append(pump(f"x{cell}_{way}", f"cp_{cell}", *on, "high", f"{cell}_{way}_out", ("sel1", "sel0")))
+            lines.append(pump(f"x{cell}_{way}", f"cp_{cell}", *on, "high", f"{cell}_{way}_out"))
             lines.append(f"vm_{cell}_{way} {cell}_{way}_out held 0")
-    lines += [".control", "set num_threads=1", "op", "let vsup = v(vdd)", 'set supply = "$&vsup"']
-    for ratio, (bit1, bit0) in ((4, (0, 0)), (5, (0, 1)), (6, (1, 0))):
-        lines += [f"alter vsel1 dc = {'$supply' if bit1 else 0}", f"alter vsel0 dc = {'$supply' if bit0 else 0}", "op"]
-        for cell in ("integ", "prop"):
-            for way in ("up", "dn"):
-                lines.append(f"echo pump {cell} {way} {ratio} $&i(vm_{cell}_{way})")
+    lines += [".control", "set num_threads=1", "op"]
+    for cell in ("integ", "prop"):
+        for way in ("up", "dn"):
+            lines.append(f"echo pump {cell} {way} $&i(vm_{cell}_{way})")
     lines += [".endc"]
     return "\n".join(lines)
 
@@ -355,32 +353,33 @@ def read_tuning(text, bands, points, required=None):
 
 
 def read_pumps(text):
-    """{(pump, way, ratio): amps} from the pump lines; every pump, way and ratio must be there."""
+    """{(pump, way): amps} from the pump lines; every pump and way must be there."""
     found = {}
     for line in text.splitlines():
         words = line.split()
-        if len(words) == 5 and words[0] == "pump":
+        if words and words[0] == "pump":
+            if len(words) != 4:
+                raise MeasureError(f"garbled pump line: {line!r}")
             try:
-                found[words[1], words[2], int(words[3])] = float(words[4])
+                found[words[1], words[2]] = float(words[3])
             except ValueError:
                 raise MeasureError(f"garbled pump line: {line!r}") from None
-    missing = [f"{cell} {way} N = {ratio}" for cell in ("integ", "prop") for way in ("up", "dn") for ratio in (4, 5, 6)
-               if (cell, way, ratio) not in found]
+    missing = [f"{cell} {way}" for cell in ("integ", "prop") for way in ("up", "dn") if (cell, way) not in found]
     if missing:
         raise MeasureError(f"no pump current for {', '.join(missing)}")
     return found
 
 
-def pump_currents(found, ratio):
-    """Mean magnitude of each pump at a ratio and the up excess, (I_up - I_dn) / I, of each.
+def pump_currents(found):
+    """Mean magnitude of each pump and the up excess, (I_up - I_dn) / I, of each.
 
     The ammeter reads current from the pump into the held node: up must sink (negative), dn source.
     """
     result = {}
     for cell in ("integ", "prop"):
-        up, dn = found[cell, "up", ratio], found[cell, "dn", ratio]
+        up, dn = found[cell, "up"], found[cell, "dn"]
         if not (up < 0 < dn):
-            raise MeasureError(f"{cell} pump at N = {ratio}: up must sink and dn source, got up {up:.3g} A and dn {dn:.3g} A")
+            raise MeasureError(f"{cell} pump: up must sink and dn source, got up {up:.3g} A and dn {dn:.3g} A")
         result[cell] = (abs(up) + dn) / 2
         result[cell + "_excess"] = (abs(up) - dn) / result[cell]
     return result
@@ -491,12 +490,12 @@ def fit_corner(corner, folder, temps=(), minutes=10):
     data = np.loadtxt(folder / "bias.dat")
     params["bias_settle_s"] = settling_time(data[:, 0], data[:, 1], enable_at)
 
-    found = read_pumps(runner.run("pumps", pump_body(sum(WINDOW) / 2)))
+    # Both pumps carry six units at every ratio, so the one measured current is written for each N.
+    currents = pump_currents(read_pumps(runner.run("pumps", pump_body(sum(WINDOW) / 2))))
     for ratio in (4, 5, 6):
-        currents = pump_currents(found, ratio)
         params[f"i_integral_n{ratio}"] = currents["integ"]
         params[f"i_proportional_n{ratio}"] = currents["prop"]
-    params["pump_up_excess"] = pump_currents(found, 6)["integ_excess"]
+    params["pump_up_excess"] = currents["integ_excess"]
 
     hold = hold_figures(runner)
     params.update(hold)
@@ -523,24 +522,9 @@ def fit_corner(corner, folder, temps=(), minutes=10):
     return result, runner.cpu_s
 
 
-def tie_missing_ratio(deck):
-    """Tie low the nsel ports that an instance in a deck leaves off, since the idle pumps there ignore them."""
-    lines = []
-    for line in deck.split("\n"):
-        words = line.split()
-        if len(words) > 2 and words[0].lower().startswith("x") and words[-1].lower() in PORTS:
-            ports = PORTS[words[-1].lower()]
-            nets = words[1:-1]
-            missing = ports[len(nets):]
-            if missing and all(port.startswith("nsel") for port in missing):
-                line = " ".join([words[0], *nets, *["0"] * len(missing), words[-1]])
-        lines.append(line)
-    return "\n".join(lines)
-
-
 def hold_figures(runner):
     """Droop and preset settling from the hold bench's own deck at this corner."""
-    deck = tie_missing_ratio((ROOT / "benches" / "hold.sp").read_text().split("\n", 1)[1])
+    deck = (ROOT / "benches" / "hold.sp").read_text().split("\n", 1)[1]
     deck = deck.replace(".control", ".control\nset num_threads=1", 1).replace("\n.end\n", "\n")
     # Only the droop, preset and wake measures are used, so only their failures void the run.
     text = runner.run("hold", deck, strict=False)

@@ -26,13 +26,13 @@ xsel0buf psel0 sel0_src vdd 0 sg13g2_buf_1
 xdut vddf 0 vctrl vbp hold preset psel1 psel0 loop_filter
 
 * LOADS
-* Both pumps sit on their nodes, disabled, with vbn off as in standby, and nsel at 2'b01 (N = 5).
+* Both pumps sit on their nodes, disabled, with vbn off as in standby.
 vpumpsrc pump_src 0 0
 xpumplo pump_lo pump_src vdd 0 sg13g2_buf_1
 xpumphi pump_hi pump_src vdd 0 sg13g2_inv_1
 vvbn vbn 0 0
-xinteg vddc 0 pump_lo pump_hi pump_lo pump_hi vbn pump_lo vctrl pump_lo pump_hi cp_integ
-xprop vddc 0 pump_lo pump_hi pump_lo pump_hi vbn pump_lo vbp pump_lo pump_hi cp_prop
+xinteg vddc 0 pump_lo pump_hi pump_lo pump_hi vbn pump_lo vctrl cp_integ
+xprop vddc 0 pump_lo pump_hi pump_lo pump_hi vbn pump_lo vbp cp_prop
 * Estimated input load of the vco on vctrl (replica amplifier gate and route).
 cvco vctrl 0 5f
 

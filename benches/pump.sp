@@ -1,4 +1,4 @@
-* pump testbench: cp_integ and cp_prop currents and matching over the control window for N = 4, 5 and 6
+* pump testbench: cp_integ and cp_prop currents and matching over the control window, six units at every N
 
 * SUPPLY
 * Each pump has its own supply source so that its idle current can be read.
@@ -12,23 +12,19 @@ ibias vdd vbn 400u
 xmbias vbn vbn 0 0 sg13_lv_nmos w=16u l=0.5u ng=4 m=1
 
 * CONTROL INPUTS
-* up, upb, dn, dnb, en and nsel come from kit cells, as they will from the pfd and the logic.
+* up, upb, dn, dnb and en come from kit cells, as they will from the pfd and the logic.
 vupsrc up_src 0 0
 vdnsrc dn_src 0 0
 vensrc en_src 0 {vdd}
-vn1src n1_src 0 0
-vn0src n0_src 0 0
 xupinv1 upb up_src vdd 0 sg13g2_inv_1
 xupinv2 up upb vdd 0 sg13g2_inv_1
 xdninv1 dnb dn_src vdd 0 sg13g2_inv_1
 xdninv2 dn dnb vdd 0 sg13g2_inv_1
 xenbuf en en_src vdd 0 sg13g2_buf_1
-xn1buf nsel1 n1_src vdd 0 sg13g2_buf_1
-xn0buf nsel0 n0_src vdd 0 sg13g2_buf_1
 
 * DEVICES UNDER TEST
-xinteg vddi 0 up upb dn dnb vbn en out_integ nsel1 nsel0 cp_integ
-xprop vddp 0 up upb dn dnb vbn en out_prop nsel1 nsel0 cp_prop
+xinteg vddi 0 up upb dn dnb vbn en out_integ cp_integ
+xprop vddp 0 up upb dn dnb vbn en out_prop cp_prop
 
 * OUTPUT HOLD
 * Both outputs are held at the same swept voltage, vprop through a copy of vint.
@@ -53,64 +49,51 @@ set hi = "$&hi"
 set step = "$&step"
 set supply = "$&vsup"
 
-* ONE PASS FOR EACH N
-* nsel is 2'b00, 2'b01, 2'b10 for N = 4, 5, 6. Deviation is from N units (1.3 uA and 40 uA).
-foreach n 4 5 6
-  alter vn1src dc = 0
-  alter vn0src dc = 0
-  if $n = 5
-    alter vn0src dc = $supply
-  end
-  if $n = 6
-    alter vn1src dc = $supply
-  end
+* IDLE
+alter vupsrc dc = 0
+alter vdnsrc dc = 0
+op
+let integ_idle_ua = -i(vsi)*1e6
+let prop_idle_ua = -i(vsp)*1e6
+set integ_idle_ua = "$&integ_idle_ua"
+set prop_idle_ua = "$&prop_idle_ua"
 
-  * IDLE
-  alter vupsrc dc = 0
-  alter vdnsrc dc = 0
-  op
-  let integ_idle_ua = -i(vsi)*1e6
-  let prop_idle_ua = -i(vsp)*1e6
-  set integ_idle_ua = "$&integ_idle_ua"
-  set prop_idle_ua = "$&prop_idle_ua"
+* UP ALONE
+alter vupsrc dc = $supply
+dc vint $lo $hi $step
+let iu_integ = -i(vint)
+let iu_prop = -i(vprop)
+set upplot = $curplot
 
-  * UP ALONE
-  alter vupsrc dc = $supply
-  dc vint $lo $hi $step
-  let iu_integ = -i(vint)
-  let iu_prop = -i(vprop)
-  set upplot = $curplot
+* DN ALONE
+alter vupsrc dc = 0
+alter vdnsrc dc = $supply
+dc vint $lo $hi $step
+let id_integ = i(vint)
+let id_prop = i(vprop)
 
-  * DN ALONE
-  alter vupsrc dc = 0
-  alter vdnsrc dc = $supply
-  dc vint $lo $hi $step
-  let id_integ = i(vint)
-  let id_prop = i(vprop)
-
-  * FIGURES
-  let iu_integ = {$upplot}.iu_integ
-  let iu_prop = {$upplot}.iu_prop
-  let integ_nom = $n*1.3e-6
-  let prop_nom = $n*40e-6
-  let integ_dev_pct = 100*max(vecmax(abs(iu_integ/integ_nom - 1)), vecmax(abs(id_integ/integ_nom - 1)))
-  let prop_dev_pct = 100*max(vecmax(abs(iu_prop/prop_nom - 1)), vecmax(abs(id_prop/prop_nom - 1)))
-  let integ_match_pct = 100*vecmax(abs(iu_integ - id_integ))/integ_nom
-  let prop_match_pct = 100*vecmax(abs(iu_prop - id_prop))/prop_nom
-  let integ_ua = 0.5*(iu_integ[6] + id_integ[6])*1e6
-  let prop_ua = 0.5*(iu_prop[6] + id_prop[6])*1e6
-  let vbn_mv = v(vbn)[6]*1e3
-  echo "pump_n = $n"
-  echo "integ_dev_pct = $&integ_dev_pct"
-  echo "integ_match_pct = $&integ_match_pct"
-  echo "prop_dev_pct = $&prop_dev_pct"
-  echo "prop_match_pct = $&prop_match_pct"
-  echo "integ_ua = $&integ_ua"
-  echo "prop_ua = $&prop_ua"
-  echo "integ_idle_ua = $integ_idle_ua"
-  echo "prop_idle_ua = $prop_idle_ua"
-  echo "vbn_mv = $&vbn_mv"
-end
+* FIGURES
+* Deviation is from six units (1.3 uA and 40 uA each), the current at every N.
+let iu_integ = {$upplot}.iu_integ
+let iu_prop = {$upplot}.iu_prop
+let integ_nom = 6*1.3e-6
+let prop_nom = 6*40e-6
+let integ_dev_pct = 100*max(vecmax(abs(iu_integ/integ_nom - 1)), vecmax(abs(id_integ/integ_nom - 1)))
+let prop_dev_pct = 100*max(vecmax(abs(iu_prop/prop_nom - 1)), vecmax(abs(id_prop/prop_nom - 1)))
+let integ_match_pct = 100*vecmax(abs(iu_integ - id_integ))/integ_nom
+let prop_match_pct = 100*vecmax(abs(iu_prop - id_prop))/prop_nom
+let integ_ua = 0.5*(iu_integ[6] + id_integ[6])*1e6
+let prop_ua = 0.5*(iu_prop[6] + id_prop[6])*1e6
+let vbn_mv = v(vbn)[6]*1e3
+echo "integ_dev_pct = $&integ_dev_pct"
+echo "integ_match_pct = $&integ_match_pct"
+echo "prop_dev_pct = $&prop_dev_pct"
+echo "prop_match_pct = $&prop_match_pct"
+echo "integ_ua = $&integ_ua"
+echo "prop_ua = $&prop_ua"
+echo "integ_idle_ua = $integ_idle_ua"
+echo "prop_idle_ua = $prop_idle_ua"
+echo "vbn_mv = $&vbn_mv"
 
 * DISABLED
 * en low with up and dn both high must leave no current at the outputs.

@@ -77,29 +77,38 @@ def test_read_tuning_garbled_or_missing_fails(text):
 
 def pump_log(up_sign=-1):
     lines = []
-    for ratio in (4, 5, 6):
-        for cell, unit in (("integ", 1.3e-6), ("prop", 28e-6)):
-            lines.append(f"pump {cell} up {ratio} {up_sign * ratio * unit * 1.02:.6e}")
-            lines.append(f"pump {cell} dn {ratio} {ratio * unit * 0.98:.6e}")
+    for cell, unit in (("integ", 1.3e-6), ("prop", 40e-6)):
+        lines.append(f"pump {cell} up {up_sign * 6 * unit * 1.02:.6e}")
+        lines.append(f"pump {cell} dn {6 * unit * 0.98:.6e}")
     return "\n".join(lines)
 
 
 def test_pump_currents_known_answer():
-    found = read_pumps(pump_log())
-    currents = pump_currents(found, 5)
-    assert currents["integ"] == pytest.approx(6.5e-6, rel=1e-4)
-    assert currents["prop"] == pytest.approx(140e-6, rel=1e-4)
+    currents = pump_currents(read_pumps(pump_log()))
+    assert currents["integ"] == pytest.approx(7.8e-6, rel=1e-4)
+    assert currents["prop"] == pytest.approx(240e-6, rel=1e-4)
     assert currents["integ_excess"] == pytest.approx(0.04, rel=1e-3)
+
+
+def test_pump_dn_stronger_gives_negative_excess():
+    text = "pump integ up -7.6e-6\npump integ dn 8.0e-6\npump prop up -240e-6\npump prop dn 240e-6"
+    assert pump_currents(read_pumps(text))["integ_excess"] == pytest.approx(-0.4 / 7.8, rel=1e-3)
 
 
 def test_pump_wrong_sign_fails():
     with pytest.raises(MeasureError):
-        pump_currents(read_pumps(pump_log(up_sign=1)), 4)
+        pump_currents(read_pumps(pump_log(up_sign=1)))
 
 
-def test_pump_missing_ratio_fails():
+def test_pump_missing_way_fails():
     with pytest.raises(MeasureError):
-        read_pumps("\n".join(line for line in pump_log().splitlines() if " 6 " not in line))
+        read_pumps("\n".join(line for line in pump_log().splitlines() if "prop dn" not in line))
+
+
+@pytest.mark.parametrize("line", ["pump integ up x", "pump integ up 6 -7.8e-6"])
+def test_pump_garbled_line_fails(line):
+    with pytest.raises(MeasureError):
+        read_pumps(pump_log() + "\n" + line)
 
 
 def test_unmeasured_point_outside_the_window_is_extended():

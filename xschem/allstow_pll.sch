@@ -192,10 +192,6 @@ N 2460 160 2460 640 {}
 N 2460 160 2500 160 {}
 N 2580 160 2660 160 {}
 C {devices/lab_wire.sym} 2160 340 0 0 {name=w19 lab=div_rst_i}
-C {devices/lab_pin.sym} 600 -180 0 0 {name=s31 lab=nsel_i[1]}
-C {devices/lab_pin.sym} 600 -160 0 0 {name=s32 lab=nsel_i[0]}
-C {devices/lab_pin.sym} 600 420 0 0 {name=s33 lab=nsel_i[1]}
-C {devices/lab_pin.sym} 600 440 0 0 {name=s34 lab=nsel_i[0]}
 N 2180 320 2180 -170 {}
 N 2180 -170 2200 -170 {}
 T {ESTIMATED WIRE LOADS} -700 760 0 0 0.4 0.4 {}

@@ -198,14 +198,6 @@ T {MFA: PMOS pair, bulk on source for headroom at the top of the window
 MFB: same as MFA, unity-gain feedback holds dummy at out} 3940 205 0 0 0.2 0.2 {}
 T {mirror load, L 1u} 3940 325 0 0 0.2 0.2 {}
 T {holds the dummy node while one path alone is steered to out} 4050 725 0 0 0.2 0.2 {}
-C {devices/ipin.sym} 20 620 0 0 {name=p10 lab=nsel[1]}
-C {devices/ipin.sym} 20 650 0 0 {name=p11 lab=nsel[0]}
-T {UNIT SELECT} 0 560 0 0 0.4 0.4 {}
-C {sg13g2_stdcells/sg13g2_or2_1.sym} 200 700 0 0 {name=xsel5 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {devices/lab_pin.sym} 140 680 0 0 {name=l70 lab=nsel[0]}
-C {devices/lab_pin.sym} 140 720 0 0 {name=l71 lab=nsel[1]}
-T {nsel 2'b00, 2'b01, 2'b10 select N = 4, 5, 6 (2'b11 does not occur)} 0 900 0 0 0.2 0.2 {}
-T {static select} 0 925 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 220 0 0 {name=MRC l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 340 0 0 {name=MR l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 620 160 620 190 {}
@@ -276,30 +268,23 @@ N 1540 360 1540 400 {}
 N 1560 360 1560 420 {}
 C {devices/lab_pin.sym} 1520 240 0 0 {name=lv4 lab=vdd}
 C {devices/lab_pin.sym} 1520 360 0 0 {name=lg4 lab=vss}
-C {devices/lab_pin.sym} 1480 280 0 0 {name=ls4 lab=sel5}
-C {devices/lab_pin.sym} 1480 320 0 0 {name=lt4 lab=sel5b}
+C {devices/lab_pin.sym} 1480 280 0 0 {name=ls4 lab=vdd}
+C {devices/lab_pin.sym} 1480 320 0 0 {name=lt4 lab=vss}
 C {integ_unit.sym} 1700 300 0 0 {name=xu6}
 N 1720 160 1720 240 {}
 N 1700 360 1700 400 {}
 N 1720 360 1720 420 {}
 C {devices/lab_pin.sym} 1680 240 0 0 {name=lv5 lab=vdd}
 C {devices/lab_pin.sym} 1680 360 0 0 {name=lg5 lab=vss}
-C {devices/lab_pin.sym} 1640 280 0 0 {name=ls5 lab=nsel[1]}
-C {devices/lab_pin.sym} 1640 320 0 0 {name=lt5 lab=sel6b}
+C {devices/lab_pin.sym} 1640 280 0 0 {name=ls5 lab=vdd}
+C {devices/lab_pin.sym} 1640 320 0 0 {name=lt5 lab=vss}
 N 1700 400 1760 400 {}
 N 1720 420 1780 420 {}
 C {devices/lab_pin.sym} 1760 400 0 1 {name=lna lab=na}
 C {devices/lab_pin.sym} 1780 420 0 1 {name=lpsw lab=psw}
 C {devices/lab_pin.sym} 2620 160 0 0 {name=lpsw2 lab=psw}
-T {N units, four always on, sel5 and nsel[1] add the fifth and sixth} 860 450 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 360 700 0 0 {name=xsel5inv VDD=vdd VSS=vss prefix=sg13g2_ }
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 360 820 0 0 {name=xsel6inv VDD=vdd VSS=vss prefix=sg13g2_ }
-N 260 700 290 700 {}
-N 290 700 320 700 {}
-C {devices/lab_pin.sym} 290 700 0 0 {name=l72 lab=sel5}
-C {devices/lab_pin.sym} 320 820 0 0 {name=l74 lab=nsel[1]}
-N 400 700 440 700 {}
-N 400 820 440 820 {}
-C {devices/lab_pin.sym} 440 700 0 1 {name=l75 lab=sel5b}
-C {devices/lab_pin.sym} 440 820 0 1 {name=l76 lab=sel6b}
+T {six units, always on, 7.8 uA at every N.
+The current does not follow N. Calibration keeps vctrl near mid-window,
+so K_vco and the vbp gain both scale with the ring frequency and K/N
+is already constant. Switched units made the bandwidth grow with N.} 860 450 0 0 0.2 0.2 {}
 T {77 fingers, so MR's 100 uA gives 1.30 uA a finger} 700 85 0 0 0.2 0.2 {}

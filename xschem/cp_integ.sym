@@ -37,11 +37,5 @@ T {@@en} -75 94 0 0 0.2 0.2 {}
 B 5 97.5 -102.5 102.5 -97.5 {name=out dir=out}
 L 4 80 -100 100 -100 {}
 T {@@out} 75 -106 0 1 0.2 0.2 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=nsel[1] dir=in}
-L 4 -100 120 -80 120 {}
-T {@@nsel[1]} -75 114 0 0 0.2 0.2 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=nsel[0] dir=in}
-L 4 -100 140 -80 140 {}
-T {@@nsel[0]} -75 134 0 0 0.2 0.2 {}
 T {@symname} -40 -6 0 0 0.25 0.25 {}
 T {@name} 85 -160 0 0 0.2 0.2 {}
