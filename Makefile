@@ -10,7 +10,7 @@ SIM = signoff sim $(CONFIG) $(1) --corner $(call corner_name,$(CORNER)) --out bu
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists cosim loop loop-behavioural ring blocks test logic model budget ring-layout datasheet signoff clean
+.PHONY: all netlists cosim loop ring blocks test logic model budget ring-layout datasheet signoff clean
 
 all: netlists cosim
 
@@ -29,14 +29,12 @@ include cosim/cosim.mk
 loop: netlists cosim
 	$(call SIM,loop)
 
-loop-behavioural: netlists cosim
-	$(call SIM,loop_behavioural)
-
 ring: netlists
 	$(call SIM,ring)
 
 blocks: netlists
 	$(call SIM,ring)
+	$(call SIM,duty)
 	$(call SIM,pump)
 	$(call SIM,hold)
 	$(call SIM,divider)

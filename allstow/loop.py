@@ -256,7 +256,8 @@ def judge(data, vdd, step_at):
         figures["lock_time_us"] = (lock_rise - step_at) * 1e6
     if data.shape[1] >= 12:
         enable_rise = rise_time(time, data[:, 11], vdd)
-        if enable_rise is not None and enable_rise > step_at:
+        # a run that ends within ten cycles of en_out rising gives no kick figure, and no row needs one
+        if enable_rise is not None and enable_rise > step_at and np.count_nonzero(divided > enable_rise) >= 10:
             figures["en_out_kick_ps"] = enable_kick(divided, errors, enable_rise) * 1e12
     return figures
 

@@ -76,7 +76,7 @@ At the slow corner the clock swung only 0.28 V, the hold latches leaked and the 
 CML-to-CMOS converter stopped at 0.7 V
 --------------------------------------
 
-A plain mirror-load amplifier on CML levels could pull its output only to about 0.7 V, because the pair's source follows the high input. The divider and the output buffer now use a folded converter with three mirrors, which swings rail to rail.
+A plain mirror-load amplifier on CML levels could pull its output only to about 0.7 V, because the pair's source follows the high input. The divider now uses a folded converter with three mirrors, which swings rail to rail.
 
 Output buffer duty error
 ------------------------
@@ -186,4 +186,9 @@ With the divider loading the ring, ngspice's time step collapses in the V_hi swe
 Output duty under mismatch
 --------------------------
 
-The duty bench (vco and outbuf at 800 MHz, 12 mismatch samples) put seed 6 at 45.9 % at typical, 44.5 % at slow and 46.6 % at fast. In that sample the ring and input stage are within 0.7 % of 50 %, the folded converter adds 3.6 % and the CMOS stages 1.2 %. Doubling the converter mirrors' W and L made it 41.5 %, and doubling L alone 44.4 %, so mirror area alone is not the cause.
+The duty bench (vco and outbuf at 800 MHz, 12 mismatch samples) put seed 6 at 45.9 % at typical, 44.5 % at slow and 46.6 % at fast. In that sample the ring and input stage were within 0.7 % of 50 %, the folded converter added 3.6 % and the CMOS stages 1.2 %. The converter compared two single-ended mirror currents at a slow, high-impedance node, so every mirror offset, and the threshold of the next inverter, became edge delay. Larger mirrors slowed that node and made it worse (41.5 % with W and L doubled). Each side of the input stage now drives a self-biased inverter through a 100 fF cap_cmim, with a 45 kΩ rhigh from output to input holding the input at that inverter's own threshold, so neither offset reaches the duty. The 12 samples now give 49.51 to 50.41 % at typical, 49.39 to 50.66 % at slow and 49.62 to 50.28 % at fast (duty bench, schematic), and the buffer draws 0.59 mA instead of 0.99 mA.
+
+Converter outputs held the latch at balance
+-------------------------------------------
+
+With the AC-coupled converter both outputs rest at mid supply at DC, and the cross-coupled inverter pair behind them then sat at a metastable balance point; ngspice's operating point failed for one mismatch seed at slow. The pair was removed: clk_out follows one side, and the other side clocks the enable synchroniser.
