@@ -148,6 +148,11 @@ Reference step caused a cycle slip
 
 The first loop bench stepped the reference 1.2 ns early at the loop's release, on top of the divider's own 1.8 ns of latency. The 2.6 ns error slipped a cycle at typical, and the lock flag came only 0.99 µs after the step (CI run). The step is now 0.5 ns late, which leaves about 1.3 ns of error.
 
+Pump currents scaled with the ratio
+-----------------------------------
+
+An early hand sizing took one K_vco for every ratio and concluded that N alone moves the loop gain 1.5:1, so both pumps were first built as N switched units. The model bench, fitted to the blocks, showed the opposite: at typical the bandwidth came out 3.54, 4.6 and 5.47 MHz and ζ 0.95, 1.11 and 1.16 for N = 4, 5 and 6, because K_vco and the proportional gain both follow the ring's frequency in the band that calibration picks. Both pumps now carry six units at every ratio, which is the N = 6 circuit device for device, and the select cells and nsel pins are gone.
+
 Narrow pump reference fingers drifted with temperature
 ------------------------------------------------------
 
