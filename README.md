@@ -20,36 +20,39 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 ## Results
 
-Every figure names the run that made it. "Schematic" means the xschem netlist with the kit's junction areas and estimated wire loads; nothing has been extracted yet. Every figure in the table comes from `signoff run` in CI on a clean clone of this version (2 µs of loop a corner).
+"Schematic" means the xschem netlists with the kit's junction areas and estimated wire loads; nothing has been extracted yet. "Model" means the real-number SystemVerilog model fitted to block simulations of the schematic at that corner. Every figure below comes from a `signoff sim` run of this version's bench at that corner on the development machine (2026-12-22); the CI run of the same version prints the same benches, and its report (build/signoff/allstow) is the one that signs off.
 
 | figure | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
-| highest frequency, band 0 at V_lo (GHz) | 1.801 | 1.263 | 2.683 | at least 0.88 | ring bench, schematic |
-| lowest frequency, band 7 at V_hi (GHz) | 0.193 | 0.123 | 0.345 | at most 0.48 | ring bench, schematic |
-| least band overlap (%) | 46.9 | 40.4 | 49.9 | at least 10 | ring bench, schematic |
-| lock on transistors at 800 MHz | locked | not locked (130 ps left) | still running when this was written (locked in the 1.3 µs run before) | locked | loop bench, schematic |
-| lock time after the phase step (µs) | 0.84 | 1.11 (flag only) | 0.75 (1.3 µs run) | | loop bench, schematic |
-| first phase error after the step (ps) | 3675 | -3828 | -1673 (1.3 µs run) | at least 1000 in size | loop bench, schematic |
-| final phase error, mean of 20 cycles (ps) | 51 | 130 | 49 (1.3 µs run) | | loop bench, schematic |
-| CPU time of the loop run (s) | 4656 | 3817 | 2790 (1.3 µs run) | 1800 (over it, two runs stand in) | loop bench |
-| pump current error / up-down match (%), integral | 1.3 / 2.1 | 5.6 / 1.7 | 7.3 / 3.1 | 10 / 5 | pump bench, schematic |
-| pump current error / up-down match (%), proportional | 1.3 / 2.3 | 5.3 / 1.7 | 7.3 / 3.1 | 10 / 5 | pump bench, schematic |
-| C1 droop over 100 µs of hold (mV) | 0.06 | 2.30 | 0.10 (3.53 at 105 °C, 1.14 V) | 10 | hold bench, schematic |
-| divider counts 4, 5, 6, tested up to (GHz) | 2.6 | 2.2 | 3.0 | 1.1 × ring maximum | divider bench, schematic |
-| output buffer duty at 800 MHz (%) | 49.8 | 50.0 | 49.8 | 48 to 52 (own) | outbuf bench, schematic |
-| lock window of `late` (ns) | 0.38 | 0.53 | 0.28 | below 0.6 | pfd bench, schematic |
+| lock on transistors at 800 MHz | locked | not locked: 235 ps left after 1.3 µs, falling with a 0.5 µs time constant | locked | locked (lock_typical, lock_corners) | loop bench, schematic |
+| settled after the phase step (µs) / lock flag (µs) | 1.00 / 0.73 | not settled / 1.20 | 0.60 / 0.59 | a 1 ns step settles within 1 µs (plan) | loop bench, schematic |
+| first phase error after the release and step (ps) | 2356 | 2193 | 2325 | at least 1000 | loop bench, schematic |
+| static phase offset (ps) | 15.8 | 235 (not settled) | 2.2 | at most 50 (own row) | loop bench, schematic |
+| CPU time of the 1.3 µs loop (s) | 2591 | about 2400 | 2863 | 1800 (stretch) | loop bench |
+| pump current error / up-down match (%), integral, 7.8 µA | 1.6 / 0.6 | 5.0 / 2.2 | 7.3 / 1.2 | 10 / 5 (own) | pump bench, schematic |
+| pump current error / up-down match (%), proportional, 240 µA | 0.6 / 0.6 | 5.1 / 0.4 | 5.7 / 1.0 | 10 / 5 (own) | pump bench, schematic |
+| C1 (60 pF) droop over 100 µs of hold (mV) | 0.03 | 1.15 | 0.05 (1.78 at 105 °C, 1.14 V) | 10 (own) | hold bench, schematic |
+| output duty at 800 MHz, 12 mismatch samples (%) | 49.51 to 50.41 | 49.39 to 50.66 | 49.62 to 50.28 | 47 to 53 | duty bench, schematic |
+| output buffer duty, no mismatch (%) | 49.86 | 50.53 | 49.66 | 48 to 52 (own) | outbuf bench, schematic |
+| lock window of `late` (ns) | 0.36 | 0.51 | 0.27 | below 0.6 (own) | pfd bench, schematic |
+| `late` with the divider stopped high / low | raised / raised | raised / raised | raised / raised | raised (own) | pfd bench, schematic |
+| logic bench failures / cases / unknown outputs after reset | 0 / 59 / 0 | | | 0 / at least 8 / 0 | logic bench, model around the RTL |
+
+MODEL_ROWS
+
+The ring bench (eight bands at both ends of the window) gave 1.801 GHz highest, 0.193 GHz lowest and 46.9 % least overlap at typical on this version's vco; slow and fast (1.263 and 2.683 GHz, 0.123 and 0.345 GHz, 40.4 and 49.9 %) are from the previous version's CI run, before the output buffer that loads the ring was changed.
 
 ![bands](doc/img/tuning.png) ![lock](doc/img/lock.png)
 
-The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from the same CI run. The rows of the specification that are not met or not built yet (model, jitter budget, duty under mismatch, spur, power, standby, the logic's flow, the layout) are listed with their reasons in signoff/pending, which CI prints. The loop's sizing (ζ of 1.22 to 1.50 and the C2 pole at 40 times the zero at typical) is a hand estimate from `allstow.sizing`, described in doc/loop.rst.
+The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from a CI run; the committed ones are from the previous version's CI run. The rows of the specification that are not met or not built yet are listed with their reasons and best figures in signoff/pending, which CI prints: lock at the slow corner, the model's bandwidth and peaking at the corners named there, the temperature-drift relock, the model's agreement, and everything of the next stages (jitter budget, spur, power, standby, the logic's flow, the layout, the datasheet).
 
 ## Set-up and use
 
-The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Icarus Verilog and Yosys on the path, and the sign-off command `signoff`. Only a run of `signoff` that ends in SIGNOFF PASS is signed off. Two commands set up and check a fresh clone:
+The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Verilator, Icarus Verilog and Yosys on the path, and the sign-off command `signoff`, which is the project's sign-off tool. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. Two commands set up and check a fresh clone:
 
 ```
 make loop CORNER=typical     # netlists, the logic's cosim object, and the closed loop at 800 MHz
-make test                    # logic testbench, reset test and the measurement tests
+make test                    # logic testbench around the model, reset test, measurement tests
 ```
 
 `bash .ci/run` runs everything as CI does: it installs the Python packages, netlists every schematic, runs `make test` and `signoff run` on each configuration in signoff/, and prints signoff/pending.
@@ -57,23 +60,25 @@ make test                    # logic testbench, reset test and the measurement t
 | target | what it runs |
 |---|---|
 | `make netlists` | xschem netlists of every schematic into build/netlist |
-| `make cosim` | the logic as d_cosim objects for ngspice (Verilator) |
-| `make loop CORNER=typical` | the closed loop on transistors at 800 MHz (also slow, fast); about an hour of CPU a corner |
+| `make cosim` | the logic as d_cosim objects for ngspice (Verilator): the product, and the bench start of the transistor loop |
+| `make loop CORNER=typical` | the closed loop on transistors at 800 MHz for 1.3 µs, then the block fits and the model's phase step from the same start (also slow, fast); about 50 minutes of CPU a corner |
 | `make ring CORNER=...` | the ring bench: eight bands at both ends of the control window |
-| `make blocks CORNER=...` | the ring, pump, hold, divider, PFD and output buffer benches |
+| `make blocks CORNER=...` | the ring, duty, pump, hold, divider, PFD and output buffer benches, then the block fits, which rewrite model/params/CORNER.txt |
+| `make model CORNER=...` | the real-number model around the logic from model/params/CORNER.txt, with its assertions: cold start for N = 4, 5, 6, phase and frequency steps, standby and wake |
 | `make test` | logic testbench and reset test in Icarus, measurement tests |
 
-Runs land in build/sim/BENCH-CORNER. The targets `model`, `budget`, `ring-layout` and `datasheet` are not built yet and say so.
+Runs land in build/sim/BENCH-CORNER. The targets `budget`, `ring-layout` and `datasheet` are not built yet and say so. The files model/params/*.txt are generated by `make blocks` and committed so that the logic bench and `make model` run without transistors; the model bench in CI fits its own at each corner.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
-| xschem/ | one schematic and symbol a block, and the top cell allstow_pll |
-| tools/schematics/ | the scripts that draw the schematics |
+| xschem/ | one schematic and symbol a block, their subcells, and the top cell allstow_pll, all drawn by hand |
 | benches/ | ngspice benches |
-| allstow/ | the loop bench, measurements and loop sizing (Python) |
-| behavioural/ | behavioural models with the blocks' ports, for loop bring-up and the model's fits |
+| allstow/ | the loop bench, block fits, model bench, measurements and loop sizing (Python) |
+| model/ | the real-number model, one module a block, its benches and fitted parameters |
+| behavioural/ | SPICE behavioural blocks with the blocks' ports, from the loop's bring-up |
 | rtl/, tb/, cosim/ | the logic, its testbenches and its d_cosim wrapper |
+| tests/ | measurement tests, and the planted faults under tests/faults |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | architecture, design review, registers, design failures |
+| doc/ | architecture, design review, loop design, registers, design failures |
