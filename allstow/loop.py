@@ -14,7 +14,7 @@ from allstow.deck import DeckError, subcircuits, top_netlist
 from allstow import fit
 from allstow.fit import FitError
 from allstow.measure import MeasureError, crossings, phase_errors, settle_time
-from allstow.model import ModelError, phase_step
+from allstow.model import ModelError, phase_step, read_params, tuning
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["vco", "cp_integ", "cp_prop", "loop_filter", "divider", "pfd", "outbuf"]
@@ -24,8 +24,8 @@ REFERENCE_HZ = 133.33e6
 RATIO = 6
 PHASE_STEP_S = -0.6e-9      # reference phase step after the divider's release, early, added to its latency
 
-# Band and vctrl that hold 800 MHz at each corner, from the ring bench (schematic)
-PRESETS = {"typical": (1, 0.530), "slow": (0, 0.514), "fast": (4, 0.515)}
+# Band and vctrl that hold 800 MHz at each corner, from the locked end of the loop bench (schematic)
+PRESETS = {"typical": (1, 0.5266), "slow": (0, 0.5102), "fast": (4, 0.5117)}
 SETTLED_S = 20e-12          # distance from the final phase error, for settled
 LOCK_WINDOW_S = 0.265e-9    # narrowest lock window of the pfd bench over the corners (fast)
 HOLD_CYCLES = 20            # reference cycles that lock and settling must hold
@@ -326,6 +326,20 @@ def main(argv=None):
     return 0
 
 
+def lock_point(params, band, target_hz, low=0.25, high=0.75):
+    """vctrl at which the model's ring runs at target_hz in the band, by bisection (frequency falls with vctrl)."""
+    f_low, f_high = tuning(params, band, low), tuning(params, band, high)
+    if not f_high < target_hz < f_low:
+        raise LoopError(f"the model's band {band} does not hold {target_hz / 1e6:.1f} MHz")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if tuning(params, band, middle) > target_hz:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
 def compare(folder, data, vdd, step_at, band, vctrl):
     """Fit the blocks at this corner, run the model's phase step from the same start and first error, compare."""
     corner = fit.corner_from_environment()
@@ -335,7 +349,9 @@ def compare(folder, data, vdd, step_at, band, vctrl):
     params = folder / f"{corner.name}.txt"
     fit.write_params(results[corner.temp], params, f"allstow.fit at the {corner.name} corner, loop bench")
     transistor = trajectory(data, vdd, step_at)
-    model = phase_step(params, band, RATIO - 4, vctrl, 0.0, transistor.size, folder=folder / "model",
+    # each starts at its own lock point, so that neither sees a frequency step
+    model_vctrl = lock_point(read_params(params), band, RATIO * REFERENCE_HZ)
+    model = phase_step(params, band, RATIO - 4, model_vctrl, 0.0, transistor.size, folder=folder / "model",
                        initial_error_s=float(transistor[0]))
     return {"model_error_pct": model_error(transistor, model), "model_final_error_ps": float(model[-1]) * 1e12,
             "fit_cpu_s": fit_cpu}

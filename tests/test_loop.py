@@ -123,3 +123,12 @@ def test_model_error_refuses_short_or_garbled_input():
         model_error(np.array([1e-9, np.nan]), np.array([1e-9, 0.5e-9]))
     with pytest.raises(MeasureError):
         model_error(np.array([10e-12, 5e-12]), np.array([10e-12, 5e-12]))
+
+
+def test_lock_point_finds_the_vctrl_of_a_falling_tuning_line():
+    from allstow.loop import LoopError, lock_point
+    params = {"tune_v0": 0.3, "tune_v1": 0.7, "tune_f2_0": 1.2e9, "tune_f2_1": 0.4e9}
+    assert lock_point(params, 2, 800e6) == pytest.approx(0.5, abs=1e-6)
+    assert lock_point(params, 2, 1.0e9) == pytest.approx(0.4, abs=1e-6)
+    with pytest.raises(LoopError):
+        lock_point(params, 2, 2.0e9)
