@@ -10,39 +10,31 @@ in series with C1, with a pole at 1 / (R_b C2). Both pump currents are mirrored 
 Sizing
 ------
 
-``python3 -m allstow.sizing`` computes the natural frequency, damping, the pole over the zero, and the closed-loop bandwidth and peaking of the continuous-time loop with half a reference period of pump delay. It is a hand model for sizing, not the real-number model, and its figures are estimates.
+The loop is sized from gains measured on the schematic, not from hand estimates. The block fits of the model (``allstow.fit``) measure at each corner the ring's tuning curves (K_vco), the ring's phase shift for a known charge from the real cp_prop into vbp (K_q), vbp's time constant on C2, and both pump currents with the ring's own vbn. At typical, K_vco is about 4.3 GHz/V at 800 MHz and K_q about 6·10^11 cycles per coulomb, and both scale with the ring's frequency.
 
-The ring's gains come from a development deck around the ring bench's circuit at typical (not a project bench): K_vco = 4.14 GHz/V, K_b = 1.35 GHz/V, R_b = 478 Ω, and a tail current of 291 µA a stage at 800 MHz. The pumps give 2.86 µA and 183 µA at that bias (pump transient deck), against 3.1 µA and 200 µA on the pump bench's stand-in bias.
+Because calibration picks the band that puts vctrl near mid-window, the ring's bias and so the pump currents are about the same at every ratio, while K_vco and K_q grow with N. The loop gain over N is therefore independent of the ratio with fixed pump currents. The pumps carry 7.8 µA and 240 µA at every N, with C1 = 60 pF and C2 = 16 pF.
 
-.. list-table:: Sizing at typical, C1 = 30.4 pF, C2 = 16.0 pF (allstow.sizing)
+.. list-table:: Loop figures from the model bench's fits (model, schematic, this version)
    :header-rows: 1
 
-   * - N
-     - f_n (MHz)
-     - ζ
-     - ω_p / ω_z
-     - f_-3dB (MHz)
+   * - Corner
+     - ζ (analytic), N = 4 / 5 / 6
+     - f_-3dB (MHz), N = 4 / 5 / 6
      - peaking (dB)
-   * - 4
-     - 1.57
-     - 1.50
-     - 39.6
-     - 7.8
-     - 0.78
-   * - 5
-     - 1.40
-     - 1.34
-     - 39.6
-     - 5.9
-     - 0.90
-   * - 6
-     - 1.28
-     - 1.22
-     - 39.6
-     - 4.8
-     - 1.03
+   * - typical
+     - 1.17 / 1.21 / 1.16
+     - 5.35 / 5.43 / 5.48
+     - 1.03 to 1.08
+   * - slow
+     - 1.99 / 2.18 / 2.11
+     - 8.14 / 8.55 / 8.34
+     - 0.28 to 0.63
+   * - fast
+     - 0.70 / 0.70 / 0.72
+     - 4.43 / 4.46 / 4.36
+     - 2.16 to 2.23
 
-The same sizing with the slow and fast ring figures, with the pump currents scaled by the tail current, gives ζ of 1.78 to 2.18 at slow and 0.94 to 1.15 at fast, and 11 MHz of bandwidth for N = 4 at slow. The bandwidth and peaking rows at the corners therefore need the model and probably a trim of the ratio, and they stand in signoff/pending.
+The proportional gain per unit of pump current spreads about 3:1 between the slow and fast corners, more than the damping window of 1.1 to 2.0 allows, so the fast corner peaks over 1.5 dB and the slow corner settles slowly. This stays open in signoff/pending. ``python3 -m allstow.sizing`` remains as the continuous-time hand model used for the first sizing.
 
 Bring-up
 --------
@@ -76,9 +68,10 @@ Runs 0 to 3 used the behavioural ring with the gain of 1 GHz/V first assumed. Th
 Transistor loop bench
 ---------------------
 
-The bench ``loop`` (``python3 -m allstow.loop``) writes the corner's deck from signoff's header and the cells' netlist, joins it to the top cell's netlist without its leaf cells, and runs ``allstow_pll`` with the logic in d_cosim (Verilator). The reference comes from a source with 60 ps edges through a kit rppd resistor, and clk_out drives 200 fF of cap_cmim.
+The bench ``loop`` (``python3 -m allstow.loop --stop 1.3e-6 --compare``) writes the corner's deck from signoff's header and the cells' netlist, joins it to the top cell's netlist without its leaf cells, and runs ``allstow_pll`` with the logic in d_cosim (Verilator). The reference comes from a source with 60 ps edges through a kit rppd resistor, and clk_out drives 200 fF of cap_cmim.
 
-- The cosim object of the logic starts in band override straight from reset with a two-cycle bias wait, so that little transistor time is spent before the loop closes. The bench writes the band through the register port on the fourth reference edge after reset. The logic closes the loop on the seventh.
-- vctrl, C1 and vbp start at the corner's preset from an operating point. The band and vctrl that hold 800 MHz at each corner come from the ring bench.
-- The divided clock comes about 1.8 ns late on its first edges, from the divider's latency after its release. The reference edge after the release comes 0.5 ns late as well, so the first phase error is about 1.3 ns at typical, and the bench prints it. A first bench stepped the reference 1.2 ns early instead, which made 2.6 ns of error, a cycle slip and a lock flag only at 0.99 µs (CI run, typical).
-- The phase error is taken between the reference and divided clocks at the PFD's inputs. The loop counts as locked when the error stays within 100 ps for the last 20 reference cycles and the logic's lock flag has been high for at least 20 reference cycles at the end of the run.
+- The cosim object of the logic is built with ``BENCH_START`` set: the ring is enabled from reset, the bench writes the band through the register port on the fourth reference edge, and the logic releases the divider, pumps and PFD together on the seventh. vctrl, C1 and vbp start at the corner's lock point from an operating point.
+- The reference edge after the release comes 0.6 ns early, which adds to the divider's own latency, so the first phase error is about 2.3 ns.
+- The phase error is taken between the reference and divided clocks at the PFD's inputs. The loop is settled when the error stays within 20 ps of its final value (the mean of the last four cycles) for at least 20 reference cycles, and that final value lies inside the narrowest lock window (0.265 ns). It is locked when it has settled and the logic's lock flag has been high for at least 20 reference cycles at the end. The static phase offset is the size of the final value.
+- With ``--compare`` the bench then fits the blocks at the corner and runs the model's phase step from its own lock point with the same first error, and prints the largest difference of the two trajectories as a share of that error (model_error_pct).
+- Bring-up showed that the first bench held the ring off during the logic's reset, so vbp charged to 1.1 V and the divider was released onto an unsettled ring, which caused the start-up dip of the first loop (see the design failures).
