@@ -197,3 +197,8 @@ Converter outputs held the latch at balance
 -------------------------------------------
 
 With the AC-coupled converter both outputs rest at mid supply at DC, and the cross-coupled inverter pair behind them then sat at a metastable balance point; ngspice's operating point failed for one mismatch seed at slow. The pair was removed: clk_out follows one side, and the other side clocks the enable synchroniser.
+
+First pfd cycle after the release kicks vbp
+-------------------------------------------
+
+In the CI run of the transistor loop the phase error slipped one to two cycles in the first 20 reference cycles at every corner (fast: from 1.45 ns through -3.6 ns, then wrapping), although each loop then settled and locked within 0.93 µs. The logic releases the divider and enables the pfd on the same reference edge, so the pfd's first reference edge arrives about one period before the divider's first edge, and the proportional pump drives vbp for most of a cycle (about 1.7 pC into 16 pF). The model's phase step does not see that pulse, which is most of the model's disagreement with the transistors (39 to 284 % of the first error). Still open: the candidate fix is to release the divider one reference cycle before the pfd, so that the pfd's first pair of edges is only the divider's latency apart.

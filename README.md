@@ -20,27 +20,37 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 ## Results
 
-"Schematic" means the xschem netlists with the kit's junction areas and estimated wire loads; nothing has been extracted yet. "Model" means the real-number SystemVerilog model fitted to block simulations of the schematic at that corner. Every figure below comes from a `signoff sim` run of this version's bench at that corner on the development machine (2026-12-22); the CI run of the same version prints the same benches, and its report (build/signoff/allstow) is the one that signs off.
+"Schematic" means the xschem netlists with the kit's junction areas and estimated wire loads; nothing has been extracted yet. "Model" means the real-number SystemVerilog model fitted to block simulations of the schematic at that corner. Every figure below comes from `signoff run signoff/allstow.toml` in a clean-clone run of `.ci/run` on this version's circuits, benches and logic (2026-12-22); the runs are deterministic, with fixed mismatch seeds.
 
 | figure | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
-| lock on transistors at 800 MHz | locked | not locked: 235 ps left after 1.3 µs, falling with a 0.5 µs time constant | locked | locked (lock_typical, lock_corners) | loop bench, schematic |
-| settled after the phase step (µs) / lock flag (µs) | 1.00 / 0.73 | not settled / 1.20 | 0.60 / 0.59 | a 1 ns step settles within 1 µs (plan) | loop bench, schematic |
-| first phase error after the release and step (ps) | 2356 | 2193 | 2325 | at least 1000 | loop bench, schematic |
-| static phase offset (ps) | 15.8 | 235 (not settled) | 2.2 | at most 50 (own row) | loop bench, schematic |
-| CPU time of the 1.3 µs loop (s) | 2591 | about 2400 | 2863 | 1800 (stretch) | loop bench |
+| lock on transistors at 800 MHz | locked | locked | locked | locked (lock_typical, lock_corners) | loop bench, schematic |
+| settled after the phase step / lock flag (µs) | 0.93 / 0.62 | 0.74 / 0.32 | 0.86 / 0.85 | a 1 ns step settles within 1 µs (plan) | loop bench, schematic |
+| first phase error after the release and step (ps) | 1553 | 1463 | 1447 | at least 1000 | loop bench, schematic |
+| static phase offset (ps) | 20.5 | 32.9 | 2.3 | at most 50 (own row) | loop bench, schematic |
+| CPU time of the 1.3 µs loop (s) | 2291 | 1989 | 2593 | 1800 (stretch) | loop bench |
+| largest model error over the phase step (% of the first error) | 127 | 39.4 | 284 | at most 20 | loop bench, model against schematic |
 | pump current error / up-down match (%), integral, 7.8 µA | 1.6 / 0.6 | 5.0 / 2.2 | 7.3 / 1.2 | 10 / 5 (own) | pump bench, schematic |
 | pump current error / up-down match (%), proportional, 240 µA | 0.6 / 0.6 | 5.1 / 0.4 | 5.7 / 1.0 | 10 / 5 (own) | pump bench, schematic |
-| C1 (60 pF) droop over 100 µs of hold (mV) | 0.03 | 1.15 | 0.05 (1.78 at 105 °C, 1.14 V) | 10 (own) | hold bench, schematic |
+| C1 (60 pF) droop over 100 µs of hold (mV) | 0.03 | 1.15 | 0.06 (1.78 at 105 °C, 1.14 V) | 10 (own) | hold bench, schematic |
 | output duty at 800 MHz, 12 mismatch samples (%) | 49.51 to 50.41 | 49.39 to 50.66 | 49.62 to 50.28 | 47 to 53 | duty bench, schematic |
 | output buffer duty, no mismatch (%) | 49.86 | 50.53 | 49.66 | 48 to 52 (own) | outbuf bench, schematic |
 | lock window of `late` (ns) | 0.36 | 0.51 | 0.27 | below 0.6 (own) | pfd bench, schematic |
 | `late` with the divider stopped high / low | raised / raised | raised / raised | raised / raised | raised (own) | pfd bench, schematic |
 | logic bench failures / cases / unknown outputs after reset | 0 / 59 / 0 | | | 0 / at least 8 / 0 | logic bench, model around the RTL |
 
-MODEL_ROWS
+| figure, N = 4 / 5 / 6 | typical | slow | fast | limit | run, source |
+|---|---|---|---|---|---|
+| closed-loop bandwidth (MHz) | 5.35 / 5.43 / 5.48 | 8.14 / 8.55 / 8.34 | 4.43 / 4.46 / 4.36 | 4 to 10 | model bench, model |
+| peaking (dB) | 1.06 / 1.03 / 1.08 | 0.39 / 0.63 / 0.28 | 2.23 / 2.23 / 2.16 | at most 1.5 | model bench, model |
+| cold start with band search to lock (µs) | 7.28 / 7.28 / 7.91 | 8.36 / 10.08 / 10.55 | 7.54 / 7.57 / 7.59 | at most 15 | model bench, model around the RTL |
+| relock after 100 µs of standby (µs) | 0.54 / 0.52 / 0.50 | 0.53 / 0.52 / 0.50 | 0.56 / 0.55 / 0.53 | at most 1.5 (stretch 0.75) | model bench, model around the RTL |
 
-The ring bench (eight bands at both ends of the window) gave 1.801 GHz highest, 0.193 GHz lowest and 46.9 % least overlap at typical on this version's vco; slow and fast (1.263 and 2.683 GHz, 0.123 and 0.345 GHz, 40.4 and 49.9 %) are from the previous version's CI run, before the output buffer that loads the ring was changed.
+| ring figure | typical | slow | fast | limit | run, source |
+|---|---|---|---|---|---|
+| highest frequency, band 0 at V_lo (GHz) | 1.803 | 1.264 | 2.686 | at least 0.88 | ring bench, schematic |
+| lowest frequency, band 7 at V_hi (GHz) | 0.193 | 0.123 | 0.346 | at most 0.48 | ring bench, schematic |
+| least band overlap (%) | 46.8 | 40.4 | 49.8 | at least 10 | ring bench, schematic |
 
 ![bands](doc/img/tuning.png) ![lock](doc/img/lock.png)
 
