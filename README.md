@@ -54,7 +54,7 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 ![bands](doc/img/tuning.png) ![lock](doc/img/lock.png)
 
-The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from a CI run; the committed ones are from the previous version's CI run. The rows of the specification that are not met or not built yet are listed with their reasons and best figures in signoff/pending, which CI prints: lock at the slow corner, the model's bandwidth and peaking at the corners named there, the temperature-drift relock, the model's agreement, and everything of the next stages (jitter budget, spur, power, standby, the logic's flow, the layout, the datasheet).
+The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from a CI run; the committed ones are still from the previous version's CI run. The rows of the specification that are not met or not built yet are listed with their reasons and best figures in signoff/pending, which CI prints: the model's peaking at the fast corner, the model's agreement with the transistor loop, the temperature-drift relock, and everything of the next stages (jitter budget, spur, power, standby, the logic's flow, the layout, the datasheet).
 
 ## Set-up and use
 
