@@ -202,3 +202,8 @@ First pfd cycle after the release kicks vbp
 -------------------------------------------
 
 In the CI run of the transistor loop the phase error slipped one to two cycles in the first 20 reference cycles at every corner (fast: from 1.45 ns through -3.6 ns, then wrapping), although each loop then settled and locked within 0.93 µs. The logic releases the divider and enables the pfd on the same reference edge, so the pfd's first reference edge arrives about one period before the divider's first edge, and the proportional pump drives vbp for most of a cycle (about 1.7 pC into 16 pF). The model's phase step does not see that pulse, which is most of the model's disagreement with the transistors (39 to 284 % of the first error). Still open: the candidate fix is to release the divider one reference cycle before the pfd, so that the pfd's first pair of edges is only the divider's latency apart.
+
+Output synchroniser kept its state through a reset
+--------------------------------------------------
+
+The output buffer's two enable flip-flops had their resets tied to vdd. An asynchronous reset of the logic drops en_out and the ring's enable on the same edge, so the synchroniser kept its set state while the ring stopped, and in the model clk_out then ran outside lock when the ring next started. The flip-flops are now reset by the buffer's bias enable, so a ring stopped without en falling first starts with its output gated. The outbuf bench at typical gave the same figures after the change (duty 49.86 %, no runt, 0 ps load change).

@@ -239,13 +239,15 @@ T {10 um to the flip-flops} 2120 -590 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2200 -440 0 0 {name=XS1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/ipin.sym} 2060 -440 0 0 {name=p7 lab=en}
 N 2060 -440 2110 -440 {lab=en}
-C {devices/lab_pin.sym} 2110 -420 0 0 {name=l70 lab=vdd}
-T {samples en when clk_out falls} 2120 -380 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2110 -420 0 0 {name=l70 lab=pen}
+T {samples en when clk_out falls;
+reset with the bias, so a ring stopped
+without en falling first starts gated} 2120 -380 0 0 0.2 0.2 {}
 N 2290 -460 2320 -460 {lab=en_s}
 N 2320 -460 2320 -440 {lab=en_s}
 N 2320 -440 2350 -440 {lab=en_s}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2440 -440 0 0 {name=XS2 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {devices/lab_pin.sym} 2350 -420 0 0 {name=l71 lab=vdd}
+C {devices/lab_pin.sym} 2350 -420 0 0 {name=l71 lab=pen}
 T {second stage
 against metastability} 2380 -380 0 0 0.2 0.2 {}
 N 2530 -460 2560 -460 {lab=en_q}
