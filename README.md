@@ -20,7 +20,7 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 ## Results
 
-"Schematic" means the xschem netlists with the kit's junction areas and estimated wire loads; nothing has been extracted yet. "Model" means the real-number SystemVerilog model fitted to block simulations of the schematic at that corner. Every figure below comes from `signoff run signoff/allstow.toml` in a clean-clone run of `.ci/run` on this version's circuits, benches and logic (2026-12-22); the runs are deterministic, with fixed mismatch seeds.
+"Schematic" means the xschem netlists with the kit's junction areas and estimated wire loads; nothing has been extracted yet. "Model" means the real-number SystemVerilog model fitted to block simulations of the schematic at that corner. Every figure below comes from `signoff run signoff/allstow.toml` in a clean-clone run of `.ci/run` at commit 74da9ae (2026-12-22); the runs are deterministic, with fixed mismatch seeds. The one circuit change since, the reset of the output buffer's enable synchroniser, was rerun on the outbuf bench at typical only, with the same figures.
 
 | figure | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
