@@ -37,7 +37,11 @@ xc2d vbp 0 cap_cmim w=51.6e-6 l=51.6e-6 m=1
 cmirror vbn 0 40f
 
 * C2 starts at vctrl, near where the replica bias holds it, to shorten each settling.
-.ic v(outp)=0.9 v(outn)=0.7 v(vbp)={vctl}
+* The ring's outputs are left to the operating point. Forced apart, and with the
+* output synchroniser free, the operating point failed to converge for some
+* mismatch samples, so the synchroniser starts in its reset state.
+.ic v(vbp)={vctl}
+.nodeset v(xbuffer.en_q)=0
 
 .csparam vsup={vdd}
 
