@@ -175,8 +175,8 @@ def phase_step(params, band, nsel, vctrl, step_s, cycles, folder=None, initial_e
     """Phase error (s) at each reference cycle after a reference phase step, from the loop bench's start state.
 
     params is a parameter file, band and nsel the codes, vctrl the start voltage on C1. The
-    divider is realigned 0.1 ns after a reference edge with the pumps on and vbp at its
-    equilibrium, and the reference comes step_s late from the next edge on (positive: divided
+    pumps and pfd start 0.1 ns after a reference edge, the divider is released 0.1 ns after
+    the next one with vbp at its equilibrium, and the reference comes step_s late from the next edge on (positive: divided
     clock early). The first value is the error at the first divided edge after realignment,
     which also holds the ring's phase at the release. Where initial_error_s is given, the step is
     chosen so that this first error equals it, for a start from the same error as a transistor run.

@@ -25,8 +25,10 @@ module allstow_model_divider (
 
   // COUNTER
   always @(posedge clk, posedge rst, negedge en) begin
+    // Held, the counter waits one ring edge short of its rising output, as
+    // the CML divider does: its first edge follows the first ring edge.
     if (rst || !en) begin
-      count = 0;
+      count = ratio - 1;
       counted = 1'b0;
     end else begin
       count = count + 1;

@@ -71,11 +71,14 @@ module allstow_model_step_tb;
 
     // The transistor bench starts with vbp at its equilibrium, so the bias wait is skipped.
     u_pll.u_bias.settle_s = 0.0;
+    // As the logic closes the loop: pumps and pfd on one edge, the divider released on the next.
     en_analog = 1'b1;
     @(posedge clk_ref);
     #0.1;
     en_pump = 1'b1;
     en_pfd = 1'b1;
+    @(posedge clk_ref);
+    #0.1;
     div_rst = 1'b0;
     shift_ns = step_ps / 1000.0;
 

@@ -520,12 +520,23 @@ module allstow_ctrl #(
         next_preset    = 1'b0;
         next_div_rst   = 1'b1;
       end
-      ST_BIAS, ST_CLOSE, ST_FAIL: begin
+      ST_BIAS, ST_FAIL: begin
         next_en_analog = 1'b1;
         next_en_pump   = 1'b0;
         next_en_pfd    = 1'b0;
         next_hold      = 1'b0;
         next_preset    = (state == ST_FAIL) || (state == ST_BIAS && !skip_preset);
+        next_div_rst   = 1'b1;
+      end
+      // The pfd opens one cycle ahead of the divider. A released divider
+      // gives its first edge within a ring cycle, so the first reference
+      // edge the pfd admits must come before it, not a period after it.
+      ST_CLOSE: begin
+        next_en_analog = 1'b1;
+        next_en_pump   = 1'b1;
+        next_en_pfd    = 1'b1;
+        next_hold      = 1'b0;
+        next_preset    = 1'b0;
         next_div_rst   = 1'b1;
       end
       ST_SETTLE, ST_COUNT, ST_DECIDE: begin

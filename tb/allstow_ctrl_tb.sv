@@ -640,8 +640,11 @@ module allstow_ctrl_tb;
         bench_we = 1'b0;
       end
     end
-    check(cycles == 7 && !bench_div_rst && bench_en_pfd && bench_en_analog,
-          $sformatf("divider, pumps and PFD released on edge %0d", cycles));
+    check(cycles == 6 && bench_div_rst && bench_en_pfd && bench_en_analog,
+          $sformatf("pumps and PFD on at edge %0d, divider still held", cycles));
+    @(posedge clk_ref);
+    #1 cycles++;
+    check(!bench_div_rst && bench_en_pfd, $sformatf("divider released one edge later, on edge %0d", cycles));
     check(!lock_seen && !bench_preset && !bench_hold, "no preset and no hold");
     check(bench_band == 3'(code), $sformatf("band %0d at the release", bench_band));
     `WAIT_FOR(bench_lock, 600, more)
@@ -662,7 +665,9 @@ module allstow_ctrl_tb;
     `WAIT_FOR(en_analog && preset, 6, cycles)
     check(preset && psel == 2'b00 && !en_pump && !hold, "vctrl preset to mid-window with the pumps off");
     `WAIT_FOR(en_pump, 200, cycles)
-    check(en_pump && !preset && !div_rst && band == 3'(code), "loop closed on the given code");
+    check(en_pump && !preset && div_rst && band == 3'(code), "pumps on with the given code, divider held");
+    @(posedge clk_ref);
+    #1 check(!div_rst, "divider released one cycle after the pumps");
     check(vctrl > 0.45 * (window_lo + window_hi) && vctrl < 0.55 * (window_lo + window_hi),
           $sformatf("vctrl %0.3f V at the release", vctrl));
     check(!search_seen, "no band search");
