@@ -131,7 +131,8 @@ def transfer(errors_s, step_s, period_s=1 / REFERENCE_HZ, baseline_s=0.0):
 
     errors_s holds the phase error (divided minus reference) at each reference cycle from the
     first one after a step of step_s (reference late). The output's step response is
-    1 + (error - baseline) / step, which must start near 0 and end near 1.
+    1 + (error - baseline) / step, which must start near 0 and stay within 0.1 of 1 over its
+    last ten cycles.
     """
     errors = np.asarray(errors_s, dtype=float)
     if errors.ndim != 1 or errors.size < 50 or not np.all(np.isfinite(errors)):
@@ -141,8 +142,10 @@ def transfer(errors_s, step_s, period_s=1 / REFERENCE_HZ, baseline_s=0.0):
     response = 1.0 + (errors - baseline_s) / step_s
     if abs(response[0]) > 0.5:
         raise MeasureError(f"the response starts at {response[0]:.3g} of the step, not near 0: wrong sign or step")
-    if abs(np.mean(response[-10:]) - 1.0) > 0.1:
-        raise MeasureError(f"the response ends at {np.mean(response[-10:]):.3g} of the step, not settled near 1")
+    end = response[-10:]
+    if np.max(np.abs(end - 1.0)) > 0.1:
+        raise MeasureError(f"the response ends between {end.min():.3g} and {end.max():.3g} of the step, "
+                           "not settled near 1")
     impulse = np.diff(np.concatenate(([0.0], response)))
     frequency = np.logspace(4, math.log10(0.5 / period_s), 4000)
     k = np.arange(impulse.size)
@@ -155,6 +158,17 @@ def transfer(errors_s, step_s, period_s=1 / REFERENCE_HZ, baseline_s=0.0):
     f0, f1, c0, c1 = frequency[i - 1], frequency[i], closed[i - 1], closed[i]
     bandwidth = math.exp(math.log(f0) + (1 / math.sqrt(2) - c0) / (c1 - c0) * (math.log(f1) - math.log(f0)))
     return bandwidth, max(0.0, 20 * math.log10(float(closed.max())))
+
+
+def step_figures(figures, records):
+    """Bandwidth (Hz) and peaking (dB) from the bench's phase record, taken from its static offset.
+
+    The offset is the mean that the bench printed once the error stopped moving, not the whole
+    settled record, whose start can still carry the tail of the cold start.
+    """
+    if "static_offset_ps" not in figures:
+        raise ModelError("the bench printed a phase record but no static_offset_ps to take it from")
+    return transfer(records["phase"] * 1e-12, STEP_PS * 1e-12, baseline_s=figures["static_offset_ps"][-1] * 1e-12)
 
 
 def analytic(params, band, ratio, vctrl):
@@ -249,9 +263,8 @@ def main(argv=None):
             band = int(figures["band"][0])
             vctrl = figures["vctrl_v"][0]
             lines.append(f"coldstart_us = {figures['coldstart_us'][0]:.4g}")
-            if "phase" in records and "settled" in records:
-                baseline = float(np.mean(records["settled"])) * 1e-12
-                bandwidth, peaking = transfer(records["phase"] * 1e-12, STEP_PS * 1e-12, baseline_s=baseline)
+            if "phase" in records:
+                bandwidth, peaking = step_figures(figures, records)
                 lines.append(f"bw_mhz = {bandwidth / 1e6:.4g}")
                 lines.append(f"peaking_db = {peaking:.3g}")
             zeta, f3db = analytic(params, band, ratio, vctrl)

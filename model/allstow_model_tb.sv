@@ -10,6 +10,9 @@ module allstow_model_tb;
   real   frequency_step = 2e-3;  // relative, reference
   real   standby_us = 100.0;
   int    step_cycles = 400;
+  int    settle_chunk = 40;     // cycles
+  int    settle_limit = 4000;   // cycles, 30 us
+  real   settle_ps = 0.5;       // change of the chunk mean
   int    failures = 0;
 
   // REFERENCE
@@ -115,7 +118,8 @@ module allstow_model_tb;
   endtask
 
   // PHASE ERROR RECORD
-  task automatic record(input string name, input int cycles, output real final_error_ps, output real peak_ps);
+  task automatic record(input string name, input int first, input int cycles, output real final_error_ps,
+                        output real peak_ps);
     real value;
     final_error_ps = 0.0;
     peak_ps = 0.0;
@@ -123,10 +127,28 @@ module allstow_model_tb;
       @(posedge clk_ref);
       #(period_ns / 2);
       value = phase_error_s * 1e12;
-      $display("%s %0d %.3f", name, k, value);
+      $display("%s %0d %.3f", name, first + k, value);
       if ((value < 0 ? -value : value) > (peak_ps < 0 ? -peak_ps : peak_ps)) peak_ps = value;
       if (k >= cycles - 20) final_error_ps = final_error_ps + value / 20.0;
     end
+  endtask
+
+  // The record runs on in chunks until the mean of the last 20 cycles moves by no more than
+  // settle_ps from one chunk to the next, because a loop with a slow integral tail is still
+  // moving after a fixed length. A loop still moving at settle_limit cycles ends there unsettled.
+  task automatic record_settled(input string name, input int least, output real final_error_ps, output real peak_ps,
+                                output bit settled);
+    real previous, chunk_peak;
+    int  done;
+    record(name, 0, least, final_error_ps, peak_ps);
+    done = least;
+    do begin
+      previous = final_error_ps;
+      record(name, done, settle_chunk, final_error_ps, chunk_peak);
+      done = done + settle_chunk;
+      if ((chunk_peak < 0 ? -chunk_peak : chunk_peak) > (peak_ps < 0 ? -peak_ps : peak_ps)) peak_ps = chunk_peak;
+      settled = (final_error_ps - previous <= settle_ps) && (previous - final_error_ps <= settle_ps);
+    end while (!settled && done < settle_limit);
   endtask
 
   task automatic standby(input real length_us, input string reload, input real limit_us, output real relock_us);
@@ -141,6 +163,7 @@ module allstow_model_tb;
 
   // SEQUENCE
   real taken, final_error, peak, offset, unused;
+  bit  settled;
 
   initial begin
     if (!$value$plusargs("params=%s", params_path)) begin
@@ -172,9 +195,10 @@ module allstow_model_tb;
     end
     watch_loss = 1'b1;
     #2000;
+    record_settled("settled", 20, offset, unused, settled);
+    check(settled, "phase error still moving before the phase step");
     figure("vctrl_v", vctrl);
     figure("f_ring_hz", f_ring_hz);
-    record("settled", 20, offset, unused);
     figure("static_offset_ps", offset);
     check(offset < 50 && offset > -50, "static phase offset over 50 ps");
 
@@ -182,19 +206,19 @@ module allstow_model_tb;
     @(posedge clk_ref);
     #(period_ns / 4);
     shift_ns = step_ps / 1000.0;
-    record("phase", step_cycles, final_error, peak);
+    record_settled("phase", step_cycles, final_error, peak, settled);
     figure("phase_peak_ps", peak);
     check(final_error - offset < 20 && final_error - offset > -20, "phase step not settled within 20 ps");
     check(lock, "lock lost after the phase step");
 
     // FREQUENCY STEP
     period_ns = 7.5 / (1.0 + frequency_step);
-    record("frequency", step_cycles, final_error, peak);
+    record_settled("frequency", step_cycles, final_error, peak, settled);
     figure("frequency_peak_ps", peak);
     check(final_error - offset < 20 && final_error - offset > -20, "frequency step not settled within 20 ps");
     check(lock, "lock lost after the frequency step");
     period_ns = 7.5;
-    record("frequency_back", step_cycles, final_error, peak);
+    record_settled("frequency_back", step_cycles, final_error, peak, settled);
 
     // STANDBY AND WAKE
     watch_loss = 1'b0;

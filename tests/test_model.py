@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from allstow.measure import MeasureError
-from allstow.model import ModelError, parse_run, read_params, transfer, tuning
+from allstow.model import ModelError, parse_run, read_params, step_figures, transfer, tuning
 
 PERIOD = 1 / 133.33e6
 STEP = 200e-12
@@ -53,6 +53,50 @@ def test_wrong_sign_fails():
 def test_unsettled_fails():
     with pytest.raises(MeasureError):
         transfer(errors_from(first_order(5e6, cycles=60) * 0.5), STEP)
+
+
+def with_tail(cycles, tail=0.2, tail_cycles=250):
+    # a fast loop with a slow integral tail, as with vbp's drive impedance doubled
+    return first_order(8e6, cycles) - tail * np.exp(-np.arange(cycles) / tail_cycles)
+
+
+def tail_bandwidth(tail=0.2, tail_cycles=250):
+    # -3 dB point of the same sampled response from its z transform
+    frequency = np.logspace(5, 8, 30001)
+    z = np.exp(2j * np.pi * frequency * PERIOD)
+    fast, slow = np.exp(-2 * np.pi * 8e6 * PERIOD), np.exp(-1 / tail_cycles)
+    closed = np.abs(1 - (1 - 1 / z) / (1 - fast / z) - tail * (1 - 1 / z) / (1 - slow / z))
+    return frequency[np.nonzero(closed < 1 / math.sqrt(2))[0][0]]
+
+
+def test_slow_tail_recorded_to_its_end():
+    bandwidth, _ = transfer(errors_from(with_tail(1200)), STEP)
+    assert bandwidth == pytest.approx(tail_bandwidth(), rel=0.03)
+    # the same loop cut off while the tail is still 13 % of the step
+    with pytest.raises(MeasureError):
+        transfer(errors_from(with_tail(100)), STEP)
+
+
+def test_undamped_ringing_fails():
+    k = np.arange(1000)
+    ringing = 1 - np.cos(2 * np.pi * k / 23)
+    with pytest.raises(MeasureError):
+        transfer(errors_from(ringing), STEP)
+
+
+def test_step_figures_use_the_printed_offset():
+    offset = 30e-12
+    records = {"settled": np.linspace(-40.0, 30.0, 100), "phase": errors_from(first_order(5e6), offset) * 1e12}
+    bandwidth, _ = step_figures({"static_offset_ps": [30.0]}, records)
+    assert bandwidth == pytest.approx(5e6, rel=0.05)
+    # the old baseline, the mean of a record still moving, leaves the response short of 1
+    with pytest.raises(MeasureError):
+        step_figures({"static_offset_ps": [float(np.mean(records["settled"]))]}, records)
+
+
+def test_step_figures_without_offset_fail():
+    with pytest.raises(ModelError):
+        step_figures({}, {"phase": errors_from(first_order(5e6)) * 1e12})
 
 
 @pytest.mark.parametrize("bad", [np.full(10, -STEP), np.array([np.nan] * 100)])
