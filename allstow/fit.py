@@ -26,6 +26,7 @@ DRIFT_FRACTIONS = [0.36, 0.42, 0.48]  # the other temperatures of the drift row,
 KQ_BAND = 3
 KQ_BANDS = (1, 4)             # about 0.9 and 0.45 GHz at 0.42 of vdd, typical
 SETTLE_FRACTION = 0.01
+LATCH_STEP_S = 100e-12        # largest time step of the tuning sweep
 
 # From the pfd bench's figures (schematic): reset path and lock window
 PFD_FIGURES = {"typical": (0.6e-9, 0.38e-9), "slow": (0.8e-9, 0.53e-9), "fast": (0.4e-9, 0.28e-9)}
@@ -251,7 +252,14 @@ def tuning_body(corner, fractions, bands=8):
                 "reset",
                 "let tstep = 1 / (30 * fcur)",
                 "let tstop = 12 / (0.55 * fcur)",
-                "tran $&tstep $&tstop 0 $&tstep",
+                # The step follows the ring's period, but the divider's latches flip in a time of their own.
+                # With steps of 0.2 to 0.5 ns on the slowest points (slow, -40 C) Newton fails as they flip
+                # ("Timestep too small"), so the step is capped.
+                "let tmax = tstep",
+                f"if tmax > {LATCH_STEP_S:g}",
+                f"let tmax = {LATCH_STEP_S:g}",
+                "end",
+                "tran $&tstep $&tstop 0 $&tmax",
                 "let diff = v(outp) - v(outn)",
                 "let fmeas = 0",
                 "meas tran ta when diff=0 rise=3",

@@ -1,6 +1,9 @@
+import re
+
 import numpy as np
 import pytest
 
+from allstow import fit
 from allstow.fit import decay_time, phase_shift, pump_currents, read_pumps, read_tuning, settling_time
 from allstow.measure import MeasureError
 
@@ -121,3 +124,24 @@ def test_unmeasured_point_outside_the_window_is_extended():
 def test_unmeasured_point_inside_the_window_fails():
     with pytest.raises(MeasureError):
         read_tuning("tune 0 0 1.0e9\ntune 0 1 0\ntune 0 2 0.8e9\n", 1, 3, required=[1])
+
+
+# TUNING DECK
+
+@pytest.fixture
+def cell_ports(monkeypatch):
+    ports = {"vco": ["vdd", "vss", "vctrl", "vbp", "vbn", "band[2]", "band[1]", "band[0]", "en", "outp", "outn"],
+             "outbuf": ["vdd", "vss", "inp", "inn", "en", "en_bias", "clk_out"],
+             "divider": ["vdd", "vss", "en", "nsel[1]", "nsel[0]", "rst", "inp", "inn", "div"]}
+    ports["cp_integ"] = ports["cp_prop"] = ["vdd", "vss", "up", "upb", "dn", "dnb", "vbn", "en", "out"]
+    monkeypatch.setattr(fit, "PORTS", ports)
+
+
+def test_tuning_step_is_capped(cell_ports):
+    deck = fit.tuning_body(None, [0.36, 0.48], bands=2)
+    runs = re.findall(r"(?m)^tran (\S+) (\S+) 0 (\S+)$", deck)
+    assert len(runs) == 4
+    assert all(run[2] == "$&tmax" for run in runs)
+    caps = re.findall(r"(?m)^if tmax > (\S+)\nlet tmax = (\S+)\nend$", deck)
+    assert len(caps) == 4
+    assert all(float(a) == float(b) == pytest.approx(100e-12) for a, b in caps)
