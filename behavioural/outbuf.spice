@@ -1,5 +1,5 @@
-* Behavioural output buffer with the ports of outbuf
-.subckt outbuf vdd vss inp inn en clk_out
-bout o vss v = v(en) > 0.6 ? v(vdd)*(0.5 + 0.5*tanh(20*(v(inp) - v(inn)))) : 0
-rout o clk_out 200
+* Output buffer of the settling run, with the ports of outbuf
+* The buffer is outside the loop, and the settling run carries no ring waveform for it.
+.subckt outbuf vdd vss inp inn en en_bias clk_out
+bout clk_out vss v = 0
 .ends outbuf

@@ -132,3 +132,95 @@ def test_lock_point_finds_the_vctrl_of_a_falling_tuning_line():
     assert lock_point(params, 2, 1.0e9) == pytest.approx(0.4, abs=1e-6)
     with pytest.raises(LoopError):
         lock_point(params, 2, 2.0e9)
+
+
+# TWO RUNS
+
+def test_lock_point_reads_the_last_point_near_800_mhz():
+    from allstow.loop import LoopError, read_lock_point
+    text = "point 0.53 8.2e8\npoint 0.535 8.0e8\npoint 0.5349 8.0001e8\n"
+    volts, slope = read_lock_point(text)
+    assert volts == pytest.approx(0.5349)
+    assert slope == pytest.approx(-4e9)
+    with pytest.raises(LoopError):
+        read_lock_point("point 0.53 7.8e8\npoint 0.535 7.9e8\npoint 0.5382 8.0001e8\n")
+    with pytest.raises(LoopError):
+        read_lock_point("point 0.53 7.8e8\npoint 0.535 7.9e8\n")
+    with pytest.raises(LoopError):
+        read_lock_point("point 0.53 8.0e8\n")
+
+
+def test_ring_counts_edges_between_divided_edges():
+    from allstow.loop import ring_counts
+    time = np.arange(0, 30e-9, 5e-12)
+    ring = np.sin(2 * np.pi * 800e6 * time + 0.3)
+    divided = np.array([1e-9, 1e-9 + 7.5e-9, 1e-9 + 15e-9, 1e-9 + 22.5e-9])
+    assert ring_counts(time, ring, -ring, divided) == [6, 6, 6]
+    # a divider that slips one ring cycle shows it
+    assert ring_counts(time, ring, -ring, divided + np.array([0, 0, 1.25e-9, 1.25e-9])) == [6, 7, 6]
+
+
+def test_correction_must_shrink_the_error_from_the_first_cycle():
+    from allstow.loop import corrected
+    assert corrected([200e-12, 150e-12, 100e-12, 60e-12])
+    assert corrected([-200e-12, -150e-12, -100e-12, -60e-12])
+    assert not corrected([200e-12, 250e-12, 300e-12, 350e-12])
+    assert not corrected([-200e-12, -150e-12, -100e-12, -250e-12])
+
+
+def test_release_offset_is_the_first_divided_edge_against_the_reference_before_it():
+    from allstow.loop import release_offset
+    data = loop_data(lambda k: 0.9e-9, lock_at=1.0, cycles=20)
+    release = 2e-9 + 8 * PERIOD + 0.2e-9
+    assert release_offset(data, VDD, release) == pytest.approx(0.9e-9, abs=5e-12)
+    with pytest.raises(MeasureError):
+        release_offset(data, VDD, 1.0)
+
+
+def test_ten_cycles_gives_ten_errors_after_the_step():
+    from allstow.loop import ten_cycles
+    data = loop_data(lambda k: 200e-12 * 0.8 ** max(k - 10, 0), lock_at=1.0, cycles=30)
+    ring = np.sin(2 * np.pi * 800e6 * (data[:, 0] - 2e-9 - 0.2e-9))
+    data = np.column_stack([data] + [np.column_stack([data[:, 0], 0 * data[:, 0]])] * 4 +
+                           [np.column_stack([data[:, 0], ring, data[:, 0], -ring])])
+    errors, counts = ten_cycles(data, VDD, 10.5 * PERIOD)
+    assert errors.size == 10
+    assert errors[0] == pytest.approx(200e-12 * 0.8, abs=2e-12)
+    assert counts == [6] * 10
+    with pytest.raises(MeasureError):
+        ten_cycles(data, VDD, 25 * PERIOD)
+
+
+def test_settling_cells_replace_the_ring_core_only():
+    from allstow.loop import LoopError, settling_cells
+    params = {"vbp_tau_s": 8e-9, "c2": 16e-12, "kq_low_hz": 4.4e8, "kq_high_hz": 9.1e8, "kq_low_cycles_per_c": 2.7e11,
+              "kq_high_cycles_per_c": 5.9e11, "tune_v0": 0.43, "tune_v1": 0.58}
+    params.update({f"tune_f{band}_{point}": (2.0 - 0.2 * band - 0.5 * point) * 1e9 for band in range(8) for point in (0, 1)})
+    cells = "\n".join([".subckt vco vdd vss vctrl vbp vbn band[2] band[1] band[0] en outp outn", "XMLV vbp vbp vdd vdd m",
+                       "xstage1 vdd vss vbp vbn en outn outp n8 n9 vco_stage", "xband1p n8 band[2] band[1] band[0] vss vco_band",
+                       "cwn1p n8 vss 8f", ".ends", ".subckt divider vdd vss inp inn nsel[1] nsel[0] en rst div", "x1 a b c",
+                       ".ends", ".subckt outbuf vdd vss inp inn en en_bias clk_out", ".ends", ".subckt pfd a b", ".ends"])
+    text = settling_cells(cells, params)
+    assert "XMLV vbp vbp vdd vdd m" in text
+    assert "xstage1" not in text and "xband1p" not in text and "cwn1p" not in text
+    assert "xcore vss vctrl vbp band[2] band[1] band[0] en outp outn vco_core" in text
+    assert ".subckt pfd a b" in text
+    assert text.lower().count(".subckt divider") == 1 and "bdiv div" in text
+    # 8e-9 / 16e-12 = 500 ohm
+    assert "/ 500 *" in text
+    with pytest.raises(LoopError):
+        settling_cells(cells.replace("xstage1", "xother").replace("xband1p", "xo2").replace("cwn1p", "co3"), params)
+
+
+def test_ring_frequency_from_the_top_deck_and_refused_while_settling():
+    from allstow.loop import ring_frequency
+    time = np.arange(0, 60e-9, 5e-12)
+    ring = np.sin(2 * np.pi * 790e6 * time)
+    columns = [time] * 19 + [ring, time, -ring]
+    data = np.column_stack(columns)
+    assert ring_frequency(data, 20e-9, 55e-9) == pytest.approx(790e6, rel=1e-4)
+    chirp = np.sin(2 * np.pi * (700e6 * time + 2e15 * time ** 2))
+    with pytest.raises(MeasureError):
+        ring_frequency(np.column_stack([time] * 19 + [chirp, time, -chirp]), 20e-9, 55e-9)
+    with pytest.raises(MeasureError):
+        ring_frequency(data, 20e-9, 22e-9)

@@ -1,5 +1,0 @@
-* Behavioural integral pump with the ports of cp_integ: sinks on up, sources on dn
-.subckt cp_integ vdd vss up upb dn dnb vbn en out
-.param current=5u
-bpump out vss i = v(en) > 0.6 ? {current}*((v(up) > 0.6) - (v(dn) > 0.6)) : 0
-.ends cp_integ
