@@ -23,8 +23,16 @@ the stage's diode load} -680 -400 0 0 0.2 0.2 {}
 T {MOT 2u/1u: fixed tail of 9 to 24 uA.
 A tail on vbp let the loop stall
 near zero current for 40 ns.} -460 -440 0 0 0.2 0.2 {}
-T {MLV, MDV 12u/0.26u: both loads
-diode-connected to copy vctrl onto vbp} 0 -440 0 0 0.2 0.2 {}
+T {MLV, MDV 30u/0.26u: both loads
+diode-connected to copy vctrl onto
+vbp, 2.5 times the stage's load} 0 -440 0 0 0.2 0.2 {}
+T {RVBP 2u/2.8u rppd,
+400 ohm: most of
+vbp's drive. I R then
+grows with the pump
+current at fast, where
+the ring's gain per
+volt is lowest.} 290 -360 0 0 0.2 0.2 {}
 T {MEN 0.3u/0.13u: minimum size} -1900 270 0 0 0.2 0.2 {}
 T {MOFFN 1u/0.13u: vbn to vss
 when disabled} -1700 270 0 0 0.2 0.2 {}
@@ -48,11 +56,11 @@ load, long L for gain} -340 270 0 0 0.2 0.2 {}
 T {cwopx, cwopt 0.5 fF: 5 um} -320 330 0 0 0.2 0.2 {}
 T {cwvbn 20 fF: vbn to five
 tails and the port, 200 um} -160 270 0 0 0.2 0.2 {}
-T {MTV 13.2u/0.5u: full-size half
-stage drives vbp at about 480 ohm} -140 330 0 0 0.2 0.2 {}
+T {MTV 33u/0.5u: 2.5 times the stage's
+tail, 1/gm about 190 ohm at typical} -140 330 0 0 0.2 0.2 {}
 T {cwvbp 15 fF: vbp to six
 loads and the port, 150 um} 40 270 0 0 0.2 0.2 {}
-T {MAV 12u/0.26u: as
+T {MAV 30u/0.26u: 2.5 times
 the stage's pair} 90 330 0 0 0.2 0.2 {}
 T {cwtv 1 fF: 10 um} 220 270 0 0 0.2 0.2 {}
 T {cw 8 fF on every ring node:
@@ -160,20 +168,21 @@ N -200 30 -200 80 {lab=vbn}
 N -200 80 -200 130 {lab=vbn}
 N -200 80 -100 80 {lab=vbn}
 N -100 80 -60 80 {lab=vbn}
-N 40 -200 40 -130 {lab=vbp}
-N 220 -200 220 -130 {lab=vbp}
-N 80 -170 80 -130 {lab=vbp}
-N 260 -170 260 -130 {lab=vbp}
-N 40 -130 80 -130 {lab=vbp}
-N 80 -130 220 -130 {lab=vbp}
-N 220 -130 260 -130 {lab=vbp}
-N 260 -130 340 -130 {lab=vbp}
-N 340 -130 380 -130 {lab=vbp}
+N 40 -200 40 -130 {lab=vbp_drive}
+N 220 -200 220 -130 {lab=vbp_drive}
+N 80 -170 80 -130 {lab=vbp_drive}
+N 260 -170 260 -130 {lab=vbp_drive}
+N 40 -130 80 -130 {lab=vbp_drive}
+N 80 -130 220 -130 {lab=vbp_drive}
+N 220 -130 260 -130 {lab=vbp_drive}
+N 260 -130 310 -130 {lab=vbp_drive}
+N 370 -130 400 -130 {lab=vbp}
+N 400 -130 420 -130 {lab=vbp}
 N 80 -230 80 -260 {lab=vdd}
 N 80 -200 120 -200 {lab=vdd}
 N 260 -230 260 -260 {lab=vdd}
 N 260 -200 300 -200 {lab=vdd}
-N 260 -130 260 -30 {lab=vbp}
+N 260 -130 260 -30 {lab=vbp_drive}
 N 220 0 200 0 {lab=vdd}
 N 260 0 300 0 {lab=vss}
 N 260 30 260 80 {}
@@ -311,21 +320,23 @@ C {devices/lab_pin.sym} -520 140 3 0 {name=l44 lab=vss}
 C {devices/capa.sym} -100 110 0 0 {name=cwvbn value=20f m=1}
 C {devices/lab_pin.sym} -100 140 3 0 {name=l45 lab=vss}
 C {devices/lab_pin.sym} -60 80 2 0 {name=l46 lab=vbn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 -200 0 0 {name=MLV l=0.26u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -200 0 0 {name=MDV l=0.26u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -200 0 0 {name=MLV l=0.26u w=30u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -200 0 0 {name=MDV l=0.26u w=30u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 -260 1 0 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 120 -200 2 0 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} 260 -260 1 0 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 300 -200 2 0 {name=l50 lab=vdd}
-C {devices/capa.sym} 340 -100 0 0 {name=cwvbp value=15f m=1}
-C {devices/lab_pin.sym} 340 -70 3 0 {name=l51 lab=vss}
-C {devices/lab_pin.sym} 380 -130 2 0 {name=l52 lab=vbp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MAV l=0.26u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/capa.sym} 400 -100 0 0 {name=cwvbp value=15f m=1}
+C {devices/lab_pin.sym} 400 -70 3 0 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 420 -130 2 0 {name=l52 lab=vbp}
+C {sg13g2_pr/rppd.sym} 340 -130 1 0 {name=RVBP w=2u l=2.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 160 -130 3 0 {name=l89 lab=vbp_drive}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MAV l=0.26u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 200 0 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 300 0 2 0 {name=l54 lab=vss}
 C {devices/capa.sym} 340 110 0 0 {name=cwtv value=1f m=1}
 C {devices/lab_pin.sym} 340 140 3 0 {name=l55 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 160 0 0 {name=MTV l=0.5u w=13.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 160 0 0 {name=MTV l=0.5u w=33u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 200 160 0 0 {name=l56 lab=vbn}
 C {devices/lab_pin.sym} 260 220 3 0 {name=l57 lab=vss}
 C {devices/lab_pin.sym} 300 160 2 0 {name=l58 lab=vss}
