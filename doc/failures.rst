@@ -207,3 +207,23 @@ Output synchroniser kept its state through a reset
 --------------------------------------------------
 
 The output buffer's two enable flip-flops had their resets tied to vdd. An asynchronous reset of the logic drops en_out and the ring's enable on the same edge, so the synchroniser kept its set state while the ring stopped, and in the model clk_out then ran outside lock when the ring next started. The flip-flops are now reset by the buffer's bias enable, so a ring stopped without en falling first starts with its output gated. The outbuf bench at typical gave the same figures after the change (duty 49.86 %, no runt, 0 ps load change).
+
+Duty bench operating point after the synchroniser change
+--------------------------------------------------------
+
+With the output synchroniser reset by the buffer's bias enable, the duty bench's transient operating point stopped converging for mismatch sample 1 at typical and fast, so the CI run of that version printed no duty there and failed. The bench forced the ring's outputs apart with an initial condition while the synchroniser's flip-flops, clocked from a self-biased inverter at mid-rail, were free. The ring's outputs are now left to the operating point and the synchroniser starts in its reset state; the duty bench then gave 49.52 to 50.41 % at typical, 49.39 to 50.66 % at slow and 49.62 to 50.28 % at fast over 12 samples each (own runs, schematic).
+
+First pfd pair at the loop's close
+----------------------------------
+
+The CML divider gives its first edge within a ring cycle of its release (0.43 ns after the reset falls in an own divider deck at typical), not after N ring cycles, so a pfd enabled on the same reference edge paired that edge with the next reference edge and drove the pumps the wrong way for most of a period. The logic now enables the pumps and pfd one reference cycle before it releases the divider, on every close (bench start, cold start, wake), so the first pair is the reference edge and the divider's first edge, about 1.2 to 1.6 ns apart in own transistor runs. The model's divider now gives its first edge after the first ring edge. The logic bench passes its 59 cases with the change; the whole transistor loop has not been rerun with it.
+
+Damping spread over the corners (third attempt)
+-----------------------------------------------
+
+The ring's gain per volt of vbp at 800 MHz is 0.77 GHz/V at fast against 1.63 GHz/V at slow, while the integral gain follows the tail current, so the damping ran from 0.72 at fast to 2.1 at slow and the fast corner peaked at 2.2 dB. Scaling either pump moves every corner alike. The vbp half stage is now 2.5 times larger and drives vbp through a 400 ohm rppd, so vbp's drive impedance is mostly the resistor and the proportional kick follows the pump current, which is 2.5 times larger at fast. The model bench gave 1.20 to 1.28 dB and 6.31 to 6.39 MHz at fast, 0.77 to 0.84 dB and 6.73 to 7.00 MHz at typical, and 0.42 to 0.46 dB and 8.38 to 8.82 MHz at slow (own runs, model fitted to the schematic). The ring bench still meets its rows at slow and fast. The duty, outbuf and loop benches have not been run with the change.
+
+Settling run slower than planned
+--------------------------------
+
+The settling run of the two runs (ring core and divider behavioural, every other block on transistors) ran at about the same speed per simulated microsecond as the whole transistor loop, since the pfd's and pumps' transistor edges, not the ring, set the time step: about 200 time points a reference cycle around the two reference edges. With the fits and the ten cycles, the bench took 29 CPU-minutes at typical, so it does not yet save CPU against the whole loop.
