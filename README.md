@@ -20,7 +20,7 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 ## Results
 
-"Schematic" means the xschem netlists with the kit's junction areas and estimated wire loads; nothing has been extracted yet. "Model" means the real-number SystemVerilog model fitted to block simulations of the schematic at that corner. Every figure below comes from `signoff run signoff/allstow.toml` in a clean-clone run of `.ci/run` at commit 74da9ae (2026-12-22); the runs are deterministic, with fixed mismatch seeds. The one circuit change since, the reset of the output buffer's enable synchroniser, was rerun on the outbuf bench at typical only, with the same figures.
+"Schematic" means the xschem netlists with the kit's junction areas and estimated wire loads; nothing has been extracted yet. "Model" means the real-number SystemVerilog model fitted to block simulations of the schematic at that corner. Every figure below comes from `signoff run signoff/allstow.toml` in a clean-clone run of `.ci/run` at commit 74da9ae (2026-12-22); the runs are deterministic, with fixed mismatch seeds. Changes since that run have not been through a whole CI run: the output buffer's enable synchroniser is reset by its bias enable (outbuf bench met at three corners), the duty bench's operating point is mended (duty 49.39 to 50.66 % at three corners, own runs), the logic opens the pfd one cycle before it releases the divider (logic bench 0 failures in 59 cases), and the vco drives vbp through a 400 ohm rppd from a larger half stage (model bench: peaking 0.42 to 1.28 dB and bandwidth 6.31 to 8.82 MHz over the corners; ring bench met at slow and fast). The loop, duty and outbuf figures below are not yet rerun with the new vbp drive.
 
 | figure | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
