@@ -37,7 +37,8 @@ xc2d vbp 0 cap_cmim w=51.6e-6 l=51.6e-6 m=1
 cmirror vbn 0 40f
 
 * C2 starts at vctrl, near where the replica bias holds it, to shorten each settling.
-* The ring's outputs are left to the operating point. Forced apart, and with the
+* The ring's outputs are left to the operating point, so it starts from noise
+* and every measurement waits about 15 ns for it. Forced apart, and with the
 * output synchroniser free, the operating point failed to converge for some
 * mismatch samples, so the synchroniser starts in its reset state.
 .ic v(vbp)={vctl}
@@ -78,10 +79,10 @@ let step = 0
 while step < 4
   alterparam vctl = $&v_now
   reset
-  tran 12.5p 20n 0 12.5p
+  tran 12.5p 30n 0 12.5p
   let diff = v(outp) - v(outn)
-  meas tran ta when diff=0 rise=6
-  meas tran tb when diff=0 rise=14
+  meas tran ta when diff=0 rise=12
+  meas tran tb when diff=0 rise=20
   let f_now = 8 / (tb - ta)
   let fmhz = f_now/1e6
   echo "step $&step: vctrl $&v_now V, $&fmhz MHz"
@@ -102,12 +103,12 @@ end
 * 30 whole periods after 12 ns of settling
 alterparam vctl = $&v_now
 reset
-tran 12.5p 58n 0 12.5p
+tran 12.5p 70n 0 12.5p
 let diff = v(outp) - v(outn)
-meas tran ta when diff=0 rise=12
-meas tran tb when diff=0 rise=42
+meas tran ta when diff=0 rise=20
+meas tran tb when diff=0 rise=50
 let f_ring = 30 / (tb - ta)
-meas tran tr0 when v(clk_out)=$&half rise=1 td=12n
+meas tran tr0 when v(clk_out)=$&half rise=1 td=22n
 let high = 0
 let k = 0
 let tr = tr0

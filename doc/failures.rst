@@ -227,3 +227,8 @@ Settling run slower than planned
 --------------------------------
 
 The settling run of the two runs (ring core and divider behavioural, every other block on transistors) ran at about the same speed per simulated microsecond as the whole transistor loop, since the pfd's and pumps' transistor edges, not the ring, set the time step: about 200 time points a reference cycle around the two reference edges. With the fits and the ten cycles, the bench took 29 CPU-minutes at typical, so it does not yet save CPU against the whole loop.
+
+Duty bench measured the ring before it had started
+--------------------------------------------------
+
+With the ring's outputs left to the operating point and the vbp drive enlarged, the ring starts from noise and took longer to reach full swing, so in the CI run of 8aefe84 three of 36 mismatch samples (typical 1, slow 1 and 6) had no 14th ring crossing within the 20 ns search run and gave no duty figure. The search runs are now 30 ns and measure from the 12th crossing, and the duty run is 70 ns and measures from 22 ns. Own runs of the bench then gave 49.06 to 50.01 % at typical, 48.99 to 50.11 % at slow and 49.18 to 50.04 % at fast, every sample measured.

@@ -20,31 +20,31 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 ## Results
 
-"Schematic" means the xschem netlists with the kit's junction areas and estimated wire loads; nothing has been extracted yet. "Model" means the real-number SystemVerilog model fitted to block simulations of the schematic at that corner. Every figure below comes from `signoff run signoff/allstow.toml` in a clean-clone run of `.ci/run` at commit 74da9ae (2026-12-22); the runs are deterministic, with fixed mismatch seeds. Changes since that run have not been through a whole CI run: the output buffer's enable synchroniser is reset by its bias enable (outbuf bench met at three corners), the duty bench's operating point is mended (duty 49.39 to 50.66 % at three corners, own runs), the logic opens the pfd one cycle before it releases the divider (logic bench 0 failures in 59 cases), and the vco drives vbp through a 400 ohm rppd from a larger half stage (model bench: peaking 0.42 to 1.28 dB and bandwidth 6.31 to 8.82 MHz over the corners; ring bench met at slow and fast). The loop, duty and outbuf figures below are not yet rerun with the new vbp drive.
+"Schematic" means the xschem netlists with the kit's junction areas and estimated wire loads; nothing has been extracted yet. "Model" means the real-number SystemVerilog model fitted to block simulations of the schematic at that corner. Every figure below comes from `signoff run signoff/allstow.toml` in a clean-clone run of `.ci/run` with an empty HOME at commit 8aefe84 (2026-12-22, 65 minutes wall, 225 CPU-minutes, signoff's spec check 2956 s); the runs are deterministic, with fixed mismatch seeds. That run ended SIGNOFF FAIL because the duty bench gave no value for three of 36 mismatch samples; the duty figures below are from own `signoff sim` runs of the mended bench at the commit that follows it.
 
 | figure | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
 | lock on transistors at 800 MHz | locked | locked | locked | locked (lock_typical, lock_corners) | loop bench, schematic |
-| settled after the phase step / lock flag (µs) | 0.93 / 0.62 | 0.74 / 0.32 | 0.86 / 0.85 | a 1 ns step settles within 1 µs (plan) | loop bench, schematic |
-| first phase error after the release and step (ps) | 1553 | 1463 | 1447 | at least 1000 | loop bench, schematic |
-| static phase offset (ps) | 20.5 | 32.9 | 2.3 | at most 50 (own row) | loop bench, schematic |
-| CPU time of the 1.3 µs loop (s) | 2291 | 1989 | 2593 | 1800 (stretch) | loop bench |
-| largest model error over the phase step (% of the first error) | 127 | 39.4 | 284 | at most 20 | loop bench, model against schematic |
+| settled after the phase step / lock flag (µs) | 0.65 / 0.30 | 0.48 / 0.31 | 0.52 / 0.29 | a 1 ns step settles within 1 µs (plan) | loop bench, schematic |
+| first phase error after the release and step (ps) | 1527 | 1953 | 1822 | at least 1000 | loop bench, schematic |
+| static phase offset (ps) | 29.4 | 40.5 | 2.9 | at most 50 (own row) | loop bench, schematic |
+| move of the phase error over ten cycles after en_out rises (ps) | 12.9 | 18.4 | 19.5 | 20 at slow (plan) | loop bench, schematic |
+| CPU time of the 1.3 µs loop with its fits (s) | 2496 | 2152 | 2692 | 1800 (stretch) | loop bench |
+| largest model error over the phase step (% of the first error) | 8.0 | 23.0 | 32.5 | at most 20 | loop bench, model against schematic |
 | pump current error / up-down match (%), integral, 7.8 µA | 1.6 / 0.6 | 5.0 / 2.2 | 7.3 / 1.2 | 10 / 5 (own) | pump bench, schematic |
-| pump current error / up-down match (%), proportional, 240 µA | 0.6 / 0.6 | 5.1 / 0.4 | 5.7 / 1.0 | 10 / 5 (own) | pump bench, schematic |
+| pump current error / up-down match (%), proportional, 240 µA | 0.5 / 0.6 | 5.1 / 0.4 | 5.7 / 1.0 | 10 / 5 (own) | pump bench, schematic |
 | C1 (60 pF) droop over 100 µs of hold (mV) | 0.03 | 1.15 | 0.06 (1.78 at 105 °C, 1.14 V) | 10 (own) | hold bench, schematic |
-| output duty at 800 MHz, 12 mismatch samples (%) | 49.51 to 50.41 | 49.39 to 50.66 | 49.62 to 50.28 | 47 to 53 | duty bench, schematic |
+| output duty at 800 MHz, 12 mismatch samples (%) | 49.06 to 50.01 | 48.99 to 50.11 | 49.18 to 50.04 | 47 to 53 | duty bench, schematic (own runs) |
 | output buffer duty, no mismatch (%) | 49.86 | 50.53 | 49.66 | 48 to 52 (own) | outbuf bench, schematic |
-| lock window of `late` (ns) | 0.36 | 0.51 | 0.27 | below 0.6 (own) | pfd bench, schematic |
-| `late` with the divider stopped high / low | raised / raised | raised / raised | raised / raised | raised (own) | pfd bench, schematic |
+| output buffer standby current (µA) | 0.004 | 0.012 | 0.004 | at most 1 (own) | outbuf bench, schematic |
 | logic bench failures / cases / unknown outputs after reset | 0 / 59 / 0 | | | 0 / at least 8 / 0 | logic bench, model around the RTL |
 
 | figure, N = 4 / 5 / 6 | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
-| closed-loop bandwidth (MHz) | 5.35 / 5.43 / 5.48 | 8.14 / 8.55 / 8.34 | 4.43 / 4.46 / 4.36 | 4 to 10 | model bench, model |
-| peaking (dB) | 1.06 / 1.03 / 1.08 | 0.39 / 0.63 / 0.28 | 2.23 / 2.23 / 2.16 | at most 1.5 | model bench, model |
-| cold start with band search to lock (µs) | 7.28 / 7.28 / 7.91 | 8.36 / 10.08 / 10.55 | 7.54 / 7.57 / 7.59 | at most 15 | model bench, model around the RTL |
-| relock after 100 µs of standby (µs) | 0.54 / 0.52 / 0.50 | 0.53 / 0.52 / 0.50 | 0.56 / 0.55 / 0.53 | at most 1.5 (stretch 0.75) | model bench, model around the RTL |
+| closed-loop bandwidth (MHz) | 6.73 / 6.82 / 7.00 | 8.38 / 8.82 / 8.81 | 6.31 / 6.39 / 6.39 | 4 to 10 | model bench, model |
+| peaking (dB) | 0.78 / 0.77 / 0.84 | 0.46 / 0.42 / 0.44 | 1.28 / 1.26 / 1.20 | at most 1.5 | model bench, model |
+| cold start with band search to lock (µs) | 7.32 / 7.30 / 8.03 | 8.39 / 10.05 / 10.59 | 7.68 / 7.52 / 7.65 | at most 15 | model bench, model around the RTL |
+| relock after 100 µs of standby (µs) | 0.53 / 0.52 / 0.52 | 0.52 / 0.52 / 0.51 | 0.53 / 0.53 / 0.53 | at most 1.5 (stretch 0.75) | model bench, model around the RTL |
 
 | ring figure | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 ![bands](doc/img/tuning.png) ![lock](doc/img/lock.png)
 
-The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from a CI run; the committed ones are still from the previous version's CI run. The rows of the specification that are not met or not built yet are listed with their reasons and best figures in signoff/pending, which CI prints: the model's peaking at the fast corner, the model's agreement with the transistor loop, the temperature-drift relock, and everything of the next stages (jitter budget, spur, power, standby, the logic's flow, the layout, the datasheet).
+The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from a CI run; the committed ones are still from the previous version's CI run. The rows of the specification that are not met or not built yet are listed with their reasons and best figures in signoff/pending, which CI prints: the model's agreement with the transistor loop at slow and fast, the temperature-drift relock, and everything of the next stages (jitter budget, spur, power, standby, the logic's flow, the layout, the datasheet).
 
 ## Set-up and use
 
