@@ -10,7 +10,7 @@ SIM = signoff sim $(CONFIG) $(1) --corner $(call corner_name,$(CORNER)) --out bu
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists cosim loop two-runs ring blocks test logic model budget ring-layout datasheet signoff clean
+.PHONY: all netlists cosim loop two-runs ring blocks params test logic model budget ring-layout datasheet signoff clean
 
 all: netlists cosim
 
@@ -43,6 +43,10 @@ blocks: netlists
 	$(call SIM,divider)
 	$(call SIM,pfd)
 	$(call SIM,outbuf)
+	$(MAKE) params CORNER=$(CORNER)
+
+# the block fits alone, which rewrite the model's parameters for the corner
+params: netlists
 	$(PYTHON) -m allstow.fit --corner $(call corner_name,$(CORNER)) --write model/params/$(call corner_name,$(CORNER)).txt
 
 # REAL-NUMBER MODEL AROUND THE LOGIC

@@ -8,6 +8,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,7 +25,12 @@ WINDOW = (0.36, 0.48)
 TUNING_FRACTIONS = [0.32, 0.36, 0.42, 0.48, 0.52]
 DRIFT_FRACTIONS = [0.36, 0.42, 0.48]  # the other temperatures of the drift row, to save time
 KQ_BAND = 3
-KQ_BANDS = (1, 4)             # about 0.9 and 0.45 GHz at 0.42 of vdd, typical
+# Bands of the two proportional-gain points, which should bracket the loop's 533 to 800 MHz: band 1
+# runs at 0.91 GHz at 0.42 of vdd at typical and 1.46 GHz at fast, band 4 at 0.44 and 0.75 GHz. At
+# slow band 1 gives only 0.61 GHz, so band 0 takes its place there.
+KQ_BANDS = {"slow": (0, 4)}
+KQ_BANDS_DEFAULT = (1, 4)
+FIT_WORKERS = 3              # block decks of a fit run side by side, each ngspice on one thread
 SETTLE_FRACTION = 0.01
 LATCH_STEP_S = 100e-12        # largest time step of the tuning sweep
 
@@ -124,9 +130,11 @@ def filter_capacitors(cells):
 # NGSPICE
 
 class Runner:
-    def __init__(self, folder, corner, cells, minutes=10):
-        self.folder, self.corner, self.cells, self.minutes = folder, corner, cells, minutes
-        self.cpu_s = 0.0
+    """ngspice runs of the fits. None has a time-out of its own: a transient ends at its stop time, and a
+    hung run is caught by the bench's time limit in signoff, so that a loaded machine never fails a fit."""
+
+    def __init__(self, folder, corner, cells):
+        self.folder, self.corner, self.cells = folder, corner, cells
         spiceinit = Path(SPICEINIT.replace("$PDK_ROOT", KIT_ENVIRONMENT["PDK_ROOT"]))
         if spiceinit.is_file():
             shutil.copy(spiceinit, folder / ".spiceinit")
@@ -143,15 +151,9 @@ class Runner:
             ".end",
             "",
         ]))
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(self.folder / f"{name}.log", "w") as log:
-            try:
-                done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=log,
-                                      stderr=subprocess.STDOUT, timeout=self.minutes * 60, env=KIT_ENVIRONMENT)
-            except subprocess.TimeoutExpired:
-                raise FitError(f"{name}: ngspice ran over {self.minutes} minutes") from None
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu_s += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=log,
+                                  stderr=subprocess.STDOUT, env=KIT_ENVIRONMENT)
         text = (self.folder / f"{name}.log").read_text(errors="replace")
         if data and not (self.folder / data).is_file():
             raise FitError(f"{name}: ngspice wrote no {data}")
@@ -190,7 +192,7 @@ def pump(name, cell, up, upb, dn, dnb, enable, out):
     return instance(name, cell, {"vdd": "vdd", "vss": "0", "up": up, "upb": upb, "dn": dn, "dnb": dnb, "vbn": "vbn",
                                  "en": enable, "out": out})
 
-def ring_fixture(vctrl, band, pump_enable="0", pump_dn="0"):
+def ring_fixture(vctrl, band, pump_enable="0", pump_dn="0", pump_up="0"):
     """The vco loaded by its output buffer, divider, both pumps and C2, as in the ring bench."""
     if band is None:
         levels = ["{bit2*vdd}", "{bit1*vdd}", "{bit0*vdd}"]
@@ -222,7 +224,7 @@ def ring_fixture(vctrl, band, pump_enable="0", pump_dn="0"):
         f"vdnsrc dn_src 0 {pump_dn}",
         "xdninv1 dnb dn_src vdd 0 sg13g2_inv_1",
         "xdninv2 dn dnb vdd 0 sg13g2_inv_1",
-        "vupsrc up_src 0 0",
+        f"vupsrc up_src 0 {pump_up}",
         "xupinv1 upb up_src vdd 0 sg13g2_inv_1",
         "xupinv2 up upb vdd 0 sg13g2_inv_1",
         "vhigh high 0 {vdd}",
@@ -278,16 +280,18 @@ def tuning_body(corner, fractions, bands=8):
     return "\n".join(lines + control)
 
 
-def charge_body(pulse_at, width, stop, band=KQ_BAND):
-    """A dn pulse of the real cp_prop into vbp while the ring runs; waveforms for the phase shift."""
+def charge_body(pulse_at, width, stop, band=KQ_BAND, way="in"):
+    """A pulse of the real cp_prop while the ring runs, dn (charge into vbp) or up (charge out of it);
+    waveforms for the phase shift."""
     edge = 50e-12
-    dn = f"pwl(0 0 {pulse_at:.4e} 0 {pulse_at + edge:.4e} {{vdd}} {pulse_at + width:.4e} {{vdd}} {pulse_at + width + edge:.4e} 0)"
+    pulse = f"pwl(0 0 {pulse_at:.4e} 0 {pulse_at + edge:.4e} {{vdd}} {pulse_at + width:.4e} {{vdd}} {pulse_at + width + edge:.4e} 0)"
+    name = f"charge_b{band}_{way}"
     return "\n".join([
-        ring_fixture("{vdd*0.42}", band, pump_enable="{vdd}", pump_dn=dn),
+        ring_fixture("{vdd*0.42}", band, pump_enable="{vdd}", **{"pump_dn" if way == "in" else "pump_up": pulse}),
         ".control",
         "set num_threads=1",
         f"tran 20p {stop:.4e} 0 20p",
-        f"wrdata charge_b{band}.dat v(outp)-v(outn) v(vbp) i(vcharge)",
+        f"wrdata {name}.dat v(outp)-v(outn) v(vbp) i(vcharge)",
         ".endc",
     ])
 
@@ -466,53 +470,41 @@ def settling_time(time, value, start, fraction=SETTLE_FRACTION):
 
 # FITS
 
-def fit_corner(corner, folder, temps=(), minutes=10):
+def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS):
+    """The model's parameters at the corner's temperature and at each of temps, and the CPU seconds of the fits.
+
+    The block decks are independent, so up to workers of them run side by side, each ngspice on one
+    thread. The CPU time is that of every child reaped during the fits.
+    """
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     folder.mkdir(parents=True, exist_ok=True)
     cells = cells_netlist(folder)
     learn_ports(cells)
-    runner = Runner(folder, corner, cells, minutes)
+    runner = Runner(folder, corner, cells)
     c_one, c_two = filter_capacitors(cells)
     params = {"vdd": corner.vdd, "temp": corner.temp,
               "window_lo": WINDOW[0] * corner.vdd, "window_hi": WINDOW[1] * corner.vdd, "c1": c_one, "c2": c_two}
-
     pulse_at, width, settle_after = 50e-9, 1e-9, 60e-9
-    gains = []
-    for band in KQ_BANDS:
-        runner.run(f"charge_b{band}", charge_body(pulse_at, width, pulse_at + settle_after + 40e-9, band),
-                   data=f"charge_b{band}.dat")
-        data = np.loadtxt(folder / f"charge_b{band}.dat")
+    enable_at = 5e-9
+
+    def charge(band, way):
+        name = f"charge_b{band}_{way}"
+        runner.run(name, charge_body(pulse_at, width, pulse_at + settle_after + 40e-9, band, way), data=f"{name}.dat")
+        data = np.loadtxt(folder / f"{name}.dat")
         lag, charge = phase_shift(data[:, 0], data[:, 1], data[:, 5], pulse_at, settle_after)
-        if lag <= 0 or charge <= 0:
-            raise FitError(f"band {band}: charge into vbp of {charge:.3g} C gave a ring phase shift of {lag:.3g} "
+        if lag * charge <= 0 or (charge > 0) != (way == "in"):
+            raise FitError(f"band {band}: charge {way} of vbp of {charge:.3g} C gave a ring phase shift of {lag:.3g} "
                            "cycles: the proportional path has the wrong sign")
         ring_hz = frequency(data[:, 0], data[:, 1], 0.0, pulse_at - 40e-9)
         tau = decay_time(data[:, 0], data[:, 3], pulse_at + width, pulse_at + settle_after)
-        gains.append((ring_hz, lag / charge, tau))
-    gains.sort()
-    params["kq_low_hz"], params["kq_low_cycles_per_c"] = gains[0][0], gains[0][1]
-    params["kq_high_hz"], params["kq_high_cycles_per_c"] = gains[1][0], gains[1][1]
-    params["vbp_tau_s"] = (gains[0][2] + gains[1][2]) / 2
+        return ring_hz, lag, charge, tau
 
-    enable_at = 5e-9
-    runner.run("bias", bias_body(enable_at, 250e-9), data="bias.dat")
-    data = np.loadtxt(folder / "bias.dat")
-    params["bias_settle_s"] = settling_time(data[:, 0], data[:, 1], enable_at)
+    def bias():
+        runner.run("bias", bias_body(enable_at, 250e-9), data="bias.dat")
+        data = np.loadtxt(folder / "bias.dat")
+        return settling_time(data[:, 0], data[:, 1], enable_at)
 
-    # Both pumps carry six units at every ratio, so the one measured current is written for each N.
-    currents = pump_currents(read_pumps(runner.run("pumps", pump_body(sum(WINDOW) / 2))))
-    for ratio in (4, 5, 6):
-        params[f"i_integral_n{ratio}"] = currents["integ"]
-        params[f"i_proportional_n{ratio}"] = currents["prop"]
-    params["pump_up_excess"] = currents["integ_excess"]
-
-    hold = hold_figures(runner)
-    params.update(hold)
-    reset_delay, window = PFD_FIGURES.get(corner.name, PFD_FIGURES["typical"])
-    params.update({"pfd_reset_delay_s": reset_delay, "pfd_window_s": window, "div_delay_s": DIVIDER_DELAY_S,
-                   "div_freerun_period_s": DIVIDER_FREERUN_S})
-
-    result = {}
-    for temp in [corner.temp, *temps]:
+    def tuning(temp):
         fractions = TUNING_FRACTIONS if temp == corner.temp else DRIFT_FRACTIONS
         # ngspice reports the points where the ring does not run as errors; read_tuning judges them
         text = runner.run(f"tuning_{temp:g}", tuning_body(corner, fractions), temp=temp, strict=False)
@@ -521,13 +513,57 @@ def fit_corner(corner, folder, temps=(), minutes=10):
         required = [k for k, fraction in enumerate(fractions) if WINDOW[0] <= fraction <= WINDOW[1]]
         if temp != corner.temp:
             required = []
-        table = read_tuning(text, 8, len(fractions), required)
+        return fractions, read_tuning(text, 8, len(fractions), required)
+
+    all_temps = [corner.temp, *temps]
+    with ThreadPoolExecutor(workers) as pool:
+        # the longest decks first
+        tuning_jobs = {temp: pool.submit(tuning, temp) for temp in all_temps}
+        charge_jobs = [(pool.submit(charge, band, "in"), pool.submit(charge, band, "out"))
+                       for band in KQ_BANDS.get(corner.name, KQ_BANDS_DEFAULT)]
+        bias_job = pool.submit(bias)
+        pumps_job = pool.submit(lambda: pump_currents(read_pumps(runner.run("pumps", pump_body(sum(WINDOW) / 2)))))
+        hold_job = pool.submit(hold_figures, runner)
+        gains = sorted(proportional_gains(into.result(), out.result()) for into, out in charge_jobs)
+        params["bias_settle_s"] = bias_job.result()
+        currents = pumps_job.result()
+        hold = hold_job.result()
+        tables = {temp: job.result() for temp, job in tuning_jobs.items()}
+
+    params["kq_low_hz"], params["kq_low_cycles_per_c"], params["kq_low_out_cycles_per_c"] = gains[0][:3]
+    params["kq_high_hz"], params["kq_high_cycles_per_c"], params["kq_high_out_cycles_per_c"] = gains[1][:3]
+    params["vbp_tau_s"] = (gains[0][3] + gains[1][3]) / 2
+    # Both pumps carry six units at every ratio, so the one measured current is written for each N.
+    for ratio in (4, 5, 6):
+        params[f"i_integral_n{ratio}"] = currents["integ"]
+        params[f"i_proportional_n{ratio}"] = currents["prop"]
+    params["pump_up_excess"] = currents["integ_excess"]
+    params.update(hold)
+    reset_delay, window = PFD_FIGURES.get(corner.name, PFD_FIGURES["typical"])
+    params.update({"pfd_reset_delay_s": reset_delay, "pfd_window_s": window, "div_delay_s": DIVIDER_DELAY_S,
+                   "div_freerun_period_s": DIVIDER_FREERUN_S})
+
+    result = {}
+    for temp in all_temps:
+        fractions, table = tables[temp]
         result[temp] = dict(params, temp=temp)
         for point, fraction in enumerate(fractions):
             result[temp][f"tune_v{point}"] = fraction * corner.vdd
             for band in range(8):
                 result[temp][f"tune_f{band}_{point}"] = float(table[band, point])
-    return result, runner.cpu_s
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return result, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def proportional_gains(into, out):
+    """The ring's phase lag per charge into vbp and per charge out of it, through a pulse each way.
+
+    The ring answers a fall of vbp more strongly than a rise at typical and fast (at fast a 1.83 ns
+    up pulse moved it 0.69 cycles and a dn pulse 0.16), and less strongly at slow, so the model takes
+    one gain for each sign of vbp - vctrl. Returns the ring frequency, both gains and vbp's decay
+    time, the means of both runs where both measure one thing."""
+    (f_in, lag_in, q_in, tau_in), (f_out, lag_out, q_out, tau_out) = into, out
+    return (f_in + f_out) / 2, lag_in / q_in, lag_out / q_out, (tau_in + tau_out) / 2
 
 
 def hold_figures(runner):
@@ -556,8 +592,8 @@ def hold_figures(runner):
             "wake_step_v": -figures["wake_step_mv"] * 1e-3}
 
 
-ORDER = ["vdd", "temp", "window_lo", "window_hi", "c1", "c2", "kq_low_hz", "kq_low_cycles_per_c", "kq_high_hz",
-         "kq_high_cycles_per_c", "vbp_tau_s", "bias_settle_s",
+ORDER = ["vdd", "temp", "window_lo", "window_hi", "c1", "c2", "kq_low_hz", "kq_low_cycles_per_c",
+         "kq_low_out_cycles_per_c", "kq_high_hz", "kq_high_cycles_per_c", "kq_high_out_cycles_per_c", "vbp_tau_s", "bias_settle_s",
          "preset_settle_s", "droop_v_per_s", "wake_step_v", "i_integral_n4", "i_integral_n5", "i_integral_n6",
          "i_proportional_n4", "i_proportional_n5", "i_proportional_n6", "pump_up_excess", "pfd_reset_delay_s",
          "pfd_window_s", "div_delay_s", "div_freerun_period_s"]
@@ -592,7 +628,7 @@ def main(argv=None):
         return 1
     params = results[corner.temp]
     if arguments.write:
-        write_params(params, arguments.write, f"allstow.fit at the {corner.name} corner (make blocks CORNER={corner.name})")
+        write_params(params, arguments.write, f"allstow.fit at the {corner.name} corner (make params CORNER={corner.name})")
         for temp in arguments.temps:
             write_params(results[temp], Path(arguments.write).with_suffix(f".{temp:g}C.txt"),
                          f"allstow.fit at the {corner.name} corner's process and supply, {temp:g} C")

@@ -26,11 +26,22 @@ RATIO = 6
 PHASE_STEP_S = -0.6e-9      # reference phase step after the divider's release, early, added to its latency
 TEN_ERROR_S = 200e-12       # phase error of the ten transistor cycles, either way
 TEN_CYCLES = 10
+# The ring runs from the deck's start, and its start-up lifts vbp on C2 by 0.13 to 0.21 V, which
+# then decays with the replica's time constant (13 ns at slow). Released at the eighth edge, the
+# divider met vbp still 10 mV high at slow, which slowed the first corrections by about 200 ps
+# against the model's start from equilibrium. Reset after the seventh edge puts the release at
+# 107 ns, where vbp is within 1 mV of its equilibrium at every corner.
+RESET_EDGE = 7
 
 # Band and vctrl that hold 800 MHz at each corner, from the locked end of the loop bench (schematic)
 PRESETS = {"typical": (1, 0.5266), "slow": (0, 0.5102), "fast": (4, 0.5117)}
 SETTLED_S = 20e-12          # distance from the final phase error, for settled
 LOCK_WINDOW_S = 0.265e-9    # narrowest lock window of the pfd bench over the corners (fast)
+# Transient options of the loop decks. KLU solves the same equations about 15 % faster than the
+# sparse solver; reltol of 2e-3 takes about 20 % fewer time points (150 ns of the whole loop at
+# typical: 211 s default, 179 s with KLU, 172 s with reltol 2e-3). The loop bench's figures with
+# them are compared with the default's in the loop design notes.
+TRAN_OPTIONS = "method=trap klu reltol=2e-3"
 HOLD_CYCLES = 20            # reference cycles that lock and settling must hold
 FINAL_CYCLES = 4            # last reference cycles whose mean is the final phase error
 
@@ -166,7 +177,7 @@ def compose(header, cells, top, logic, vdd, vctrl, stop, step_at, step_s=PHASE_S
         "xload clk_out 0 cap_cmim w=11.5u l=11.5u m=1",
         "",
         f".ic v(xpll.vctrl)={vctrl:g} v(xpll.xfilter.c1)={vctrl:g} v(xpll.vbp)={vctrl:g}",
-        ".options method=trap",
+        f".options {TRAN_OPTIONS}",
         ".control",
         "set num_threads=1",
         "save " + saved,
@@ -179,15 +190,13 @@ def compose(header, cells, top, logic, vdd, vctrl, stop, step_at, step_s=PHASE_S
     ])
 
 
-def run(deck, folder, minutes):
+def run(deck, folder):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log_path = folder / (Path(deck).stem + ".log")
     with open(log_path, "w") as log:
-        try:
-            done = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                  timeout=minutes * 60, env=fit.KIT_ENVIRONMENT)
-        except subprocess.TimeoutExpired:
-            raise LoopError(f"ngspice ran over {minutes} minutes on {Path(deck).name}") from None
+        # no time-out of its own: the transient ends at its stop time, and signoff's bench limit catches a hang
+        done = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              env=fit.KIT_ENVIRONMENT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if done.returncode != 0:
         raise LoopError(f"ngspice exited with {done.returncode}; see {log_path}")
@@ -217,13 +226,15 @@ def trajectory(data, vdd, step_at):
     errors, _ = phase_errors(reference, divided)
     return errors[divided > step_at]
 
-def enable_kick(divided, errors, enable_rise, before=5, after=10):
-    """Largest move of the phase error over the cycles after en_out rises, from its mean over the cycles before."""
+def enable_kick(divided, errors, enable_rise, before=8, after=10):
+    """Largest move of the phase error over the cycles after en_out rises, from the straight line through the
+    cycles before, so that a loop still settling when en_out rises does not count its own drift as the kick."""
     ahead = np.nonzero(divided < enable_rise)[0][-before:]
     behind = np.nonzero(divided > enable_rise)[0][:after]
     if ahead.size < before or behind.size < after:
         raise MeasureError("too few divided edges around the output enable")
-    return float(np.max(np.abs(errors[behind] - np.mean(errors[ahead]))))
+    slope, offset = np.polyfit(divided[ahead], errors[ahead], 1)
+    return float(np.max(np.abs(errors[behind] - (slope * divided[behind] + offset))))
 
 
 def rise_time(time, level, vdd):
@@ -292,17 +303,22 @@ def tuning_expression(params, band):
 
 
 def ring_core(params):
-    """Subcircuit vco_core: f = f_band(vctrl) - kq(f) / R_b * (vbp - vctrl), as in the model's ring."""
+    """Subcircuit vco_core: f = f_band(vctrl) - kq(f, sign x) / R_b * x with x = vbp - vctrl, as in the model's
+    ring, with one gain for charge into vbp and one for charge out of it."""
     r_bias = params["vbp_tau_s"] / params["c2"]
     f_low, f_high = params["kq_low_hz"] / 1e9, params["kq_high_hz"] / 1e9
-    kq_low, kq_high = params["kq_low_cycles_per_c"], params["kq_high_cycles_per_c"]
     tune = " :\n+ ".join(f"v(code) < {band + 0.5} ? {tuning_expression(params, band)}" for band in range(7))
+
+    def gain(low, high):
+        return (f"max(0, {low:.6g} + ({high:.6g} - {low:.6g}) * (v(tune) - {f_low:.6g}) / ({f_high:.6g} - {f_low:.6g}))"
+                f" / {r_bias:.6g} * 1e-9")
+
     return "\n".join([
         ".subckt vco_core vss vctrl vbp b2 b1 b0 en outp outn",
         "bcode code vss v = (v(b2) > 0.6 ? 4 : 0) + (v(b1) > 0.6 ? 2 : 0) + (v(b0) > 0.6 ? 1 : 0)",
         f"btune tune vss v = {tune} :\n+ {tuning_expression(params, 7)}",
-        f"bgain gain vss v = max(0, {kq_low:.6g} + ({kq_high:.6g} - {kq_low:.6g}) * (v(tune) - {f_low:.6g}) / "
-        f"({f_high:.6g} - {f_low:.6g})) / {r_bias:.6g} * 1e-9",
+        f"bgain gain vss v = v(vbp) >= v(vctrl) ? {gain(params['kq_low_cycles_per_c'], params['kq_high_cycles_per_c'])} :\n"
+        f"+ {gain(params['kq_low_out_cycles_per_c'], params['kq_high_out_cycles_per_c'])}",
         "bfreq freq vss v = max(0.05, v(tune) - v(gain) * (v(vbp) - v(vctrl)))",
         "boutp outp vss v = v(en) > 0.6 ? v(freq) : 0",
         "boutn outn vss v = 0",
@@ -430,14 +446,14 @@ class Bench:
         path = self.folder / f"{name}.sp"
         path.write_text(compose(self.header, cells, self.top, logic, self.vdd, vctrl, stop, self.step_at, step_s,
                                 f"{name}.dat", saved, max_step))
-        run(path, self.folder, self.arguments.minutes)
+        run(path, self.folder)
         return np.loadtxt(self.folder / f"{name}.dat")
 
     def fit(self):
         corner = fit.corner_from_environment()
         if corner is None:
             raise LoopError("no corner in the environment for the model's fits")
-        results, _ = fit.fit_corner(corner, self.folder / "fit")
+        results, self.fit_cpu_s = fit.fit_corner(corner, self.folder / "fit")
         params = self.folder / f"{corner.name}.txt"
         fit.write_params(results[corner.temp], params, f"allstow.fit at the {corner.name} corner, loop bench")
         return params
@@ -455,7 +471,7 @@ class Bench:
         corner = fit.corner_from_environment()
         cells = fit.cells_netlist(folder)
         fit.learn_ports(cells)
-        runner = fit.Runner(folder, corner, cells, self.arguments.minutes)
+        runner = fit.Runner(folder, corner, cells)
         return read_lock_point(runner.run("lock_point", lock_point_body(self.band, self.vctrl), strict=False))
 
     def ten(self, fixture_vctrl, slope):
@@ -520,10 +536,15 @@ def two_runs(bench):
 
 
 def whole_loop(bench):
-    data = bench.deck("loop", bench.cells, bench.vctrl, bench.arguments.stop, PHASE_STEP_S)
+    """The transistor loop, and beside it on a second process the block fits that the model's step needs."""
+    with ThreadPoolExecutor(2) as pool:
+        fit_job = pool.submit(bench.fit) if bench.arguments.compare else None
+        data = bench.deck("loop", bench.cells, bench.vctrl, bench.arguments.stop, PHASE_STEP_S)
+        params = fit_job.result() if fit_job else None
     figures = judge(data, bench.vdd, bench.step_at)
-    if bench.arguments.compare:
-        figures.update(compare(bench.folder, data, bench.vdd, bench.step_at, bench.band, bench.vctrl))
+    if params is not None:
+        figures.update(compare(bench.folder, data, bench.vdd, bench.step_at, bench.band, params))
+        figures["fit_cpu_s"] = bench.fit_cpu_s
     return figures
 
 
@@ -535,8 +556,7 @@ def main(argv=None):
     parser.add_argument("--band", type=int, help="override band (default: the corner's preset)")
     parser.add_argument("--vctrl", type=float, help="preset control voltage (default: the corner's preset)")
     parser.add_argument("--stop", type=float, default=1.3e-6, help="length of the settling or whole run")
-    parser.add_argument("--reset-edge", type=int, default=1, help="reference edge after which reset is released")
-    parser.add_argument("--minutes", type=float, default=100)
+    parser.add_argument("--reset-edge", type=int, default=RESET_EDGE, help="reference edge after which reset is released")
     parser.add_argument("--compare", action="store_true", help="whole loop: fit the blocks and compare the model")
     arguments = parser.parse_args(argv)
 
@@ -582,21 +602,14 @@ def lock_point(params, band, target_hz, low=0.25, high=0.75):
     return (low + high) / 2
 
 
-def compare(folder, data, vdd, step_at, band, vctrl):
-    """Fit the blocks at this corner, run the model's phase step from the same start and first error, compare."""
-    corner = fit.corner_from_environment()
-    if corner is None:
-        raise LoopError("no corner in the environment for the model's fits")
-    results, fit_cpu = fit.fit_corner(corner, folder / "fit")
-    params = folder / f"{corner.name}.txt"
-    fit.write_params(results[corner.temp], params, f"allstow.fit at the {corner.name} corner, loop bench")
+def compare(folder, data, vdd, step_at, band, params):
+    """Run the model, fitted at this corner, through a phase step from the same start and first error, and compare."""
     transistor = trajectory(data, vdd, step_at)
     # each starts at its own lock point, so that neither sees a frequency step
     model_vctrl = lock_point(read_params(params), band, RATIO * REFERENCE_HZ)
     model = phase_step(params, band, RATIO - 4, model_vctrl, 0.0, transistor.size, folder=folder / "model",
                        initial_error_s=float(transistor[0]))
-    return {"model_error_pct": model_error(transistor, model), "model_final_error_ps": float(model[-1]) * 1e12,
-            "fit_cpu_s": fit_cpu}
+    return {"model_error_pct": model_error(transistor, model), "model_final_error_ps": float(model[-1]) * 1e12}
 
 
 if __name__ == "__main__":

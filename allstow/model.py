@@ -114,7 +114,7 @@ def parse_run(text):
 def run_bench(vvp, plusargs, folder, name):
     log = folder / f"{name}.log"
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["vvp", "-n", str(vvp), *plusargs], capture_output=True, text=True, cwd=ROOT, timeout=600)
+    done = subprocess.run(["vvp", "-n", str(vvp), *plusargs], capture_output=True, text=True, cwd=ROOT)
     ended = resource.getrusage(resource.RUSAGE_CHILDREN)
     log.write_text(done.stdout + done.stderr)
     cpu = (ended.ru_utime - started.ru_utime) + (ended.ru_stime - started.ru_stime)
@@ -175,8 +175,10 @@ def analytic(params, band, ratio, vctrl):
     """zeta and f_-3dB of the continuous-time loop with the fitted gains."""
     rbias = params["vbp_tau_s"] / params["c2"]
     f_ring = tuning(params, band, vctrl)
-    kq = params["kq_low_cycles_per_c"] + (params["kq_high_cycles_per_c"] - params["kq_low_cycles_per_c"]) * (
-        f_ring - params["kq_low_hz"]) / (params["kq_high_hz"] - params["kq_low_hz"])
+    # the mean of the gains for charge into and out of vbp
+    low = (params["kq_low_cycles_per_c"] + params["kq_low_out_cycles_per_c"]) / 2
+    high = (params["kq_high_cycles_per_c"] + params["kq_high_out_cycles_per_c"]) / 2
+    kq = low + (high - low) * (f_ring - params["kq_low_hz"]) / (params["kq_high_hz"] - params["kq_low_hz"])
     kbias = max(kq, 0.0) / rbias
     figures = sizing.report(params[f"i_integral_n{ratio}"], params[f"i_proportional_n{ratio}"],
                             abs(kvco(params, band, vctrl)), kbias, rbias, params["c1"], params["c2"], ratio)
@@ -244,7 +246,7 @@ def main(argv=None):
             results, fit_cpu = fit.fit_corner(corner, folder / "fit", temps)
             params_path = folder / f"{corner.name}.txt"
             fit.write_params(results[corner.temp], params_path,
-                             f"allstow.fit at the {corner.name} corner (make blocks CORNER={corner.name})")
+                             f"allstow.fit at the {corner.name} corner (model bench)")
             for temp, values in results.items():
                 path = folder / f"{corner.name}_{temp:g}C.txt"
                 fit.write_params(values, path, f"allstow.fit at the {corner.name} corner's process and supply, {temp:g} C")

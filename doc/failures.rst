@@ -232,3 +232,18 @@ Duty bench measured the ring before it had started
 --------------------------------------------------
 
 With the ring's outputs left to the operating point and the vbp drive enlarged, the ring starts from noise and took longer to reach full swing, so in the CI run of 8aefe84 three of 36 mismatch samples (typical 1, slow 1 and 6) had no 14th ring crossing within the 20 ns search run and gave no duty figure. The search runs are now 30 ns and measure from the 12th crossing, and the duty run is 70 ns and measures from 22 ns. Own runs of the bench then gave 49.06 to 50.01 % at typical, 48.99 to 50.11 % at slow and 49.18 to 50.04 % at fast, every sample measured.
+
+vbp still settling at the loop bench's release
+----------------------------------------------
+
+The loop bench starts the ring from its operating point with vbp at vctrl, and the ring's start-up lifts vbp on C2 by 0.13 V at slow (0.21 V at fast) within 18 ns; it then decays with the replica's time constant (13 ns at slow). The divider was released at the eighth reference edge, 62 ns in, where vbp was still 10 mV high at slow and falling, which is a charge of about 160 fC still leaving C2, or about 0.2 ring cycles of phase. The first corrections at slow were therefore about 200 ps smaller than the model's, which starts from equilibrium as the product does after its bias wait. The bench now releases reset after the seventh edge, so the divider is released at 107 ns with vbp within 1 mV of equilibrium at every corner, and the run is 1.1 µs long.
+
+The proportional path answers the two signs differently (model agreement, third attempt)
+----------------------------------------------------------------------------------------
+
+After the start was mended, the model still corrected a 1.8 ns step at fast about half as fast as the transistors (first cycle 300 ps against 667 ps; model_error 32 %). The fit measured the ring's phase per charge with a dn pulse only, which raises vbp. An own run of the fit's deck at fast, band 4, 800 MHz, with 1.83 ns pulses each way gave 0.69 cycles for an up pulse (vbp falls, the ring speeds up) against 0.16 cycles for a dn pulse, and 0.50 of the 0.69 cycles within the first 7.5 ns, as in the loop. The symmetric loads bend: at typical and fast the ring answers a fall of vbp more strongly, at slow a rise. The fit now runs a pulse each way at each of its two bands and the model takes one gain for each sign of vbp - vctrl (a quadratic in vbp - vctrl was tried first: with it one drift relock at slow took 13.35 µs in an own model bench run, and a quadratic carried beyond the measured charges can reverse the proportional path, so it was dropped). The two bands bracket 800 MHz at every corner: band 0 takes band 1's place at slow, where band 1 ran at 0.61 GHz.
+
+Fits timed out on a loaded machine
+----------------------------------
+
+With the fits' block decks running side by side and three loop and three model benches started together (a load of 16 on 8 cores), the tuning sweeps ran over the fit runner's 10-minute time-out and the model and loop benches failed at all three corners, though nothing was wrong with the circuit. The fits, the loop deck and the model's Icarus runs no longer carry time-outs of their own: each transient ends at its stop time, and a hung run is caught by the bench's time limit in signoff.

@@ -24,12 +24,17 @@ module allstow_model_ring (
   real f_floor_hz = 50e6;
 
   // PROPORTIONAL PATH
-  // Ring phase per charge into vbp, measured at two ring frequencies and
-  // interpolated linearly in frequency between and beyond them.
+  // Ring phase per charge into vbp (x = vbp - vctrl > 0, the ring slows) and
+  // per charge out of it (x < 0), measured at two ring frequencies and
+  // interpolated linearly in frequency between and beyond them. The ring
+  // answers the two signs differently, so each sign of x has its own gain:
+  //   f = f_band(vctrl) - kq(f, sign x) / R_b * x
   real kq_low_hz = 500e6;
-  real kq_low = 1.9e12;           // cycles/C
+  real kq_low = 1.9e12;           // cycles/C, charge in
+  real kq_low_out = 1.9e12;       // cycles/C, charge out
   real kq_high_hz = 900e6;
   real kq_high = 1.9e12;
+  real kq_high_out = 1.9e12;
   real vbp_tau_s = 7.7e-9;        // R_b C2
   real c2_f = 16e-12;
 
@@ -62,8 +67,9 @@ module allstow_model_ring (
     kvco = (tuning(code, volts + 1e-3) - tuning(code, volts - 1e-3)) / 2e-3;
   endfunction
 
-  function automatic real kq(input real f_ring);
-    kq = kq_low + (kq_high - kq_low) * (f_ring - kq_low_hz) / (kq_high_hz - kq_low_hz);
+  function automatic real kq(input real f_ring, input real x_now);
+    if (x_now >= 0.0) kq = kq_low + (kq_high - kq_low) * (f_ring - kq_low_hz) / (kq_high_hz - kq_low_hz);
+    else kq = kq_low_out + (kq_high_out - kq_low_out) * (f_ring - kq_low_hz) / (kq_high_hz - kq_low_hz);
     if (kq < 0.0) kq = 0.0;
   endfunction
 
@@ -74,26 +80,35 @@ module allstow_model_ring (
   function automatic real frequency_now();
     real volts;
     volts = v_start + v_slope * (updated - v_time);
-    frequency_now = tuning(band, volts) - kq(tuning(band, volts)) / r_bias() * x;
+    frequency_now = tuning(band, volts) - kq(tuning(band, volts), x) / r_bias() * x;
     if (frequency_now < f_floor_hz) frequency_now = f_floor_hz;
   endfunction
 
   // PHASE INTEGRATION
   // vctrl moves linearly and vbp relaxes to vctrl plus I R_b between events,
-  // so the phase gained over a step is integrated in closed form.
+  // x(t) = s + d exp(-t / tau), so the phase gained over a step is integrated
+  // in closed form, split where x changes sign (at most once).
+  function automatic real x_area(input real s, input real d, input real t1, input real t2);
+    x_area = s * (t2 - t1) + d * vbp_tau_s * ($exp(-t1 / vbp_tau_s) - $exp(-t2 / vbp_tau_s));
+  endfunction
+
   task automatic advance;
-    real now, dt, volts, settled, decay, x_integral, gain;
+    real now, dt, volts, f_now, settled, decay, turn, proportional;
     now = $realtime * 1e-9;
     dt = now - updated;
     if (dt > 0.0) begin
       volts = v_start + v_slope * (updated - v_time);
-      gain = kq(tuning(band, volts)) / r_bias();
+      f_now = tuning(band, volts);
       settled = i_used * r_bias();
       decay = $exp(-dt / vbp_tau_s);
-      x_integral = settled * dt + (x - settled) * vbp_tau_s * (1.0 - decay);
+      // x crosses zero at exp(-t / tau) = -s / d, where that lies inside the step
+      turn = dt;
+      if (x != settled && -settled / (x - settled) > decay && -settled / (x - settled) < 1.0)
+        turn = -vbp_tau_s * $ln(-settled / (x - settled));
+      proportional = kq(f_now, x) / r_bias() * x_area(settled, x - settled, 0.0, turn) +
+          kq(f_now, settled) / r_bias() * x_area(settled, x - settled, turn, dt);
       if (en && biased)
-        phase = phase + tuning(band, volts) * dt + kvco(band, volts) * v_slope * dt * dt / 2 -
-            gain * x_integral;
+        phase = phase + f_now * dt + kvco(band, volts) * v_slope * dt * dt / 2 - proportional;
       x = settled + (x - settled) * decay;
       updated = now;
     end

@@ -194,7 +194,7 @@ def test_ten_cycles_gives_ten_errors_after_the_step():
 def test_settling_cells_replace_the_ring_core_only():
     from allstow.loop import LoopError, settling_cells
     params = {"vbp_tau_s": 8e-9, "c2": 16e-12, "kq_low_hz": 4.4e8, "kq_high_hz": 9.1e8, "kq_low_cycles_per_c": 2.7e11,
-              "kq_high_cycles_per_c": 5.9e11, "tune_v0": 0.43, "tune_v1": 0.58}
+              "kq_high_cycles_per_c": 5.9e11, "kq_low_out_cycles_per_c": 3.5e11, "kq_high_out_cycles_per_c": 7.5e11, "tune_v0": 0.43, "tune_v1": 0.58}
     params.update({f"tune_f{band}_{point}": (2.0 - 0.2 * band - 0.5 * point) * 1e9 for band in range(8) for point in (0, 1)})
     cells = "\n".join([".subckt vco vdd vss vctrl vbp vbn band[2] band[1] band[0] en outp outn", "XMLV vbp vbp vdd vdd m",
                        "xstage1 vdd vss vbp vbn en outn outp n8 n9 vco_stage", "xband1p n8 band[2] band[1] band[0] vss vco_band",

@@ -20,31 +20,32 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 ## Results
 
-"Schematic" means the xschem netlists with the kit's junction areas and estimated wire loads; nothing has been extracted yet. "Model" means the real-number SystemVerilog model fitted to block simulations of the schematic at that corner. Every figure below comes from `signoff run signoff/allstow.toml` in a clean-clone run of `.ci/run` with an empty HOME at commit 8aefe84 (2026-12-22, 65 minutes wall, 225 CPU-minutes, signoff's spec check 2956 s); the runs are deterministic, with fixed mismatch seeds. That run ended SIGNOFF FAIL because the duty bench gave no value for three of 36 mismatch samples; the duty figures below are from own `signoff sim` runs of the mended bench at the commit that follows it.
+"Schematic" means the xschem netlists with the kit's junction areas and estimated wire loads; nothing has been extracted yet. "Model" means the real-number SystemVerilog model fitted to block simulations of the schematic at that corner. The loop, model and duty figures below come from own `signoff sim` runs of this version (2026-12-22: the loop bench at each corner, the model bench at each corner, the duty bench at slow); the other block figures from the clean-clone CI run of 8aefe84, whose blocks this version does not change. The closing CI run of this version is recorded in the closing note. The runs are deterministic, with fixed mismatch seeds.
 
 | figure | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
 | lock on transistors at 800 MHz | locked | locked | locked | locked (lock_typical, lock_corners) | loop bench, schematic |
-| settled after the phase step / lock flag (µs) | 0.65 / 0.30 | 0.48 / 0.31 | 0.52 / 0.29 | a 1 ns step settles within 1 µs (plan) | loop bench, schematic |
-| first phase error after the release and step (ps) | 1527 | 1953 | 1822 | at least 1000 | loop bench, schematic |
-| static phase offset (ps) | 29.4 | 40.5 | 2.9 | at most 50 (own row) | loop bench, schematic |
-| move of the phase error over ten cycles after en_out rises (ps) | 12.9 | 18.4 | 19.5 | 20 at slow (plan) | loop bench, schematic |
-| CPU time of the 1.3 µs loop with its fits (s) | 2496 | 2152 | 2692 | 1800 (stretch) | loop bench |
-| largest model error over the phase step (% of the first error) | 8.0 | 23.0 | 32.5 | at most 20 | loop bench, model against schematic |
-| pump current error / up-down match (%), integral, 7.8 µA | 1.6 / 0.6 | 5.0 / 2.2 | 7.3 / 1.2 | 10 / 5 (own) | pump bench, schematic |
-| pump current error / up-down match (%), proportional, 240 µA | 0.5 / 0.6 | 5.1 / 0.4 | 5.7 / 1.0 | 10 / 5 (own) | pump bench, schematic |
-| C1 (60 pF) droop over 100 µs of hold (mV) | 0.03 | 1.15 | 0.06 (1.78 at 105 °C, 1.14 V) | 10 (own) | hold bench, schematic |
-| output duty at 800 MHz, 12 mismatch samples (%) | 49.06 to 50.01 | 48.99 to 50.11 | 49.18 to 50.04 | 47 to 53 | duty bench, schematic (own runs) |
-| output buffer duty, no mismatch (%) | 49.86 | 50.53 | 49.66 | 48 to 52 (own) | outbuf bench, schematic |
-| output buffer standby current (µA) | 0.004 | 0.012 | 0.004 | at most 1 (own) | outbuf bench, schematic |
+| settled after the phase step / lock flag (µs) | 0.54 / 0.29 | 0.67 / 0.30 | 0.48 / 0.29 | a 1 ns step settles within 1 µs (plan) | loop bench, schematic |
+| first phase error after the release and step (ps) | 1271 | 1300 | 1635 | at least 1000 | loop bench, schematic |
+| static phase offset (ps) | 34.3 | 31.9 | 5.0 | at most 50 (own row) | loop bench, schematic |
+| move of the phase error over ten cycles after en_out rises, from the trend before (ps) | 10.4 | 1.3 | 14.3 | 20 at slow (plan) | loop bench, schematic |
+| CPU time of the 1.1 µs loop with its fits (s) | 1925 | 1776 | 2171 | 1800 (stretch) | loop bench, run with five other benches on 8 cores |
+| largest model error over the phase step (% of the first error) | 13.3 | 29.1 | 5.9 | at most 20 | loop bench, model against schematic |
+| pump current error / up-down match (%), integral, 7.8 µA | 1.6 / 0.6 | 5.0 / 2.2 | 7.3 / 1.2 | 10 / 5 (own) | pump bench, schematic (CI of 8aefe84) |
+| pump current error / up-down match (%), proportional, 240 µA | 0.5 / 0.6 | 5.1 / 0.4 | 5.7 / 1.0 | 10 / 5 (own) | pump bench, schematic (CI of 8aefe84) |
+| C1 (60 pF) droop over 100 µs of hold (mV) | 0.03 | 1.15 | 0.06 (1.78 at 105 °C, 1.14 V) | 10 (own) | hold bench, schematic (CI of 8aefe84) |
+| output duty at 800 MHz, 12 mismatch samples (%) | 49.06 to 50.01 | 48.99 to 50.11 | 49.18 to 50.04 | 47 to 53 | duty bench, schematic (slow with the pump mirrors on vbn; typical and fast with a 40 fF stand-in) |
+| output buffer duty, no mismatch (%) | 49.86 | 50.53 | 49.66 | 48 to 52 (own) | outbuf bench, schematic (CI of 8aefe84) |
+| output buffer standby current (µA) | 0.004 | 0.012 | 0.004 | at most 1 (own) | outbuf bench, schematic (CI of 8aefe84) |
 | logic bench failures / cases / unknown outputs after reset | 0 / 59 / 0 | | | 0 / at least 8 / 0 | logic bench, model around the RTL |
 
-| figure, N = 4 / 5 / 6 | typical | slow | fast | limit | run, source |
+| figure, N = 4 / 5 / 6 (range over the three) | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
-| closed-loop bandwidth (MHz) | 6.73 / 6.82 / 7.00 | 8.38 / 8.82 / 8.81 | 6.31 / 6.39 / 6.39 | 4 to 10 | model bench, model |
-| peaking (dB) | 0.78 / 0.77 / 0.84 | 0.46 / 0.42 / 0.44 | 1.28 / 1.26 / 1.20 | at most 1.5 | model bench, model |
-| cold start with band search to lock (µs) | 7.32 / 7.30 / 8.03 | 8.39 / 10.05 / 10.59 | 7.68 / 7.52 / 7.65 | at most 15 | model bench, model around the RTL |
-| relock after 100 µs of standby (µs) | 0.53 / 0.52 / 0.52 | 0.52 / 0.52 / 0.51 | 0.53 / 0.53 / 0.53 | at most 1.5 (stretch 0.75) | model bench, model around the RTL |
+| closed-loop bandwidth (MHz) | 6.99 to 7.26 | 7.10 to 7.29 | 6.77 to 7.00 | 4 to 10 | model bench, model |
+| peaking (dB) | 0.57 to 0.62 | 0.51 to 0.54 | 0.65 to 0.69 | at most 1.5 | model bench, model |
+| cold start with band search to lock (µs) | 7.30 to 8.03 | 8.28 to 10.40 | 7.54 to 7.80 | at most 15 | model bench, model around the RTL |
+| relock after 100 µs of standby (µs) | 0.52 | 0.51 to 0.52 | 0.52 | at most 1.5 (stretch 0.75) | model bench, model around the RTL |
+| relock after a temperature drift, −40 °C to 105 °C and back (µs) | 1.29 to 1.44 | 1.52 to 1.88 | 1.01 to 1.12 | at most 2 (own) | model bench, model around the RTL |
 
 | ring figure | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
@@ -54,7 +55,7 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 ![bands](doc/img/tuning.png) ![lock](doc/img/lock.png)
 
-The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from a CI run; the committed ones are still from the previous version's CI run. The rows of the specification that are not met or not built yet are listed with their reasons and best figures in signoff/pending, which CI prints: the model's agreement with the transistor loop at slow and fast, the temperature-drift relock, and everything of the next stages (jitter budget, spur, power, standby, the logic's flow, the layout, the datasheet).
+The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from a CI run; the committed ones are still from the previous version's CI run. The rows of the specification that are not met or not built yet are listed with their reasons and best figures in signoff/pending, which CI prints: the model's agreement with the transistor loop at slow, and everything of the next stages (jitter budget, spur, power, standby, the logic's flow, the layout, the datasheet).
 
 ## Set-up and use
 
@@ -71,13 +72,14 @@ make test                    # logic testbench around the model, reset test, mea
 |---|---|
 | `make netlists` | xschem netlists of every schematic into build/netlist |
 | `make cosim` | the logic as d_cosim objects for ngspice (Verilator): the product, and the bench start of the transistor loop |
-| `make loop CORNER=typical` | the closed loop on transistors at 800 MHz for 1.3 µs, then the block fits and the model's phase step from the same start (also slow, fast); about 50 minutes of CPU a corner |
+| `make loop CORNER=typical` | the closed loop on transistors at 800 MHz for 1.1 µs with the block fits beside it, then the model's phase step from the same start (also slow, fast); about 30 minutes of CPU a corner |
 | `make ring CORNER=...` | the ring bench: eight bands at both ends of the control window |
-| `make blocks CORNER=...` | the ring, duty, pump, hold, divider, PFD and output buffer benches, then the block fits, which rewrite model/params/CORNER.txt |
+| `make blocks CORNER=...` | the ring, duty, pump, hold, divider, PFD and output buffer benches, then `make params` |
+| `make params CORNER=...` | the block fits alone, which rewrite model/params/CORNER.txt |
 | `make model CORNER=...` | the real-number model around the logic from model/params/CORNER.txt, with its assertions: cold start for N = 4, 5, 6, phase and frequency steps, standby and wake |
 | `make test` | logic testbench and reset test in Icarus, measurement tests |
 
-Runs land in build/sim/BENCH-CORNER. The targets `budget`, `ring-layout` and `datasheet` are not built yet and say so. The files model/params/*.txt are generated by `make blocks` and committed so that the logic bench and `make model` run without transistors; the model bench in CI fits its own at each corner.
+Runs land in build/sim/BENCH-CORNER. The targets `budget`, `ring-layout` and `datasheet` are not built yet and say so. The files model/params/*.txt are generated by `make params` and committed so that the logic bench and `make model` run without transistors; the model bench in CI fits its own at each corner.
 
 ## Layout of the project
 
