@@ -20,7 +20,7 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 ## Results
 
-"Schematic" means the xschem netlists with the kit's junction areas and estimated wire loads; nothing has been extracted yet. "Model" means the real-number SystemVerilog model fitted to block simulations of the schematic at that corner. The loop, model and duty figures below come from own `signoff sim` runs of this version (2026-12-22: the loop bench at each corner, the model bench at each corner, the duty bench at slow); the other block figures from the clean-clone CI run of 8aefe84, whose blocks this version does not change. The closing CI run of this version is recorded in the closing note. The runs are deterministic, with fixed mismatch seeds.
+"Schematic" means the xschem netlists with the kit's junction areas and estimated wire loads; nothing has been extracted yet. "Model" means the real-number SystemVerilog model fitted to block simulations of the schematic at that corner. The loop, model, ring, duty and logic figures below come from `signoff run signoff/allstow.toml` in a clean-clone run of `.ci/run` with an empty HOME at commit 13280b6 (2026-12-22: SIGNOFF OPEN, 47 minutes wall and 247 CPU-minutes for all of .ci/run, signoff's spec check 2139 s and faults 619 s); the pump, hold and outbuf figures are from the CI run of 8aefe84, whose blocks this version does not change, and were read there. The runs are deterministic, with fixed mismatch seeds.
 
 | figure | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
@@ -29,12 +29,12 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 | first phase error after the release and step (ps) | 1271 | 1300 | 1635 | at least 1000 | loop bench, schematic |
 | static phase offset (ps) | 34.3 | 31.9 | 5.0 | at most 50 (own row) | loop bench, schematic |
 | move of the phase error over ten cycles after en_out rises, from the trend before (ps) | 10.4 | 1.3 | 14.3 | 20 at slow (plan) | loop bench, schematic |
-| CPU time of the 1.1 µs loop with its fits (s) | 1925 | 1776 | 2171 | 1800 (stretch) | loop bench, run with five other benches on 8 cores |
+| CPU time of the 1.1 µs loop with its fits (s) | 1733 | 1605 | 1939 | 1800 (stretch) | loop bench, in CI beside the other benches |
 | largest model error over the phase step (% of the first error) | 13.3 | 29.1 | 5.9 | at most 20 | loop bench, model against schematic |
 | pump current error / up-down match (%), integral, 7.8 µA | 1.6 / 0.6 | 5.0 / 2.2 | 7.3 / 1.2 | 10 / 5 (own) | pump bench, schematic (CI of 8aefe84) |
 | pump current error / up-down match (%), proportional, 240 µA | 0.5 / 0.6 | 5.1 / 0.4 | 5.7 / 1.0 | 10 / 5 (own) | pump bench, schematic (CI of 8aefe84) |
 | C1 (60 pF) droop over 100 µs of hold (mV) | 0.03 | 1.15 | 0.06 (1.78 at 105 °C, 1.14 V) | 10 (own) | hold bench, schematic (CI of 8aefe84) |
-| output duty at 800 MHz, 12 mismatch samples (%) | 49.06 to 50.01 | 48.99 to 50.11 | 49.18 to 50.04 | 47 to 53 | duty bench, schematic (slow with the pump mirrors on vbn; typical and fast with a 40 fF stand-in) |
+| output duty at 800 MHz, 12 mismatch samples (%) | 49.06 to 50.01 | 48.99 to 50.11 | 49.18 to 50.04 | 47 to 53 | duty bench, schematic |
 | output buffer duty, no mismatch (%) | 49.86 | 50.53 | 49.66 | 48 to 52 (own) | outbuf bench, schematic (CI of 8aefe84) |
 | output buffer standby current (µA) | 0.004 | 0.012 | 0.004 | at most 1 (own) | outbuf bench, schematic (CI of 8aefe84) |
 | logic bench failures / cases / unknown outputs after reset | 0 / 59 / 0 | | | 0 / at least 8 / 0 | logic bench, model around the RTL |
@@ -51,11 +51,11 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 |---|---|---|---|---|---|
 | highest frequency, band 0 at V_lo (GHz) | 1.803 | 1.264 | 2.686 | at least 0.88 | ring bench, schematic |
 | lowest frequency, band 7 at V_hi (GHz) | 0.193 | 0.123 | 0.346 | at most 0.48 | ring bench, schematic |
-| least band overlap (%) | 46.8 | 40.4 | 49.8 | at least 10 | ring bench, schematic |
+| least band overlap (%) | 46.85 | 40.4 | 49.8 | at least 10 | ring bench, schematic |
 
 ![bands](doc/img/tuning.png) ![lock](doc/img/lock.png)
 
-The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from a CI run; the committed ones are still from the previous version's CI run. The rows of the specification that are not met or not built yet are listed with their reasons and best figures in signoff/pending, which CI prints: the model's agreement with the transistor loop at slow, and everything of the next stages (jitter budget, spur, power, standby, the logic's flow, the layout, the datasheet).
+The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from the CI run of 13280b6. The rows of the specification that are not met or not built yet are listed with their reasons and best figures in signoff/pending, which CI prints: the model's agreement with the transistor loop at slow, and everything of the next stages (jitter budget, spur, power, standby, the logic's flow, the layout, the datasheet).
 
 ## Set-up and use
 
