@@ -558,9 +558,9 @@ def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS):
 def proportional_gains(into, out):
     """The ring's phase lag per charge into vbp and per charge out of it, through a pulse each way.
 
-    The ring answers a fall of vbp more strongly than a rise at typical and fast (at fast a 1.83 ns
-    up pulse moved it 0.69 cycles and a dn pulse 0.16), and less strongly at slow, so the model takes
-    one gain for each sign of vbp - vctrl. Returns the ring frequency, both gains and vbp's decay
+    The two differ and the difference moves with band and corner (at fast, band 4, a 1.83 ns up pulse
+    moved the ring 0.69 cycles and a dn pulse 0.16; at slow, band 1, the rise of vbp gave the larger
+    gain and at band 0 the fall), so the model takes one gain for each sign of vbp - vctrl. Returns the ring frequency, both gains and vbp's decay
     time, the means of both runs where both measure one thing."""
     (f_in, lag_in, q_in, tau_in), (f_out, lag_out, q_out, tau_out) = into, out
     return (f_in + f_out) / 2, lag_in / q_in, lag_out / q_out, (tau_in + tau_out) / 2

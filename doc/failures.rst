@@ -241,7 +241,7 @@ The loop bench starts the ring from its operating point with vbp at vctrl, and t
 The proportional path answers the two signs differently (model agreement, third attempt)
 ----------------------------------------------------------------------------------------
 
-After the start was mended, the model still corrected a 1.8 ns step at fast about half as fast as the transistors (first cycle 300 ps against 667 ps; model_error 32 %). The fit measured the ring's phase per charge with a dn pulse only, which raises vbp. An own run of the fit's deck at fast, band 4, 800 MHz, with 1.83 ns pulses each way gave 0.69 cycles for an up pulse (vbp falls, the ring speeds up) against 0.16 cycles for a dn pulse, and 0.50 of the 0.69 cycles within the first 7.5 ns, as in the loop. The symmetric loads bend: at typical and fast the ring answers a fall of vbp more strongly, at slow a rise. The fit now runs a pulse each way at each of its two bands and the model takes one gain for each sign of vbp - vctrl (a quadratic in vbp - vctrl was tried first: with it one drift relock at slow took 13.35 µs in an own model bench run, and a quadratic carried beyond the measured charges can reverse the proportional path, so it was dropped). The two bands bracket 800 MHz at every corner: band 0 takes band 1's place at slow, where band 1 ran at 0.61 GHz. In the CI run of 13280b6 the model error is 13.3 % at typical, 29.1 % at slow and 5.9 % at fast. At slow the transistor loop's first corrections are still about half the model's and it settles without overshoot, although the fit's own deck at slow, band 0, 815 MHz with 1.3 ns pulses gives 1.15e12 and 1.22e12 cycles/C each way, as the model takes. Two readings were checked against that run's data without a new transistor run and did not explain it: the vctrl glitches of 2.5 to 4 mV at each pump pulse would speed the ring, not slow it, and taking the gain per second of pulse at the measured pump current, instead of per measured charge, gave 15.5, 31.9 and 6.7 % (model only). The row stays unmet at slow.
+After the start was mended, the model still corrected a 1.8 ns step at fast about half as fast as the transistors (first cycle 300 ps against 667 ps; model_error 32 %). The fit measured the ring's phase per charge with a dn pulse only, which raises vbp. An own run of the fit's deck at fast, band 4, 800 MHz, with 1.83 ns pulses each way gave 0.69 cycles for an up pulse (vbp falls, the ring speeds up) against 0.16 cycles for a dn pulse, and 0.50 of the 0.69 cycles within the first 7.5 ns, as in the loop. The symmetric loads bend, and the difference moves with band and corner: at typical and fast the ring answers a fall of vbp more strongly (fast, band 1: 1.24e12 against 0.65e12 cycles/C), at slow in band 1 a rise (0.91e12 against 0.73e12), at slow in band 0 a fall again (1.39e12 against 1.16e12). The fit now runs a pulse each way at each of its two bands and the model takes one gain for each sign of vbp - vctrl (a quadratic in vbp - vctrl was tried first: with it one drift relock at slow took 13.35 µs in an own model bench run, and a quadratic carried beyond the measured charges can reverse the proportional path, so it was dropped). The two bands bracket 800 MHz at every corner: band 0 takes band 1's place at slow, where band 1 ran at 0.61 GHz. In the CI run of 13280b6 the model error is 13.3 % at typical, 29.1 % at slow and 5.9 % at fast. At slow the transistor loop's first corrections are still about half the model's and it settles without overshoot, although the fit's own deck at slow, band 0, 815 MHz with 1.3 ns pulses gives 1.15e12 and 1.22e12 cycles/C each way, as the model takes. Two readings were checked against that run's data without a new transistor run and did not explain it: the vctrl glitches of 2.5 to 4 mV at each pump pulse would speed the ring, not slow it, and taking the gain per second of pulse at the measured pump current, instead of per measured charge, gave 15.5, 31.9 and 6.7 % (model only). The row stays unmet at slow.
 
 Fits timed out on a loaded machine
 ----------------------------------

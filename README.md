@@ -20,7 +20,7 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 ## Results
 
-"Schematic" means the xschem netlists with the kit's junction areas and estimated wire loads; nothing has been extracted yet. "Model" means the real-number SystemVerilog model fitted to block simulations of the schematic at that corner. The loop, model, ring, duty and logic figures below come from `signoff run signoff/allstow.toml` in a clean-clone run of `.ci/run` with an empty HOME at commit 13280b6 (2026-12-22: SIGNOFF OPEN, 47 minutes wall and 247 CPU-minutes for all of .ci/run, signoff's spec check 2139 s and faults 619 s); the pump, hold and outbuf figures are from the CI run of 8aefe84, whose blocks this version does not change, and were read there. The runs are deterministic, with fixed mismatch seeds.
+"Schematic" means the xschem netlists with the kit's junction areas and estimated wire loads; nothing has been extracted yet. "Model" means the real-number SystemVerilog model fitted to block simulations of the schematic at that corner. Every figure below comes from `signoff run signoff/allstow.toml` in a clean-clone run of `.ci/run` with an empty HOME at commit 13280b6 (2026-12-22: SIGNOFF OPEN, 47 minutes wall and 247 CPU-minutes for all of .ci/run, signoff's spec check 2139 s and faults 619 s), read from its spec/values.csv and the benches' logs. The runs are deterministic, with fixed mismatch seeds.
 
 | figure | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
@@ -31,12 +31,12 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 | move of the phase error over ten cycles after en_out rises, from the trend before (ps) | 10.4 | 1.3 | 14.3 | 20 at slow (plan) | loop bench, schematic |
 | CPU time of the 1.1 µs loop with its fits (s) | 1733 | 1605 | 1939 | 1800 (stretch) | loop bench, in CI beside the other benches |
 | largest model error over the phase step (% of the first error) | 13.3 | 29.1 | 5.9 | at most 20 | loop bench, model against schematic |
-| pump current error / up-down match (%), integral, 7.8 µA | 1.6 / 0.6 | 5.0 / 2.2 | 7.3 / 1.2 | 10 / 5 (own) | pump bench, schematic (CI of 8aefe84) |
-| pump current error / up-down match (%), proportional, 240 µA | 0.5 / 0.6 | 5.1 / 0.4 | 5.7 / 1.0 | 10 / 5 (own) | pump bench, schematic (CI of 8aefe84) |
-| C1 (60 pF) droop over 100 µs of hold (mV) | 0.03 | 1.15 | 0.06 (1.78 at 105 °C, 1.14 V) | 10 (own) | hold bench, schematic (CI of 8aefe84) |
+| pump current error / up-down match (%), integral, 7.8 µA | 1.6 / 0.6 | 5.0 / 2.2 | 7.3 / 1.2 | 10 / 5 (own) | pump bench, schematic |
+| pump current error / up-down match (%), proportional, 240 µA | 0.5 / 0.6 | 5.1 / 0.4 | 5.7 / 1.0 | 10 / 5 (own) | pump bench, schematic |
+| C1 (60 pF) droop over 100 µs of hold (mV) | 0.03 | 1.15 | 0.06 (1.78 at 105 °C, 1.14 V) | 10 (own) | hold bench, schematic |
 | output duty at 800 MHz, 12 mismatch samples (%) | 49.06 to 50.01 | 48.99 to 50.11 | 49.18 to 50.04 | 47 to 53 | duty bench, schematic |
-| output buffer duty, no mismatch (%) | 49.86 | 50.53 | 49.66 | 48 to 52 (own) | outbuf bench, schematic (CI of 8aefe84) |
-| output buffer standby current (µA) | 0.004 | 0.012 | 0.004 | at most 1 (own) | outbuf bench, schematic (CI of 8aefe84) |
+| output buffer duty, no mismatch (%) | 49.86 | 50.53 | 49.66 | 48 to 52 (own) | outbuf bench, schematic |
+| output buffer standby current (µA) | 0.004 | 0.012 | 0.004 | at most 1 (own) | outbuf bench, schematic |
 | logic bench failures / cases / unknown outputs after reset | 0 / 59 / 0 | | | 0 / at least 8 / 0 | logic bench, model around the RTL |
 
 | figure, N = 4 / 5 / 6 (range over the three) | typical | slow | fast | limit | run, source |
