@@ -20,7 +20,7 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 ## Results
 
-"Schematic" means the xschem netlists with the kit's junction areas and estimated wire loads; nothing has been extracted yet. "Model" means the real-number SystemVerilog model fitted to block simulations of the schematic at that corner. Every figure below comes from `signoff run signoff/allstow.toml` in a clean-clone run of `.ci/run` with an empty HOME at commit 13280b6 (2026-12-22: SIGNOFF OPEN, 47 minutes wall and 247 CPU-minutes for all of .ci/run, signoff's spec check 2139 s and faults 619 s), read from its spec/values.csv and the benches' logs. The runs are deterministic, with fixed mismatch seeds.
+"Schematic" means the xschem netlists with the kit's junction areas and estimated wire loads; nothing has been extracted yet. "Model" means the real-number SystemVerilog model fitted to block simulations of the schematic at that corner. Every figure below comes from `signoff run signoff/allstow.toml` in a clean-clone run of `.ci/run` with an empty HOME at commit a374812 (2026-12-22: SIGNOFF OPEN, 51 minutes wall and 273 CPU-minutes for all of .ci/run, signoff's spec check 2354 s and faults 612 s), read from its spec/values.csv and the benches' logs. An earlier CI run at 13280b6, whose circuits, benches and model are the same, gave the same figures except the CPU times (47 minutes wall). The runs are deterministic, with fixed mismatch seeds.
 
 | figure | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
@@ -29,7 +29,7 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 | first phase error after the release and step (ps) | 1271 | 1300 | 1635 | at least 1000 | loop bench, schematic |
 | static phase offset (ps) | 34.3 | 31.9 | 5.0 | at most 50 (own row) | loop bench, schematic |
 | move of the phase error over ten cycles after en_out rises, from the trend before (ps) | 10.4 | 1.3 | 14.3 | 20 at slow (plan) | loop bench, schematic |
-| CPU time of the 1.1 µs loop with its fits (s) | 1733 | 1605 | 1939 | 1800 (stretch) | loop bench, in CI beside the other benches |
+| CPU time of the 1.1 µs loop with its fits (s) | 1872 | 1742 | 2093 | 1800 (stretch) | loop bench, in CI beside the other benches |
 | largest model error over the phase step (% of the first error) | 13.3 | 29.1 | 5.9 | at most 20 | loop bench, model against schematic |
 | pump current error / up-down match (%), integral, 7.8 µA | 1.6 / 0.6 | 5.0 / 2.2 | 7.3 / 1.2 | 10 / 5 (own) | pump bench, schematic |
 | pump current error / up-down match (%), proportional, 240 µA | 0.5 / 0.6 | 5.1 / 0.4 | 5.7 / 1.0 | 10 / 5 (own) | pump bench, schematic |
@@ -55,7 +55,7 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 ![bands](doc/img/tuning.png) ![lock](doc/img/lock.png)
 
-The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from the CI run of 13280b6. The rows of the specification that are not met or not built yet are listed with their reasons and best figures in signoff/pending, which CI prints: the model's agreement with the transistor loop at slow, and everything of the next stages (jitter budget, spur, power, standby, the logic's flow, the layout, the datasheet).
+The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from the CI run of 13280b6 (the same waveforms as a374812's). The rows of the specification that are not met or not built yet are listed with their reasons and best figures in signoff/pending, which CI prints: the model's agreement with the transistor loop at slow, and everything of the next stages (jitter budget, spur, power, standby, the logic's flow, the layout, the datasheet).
 
 ## Set-up and use
 
