@@ -10,7 +10,7 @@ SIM = signoff sim $(CONFIG) $(1) --corner $(call corner_name,$(CORNER)) --out bu
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists cosim loop two-runs ring blocks params test logic model budget ring-layout datasheet signoff clean
+.PHONY: all netlists cosim loop ring blocks params test logic model budget ring-layout datasheet signoff clean
 
 all: netlists cosim
 
@@ -28,9 +28,6 @@ include cosim/cosim.mk
 # LOOP AND BENCHES
 loop: netlists cosim
 	$(call SIM,loop)
-
-two-runs: netlists cosim
-	$(call SIM,loop_two)
 
 ring: netlists
 	$(call SIM,ring)

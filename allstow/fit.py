@@ -22,8 +22,9 @@ STANDARD_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdc
 SPICEINIT = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 WINDOW = (0.36, 0.48)
-TUNING_FRACTIONS = [0.32, 0.36, 0.42, 0.48, 0.52]
-DRIFT_FRACTIONS = [0.36, 0.42, 0.48]  # the other temperatures of the drift row, to save time
+# The logic holds vctrl inside the window and presets C1 to its ends or middle, so the model
+# extends the tuning curves beyond the window from their end segments.
+TUNING_FRACTIONS = [0.36, 0.42, 0.48]
 KQ_BAND = 3
 # Bands of the two proportional-gain points, which should bracket the loop's 533 to 800 MHz: band 1
 # runs at 0.91 GHz at 0.42 of vdd at typical and 1.46 GHz at fast, band 4 at 0.44 and 0.75 GHz. At
@@ -31,8 +32,13 @@ KQ_BAND = 3
 KQ_BANDS = {"slow": (0, 4)}
 KQ_BANDS_DEFAULT = (1, 4)
 FIT_WORKERS = 3              # block decks of a fit run side by side, each ngspice on one thread
+FIT_NICENESS = 10
 SETTLE_FRACTION = 0.01
 LATCH_STEP_S = 100e-12        # largest time step of the tuning sweep
+TUNING_PERIODS = 12.5         # length of a tuning run in periods of the expected frequency
+TUNING_FIRST_HZ = 1.1e9       # expected frequency of the first point, below band 0 at every corner and temperature
+TUNING_RATIO = 0.55           # frequency ratio from one point to the next where no band above gives one
+TUNING_RETRY = 2.5
 
 # From the pfd bench's figures (schematic): reset path and lock window
 PFD_FIGURES = {"typical": (0.6e-9, 0.38e-9), "slow": (0.8e-9, 0.53e-9), "fast": (0.4e-9, 0.28e-9)}
@@ -152,8 +158,9 @@ class Runner:
             "",
         ]))
         with open(self.folder / f"{name}.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=log,
-                                  stderr=subprocess.STDOUT, env=KIT_ENVIRONMENT)
+            # Niced, so that the transistor loop beside the fits keeps its core: it is the sign-off's longest run.
+            done = subprocess.run(["nice", "-n", str(FIT_NICENESS), "ngspice", "-b", deck.name], cwd=self.folder,
+                                  stdout=log, stderr=subprocess.STDOUT, env=KIT_ENVIRONMENT)
         text = (self.folder / f"{name}.log").read_text(errors="replace")
         if data and not (self.folder / data).is_file():
             raise FitError(f"{name}: ngspice wrote no {data}")
@@ -236,24 +243,43 @@ def ring_fixture(vctrl, band, pump_enable="0", pump_dn="0", pump_up="0"):
     ])
 
 
-def tuning_body(corner, fractions, bands=8):
+def tuning_body(corner, fractions, bands=range(8)):
     """Every band at every control point, one transient each, printed as tune B K F.
 
-    Bands and points run from fast to slow, so each stop time is set from the frequency
-    measured before it, with some margin. A point where the ring does not run prints 0.
+    Bands and points run from fast to slow. Each run is about TUNING_PERIODS long at the frequency
+    expected from the point before, scaled as it was in the band above, and is run once more,
+    TUNING_RETRY times longer, where the count falls short. A point where the ring does not run prints 0.
     """
+    bands = list(bands)
     lines = [ring_fixture("{vdd*frac}", None), ".param frac=0.42 bit2=0 bit1=0 bit0=0"]
-    control = [".control", "set num_threads=1", "let fband = 2.2e9", "let fcur = 2.2e9"]
-    for band in range(bands):
+    control = [".control", "set num_threads=1", "set fcur = 2.2e9"]
+    for index, band in enumerate(bands):
+        above = bands[index - 1] if index else None
+        if index:
+            control += [f"let fnext = 0.95 * $fband", 'set fcur = "$&fnext"']
         for point, fraction in enumerate(fractions):
+            if above is None:
+                expected = f"$f{band}_{point - 1} * {TUNING_RATIO}" if point else f"{TUNING_FIRST_HZ:g}"
+            elif point:
+                expected = f"$f{band}_{point - 1} * $f{above}_{point} / $f{above}_{point - 1}"
+            elif index >= 2:
+                expected = f"$f{above}_0 * $f{above}_0 / $f{bands[index - 2]}_0"
+            else:
+                expected = f"$f{above}_0 * {TUNING_RATIO}"
+            measure = [
+                "let diff = v(outp) - v(outn)",
+                "let fmeas = 0",
+                "meas tran ta when diff=0 rise=3",
+                "meas tran tb when diff=0 rise=8",
+                "let fmeas = 5 / (tb - ta)",
+            ]
             control += [
                 f"alterparam frac = {fraction}",
                 f"alterparam bit2 = {(band >> 2) & 1}",
                 f"alterparam bit1 = {(band >> 1) & 1}",
                 f"alterparam bit0 = {band & 1}",
                 "reset",
-                "let tstep = 1 / (30 * fcur)",
-                "let tstop = 12 / (0.55 * fcur)",
+                "let tstep = 1 / (30 * $fcur)",
                 # The step follows the ring's period, but the divider's latches flip in a time of their own.
                 # With steps of 0.2 to 0.5 ns on the slowest points (slow, -40 C) Newton fails as they flip
                 # ("Timestep too small"), so the step is capped.
@@ -261,21 +287,26 @@ def tuning_body(corner, fractions, bands=8):
                 f"if tmax > {LATCH_STEP_S:g}",
                 f"let tmax = {LATCH_STEP_S:g}",
                 "end",
+                f"let fexpected = {expected}",
+                f"let tstop = {TUNING_PERIODS:g} / fexpected",
                 "tran $&tstep $&tstop 0 $&tmax",
-                "let diff = v(outp) - v(outn)",
-                "let fmeas = 0",
-                "meas tran ta when diff=0 rise=3",
-                "meas tran tb when diff=0 rise=8",
-                "let fmeas = 5 / (tb - ta)",
+                *measure,
+                "if fmeas = 0",
+                f"let tstop = {TUNING_RETRY:g} * tstop",
+                "tran $&tstep $&tstop 0 $&tmax",
+                *measure,
+                "end",
                 f"echo tune {band} {point} $&fmeas",
                 "if fmeas > 0",
-                "let fcur = fmeas",
+                'set fcur = "$&fmeas"',
+                f'set f{band}_{point} = "$&fmeas"',
+                "else",
+                f'set f{band}_{point} = "$&fexpected"',
                 "end",
             ]
             if point == 0:
-                control.append("let fband = fcur")
+                control.append('set fband = "$fcur"')
             control.append("destroy all")
-        control.append("let fcur = 0.95 * fband")
     control += [".endc"]
     return "\n".join(lines + control)
 
@@ -336,7 +367,8 @@ def read_tuning(text, bands, points, required=None):
     be measured at (printed as 0) is extended linearly from its two neighbours; a point in
     required (indices, default all) must be measured."""
     required = range(points) if required is None else required
-    table = np.full((bands, points), np.nan)
+    codes = list(range(bands)) if isinstance(bands, int) else list(bands)
+    table = np.full((len(codes), points), np.nan)
     for line in text.splitlines():
         words = line.split()
         if len(words) == 4 and words[0] == "tune":
@@ -344,23 +376,25 @@ def read_tuning(text, bands, points, required=None):
                 band, point, value = int(words[1]), int(words[2]), float(words[3])
             except ValueError:
                 raise MeasureError(f"garbled tuning line: {line!r}") from None
-            if not (0 <= band < bands and 0 <= point < points):
+            if band not in codes or not 0 <= point < points:
                 raise MeasureError(f"tuning point outside the table: {line!r}")
-            table[band, point] = value
+            table[codes.index(band), point] = value
     if np.isnan(table).any():
         missing = np.argwhere(np.isnan(table))
-        raise MeasureError(f"{len(missing)} tuning points were not measured, first band {missing[0][0]} point {missing[0][1]}")
+        raise MeasureError(f"{len(missing)} tuning points were not measured, first band {codes[missing[0][0]]} "
+                           f"point {missing[0][1]}")
     if (table < 0).any():
         raise MeasureError("a tuning frequency is negative")
-    for band, point in np.argwhere(table == 0):
+    for row, point in np.argwhere(table == 0):
+        band = codes[row]
         if point in required:
             raise MeasureError(f"the ring did not run in band {band} at control point {point}")
         near = [point + 1, point + 2] if point < 2 else [point - 1, point - 2]
-        if any(k >= points or table[band, k] <= 0 for k in near):
+        if any(k >= points or table[row, k] <= 0 for k in near):
             raise MeasureError(f"band {band}: too few measured points to extend to control point {point}")
-        table[band, point] = 2 * table[band, near[0]] - table[band, near[1]]
-        if table[band, point] <= 0:
-            table[band, point] = 0.5 * table[band, near[0]]
+        table[row, point] = 2 * table[row, near[0]] - table[row, near[1]]
+        if table[row, point] <= 0:
+            table[row, point] = 0.5 * table[row, near[0]]
     return table
 
 
@@ -470,11 +504,12 @@ def settling_time(time, value, start, fraction=SETTLE_FRACTION):
 
 # FITS
 
-def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS):
+def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS, bands=range(8)):
     """The model's parameters at the corner's temperature and at each of temps, and the CPU seconds of the fits.
 
-    The block decks are independent, so up to workers of them run side by side, each ngspice on one
-    thread. The CPU time is that of every child reaped during the fits.
+    Only the tuning curves of bands are measured, and only theirs are written. The block decks are
+    independent, so up to workers of them run side by side, each ngspice on one thread. The CPU time
+    is that of every child reaped during the fits.
     """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     folder.mkdir(parents=True, exist_ok=True)
@@ -500,20 +535,18 @@ def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS):
         return ring_hz, lag, charge, tau
 
     def bias():
-        runner.run("bias", bias_body(enable_at, 250e-9), data="bias.dat")
+        runner.run("bias", bias_body(enable_at, 150e-9), data="bias.dat")
         data = np.loadtxt(folder / "bias.dat")
         return settling_time(data[:, 0], data[:, 1], enable_at)
 
     def tuning(temp):
-        fractions = TUNING_FRACTIONS if temp == corner.temp else DRIFT_FRACTIONS
+        fractions = TUNING_FRACTIONS
         # ngspice reports the points where the ring does not run as errors; read_tuning judges them
-        text = runner.run(f"tuning_{temp:g}", tuning_body(corner, fractions), temp=temp, strict=False)
+        text = runner.run(f"tuning_{temp:g}", tuning_body(corner, fractions, bands), temp=temp, strict=False)
         # At the drift temperatures, the far corners of process, supply and temperature, a slow band can stop
         # near V_hi; such a point is extended from its neighbours, so the drift row sees a tuning curve there.
-        required = [k for k, fraction in enumerate(fractions) if WINDOW[0] <= fraction <= WINDOW[1]]
-        if temp != corner.temp:
-            required = []
-        return fractions, read_tuning(text, 8, len(fractions), required)
+        required = range(len(fractions)) if temp == corner.temp else []
+        return fractions, read_tuning(text, bands, len(fractions), required)
 
     all_temps = [corner.temp, *temps]
     with ThreadPoolExecutor(workers) as pool:
@@ -549,8 +582,8 @@ def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS):
         result[temp] = dict(params, temp=temp)
         for point, fraction in enumerate(fractions):
             result[temp][f"tune_v{point}"] = fraction * corner.vdd
-            for band in range(8):
-                result[temp][f"tune_f{band}_{point}"] = float(table[band, point])
+            for row, band in enumerate(bands):
+                result[temp][f"tune_f{band}_{point}"] = float(table[row, point])
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     return result, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 

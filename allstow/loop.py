@@ -1,4 +1,4 @@
-"""The closed loop at 800 MHz: the settling run and the ten transistor cycles, or the whole transistor loop."""
+"""The whole closed loop at 800 MHz on transistors, and the model's phase step from the same start."""
 
 import argparse
 import os
@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from allstow.deck import DeckError, subcircuits, top_netlist, without
+from allstow.deck import DeckError, subcircuits, top_netlist
 from allstow import fit
 from allstow.fit import FitError
 from allstow.measure import MeasureError, crossings, phase_errors, settle_time
@@ -24,8 +24,6 @@ STANDARD_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdc
 REFERENCE_HZ = 133.33e6
 RATIO = 6
 PHASE_STEP_S = -0.6e-9      # reference phase step after the divider's release, early, added to its latency
-TEN_ERROR_S = 200e-12       # phase error of the ten transistor cycles, either way
-TEN_CYCLES = 10
 # The ring runs from the deck's start, and its start-up lifts vbp on C2 by 0.13 to 0.21 V, which
 # then decays with the replica's time constant (13 ns at slow). Released at the eighth edge, the
 # divider met vbp still 10 mV high at slow, which slowed the first corrections by about 200 ps
@@ -36,7 +34,7 @@ RESET_EDGE = 7
 # Band and vctrl that hold 800 MHz at each corner, from the locked end of the loop bench (schematic)
 PRESETS = {"typical": (1, 0.5266), "slow": (0, 0.5102), "fast": (4, 0.5117)}
 SETTLED_S = 20e-12          # distance from the final phase error, for settled
-LOCK_WINDOW_S = 0.265e-9    # narrowest lock window of the pfd bench over the corners (fast)
+LOCK_WINDOW_S = 0.284e-9    # narrowest lock window of the pfd bench over the corners (fast)
 # Transient options of the loop decks. KLU solves the same equations about 15 % faster than the
 # sparse solver; reltol of 2e-3 takes about 20 % fewer time points (150 ns of the whole loop at
 # typical: 211 s default, 179 s with KLU, 172 s with reltol 2e-3). The loop bench's figures with
@@ -80,13 +78,12 @@ def edge_time(index, period=1 / REFERENCE_HZ, start=2e-9):
     return start + index * period
 
 
-def logic_fragment(mode, vdd, band, reset_edge, output_on=False):
+def logic_fragment(mode, vdd, band, reset_edge):
     """The controls of allstow_pll: the logic in d_cosim, or sources while the logic is not in the loop.
 
     The cosim object starts in band override straight from reset; the bench writes BAND through the
     register port on the fourth edge after reset, ahead of the pumps on the sixth and the divider's
-    release on the seventh. With output_on, en_out is held high by the bench from the start, since
-    the logic raises it only after 32 cycles in lock.
+    release on the seventh.
     """
     bits = {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
     if mode == "sources":
@@ -129,9 +126,7 @@ def logic_fragment(mode, vdd, band, reset_edge, output_on=False):
     lines.append("+ [" + " ".join(f"{name}_d" for name in COSIM_OUTPUTS) + "] logic_model")
     lines.append("* CONTROLS TO THE PLL")
     for name in COSIM_OUTPUTS:
-        if name == "en_out" and output_on:
-            lines.append(f"ven_out en_out 0 {vdd:g}")
-        elif name in PLL_CONTROLS:
+        if name in PLL_CONTROLS:
             lines.append(f"a{name}_out [{name}_d] [{name}] logic_dac")
     lines.append("alock_out [lock_d] [lock_pin] logic_dac")
     lines.append(f'.model logic_model d_cosim simulation="{ROOT}/build/cosim/allstow_ctrl_fast.so" delay=10p')
@@ -142,7 +137,6 @@ def logic_fragment(mode, vdd, band, reset_edge, output_on=False):
 
 # columns of the data after time: reference and divided clock at the pfd, lock flag, vctrl, late, and the enables
 SAVED = "v(xpll.ref_i) v(xpll.div) v(lock_pin) v(xpll.vctrl) v(late) v(en_out) v(en_pump) v(div_rst) v(xpll.vbp)"
-RING = "v(xpll.outp) v(xpll.outn)"
 
 
 def top_ports(top):
@@ -285,145 +279,6 @@ def judge(data, vdd, step_at):
     return figures
 
 
-# SETTLING RUN
-# The ring's three stages and band capacitors give way to the model's tuning curves and
-# proportional path, fitted at the corner; the replica bias that makes vbp and vbn stays
-# on transistors, as do the pumps, filter and pfd. The ring core passes its frequency to
-# the behavioural divider as outp - outn in GHz, so the deck holds no ring-rate node.
-
-RING_CORE = ("xstage", "xband", "cwn", "cwout")
-
-
-def tuning_expression(params, band):
-    points = sorted(int(key[6:]) for key in params if key.startswith("tune_v"))
-    if len(points) < 2:
-        raise LoopError("the fitted parameters hold no tuning table")
-    pairs = ", ".join(f"{params[f'tune_v{k}']:.6g}, {params[f'tune_f{band}_{k}'] / 1e9:.6g}" for k in points)
-    return f"pwl(v(vctrl), {pairs})"
-
-
-def ring_core(params):
-    """Subcircuit vco_core: f = f_band(vctrl) - kq(f, sign x) / R_b * x with x = vbp - vctrl, as in the model's
-    ring, with one gain for charge into vbp and one for charge out of it."""
-    r_bias = params["vbp_tau_s"] / params["c2"]
-    f_low, f_high = params["kq_low_hz"] / 1e9, params["kq_high_hz"] / 1e9
-    tune = " :\n+ ".join(f"v(code) < {band + 0.5} ? {tuning_expression(params, band)}" for band in range(7))
-
-    def gain(low, high):
-        return (f"max(0, {low:.6g} + ({high:.6g} - {low:.6g}) * (v(tune) - {f_low:.6g}) / ({f_high:.6g} - {f_low:.6g}))"
-                f" / {r_bias:.6g} * 1e-9")
-
-    return "\n".join([
-        ".subckt vco_core vss vctrl vbp b2 b1 b0 en outp outn",
-        "bcode code vss v = (v(b2) > 0.6 ? 4 : 0) + (v(b1) > 0.6 ? 2 : 0) + (v(b0) > 0.6 ? 1 : 0)",
-        f"btune tune vss v = {tune} :\n+ {tuning_expression(params, 7)}",
-        f"bgain gain vss v = v(vbp) >= v(vctrl) ? {gain(params['kq_low_cycles_per_c'], params['kq_high_cycles_per_c'])} :\n"
-        f"+ {gain(params['kq_low_out_cycles_per_c'], params['kq_high_out_cycles_per_c'])}",
-        "bfreq freq vss v = max(0.05, v(tune) - v(gain) * (v(vbp) - v(vctrl)))",
-        "boutp outp vss v = v(en) > 0.6 ? v(freq) : 0",
-        "boutn outn vss v = 0",
-        ".ends vco_core",
-    ])
-
-
-def settling_cells(cell_text, params):
-    """The leaf cells with the ring core, divider and output buffer behavioural."""
-    match = re.search(r"(?ims)^\.subckt\s+vco\b.*?^\.ends[^\n]*", cell_text)
-    if not match:
-        raise LoopError("the cells' netlist defines no vco")
-    lines = match[0].split("\n")
-    kept = [line for line in lines[:-1] if not line.lower().startswith(RING_CORE)]
-    if len(kept) == len(lines) - 1:
-        raise LoopError("the vco holds no ring stages to replace")
-    vco = "\n".join(kept + ["xcore vss vctrl vbp band[2] band[1] band[0] en outp outn vco_core", lines[-1]])
-    stand_ins = [(ROOT / "behavioural" / f"{name}.spice").read_text() for name in ("divider", "outbuf")]
-    return "\n".join([without(cell_text, ["vco", "divider", "outbuf"]), vco, ring_core(params), *stand_ins, ""])
-
-
-# TEN TRANSISTOR CYCLES
-
-def lock_point_body(band, v_start):
-    """The loaded ring at the corner, with vctrl moved by secant steps to 800 MHz; prints point V F."""
-    lines = [fit.ring_fixture("{vctl}", band), f".param vctl={v_start:.5f}", ".control", "set num_threads=1",
-             f"let target = {RATIO * REFERENCE_HZ:.6g}", f"let v_now = {v_start:.5f}", "let v_prev = 0",
-             "let f_prev = 0", "let step = 0", "while step < 4", "alterparam vctl = $&v_now", "reset",
-             "tran 20p 20n 0 20p", "let diff = v(outp) - v(outn)", "meas tran ta when diff=0 rise=6",
-             "meas tran tb when diff=0 rise=14", "let f_now = 8 / (tb - ta)", "echo point $&v_now $&f_now",
-             "let v_next = v_now + 0.005", "if step > 0", "let v_next = v_now", "if abs(f_now - f_prev) > 1e4",
-             "let v_next = v_now + (target - f_now) * (v_now - v_prev) / (f_now - f_prev)", "end", "end",
-             "let v_prev = v_now", "let f_prev = f_now", "let v_now = v_next", "let step = step + 1", "end",
-             "destroy all", ".endc"]
-    return "\n".join(lines)
-
-
-def read_lock_point(text, tolerance_hz=1e6):
-    points = [(float(words[1]), float(words[2])) for words in (line.split() for line in text.splitlines())
-              if len(words) == 3 and words[0] == "point"]
-    if len(points) < 2:
-        raise LoopError("the lock point search printed too few points")
-    volts, hertz = points[-1]
-    if abs(hertz - RATIO * REFERENCE_HZ) > tolerance_hz:
-        raise LoopError(f"the lock point search ended at {hertz / 1e6:.2f} MHz, not within "
-                        f"{tolerance_hz / 1e6:g} MHz of {RATIO * REFERENCE_HZ / 1e6:.2f} MHz")
-    (v_first, f_first), (v_second, f_second) = points[0], points[1]
-    slope = (f_second - f_first) / (v_second - v_first)
-    if slope >= 0:
-        raise LoopError("the ring's frequency does not fall with vctrl at the lock point")
-    return volts, slope
-
-
-def ring_frequency(data, start, stop):
-    """The ring's mean frequency from its rising edges between start and stop; its two halves must agree."""
-    edges = crossings(data[:, 0], data[:, 19] - data[:, 21], 0.0)
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < 9:
-        raise MeasureError(f"only {edges.size} ring edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
-    half = edges.size // 2
-    first = half / (edges[half] - edges[0])
-    second = (edges.size - 1 - half) / (edges[-1] - edges[half])
-    if abs(second - first) > 2e-3 * first:
-        raise MeasureError(f"the ring is still settling: {first / 1e6:.1f} then {second / 1e6:.1f} MHz")
-    return (edges.size - 1) / (edges[-1] - edges[0])
-
-
-def ring_counts(time, outp, outn, divided):
-    """Rising ring edges between successive divided edges."""
-    ring = crossings(time, np.asarray(outp) - np.asarray(outn), 0.0)
-    return [int(np.count_nonzero((ring >= first) & (ring < second))) for first, second in zip(divided[:-1], divided[1:])]
-
-
-def ten_cycles(data, vdd, step_at, cycles=TEN_CYCLES):
-    """Phase errors of the first cycles after the step, and the ring edges counted over each."""
-    time = data[:, 0]
-    reference = crossings(time, data[:, 1], vdd / 2)
-    divided = crossings(time, data[:, 3], vdd / 2)
-    errors, _ = phase_errors(reference, divided)
-    after = np.nonzero(divided > step_at)[0]
-    if after.size < cycles + 1:
-        raise MeasureError(f"only {after.size} divided edges after the step, {cycles + 1} needed")
-    window = after[:cycles + 1]
-    counts = ring_counts(time, data[:, 19], data[:, 21], divided[window])
-    return errors[window[:cycles]], counts
-
-
-def corrected(errors):
-    """The loop moves the error towards zero: smaller at the end than at the start, and first away from its sign."""
-    errors = np.asarray(errors, dtype=float)
-    return bool(abs(errors[-1]) < abs(errors[0]) and (errors[1] - errors[0]) * errors[0] < 0)
-
-
-def release_offset(data, vdd, release_after):
-    """Error of the first divided edge after the divider's release, against the reference edge before it."""
-    time = data[:, 0]
-    reference = crossings(time, data[:, 1], vdd / 2)
-    divided = crossings(time, data[:, 3], vdd / 2)
-    first = divided[divided > release_after]
-    before = reference[reference <= release_after]
-    if first.size == 0 or before.size == 0:
-        raise MeasureError("no divided edge after the divider's release")
-    return float(first[0] - before[-1])
-
-
 # BENCH
 
 class Bench:
@@ -438,11 +293,10 @@ class Bench:
         # pumps and pfd on at the sixth edge after reset, the divider released on the seventh,
         # and the reference moves from the eighth on
         self.reset_edge = arguments.reset_edge
-        self.release_after = edge_time(self.reset_edge + 7) + 0.2e-9
         self.step_at = edge_time(self.reset_edge + 8) - 0.5 / REFERENCE_HZ
 
-    def deck(self, name, cells, vctrl, stop, step_s, saved=SAVED, output_on=False, max_step=None):
-        logic = logic_fragment(self.arguments.logic, self.vdd, self.band, self.reset_edge, output_on)
+    def deck(self, name, cells, vctrl, stop, step_s, saved=SAVED, max_step=None):
+        logic = logic_fragment(self.arguments.logic, self.vdd, self.band, self.reset_edge)
         path = self.folder / f"{name}.sp"
         path.write_text(compose(self.header, cells, self.top, logic, self.vdd, vctrl, stop, self.step_at, step_s,
                                 f"{name}.dat", saved, max_step))
@@ -453,86 +307,11 @@ class Bench:
         corner = fit.corner_from_environment()
         if corner is None:
             raise LoopError("no corner in the environment for the model's fits")
-        results, self.fit_cpu_s = fit.fit_corner(corner, self.folder / "fit")
+        # The phase step stays in the bench's band, so only that band's tuning curve is measured.
+        results, self.fit_cpu_s = fit.fit_corner(corner, self.folder / "fit", bands=[self.band])
         params = self.folder / f"{corner.name}.txt"
         fit.write_params(results[corner.temp], params, f"allstow.fit at the {corner.name} corner, loop bench")
         return params
-
-    def settling(self, params_path):
-        mixed = self.folder / "cells_settling.spice"
-        mixed.write_text(settling_cells(Path(self.cells).read_text(), read_params(params_path)))
-        data = self.deck("settling", mixed, self.vctrl, self.arguments.stop, PHASE_STEP_S,
-                         max_step=1 / REFERENCE_HZ / 40)
-        return judge(data, self.vdd, self.step_at)
-
-    def transistor_lock_point(self):
-        folder = self.folder / "point"
-        folder.mkdir(exist_ok=True)
-        corner = fit.corner_from_environment()
-        cells = fit.cells_netlist(folder)
-        fit.learn_ports(cells)
-        runner = fit.Runner(folder, corner, cells)
-        return read_lock_point(runner.run("lock_point", lock_point_body(self.band, self.vctrl), strict=False))
-
-    def ten(self, fixture_vctrl, slope):
-        """Two probes of the whole deck up to the divider's release: the first moves vctrl to where the ring
-        runs at 800 MHz with the top's loads, the second finds the release offset there. Each run then moves the
-        reference so that its first error is TEN_ERROR_S either way."""
-        period = 1 / REFERENCE_HZ
-        stop = self.release_after + 0.6 * period
-        window = (self.release_after - 4.5 * period, self.release_after - 1.2 * period)
-        probe = self.deck("ten_probe", self.cells, fixture_vctrl, stop, 0.0, SAVED + " " + RING, True)
-        vctrl = fixture_vctrl + (RATIO * REFERENCE_HZ - ring_frequency(probe, *window)) / slope
-        probe = self.deck("ten_probe_lock", self.cells, vctrl, stop, 0.0, SAVED + " " + RING, True)
-        self.ring_error_hz = ring_frequency(probe, *window) - RATIO * REFERENCE_HZ
-        offset = release_offset(probe, self.vdd, self.release_after)
-        stop = self.step_at + (TEN_CYCLES + 1.2) * period
-        runs = {}
-        with ThreadPoolExecutor(2) as pool:
-            for sign, name in ((1, "ten_late"), (-1, "ten_early")):
-                runs[name] = pool.submit(self.deck, name, self.cells, vctrl, stop, offset - sign * TEN_ERROR_S,
-                                         SAVED + " " + RING, True)
-            return vctrl, offset, {name: ten_cycles(job.result(), self.vdd, self.step_at) for name, job in runs.items()}
-
-
-def compare_ten(params_path, band, ten_runs, folder):
-    """Largest gap between the model and the transistors over the ten cycles of either run, in % of its first error."""
-    model_vctrl = lock_point(read_params(params_path), band, RATIO * REFERENCE_HZ)
-    worst = 0.0
-    for name, (errors, _) in ten_runs.items():
-        model = phase_step(params_path, band, RATIO - 4, model_vctrl, 0.0, errors.size, folder=folder / name,
-                           initial_error_s=float(errors[0]))
-        worst = max(worst, model_error(errors, model))
-    return worst, model_vctrl
-
-
-def two_runs(bench):
-    with ThreadPoolExecutor(2) as pool:
-        def settle_branch():
-            params = bench.fit()
-            return params, bench.settling(params)
-
-        def ten_branch():
-            return bench.ten(*bench.transistor_lock_point())
-
-        settle_job, ten_job = pool.submit(settle_branch), pool.submit(ten_branch)
-        params, figures = settle_job.result()
-        lock_vctrl, offset, ten_runs = ten_job.result()
-    error_pct, model_vctrl = compare_ten(params, bench.band, ten_runs, bench.folder / "model")
-    counts = [count for _, run_counts in ten_runs.values() for count in run_counts]
-    figures.pop("en_out_kick_ps", None)
-    figures.update({
-        "ring_count_ok": int(all(count == RATIO for count in counts)),
-        "correction_ok": int(all(corrected(errors) for errors, _ in ten_runs.values())),
-        "model_error_pct": error_pct,
-        "transistor_lock_vctrl_v": lock_vctrl,
-        "transistor_ring_error_mhz": bench.ring_error_hz / 1e6,
-        "model_lock_vctrl_v": model_vctrl,
-        "release_offset_ps": offset * 1e12,
-        "ten_first_error_late_ps": float(ten_runs["ten_late"][0][0]) * 1e12,
-        "ten_first_error_early_ps": float(ten_runs["ten_early"][0][0]) * 1e12,
-    })
-    return figures
 
 
 def whole_loop(bench):
@@ -550,14 +329,12 @@ def whole_loop(bench):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="allstow.loop")
-    parser.add_argument("--runs", choices=("two", "whole"), default="two",
-                        help="the settling run and ten transistor cycles, or the whole transistor loop")
     parser.add_argument("--logic", choices=("cosim", "sources"), default="cosim")
     parser.add_argument("--band", type=int, help="override band (default: the corner's preset)")
     parser.add_argument("--vctrl", type=float, help="preset control voltage (default: the corner's preset)")
-    parser.add_argument("--stop", type=float, default=1.3e-6, help="length of the settling or whole run")
+    parser.add_argument("--stop", type=float, default=1.0e-6, help="length of the run")
     parser.add_argument("--reset-edge", type=int, default=RESET_EDGE, help="reference edge after which reset is released")
-    parser.add_argument("--compare", action="store_true", help="whole loop: fit the blocks and compare the model")
+    parser.add_argument("--compare", action="store_true", help="fit the blocks and compare the model")
     arguments = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/loop")).resolve()
@@ -576,7 +353,7 @@ def main(argv=None):
         if absent:
             raise LoopError(f"the cells' netlist lacks {', '.join(absent)}")
         bench = Bench(folder, arguments, vdd, header, cells, os.environ.get("SIGNOFF_CORNER", "typical"))
-        figures = two_runs(bench) if arguments.runs == "two" else whole_loop(bench)
+        figures = whole_loop(bench)
     except (LoopError, DeckError, MeasureError, ModelError, FitError, OSError, ValueError) as problem:
         print(f"loop: {problem}", file=sys.stderr)
         return 1

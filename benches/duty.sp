@@ -1,4 +1,4 @@
-* oscillator and output buffer at 800 MHz: duty cycle at clk_out, vctrl searched in the band that holds 800 MHz
+* oscillator and output buffer at 800 MHz: duty cycle at clk_out, vctrl set by one Newton step in the band that holds 800 MHz
 
 .param vctl=0.53 bit2=0 bit1=0 bit0=1
 
@@ -40,11 +40,9 @@ xmirror_prop vdd vbn 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
 cwvbn vbn 0 40f
 
 * C2 starts at vctrl, near where the replica bias holds it, to shorten each settling.
-* The ring's outputs are left to the operating point, so it starts from noise
-* and every measurement waits about 15 ns for it. Forced apart, and with the
-* output synchroniser free, the operating point failed to converge for some
-* mismatch samples, so the synchroniser starts in its reset state.
-.ic v(vbp)={vctl}
+* The ring is kicked apart at the start, and the output synchroniser starts in its
+* reset state so that the operating point converges in every mismatch sample.
+.ic v(vbp)={vctl} v(outp)=0.9 v(outn)=0.7
 .nodeset v(xbuffer.en_q)=0
 
 .csparam vsup={vdd}
@@ -54,17 +52,21 @@ set num_threads=1
 let ftarget = 0.8e9
 let half = vsup/2
 
-* BAND AND START POINT BY CORNER SUPPLY
-* typical band 1 near 0.530 V, slow band 0 near 0.514 V, fast band 4 near 0.515 V
+* BAND, START POINT AND TUNING SLOPE BY CORNER SUPPLY
+* typical band 1 near 0.530 V, slow band 0 near 0.514 V, fast band 4 near 0.515 V; the slopes
+* were measured with 10 mV steps on the 12 samples of each corner (within 2 %)
 let code = 1
 let v_a = 0.530
+let slope = -4.09e9
 if vsup < 1.17
   let code = 0
   let v_a = 0.514
+  let slope = -4.22e9
 end
 if vsup > 1.23
   let code = 4
   let v_a = 0.515
+  let slope = -3.29e9
 end
 let b2 = floor(code / 4)
 let b1 = floor((code - 4 * b2) / 2)
@@ -73,49 +75,34 @@ alterparam bit2 = $&b2
 alterparam bit1 = $&b1
 alterparam bit0 = $&b0
 
-* SECANT SEARCH ON VCTRL
-* Frequency over cycles 6 to 14 of a 20 ns run; three steps land within a few MHz.
+* ONE NEWTON STEP ON VCTRL
+* Frequency over cycles 8 to 20 of a 30 ns run, as in the duty run
 let v_now = v_a
-let v_prev = 0
-let f_prev = 0
-let step = 0
-while step < 4
-  alterparam vctl = $&v_now
-  reset
-  tran 12.5p 30n 0 12.5p
-  let diff = v(outp) - v(outn)
-  meas tran ta when diff=0 rise=12
-  meas tran tb when diff=0 rise=20
-  let f_now = 8 / (tb - ta)
-  let fmhz = f_now/1e6
-  echo "step $&step: vctrl $&v_now V, $&fmhz MHz"
-  let v_next = v_now + 0.01
-  if step > 0
-    let v_next = v_now
-    if abs(f_now - f_prev) > 1e4
-      let v_next = v_now + (ftarget - f_now)*(v_now - v_prev)/(f_now - f_prev)
-    end
-  end
-  let v_prev = v_now
-  let f_prev = f_now
-  let v_now = v_next
-  let step = step + 1
-end
+alterparam vctl = $&v_a
+reset
+tran 12.5p 30n 0 12.5p
+let diff = v(outp) - v(outn)
+meas tran ta when diff=0 rise=8
+meas tran tb when diff=0 rise=20
+let f_a = 12 / (tb - ta)
+let v_now = v_a + (ftarget - f_a) / slope
+let fmhz = f_a/1e6
+echo "start: vctrl $&v_a V, $&fmhz MHz"
 
 * DUTY AT CLK_OUT
-* 30 whole periods after 12 ns of settling
+* 24 whole periods after 8 ns of settling
 alterparam vctl = $&v_now
 reset
-tran 12.5p 70n 0 12.5p
+tran 12.5p 48n 0 12.5p
 let diff = v(outp) - v(outn)
-meas tran ta when diff=0 rise=20
-meas tran tb when diff=0 rise=50
-let f_ring = 30 / (tb - ta)
-meas tran tr0 when v(clk_out)=$&half rise=1 td=22n
+meas tran ta when diff=0 rise=8
+meas tran tb when diff=0 rise=20
+let f_ring = 12 / (tb - ta)
+meas tran tr0 when v(clk_out)=$&half rise=1 td=8n
 let high = 0
 let k = 0
 let tr = tr0
-while k < 30
+while k < 24
   meas tran tf when v(clk_out)=$&half fall=1 td=$&tr
   meas tran tn when v(clk_out)=$&half rise=1 td=$&tf
   let high = high + (tf - tr)

@@ -43,8 +43,11 @@ cwvbn vbn 0 40f
 .ic v(outp)=0.9 v(outn)=0.7
 
 .control
+* Each run lasts 23 periods of the frequency expected from the band above, less 10 %, with the
+* step set by that band's own period. A failed count voids the run, so the expected frequency
+* takes the ratio of the two bands above, which grows from band to band.
 set fstep = 4e9
-set fstop = 7e8
+set fexpect = 1.1e9
 foreach side 0 1
   alterparam side = $side
   if $side = 0
@@ -63,8 +66,14 @@ foreach side 0 1
     reset
 
     let tstep = 1 / (50 * $fstep)
-    let tstop = 24 / $fstop
-    tran $&tstep $&tstop 0 $&tstep
+    let tstop = 23 / $fexpect
+    * The divider's latches flip in a time of their own, and with steps of 0.2 ns on the
+    * slowest bands at slow, -40 C Newton fails as they flip, so the step is capped.
+    let tmax = tstep
+    if tmax > 1e-10
+      let tmax = 1e-10
+    end
+    tran $&tstep $&tstop 0 $&tmax
     let diff = v(outp) - v(outn)
     meas tran ta when diff=0 rise=8
     meas tran tb when diff=0 rise=18
@@ -72,20 +81,23 @@ foreach side 0 1
     let f_b{$&code}_$tag = fcur
     print f_b{$&code}_$tag
 
-    * Bands run from fast to slow, so this band's frequency bounds the next one from above.
+    let ratio = 0.6
     if code = 0
-      let fnext = 0.3 * fcur
       set fside = "$&fcur"
-      set fsidestop = "$&fnext"
+    else
+      let ratio = fcur / $fabove
     end
-    let fnext = 0.6 * fcur
+    let fnext = 0.9 * ratio * fcur
+    set fabove = "$&fcur"
     set fstep = "$&fcur"
-    set fstop = "$&fnext"
+    set fexpect = "$&fnext"
     destroy all
     let code = code + 1
   end
+  * V_hi runs band 0 at 0.35 to 0.55 of its frequency at V_lo
+  let fnext = 0.3 * $fside
   set fstep = $fside
-  set fstop = $fsidestop
+  set fexpect = "$&fnext"
 end
 .endc
 

@@ -247,3 +247,10 @@ Fits timed out on a loaded machine
 ----------------------------------
 
 With the fits' block decks running side by side and three loop and three model benches started together (a load of 16 on 8 cores), the tuning sweeps ran over the fit runner's 10-minute time-out and the model and loop benches failed at all three corners, though nothing was wrong with the circuit. The fits, the loop deck and the model's Icarus runs no longer carry time-outs of their own: each transient ends at its stop time, and a hung run is caught by the bench's time limit in signoff.
+
+Sign-off over its 30 minutes
+----------------------------
+
+The clean-clone CI run of a374812 took 51 minutes, of which signoff's spec check took 2354 s and the planted faults 612 s, against 30 minutes for the whole sign-off. The transistor loop with its fits took 1742 to 2093 s of CPU a corner, and the block fits of the model bench, which the vbp fault runs again at every corner, about 1000 s. The pfd held 486 of the loop deck's 918 transistors, and its missing-edge checks (five flip-flops, an XOR and an XNOR gate) cost about a third of the loop's run time: 250 ns of the loop at typical took 238 s of CPU with the late detector and 151 s without it (own runs). Those checks now come from the pfd's own state, since up or dn still set at the reference's falling edge means that an edge is missing, and go into late's OR gate beside the two window samples. The pfd bench meets its rows at the three corners (window 0.378, 0.528 and 0.284 ns, reset pulse 0.55, 0.77 and 0.39 ns, 146, 129 and 167 µW against 190, 168 and 217 µW, at typical, slow and fast). A first draft took the window samples from the flip-flops' Q_N instead of the clock levels, but their clock-to-Q_N delay and setup time narrowed the window below 0.2 ns, and a longer delay chain would have met the reset pulse. The inverter on div_i stays as the window sample's data; without it div_i carried one load fewer than ref_i and the pfd's offset went from 0.7 to 14.8 ps.
+
+The loop then took 1393, 1262 and 1644 s of CPU at typical, slow and fast, 315 to 399 s of it fits, and gave the figures of the CI run to within 1 ps of static offset and of en_out kick, and its model error to within 0.1 of a point (own runs). The benches were shortened without changing what they measure. The ring bench and the tuning fits end each run a few periods after the count they need, from the frequency expected from the band above (ring bench 163 s against 215 s at typical, with identical figures). The duty bench reaches 800 MHz by one Newton step from a start point and slope measured per corner, and measures over 24 periods (78 ns of simulation against 190 ns, every sample within 0.5 MHz of 800 MHz and the duty within 0.02 % of the old figures, own runs at the three corners). Its ring is kicked apart again at the start; with the output synchroniser started in reset, every sample's operating point converged. The loop's fits measure only the band the loop runs in. Every fit deck runs niced, so that the transistor loops, the longest runs of the sign-off, keep their cores. The tuning fits measure the three control points of the window (0.36, 0.42 and 0.48 of vdd), as the drift tables already did, since the logic presets C1 only inside it; the model extends each curve beyond the window from its end segment. The loop runs 1.0 µs instead of 1.1 µs: cut at 1.0 µs, the own runs of the new pfd at the three corners still settle and lock, with static offsets of 36.7, 27.9 and 6.9 ps against 34.0, 32.6 and 5.4 ps at 1.1 µs (typical, slow, fast), since the error still creeps by a few ps over the last 100 ns.

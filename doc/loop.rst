@@ -39,7 +39,7 @@ The proportional gain per unit of pump current spreads about 3:1 between the slo
 Bring-up
 --------
 
-The loop was closed first on behavioural blocks with the blocks' ports (``behavioural/``), with the logic in d_cosim, and the blocks were then put on transistors one at a time. Every run is ``python3 -m allstow.loop`` at typical with the ring's band and vctrl preset and a reference phase step at the loop's release.
+The loop was closed first on behavioural blocks with the blocks' ports, with the logic in d_cosim, and the blocks were then put on transistors one at a time. The behavioural blocks were removed once the whole loop ran on transistors at every corner. Every run is ``python3 -m allstow.loop`` at typical with the ring's band and vctrl preset and a reference phase step at the loop's release.
 
 .. list-table::
    :header-rows: 1
@@ -63,17 +63,17 @@ The loop was closed first on behavioural blocks with the blocks' ports (``behavi
      - every block
      - see the README's results
 
-Runs 0 to 3 used the behavioural ring with the gain of 1 GHz/V first assumed. The behavioural ring now has the ring bench's typical gains, for later fits.
+Runs 0 to 3 used a behavioural ring with the gain of 1 GHz/V first assumed.
 
 Transistor loop bench
 ---------------------
 
-The bench ``loop`` (``python3 -m allstow.loop --runs whole --stop 1.1e-6 --compare``) writes the corner's deck from signoff's header and the cells' netlist, joins it to the top cell's netlist without its leaf cells, and runs ``allstow_pll`` with the logic in d_cosim (Verilator). The reference comes from a source with 60 ps edges through a kit rppd resistor, and clk_out drives 200 fF of cap_cmim. The block fits that the model needs run beside the transistor deck, up to three ngspice runs at a time, each on one thread.
+The bench ``loop`` (``python3 -m allstow.loop --stop 1.0e-6 --compare``) writes the corner's deck from signoff's header and the cells' netlist, joins it to the top cell's netlist without its leaf cells, and runs ``allstow_pll`` with the logic in d_cosim (Verilator). The reference comes from a source with 60 ps edges through a kit rppd resistor, and clk_out drives 200 fF of cap_cmim. The block fits that the model needs run beside the transistor deck, up to three ngspice runs at a time, each on one thread. The phase step stays in the bench's band, so the loop's fits measure that band's tuning curve alone; the model bench measures all eight.
 
 - The cosim object of the logic is built with ``BENCH_START`` set: the ring is enabled from the deck's start, reset is released after the seventh reference edge, the bench writes the band through the register port on the fourth edge after reset, and the logic enables the pumps and PFD on the sixth and releases the divider on the seventh (107 ns into the run). The ring's start-up lifts vbp by 0.13 to 0.21 V, which decays with the replica's time constant, so the release waits until vbp is within 1 mV of its equilibrium (see the design failures). vctrl, C1 and vbp start at the corner's lock point from an operating point.
 - The deck runs with KLU and reltol 2e-3. On 150 ns of the loop at typical these took 179 s and 172 s of CPU against 211 s with the defaults, and own whole runs at the three corners with both (1.05 µs) gave the model error of the CI run of 8aefe84 (defaults, 1.3 µs) to within 0.1 of a point and its static offset to within 7 ps (typical, 29.4 to 36.0 ps; the final value is the mean of the last four cycles of a shorter run).
 - The reference edge after the release comes 0.6 ns early, which adds to the divider's own latency, so the first phase error is 1.5 to 1.9 ns.
-- The phase error is taken between the reference and divided clocks at the PFD's inputs. The loop is settled when the error stays within 20 ps of its final value (the mean of the last four cycles) for at least 20 reference cycles, and that final value lies inside the narrowest lock window (0.265 ns). It is locked when it has settled and the logic's lock flag has been high for at least 20 reference cycles at the end. The static phase offset is the size of the final value.
+- The phase error is taken between the reference and divided clocks at the PFD's inputs. The loop is settled when the error stays within 20 ps of its final value (the mean of the last four cycles) for at least 20 reference cycles, and that final value lies inside the narrowest lock window (0.284 ns, fast). It is locked when it has settled and the logic's lock flag has been high for at least 20 reference cycles at the end. The static phase offset is the size of the final value.
 - en_out_kick_ps is the largest move of the phase error over the ten cycles after en_out rises, from the straight line through the eight cycles before. At slow the loop is still settling when en_out rises, 32 cycles after lock, and a mean of the cycles before counted that drift as a kick (27.8 ps against 1.3 ps from the trend, own run).
 - With ``--compare`` the bench fits the blocks at the corner beside the transistor run and runs the model's phase step from its own lock point with the same first error, and prints the largest difference of the two trajectories as a share of that error (model_error_pct).
 - Bring-up showed that the first bench held the ring off during the logic's reset, so vbp charged to 1.1 V and the divider was released onto an unsettled ring, which caused the start-up dip of the first loop (see the design failures).

@@ -138,10 +138,27 @@ def cell_ports(monkeypatch):
 
 
 def test_tuning_step_is_capped(cell_ports):
-    deck = fit.tuning_body(None, [0.36, 0.48], bands=2)
+    deck = fit.tuning_body(None, [0.36, 0.48], bands=[0, 1])
     runs = re.findall(r"(?m)^tran (\S+) (\S+) 0 (\S+)$", deck)
-    assert len(runs) == 4
+    assert len(runs) == 8
     assert all(run[2] == "$&tmax" for run in runs)
     caps = re.findall(r"(?m)^if tmax > (\S+)\nlet tmax = (\S+)\nend$", deck)
     assert len(caps) == 4
     assert all(float(a) == float(b) == pytest.approx(100e-12) for a, b in caps)
+
+
+def test_tuning_runs_follow_the_band_above(cell_ports):
+    deck = fit.tuning_body(None, [0.36, 0.42], bands=[3, 4])
+    expected = re.findall(r"(?m)^let fexpected = (.+)$", deck)
+    assert expected == [f"{fit.TUNING_FIRST_HZ:g}", f"$f3_0 * {fit.TUNING_RATIO}", f"$f3_0 * {fit.TUNING_RATIO}",
+                        "$f4_0 * $f3_1 / $f3_0"]
+    assert deck.count("if fmeas = 0") == 4
+
+
+def test_tuning_table_of_some_bands():
+    text = "tune 4 0 7.0e8\ntune 4 1 6.0e8\ntune 2 0 1.1e9\ntune 2 1 9.0e8\n"
+    table = read_tuning(text, [4, 2], 2)
+    assert table[0, 1] == pytest.approx(6.0e8)
+    assert table[1, 0] == pytest.approx(1.1e9)
+    with pytest.raises(MeasureError):
+        read_tuning(text + "tune 3 0 8.0e8\n", [4, 2], 2)

@@ -20,7 +20,8 @@ T {inv_2 and buf_16: as on the up side} 1600 600 0 0 0.2 0.2 {}
 T {dlygate4sd3_1 (0.41 ns) and dlygate4sd1_1:
 window 0.39 ns at typical, kept under 0.6 ns at slow} 700 660 0 0 0.2 0.2 {}
 T {same chain as ref} 700 960 0 0 0.2 0.2 {}
-T {inv_1: samples are high when late} 700 900 0 0 0.2 0.2 {}
+T {inv_1: samples are high when late,
+and ref_n clocks late on the ref falling edge} 700 890 0 0 0.2 0.2 {}
 T {dfrbp_1: div still low one window after ref} 1130 660 0 0 0.2 0.2 {}
 T {dfrbp_1: ref still low one window after div} 1130 1100 0 0 0.2 0.2 {}
 T {wire loads: about 0.1 fF/um of Metal1-2 route, length beside each} 0 1320 0 0 0.2 0.2 {}
@@ -103,7 +104,7 @@ N 580 1140 700 1140 {}
 N 780 1140 1070 1140 {}
 N 1070 1140 1070 760 {}
 N 1070 760 1110 760 {}
-N 260 1260 1090 1260 {}
+N 260 1260 2460 1260 {}
 N 1090 1260 1090 780 {}
 N 1090 780 1110 780 {}
 N 1090 1060 1110 1060 {}
@@ -147,12 +148,12 @@ T {25 um} 550 30 0 0 0.15 0.15 {}
 C {devices/capa.sym} 540 430 0 0 {name=cwdiv_i m=1 value=2.5f}
 C {devices/lab_pin.sym} 540 460 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {25 um} 550 430 0 0 0.15 0.15 {}
-C {devices/capa.sym} 920 130 0 0 {name=cwup_q m=1 value=1f}
+C {devices/capa.sym} 920 130 0 0 {name=cwup_q m=1 value=3f}
 C {devices/lab_pin.sym} 920 160 0 0 {name=l9 sig_type=std_logic lab=vss}
-T {10 um} 930 130 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1000 350 0 0 {name=cwdn_q m=1 value=1.5f}
+T {30 um} 930 130 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1000 350 0 0 {name=cwdn_q m=1 value=3.5f}
 C {devices/lab_pin.sym} 1000 380 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {15 um} 1010 350 0 0 0.15 0.15 {}
+T {35 um} 1010 350 0 0 0.15 0.15 {}
 C {devices/capa.sym} 1300 50 0 0 {name=cwup_qn m=1 value=1f}
 C {devices/lab_pin.sym} 1300 80 0 0 {name=l11 sig_type=std_logic lab=vss}
 T {10 um} 1310 50 0 0 0.15 0.15 {}
@@ -192,9 +193,9 @@ T {5 um} 830 1050 0 0 0.15 0.15 {}
 C {devices/capa.sym} 1000 1050 0 0 {name=cwdiv_w m=1 value=1f}
 C {devices/lab_pin.sym} 1000 1080 0 0 {name=l23 sig_type=std_logic lab=vss}
 T {10 um} 1010 1050 0 0 0.15 0.15 {}
-C {devices/capa.sym} 920 890 0 0 {name=cwref_n m=1 value=3.5f}
+C {devices/capa.sym} 920 890 0 0 {name=cwref_n m=1 value=2.5f}
 C {devices/lab_pin.sym} 920 920 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {35 um} 930 890 0 0 0.15 0.15 {}
+T {25 um} 930 890 0 0 0.15 0.15 {}
 C {devices/capa.sym} 920 1170 0 0 {name=cwdiv_n m=1 value=2.5f}
 C {devices/lab_pin.sym} 920 1200 0 0 {name=l25 sig_type=std_logic lab=vss}
 T {25 um} 930 1170 0 0 0.15 0.15 {}
@@ -229,130 +230,15 @@ C {devices/lab_wire.sym} 850 1140 0 0 {name=l46 sig_type=std_logic lab=div_n}
 C {devices/lab_wire.sym} 1310 740 0 0 {name=l47 sig_type=std_logic lab=div_late}
 C {devices/lab_wire.sym} 1310 1020 0 0 {name=l48 sig_type=std_logic lab=ref_late}
 C {devices/lab_wire.sym} 2430 1000 0 0 {name=l49 sig_type=std_logic lab=late_d}
-T {MISSING EDGES} 1100 1280 0 0 0.4 0.4 {}
-T {or4_1: outside the window or an edge missing} 2180 1080 0 0 0.2 0.2 {}
+N 2460 1260 2460 1020 {}
+N 2460 1020 2470 1020 {}
+N 960 60 2220 60 {}
+N 2220 60 2220 1020 {}
+N 2220 1020 2240 1020 {}
+N 960 300 2200 300 {}
+N 2200 300 2200 1060 {}
+N 2200 1060 2240 1060 {}
+T {or4_1: outside the window, or up or dn still set
+half a reference cycle on: an edge is missing} 2180 1080 0 0 0.2 0.2 {}
 T {dfrbp_1 on the ref falling edge,
 so late is settled at the rising edge} 2490 1060 0 0 0.2 0.2 {}
-T {inv_1 (div_r) and buf_1 (ref_m): clocks of the edge checks,
-one gate on each of div_n and ref_n keeps the window symmetric} 680 1380 0 0 0.2 0.2 {}
-T {dfrbp_1: toggles at each div edge} 1160 1520 0 0 0.2 0.2 {}
-T {dfrbp_1 and xnor2_1: no div edge since the last ref falling edge} 1480 1330 0 0 0.2 0.2 {}
-T {dfrbp_1: toggles at each ref falling edge} 1160 1760 0 0 0.2 0.2 {}
-T {dfrbp_1: holds the toggle inverted,
-so its reset state counts one ref edge as seen} 1480 1750 0 0 0.2 0.2 {}
-T {xor2_1 and dfrbp_1: no ref edge in the last div cycle} 1760 1580 0 0 0.2 0.2 {}
-N 260 1260 260 1880 {}
-N 860 1140 860 1340 {}
-N 940 1340 1080 1340 {}
-N 1080 1340 1080 1620 {}
-N 1050 1040 1050 1160 {}
-N 1050 1240 1050 1660 {}
-N 1080 1420 1150 1420 {}
-N 1330 1440 1350 1440 {}
-N 1350 1440 1350 1500 {}
-N 1350 1500 1130 1500 {}
-N 1130 1500 1130 1440 {}
-N 1130 1440 1150 1440 {}
-N 1140 1460 1150 1460 {}
-N 1140 1460 1140 1580 {}
-N 260 1580 1460 1580 {}
-N 1330 1420 1470 1420 {}
-N 1050 1380 1450 1380 {}
-N 1450 1380 1450 1400 {}
-N 1450 1400 1470 1400 {}
-N 1460 1440 1470 1440 {}
-N 1460 1440 1460 1580 {}
-N 1400 1420 1400 1360 {}
-N 1400 1360 1700 1360 {}
-N 1700 1360 1700 1440 {}
-N 1700 1440 1720 1440 {}
-N 1650 1400 1670 1400 {}
-N 1670 1400 1670 1480 {}
-N 1670 1480 1720 1480 {}
-N 1840 1460 2200 1460 {}
-N 2200 1460 2200 1020 {}
-N 2200 1020 2240 1020 {}
-N 1050 1660 1150 1660 {}
-N 1330 1680 1350 1680 {}
-N 1350 1680 1350 1740 {}
-N 1350 1740 1130 1740 {}
-N 1130 1740 1130 1680 {}
-N 1130 1680 1150 1680 {}
-N 1140 1700 1150 1700 {}
-N 1140 1700 1140 1880 {}
-N 1350 1700 1470 1700 {}
-N 1080 1620 1890 1620 {}
-N 1450 1620 1450 1680 {}
-N 1450 1680 1470 1680 {}
-N 1460 1720 1470 1720 {}
-N 1460 1720 1460 1880 {}
-N 1650 1680 1720 1680 {}
-N 1330 1660 1400 1660 {}
-N 1400 1660 1400 1780 {}
-N 1400 1780 1700 1780 {}
-N 1700 1780 1700 1720 {}
-N 1700 1720 1720 1720 {}
-N 1840 1700 1910 1700 {}
-N 1890 1620 1890 1680 {}
-N 1890 1680 1910 1680 {}
-N 1900 1720 1910 1720 {}
-N 1900 1720 1900 1880 {}
-N 2090 1680 2220 1680 {}
-N 2220 1680 2220 1060 {}
-N 2220 1060 2240 1060 {}
-N 260 1880 2460 1880 {}
-N 2460 1880 2460 1020 {}
-N 2460 1020 2470 1020 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 900 1340 0 0 {name=xdivrinv VDD=vdd VSS=vss prefix=sg13g2_ }
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1240 1440 0 0 {name=xdivtog VDD=vdd VSS=vss prefix=sg13g2_ }
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1560 1420 0 0 {name=xdivprev VDD=vdd VSS=vss prefix=sg13g2_ }
-C {sg13g2_stdcells/sg13g2_xnor2_1.sym} 1780 1460 0 0 {name=xdivmiss VDD=vdd VSS=vss prefix=sg13g2_ }
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1240 1680 0 0 {name=xreftog VDD=vdd VSS=vss prefix=sg13g2_ }
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1560 1700 0 0 {name=xrefprev VDD=vdd VSS=vss prefix=sg13g2_ }
-C {sg13g2_stdcells/sg13g2_xor2_1.sym} 1780 1700 0 0 {name=xrefmissx VDD=vdd VSS=vss prefix=sg13g2_ }
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2000 1700 0 0 {name=xrefmiss VDD=vdd VSS=vss prefix=sg13g2_ }
-C {devices/lab_wire.sym} 1010 1340 0 0 {name=l60 sig_type=std_logic lab=div_r}
-C {devices/lab_wire.sym} 1360 1420 0 0 {name=l61 sig_type=std_logic lab=div_t}
-C {devices/lab_wire.sym} 1250 1500 0 0 {name=l62 sig_type=std_logic lab=div_t_n}
-C {devices/lab_wire.sym} 1660 1400 0 0 {name=l63 sig_type=std_logic lab=div_p}
-C {devices/lab_wire.sym} 2000 1460 0 0 {name=l64 sig_type=std_logic lab=div_miss}
-C {devices/lab_wire.sym} 1370 1660 0 0 {name=l65 sig_type=std_logic lab=ref_t}
-C {devices/lab_wire.sym} 1420 1700 0 0 {name=l66 sig_type=std_logic lab=ref_t_n}
-C {devices/lab_wire.sym} 1700 1680 0 0 {name=l67 sig_type=std_logic lab=ref_q}
-C {devices/lab_wire.sym} 1880 1700 0 0 {name=l68 sig_type=std_logic lab=ref_miss_d}
-C {devices/lab_wire.sym} 2160 1680 0 0 {name=l69 sig_type=std_logic lab=ref_miss}
-C {devices/capa.sym} 1000 1370 0 0 {name=cwdiv_r m=1 value=2f}
-C {devices/lab_pin.sym} 1000 1400 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {20 um} 1010 1370 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1380 1450 0 0 {name=cwdiv_t m=1 value=2f}
-C {devices/lab_pin.sym} 1380 1480 0 0 {name=l71 sig_type=std_logic lab=vss}
-T {20 um} 1390 1450 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1220 1530 0 0 {name=cwdiv_t_n m=1 value=0.5f}
-C {devices/lab_pin.sym} 1220 1560 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {5 um} 1230 1530 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1690 1510 0 0 {name=cwdiv_p m=1 value=0.5f}
-C {devices/lab_pin.sym} 1690 1540 0 0 {name=l73 sig_type=std_logic lab=vss}
-T {5 um} 1700 1510 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1900 1490 0 0 {name=cwdiv_miss m=1 value=1.5f}
-C {devices/lab_pin.sym} 1900 1520 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {15 um} 1910 1490 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1220 1770 0 0 {name=cwref_t_n m=1 value=1f}
-C {devices/lab_pin.sym} 1220 1800 0 0 {name=l75 sig_type=std_logic lab=vss}
-T {10 um} 1230 1770 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1550 1810 0 0 {name=cwref_t m=1 value=2f}
-C {devices/lab_pin.sym} 1550 1840 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {20 um} 1560 1810 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1670 1710 0 0 {name=cwref_q m=1 value=0.5f}
-C {devices/lab_pin.sym} 1670 1740 0 0 {name=l77 sig_type=std_logic lab=vss}
-T {5 um} 1630 1710 0 1 0.15 0.15 {}
-C {devices/capa.sym} 1870 1730 0 0 {name=cwref_miss_d m=1 value=0.5f}
-C {devices/lab_pin.sym} 1870 1760 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {5 um} 1880 1730 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2150 1710 0 0 {name=cwref_miss m=1 value=1.5f}
-C {devices/lab_pin.sym} 2150 1740 0 0 {name=l79 sig_type=std_logic lab=vss}
-T {15 um} 2160 1710 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 1050 1200 1 0 {name=xrefmbuf VDD=vdd VSS=vss prefix=sg13g2_ }
-C {devices/lab_wire.sym} 1050 1520 0 0 {name=l80 sig_type=std_logic lab=ref_m}
-C {devices/capa.sym} 1100 1690 0 0 {name=cwref_m m=1 value=2f}
-C {devices/lab_pin.sym} 1100 1720 0 0 {name=l81 sig_type=std_logic lab=vss}
-T {20 um} 1060 1690 0 1 0.15 0.15 {}

@@ -72,7 +72,7 @@ make test                    # logic testbench around the model, reset test, mea
 |---|---|
 | `make netlists` | xschem netlists of every schematic into build/netlist |
 | `make cosim` | the logic as d_cosim objects for ngspice (Verilator): the product, and the bench start of the transistor loop |
-| `make loop CORNER=typical` | the closed loop on transistors at 800 MHz for 1.1 µs with the block fits beside it, then the model's phase step from the same start (also slow, fast); about 30 minutes of CPU a corner |
+| `make loop CORNER=typical` | the closed loop on transistors at 800 MHz for 1.0 µs with the block fits beside it, then the model's phase step from the same start (also slow, fast); 20 to 27 minutes of CPU a corner |
 | `make ring CORNER=...` | the ring bench: eight bands at both ends of the control window |
 | `make blocks CORNER=...` | the ring, duty, pump, hold, divider, PFD and output buffer benches, then `make params` |
 | `make params CORNER=...` | the block fits alone, which rewrite model/params/CORNER.txt |
@@ -89,7 +89,6 @@ Runs land in build/sim/BENCH-CORNER. The targets `budget`, `ring-layout` and `da
 | benches/ | ngspice benches |
 | allstow/ | the loop bench, block fits, model bench, measurements and loop sizing (Python) |
 | model/ | the real-number model, one module a block, its benches and fitted parameters |
-| behavioural/ | SPICE behavioural blocks with the blocks' ports, from the loop's bring-up |
 | rtl/, tb/, cosim/ | the logic, its testbenches and its d_cosim wrapper |
 | tests/ | measurement tests, and the planted faults under tests/faults |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
