@@ -55,6 +55,6 @@ Top level and deviations
 - The logic has one more output, ``en_out``, which enables the output buffer. ``en_out`` rises only after lock and falls first on any exit from lock (standby, loss of lock, restart), and the buffer makes both edges glitch-free. The buffer's input stage is biased by ``en_bias``, tied to the ring's enable, so the output enable changes no load on the ring.
 - The pump currents do not change with the ratio. The band that calibration picks keeps vctrl near mid-window at every N, so the ring's bias is about the same, and both K_vco and the proportional gain (the ring's phase shift for a charge into vbp) scale with the ring's frequency, that is with N. The loop gain over N is then already independent of the ratio, and pumps scaled with N made the bandwidth grow with it.
 - The band spans are 1.6 to 2.9:1 rather than the plan's 1.35:1. The ring's frequency at one vctrl fraction moves by 2.1 to 2.5:1 between the fast and slow corners, and eight binary bands of 1.35:1 with 30 % overlap could not cover that. The wider window raises K_vco to about 4.3 GHz/V.
-- The lock window of ``late`` is 0.36 ns at typical (0.27 to 0.51 ns over the corners) rather than 0.5 ns, because the kit delay cells spread 2:1 and the window must stay under 0.6 ns at the slow corner. A reference cycle with no divider edge, or the reverse, also raises ``late``.
+- The lock window of ``late`` is 0.38 ns at typical (0.28 to 0.53 ns over the corners) rather than 0.5 ns, because the kit delay cells spread 2:1 and the window must stay under 0.6 ns at the slow corner. A reference cycle with no divider edge, or the reverse, also raises ``late``: up or dn still set at the reference's falling edge means that an edge is missing.
 - The divider and the ring share ``en_analog``. The divider is held by ``div_rst`` through the bias wait, since with no input swing it free-runs at 0.6 to 1.1 GHz. The search counter is 12 bits wide, so such a count can never wrap into a band, and a count above the highest that the ring can reach is a calibration error.
 - The transistor loop benches start the logic in its run state through a parameter of the cosim build (``BENCH_START``), never a product switch: the ring is enabled from reset with the bench's band, and the divider, pumps and pfd are released on the seventh reference edge.

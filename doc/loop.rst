@@ -14,27 +14,31 @@ The loop is sized from gains measured on the schematic, not from hand estimates.
 
 Because calibration picks the band that puts vctrl near mid-window, the ring's bias and so the pump currents are about the same at every ratio, while K_vco and K_q grow with N. The loop gain over N is therefore independent of the ratio with fixed pump currents. The pumps carry 7.8 µA and 240 µA at every N, with C1 = 60 pF and C2 = 16 pF.
 
-.. list-table:: Loop figures from the model bench's fits (model, schematic, this version)
+.. list-table:: Loop figures from the model bench (model fitted to the schematic, CI run of f87de34)
    :header-rows: 1
 
    * - Corner
      - ζ (analytic), N = 4 / 5 / 6
-     - f_-3dB (MHz), N = 4 / 5 / 6
+     - f_-3dB analytic (MHz), N = 4 / 5 / 6
+     - f_-3dB from the step (MHz)
      - peaking (dB)
    * - typical
-     - 1.17 / 1.21 / 1.16
-     - 5.35 / 5.43 / 5.48
-     - 1.03 to 1.08
+     - 1.72 / 1.77 / 1.68
+     - 9.23 / 9.23 / 9.31
+     - 7.05 to 7.18
+     - 0.55 to 0.59
    * - slow
-     - 1.99 / 2.18 / 2.11
-     - 8.14 / 8.55 / 8.34
-     - 0.28 to 0.63
+     - 1.87 / 1.99 / 1.89
+     - 8.43 / 8.41 / 8.47
+     - 6.95 to 7.27
+     - 0.50 to 0.54
    * - fast
-     - 0.70 / 0.70 / 0.72
-     - 4.43 / 4.46 / 4.36
-     - 2.16 to 2.23
+     - 1.56 / 1.56 / 1.60
+     - 10.35 / 10.50 / 10.54
+     - 6.82 to 6.99
+     - 0.65 to 0.68
 
-The proportional gain per unit of pump current spreads about 3:1 between the slow and fast corners, more than the damping window of 1.1 to 2.0 allows, so the fast corner peaks over 1.5 dB and the slow corner settles slowly. This stays open in signoff/pending. ``python3 -m allstow.sizing`` remains as the continuous-time hand model used for the first sizing.
+The analytic figures take the continuous-time loop with the mean of the two proportional gains; the step figures come from the model's sampled loop, with the pump's sampling delay and the C2 pole, and are the ones held to the limits. The first sizing, with the proportional gain per unit of pump current spread about 3:1 over the corners, put ζ at 0.70 at fast and 2.1 at slow; the larger vbp half stage behind a 400 ohm rppd (see the design failures) narrowed that to 1.56 to 1.99. ``python3 -m allstow.sizing`` remains as the continuous-time hand model used for the first sizing.
 
 Bring-up
 --------

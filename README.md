@@ -20,30 +20,30 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 ## Results
 
-"Schematic" means the xschem netlists with the kit's junction areas and estimated wire loads; nothing has been extracted yet. "Model" means the real-number SystemVerilog model fitted to block simulations of the schematic at that corner. Every figure below comes from `signoff run signoff/allstow.toml` in a clean-clone run of `.ci/run` with an empty HOME at commit a374812 (2026-12-22: SIGNOFF OPEN, 51 minutes wall and 273 CPU-minutes for all of .ci/run, signoff's spec check 2354 s and faults 612 s), read from its spec/values.csv and the benches' logs. An earlier CI run at 13280b6, whose circuits, benches and model are the same, gave the same figures except the CPU times (47 minutes wall). The runs are deterministic, with fixed mismatch seeds.
+"Schematic" means the xschem netlists with the kit's junction areas and estimated wire loads; nothing has been extracted yet. "Model" means the real-number SystemVerilog model fitted to block simulations of the schematic at that corner. Every figure below comes from `signoff run signoff/allstow.toml` in a clean-clone run of `.ci/run` with an empty HOME at commit f87de34 (2026-12-23: SIGNOFF OPEN, 28.7 minutes wall and 175 CPU-minutes for all of .ci/run, signoff's spec check 1167 s and faults 491 s), read from its spec/values.csv and the benches' logs. The runs are deterministic, with fixed mismatch seeds.
 
 | figure | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
 | lock on transistors at 800 MHz | locked | locked | locked | locked (lock_typical, lock_corners) | loop bench, schematic |
-| settled after the phase step / lock flag (µs) | 0.54 / 0.29 | 0.67 / 0.30 | 0.48 / 0.29 | a 1 ns step settles within 1 µs (plan) | loop bench, schematic |
+| settled after the phase step / lock flag (µs) | 0.51 / 0.29 | 0.64 / 0.30 | 0.47 / 0.29 | a 1 ns step settles within 1 µs (plan) | loop bench, schematic |
 | first phase error after the release and step (ps) | 1271 | 1300 | 1635 | at least 1000 | loop bench, schematic |
-| static phase offset (ps) | 34.3 | 31.9 | 5.0 | at most 50 (own row) | loop bench, schematic |
-| move of the phase error over ten cycles after en_out rises, from the trend before (ps) | 10.4 | 1.3 | 14.3 | 20 at slow (plan) | loop bench, schematic |
-| CPU time of the 1.1 µs loop with its fits (s) | 1872 | 1742 | 2093 | 1800 (stretch) | loop bench, in CI beside the other benches |
+| static phase offset (ps) | 36.7 | 27.9 | 6.9 | at most 50 (own row) | loop bench, schematic |
+| move of the phase error over ten cycles after en_out rises, from the trend before (ps) | 9.4 | 1.6 | 15.0 | 20 at slow (plan) | loop bench, schematic |
+| CPU time of the 1.0 µs loop with its fits (s) | 1165 | 1040 | 1330 | 1800 (stretch) | loop bench, in CI beside the other benches |
 | largest model error over the phase step (% of the first error) | 13.3 | 29.1 | 5.9 | at most 20 | loop bench, model against schematic |
 | pump current error / up-down match (%), integral, 7.8 µA | 1.6 / 0.6 | 5.0 / 2.2 | 7.3 / 1.2 | 10 / 5 (own) | pump bench, schematic |
 | pump current error / up-down match (%), proportional, 240 µA | 0.5 / 0.6 | 5.1 / 0.4 | 5.7 / 1.0 | 10 / 5 (own) | pump bench, schematic |
 | C1 (60 pF) droop over 100 µs of hold (mV) | 0.03 | 1.15 | 0.06 (1.78 at 105 °C, 1.14 V) | 10 (own) | hold bench, schematic |
-| output duty at 800 MHz, 12 mismatch samples (%) | 49.06 to 50.01 | 48.99 to 50.11 | 49.18 to 50.04 | 47 to 53 | duty bench, schematic |
+| output duty at 800 MHz, 12 mismatch samples (%) | 49.04 to 50.00 | 48.98 to 50.11 | 49.17 to 50.03 | 47 to 53 | duty bench, schematic |
 | output buffer duty, no mismatch (%) | 49.86 | 50.53 | 49.66 | 48 to 52 (own) | outbuf bench, schematic |
 | output buffer standby current (µA) | 0.004 | 0.012 | 0.004 | at most 1 (own) | outbuf bench, schematic |
 | logic bench failures / cases / unknown outputs after reset | 0 / 59 / 0 | | | 0 / at least 8 / 0 | logic bench, model around the RTL |
 
 | figure, N = 4 / 5 / 6 (range over the three) | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
-| closed-loop bandwidth (MHz) | 6.99 to 7.26 | 7.10 to 7.29 | 6.77 to 7.00 | 4 to 10 | model bench, model |
-| peaking (dB) | 0.57 to 0.62 | 0.51 to 0.54 | 0.65 to 0.69 | at most 1.5 | model bench, model |
-| cold start with band search to lock (µs) | 7.30 to 8.03 | 8.28 to 10.40 | 7.54 to 7.80 | at most 15 | model bench, model around the RTL |
+| closed-loop bandwidth (MHz) | 7.05 to 7.18 | 6.95 to 7.27 | 6.82 to 6.99 | 4 to 10 | model bench, model |
+| peaking (dB) | 0.55 to 0.59 | 0.50 to 0.54 | 0.65 to 0.68 | at most 1.5 | model bench, model |
+| cold start with band search to lock (µs) | 7.30 to 8.03 | 8.28 to 10.40 | 7.56 to 7.81 | at most 15 | model bench, model around the RTL |
 | relock after 100 µs of standby (µs) | 0.52 | 0.51 to 0.52 | 0.52 | at most 1.5 (stretch 0.75) | model bench, model around the RTL |
 | relock after a temperature drift, −40 °C to 105 °C and back (µs) | 1.29 to 1.44 | 1.52 to 1.88 | 1.01 to 1.12 | at most 2 (own) | model bench, model around the RTL |
 
@@ -55,7 +55,7 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 ![bands](doc/img/tuning.png) ![lock](doc/img/lock.png)
 
-The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from the CI run of 13280b6 (the same waveforms as a374812's). The rows of the specification that are not met or not built yet are listed with their reasons and best figures in signoff/pending, which CI prints: the model's agreement with the transistor loop at slow, and everything of the next stages (jitter budget, spur, power, standby, the logic's flow, the layout, the datasheet).
+The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from the CI run of f87de34. The rows of the specification that are not met or not built yet are listed with their reasons and best figures in signoff/pending, which CI prints: the model's agreement with the transistor loop at slow, and everything of the next stages (jitter budget, spur, power, standby, the logic's flow, the layout, the datasheet).
 
 ## Set-up and use
 
