@@ -242,6 +242,9 @@ echo "freerun = $&freerun"
 echo "freerun_mhz = $&freerun_mhz"
 echo "small_swing_ok = $&small_ok"
 echo "freerun_in_reset = $&reset_toggles"
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/allstow/cputime.py
 .endc
 
 .end

@@ -115,6 +115,9 @@ echo "band = $&code"
 echo "vctrl_v = $&v_now"
 echo "f_mhz = $&f_mhz"
 echo "duty_pct = $&duty"
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/allstow/cputime.py
 .endc
 
 .end

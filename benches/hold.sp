@@ -82,6 +82,9 @@ echo "preset_frac = $&preset_frac"
 echo "buffer_offset_mv = $&buffer_offset_mv"
 echo "vctrl_offset_mv = $&vctrl_offset_mv"
 echo "wake_step_mv = $&wake_step_mv"
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/allstow/cputime.py
 .endc
 
 .end

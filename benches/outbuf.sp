@@ -152,6 +152,9 @@ echo "idd_ma = $&idd"
 echo "en_glitch = $&glitch"
 echo "en_load_change_ps = $&load_change"
 echo "standby_ua = $&standby_ua"
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/allstow/cputime.py
 .endc
 
 .end

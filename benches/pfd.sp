@@ -212,6 +212,9 @@ foreach level 0 1
   let next = $count + 1
   set count = "$&next"
 end
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/allstow/cputime.py
 .endc
 
 .end

@@ -103,6 +103,9 @@ alter vensrc dc = 0
 op
 let off_na = (abs(i(vint)) + abs(i(vprop)))*1e9
 echo "pump_off_na = $&off_na"
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/allstow/cputime.py
 .endc
 
 .end

@@ -99,6 +99,9 @@ foreach side 0 1
   set fstep = $fside
   set fexpect = "$&fnext"
 end
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/allstow/cputime.py
 .endc
 
 .end

@@ -18,4 +18,8 @@ for figure in failures cases; do
   grep -q "^$figure = " "$work/ctrl.log" || { echo "logic testbench printed no $figure" >&2; status=1; }
 done
 grep -q "^reset_unknown = " "$work/reset.log" || { echo "reset test printed no reset_unknown" >&2; status=1; }
+
+# CPU time of the runs above
+times > "$work/times"
+awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "cpu_s = %.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$work/times"
 exit $status

@@ -66,7 +66,7 @@ make loop CORNER=typical     # netlists, the logic's cosim object, and the close
 make test                    # logic testbench around the model, reset test, measurement tests
 ```
 
-`bash .ci/run` runs everything as CI does: it installs the Python packages, netlists every schematic, runs `make test` and `signoff run` on each configuration in signoff/, and prints signoff/pending.
+`bash .ci/run` runs everything as CI does: it installs the Python packages, netlists every schematic, runs `make test` and `signoff run` on each configuration in signoff/, prints each bench's CPU time (every run prints its own as cpu_s, and `python3 -m allstow.benchcpu` adds them up), and prints signoff/pending. The whole transistor loop fits in 30 CPU-minutes at every corner, so CI runs it whole and the specification's two runs are not needed.
 
 | target | what it runs |
 |---|---|
