@@ -20,7 +20,7 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 ## Results
 
-"Schematic" means the xschem netlists with the kit's junction areas and estimated wire loads; nothing has been extracted yet. "Model" means the real-number SystemVerilog model fitted to block simulations of the schematic at that corner. Every figure below comes from `signoff run signoff/allstow.toml` in a clean-clone run of `.ci/run` with an empty HOME at commit f87de34 (2026-12-23: SIGNOFF OPEN, 28.7 minutes wall and 175 CPU-minutes for all of .ci/run, signoff's spec check 1167 s and faults 491 s), read from its spec/values.csv and the benches' logs. The runs are deterministic, with fixed mismatch seeds.
+"Schematic" means the xschem netlists with the kit's junction areas and estimated wire loads; nothing has been extracted yet. "Model" means the real-number SystemVerilog model fitted to block simulations of the schematic at that corner. Every figure below comes from `signoff run signoff/allstow.toml` in a clean-clone run of `.ci/run` with an empty HOME at commit f87de34 (2026-12-23: SIGNOFF OPEN, 28.7 minutes wall and 175 CPU-minutes for all of .ci/run, signoff's spec check 1167 s and faults 491 s), read from its spec/values.csv and the benches' logs. The CI run of 09b101c, which adds only the CPU lines, gave the same figures except the CPU times: SIGNOFF OPEN, 31.6 minutes wall and 192 CPU-minutes, spec check 1383 s and faults 451 s, so its sign-off took 30.6 minutes, over the 30 that CI aims at. The runs are deterministic, with fixed mismatch seeds.
 
 | figure | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
@@ -29,7 +29,7 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 | first phase error after the release and step (ps) | 1271 | 1300 | 1635 | at least 1000 | loop bench, schematic |
 | static phase offset (ps) | 36.7 | 27.9 | 6.9 | at most 50 (own row) | loop bench, schematic |
 | move of the phase error over ten cycles after en_out rises, from the trend before (ps) | 9.4 | 1.6 | 15.0 | 20 at slow (plan) | loop bench, schematic |
-| CPU time of the 1.0 µs loop with its fits (s) | 1165 | 1040 | 1330 | 1800 (stretch) | loop bench, in CI beside the other benches |
+| CPU time of the 1.0 µs loop with its fits (s) | 1165 / 1355 | 1040 / 1213 | 1330 / 1561 | 1800 (stretch) | loop bench, in CI beside the other benches (runs of f87de34 / 09b101c) |
 | largest model error over the phase step (% of the first error) | 13.3 | 29.1 | 5.9 | at most 20 | loop bench, model against schematic |
 | pump current error / up-down match (%), integral, 7.8 µA | 1.6 / 0.6 | 5.0 / 2.2 | 7.3 / 1.2 | 10 / 5 (own) | pump bench, schematic |
 | pump current error / up-down match (%), proportional, 240 µA | 0.5 / 0.6 | 5.1 / 0.4 | 5.7 / 1.0 | 10 / 5 (own) | pump bench, schematic |
