@@ -186,7 +186,7 @@ The transistor loop's start (typical) showed vbp rising from its preset 0.53 V t
 Ring bench stops at slow, −40 °C
 --------------------------------
 
-With the divider loading the ring, ngspice's time step collapses in the V_hi sweep of the slowest bands at slow and −40 °C (``Timestep too small``, at vctrl), with the divider netlists of this round and the one before, and not without the divider. The ring covers 0.48 to 0.88 GHz with band 0 alone there (0.402 to 1.160 GHz), and the single-band runs without the divider give overlaps of 67 % and more. This crossing stays open.
+With the divider loading the ring, ngspice's time step collapses in the V_hi sweep of the slowest bands at slow and −40 °C (``Timestep too small``, at vctrl), with the divider netlists of this round and the one before, and not without the divider. The ring covers 0.48 to 0.88 GHz with band 0 alone there (0.402 to 1.160 GHz), and the single-band runs without the divider give overlaps of 67 % and more. The ring bench now caps its time step at 0.1 ns, as the tuning fits do, and at slow, -40 C it gives 0.069 to 1.160 GHz with a least overlap of 66.8 % (own run, schematic).
 
 Output duty under mismatch
 --------------------------

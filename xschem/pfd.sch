@@ -10,15 +10,15 @@ T {glitch-free gates, en latched while the clock is low} 310 -60 0 0 0.2 0.2 {}
 T {buf_1: en_i drives six cell inputs} 80 140 0 0 0.2 0.2 {}
 T {dfrbp_1, D tied high} 740 -40 0 0 0.2 0.2 {}
 T {nand2_1: both pulses high} 1040 120 0 0 0.2 0.2 {}
-T {dlygate4sd1_1: reset path 0.53 ns at typical,
-0.38 to 0.74 ns over corners} 1180 260 0 0 0.2 0.2 {}
+T {dlygate4sd1_1: reset path 0.55 ns at typical,
+0.39 to 0.77 ns over corners} 1180 260 0 0 0.2 0.2 {}
 T {and2_1: holds both flip-flops
 reset while en is low} 1420 140 0 0 0.2 0.2 {}
 T {inv_2: 20 fF pump gate, kept weak to wait for upb} 1600 -180 0 0 0.2 0.2 {}
 T {buf_16: two stages from Q_N, its input load slows up to match} 1600 -150 0 0 0.2 0.2 {}
 T {inv_2 and buf_16: as on the up side} 1600 600 0 0 0.2 0.2 {}
 T {dlygate4sd3_1 (0.41 ns) and dlygate4sd1_1:
-window 0.39 ns at typical, kept under 0.6 ns at slow} 700 660 0 0 0.2 0.2 {}
+window 0.38 ns at typical, kept under 0.6 ns at slow} 700 660 0 0 0.2 0.2 {}
 T {same chain as ref} 700 960 0 0 0.2 0.2 {}
 T {inv_1: samples are high when late,
 and ref_n clocks late on the ref falling edge} 700 890 0 0 0.2 0.2 {}
