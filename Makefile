@@ -36,6 +36,8 @@ blocks: netlists
 	$(call SIM,ring)
 	$(call SIM,duty)
 	$(call SIM,pump)
+	$(call SIM,pump_pulse)
+	$(call SIM,vbp)
 	$(call SIM,hold)
 	$(call SIM,divider)
 	$(call SIM,pfd)

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from allstow.deck import restore_top
-from allstow.measure import MeasureError, crossings, frequency
+from allstow.measure import MeasureError, crossings
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["vco", "cp_integ", "cp_prop", "loop_filter", "divider", "pfd", "outbuf"]
@@ -26,16 +26,33 @@ WINDOW = (0.36, 0.48)
 # extends the tuning curves beyond the window from their end segments.
 TUNING_FRACTIONS = [0.36, 0.42, 0.48]
 KQ_BAND = 3
-# Bands of the two proportional-gain points, which should bracket the loop's 533 to 800 MHz: band 1
-# runs at 0.91 GHz at 0.42 of vdd at typical and 1.46 GHz at fast, band 4 at 0.44 and 0.75 GHz. At
-# slow band 1 gives only 0.61 GHz, so band 0 takes its place there.
-KQ_BANDS = {"slow": (0, 4)}
-KQ_BANDS_DEFAULT = (1, 4)
+# Proportional-gain pulses: one train of pulses of cp_prop each way and of two widths, in the loop's
+# lock (a net pulse of a few hundred ps) and in acquisition (about 1.5 ns), against an unpulsed twin.
+# The first comes once the ring's start-up has decayed; each is given four of vbp's slowest time
+# constants (9 ns at slow) before the next, so less than 2 % of its phase is still to come.
+KQ_WIDTHS_S = (0.3e-9, 1.5e-9)
+KQ_FIRST_S = 80e-9
+KQ_SPACING_S = 40e-9
+KQ_EDGE_S = 50e-12
+# Band of the proportional-gain point, the one nearest 800 MHz at 0.42 of vdd: band 1 at typical
+# (890 MHz), band 0 at slow (932 MHz) and band 4 at fast (734 MHz). With the replica's load on vbp the
+# gain per charge follows the ring's frequency (means of both signs and widths, own fits of two bands:
+# typical 1.27e12 cycles/C at 430 MHz and 2.66e12 at 890 MHz, fast 1.73e12 at 734 MHz and 3.29e12 at
+# 1436 MHz, slow 0.85e12 at 277 MHz and 3.11e12 at 932 MHz), so the model takes it along a line through
+# the origin, within 3 % at typical and fast and 8 % at slow.
+KQ_BANDS = {"slow": (0,), "fast": (4,)}
+KQ_BANDS_DEFAULT = (1,)
+KQ_FRACTION = 0.42
 FIT_WORKERS = 3              # block decks of a fit run side by side, each ngspice on one thread
 FIT_NICENESS = 10
 SETTLE_FRACTION = 0.01
 LATCH_STEP_S = 100e-12        # largest time step of the tuning sweep
-TUNING_PERIODS = 12.5         # length of a tuning run in periods of the expected frequency
+# The ring runs about 0.7 % fast while its swing builds up from the kick (slow, band 0: 799.5 MHz over
+# crossings 3 to 8, 794.1 MHz from crossing 16 on, own run), so each point is counted over crossings
+# 9 to 15, within 0.1 % of the ring's steady frequency.
+TUNING_PERIODS = 19           # length of a tuning run in periods of the expected frequency
+TUNING_FIRST_CROSSING = 9
+TUNING_LAST_CROSSING = 15
 TUNING_FIRST_HZ = 1.1e9       # expected frequency of the first point, below band 0 at every corner and temperature
 TUNING_RATIO = 0.55           # frequency ratio from one point to the next where no band above gives one
 TUNING_RETRY = 2.5
@@ -225,15 +242,24 @@ def ring_fixture(vctrl, band, pump_enable="0", pump_dn="0", pump_up="0"):
                                          "nsel[0]": "0", "en": "en", "rst": "0", "div": "div"}),
         "xdiv_load div_load div vdd 0 sg13g2_buf_1",
         "* C2 of loop_filter on vbp, and both pumps on vbn",
-        *[f"xc2{index} vbp 0 cap_cmim w=51.6e-6 l=51.6e-6 m=1" for index in range(4)],
+        *[f"xc2{index} vbp 0 cap_cmim w=51.6e-6 l=51.6e-6 m=1" for index in range(2)],
+        "* the top level's wire estimates on the ring's outputs, vbp and vbn",
+        "cwoutp outp 0 6f",
+        "cwoutn outn 0 6f",
+        "cwvbp vbp 0 30f",
+        "cwvbn vbn 0 40f",
         f"vpen pen_src 0 {pump_enable}",
         "xpenbuf pen pen_src vdd 0 sg13g2_buf_1",
+        "* up, dn and their complements from the pfd's output stage: the flip-flop's Q_N (an inv_1 here)",
+        "* through an inv_2 and a buf_16",
         f"vdnsrc dn_src 0 {pump_dn}",
-        "xdninv1 dnb dn_src vdd 0 sg13g2_inv_1",
-        "xdninv2 dn dnb vdd 0 sg13g2_inv_1",
+        "xdnq dn_qn dn_src vdd 0 sg13g2_inv_1",
+        "xdninv dn dn_qn vdd 0 sg13g2_inv_2",
+        "xdnbuf dnb dn_qn vdd 0 sg13g2_buf_16",
         f"vupsrc up_src 0 {pump_up}",
-        "xupinv1 upb up_src vdd 0 sg13g2_inv_1",
-        "xupinv2 up upb vdd 0 sg13g2_inv_1",
+        "xupq up_qn up_src vdd 0 sg13g2_inv_1",
+        "xupinv up up_qn vdd 0 sg13g2_inv_2",
+        "xupbuf upb up_qn vdd 0 sg13g2_buf_16",
         "vhigh high 0 {vdd}",
         "vlow low 0 0",
         pump("xinteg", "cp_integ", "up", "upb", "dn", "dnb", "0", "vctrl"),
@@ -269,9 +295,9 @@ def tuning_body(corner, fractions, bands=range(8)):
             measure = [
                 "let diff = v(outp) - v(outn)",
                 "let fmeas = 0",
-                "meas tran ta when diff=0 rise=3",
-                "meas tran tb when diff=0 rise=8",
-                "let fmeas = 5 / (tb - ta)",
+                f"meas tran ta when diff=0 rise={TUNING_FIRST_CROSSING}",
+                f"meas tran tb when diff=0 rise={TUNING_LAST_CROSSING}",
+                f"let fmeas = {TUNING_LAST_CROSSING - TUNING_FIRST_CROSSING} / (tb - ta)",
             ]
             control += [
                 f"alterparam frac = {fraction}",
@@ -311,18 +337,43 @@ def tuning_body(corner, fractions, bands=range(8)):
     return "\n".join(lines + control)
 
 
-def charge_body(pulse_at, width, stop, band=KQ_BAND, way="in"):
-    """A pulse of the real cp_prop while the ring runs, dn (charge into vbp) or up (charge out of it);
-    waveforms for the phase shift."""
-    edge = 50e-12
-    pulse = f"pwl(0 0 {pulse_at:.4e} 0 {pulse_at + edge:.4e} {{vdd}} {pulse_at + width:.4e} {{vdd}} {pulse_at + width + edge:.4e} 0)"
-    name = f"charge_b{band}_{way}"
+def kq_pulses(widths=KQ_WIDTHS_S, first=KQ_FIRST_S, spacing=KQ_SPACING_S):
+    """(start, width, way) of each pulse of the train: each width into vbp (dn) and then out of it (up)."""
+    pulses, start = [], first
+    for width in widths:
+        for way in ("in", "out"):
+            pulses.append((start, width, way))
+            start += spacing
+    return pulses
+
+
+def pulse_source(pulses, way):
+    """A PWL of {vdd*pulsed} high for each pulse of the given way, with KQ_EDGE_S edges."""
+    points = ["0 0"]
+    for start, width, which in pulses:
+        if which == way:
+            points += [f"{start:.4e} 0", f"{start + KQ_EDGE_S:.4e} {{vdd*pulsed}}",
+                       f"{start + KQ_EDGE_S + width:.4e} {{vdd*pulsed}}", f"{start + 2 * KQ_EDGE_S + width:.4e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def pulse_train_body(band, pulses, fraction=0.42):
+    """The ring with cp_prop enabled, run twice from the same start: unpulsed (the twin) and with the train.
+    Waveforms for the phase of each pulse."""
+    stop = pulses[-1][0] + KQ_SPACING_S
     return "\n".join([
-        ring_fixture("{vdd*0.42}", band, pump_enable="{vdd}", **{"pump_dn" if way == "in" else "pump_up": pulse}),
+        ring_fixture(f"{{vdd*{fraction}}}", band, pump_enable="{vdd}", pump_dn=pulse_source(pulses, "in"),
+                     pump_up=pulse_source(pulses, "out")),
+        ".param pulsed=0",
         ".control",
         "set num_threads=1",
         f"tran 20p {stop:.4e} 0 20p",
-        f"wrdata {name}.dat v(outp)-v(outn) v(vbp) i(vcharge)",
+        f"wrdata kq_b{band}_twin.dat v(outp)-v(outn) v(vbp) i(vcharge)",
+        "destroy all",
+        "alterparam pulsed=1",
+        "reset",
+        f"tran 20p {stop:.4e} 0 20p",
+        f"wrdata kq_b{band}_train.dat v(outp)-v(outn) v(vbp) i(vcharge)",
         ".endc",
     ])
 
@@ -431,34 +482,53 @@ def pump_currents(found):
     return result
 
 
-def phase_shift(time, diff, charge_current, pulse_at, settle_after):
-    """Ring phase shift (cycles, positive = lag) and the charge (C) that the pulse put into vbp.
+def pulse_gains(twin, train, pulses, spacing=KQ_SPACING_S):
+    """Ring phase (cycles, positive = lag) and charge into vbp (C) of each pulse of a train, against its twin.
 
-    The ring's rising crossings in the 40 ns before the pulse give its period; the edges that come
-    settle_after past the pulse are compared with that line.
+    twin and train are wrdata columns (time, ring difference, time, vbp, time, current into vbp).
+    Both runs are the same until the first pulse, so ring edge k of one is edge k of the other. A
+    pulse's phase is the change of the train's lag on the twin from the last ring edges before the
+    pulse to the last ones before the next pulse; its charge is the train's current less the twin's
+    over the same span.
     """
-    edges = crossings(time, diff, 0.0)
-    before = edges[(edges > pulse_at - 40e-9) & (edges < pulse_at - 1e-9)]
-    after = edges[edges > pulse_at + settle_after]
-    if before.size < 8 or after.size < 8:
-        raise MeasureError(f"too few ring edges around the pulse ({before.size} before, {after.size} after)")
-    index_before = np.nonzero(np.isin(edges, before))[0]
-    index_after = np.nonzero(np.isin(edges, after))[0]
-    slope, offset = np.polyfit(index_before, before, 1)
-    slope_after, _ = np.polyfit(index_after, after, 1)
-    if abs(slope_after - slope) > 0.01 * slope:
-        raise MeasureError(f"the ring's period moved from {slope:.4g} to {slope_after:.4g} s across the pulse")
-    lag = float(np.mean(after - (slope * index_after + offset))) / slope
+    for data in (twin, train):
+        if data.ndim != 2 or data.shape[1] < 6 or data.shape[0] < 100:
+            raise MeasureError("a pulse run's data has the wrong shape")
+    edges_twin = crossings(twin[:, 0], twin[:, 1], 0.0)
+    edges_train = crossings(train[:, 0], train[:, 1], 0.0)
+    if abs(edges_train.size - edges_twin.size) > 2:
+        raise MeasureError(f"the train has {edges_train.size} ring edges and its twin {edges_twin.size}")
+    count = min(edges_twin.size, edges_train.size)
+    first = pulses[0][0]
+    before = edges_twin[(edges_twin > first - 30e-9) & (edges_twin < first - 1e-9)]
+    if before.size < 8:
+        raise MeasureError(f"too few ring edges before the first pulse ({before.size})")
+    period = float(np.mean(np.diff(before)))
+    if np.max(np.abs(edges_train[:count][edges_twin[:count] < first] - edges_twin[:count][edges_twin[:count] < first])) > 1e-12:
+        raise MeasureError("the train and its twin differ before the first pulse")
 
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(charge_current, dtype=float)
-    quiet = (time > pulse_at - 30e-9) & (time < pulse_at - 1e-9)
-    during = (time >= pulse_at - 0.5e-9) & (time <= pulse_at + settle_after)
-    baseline = float(np.mean(current[quiet]))
-    charge = float(np.trapezoid(current[during] - baseline, time[during]))
-    if charge == 0:
-        raise MeasureError("the pulse put no charge into vbp")
-    return lag, charge
+    def lag_at(moment):
+        index = np.nonzero(edges_twin[:count] < moment - 0.5e-9)[0][-5:]
+        if index.size < 5:
+            raise MeasureError(f"too few ring edges before {moment:.3g} s")
+        return float(np.mean(edges_train[index] - edges_twin[index])) / period
+
+    def current_area(data, start, stop):
+        time = data[:, 0]
+        inside = (time >= start) & (time <= stop)
+        return float(np.trapezoid(data[inside, 5], time[inside]))
+
+    results = []
+    for start, width, way in pulses:
+        end = start + spacing
+        if end - 0.5e-9 > min(twin[-1, 0], train[-1, 0]):
+            raise MeasureError("the runs end before the last pulse has settled")
+        lag = lag_at(end) - lag_at(start)
+        charge = current_area(train, start - 0.5e-9, end - 0.5e-9) - current_area(twin, start - 0.5e-9, end - 0.5e-9)
+        if charge == 0:
+            raise MeasureError("a pulse put no charge into vbp")
+        results.append((start, width, way, lag, charge))
+    return 1 / period, results
 
 
 def decay_time(time, value, start, stop):
@@ -504,10 +574,13 @@ def settling_time(time, value, start, fraction=SETTLE_FRACTION):
 
 # FITS
 
-def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS, bands=range(8)):
+def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS, bands=range(8), kq_points=None):
     """The model's parameters at the corner's temperature and at each of temps, and the CPU seconds of the fits.
 
-    Only the tuning curves of bands are measured, and only theirs are written. The block decks are
+    Only the tuning curves of bands are measured, and only theirs are written. The proportional gain is
+    measured at each (band, fraction of vdd) of kq_points, by default the band nearest 800 MHz at 0.42 of vdd.
+    The model interpolates between the lowest and highest of their frequencies, or from one point along a
+    line through the origin. The block decks are
     independent, so up to workers of them run side by side, each ngspice on one thread. The CPU time
     is that of every child reaped during the fits.
     """
@@ -519,20 +592,26 @@ def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS, bands=range(8)):
     c_one, c_two = filter_capacitors(cells)
     params = {"vdd": corner.vdd, "temp": corner.temp,
               "window_lo": WINDOW[0] * corner.vdd, "window_hi": WINDOW[1] * corner.vdd, "c1": c_one, "c2": c_two}
-    pulse_at, width, settle_after = 50e-9, 1e-9, 60e-9
     enable_at = 5e-9
+    if kq_points is None:
+        kq_points = [(band, KQ_FRACTION) for band in KQ_BANDS.get(corner.name, KQ_BANDS_DEFAULT)]
+    pulses = kq_pulses()
 
-    def charge(band, way):
-        name = f"charge_b{band}_{way}"
-        runner.run(name, charge_body(pulse_at, width, pulse_at + settle_after + 40e-9, band, way), data=f"{name}.dat")
-        data = np.loadtxt(folder / f"{name}.dat")
-        lag, charge = phase_shift(data[:, 0], data[:, 1], data[:, 5], pulse_at, settle_after)
-        if lag * charge <= 0 or (charge > 0) != (way == "in"):
-            raise FitError(f"band {band}: charge {way} of vbp of {charge:.3g} C gave a ring phase shift of {lag:.3g} "
-                           "cycles: the proportional path has the wrong sign")
-        ring_hz = frequency(data[:, 0], data[:, 1], 0.0, pulse_at - 40e-9)
-        tau = decay_time(data[:, 0], data[:, 3], pulse_at + width, pulse_at + settle_after)
-        return ring_hz, lag, charge, tau
+    def train(band, fraction):
+        name = f"kq_b{band}"
+        runner.run(name, pulse_train_body(band, pulses, fraction), data=f"{name}_train.dat")
+        twin = np.loadtxt(folder / f"{name}_twin.dat")
+        pulsed = np.loadtxt(folder / f"{name}_train.dat")
+        ring_hz, results = pulse_gains(twin, pulsed, pulses)
+        for start, width, way, lag, charge in results:
+            if lag * charge <= 0 or (charge > 0) != (way == "in"):
+                raise FitError(f"band {band}: charge {way} of vbp of {charge:.3g} C gave a ring phase shift of "
+                               f"{lag:.3g} cycles: the proportional path has the wrong sign")
+        # vbp's relaxation after the widest pulse into it, on the twin's baseline
+        start, width = max((pulse for pulse in pulses if pulse[2] == "in"), key=lambda pulse: pulse[1])[:2]
+        rise = pulsed[:, 3] - np.interp(pulsed[:, 0], twin[:, 0], twin[:, 3])
+        tau = decay_time(pulsed[:, 0], rise, start + width + 2 * KQ_EDGE_S, start + KQ_SPACING_S)
+        return ring_hz, results, tau
 
     def bias():
         runner.run("bias", bias_body(enable_at, 150e-9), data="bias.dat")
@@ -552,20 +631,23 @@ def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS, bands=range(8)):
     with ThreadPoolExecutor(workers) as pool:
         # the longest decks first
         tuning_jobs = {temp: pool.submit(tuning, temp) for temp in all_temps}
-        charge_jobs = [(pool.submit(charge, band, "in"), pool.submit(charge, band, "out"))
-                       for band in KQ_BANDS.get(corner.name, KQ_BANDS_DEFAULT)]
+        train_jobs = [pool.submit(train, band, fraction) for band, fraction in kq_points]
         bias_job = pool.submit(bias)
         pumps_job = pool.submit(lambda: pump_currents(read_pumps(runner.run("pumps", pump_body(sum(WINDOW) / 2)))))
         hold_job = pool.submit(hold_figures, runner)
-        gains = sorted(proportional_gains(into.result(), out.result()) for into, out in charge_jobs)
+        gains = sorted(proportional_gains(*job.result()) for job in train_jobs)
         params["bias_settle_s"] = bias_job.result()
         currents = pumps_job.result()
         hold = hold_job.result()
         tables = {temp: job.result() for temp, job in tuning_jobs.items()}
 
-    params["kq_low_hz"], params["kq_low_cycles_per_c"], params["kq_low_out_cycles_per_c"] = gains[0][:3]
-    params["kq_high_hz"], params["kq_high_cycles_per_c"], params["kq_high_out_cycles_per_c"] = gains[1][:3]
-    params["vbp_tau_s"] = (gains[0][3] + gains[1][3]) / 2
+    # From one point the gain is taken to follow the ring's frequency, a line through the origin.
+    low = gains[0][:3] if len(gains) > 1 else (0.0, 0.0, 0.0)
+    params["kq_low_hz"], params["kq_low_cycles_per_c"], params["kq_low_out_cycles_per_c"] = low
+    params["kq_high_hz"], params["kq_high_cycles_per_c"], params["kq_high_out_cycles_per_c"] = gains[-1][:3]
+    params["vbp_tau_s"] = float(np.mean([gain[3] for gain in gains]))
+    for gain in gains:
+        params.update(gain[4])
     # Both pumps carry six units at every ratio, so the one measured current is written for each N.
     for ratio in (4, 5, 6):
         params[f"i_integral_n{ratio}"] = currents["integ"]
@@ -588,15 +670,21 @@ def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS, bands=range(8)):
     return result, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
-def proportional_gains(into, out):
-    """The ring's phase lag per charge into vbp and per charge out of it, through a pulse each way.
+def proportional_gains(ring_hz, results, tau):
+    """The ring's phase lag per charge into vbp and per charge out of it, each the mean over the train's widths.
 
-    The two differ and the difference moves with band and corner (at fast, band 4, a 1.83 ns up pulse
-    moved the ring 0.69 cycles and a dn pulse 0.16; at slow, band 1, the rise of vbp gave the larger
-    gain and at band 0 the fall), so the model takes one gain for each sign of vbp - vctrl. Returns the ring frequency, both gains and vbp's decay
-    time, the means of both runs where both measure one thing."""
-    (f_in, lag_in, q_in, tau_in), (f_out, lag_out, q_out, tau_out) = into, out
-    return (f_in + f_out) / 2, lag_in / q_in, lag_out / q_out, (tau_in + tau_out) / 2
+    Returns the ring frequency, both gains, vbp's decay time and the gain of each pulse by name
+    (kq_MHz_in_0.3ns, cycles/C) for the fit's printout. The gains of the two widths differ by the ring's bend
+    over the swing of vbp, which the model does not hold: it takes one gain for each sign of vbp - vctrl.
+    """
+    by_way = {"in": [], "out": []}
+    detail = {}
+    for start, width, way, lag, charge in results:
+        by_way[way].append(lag / charge)
+        detail[f"kq_{ring_hz / 1e6:.0f}MHz_{way}_{width * 1e9:.1f}ns"] = lag / charge
+    if not by_way["in"] or not by_way["out"]:
+        raise FitError("the pulse train holds no pulse of one way")
+    return ring_hz, float(np.mean(by_way["in"])), float(np.mean(by_way["out"])), tau, detail
 
 
 def hold_figures(runner):
@@ -667,6 +755,8 @@ def main(argv=None):
                          f"allstow.fit at the {corner.name} corner's process and supply, {temp:g} C")
     for name in ORDER:
         print(f"{name} = {params[name]:.6g}")
+    for name in sorted(key for key in params if key.startswith("kq_") and key.endswith("ns")):
+        print(f"{name} = {params[name]:.4g}")
     print(f"fit_cpu_s = {cpu:.1f}")
     return 0
 

@@ -19,6 +19,12 @@ ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 133.33e6
 RATIOS = (4, 5, 6)
 NSEL = {4: 0, 5: 1, 6: 2}
+# Phase step of the bandwidth reading, taken both ways. At 200 ps the first correction puts 12 fC
+# of cp_prop (60 uA) into vbp, 1.5 mV on C2, well inside the pulse widths over which the fits find
+# the ring's gain per charge constant (0.3 to 1.5 ns), so the loop is linear. The model's phase
+# error moves in whole picoseconds and dithers by one about its static offset, which is 0.5 % of a
+# 200 ps step and 2 % of a 50 ps one: at typical, steps of 50 ps read 0.85 to 1.15 dB of peaking
+# where 200 ps steps read 0.84 to 0.88 dB, both signs and N = 4, 5, 6 (own runs of the model).
 STEP_PS = 200.0
 DRIFT_TEMPS = (-40.0, 105.0)
 
@@ -99,7 +105,7 @@ def parse_run(text):
             failed.append(line)
         elif words[0] == "failures" and len(words) == 2:
             count = int(words[1])
-        elif len(words) == 3 and words[0] in ("settled", "phase", "frequency", "frequency_back", "step"):
+        elif len(words) == 3 and words[0] in ("settled", "phase", "phase_back", "frequency", "frequency_back", "step"):
             try:
                 index, value = int(words[1]), float(words[2])
             except ValueError:
@@ -161,14 +167,20 @@ def transfer(errors_s, step_s, period_s=1 / REFERENCE_HZ, baseline_s=0.0):
 
 
 def step_figures(figures, records):
-    """Bandwidth (Hz) and peaking (dB) from the bench's phase record, taken from its static offset.
+    """Bandwidth (Hz) and peaking (dB) of the reference's step late and of its step back, each from its
+    phase record and taken from the static offset: {"late": (bw, peaking), "early": (bw, peaking)}.
 
     The offset is the mean that the bench printed once the error stopped moving, not the whole
     settled record, whose start can still carry the tail of the cold start.
     """
     if "static_offset_ps" not in figures:
         raise ModelError("the bench printed a phase record but no static_offset_ps to take it from")
-    return transfer(records["phase"] * 1e-12, STEP_PS * 1e-12, baseline_s=figures["static_offset_ps"][-1] * 1e-12)
+    missing = [name for name in ("phase", "phase_back") if name not in records]
+    if missing:
+        raise ModelError(f"the bench printed no {' or '.join(missing)} record")
+    baseline = figures["static_offset_ps"][-1] * 1e-12
+    return {"late": transfer(records["phase"] * 1e-12, STEP_PS * 1e-12, baseline_s=baseline),
+            "early": transfer(records["phase_back"] * 1e-12, -STEP_PS * 1e-12, baseline_s=baseline)}
 
 
 def analytic(params, band, ratio, vctrl):
@@ -178,7 +190,8 @@ def analytic(params, band, ratio, vctrl):
     # the mean of the gains for charge into and out of vbp
     low = (params["kq_low_cycles_per_c"] + params["kq_low_out_cycles_per_c"]) / 2
     high = (params["kq_high_cycles_per_c"] + params["kq_high_out_cycles_per_c"]) / 2
-    kq = low + (high - low) * (f_ring - params["kq_low_hz"]) / (params["kq_high_hz"] - params["kq_low_hz"])
+    span = params["kq_high_hz"] - params["kq_low_hz"]
+    kq = low + (high - low) * (f_ring - params["kq_low_hz"]) / span if span > 0 else low
     kbias = max(kq, 0.0) / rbias
     figures = sizing.report(params[f"i_integral_n{ratio}"], params[f"i_proportional_n{ratio}"],
                             abs(kvco(params, band, vctrl)), kbias, rbias, params["c1"], params["c2"], ratio)
@@ -187,7 +200,8 @@ def analytic(params, band, ratio, vctrl):
 
 # TRANSISTOR LOOP COMPARISON
 
-def phase_step(params, band, nsel, vctrl, step_s, cycles, folder=None, initial_error_s=None):
+def phase_step(params, band, nsel, vctrl, step_s, cycles, folder=None, initial_error_s=None, frequency_step=0.0,
+               frequency_cycle=0, locked=False):
     """Phase error (s) at each reference cycle after a reference phase step, from the loop bench's start state.
 
     params is a parameter file, band and nsel the codes, vctrl the start voltage on C1. The
@@ -196,13 +210,18 @@ def phase_step(params, band, nsel, vctrl, step_s, cycles, folder=None, initial_e
     clock early). The first value is the error at the first divided edge after realignment,
     which also holds the ring's phase at the release. Where initial_error_s is given, the step is
     chosen so that this first error equals it, for a start from the same error as a transistor run.
+    With frequency_step, the reference's frequency rises by that fraction from the edge of value
+    frequency_cycle on, so that the period after it is the first at the new frequency. With locked,
+    the run starts in lock instead: the divider runs with the pumps off, the pfd opens half a cycle
+    before the first value, and no pulse of a release reaches the loop.
     """
     folder = Path(folder or ROOT / "build" / "model" / "step")
     built = build(folder)
 
     def run(step, count):
         plusargs = [f"+params={Path(params).resolve()}", f"+band={band}", f"+nsel={nsel}", f"+vctrl={vctrl}",
-                    f"+step_ps={step * 1e12}", f"+cycles={count}"]
+                    f"+step_ps={step * 1e12}", f"+cycles={count}", f"+frequency_step={frequency_step}",
+                    f"+frequency_cycle={frequency_cycle}", f"+locked={int(locked)}"]
         _, records, failed, _ = run_bench(built["allstow_model_step_tb"], plusargs, folder, "phase_step")
         if failed or "step" not in records or records["step"].size != count:
             raise ModelError("the model's phase step did not run: " + "; ".join(failed))
@@ -210,7 +229,27 @@ def phase_step(params, band, nsel, vctrl, step_s, cycles, folder=None, initial_e
 
     if initial_error_s is not None:
         step_s = float(run(0.0, 1)[0]) - initial_error_s
-    return run(step_s, cycles)
+        if locked:
+            # In lock an edge pairs with the nearest reference edge, so the step is taken within half a period.
+            period = 1 / REFERENCE_HZ
+            step_s = (step_s + period / 2) % period - period / 2
+    errors = run(step_s, cycles)
+    if initial_error_s is not None and locked and abs(errors[0] - initial_error_s) > 5e-12:
+        raise ModelError(f"the model's locked start gave a first error of {errors[0] * 1e12:.4g} ps, "
+                         f"not {initial_error_s * 1e12:.4g} ps")
+    return errors
+
+
+def frequency_step(params, band, nsel, vctrl, step, cycles, folder=None, initial_error_s=0.0, settle_cycles=0):
+    """Phase error (s) at each reference cycle from a rise of the reference's frequency by the fraction step, in lock.
+
+    The model starts in lock at vctrl with the first error initial_error_s, and runs settle_cycles
+    before the step, so that with enough of them it reaches its own lock first. The first value
+    is the error at the last edge before the first period at the new frequency.
+    """
+    errors = phase_step(params, band, nsel, vctrl, 0.0, settle_cycles + cycles, folder, initial_error_s, step,
+                        settle_cycles, locked=True)
+    return errors[settle_cycles:]
 
 
 # COMMAND BENCH
@@ -265,10 +304,12 @@ def main(argv=None):
             band = int(figures["band"][0])
             vctrl = figures["vctrl_v"][0]
             lines.append(f"coldstart_us = {figures['coldstart_us'][0]:.4g}")
-            if "phase" in records:
-                bandwidth, peaking = step_figures(figures, records)
-                lines.append(f"bw_mhz = {bandwidth / 1e6:.4g}")
-                lines.append(f"peaking_db = {peaking:.3g}")
+            if "phase" in records or "phase_back" in records:
+                for sign, (bandwidth, peaking) in step_figures(figures, records).items():
+                    lines.append(f"bw_mhz = {bandwidth / 1e6:.4g}")
+                    lines.append(f"peaking_db = {peaking:.3g}")
+                    lines.append(f"bw_n{ratio}_ref_{sign}_mhz = {bandwidth / 1e6:.4g}")
+                    lines.append(f"peaking_n{ratio}_ref_{sign}_db = {peaking:.3g}")
             zeta, f3db = analytic(params, band, ratio, vctrl)
             lines.append(f"band_n{ratio} = {band}")
             lines.append(f"vctrl_n{ratio}_v = {vctrl:.4g}")

@@ -29,15 +29,16 @@ vratio ratio_src 0 {vdd}
 xrratio ratio_src ratio 0 rppd w=0.5e-6 l=2e-6 b=0 m=1
 xdivider vdd 0 outp outn ratio 0 en 0 div divider
 xdiv_load div_load div vdd 0 sg13g2_buf_1
-* 16 pF stands in for C2 of loop_filter. vbn drives the current mirror of each pump
-* (4u/0.5u, in saturation when the pump runs) and the top level's 40 fF wire estimate.
+* 8 pF stands in for C2 of loop_filter. vbn drives the current mirror of each pump
+* (4u/0.5u and 4.25u/0.5u, in saturation whenever the ring runs). The top level's wire estimates load vbn, vbp and the ring's outputs.
 xc2a vbp 0 cap_cmim w=51.6e-6 l=51.6e-6 m=1
 xc2b vbp 0 cap_cmim w=51.6e-6 l=51.6e-6 m=1
-xc2c vbp 0 cap_cmim w=51.6e-6 l=51.6e-6 m=1
-xc2d vbp 0 cap_cmim w=51.6e-6 l=51.6e-6 m=1
 xmirror_integ vdd vbn 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
-xmirror_prop vdd vbn 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+xmirror_prop vdd vbn 0 0 sg13_lv_nmos w=4.25u l=0.5u ng=1 m=1
 cwvbn vbn 0 40f
+cwvbp vbp 0 30f
+cwoutp outp 0 6f
+cwoutn outn 0 6f
 
 * C2 starts at vctrl, near where the replica bias holds it, to shorten each settling.
 * The ring is kicked apart at the start, and the output synchroniser starts in its

@@ -3,7 +3,7 @@
 
 // Integer parameters, so that Verilator's -G values need no width.
 module allstow_ctrl_cosim #(
-    parameter int BIAS_CYCLES = 67,
+    parameter int BIAS_CYCLES = 133,  // as allstow_ctrl
     parameter int RESET_BAND  = 4,
     parameter int RESET_NSEL  = 2,
     parameter int BENCH_START = 0

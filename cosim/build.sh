@@ -6,14 +6,14 @@ out="$root/build/cosim"
 sources="$root/rtl/allstow_sync.sv $root/rtl/allstow_clock_gate.sv $root/rtl/allstow_div_counter.sv
  $root/rtl/allstow_lock_detect.sv $root/rtl/allstow_ctrl.sv $root/cosim/allstow_ctrl_cosim.sv"
 
-# Bench start of the transistor loop: band and ratio, ratio as nsel (2 is N = 6)
-fast_band=${ALLSTOW_FAST_BAND:-3}
-fast_nsel=${ALLSTOW_FAST_NSEL:-2}
+# Bench start of the transistor loop: the logic starts in its run state after two bias cycles
+bench_start="-GBENCH_START=1 -GBIAS_CYCLES=2"
 
 build() {
-  name=$1
-  shift
-  work="$out/$name.work"
+  folder=$1
+  name=$2
+  shift 2
+  work="$folder/$name.work"
   rm -rf "$work"
   mkdir -p "$work"
 
@@ -25,9 +25,20 @@ build() {
     echo "cosim build of $name failed" >&2
     exit 1
   fi
-  mv "$work/.so" "$out/$name.so"
-  echo "built $out/$name.so"
+  mv "$work/.so" "$folder/$name.so"
+  echo "built $folder/$name.so"
 }
 
-build allstow_ctrl
-build allstow_ctrl_fast -GBENCH_START=1 -GBIAS_CYCLES=2 -GRESET_BAND="$fast_band" -GRESET_NSEL="$fast_nsel"
+# The loop bench builds its own object into its run folder, with the band that it measured
+# and the ratio as nsel (2 is N = 6).
+if [ $# -gt 0 ]; then
+  if [ $# -ne 3 ]; then
+    echo "usage: $0 [FOLDER BAND NSEL]" >&2
+    exit 2
+  fi
+  mkdir -p "$1"
+  build "$(cd "$1" && pwd)" allstow_ctrl_bench $bench_start -GRESET_BAND="$2" -GRESET_NSEL="$3"
+  exit 0
+fi
+
+build "$out" allstow_ctrl

@@ -1,4 +1,4 @@
-COSIM_OBJECTS := build/cosim/allstow_ctrl.so build/cosim/allstow_ctrl_fast.so
+COSIM_OBJECTS := build/cosim/allstow_ctrl.so
 COSIM_SOURCES := $(wildcard rtl/*.sv) cosim/allstow_ctrl_cosim.sv cosim/build.sh
 
 .PHONY: cosim logic

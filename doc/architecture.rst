@@ -18,13 +18,13 @@ Every analog block is one xschem schematic in ``xschem/``, drawn by hand and net
      - replica bias with start-up, three symmetric-load stages, three bits of cap_cmim on every ring node
      - vdd vss vctrl vbp vbn band[2] band[1] band[0] en outp outn
    * - cp_integ
-     - integral pump into vctrl, six units of 1.3 µA mirrored from vbn
+     - integral pump into vctrl, six units of 1.3 µA mirrored from vbn; each pump's mirror conducts whenever vbn is up, and its enable acts on the units alone
      - vdd vss up upb dn dnb vbn en out
    * - cp_prop
-     - proportional pump into vbp, six units of 40 µA mirrored from vbn
+     - proportional pump into vbp, eight units of 7.5 µA mirrored from vbn, with a dummy node held at vbp by a follower that sources and sinks the steered current
      - vdd vss up upb dn dnb vbn en out
    * - loop_filter
-     - C1 (60 pF) behind a T-shaped hold switch with its standby buffer, the three-level preset, C2 (16 pF) on vbp
+     - C1 (60 pF) behind a T-shaped hold switch with its standby buffer, the three-level preset, C2 (8 pF) on vbp
      - vdd vss vctrl vbp hold preset psel[1] psel[0]
    * - divider
      - CML master-slave flip-flops counting 4, 5 or 6, CML-to-CMOS output
@@ -54,6 +54,7 @@ Top level and deviations
 - Every control input, the reference input and the clocks returned to the logic pass through a kit buffer inside ``allstow_pll``. The logic's outputs therefore reach the analog blocks through kit cells on transistors, and the reference reaches the PFD with kit-cell edges.
 - The logic has one more output, ``en_out``, which enables the output buffer. ``en_out`` rises only after lock and falls first on any exit from lock (standby, loss of lock, restart), and the buffer makes both edges glitch-free. The buffer's input stage is biased by ``en_bias``, tied to the ring's enable, so the output enable changes no load on the ring.
 - The pump currents do not change with the ratio. The band that calibration picks keeps vctrl near mid-window at every N, so the ring's bias is about the same, and both K_vco and the proportional gain (the ring's phase shift for a charge into vbp) scale with the ring's frequency, that is with N. The loop gain over N is then already independent of the ratio, and pumps scaled with N made the bandwidth grow with it.
+- The replica's symmetric load takes its gate from vbp, as the ring's loads do, not from vctrl. The amplifier then sets the tail current for the loads' own bias, so a charge that the proportional pump puts on vbp moves the ring along its tuning curve, by the same amount for either sign. With the gate on vctrl, vbn stayed where vctrl put it and a kick on vbp moved the loads alone, which gave the ring a frequency minimum near the operating point and twice the gain for charge out of vbp as into it (see the design failures). The gain per charge is then about 3.5 times larger, so cp_prop carries 60 µA and C2 is 8 pF.
 - The band spans are 1.6 to 2.9:1 rather than the plan's 1.35:1. The ring's frequency at one vctrl fraction moves by 2.1 to 2.5:1 between the fast and slow corners, and eight binary bands of 1.35:1 with 30 % overlap could not cover that. The wider window raises K_vco to about 4.3 GHz/V.
 - The lock window of ``late`` is 0.38 ns at typical (0.28 to 0.53 ns over the corners) rather than 0.5 ns, because the kit delay cells spread 2:1 and the window must stay under 0.6 ns at the slow corner. A reference cycle with no divider edge, or the reverse, also raises ``late``: up or dn still set at the reference's falling edge means that an edge is missing.
 - The divider and the ring share ``en_analog``. The divider is held by ``div_rst`` through the bias wait, since with no input swing it free-runs at 0.6 to 1.1 GHz. The search counter is 12 bits wide, so such a count can never wrap into a band, and a count above the highest that the ring can reach is a calibration error.

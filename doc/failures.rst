@@ -254,3 +254,40 @@ Sign-off over its 30 minutes
 The clean-clone CI run of a374812 took 51 minutes, of which signoff's spec check took 2354 s and the planted faults 612 s, against 30 minutes for the whole sign-off. The transistor loop with its fits took 1742 to 2093 s of CPU a corner, and the block fits of the model bench, which the vbp fault runs again at every corner, about 1000 s. The pfd held 486 of the loop deck's 918 transistors, and its missing-edge checks (five flip-flops, an XOR and an XNOR gate) cost about a third of the loop's run time: 250 ns of the loop at typical took 238 s of CPU with the late detector and 151 s without it (own runs). Those checks now come from the pfd's own state, since up or dn still set at the reference's falling edge means that an edge is missing, and go into late's OR gate beside the two window samples. The pfd bench meets its rows at the three corners (window 0.378, 0.528 and 0.284 ns, reset pulse 0.55, 0.77 and 0.39 ns, 146, 129 and 167 µW against 190, 168 and 217 µW, at typical, slow and fast). A first draft took the window samples from the flip-flops' Q_N instead of the clock levels, but their clock-to-Q_N delay and setup time narrowed the window below 0.2 ns, and a longer delay chain would have met the reset pulse. The inverter on div_i stays as the window sample's data; without it div_i carried one load fewer than ref_i and the pfd's offset went from 0.7 to 14.8 ps.
 
 The loop then took 1393, 1262 and 1644 s of CPU at typical, slow and fast, 315 to 399 s of it fits, and gave the figures of the CI run to within 1 ps of static offset and of en_out kick, and its model error to within 0.1 of a point (own runs). The benches were shortened without changing what they measure. The ring bench and the tuning fits end each run a few periods after the count they need, from the frequency expected from the band above (ring bench 163 s against 215 s at typical, with identical figures). The duty bench reaches 800 MHz by one Newton step from a start point and slope measured per corner, and measures over 24 periods (78 ns of simulation against 190 ns, every sample within 0.5 MHz of 800 MHz and the duty within 0.02 % of the old figures, own runs at the three corners). Its ring is kicked apart again at the start; with the output synchroniser started in reset, every sample's operating point converged. The loop's fits measure only the band the loop runs in. Every fit deck runs niced, so that the transistor loops, the longest runs of the sign-off, keep their cores. The tuning fits measure the three control points of the window (0.36, 0.42 and 0.48 of vdd), as the drift tables already did, since the logic presets C1 only inside it; the model extends each curve beyond the window from its end segment. The loop runs 1.0 µs instead of 1.1 µs: cut at 1.0 µs, the own runs of the new pfd at the three corners still settle and lock, with static offsets of 36.7, 27.9 and 6.9 ps against 34.0, 32.6 and 5.4 ps at 1.1 µs (typical, slow, fast), since the error still creeps by a few ps over the last 100 ns.
+
+The proportional path answered the two signs differently (cause and fix)
+------------------------------------------------------------------------
+
+With the ring settled and an unpulsed twin's lag taken off, 1 ns pulses of cp_prop moved the ring 2.0 times more for charge out of vbp than into it at fast (6.4e11 against 3.1e11 cycles/C, band 4, 749 MHz) and the loop's bandwidth came out 6.8 to 7.3 MHz for a step of one sign and up to 12.1 MHz for the other (model bench). The replica's load MLR was biased from vctrl, so the amplifier held vbn where vctrl put it and a kick on vbp moved only the ring's loads. With vbn held, the ring's frequency against vbp has a minimum 21 mV above the operating point (fast, band 4, a DC current into vbp: 760, 749, 742 and 740 MHz at -10, 0, +10 and +24 mV, 778 MHz at +48 mV), because at these speeds the swing does not reach its DC levels (outp from 0.61 to 1.17 V against vbp at 0.53 V and vdd at 1.26 V), and a weaker load also shrinks the swing from the top. The operating point sat on the bend of that curve. MLR's gate is now on vbp, as the ring's loads are, so the amplifier sets the tails for the loads' own bias and the ring follows vbp along its tuning curve (-2.2 and -1.9 GHz/V for a DC current of -20 and +20 uA, monotonic to 50 uA). Ideal current pulses into vbp then gave 1.74e12 and 1.77e12 cycles/C for 32 fC each way and 1.68e12 and 1.83e12 for 130 fC (fast, band 4, own runs). A replica amplifier four times faster changed the pulse gains by less than 1 %, so the amplifier's speed is not what is left. The DC point barely moves, since vbp sits within a few mV of vctrl there, and the ring bench at slow gave 0.121 to 1.236 GHz and a least overlap of 39.5 % (1.264 GHz and 40.4 % before).
+
+The gain per charge is now about 3.5 times larger (fast 1.8e12, typical 2.9e12, slow 3.5e12 cycles/C at 1 ns) and vbp's drive impedance 1.8 times larger, because vbp falling now raises vbn, which lowers the half stage's current and pulls vbp further (a positive feedback of about 0.45 through the half stage). cp_prop therefore carries 60 uA instead of 240 uA and C2 is 8 pF instead of 16 pF, which keeps the product of gain and current and puts vbp's time constant back at 6 to 8 ns. The model then gave 4.15 to 4.42 MHz at slow for both signs, 4 % above the limit, and the pump was raised to 64 uA (eight units of 8 uA) to centre the corners (loop design notes, Sizing).
+
+Proportional pump at a quarter of its current
+---------------------------------------------
+
+These were met while cp_prop was rebuilt for 60 uA (eight units of 7.5 uA, each a whole slice of mirror, sink and bias), in own runs of the pump and pump pulse benches.
+
+- Driven as in the review's deck (an inv_1 on dnb and another on dn), a 0.3 ns dn pulse of the 240 uA pump at slow gave 0.65 fC against 46.6 fC for up. The 44 um PMOS switch turned on only once dnb was within about 0.15 V of ground, and the make-before-break buffer kept the dummy switch on until dn had passed an inv_1 and a buf_4. With the pfd's own drive (inv_2 and buf_16) the same pump gave 0.96 of I x w, so in the loop the pairs hold, not the isolated deficit. Each side of the new pump is now timed from the buf_16 outputs alone: MPSW on dnb and MPSX one inv_1 later, MNSW on an inv_1 of upb and MNSX one inv_1 after that.
+- The dummy follower's 32 uA tail could neither source nor sink the 240 uA steered onto the dummy node, which moved 0.49 to 0.53 V from the output over ten one-sided 1.5 ns cycles. The follower now takes 180 uA through a 60 um/0.25 um pair, and the dummy node holds 8 pF.
+- With MNSW on the pfd's inv_2 and MNSX on its buf_16, the first 60 uA pump lost about 40 ps of every up pulse at slow (0.87 of I x w at 0.3 ns), because the NMOS switches need about 0.8 V of gate. MNSW on an inv_1 of upb gave 0.93.
+- A delay ahead of MNSW with MNSX still on upb over-delivered 14 to 20 % at 0.3 ns, since MNSX broke a gate delay before MNSW made. MNSX now follows MNSW through its own inv_1.
+- With the source side's make-before-break removed, dn over-delivered 22 % at 0.3 ns, because the charge that the source put on its switch node went into the output.
+- A first follower pair of 120 um/0.5 um put about 0.9 pF of gate on the output, and its source moves with the dummy node, so 3 to 4 fC of a 1.5 ns pulse reached the output only after the pulse.
+- The pump pulse bench's first trains stopped with "Timestep too small" when one source had a pulse count and the other a different width. The sources now repeat and each train stops before its eleventh pulse.
+
+The fits drove cp_prop through two inv_1 from each source, a weaker drive than the pfd's, and took the pulses' gain 50 ns into a run whose ring still drifted. The fit now drives the pump through an inv_1, an inv_2 and a buf_16, as the pfd does, and takes both signs at 0.3 and 1.5 ns in one train that starts 80 ns into the run, against an unpulsed twin of the same deck.
+
+Tuning fits counted the ring before its swing had built up
+----------------------------------------------------------
+
+The tuning decks counted the ring's crossings 3 to 8 after the start's kick, while its swing was still building up, and read it about 0.7 % fast (slow, band 0, 0.45 of vdd: 799.5 MHz over crossings 3 to 8, 795.0 MHz over 8 to 16 and 794.1 to 794.5 MHz from crossing 16 to 200 ns, own run). The model's tuning curves, and the lock point that the loop bench takes from them, carried that error. The fits now count crossings 9 to 15, within 0.1 % of the steady frequency, and each run is 19 periods long.
+
+Enabling the pumps kicked the ring's bias
+-----------------------------------------
+
+In the transistor loop the ring ran 1.7 to 2 % fast at the divider's release (ring_release_mhz 805, 816 and 814 MHz at slow, typical and fast, where the ring's lock is 800 MHz), and the model, started where its ring runs at that frequency, missed the phase step by 39 to 48 % of the first error (own runs, 64 uA pump). A run of the first 110 ns with vbn saved (typical) showed why: as en_pump rose one reference cycle before the release, vbn jumped from 547 to 558 mV and the ring from 793 to 826 MHz, decaying over about 10 ns. Each pump's mirror MR sat off behind its enable cascode MRC while the pump was disabled, so its channel formed at the enable and took its charge from vbn; with either pump enabled from the start, the jump was about half as large (552 mV). MRC's gate is now on vdd, so MR conducts whenever vbn is up, and a wider MPU (10 um) holds pd near vdd against MR's current while the pump is disabled. The same run then kept vbn within 0.7 mV and the ring within 0.6 % through the enable; what is left is the follower pair of cp_prop, whose channel forms when its tail turns on and lifts vbp by about 2.4 mV. The pump bench's currents, matching and off current were unchanged (pump_off_na 1.2, 5.8 and 0.15 nA at typical, slow and fast). Both pumps now draw their mirror current (about 0.2 mA) while the ring runs with the pumps disabled, during the bias wait and the band search; in standby vbn is down and so is that current.
+
+The model's step bench started C1 off by the wake step
+------------------------------------------------------
+
+Started in lock at its own lock point with no step, the model's step bench drifted by 88 ps over ten cycles (typical), as if its ring ran 0.27 % fast. Its C1 was 0.57 mV below the start value before the first pair, which is the fitted wake step (wake_step_v, the charge sharing as hold opens): the filter model added the step on any change of hold, and a hold tied low changes once from x at time zero. The comparison of the phase step started from the same C1, so its model ran 0.27 % off the transistor ring's measured frequency. The filter now adds the step only as hold falls from high; the locked start then holds its error within 1 ps over 40 cycles, and the logic bench's 59 cases still pass.

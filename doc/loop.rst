@@ -10,35 +10,37 @@ in series with C1, with a pole at 1 / (R_b C2). Both pump currents are mirrored 
 Sizing
 ------
 
-The loop is sized from gains measured on the schematic, not from hand estimates. The block fits of the model (``allstow.fit``) measure at each corner the ring's tuning curves (K_vco), the ring's phase shift for a known charge from the real cp_prop into vbp (K_q), vbp's time constant on C2, and both pump currents with the ring's own vbn. At typical, K_vco is about 4.3 GHz/V at 800 MHz and K_q about 6·10^11 cycles per coulomb, and both scale with the ring's frequency.
+The loop is sized from gains measured on the schematic, not from hand estimates. The block fits of the model (``allstow.fit``) measure at each corner the ring's tuning curves (K_vco), the ring's phase shift for a known charge from the real cp_prop into vbp (K_q, both signs, pulses of 0.3 and 1.5 ns against an unpulsed twin), vbp's time constant on C2, and both pump currents with the ring's own vbn. At typical, K_vco is about 4.3 GHz/V at 800 MHz and K_q 2.5·10^12 cycles per coulomb for charge into vbp and 2.6·10^12 out of it (877 MHz, band 1), and both scale with the ring's frequency.
 
-Because calibration picks the band that puts vctrl near mid-window, the ring's bias and so the pump currents are about the same at every ratio, while K_vco and K_q grow with N. The loop gain over N is therefore independent of the ratio with fixed pump currents. The pumps carry 7.8 µA and 240 µA at every N, with C1 = 60 pF and C2 = 16 pF.
+Because calibration picks the band that puts vctrl near mid-window, the ring's bias and so the pump currents are about the same at every ratio, while K_vco and K_q grow with N. The loop gain over N is therefore independent of the ratio with fixed pump currents. The pumps carry 7.8 µA and 64 µA at every N, with C1 = 60 pF and C2 = 8 pF.
 
-.. list-table:: Loop figures from the model bench (model fitted to the schematic, CI run of f87de34)
+.. list-table:: Loop figures from the model (parameters of ``make params`` at each corner, own runs of ``python3 -m allstow.model --params model/params/CORNER.txt --no-drift``; the model bench of CI fits the same parameters again)
    :header-rows: 1
 
    * - Corner
      - ζ (analytic), N = 4 / 5 / 6
      - f_-3dB analytic (MHz), N = 4 / 5 / 6
-     - f_-3dB from the step (MHz)
-     - peaking (dB)
+     - f_-3dB from the step (MHz), reference late / early, N = 4 to 6
+     - peaking (dB), late / early
    * - typical
-     - 1.72 / 1.77 / 1.68
-     - 9.23 / 9.23 / 9.31
-     - 7.05 to 7.18
-     - 0.55 to 0.59
+     - 1.42 / 1.43 / 1.43
+     - 7.18 / 7.18 / 7.16
+     - 6.25 to 6.33 / 6.52 to 6.57
+     - 0.77 to 0.84 / 0.78 to 0.79
    * - slow
-     - 1.87 / 1.99 / 1.89
-     - 8.43 / 8.41 / 8.47
-     - 6.95 to 7.27
-     - 0.50 to 0.54
+     - 1.24 / 1.32 / 1.26
+     - 4.93 / 4.85 / 4.92
+     - 4.51 to 4.55 / 4.43 to 4.53
+     - 0.86 to 0.96 / 0.86 to 0.96
    * - fast
      - 1.56 / 1.56 / 1.60
-     - 10.35 / 10.50 / 10.54
-     - 6.82 to 6.99
-     - 0.65 to 0.68
+     - 9.91 / 9.91 / 9.86
+     - 8.39 to 8.50 / 8.93 to 9.09
+     - 0.68 to 0.71 / 0.65 to 0.73
 
-The analytic figures take the continuous-time loop with the mean of the two proportional gains; the step figures come from the model's sampled loop, with the pump's sampling delay and the C2 pole, and are the ones held to the limits. The first sizing, with the proportional gain per unit of pump current spread about 3:1 over the corners, put ζ at 0.70 at fast and 2.1 at slow; the larger vbp half stage behind a 400 ohm rppd (see the design failures) narrowed that to 1.56 to 1.99. ``python3 -m allstow.sizing`` remains as the continuous-time hand model used for the first sizing.
+The analytic figures take the continuous-time loop with the mean of the two proportional gains; the step figures come from the model's sampled loop, with the pump's sampling delay and the C2 pole, and are the ones held to the limits. Each is read from a 200 ps step of the reference, late and then early (the model's reasons for that size are beside ``STEP_PS``), for N = 4, 5 and 6.
+
+The bandwidth spreads about 2:1 over the corners (4.4 MHz at slow, 9.1 MHz at fast), because both pumps mirror the ring's tail current, which is 2.5 times larger at fast than at slow, while the gain per charge at 800 MHz is only 1.4 times smaller there (2.6·10^12 and 1.9·10^12 cycles/C, taken along the fitted lines). With 60 µA the model gave 4.15 to 4.42 MHz at slow and 7.66 to 8.38 MHz at fast (own runs of the 60 µA fits), so the slow corner sat 4 % above its limit. Scaling that pump's current in the model by 1.067 and 1.125 gave 4.41 to 9.13 MHz and 4.70 to 9.68 MHz over the corners, so 64 µA puts the two ends 11 % and 9 % inside the limits (4.43 and 9.09 MHz in the table), about as central as a 2:1 spread allows in a 2.5:1 range. A narrower spread would need pump currents that follow the band's capacitance rather than the tail current. ``python3 -m allstow.sizing`` remains as the continuous-time hand model used for the first sizing.
 
 Bring-up
 --------
@@ -72,12 +74,89 @@ Runs 0 to 3 used a behavioural ring with the gain of 1 GHz/V first assumed.
 Transistor loop bench
 ---------------------
 
-The bench ``loop`` (``python3 -m allstow.loop --stop 1.0e-6 --compare``) writes the corner's deck from signoff's header and the cells' netlist, joins it to the top cell's netlist without its leaf cells, and runs ``allstow_pll`` with the logic in d_cosim (Verilator). The reference comes from a source with 60 ps edges through a kit rppd resistor, and clk_out drives 200 fF of cap_cmim. The block fits that the model needs run beside the transistor deck, up to three ngspice runs at a time, each on one thread. The phase step stays in the bench's band, so the loop's fits measure that band's tuning curve alone; the model bench measures all eight.
+The bench ``loop`` (``python3 -m allstow.loop --compare``) writes the corner's deck from signoff's header and the cells' netlist, joins it to the top cell's netlist without its leaf cells, and runs ``allstow_pll`` with the logic in d_cosim (Verilator). The reference comes from a source with 60 ps edges through a kit rppd resistor, and clk_out drives 200 fF of cap_cmim. The run puts the loop through a reference phase step at its release and, once that has settled, through a step of the reference's frequency, and compares both with the model.
 
-- The cosim object of the logic is built with ``BENCH_START`` set: the ring is enabled from the deck's start, reset is released after the seventh reference edge, the bench writes the band through the register port on the fourth edge after reset, and the logic enables the pumps and PFD on the sixth and releases the divider on the seventh (107 ns into the run). The ring's start-up lifts vbp by 0.13 to 0.21 V, which decays with the replica's time constant, so the release waits until vbp is within 1 mV of its equilibrium (see the design failures). vctrl, C1 and vbp start at the corner's lock point from an operating point.
-- The deck runs with KLU and reltol 2e-3. On 150 ns of the loop at typical these took 179 s and 172 s of CPU against 211 s with the defaults, and own whole runs at the three corners with both (1.05 µs) gave the model error of the CI run of 8aefe84 (defaults, 1.3 µs) to within 0.1 of a point and its static offset to within 7 ps (typical, 29.4 to 36.0 ps; the final value is the mean of the last four cycles of a shorter run).
-- The reference edge after the release comes 0.6 ns early, which adds to the divider's own latency, so the first phase error is 1.5 to 1.9 ns.
-- The phase error is taken between the reference and divided clocks at the PFD's inputs. The loop is settled when the error stays within 20 ps of its final value (the mean of the last four cycles) for at least 20 reference cycles, and that final value lies inside the narrowest lock window (0.284 ns, fast). It is locked when it has settled and the logic's lock flag has been high for at least 20 reference cycles at the end. The static phase offset is the size of the final value.
+Start point
+~~~~~~~~~~~
+
+Nothing of the start is a constant of the bench. Before the loop deck we measure the ring at the corner with the block fits' ring fixture (vco loaded by its output buffer, divider, both pumps and C2):
+
+- One deck runs every band at mid-window (0.42 of vdd). The band is the one whose divided count over 256 reference cycles at N = 6 comes nearest 256, as calibration picks it.
+- A second deck runs that band at the window's three points (0.36, 0.42 and 0.48 of vdd), and vctrl, C1 and vbp start at that curve's 800 MHz point from an operating point.
+- The logic's cosim object is built for the run into its folder (``cosim/build.sh FOLDER BAND NSEL``), with the band as ``RESET_BAND`` and the bench start (``BENCH_START``, ``BIAS_CYCLES`` = 2). The ring therefore runs in its band from the deck's start, and no register write comes before the release. ``make cosim`` builds only the product object.
+
+``--band`` and ``--vctrl`` override the measured band and vctrl. The block fits that the model needs run beside the transistor deck, niced, up to three ngspice runs at a time (``--fit-workers``), and measure the bench's band alone.
+
+Run
+~~~
+
+- Reset is released after the thirteenth reference edge. The logic enables the pumps and PFD on the sixth edge after it and releases the divider on the seventh (152 ns into the run). The ring's start-up lifts vbp on C2, which decays with a time constant of about 21 ns at slow, and the release is placed where vbp has come within about 0.5 mV of its equilibrium at slow (see the design failures and the start offset below). The reference edge after the release comes 0.6 ns early, which adds to the divider's own latency.
+- The deck runs with KLU and reltol 2e-3. On 150 ns of the loop at typical these took 179 s and 172 s of CPU against 211 s with the defaults, and own whole runs at the three corners with both gave the model error of the CI run of 8aefe84 (defaults) to within 0.1 of a point and its static offset to within 7 ps.
+- ngspice runs in pipe mode, so that the bench can look at the run while it goes on. Every four reference cycles the transient stops in the reference's low half and the bench reads the phase error so far.
+- Once the phase step has settled and lock has held (below), with at least 60 cycles of record for its transfer reading, the reference source is altered into a pulse source of the same edges that runs 0.8 % faster from its next rising edge. The run ends 60 cycles after that edge, with the step's peak and fifty cycles of its tail recorded, if lock has stayed high since before the step, or at ``--stop``. Its integral tail would need about 0.5 µs more at slow to come within 20 ps of its end, and that is not needed by any figure.
+- The frequency step gains 60 ps a cycle on the divided clock until the loop catches up. In the model it peaks 157 to 232 ps from the settled error (fast to slow), well clear of the cycle-to-cycle spread, and inside the narrowest lock window with the static offset added, so the loop stays linear and vctrl moves by 1.5 to 1.9 mV. A fall of the same size peaks about 230 ps at fast, so the step is a rise.
+
+Judgement
+~~~~~~~~~
+
+- The phase error is taken between the reference and divided clocks at the PFD's inputs. A record has settled when its error stays within 20 ps of its final value (the mean of its last four cycles) for at least 20 reference cycles. Lock has held when the logic's lock flag has been high for at least 20 reference cycles.
+- The loop is locked when the phase step's record up to the frequency step has settled, its final value lies inside the narrowest lock window (0.284 ns, fast), lock has held for 20 cycles before the frequency step, and the lock flag has stayed high from then to the end of the run. The static phase offset is the size of that final value, and settle_us the phase step's settling. A run that ends at ``--stop`` with no frequency step is judged the same way at its end.
+- The settling rule lets a slow integral tail of up to about 1 ps a cycle pass as settled. drift_step_ps and drift_end_ps give the move of the error over the last 20 cycles before the frequency step and before the end (between the means of the first and last four), so that a static offset read on such a tail can be told apart.
 - en_out_kick_ps is the largest move of the phase error over the ten cycles after en_out rises, from the straight line through the eight cycles before. At slow the loop is still settling when en_out rises, 32 cycles after lock, and a mean of the cycles before counted that drift as a kick (27.8 ps against 1.3 ps from the trend, own run).
-- With ``--compare`` the bench fits the blocks at the corner beside the transistor run and runs the model's phase step from its own lock point with the same first error, and prints the largest difference of the two trajectories as a share of that error (model_error_pct).
-- Bring-up showed that the first bench held the ring off during the logic's reset, so vbp charged to 1.1 V and the divider was released onto an unsettled ring, which caused the start-up dip of the first loop (see the design failures).
+
+Comparison with the model
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``--compare`` the bench runs the model fitted at the corner beside the transistor loop, from the transistor loop's own measured states:
+
+- The ring's frequency is taken from its outputs over its last six cycles before an event (ring_release_mhz before the divider's release, ring_step_mhz before the frequency step's edge). The model starts where its ring, on the band's fitted tuning curve, runs at that frequency.
+- The model's phase step starts from the release with the transistor loop's first error. model_error_phase_pct is the largest difference of the two trajectories up to the frequency step, as a share of that first error.
+- For the frequency step the model starts in lock, where its ring runs at the transistor ring's measured frequency before the step, and settles into its own lock for 600 cycles first, since the transistor loop's error at the step is not the model's own static offset. The transistor loop's creep over the 20 cycles before the step is carried on as a line and taken out of its response. model_error_frequency_pct is the largest difference of the two responses, each from its error at the step, as a share of the transistor loop's largest move. model_error_frequency_state_pct is the same from the measured state without the model's own lock, for the reader.
+- model_error_pct is printed once for each step, and each is held to the model agreement row.
+- bw_transistor_mhz, peaking_transistor_db, bw_model_mhz and peaking_model_db come from the two phase-step records through the model bench's transfer reading, each from its own settled offset (the mean of its last four cycles before the frequency step). No row holds them.
+
+vctrl at the pump pulses
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+vctrl dips and rises by a few mV at each pump pulse in the loop's waveforms. The node is small: C1 sits behind the hold switch, so what vctrl shows is the gate feedthrough and charge injection of cp_integ's output switches onto the switch's near side. In an own run at slow (60 µA pump, before the follower and unit changes), vctrl moved −0.6 and +2.3 mV as the two sides turned on and +0.2 and −1.05 mV as they turned off, and relaxed through the hold switch in 0.1 to 0.2 ns, while C1 itself moved 4 µV. The ring follows vctrl only through the replica amplifier, which is far slower than those spikes, and their net effect on the ring came to about 0.3 ps a cycle, a static term that the loop's offset absorbs.
+
+Start offset
+~~~~~~~~~~~~
+
+The fixture's 800 MHz point is not the loop's own lock point. At slow it lies about 7 mV above it with the committed circuit and 6.3 mV above it with the working circuit of the runs below (a vco with its replica load on vbp and C2 of 8 pF), so a loop started there pulls in over microseconds. Three causes were measured at slow:
+
+- The tuning decks count the ring's crossings 3 to 8 after a forced start, about 1 % faster than the same fixture after 150 ns (796.5 against 789.0 MHz, committed circuit).
+- In the loop deck the ring starts from its operating point without a kick, and its start-up lifts vbp by far more than in the fixture. With the working circuit vbp is still 4 mV high at the release, and the ring runs at 755 to 759 MHz where the fixture gives 789.5 MHz. The divider's reset does not change the fixture's frequency.
+- Enabling the pumps one cycle before the release speeds the ring by about 4 % (759 to 789 MHz), which decays over the six cycles that ring_release_mhz averages.
+
+.. list-table:: Own runs at slow with the working circuit (schematic, model fitted beside each run)
+   :header-rows: 1
+
+   * - Figure
+     - start from the fixture
+     - start from ``--vctrl 0.5061``
+   * - vctrl at the start (V) / ring at the release (MHz)
+     - 0.5124 / 780.5
+     - 0.5061 / 809.9
+   * - phase step settled after the step (µs) / frequency step into the run (µs)
+     - 1.03 / 1.29
+     - 0.24 / 0.60
+   * - move of the error over the last 20 cycles before the step / at the end (ps)
+     - 18.3 / 18.4
+     - 6.4 / 10.7
+   * - final phase error (ps), locked
+     - 201.5, 1
+     - 63.4, 1
+   * - model error, phase / frequency / frequency from the state itself (%)
+     - 45.2 / 28.7 / 187
+     - 36.7 / 29.5 / 43.1
+   * - bandwidth (MHz) / peaking (dB), transistors against model
+     - 14.2 / 2.3 against 19.2 / 0.2
+     - 14.5 / 3.5 against 20.2 / 1.2
+   * - simulated (µs) / CPU with fits (s)
+     - 1.74 / 2187
+     - 0.90 / 1341
+
+The second run starts at the loop's own lock point as read from the first run's tail. Both end with the frequency step's integral tail still moving, so their final errors are not static offsets.
+
+Bring-up showed that the first bench held the ring off during the logic's reset, so vbp charged to 1.1 V and the divider was released onto an unsettled ring, which caused the start-up dip of the first loop (see the design failures).

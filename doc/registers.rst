@@ -155,13 +155,13 @@ architecture. The figures that the testbench holds them to are these:
    * - Step
      - Reference cycles
    * - bias wait, cold start (``BIAS_CYCLES``)
-     - 67 (0.5 us)
+     - 133 (1.0 us)
    * - bias wait, wake (``WAKE_CYCLES``)
      - 27 (0.2 us)
    * - settling before each count at mid-window
      - 8
    * - settling before the end-code count at V_lo or V_hi (``EDGE_CYCLES``)
-     - 64 (0.48 us)
+     - 104 (0.78 us)
    * - count window (target 256 divided-clock edges)
      - 256
    * - lock: consecutive cycles without ``late``, with 31 to 33 divided edges
@@ -228,28 +228,28 @@ comes from the override register, so a BAND write reaches it at once.
 
    * - Parameter
      - Product
-     - ``allstow_ctrl_fast.so``
+     - ``allstow_ctrl_bench.so`` of the loop bench
    * - ``BENCH_START``
      - 0
      - 1
    * - ``BIAS_CYCLES``
-     - 67
+     - 133
      - 2
    * - ``RESET_BAND``
      - 4
-     - ``$ALLSTOW_FAST_BAND``, 3 if unset
+     - the band that the loop bench measured at its corner
    * - ``RESET_NSEL``
      - 2 (N = 6)
-     - ``$ALLSTOW_FAST_NSEL``, 2 if unset
+     - 2 (N = 6)
    * - ``WAKE_CYCLES``, ``EDGE_CYCLES``, ``RING_MAX_MHZ``
-     - 27, 64, 2700
+     - 27, 104, 2700
      - as the product
 
-In the fast build the divider, pumps and PFD are released on the 7th reference
-edge after ``rst_n`` rises (5 + ``BIAS_CYCLES``). With ``late`` low and the divided
-clock running, lock follows 32 cycles later, 39 cycles (0.29 us) after reset.
-A RESTART through CTRL in band override releases the loop ``BIAS_CYCLES`` + 3 edges
-after the write.
+In the bench build the pumps and PFD are enabled on the 6th reference edge
+after ``rst_n`` rises and the divider is released on the 7th (5 + ``BIAS_CYCLES``).
+With ``late`` low and the divided clock running, lock follows 32 cycles later,
+39 cycles (0.29 us) after reset. A RESTART through CTRL in band override releases
+the loop ``BIAS_CYCLES`` + 3 edges after the write.
 
 Co-simulation
 -------------
@@ -270,13 +270,15 @@ from the most significant down, so the deck lists them in this order:
        preset, psel[1:0], div_rst, en_out, lock, lock_lost, cal_error
 
 ``sh cosim/build.sh`` (or ``make cosim`` with ``cosim/cosim.mk`` included) runs
-ngspice's vlnggen script in a fresh folder for each object, with the fast
-build's parameters as Verilator ``-G`` values on the wrapper, and leaves
-``build/cosim/allstow_ctrl.so`` and ``build/cosim/allstow_ctrl_fast.so``. Each build
-takes about 15 s. vlnggen names its object after a source ending in ``.v``. Our
-sources end in ``.sv``, so it writes a file named ``.so``, which the script renames.
-A deck loads an object as ``simulation="$ROOT/build/cosim/allstow_ctrl_fast.so"``,
-feeds d_cosim through ``adc_bridge`` and takes its outputs through ``dac_bridge``,
-and every control that a bridge drives reaches the analog blocks through a kit cell. Note that d_cosim and both
-bridges default to 1 ns of delay, which must be set small (10 ps in
-``benches/pll_smoke.sp``).
+ngspice's vlnggen script in a fresh folder and leaves the product object
+``build/cosim/allstow_ctrl.so``. ``sh cosim/build.sh FOLDER BAND NSEL`` builds the
+bench object ``FOLDER/allstow_ctrl_bench.so`` with the bench start's parameters as
+Verilator ``-G`` values on the wrapper; the loop bench runs it into its own run
+folder with the band that it measured. Each build takes about 15 s. vlnggen names
+its object after a source ending in ``.v``. Our sources end in ``.sv``, so it
+writes a file named ``.so``, which the script renames. The loop deck loads its
+object as ``simulation="FOLDER/allstow_ctrl_bench.so"``, feeds d_cosim through
+``adc_bridge`` and takes its outputs through ``dac_bridge``, and every control that
+a bridge drives reaches the analog blocks through a kit cell. Note that d_cosim and
+both bridges default to 1 ns of delay, which must be set small (10 ps in the loop
+bench's deck).

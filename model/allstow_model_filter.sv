@@ -70,9 +70,13 @@ module allstow_model_filter (
     publish();
   end
 
+  // The step comes only as hold falls from high. A hold tied low starts from x, and that first
+  // change is no wake: taken as one, it moved C1 by wake_step_v in the step bench before its run.
+  logic held = 1'b0;
   always @(hold) begin
     advance();
-    if (!hold) c1 = c1 + wake_step_v;
+    if (held === 1'b1 && hold === 1'b0) c1 = c1 + wake_step_v;
+    held = hold;
     publish();
   end
 

@@ -67,9 +67,12 @@ module allstow_model_ring (
     kvco = (tuning(code, volts + 1e-3) - tuning(code, volts - 1e-3)) / 2e-3;
   endfunction
 
+  // One measured point (the loop bench's own band) gives a gain that does not follow the frequency.
   function automatic real kq(input real f_ring, input real x_now);
-    if (x_now >= 0.0) kq = kq_low + (kq_high - kq_low) * (f_ring - kq_low_hz) / (kq_high_hz - kq_low_hz);
-    else kq = kq_low_out + (kq_high_out - kq_low_out) * (f_ring - kq_low_hz) / (kq_high_hz - kq_low_hz);
+    real share;
+    share = (kq_high_hz > kq_low_hz) ? (f_ring - kq_low_hz) / (kq_high_hz - kq_low_hz) : 0.0;
+    if (x_now >= 0.0) kq = kq_low + (kq_high - kq_low) * share;
+    else kq = kq_low_out + (kq_high_out - kq_low_out) * share;
     if (kq < 0.0) kq = 0.0;
   endfunction
 

@@ -8,18 +8,28 @@ module allstow_model_step_tb;
   real   vctrl_start = 0.5;
   real   step_ps = 200.0;
   int    cycles = 100;
+  real   frequency_step = 0.0;  // relative rise of the reference's frequency
+  int    frequency_cycle = 0;   // record after which the reference's period changes
+  int    locked = 0;            // start in lock at vctrl instead of from the divider's release
 
   // REFERENCE
   real  period_ns = 7.5;
   real  shift_ns = 0.0;
   logic clk_ref = 1'b0;
+  logic released = 1'b0;
+  int   rises = 0;  // reference edges since the divider's release, the first is record 0
 
+  // The period from the edge of record frequency_cycle to the next one is the first at the new frequency.
   always begin
     real used;
     used = shift_ns;
     #(period_ns / 2 + used);
     shift_ns = shift_ns - used;
     clk_ref = 1'b1;
+    if (released) begin
+      if (rises == frequency_cycle && frequency_step != 0.0) period_ns = period_ns / (1.0 + frequency_step);
+      rises++;
+    end
     #(period_ns / 2);
     clk_ref = 1'b0;
   end
@@ -64,6 +74,9 @@ module allstow_model_step_tb;
     void'($value$plusargs("vctrl=%f", vctrl_start));
     void'($value$plusargs("step_ps=%f", step_ps));
     void'($value$plusargs("cycles=%d", cycles));
+    void'($value$plusargs("frequency_step=%f", frequency_step));
+    void'($value$plusargs("frequency_cycle=%d", frequency_cycle));
+    void'($value$plusargs("locked=%d", locked));
     band = band_code[2:0];
     nsel = nsel_code[1:0];
     u_pll.load_params(params_path);
@@ -71,16 +84,33 @@ module allstow_model_step_tb;
 
     // The transistor bench starts with vbp at its equilibrium, so the bias wait is skipped.
     u_pll.u_bias.settle_s = 0.0;
-    // As the logic closes the loop: pumps and pfd on one edge, the divider released on the next.
     en_analog = 1'b1;
-    @(posedge clk_ref);
-    #0.1;
-    en_pump = 1'b1;
-    en_pfd = 1'b1;
-    @(posedge clk_ref);
-    #0.1;
-    div_rst = 1'b0;
-    shift_ns = step_ps / 1000.0;
+    if (locked != 0) begin
+      // In lock the divider has run and the pfd has paired its edges for many cycles. The divider
+      // is released with the pumps off, and the pfd opens half a cycle ahead of its first pair, so
+      // that no pulse of the release reaches the loop. The step sets the first pair's error.
+      @(posedge clk_ref);
+      #0.1;
+      div_rst = 1'b0;
+      repeat (2) @(posedge clk_ref);
+      #0.1;
+      shift_ns = step_ps / 1000.0;
+      #(period_ns / 2);
+      en_pump = 1'b1;
+      en_pfd = 1'b1;
+      released = 1'b1;
+    end else begin
+      // As the logic closes the loop: pumps and pfd on one edge, the divider released on the next.
+      @(posedge clk_ref);
+      #0.1;
+      en_pump = 1'b1;
+      en_pfd = 1'b1;
+      @(posedge clk_ref);
+      #0.1;
+      div_rst = 1'b0;
+      released = 1'b1;
+      shift_ns = step_ps / 1000.0;
+    end
 
     for (int k = 0; k < cycles; k++) begin
       @(posedge clk_ref);

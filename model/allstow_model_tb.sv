@@ -211,6 +211,16 @@ module allstow_model_tb;
     check(final_error - offset < 20 && final_error - offset > -20, "phase step not settled within 20 ps");
     check(lock, "lock lost after the phase step");
 
+    // PHASE STEP BACK
+    // The reference returns by the same step, early, so the loop corrects it through the other sign of vbp - vctrl.
+    @(posedge clk_ref);
+    #(period_ns / 4);
+    shift_ns = -step_ps / 1000.0;
+    record_settled("phase_back", step_cycles, final_error, peak, settled);
+    figure("phase_back_peak_ps", peak);
+    check(final_error - offset < 20 && final_error - offset > -20, "phase step back not settled within 20 ps");
+    check(lock, "lock lost after the phase step back");
+
     // FREQUENCY STEP
     period_ns = 7.5 / (1.0 + frequency_step);
     record_settled("frequency", step_cycles, final_error, peak, settled);

@@ -4,40 +4,74 @@ import numpy as np
 import pytest
 
 from allstow import fit
-from allstow.fit import decay_time, phase_shift, pump_currents, read_pumps, read_tuning, settling_time
+from allstow.fit import decay_time, kq_pulses, pulse_gains, pump_currents, read_pumps, read_tuning, settling_time
 from allstow.measure import MeasureError
 
 F0 = 800e6
 
 
-def ring(lag_cycles, charge, pulse_at=50e-9, width=1e-9, stop=150e-9, step=10e-12):
-    """A ring whose phase falls behind by lag_cycles across a current pulse of the given charge."""
+def wrdata(t, diff, vbp, current):
+    return np.column_stack([t, diff, t, vbp, t, current])
+
+
+def train_pair(lags, charges, pulses=None, step=10e-12, drift=0.0):
+    """A twin and a train of a ring whose phase falls behind by lags[k] cycles, ramped over 10 ns,
+    at pulse k of the given charge; both drift alike by drift cycles a microsecond."""
+    pulses = pulses or kq_pulses()
+    stop = pulses[-1][0] + 40e-9
     t = np.arange(0, stop, step)
-    ramp = np.clip((t - pulse_at) / 10e-9, 0, 1)
-    diff = np.sin(2 * np.pi * (F0 * t - lag_cycles * ramp))
-    current = np.where((t >= pulse_at) & (t < pulse_at + width), charge / width, 0.0) + 1e-9
-    return t, diff, current
+    base = F0 * t - drift * t / 1e-6
+    lag = np.zeros_like(t)
+    current = np.full_like(t, 1e-9)
+    for (start, width, _), k, q in zip(pulses, lags, charges):
+        lag += k * np.clip((t - start) / 10e-9, 0, 1)
+        current += np.where((t >= start) & (t < start + width), q / width, 0.0)
+    twin = wrdata(t, np.sin(2 * np.pi * base), np.full_like(t, 0.5), np.full_like(t, 1e-9))
+    train = wrdata(t, np.sin(2 * np.pi * (base - lag)), np.full_like(t, 0.5), current)
+    return twin, train, pulses
 
 
-# PHASE SHIFT FOR A CHARGE
+# PHASE FOR A CHARGE
 
-def test_phase_shift_known_answer():
-    t, diff, current = ring(0.1, 200e-15)
-    lag, charge = phase_shift(t, diff, current, 50e-9, 60e-9)
-    assert lag == pytest.approx(0.1, rel=0.02)
-    assert charge == pytest.approx(200e-15, rel=0.02)
+def test_pulse_gains_known_answer():
+    # unequal lags and charges in both orders, so that no pulse's figures are taken from another's
+    lags, charges = [0.04, -0.09, 0.2, -0.31], [30e-15, -50e-15, 150e-15, -170e-15]
+    for order in (1, -1):
+        twin, train, pulses = train_pair(lags[::order], charges[::order])
+        ring_hz, results = pulse_gains(twin, train, pulses)
+        assert ring_hz == pytest.approx(F0, rel=1e-3)
+        for (start, width, way, lag, charge), k, q in zip(results, lags[::order], charges[::order]):
+            assert lag == pytest.approx(k, rel=0.02)
+            assert charge == pytest.approx(q, rel=0.02)
 
 
-def test_phase_lead_is_negative():
-    t, diff, current = ring(-0.05, 100e-15)
-    lag, _ = phase_shift(t, diff, current, 50e-9, 60e-9)
-    assert lag == pytest.approx(-0.05, rel=0.02)
+def test_pulse_gains_take_off_the_twins_drift():
+    twin, train, pulses = train_pair([0.05, -0.05, 0.2, -0.2], [50e-15, -50e-15, 200e-15, -200e-15], drift=0.5)
+    _, results = pulse_gains(twin, train, pulses)
+    assert [result[3] for result in results] == pytest.approx([0.05, -0.05, 0.2, -0.2], rel=0.02)
 
 
-def test_phase_shift_without_edges_fails():
-    t = np.arange(0, 120e-9, 10e-12)
+def test_pulse_train_order_is_in_then_out_by_width():
+    pulses = kq_pulses((0.3e-9, 1.5e-9), first=80e-9, spacing=40e-9)
+    assert [(round(start * 1e9), round(width * 1e10), way) for start, width, way in pulses] == [
+        (80, 3, "in"), (120, 3, "out"), (160, 15, "in"), (200, 15, "out")]
+
+
+def test_pulse_gains_runs_that_differ_before_the_pulses_fail():
+    twin, train, pulses = train_pair([0.05] * 4, [50e-15] * 4)
+    train[:, 1] = np.sin(2 * np.pi * (F0 * train[:, 0] + 0.01))
     with pytest.raises(MeasureError):
-        phase_shift(t, np.zeros_like(t) - 1, np.zeros_like(t), 30e-9, 60e-9)
+        pulse_gains(twin, train, pulses)
+
+
+def test_pulse_gains_without_edges_or_cut_short_fail():
+    twin, train, pulses = train_pair([0.05] * 4, [50e-15] * 4)
+    dead = train.copy()
+    dead[:, 1] = -1.0
+    with pytest.raises(MeasureError):
+        pulse_gains(twin, dead, pulses)
+    with pytest.raises(MeasureError):
+        pulse_gains(twin[: twin.shape[0] // 2], train[: train.shape[0] // 2], pulses)
 
 
 # RELAXATION AND SETTLING
@@ -80,16 +114,16 @@ def test_read_tuning_garbled_or_missing_fails(text):
 
 def pump_log(up_sign=-1):
     lines = []
-    for cell, unit in (("integ", 1.3e-6), ("prop", 40e-6)):
-        lines.append(f"pump {cell} up {up_sign * 6 * unit * 1.02:.6e}")
-        lines.append(f"pump {cell} dn {6 * unit * 0.98:.6e}")
+    for cell, current in (("integ", 7.8e-6), ("prop", 60e-6)):
+        lines.append(f"pump {cell} up {up_sign * current * 1.02:.6e}")
+        lines.append(f"pump {cell} dn {current * 0.98:.6e}")
     return "\n".join(lines)
 
 
 def test_pump_currents_known_answer():
     currents = pump_currents(read_pumps(pump_log()))
     assert currents["integ"] == pytest.approx(7.8e-6, rel=1e-4)
-    assert currents["prop"] == pytest.approx(240e-6, rel=1e-4)
+    assert currents["prop"] == pytest.approx(60e-6, rel=1e-4)
     assert currents["integ_excess"] == pytest.approx(0.04, rel=1e-3)
 
 

@@ -84,19 +84,43 @@ def test_undamped_ringing_fails():
         transfer(errors_from(ringing), STEP)
 
 
+def both_ways(late_bandwidth, early_bandwidth, offset=0.0):
+    """Phase records of the reference's step late and of its step back early, in ps."""
+    late = errors_from(first_order(late_bandwidth), offset) * 1e12
+    early = (offset - (errors_from(first_order(early_bandwidth)) - 0.0)) * 1e12
+    return {"phase": late, "phase_back": early}
+
+
 def test_step_figures_use_the_printed_offset():
     offset = 30e-12
-    records = {"settled": np.linspace(-40.0, 30.0, 100), "phase": errors_from(first_order(5e6), offset) * 1e12}
-    bandwidth, _ = step_figures({"static_offset_ps": [30.0]}, records)
+    records = {"settled": np.linspace(-40.0, 30.0, 100), **both_ways(5e6, 5e6, offset)}
+    bandwidth, _ = step_figures({"static_offset_ps": [30.0]}, records)["late"]
     assert bandwidth == pytest.approx(5e6, rel=0.05)
     # the old baseline, the mean of a record still moving, leaves the response short of 1
     with pytest.raises(MeasureError):
         step_figures({"static_offset_ps": [float(np.mean(records["settled"]))]}, records)
 
 
-def test_step_figures_without_offset_fail():
+def test_step_figures_both_signs_apart():
+    # unequal loops each way, in both orders, so that neither figure is taken from the other record
+    for late, early in ((4e6, 8e6), (8e6, 4e6)):
+        figures = step_figures({"static_offset_ps": [10.0]}, both_ways(late, early, 10e-12))
+        assert figures["late"][0] == pytest.approx(late, rel=0.05)
+        assert figures["early"][0] == pytest.approx(early, rel=0.05)
+
+
+def test_step_back_of_the_wrong_sign_fails():
+    records = both_ways(5e6, 5e6)
+    records["phase_back"] = -records["phase_back"]
+    with pytest.raises(MeasureError):
+        step_figures({"static_offset_ps": [0.0]}, records)
+
+
+def test_step_figures_without_offset_or_record_fail():
     with pytest.raises(ModelError):
-        step_figures({}, {"phase": errors_from(first_order(5e6)) * 1e12})
+        step_figures({}, both_ways(5e6, 5e6))
+    with pytest.raises(ModelError):
+        step_figures({"static_offset_ps": [0.0]}, {"phase": both_ways(5e6, 5e6)["phase"]})
 
 
 @pytest.mark.parametrize("bad", [np.full(10, -STEP), np.array([np.nan] * 100)])

@@ -20,7 +20,7 @@ C {devices/ipin.sym} 20 160 0 0 {name=p8 lab=en}
 C {devices/opin.sym} 3140 0 0 0 {name=p9 lab=out}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=MIE1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 220 0 0 {name=MIE2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 340 0 0 {name=MPU l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 340 0 0 {name=MPU l=0.13u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 460 0 0 {name=MNP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 160 80 160 {}
 N 80 100 80 160 {}
@@ -46,7 +46,9 @@ C {devices/lab_pin.sym} 120 460 0 1 {name=l12 lab=vss}
 C {devices/lab_pin.sym} 120 490 0 1 {name=l13 lab=vss}
 T {enable inverter, static load only} 240 85 0 0 0.2 0.2 {}
 T {enable inverter} 240 205 0 0 0.2 0.2 {}
-T {pd to vdd when disabled} 240 325 0 0 0.2 0.2 {}
+T {pd to vdd when disabled, against MR's 100 uA:
+10u, so pd stays within about 50 mV of vdd
+and every PMOS on pd is off} 240 325 0 0 0.2 0.2 {}
 T {na and nb to vss when disabled} 240 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=MPD l=1u w=96.25u ng=77 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 620 130 620 160 {}
@@ -206,14 +208,17 @@ N 620 280 620 310 {}
 N 620 280 680 280 {}
 C {devices/capa.sym} 680 310 0 0 {name=cwrs m=1 value=0.5f}
 C {devices/lab_pin.sym} 680 340 0 1 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 580 220 0 0 {name=l18 lab=en}
+C {devices/lab_pin.sym} 580 220 0 0 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} 620 220 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 620 340 0 1 {name=l20 lab=vss}
 C {devices/lab_pin.sym} 620 370 0 1 {name=l21 lab=vss}
 C {devices/ipin.sym} 520 340 0 0 {name=p7 lab=vbn}
 N 520 340 580 340 {}
-T {MRC: cascode and enable, holds MR near the tail's Vds} 480 520 0 0 0.2 0.2 {}
-T {MR: 4u/0.5u, one finger as wide as the ring's tail fingers, 100 uA} 480 545 0 0 0.2 0.2 {}
+T {MRC: cascode on vdd, holds MR near the tail's Vds. MR conducts
+whenever vbn is up, since a mirror that turned on at the enable
+put its channel charge onto vbn: 11 mV there and the ring 4 % fast
+for about 10 ns, with both pumps switched (own run, typical)} 480 520 0 0 0.2 0.2 {}
+T {MR: 4u/0.5u, one finger as wide as the ring's tail fingers, 100 uA} 480 650 0 0 0.2 0.2 {}
 N 620 160 920 160 {}
 C {integ_unit.sym} 900 300 0 0 {name=xu1}
 N 920 160 920 240 {}

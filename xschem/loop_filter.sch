@@ -513,21 +513,14 @@ MPIA, MPIB: bulk on source for headroom
 MPLA, MPLB, MNLA, MNLB: long L mirror loads} 2700 1080 0 0 0.2 0.2 {}
 N 3600 400 3680 400 {}
 N 3680 400 3760 400 {}
-N 3760 400 3840 400 {}
-N 3840 400 3920 400 {}
-N 3920 400 4000 400 {}
+N 3760 400 4000 400 {}
 N 3680 400 3680 430 {}
 N 3760 400 3760 430 {}
-N 3840 400 3840 430 {}
-N 3920 400 3920 430 {}
 C {sg13g2_pr/cap_cmim.sym} 3680 460 0 0 {name=C2a model=cap_cmim w=51.6u l=51.6u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3760 460 0 0 {name=C2b model=cap_cmim w=51.6u l=51.6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3840 460 0 0 {name=C2c model=cap_cmim w=51.6u l=51.6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3920 460 0 0 {name=C2d model=cap_cmim w=51.6u l=51.6u m=1 spiceprefix=X}
 C {devices/capa.sym} 4000 430 0 0 {name=cwvbp m=1 value=12f}
 C {devices/lab_pin.sym} 3680 490 0 1 {name=l108 lab=vss}
 C {devices/lab_pin.sym} 3760 490 0 1 {name=l109 lab=vss}
-C {devices/lab_pin.sym} 3840 490 0 1 {name=l110 lab=vss}
-C {devices/lab_pin.sym} 3920 490 0 1 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 4000 460 0 1 {name=l112 lab=vss}
-T {4 pF unit, four make C2 = 16 pF} 3680 340 0 0 0.2 0.2 {}
+T {4 pF unit, two make C2 = 8 pF. On vbp's drive of
+about 1 kohm its pole is near 20 MHz, above the crossover.} 3680 340 0 0 0.2 0.2 {}

@@ -16,8 +16,10 @@ T {MEP 0.5u/0.13u: enable
 inverter, static load only} -1920 -440 0 0 0.2 0.2 {}
 T {MSP 0.15u/6u: weak
 pull-up, under 1 uA} -1420 -440 0 0 0.2 0.2 {}
-T {MLR 6u/0.26u: gate on vctrl, so the
-amplifier sets the low level to vctrl} -900 -440 0 0 0.2 0.2 {}
+T {MLR 6u/0.26u: gate on vbp, as the
+ring's loads. The amplifier then sets
+the tails for the loads' bias, so a
+kick on vbp moves vbn with it.} -900 -440 0 0 0.2 0.2 {}
 T {MDR 6u/0.26u: half of
 the stage's diode load} -680 -400 0 0 0.2 0.2 {}
 T {MOT 2u/1u: fixed tail of 9 to 24 uA.
@@ -28,11 +30,10 @@ diode-connected to copy vctrl onto
 vbp, 2.5 times the stage's load} 0 -440 0 0 0.2 0.2 {}
 T {RVBP 2u/2.8u rppd,
 400 ohm: most of
-vbp's drive. I R then
-grows with the pump
-current at fast, where
-the ring's gain per
-volt is lowest.} 290 -360 0 0 0.2 0.2 {}
+vbp's drive, so the
+C2 pole moves less
+with the bias current
+than 1/gm would.} 290 -360 0 0 0.2 0.2 {}
 T {MEN 0.3u/0.13u: minimum size} -1900 270 0 0 0.2 0.2 {}
 T {MOFFN 1u/0.13u: vbn to vss
 when disabled} -1700 270 0 0 0.2 0.2 {}
@@ -282,7 +283,7 @@ C {devices/lab_pin.sym} -1020 -90 1 0 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} -1020 50 3 0 {name=l20 lab=vbn}
 C {devices/lab_pin.sym} -980 -20 2 0 {name=l21 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -860 -200 0 0 {name=MLR l=0.26u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -900 -200 0 0 {name=l22 lab=vctrl}
+C {devices/lab_pin.sym} -900 -200 0 0 {name=l22 lab=vbp}
 C {devices/lab_pin.sym} -840 -260 1 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} -800 -200 2 0 {name=l24 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -700 -200 0 0 {name=MDR l=0.26u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -20,6 +20,8 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 ## Results
 
+**This table is from the CI run of f87de34 and predates the repair of the proportional path** (replica load on vbp, cp_prop at 64 µA, C2 of 8 pF, pump mirrors that conduct whenever vbn is up, bandwidth judged for both step signs). No clean-clone CI run of the repaired version has been made yet. Own runs of the repaired schematic (not CI): model bandwidth 4.43 to 9.09 MHz and peaking at most 0.96 dB over both signs, N = 4, 5, 6 and the three corners; pump pulse rows met at three corners (charge 1.5 / 7.2 / 2.1 %, pairs 2.4 / 2.6 / 3.9 %, dummy node 27 / 26 / 30 mV at typical / slow / fast); the transistor loop locked at three corners with static offsets of 0.2 to 15 ps and a model error of 14.3 / 20.4 / 12.4 % on the phase step and 8.8 / 13.7 / 9.1 % on the frequency step (typical / slow / fast); the transistor loop's own bandwidth from its phase step 6.9 / 5.5 / 9.5 MHz. signoff/pending lists what is open.
+
 "Schematic" means the xschem netlists with the kit's junction areas and estimated wire loads; nothing has been extracted yet. "Model" means the real-number SystemVerilog model fitted to block simulations of the schematic at that corner. Every figure below comes from `signoff run signoff/allstow.toml` in a clean-clone run of `.ci/run` with an empty HOME at commit f87de34 (2026-12-23: SIGNOFF OPEN, 28.7 minutes wall and 175 CPU-minutes for all of .ci/run, signoff's spec check 1167 s and faults 491 s), read from its spec/values.csv and the benches' logs. The CI run of 09b101c, which adds only the CPU lines, gave the same figures except the CPU times: SIGNOFF OPEN, 31.6 minutes wall and 192 CPU-minutes, spec check 1383 s and faults 451 s, so its sign-off took 30.6 minutes, over the 30 that CI aims at. The runs are deterministic, with fixed mismatch seeds.
 
 | figure | typical | slow | fast | limit | run, source |
@@ -66,15 +68,17 @@ make loop CORNER=typical     # netlists, the logic's cosim object, and the close
 make test                    # logic testbench around the model, reset test, measurement tests
 ```
 
+`make loop` runs `signoff sim` on the loop bench, which prints every figure of the run and one line for each row of the specification that the bench feeds, met or not met, and ends with "Not a sign-off". Its exit status is not zero while any of those rows is unmet or not built yet, so a loop that locked ends with make's Error 1 as long as a row of the loop bench is open: today the spur and power rows, which read the loop bench but are not built yet, and any row listed in signoff/pending. Whether the loop locked is the lock_typical or lock_corners line of the run (`locked = 1`), and the run's figures are in build/sim/loop-CORNER; a broken run prints an error and no figures.
+
 `bash .ci/run` runs everything as CI does: it installs the Python packages, netlists every schematic, runs `make test` and `signoff run` on each configuration in signoff/, prints each bench's CPU time (every run prints its own as cpu_s, and `python3 -m allstow.benchcpu` adds them up), and prints signoff/pending. The whole transistor loop fits in 30 CPU-minutes at every corner, so CI runs it whole and the specification's two runs are not needed.
 
 | target | what it runs |
 |---|---|
 | `make netlists` | xschem netlists of every schematic into build/netlist |
-| `make cosim` | the logic as d_cosim objects for ngspice (Verilator): the product, and the bench start of the transistor loop |
-| `make loop CORNER=typical` | the closed loop on transistors at 800 MHz for 1.0 µs with the block fits beside it, then the model's phase step from the same start (also slow, fast); 20 to 27 minutes of CPU a corner |
+| `make cosim` | the logic as a d_cosim object for ngspice (Verilator); the loop bench builds its own with the bench start and its band |
+| `make loop CORNER=typical` | the closed loop on transistors at 800 MHz from its own lock point, through a phase step and a frequency step, with the block fits beside it, then the model's steps from the same measured states (also slow, fast); about 20 minutes of CPU a corner with its fits (own runs) |
 | `make ring CORNER=...` | the ring bench: eight bands at both ends of the control window |
-| `make blocks CORNER=...` | the ring, duty, pump, hold, divider, PFD and output buffer benches, then `make params` |
+| `make blocks CORNER=...` | the ring, duty, pump, pump pulse, vbp drive, hold, divider, PFD and output buffer benches, then `make params` |
 | `make params CORNER=...` | the block fits alone, which rewrite model/params/CORNER.txt |
 | `make model CORNER=...` | the real-number model around the logic from model/params/CORNER.txt, with its assertions: cold start for N = 4, 5, 6, phase and frequency steps, standby and wake |
 | `make test` | logic testbench and reset test in Icarus, measurement tests |
