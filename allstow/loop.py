@@ -424,14 +424,20 @@ def detrended(before, after, hold=HOLD_CYCLES):
     return after - after[0] - slope * np.arange(after.size)
 
 
-def model_error(transistor, model):
-    """Largest difference of two phase-error trajectories, as a percentage of the first transistor error."""
+def trajectories(transistor, model):
+    """The two phase-error records as arrays, checked for length and for numbers."""
     transistor = np.asarray(transistor, dtype=float)
     model = np.asarray(model, dtype=float)
     if transistor.size < 2 or model.size < transistor.size:
         raise MeasureError("the model's trajectory is shorter than the transistor loop's")
     if not np.all(np.isfinite(transistor)) or not np.all(np.isfinite(model)):
         raise MeasureError("a phase error is not a number")
+    return transistor, model
+
+
+def model_error(transistor, model):
+    """Largest difference of two phase-error trajectories, as a percentage of the first transistor error."""
+    transistor, model = trajectories(transistor, model)
     if abs(transistor[0]) < 100e-12:
         raise MeasureError("the first phase error is too small to compare against")
     return float(100 * np.max(np.abs(transistor - model[:transistor.size])) / abs(transistor[0]))
@@ -440,12 +446,7 @@ def model_error(transistor, model):
 def frequency_model_error(transistor, model):
     """Largest difference of two trajectories from a frequency step, each taken from its own error at the step,
     as a percentage of the transistor's largest move from its error there."""
-    transistor = np.asarray(transistor, dtype=float)
-    model = np.asarray(model, dtype=float)
-    if transistor.size < 2 or model.size < transistor.size:
-        raise MeasureError("the model's trajectory is shorter than the transistor loop's")
-    if not np.all(np.isfinite(transistor)) or not np.all(np.isfinite(model)):
-        raise MeasureError("a phase error is not a number")
+    transistor, model = trajectories(transistor, model)
     moves = transistor - transistor[0]
     largest = float(np.max(np.abs(moves)))
     if largest < 50e-12:
