@@ -50,7 +50,7 @@ params: netlists
 
 # REAL-NUMBER MODEL AROUND THE LOGIC
 model:
-	$(PYTHON) -m allstow.model --params model/params/$(call corner_name,$(CORNER)).txt --no-drift --strict
+	SIGNOFF_DIR=build/model/$(call corner_name,$(CORNER)) $(PYTHON) -m allstow.model --params model/params/$(call corner_name,$(CORNER)).txt --no-drift --strict
 
 # TESTS
 test: logic

@@ -164,14 +164,37 @@ def logic_fragment(mode, vdd, band, reset_edge, cosim_object=None):
     lines.append("alogic [" + " ".join(digital[name] for name in COSIM_INPUTS) + "]")
     lines.append("+ [" + " ".join(f"{name}_d" for name in COSIM_OUTPUTS) + "] logic_model")
     lines.append("* CONTROLS TO THE PLL")
+    # Until its first clock edge the logic's outputs read low, in the deck's operating point too. The
+    # controls that it holds high in reset are held high until half a reference cycle after that edge,
+    # so that the operating point has the state that reset gives.
+    high = reset_high(band)
+    held_until = edge_time(0) + 0.5 / REFERENCE_HZ
+    lines.append(f"vreset_levels reset_levels_source 0 pwl(0 {vdd:g} {held_until:.4e} {vdd:g} {held_until + 30e-12:.4e} 0)")
+    lines.append("areset_levels [reset_levels_source] [reset_levels_d] logic_adc")
     for name in COSIM_OUTPUTS:
-        if name in PLL_CONTROLS:
+        if name in high:
+            lines.append(f"a{name}_held [{name}_d reset_levels_d] {name}_held_d logic_or")
+            lines.append(f"a{name}_out [{name}_held_d] [{name}] logic_dac")
+        elif name in PLL_CONTROLS:
             lines.append(f"a{name}_out [{name}_d] [{name}] logic_dac")
     lines.append("alock_out [lock_d] [lock_pin] logic_dac")
     lines.append(f'.model logic_model d_cosim simulation="{cosim_object}" delay=10p')
     lines.append(f".model logic_adc adc_bridge in_low={0.4 * vdd:g} in_high={0.6 * vdd:g} rise_delay=10p fall_delay=10p")
+    lines.append(".model logic_or d_or rise_delay=1p fall_delay=1p")
     lines.append(f".model logic_dac dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=30p t_fall=30p")
     return "\n".join(lines)
+
+
+def reset_high(band, ratio=RATIO):
+    """The controls that the bench's logic (BENCH_START, band as its reset band) holds high in reset.
+
+    Held low at the deck's operating point, en_analog kept the ring and its bias off there, so the bias
+    started cold at time zero and vbn was still rising at the pumps' enable at slow (791.5 MHz and up
+    0.35 MHz in 5 ns, own run), and the start run did not read the ring's settled frequency.
+    """
+    bits = {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
+    bits.update({f"nsel{bit}": ((ratio - 4) >> bit) & 1 for bit in range(2)})
+    return {name for name, level in bits.items() if level} | {"en_analog", "div_rst"}
 
 
 def build_cosim(folder, band, ratio=RATIO):

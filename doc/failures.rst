@@ -291,3 +291,23 @@ The model's step bench started C1 off by the wake step
 ------------------------------------------------------
 
 Started in lock at its own lock point with no step, the model's step bench drifted by 88 ps over ten cycles (typical), as if its ring ran 0.27 % fast. Its C1 was 0.57 mV below the start value before the first pair, which is the fitted wake step (wake_step_v, the charge sharing as hold opens): the filter model added the step on any change of hold, and a hold tied low changes once from x at time zero. The comparison of the phase step started from the same C1, so its model ran 0.27 % off the transistor ring's measured frequency. The filter now adds the step only as hold falls from high; the locked start then holds its error within 1 ps over 40 cycles, and the logic bench's 59 cases still pass.
+
+The loop bench's ring started with its bias off
+-----------------------------------------------
+
+The clean-clone CI run of 401dda8 locked at three corners, but its phase errors crept from about -240 ps to -30 ps over a hundred reference cycles, so the phase step settled 0.54 to 1.30 µs after the release, the slow run reached the bench's 2.2 µs stop, and the loop took 2376 to 2614 s of CPU a corner. The ring ran 0.3 to 0.6 % faster at the frequency step than at the release for the same vctrl (own reading of that run's figures), and two causes were found in own runs at slow, band 0:
+
+- The logic's outputs in d_cosim read low until its first clock edge, in the deck's operating point too, so en_analog held the ring and its bias off there. The bias then started from vbn at 0 V at time zero and vbn was still rising at the pumps' enable (791.5 MHz, up 0.35 MHz in 5 ns), so the start run read a ring that had not settled and its Newton step overshot. The controls that the logic holds high in reset (en_analog, div_rst, the reset band and ratio) are now held high in the bench's digital domain until half a reference cycle after that first edge, so that the operating point is the reset state. The same deck then settled within 0.05 MHz by 100 ns (793.4 MHz at the fixture's lock point).
+- With the divider released and the pumps held off, the ring at a fixed C1 still sped up by 1.7 MHz/µs at slow and 0.7 MHz/µs at typical. The band capacitors' bottom plates floated while their switches were off: each plate started at 0 V in the operating point, swung ±0.24 V with its node, and the switch's drain junction, forward-biased at each low swing, pumped it up (0.008 to 0.041 V over 450 ns at slow, still rising), so the junction's capacitance fell and the ring sped up. A PMOS from the node to each plate, on while its bit is off, now holds the plate at the node's mean (0.82 V at slow), and the ring then held 800.85 to 800.90 MHz from 125 to 275 ns. With 2 µm gates those PMOS loaded every node with their channels and slowed band 0 by 9 %; at 0.3 µm band 0 runs within 0.1 % of its old frequency.
+
+The integral pump's dummy follower could not hold its node
+----------------------------------------------------------
+
+With the ring held still, the loop's error still crept at slow. A closed loop of the first 0.9 µs with the pumps' nodes saved (slow, band 0, own run) showed cp_integ's dummy node 9 to 18 mV under vctrl, still rising 0.4873 to 0.4966 V from 0.28 to 0.86 µs. Its follower had a 2.6 µA tail against the 7.8 µA that the pump steers onto that node, the flaw that the review found in cp_prop's follower (R22). The follower now takes about 23 µA (18 fingers of the tail, an 8u/0.25u pair and 2u/1u loads), and the same run held the dummy 4 mV under vctrl and within 0.5 mV from 0.3 µs on. The pump bench's rows did not move (integral current error 1.59, 5.01 and 7.25 %, matching 0.61, 2.16 and 1.24 %, typical, slow, fast).
+
+What is left of the creep is the loop's own slow pole. Once the fast part of the phase step has passed, C1 is left off its lock point by the charge of that part, and the integral path takes it back with the time constant of the loop's zero, R_b C1 I_p / I_i, about 0.6 µs at slow (1.26 kohm, 60 pF, 64 and 7.8 µA). C1 rose 0.55 mV/µs in that run, which is the integral pump's 7.8 µA times the 30 ps error left, over 60 pF. The model has the same zero, so this tail is compared, not removed.
+
+Three model benches in one folder
+---------------------------------
+
+``make model`` at three corners side by side stopped the typical run with "the bench printed no coldstart_us", since all three wrote build/model/run (own runs). Each corner now runs in build/model/CORNER; signoff's own runs of the model bench already had a folder each.

@@ -82,8 +82,10 @@ Start point
 Nothing of the start is a constant of the bench. Before the loop deck we measure the ring at the corner with the block fits' ring fixture (vco loaded by its output buffer, divider, both pumps and C2):
 
 - One deck runs every band at mid-window (0.42 of vdd). The band is the one whose divided count over 256 reference cycles at N = 6 comes nearest 256, as calibration picks it.
-- A second deck runs that band at the window's three points (0.36, 0.42 and 0.48 of vdd), and vctrl, C1 and vbp start at that curve's 800 MHz point from an operating point.
+- A second deck runs that band at the window's three points (0.36, 0.42 and 0.48 of vdd). Its 800 MHz point is vctrl_fixture_v.
+- The start run is the loop deck itself from vctrl_fixture_v up to the pumps' enable. Its ring's frequency over the last 20 cycles (ring_start_run_mhz) corrects vctrl by one Newton step along the band's fitted slope, and the loop deck starts from that vctrl (vctrl_preset_v), with C1 and vbp there too. The fixture's point alone left the loop deck's ring 0.8 to 1.2 % slow (start offset, below).
 - The logic's cosim object is built for the run into its folder (``cosim/build.sh FOLDER BAND NSEL``), with the band as ``RESET_BAND`` and the bench start (``BENCH_START``, ``BIAS_CYCLES`` = 2). The ring therefore runs in its band from the deck's start, and no register write comes before the release. ``make cosim`` builds only the product object.
+- The logic's outputs read low until its first clock edge, in the deck's operating point too. The controls that it holds high in reset (en_analog, div_rst, the band's and ratio's high bits) are held high in the bench's digital domain, through an OR with a level that falls half a reference cycle after that edge, so that the operating point is the reset state with the ring's bias on. Without it the bias started cold at time zero and was still settling at the pumps' enable (see the design failures).
 
 ``--band`` and ``--vctrl`` override the measured band and vctrl. The block fits that the model needs run beside the transistor deck, niced, up to three ngspice runs at a time (``--fit-workers``), and measure the bench's band alone.
 

@@ -343,3 +343,22 @@ def test_model_frequency_step_moves_the_error_with_its_sign(tmp_path):
     # small offset, with no drift of its own (C1 is not moved by a hold it never had)
     resting = frequency_step(params, 1, RATIO - 4, vctrl, 0.0, 20, folder=tmp_path, initial_error_s=30e-12)
     assert resting[0] == pytest.approx(30e-12, abs=2e-12) and abs(resting[-1]) < 10e-12
+
+
+def test_controls_high_in_reset_are_held_until_the_first_clock_edge():
+    from allstow.loop import COSIM_OUTPUTS, PLL_CONTROLS, logic_fragment, reset_high
+
+    assert reset_high(5, ratio=6) == {"band2", "band0", "nsel1", "en_analog", "div_rst"}
+    assert reset_high(0, ratio=4) == {"en_analog", "div_rst"}
+    lines = logic_fragment("cosim", VDD, 5, 13, "bench.so").splitlines()
+    held = [line for line in lines if line.split(" ")[0].endswith("_held")]
+    assert sorted(line.split(" ")[0] for line in held) == sorted(f"a{name}_held" for name in reset_high(5))
+    assert all("reset_levels_d" in line for line in held)
+    # every control still reaches the pll through one dac, the held ones from their OR
+    for name in COSIM_OUTPUTS:
+        if name in PLL_CONTROLS:
+            source = f"{name}_held_d" if name in reset_high(5) else f"{name}_d"
+            assert f"a{name}_out [{source}] [{name}] logic_dac" in lines
+    level = next(line for line in lines if line.startswith("vreset_levels"))
+    # high through the first edge at 2 ns and low half a reference cycle after it
+    assert f"pwl(0 {VDD:g} 5.7501e-09 {VDD:g}" in level

@@ -148,11 +148,11 @@ sides break before they make. Without it only the source side did,
 and psw added its charge to out.} 3070 325 0 0 0.2 0.2 {}
 T {cascode keeps the sink flat down to 0.3 of vdd} 3070 445 0 0 0.2 0.2 {}
 T {same as MNR} 3070 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 100 0 0 {name=MFT l=1u w=2.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 220 0 0 {name=MFA l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3840 220 0 1 {name=MFB l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 340 0 0 {name=MFLA l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 340 0 0 {name=MFLB l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 100 0 0 {name=MFT l=1u w=22.5u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 220 0 0 {name=MFA l=0.25u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3840 220 0 1 {name=MFB l=0.25u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 340 0 0 {name=MFLA l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 340 0 0 {name=MFLB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3620 130 3620 160 {}
 N 3620 160 3620 190 {}
 N 3620 160 3660 160 {}
@@ -195,10 +195,14 @@ C {devices/lab_pin.sym} 3620 340 0 1 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 3620 370 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 3820 340 0 1 {name=l64 lab=vss}
 C {devices/lab_pin.sym} 3820 370 0 1 {name=l65 lab=vss}
-T {two fingers, 2.6 uA tail from pd, off with the pump} 3660 85 0 0 0.2 0.2 {}
+T {18 fingers, about 23 uA from pd, three times the
+7.8 uA steered onto dummy, off with the pump. With
+two fingers (2.6 uA) the dummy sat 9 to 18 mV under
+vctrl and crept for 0.6 us after the enable (slow)} 3660 85 0 0 0.2 0.2 {}
 T {MFA: PMOS pair, bulk on source for headroom at the top of the window
-MFB: same as MFA, unity-gain feedback holds dummy at out} 3940 205 0 0 0.2 0.2 {}
-T {mirror load, L 1u} 3940 325 0 0 0.2 0.2 {}
+MFB: same as MFA, unity-gain feedback holds dummy at out;
+8u/0.25u for a small Vov at 12 uA, so the tail keeps its Vds} 3940 205 0 0 0.2 0.2 {}
+T {mirror load, L 1u, 2u wide to stay saturated at 12 uA} 3940 325 0 0 0.2 0.2 {}
 T {holds the dummy node while one path alone is steered to out} 4050 725 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 220 0 0 {name=MRC l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 340 0 0 {name=MR l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -386,3 +386,9 @@ C {devices/lab_pin.sym} 1510 -80 1 0 {name=l85 lab=vss}
 C {devices/lab_pin.sym} 1510 80 3 0 {name=l86 lab=vss}
 C {devices/lab_pin.sym} 2030 -80 1 0 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 2030 80 3 0 {name=l88 lab=vss}
+C {devices/lab_pin.sym} 950 -100 2 0 {name=l95 lab=vdd}
+C {devices/lab_pin.sym} 950 100 2 0 {name=l96 lab=vdd}
+C {devices/lab_pin.sym} 1470 -100 2 0 {name=l97 lab=vdd}
+C {devices/lab_pin.sym} 1470 100 2 0 {name=l98 lab=vdd}
+C {devices/lab_pin.sym} 1990 -100 2 0 {name=l99 lab=vdd}
+C {devices/lab_pin.sym} 1990 100 2 0 {name=l100 lab=vdd}

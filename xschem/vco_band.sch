@@ -13,13 +13,24 @@ a tenth of the unit's reactance} 20 150 0 0 0.2 0.2 {}
 T {2 units of 2.75u} 340 150 0 0 0.2 0.2 {}
 T {4 units of 2.75u} 820 150 0 0 0.2 0.2 {}
 T {0.5 fF: switch node, 5 um} 1440 70 0 0 0.2 0.2 {}
+T {MR0 to MR2 0.15u/0.3u: node to plate while the
+bit is off, so the plate sits at the node's mean
+(0.82 V, swinging 0.59 to 1.08 V at slow, band 0)
+and the switch's junction stays reverse-biased.
+Left floating, the plate pumped itself up through
+that junction and sped the ring 0.2 %/us at slow.
+Shortest gate: at 2u long their channels loaded
+every node and slowed band 0 by 9 %} 1720 -260 0 0 0.2 0.2 {}
 N 0 -160 100 -160 {lab=node}
-N 100 -160 400 -160 {lab=node}
+N 100 -160 300 -160 {lab=node}
+N 300 -160 400 -160 {lab=node}
 N 400 -160 580 -160 {lab=node}
-N 580 -160 880 -160 {lab=node}
+N 580 -160 800 -160 {lab=node}
+N 800 -160 880 -160 {lab=node}
 N 880 -160 1060 -160 {lab=node}
 N 1060 -160 1240 -160 {lab=node}
 N 1240 -160 1420 -160 {lab=node}
+N 1420 -160 1640 -160 {lab=node}
 N 100 -160 100 -130 {lab=node}
 N 400 -160 400 -130 {lab=node}
 N 580 -160 580 -130 {lab=node}
@@ -56,6 +67,21 @@ N 880 70 880 120 {lab=vss}
 N 0 120 100 120 {lab=vss}
 N 100 120 400 120 {lab=vss}
 N 400 120 880 120 {lab=vss}
+N 300 -160 300 -130 {lab=node}
+N 300 -70 300 -40 {}
+N 220 -40 300 -40 {}
+N 240 -100 260 -100 {lab=band[0]}
+N 300 -100 340 -100 {lab=vdd}
+N 800 -160 800 -130 {lab=node}
+N 800 -70 800 -40 {}
+N 720 -40 800 -40 {}
+N 740 -100 760 -100 {lab=band[1]}
+N 800 -100 840 -100 {lab=vdd}
+N 1640 -160 1640 -130 {lab=node}
+N 1640 -70 1640 -40 {}
+N 1560 -40 1640 -40 {}
+N 1580 -100 1600 -100 {lab=band[2]}
+N 1640 -100 1680 -100 {lab=vdd}
 C {devices/iopin.sym} 0 -160 2 0 {name=p1 lab=node}
 C {devices/ipin.sym} -60 40 0 0 {name=p2 lab=band[2:0]}
 C {devices/iopin.sym} 0 120 2 0 {name=p3 lab=vss}
@@ -81,3 +107,13 @@ C {devices/capa.sym} 1560 -10 0 0 {name=cw2 value=0.5f m=1}
 C {devices/lab_pin.sym} 220 20 3 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 720 20 3 0 {name=l8 lab=vss}
 C {devices/lab_pin.sym} 1560 20 3 0 {name=l9 lab=vss}
+C {devices/iopin.sym} 0 -220 2 0 {name=p4 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 -100 0 0 {name=MR0 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -100 0 0 {name=MR1 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -100 0 0 {name=MR2 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 240 -100 0 0 {name=l13 lab=band[0]}
+C {devices/lab_pin.sym} 740 -100 0 0 {name=l14 lab=band[1]}
+C {devices/lab_pin.sym} 1580 -100 0 0 {name=l15 lab=band[2]}
+C {devices/lab_pin.sym} 340 -100 2 0 {name=l16 lab=vdd}
+C {devices/lab_pin.sym} 840 -100 2 0 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 1680 -100 2 0 {name=l18 lab=vdd}
