@@ -24,13 +24,12 @@ STANDARD_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdc
 REFERENCE_HZ = 133.33e6
 RATIO = 6
 PHASE_STEP_S = -0.6e-9      # reference phase step after the divider's release, early, added to its latency
-# The ring runs from the deck's start, and its start-up lifts vbp on C2 by 0.13 to 0.21 V, which
-# then decays with the replica's time constant (13 ns at slow). Released at the eighth edge, the
-# divider met vbp still 10 mV high at slow, which slowed the first corrections by about 200 ps
-# against the model's start from equilibrium. With the replica's load on vbp and C2 of 8 pF, vbp
-# still fell 0.2 mV/ns at slow 97 ns into the run, about 4 mV above its equilibrium (a 21 ns time
-# constant), and the ring ran about 1 % slow at a release after the seventh edge (own run, 64 uA
-# pump). Reset after the thirteenth edge puts the release at 152 ns, two more time constants on.
+# The ring runs from the deck's start. While its bias still started from zero in the operating
+# point, the start-up lifted vbp on C2 by 0.13 to 0.21 V, which then decayed with the replica's time
+# constant (21 ns at slow with C2 of 8 pF), and a release after the seventh edge met the ring about
+# 1 % slow (own run, 64 uA pump); reset after the thirteenth edge put the release at 152 ns, two more
+# time constants on. With the bias on in the operating point, vbp starts at vctrl and rises about
+# 8 mV to its running level, and the ring at slow is within 0.2 MHz of its final frequency by 100 ns (own run).
 RESET_EDGE = 13
 # The reference's frequency rises by 0.8 %, so it gains 60 ps a cycle on the divided clock until
 # the loop has caught up. In the model this peaks 157 to 232 ps from the settled error over the

@@ -128,26 +128,26 @@ C1 to C4 come from a second reading of the plan, and R11 to R18 from a review of
      - The model bench took bandwidth and peaking from a 200 ps reference-late step alone (6.8 to 7.3 MHz); the reference 200 ps early gave up to 12.1 MHz at fast, and the transistor loop's own early step read 5.3 to 13.0 MHz over the corners. With a settled ring and an unpulsed twin's lag taken off, 1 ns pulses moved the ring 2.0 times more for charge out of vbp than into it at fast and 1.34 times at slow.
      - serious
      - The replica's load took its gate from vctrl, so a kick on vbp moved the ring's loads alone, on a bend of the ring's frequency against vbp. Its gate is now on vbp, as the ring's loads are; cp_prop carries 64 µA and C2 is 8 pF for the larger gain per charge. Bandwidth and peaking are printed and judged for the reference late and early at every N and corner, at 200 ps (reason beside the model's step size), and the transistor loop's bandwidth is printed beside the model's.
-     - bandwidth and peaking rows, both signs (model bench); bw_transistor_mhz beside bw_model_mhz (loop bench) (own runs of this version; no clean-clone CI run of it yet)
+     - bandwidth and peaking rows, both signs (model bench); bw_transistor_mhz beside bw_model_mhz (loop bench) (clean-clone CI run of 57f8530)
    * - R20
      - A 0.3 ns dn pulse of cp_prop put 0.8 fC into vbp at slow against 47.5 fC for up, yet loop-like pairs gave 0.96 of current times error; the fit took one 1 ns pulse each way 50 ns into a run whose ring still drifted.
      - serious
      - The deficit came from the review deck's weak drive; with the pfd's own drive the pairs held. The rebuilt pump times each side from the pfd's buf_16 outputs alone, so both sides switch alike. The fit drives the pump as the pfd does and takes both signs at 0.3 and 1.5 ns in one train from 80 ns on, against an unpulsed twin of the same deck.
-     - pump_proportional_charge and pump_proportional_pairs (pump_pulse bench) at every corner (own runs of this version; no clean-clone CI run of it yet)
+     - pump_proportional_charge and pump_proportional_pairs (pump_pulse bench) at every corner (clean-clone CI run of 57f8530)
    * - R21
      - At slow the loop bench preset vctrl 1.03 mV above its own lock point, the ring started about 0.5 % slow, and the model, which started from its own lock point, was compared from another state (29.1 % model error). The band was written 22.5 ns before the release.
      - serious
-     - The bench measures the band and its lock point at the corner before the run, builds the logic with that band as its reset band, prints the ring's frequency at the release, and starts the model where its ring runs at that frequency with the transistor loop's first error. The frequency step is run on transistors and compared as well. The vctrl dips at each pump pulse are the integral pump's switch feedthrough onto the small vctrl node (loop design notes).
-     - model_agreement for the phase and the frequency step at every corner (loop bench) (own runs of this version; no clean-clone CI run of it yet)
+     - The bench measures the band and its lock point at the corner before the run, builds the logic with that band as its reset band, and corrects the lock point by a start run of the loop deck itself (one Newton step from the ring's measured frequency). The deck's operating point has the logic's reset state with the ring's bias on, and the band capacitors' plates no longer float, since a cold bias and floating plates had left the ring drifting 0.4 to 0.6 % over the run (loop design notes, Start offset). It prints the ring's frequency at the release and starts the model where its ring runs at that frequency with the transistor loop's first error. The frequency step is run on transistors and compared as well. The vctrl dips at each pump pulse are the integral pump's switch feedthrough onto the small vctrl node (loop design notes).
+     - model_agreement for the phase and the frequency step at every corner (loop bench) (clean-clone CI run of 57f8530)
    * - R22
      - cp_prop's dummy follower had a 32 µA tail against 240 µA steered onto its node, which rose from 0.499 to 0.648 V in three same-sign cycles at slow.
      - moderate
      - The follower takes three times the steered current (191 µA for 64 µA) through a 60 µm/0.25 µm pair, and the dummy node holds 8 pF.
-     - pump_proportional_dummy (pump_pulse bench, ten one-sided 1.5 ns cycles) at every corner (own runs of this version; no clean-clone CI run of it yet)
+     - pump_proportional_dummy (pump_pulse bench, ten one-sided 1.5 ns cycles) at every corner (clean-clone CI run of 57f8530)
    * - R23
      - The held-out logic cases pass; the overlap spur is about −50 dBc by hand; vbp recovers in about 75 ns after wake at slow; the pump sources keep 0.45 to 0.6 V of headroom; pll_smoke was in the configuration with no row.
      - minor
      - pll_smoke is removed, and the loop bench builds its own cosim object. The README says what the main job's exit means.
-     - logic bench; spur row (not built yet, signoff/pending) (own runs of this version; no clean-clone CI run of it yet)
+     - logic bench; spur row (not built yet, signoff/pending) (clean-clone CI run of 57f8530)
 
 The CPU time of the transistor loop was estimated at 10 to 40 minutes a corner before it was built. The first loop took 1805 to 2432 s of CPU for 2 µs of loop in a clean CI run, so a loop that settles within 1 µs fits whole at every corner, and a corner over 30 minutes uses the specification's two runs in its place.

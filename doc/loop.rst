@@ -92,7 +92,7 @@ Nothing of the start is a constant of the bench. Before the loop deck we measure
 Run
 ~~~
 
-- Reset is released after the thirteenth reference edge. The logic enables the pumps and PFD on the sixth edge after it and releases the divider on the seventh (152 ns into the run). The ring's start-up lifts vbp on C2, which decays with a time constant of about 21 ns at slow, and the release is placed where vbp has come within about 0.5 mV of its equilibrium at slow (see the design failures and the start offset below). The reference edge after the release comes 0.6 ns early, which adds to the divider's own latency.
+- Reset is released after the thirteenth reference edge. The logic enables the pumps and PFD on the sixth edge after it and releases the divider on the seventh (152 ns into the run). The deck's operating point has the ring's bias on, and vbp, which starts at vctrl, rises by about 8 mV to its running level on C2 with a time constant of about 21 ns at slow; the ring at slow came within 0.2 MHz of its final frequency by 100 ns and within 0.05 MHz by 125 ns (own run of this version, pumps held off). The release was placed there while the bias still started from zero in the operating point (see the design failures and the start offset below). The reference edge after the release comes 0.6 ns early, which adds to the divider's own latency.
 - The deck runs with KLU and reltol 2e-3. On 150 ns of the loop at typical these took 179 s and 172 s of CPU against 211 s with the defaults, and own whole runs at the three corners with both gave the model error of the CI run of 8aefe84 (defaults) to within 0.1 of a point and its static offset to within 7 ps.
 - ngspice runs in pipe mode, so that the bench can look at the run while it goes on. Every four reference cycles the transient stops in the reference's low half and the bench reads the phase error so far.
 - Once the phase step has settled and lock has held (below), with at least 60 cycles of record for its transfer reading, the reference source is altered into a pulse source of the same edges that runs 0.8 % faster from its next rising edge. The run ends 60 cycles after that edge, with the step's peak and fifty cycles of its tail recorded, if lock has stayed high since before the step, or at ``--stop``. Its integral tail would need about 0.5 µs more at slow to come within 20 ps of its end, and that is not needed by any figure.
@@ -125,40 +125,10 @@ vctrl dips and rises by a few mV at each pump pulse in the loop's waveforms. The
 Start offset
 ~~~~~~~~~~~~
 
-The fixture's 800 MHz point is not the loop's own lock point. At slow it lies about 7 mV above it with the committed circuit and 6.3 mV above it with the working circuit of the runs below (a vco with its replica load on vbp and C2 of 8 pF), so a loop started there pulls in over microseconds. Three causes were measured at slow:
+The fixture's 800 MHz point is not quite the loop deck's, and the start run measures the difference rather than assuming it. In the CI run of 401dda8 the fixture's point left the loop deck's ring 0.5 to 1.2 % slow just before the pumps' enable (790.4, 794.7 and 796.4 MHz at slow, typical and fast), and after the Newton step the ring still sped up by 0.4 to 0.6 % at the same vctrl between the release and the frequency step (ring_release_mhz 800.6, 798.2 and 796.8 MHz at vctrl_preset_v, ring_step_mhz 799.9 to 800.0 MHz at a vctrl 0.2 to 1.3 mV higher). Two causes were found and removed (design failures): the ring's bias started from zero in the deck's operating point and was still settling at the start run's end, and the band capacitors' floating plates pumped themselves up and sped the ring by 0.7 to 1.7 MHz/µs at a fixed C1.
 
-- The tuning decks count the ring's crossings 3 to 8 after a forced start, about 1 % faster than the same fixture after 150 ns (796.5 against 789.0 MHz, committed circuit).
-- In the loop deck the ring starts from its operating point without a kick, and its start-up lifts vbp by far more than in the fixture. With the working circuit vbp is still 4 mV high at the release, and the ring runs at 755 to 759 MHz where the fixture gives 789.5 MHz. The divider's reset does not change the fixture's frequency.
-- Enabling the pumps one cycle before the release speeds the ring by about 4 % (759 to 789 MHz), which decays over the six cycles that ring_release_mhz averages.
+With both removed, the start run at the fixture's point read 798.5, 797.8 and 797.6 MHz at slow, typical and fast, moving by 0.22 MHz over its last 40 ns at slow and by under 0.03 MHz at typical and fast (own runs of this version, before the integral pump's follower was changed, which the start run does not use), so 0.2 to 0.3 % of the fixture's offset is left; its cause is not isolated (signoff/pending, loop-start-offset), and the start run's Newton step takes it out.
 
-.. list-table:: Own runs at slow with the working circuit (schematic, model fitted beside each run)
-   :header-rows: 1
-
-   * - Figure
-     - start from the fixture
-     - start from ``--vctrl 0.5061``
-   * - vctrl at the start (V) / ring at the release (MHz)
-     - 0.5124 / 780.5
-     - 0.5061 / 809.9
-   * - phase step settled after the step (µs) / frequency step into the run (µs)
-     - 1.03 / 1.29
-     - 0.24 / 0.60
-   * - move of the error over the last 20 cycles before the step / at the end (ps)
-     - 18.3 / 18.4
-     - 6.4 / 10.7
-   * - final phase error (ps), locked
-     - 201.5, 1
-     - 63.4, 1
-   * - model error, phase / frequency / frequency from the state itself (%)
-     - 45.2 / 28.7 / 187
-     - 36.7 / 29.5 / 43.1
-   * - bandwidth (MHz) / peaking (dB), transistors against model
-     - 14.2 / 2.3 against 19.2 / 0.2
-     - 14.5 / 3.5 against 20.2 / 1.2
-   * - simulated (µs) / CPU with fits (s)
-     - 1.74 / 2187
-     - 0.90 / 1341
-
-The second run starts at the loop's own lock point as read from the first run's tail. Both end with the frequency step's integral tail still moving, so their final errors are not static offsets.
+What the transistor loop's error still does after the phase step's fast part is the loop's own slow pole. The fast part leaves C1 off its lock point by the integral pump's charge over that part, and the integral path takes it back with the time constant of the loop's zero, R_b C1 I_p / I_i, about 0.6 µs at slow (1.26 kohm, 60 pF, 64 and 7.8 µA), 0.5 µs at typical and 0.4 µs at fast. A closed loop of 0.9 µs at slow (own run, pumps and PFD driven from sources) held the ring within 0.15 MHz of the reference times six (799.98 MHz) from 0.42 µs on while C1 rose 0.55 mV/µs, which is 7.8 µA times the 30 ps of error left, over 60 pF. The model has the same zero, so this tail is part of the comparison; it is why the slow corner needs about 1.2 µs of phase record before its frequency step.
 
 Bring-up showed that the first bench held the ring off during the logic's reset, so vbp charged to 1.1 V and the divider was released onto an unsettled ring, which caused the start-up dip of the first loop (see the design failures).
