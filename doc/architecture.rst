@@ -40,7 +40,7 @@ Conventions
 -----------
 
 - Frequency falls as vctrl rises, so an early reference edge (up) lowers vctrl. cp_integ sinks on up and cp_prop moves vbp the same way.
-- Band code 0 is the fastest band and 7 the slowest. Bit k switches in the cap_cmim of weight 2^k on every ring node.
+- Band code 0 is the fastest band and 7 the slowest. Bit k switches in the cap_cmim of weight 2^k on every ring node. While a bit is off, a small PMOS from the node holds its capacitors' bottom plate at the node's mean, so the switch's junction stays reverse-biased; a floating plate pumped itself up through that junction and drifted the ring by 0.1 to 0.2 % a microsecond.
 - The control window runs from V_lo = 0.36 to V_hi = 0.48 of vdd, one constant for every bench. The ring's bands are measured at its ends, the pumps are held to their current and matching over it, and the preset levels are V_lo, 0.42 of vdd (mid-window) and V_hi.
 - N = nsel + 4. psel selects the preset level: 00 mid-window, 01 V_lo, 10 V_hi.
 - ``hold`` high isolates C1 (standby). ``div_rst`` high holds the divider. Every enable is active high.

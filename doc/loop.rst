@@ -14,7 +14,7 @@ The loop is sized from gains measured on the schematic, not from hand estimates.
 
 Because calibration picks the band that puts vctrl near mid-window, the ring's bias and so the pump currents are about the same at every ratio, while K_vco and K_q grow with N. The loop gain over N is therefore independent of the ratio with fixed pump currents. The pumps carry 7.8 µA and 64 µA at every N, with C1 = 60 pF and C2 = 8 pF.
 
-.. list-table:: Loop figures from the model (parameters of ``make params`` at each corner, own runs of ``python3 -m allstow.model --params model/params/CORNER.txt --no-drift``; the model bench of CI fits the same parameters again)
+.. list-table:: Loop figures from the model (model bench of the clean-clone CI run of 57f8530, which fits its parameters at each corner)
    :header-rows: 1
 
    * - Corner
@@ -23,24 +23,24 @@ Because calibration picks the band that puts vctrl near mid-window, the ring's b
      - f_-3dB from the step (MHz), reference late / early, N = 4 to 6
      - peaking (dB), late / early
    * - typical
-     - 1.42 / 1.43 / 1.43
-     - 7.18 / 7.18 / 7.16
-     - 6.25 to 6.33 / 6.52 to 6.57
-     - 0.77 to 0.84 / 0.78 to 0.79
+     - 1.43 / 1.43 / 1.44
+     - 7.18 / 7.16 / 7.16
+     - 6.19 to 6.33 / 6.53 to 6.57
+     - 0.76 to 0.83 / 0.78 to 0.79
    * - slow
-     - 1.24 / 1.32 / 1.26
-     - 4.93 / 4.85 / 4.92
-     - 4.51 to 4.55 / 4.43 to 4.53
-     - 0.86 to 0.96 / 0.86 to 0.96
+     - 1.24 / 1.32 / 1.25
+     - 4.88 / 4.80 / 4.86
+     - 4.45 to 4.53 / 4.38 to 4.52
+     - 0.87 to 0.97 / 0.87 to 0.95
    * - fast
-     - 1.56 / 1.56 / 1.60
-     - 9.91 / 9.91 / 9.86
-     - 8.39 to 8.50 / 8.93 to 9.09
-     - 0.68 to 0.71 / 0.65 to 0.73
+     - 1.57 / 1.57 / 1.53
+     - 9.91 / 9.91 / 9.93
+     - 8.35 to 8.54 / 9.04 to 9.19
+     - 0.69 to 0.71 / 0.67 to 0.75
 
 The analytic figures take the continuous-time loop with the mean of the two proportional gains; the step figures come from the model's sampled loop, with the pump's sampling delay and the C2 pole, and are the ones held to the limits. Each is read from a 200 ps step of the reference, late and then early (the model's reasons for that size are beside ``STEP_PS``), for N = 4, 5 and 6.
 
-The bandwidth spreads about 2:1 over the corners (4.4 MHz at slow, 9.1 MHz at fast), because both pumps mirror the ring's tail current, which is 2.5 times larger at fast than at slow, while the gain per charge at 800 MHz is only 1.4 times smaller there (2.6·10^12 and 1.9·10^12 cycles/C, taken along the fitted lines). With 60 µA the model gave 4.15 to 4.42 MHz at slow and 7.66 to 8.38 MHz at fast (own runs of the 60 µA fits), so the slow corner sat 4 % above its limit. Scaling that pump's current in the model by 1.067 and 1.125 gave 4.41 to 9.13 MHz and 4.70 to 9.68 MHz over the corners, so 64 µA puts the two ends 11 % and 9 % inside the limits (4.43 and 9.09 MHz in the table), about as central as a 2:1 spread allows in a 2.5:1 range. A narrower spread would need pump currents that follow the band's capacitance rather than the tail current. ``python3 -m allstow.sizing`` remains as the continuous-time hand model used for the first sizing.
+The bandwidth spreads about 2:1 over the corners (4.4 MHz at slow, 9.2 MHz at fast), because both pumps mirror the ring's tail current, which is 2.5 times larger at fast than at slow, while the gain per charge at 800 MHz is only 1.4 times smaller there (2.6·10^12 and 1.9·10^12 cycles/C, taken along the fitted lines). With 60 µA the model gave 4.15 to 4.42 MHz at slow and 7.66 to 8.38 MHz at fast (own runs of the 60 µA fits), so the slow corner sat 4 % above its limit. Scaling that pump's current in the model by 1.067 and 1.125 gave 4.41 to 9.13 MHz and 4.70 to 9.68 MHz over the corners, so 64 µA put the two ends 11 % and 9 % inside the limits (4.43 and 9.09 MHz in own runs before the band plates and cp_integ's follower changed; 4.38 and 9.19 MHz in the table), about as central as a 2:1 spread allows in a 2.5:1 range. A narrower spread would need pump currents that follow the band's capacitance rather than the tail current. ``python3 -m allstow.sizing`` remains as the continuous-time hand model used for the first sizing.
 
 Bring-up
 --------

@@ -20,44 +20,46 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 ## Results
 
-**This table is from the CI run of f87de34 and predates the repair of the proportional path** (replica load on vbp, cp_prop at 64 µA, C2 of 8 pF, pump mirrors that conduct whenever vbn is up, bandwidth judged for both step signs). No clean-clone CI run of the repaired version has been made yet. Own runs of the repaired schematic (not CI): model bandwidth 4.43 to 9.09 MHz and peaking at most 0.96 dB over both signs, N = 4, 5, 6 and the three corners; pump pulse rows met at three corners (charge 1.5 / 7.2 / 2.1 %, pairs 2.4 / 2.6 / 3.9 %, dummy node 27 / 26 / 30 mV at typical / slow / fast); the transistor loop locked at three corners with static offsets of 0.2 to 15 ps and a model error of 14.3 / 20.4 / 12.4 % on the phase step and 8.8 / 13.7 / 9.1 % on the frequency step (typical / slow / fast); the transistor loop's own bandwidth from its phase step 6.9 / 5.5 / 9.5 MHz. signoff/pending lists what is open.
-
-"Schematic" means the xschem netlists with the kit's junction areas and estimated wire loads; nothing has been extracted yet. "Model" means the real-number SystemVerilog model fitted to block simulations of the schematic at that corner. Every figure below comes from `signoff run signoff/allstow.toml` in a clean-clone run of `.ci/run` with an empty HOME at commit f87de34 (2026-12-23: SIGNOFF OPEN, 28.7 minutes wall and 175 CPU-minutes for all of .ci/run, signoff's spec check 1167 s and faults 491 s), read from its spec/values.csv and the benches' logs. The CI run of 09b101c, which adds only the CPU lines, gave the same figures except the CPU times: SIGNOFF OPEN, 31.6 minutes wall and 192 CPU-minutes, spec check 1383 s and faults 451 s, so its sign-off took 30.6 minutes, over the 30 that CI aims at. The runs are deterministic, with fixed mismatch seeds.
+"Schematic" means the xschem netlists with the kit's junction areas and estimated wire loads; nothing has been extracted yet. "Model" means the real-number SystemVerilog model fitted to block simulations of the schematic at that corner. Every figure below comes from `signoff run signoff/allstow.toml` in a clean-clone run of `.ci/run` with an empty HOME at commit 57f8530 (2026-12-23), read from its spec/values.csv and the loop bench's log. That run ended SIGNOFF FAIL only because the pending list still held model_agreement, which it met; commit f3d20b6 removes that row and changes nothing else that CI runs. The 57f8530 run took 48.0 minutes of wall and 254 CPU-minutes for all of .ci/run (signoff's spec check 2643 s, planted faults 149 s), over the 30 minutes and 200 CPU-minutes that CI aims at; signoff/pending says why. The runs are deterministic, with fixed mismatch seeds.
 
 | figure | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
 | lock on transistors at 800 MHz | locked | locked | locked | locked (lock_typical, lock_corners) | loop bench, schematic |
-| settled after the phase step / lock flag (µs) | 0.51 / 0.29 | 0.64 / 0.30 | 0.47 / 0.29 | a 1 ns step settles within 1 µs (plan) | loop bench, schematic |
-| first phase error after the release and step (ps) | 1271 | 1300 | 1635 | at least 1000 | loop bench, schematic |
-| static phase offset (ps) | 36.7 | 27.9 | 6.9 | at most 50 (own row) | loop bench, schematic |
-| move of the phase error over ten cycles after en_out rises, from the trend before (ps) | 9.4 | 1.6 | 15.0 | 20 at slow (plan) | loop bench, schematic |
-| CPU time of the 1.0 µs loop with its fits (s) | 1165 / 1355 | 1040 / 1213 | 1330 / 1561 | 1800 (stretch) | loop bench, in CI beside the other benches (runs of f87de34 / 09b101c) |
-| largest model error over the phase step (% of the first error) | 13.3 | 29.1 | 5.9 | at most 20 | loop bench, model against schematic |
+| settled after the phase step / lock flag (µs) | 0.59 / 0.30 | 0.77 / 0.31 | 0.45 / 0.29 | a 1 ns step settles within 1 µs (plan) | loop bench, schematic |
+| first phase error after the release and step (ps) | 1435 | 2200 | 1202 | at least 1000 (plan) | loop bench, schematic |
+| static phase offset (ps) | 13.2 | 20.8 | 1.9 | at most 50 (own row) | loop bench, schematic |
+| move of the phase error over ten cycles after en_out rises, from the trend before (ps) | 13.2 | 2.9 | 8.3 | 20 at slow (plan) | loop bench, schematic |
+| largest model error, phase step / frequency step (% of the first error / of the largest move) | 13.4 / 9.5 | 16.7 / 13.7 | 12.4 / 8.9 | at most 20 | loop bench, model against schematic |
+| bandwidth / peaking from the phase step, transistors against model (MHz / dB) | 7.9 / 0.76 against 6.1 / 0.39 | 6.3 / 0.77 against 4.2 / 0.75 | 10.1 / 0.87 against 8.4 / 0.24 | none (printed for the reader; a 1.2 to 2.2 ns first error is outside the linear range) | loop bench, schematic and model |
+| CPU time of the loop with its fits (s) | 2181 | 2144 | 2352 | 1800 (stretch) | loop bench, in CI beside the other benches |
 | pump current error / up-down match (%), integral, 7.8 µA | 1.6 / 0.6 | 5.0 / 2.2 | 7.3 / 1.2 | 10 / 5 (own) | pump bench, schematic |
-| pump current error / up-down match (%), proportional, 240 µA | 0.5 / 0.6 | 5.1 / 0.4 | 5.7 / 1.0 | 10 / 5 (own) | pump bench, schematic |
-| C1 (60 pF) droop over 100 µs of hold (mV) | 0.03 | 1.15 | 0.06 (1.78 at 105 °C, 1.14 V) | 10 (own) | hold bench, schematic |
-| output duty at 800 MHz, 12 mismatch samples (%) | 49.04 to 50.00 | 48.98 to 50.11 | 49.17 to 50.03 | 47 to 53 | duty bench, schematic |
+| pump current error / up-down match (%), proportional, 64 µA | 1.4 / 0.8 | 4.0 / 0.5 | 7.0 / 1.3 | 10 / 5 (own) | pump bench, schematic |
+| proportional pump: charge against current times width, isolated / overlapping pairs (%) | 1.5 / 2.4 | 7.2 / 2.6 | 2.1 / 3.9 | 10 / 10 (own) | pump pulse bench, schematic |
+| proportional pump: dummy node's excursion over ten one-sided cycles (mV) | 27.2 | 25.8 | 30.0 | 50 (own) | pump pulse bench, schematic |
+| vbp drive resistance (kohm) | 1.05 | 1.26 | 0.88 | 0.7 to 1.5 (own) | vbp bench, schematic |
+| C1 (60 pF) droop over 100 µs of hold (mV) | 0.03 | 1.14 | 0.06 (1.78 at 105 °C, 1.14 V) | 10 (own) | hold bench, schematic |
+| output duty at 800 MHz, 12 mismatch samples (%) | 49.31 to 50.16 | 49.19 to 50.35 | 49.48 to 50.07 | 47 to 53 | duty bench, schematic |
 | output buffer duty, no mismatch (%) | 49.86 | 50.53 | 49.66 | 48 to 52 (own) | outbuf bench, schematic |
 | output buffer standby current (µA) | 0.004 | 0.012 | 0.004 | at most 1 (own) | outbuf bench, schematic |
 | logic bench failures / cases / unknown outputs after reset | 0 / 59 / 0 | | | 0 / at least 8 / 0 | logic bench, model around the RTL |
 
-| figure, N = 4 / 5 / 6 (range over the three) | typical | slow | fast | limit | run, source |
+| figure, N = 4 / 5 / 6 and both step signs (range over them) | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
-| closed-loop bandwidth (MHz) | 7.05 to 7.18 | 6.95 to 7.27 | 6.82 to 6.99 | 4 to 10 | model bench, model |
-| peaking (dB) | 0.55 to 0.59 | 0.50 to 0.54 | 0.65 to 0.68 | at most 1.5 | model bench, model |
-| cold start with band search to lock (µs) | 7.30 to 8.03 | 8.28 to 10.40 | 7.56 to 7.81 | at most 15 | model bench, model around the RTL |
-| relock after 100 µs of standby (µs) | 0.52 | 0.51 to 0.52 | 0.52 | at most 1.5 (stretch 0.75) | model bench, model around the RTL |
-| relock after a temperature drift, −40 °C to 105 °C and back (µs) | 1.29 to 1.44 | 1.52 to 1.88 | 1.01 to 1.12 | at most 2 (own) | model bench, model around the RTL |
+| closed-loop bandwidth (MHz) | 6.19 to 6.57 | 4.38 to 4.53 | 8.35 to 9.19 | 4 to 10 | model bench, model |
+| peaking (dB) | 0.76 to 0.83 | 0.87 to 0.97 | 0.67 to 0.75 | at most 1.5 | model bench, model |
+| cold start with band search to lock (µs) | 7.57 to 7.94 | 8.01 to 10.10 | 7.62 to 7.85 | at most 15 | model bench, model around the RTL |
+| relock after 100 µs of standby (µs) | 0.52 to 0.53 | 0.52 | 0.52 | at most 1.5 (stretch 0.75) | model bench, model around the RTL |
+| relock after a temperature drift, −40 °C to 105 °C and back (µs) | 1.12 to 1.43 | 1.29 to 1.74 | 0.91 to 1.21 | at most 2 (own) | model bench, model around the RTL |
 
 | ring figure | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
-| highest frequency, band 0 at V_lo (GHz) | 1.803 | 1.264 | 2.686 | at least 0.88 | ring bench, schematic |
-| lowest frequency, band 7 at V_hi (GHz) | 0.193 | 0.123 | 0.346 | at most 0.48 | ring bench, schematic |
-| least band overlap (%) | 46.85 | 40.4 | 49.8 | at least 10 | ring bench, schematic |
+| highest frequency, band 0 at V_lo (GHz) | 1.720 | 1.204 | 2.572 | at least 0.88 | ring bench, schematic |
+| lowest frequency, band 7 at V_hi (GHz) | 0.188 | 0.120 | 0.338 | at most 0.48 | ring bench, schematic |
+| least band overlap (%) | 47.55 | 40.98 | 50.46 | at least 10 | ring bench, schematic |
 
 ![bands](doc/img/tuning.png) ![lock](doc/img/lock.png)
 
-The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from the CI run of f87de34. The rows of the specification that are not met or not built yet are listed with their reasons and best figures in signoff/pending, which CI prints: the model's agreement with the transistor loop at slow, and everything of the next stages (jitter budget, spur, power, standby, the logic's flow, the layout, the datasheet).
+The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from the CI run of 57f8530. The transistor loop's bandwidth is read from its phase step, whose first error of 1.2 to 2.2 ns drives the PFD and pumps far outside their linear range, so it is printed beside the model's and held to no row; the model's figures come from 200 ps steps of both signs. The rows of the specification that are not met or not built yet are listed with their reasons and best figures in signoff/pending, which CI prints: everything of the next stages (jitter budget, spur, power, standby, the logic's flow, the layout, the datasheet) and CI's time.
 
 ## Set-up and use
 
@@ -70,13 +72,13 @@ make test                    # logic testbench around the model, reset test, mea
 
 `make loop` runs `signoff sim` on the loop bench, which prints every figure of the run and one line for each row of the specification that the bench feeds, met or not met, and ends with "Not a sign-off". Its exit status is not zero while any of those rows is unmet or not built yet, so a loop that locked ends with make's Error 1 as long as a row of the loop bench is open: today the spur and power rows, which read the loop bench but are not built yet, and any row listed in signoff/pending. Whether the loop locked is the lock_typical or lock_corners line of the run (`locked = 1`), and the run's figures are in build/sim/loop-CORNER; a broken run prints an error and no figures.
 
-`bash .ci/run` runs everything as CI does: it installs the Python packages, netlists every schematic, runs `make test` and `signoff run` on each configuration in signoff/, prints each bench's CPU time (every run prints its own as cpu_s, and `python3 -m allstow.benchcpu` adds them up), and prints signoff/pending. The whole transistor loop fits in 30 CPU-minutes at every corner, so CI runs it whole and the specification's two runs are not needed.
+`bash .ci/run` runs everything as CI does: it installs the Python packages, netlists every schematic, runs `make test` and `signoff run` on each configuration in signoff/, prints each bench's CPU time (every run prints its own as cpu_s, and `python3 -m allstow.benchcpu` adds them up), and prints signoff/pending. The whole transistor loop with its fits took 36 to 39 CPU-minutes a corner in the CI run of 57f8530, over the 30 minutes a corner beyond which the specification's two runs should stand in; they are not built yet, so CI runs the whole loop at every corner and signoff/pending lists the overrun (ci-time).
 
 | target | what it runs |
 |---|---|
 | `make netlists` | xschem netlists of every schematic into build/netlist |
 | `make cosim` | the logic as a d_cosim object for ngspice (Verilator); the loop bench builds its own with the bench start and its band |
-| `make loop CORNER=typical` | the closed loop on transistors at 800 MHz from its own lock point, through a phase step and a frequency step, with the block fits beside it, then the model's steps from the same measured states (also slow, fast); about 20 minutes of CPU a corner with its fits (own runs) |
+| `make loop CORNER=typical` | the closed loop on transistors at 800 MHz from its own lock point, through a phase step and a frequency step, with the block fits beside it, then the model's steps from the same measured states (also slow, fast); 36 to 39 minutes of CPU a corner with its fits (CI run of 57f8530) |
 | `make ring CORNER=...` | the ring bench: eight bands at both ends of the control window |
 | `make blocks CORNER=...` | the ring, duty, pump, pump pulse, vbp drive, hold, divider, PFD and output buffer benches, then `make params` |
 | `make params CORNER=...` | the block fits alone, which rewrite model/params/CORNER.txt |
