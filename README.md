@@ -20,7 +20,7 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 ## Results
 
-"Schematic" means the xschem netlists with the kit's junction areas and estimated wire loads; nothing has been extracted yet. "Model" means the real-number SystemVerilog model fitted to block simulations of the schematic at that corner. Every figure below comes from `signoff run signoff/allstow.toml` in a clean-clone run of `.ci/run` with an empty HOME at commit 57f8530 (2026-12-23), read from its spec/values.csv and the loop bench's log. That run ended SIGNOFF FAIL only because the pending list still held model_agreement, which it met; commit f3d20b6 removes that row and changes nothing else that CI runs. The 57f8530 run took 48.0 minutes of wall and 254 CPU-minutes for all of .ci/run (signoff's spec check 2643 s, planted faults 149 s), over the 30 minutes and 200 CPU-minutes that CI aims at; signoff/pending says why. The runs are deterministic, with fixed mismatch seeds.
+"Schematic" means the xschem netlists with the kit's junction areas and estimated wire loads; nothing has been extracted yet. "Model" means the real-number SystemVerilog model fitted to block simulations of the schematic at that corner. Every figure below comes from `signoff run signoff/allstow.toml` in a clean-clone run of `.ci/run` with an empty HOME at commit 57f8530 (2026-12-23), read from its spec/values.csv and the loop bench's log. That run ended SIGNOFF FAIL only because the pending list still held model_agreement, which it met; commit f3d20b6 removes that row and changes nothing else that CI runs, and its clean-clone run ended SIGNOFF OPEN (exit 0; spec 39 of 46 items, every failed item on the pending list; faults 3 of 3) with the same figures, in 44.8 minutes of wall and 235 CPU-minutes (spec check 2484 s, faults 142 s). The 57f8530 run took 48.0 minutes of wall and 254 CPU-minutes for all of .ci/run (signoff's spec check 2643 s, planted faults 149 s), over the 30 minutes and 200 CPU-minutes that CI aims at; signoff/pending says why. The runs are deterministic, with fixed mismatch seeds.
 
 | figure | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
