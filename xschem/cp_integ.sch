@@ -195,8 +195,9 @@ C {devices/lab_pin.sym} 3620 340 0 1 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 3620 370 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 3820 340 0 1 {name=l64 lab=vss}
 C {devices/lab_pin.sym} 3820 370 0 1 {name=l65 lab=vss}
-T {18 fingers, about 23 uA from pd, three times the
-7.8 uA steered onto dummy, off with the pump. With
+T {18 fingers, about 23 uA from pd by the finger ratio
+(nine times the 2.6 uA of two; not simulated alone),
+three times the 7.8 uA steered onto dummy, off with the pump. With
 two fingers (2.6 uA) the dummy sat 9 to 18 mV under
 vctrl and crept for 0.6 us after the enable (slow)} 3660 85 0 0 0.2 0.2 {}
 T {MFA: PMOS pair, bulk on source for headroom at the top of the window
