@@ -10,7 +10,7 @@ SIM = signoff sim $(CONFIG) $(1) --corner $(call corner_name,$(CORNER)) --out bu
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists cosim loop ring blocks params test logic model budget ring-layout datasheet signoff clean
+.PHONY: all netlists cosim loop ring blocks params test logic model budget ring-layout ring-plot datasheet signoff clean
 
 all: netlists cosim
 
@@ -56,8 +56,22 @@ model:
 test: logic
 	$(PYTHON) -m pytest -q tests
 
+# RING LAYOUT
+PYTHON_EXE ?= python3
+export PYTHON_EXE
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+ring-layout: netlists
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vco.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s build/layout/vco.mag || { echo "Magic wrote no vco.mag"; tail -20 build/layout/magic.log; exit 1; }
+
+# the layout's picture in the docs
+ring-plot: ring-layout
+	$(PYTHON_EXE) -m allstow.layout_plot build/layout/vco.gds doc/img/ring_layout.png
+
 # NOT BUILT YET
-budget ring-layout datasheet:
+budget datasheet:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1
 
 signoff: netlists cosim

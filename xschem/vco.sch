@@ -10,6 +10,8 @@ T {REPLICA} -900 -500 0 0 0.4 0.4 {}
 T {AMPLIFIER} -460 -500 0 0 0.4 0.4 {}
 T {VBP HALF STAGE} 0 -500 0 0 0.4 0.4 {}
 T {RING} 560 -500 0 0 0.4 0.4 {}
+T {Each stage takes the one before crossed: three inversions,
+so the three stages and their wiring are alike.} 560 -470 0 0 0.2 0.2 {}
 T {MOFFP 2u/0.13u: vbp to vdd
 when disabled} -2100 -440 0 0 0.2 0.2 {}
 T {MEP 0.5u/0.13u: enable
@@ -41,31 +43,20 @@ T {MSC 0.3u/0.13u: holds the
 kick off when disabled} -1500 330 0 0 0.2 0.2 {}
 T {MSS 1u/0.5u: drops the kick
 near vbn = 0.3 V} -1240 270 0 0 0.2 0.2 {}
-T {cwkick 0.5 fF: 5 um} -1260 330 0 0 0.2 0.2 {}
 T {MSK 1u/0.13u: lifts vbn out of
 the zero-current state} -1080 330 0 0 0.2 0.2 {}
 T {MAR 6u/0.26u: half of
 the stage's pair device} -880 270 0 0 0.2 0.2 {}
 T {MTR 6.6u/0.5u: half-size
 replica at the same density} -880 330 0 0 0.2 0.2 {}
-T {cwrep 3 fF: replica node, 30 um
-cwtr 1 fF: 10 um} -700 270 0 0 0.2 0.2 {}
 T {MOA, MOB 2u/0.5u: PMOS pair
 for vctrl down to 0.4 V} -500 330 0 0 0.2 0.2 {}
 T {MOM, MON 1u/0.5u: mirror
 load, long L for gain} -340 270 0 0 0.2 0.2 {}
-T {cwopx, cwopt 0.5 fF: 5 um} -320 330 0 0 0.2 0.2 {}
-T {cwvbn 20 fF: vbn to five
-tails and the port, 200 um} -160 270 0 0 0.2 0.2 {}
 T {MTV 33u/0.5u: 2.5 times the stage's
 tail, 1/gm about 190 ohm at typical} -140 330 0 0 0.2 0.2 {}
-T {cwvbp 15 fF: vbp to six
-loads and the port, 150 um} 40 270 0 0 0.2 0.2 {}
 T {MAV 30u/0.26u: 2.5 times
 the stage's pair} 90 330 0 0 0.2 0.2 {}
-T {cwtv 1 fF: 10 um} 220 270 0 0 0.2 0.2 {}
-T {cw 8 fF on every ring node:
-80 um past loads, pair and seven caps} 860 200 0 0 0.2 0.2 {}
 N -2200 400 -2080 400 {lab=en}
 N -2080 400 -1900 400 {lab=en}
 N -1900 400 640 400 {lab=en}
@@ -135,7 +126,6 @@ N -720 0 -740 0 {lab=vdd}
 N -680 0 -640 0 {lab=vss}
 N -680 30 -680 80 {}
 N -680 80 -680 130 {}
-N -680 80 -600 80 {}
 N -720 160 -740 160 {lab=vbn}
 N -680 190 -680 220 {lab=vss}
 N -680 160 -640 160 {lab=vss}
@@ -150,7 +140,6 @@ N -420 -30 -420 -100 {}
 N -200 -30 -200 -100 {}
 N -420 -100 -320 -100 {}
 N -320 -100 -200 -100 {}
-N -200 -100 -60 -100 {}
 N -420 0 -380 0 {lab=vdd}
 N -200 0 -240 0 {lab=vdd}
 N -160 0 -140 0 {lab=vctrl}
@@ -160,7 +149,6 @@ N -420 80 -340 80 {}
 N -340 80 -340 160 {}
 N -380 160 -340 160 {}
 N -340 160 -240 160 {}
-N -420 80 -520 80 {}
 N -420 160 -460 160 {lab=vss}
 N -420 190 -420 220 {lab=vss}
 N -200 190 -200 220 {lab=vss}
@@ -188,7 +176,6 @@ N 220 0 200 0 {lab=vdd}
 N 260 0 300 0 {lab=vss}
 N 260 30 260 80 {}
 N 260 80 260 130 {}
-N 260 80 340 80 {}
 N 220 160 200 160 {lab=vbn}
 N 260 190 260 220 {lab=vss}
 N 260 160 300 160 {lab=vss}
@@ -209,16 +196,24 @@ N 1640 100 1640 140 {lab=vss}
 N 1680 100 1680 400 {lab=en}
 N 680 -20 880 -20 {}
 N 880 -20 990 -20 {}
-N 990 -20 1040 -20 {}
+N 990 -20 1000 -20 {}
+N 1000 -20 1030 20 {}
+N 1030 20 1040 20 {}
 N 680 20 880 20 {}
 N 880 20 990 20 {}
-N 990 20 1040 20 {}
+N 990 20 1000 20 {}
+N 1000 20 1030 -20 {}
+N 1030 -20 1040 -20 {}
 N 1200 -20 1400 -20 {}
 N 1400 -20 1510 -20 {}
-N 1510 -20 1560 -20 {}
+N 1510 -20 1520 -20 {}
+N 1520 -20 1550 20 {}
+N 1550 20 1560 20 {}
 N 1200 20 1400 20 {}
 N 1400 20 1510 20 {}
-N 1510 20 1560 20 {}
+N 1510 20 1520 20 {}
+N 1520 20 1550 -20 {}
+N 1550 -20 1560 -20 {}
 N 1720 -20 1920 -20 {lab=outp}
 N 1920 -20 2030 -20 {lab=outp}
 N 2030 -20 2160 -20 {lab=outp}
@@ -272,8 +267,6 @@ C {devices/lab_pin.sym} -1380 160 2 0 {name=l12 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1300 -200 0 0 {name=MSP l=6u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -1280 -260 1 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} -1240 -200 2 0 {name=l14 lab=vdd}
-C {devices/capa.sym} -1220 10 0 0 {name=cwkick value=0.5f m=1}
-C {devices/lab_pin.sym} -1220 40 3 0 {name=l15 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1160 160 0 0 {name=MSS l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -1200 160 0 0 {name=l16 lab=vbn}
 C {devices/lab_pin.sym} -1140 220 3 0 {name=l17 lab=vss}
@@ -289,13 +282,9 @@ C {devices/lab_pin.sym} -800 -200 2 0 {name=l24 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -700 -200 0 0 {name=MDR l=0.26u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -680 -260 1 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} -640 -200 2 0 {name=l26 lab=vdd}
-C {devices/capa.sym} -760 -100 0 0 {name=cwrep value=3f m=1}
-C {devices/lab_pin.sym} -760 -70 3 0 {name=l27 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 0 0 0 {name=MAR l=0.26u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -740 0 0 0 {name=l28 lab=vdd}
 C {devices/lab_pin.sym} -640 0 2 0 {name=l29 lab=vss}
-C {devices/capa.sym} -600 110 0 0 {name=cwtr value=1f m=1}
-C {devices/lab_pin.sym} -600 140 3 0 {name=l30 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 160 0 0 {name=MTR l=0.5u w=6.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -740 160 0 0 {name=l31 lab=vbn}
 C {devices/lab_pin.sym} -680 220 3 0 {name=l32 lab=vss}
@@ -308,18 +297,12 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -180 0 0 1 {name=MOB l=0.5u w=2u ng=1 m=1 model=s
 C {devices/lab_pin.sym} -380 0 2 0 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} -240 0 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} -140 0 2 0 {name=l38 lab=vctrl}
-C {devices/capa.sym} -60 -70 0 0 {name=cwopt value=0.5f m=1}
-C {devices/lab_pin.sym} -60 -40 3 0 {name=l39 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 160 0 1 {name=MOM l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -220 160 0 0 {name=MON l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -460 160 0 0 {name=l40 lab=vss}
 C {devices/lab_pin.sym} -420 220 3 0 {name=l41 lab=vss}
 C {devices/lab_pin.sym} -200 220 3 0 {name=l42 lab=vss}
 C {devices/lab_pin.sym} -160 160 2 0 {name=l43 lab=vss}
-C {devices/capa.sym} -520 110 0 0 {name=cwopx value=0.5f m=1}
-C {devices/lab_pin.sym} -520 140 3 0 {name=l44 lab=vss}
-C {devices/capa.sym} -100 110 0 0 {name=cwvbn value=20f m=1}
-C {devices/lab_pin.sym} -100 140 3 0 {name=l45 lab=vss}
 C {devices/lab_pin.sym} -60 80 2 0 {name=l46 lab=vbn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -200 0 0 {name=MLV l=0.26u w=30u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -200 0 0 {name=MDV l=0.26u w=30u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -327,16 +310,12 @@ C {devices/lab_pin.sym} 80 -260 1 0 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 120 -200 2 0 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} 260 -260 1 0 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 300 -200 2 0 {name=l50 lab=vdd}
-C {devices/capa.sym} 400 -100 0 0 {name=cwvbp value=15f m=1}
-C {devices/lab_pin.sym} 400 -70 3 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 420 -130 2 0 {name=l52 lab=vbp}
 C {sg13g2_pr/rppd.sym} 340 -130 1 0 {name=RVBP w=2u l=2.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 160 -130 3 0 {name=l89 lab=vbp_drive}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MAV l=0.26u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 200 0 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 300 0 2 0 {name=l54 lab=vss}
-C {devices/capa.sym} 340 110 0 0 {name=cwtv value=1f m=1}
-C {devices/lab_pin.sym} 340 140 3 0 {name=l55 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 160 0 0 {name=MTV l=0.5u w=33u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 200 160 0 0 {name=l56 lab=vbn}
 C {devices/lab_pin.sym} 260 220 3 0 {name=l57 lab=vss}
@@ -374,18 +353,6 @@ C {devices/lab_pin.sym} 1400 -160 1 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 1400 160 3 0 {name=l80 lab=vss}
 C {devices/lab_pin.sym} 1920 -160 1 0 {name=l81 lab=vss}
 C {devices/lab_pin.sym} 1920 160 3 0 {name=l82 lab=vss}
-C {devices/capa.sym} 990 -50 2 1 {name=cwn1p value=8f m=1}
-C {devices/capa.sym} 990 50 0 0 {name=cwn1n value=8f m=1}
-C {devices/capa.sym} 1510 -50 2 1 {name=cwn2p value=8f m=1}
-C {devices/capa.sym} 1510 50 0 0 {name=cwn2n value=8f m=1}
-C {devices/capa.sym} 2030 -50 2 1 {name=cwoutp value=8f m=1}
-C {devices/capa.sym} 2030 50 0 0 {name=cwoutn value=8f m=1}
-C {devices/lab_pin.sym} 990 -80 1 0 {name=l83 lab=vss}
-C {devices/lab_pin.sym} 990 80 3 0 {name=l84 lab=vss}
-C {devices/lab_pin.sym} 1510 -80 1 0 {name=l85 lab=vss}
-C {devices/lab_pin.sym} 1510 80 3 0 {name=l86 lab=vss}
-C {devices/lab_pin.sym} 2030 -80 1 0 {name=l87 lab=vss}
-C {devices/lab_pin.sym} 2030 80 3 0 {name=l88 lab=vss}
 C {devices/lab_pin.sym} 950 -100 2 0 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 950 100 2 0 {name=l96 lab=vdd}
 C {devices/lab_pin.sym} 1470 -100 2 0 {name=l97 lab=vdd}

@@ -12,7 +12,6 @@ T {2.75u/0.13u a unit: 240 ohm,
 a tenth of the unit's reactance} 20 150 0 0 0.2 0.2 {}
 T {2 units of 2.75u} 340 150 0 0 0.2 0.2 {}
 T {4 units of 2.75u} 820 150 0 0 0.2 0.2 {}
-T {0.5 fF: switch node, 5 um} 1440 70 0 0 0.2 0.2 {}
 T {MR0 to MR2 0.15u/0.3u: node to plate while the
 bit is off, so the plate sits at the node's mean
 (0.82 V, swinging 0.59 to 1.08 V at slow, band 0)
@@ -101,12 +100,6 @@ C {devices/lab_pin.sym} 820 40 0 0 {name=l3 lab=band[2]}
 C {devices/lab_pin.sym} 140 40 2 0 {name=l4 lab=vss}
 C {devices/lab_pin.sym} 440 40 2 0 {name=l5 lab=vss}
 C {devices/lab_pin.sym} 920 40 2 0 {name=l6 lab=vss}
-C {devices/capa.sym} 220 -10 0 0 {name=cw0 value=0.5f m=1}
-C {devices/capa.sym} 720 -10 0 0 {name=cw1 value=0.5f m=1}
-C {devices/capa.sym} 1560 -10 0 0 {name=cw2 value=0.5f m=1}
-C {devices/lab_pin.sym} 220 20 3 0 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 720 20 3 0 {name=l8 lab=vss}
-C {devices/lab_pin.sym} 1560 20 3 0 {name=l9 lab=vss}
 C {devices/iopin.sym} 0 -220 2 0 {name=p4 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 -100 0 0 {name=MR0 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -100 0 0 {name=MR1 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -15,7 +15,6 @@ T {12u/0.26u: steers the whole
 tail at the smallest swing} 120 20 0 0 0.2 0.2 {}
 T {13.2u/0.5u: 330 uA at mid-window,
 4 um per 100 uA as in the pump mirrors} 200 150 0 0 0.2 0.2 {}
-T {1 fF: tail node, 10 um} 730 110 0 0 0.2 0.2 {}
 N 20 -300 220 -300 {lab=vdd}
 N 220 -300 420 -300 {lab=vdd}
 N 420 -300 780 -300 {lab=vdd}
@@ -107,5 +106,3 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 580 160 0 0 {name=MT l=0.5u w=13.2u ng=4 m=1 mode
 C {devices/lab_pin.sym} 540 160 0 0 {name=l12 lab=vbn}
 C {devices/lab_pin.sym} 640 160 2 0 {name=l13 lab=vss}
 C {devices/lab_pin.sym} 600 240 3 0 {name=l14 lab=vss}
-C {devices/capa.sym} 700 90 0 0 {name=cwt value=1f m=1}
-C {devices/lab_pin.sym} 700 120 3 0 {name=l15 lab=vss}
