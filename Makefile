@@ -26,13 +26,13 @@ build/netlist/%.spice: xschem/%.sch $(SCHEMATICS) $(wildcard xschem/*.sym)
 include cosim/cosim.mk
 
 # LOOP AND BENCHES
-loop: netlists cosim
+loop: netlists cosim ring-layout
 	$(call SIM,loop)
 
-ring: netlists
+ring: netlists ring-layout
 	$(call SIM,ring)
 
-blocks: netlists
+blocks: netlists ring-layout
 	$(call SIM,ring)
 	$(call SIM,duty)
 	$(call SIM,pump)
@@ -45,7 +45,8 @@ blocks: netlists
 	$(MAKE) params CORNER=$(CORNER)
 
 # the block fits alone, which rewrite the model's parameters for the corner
-params: netlists
+params: netlists ring-layout
+	signoff extract signoff/ring.toml vco
 	$(PYTHON) -m allstow.fit --corner $(call corner_name,$(CORNER)) --write model/params/$(call corner_name,$(CORNER)).txt
 
 # REAL-NUMBER MODEL AROUND THE LOGIC
@@ -61,9 +62,9 @@ PYTHON_EXE ?= python3
 export PYTHON_EXE
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-ring-layout: netlists
+ring-layout:
 	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vco.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vco.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s build/layout/vco.mag || { echo "Magic wrote no vco.mag"; tail -20 build/layout/magic.log; exit 1; }
 
 # the layout's picture in the docs

@@ -18,6 +18,7 @@ from allstow.measure import MeasureError, crossings
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["vco", "cp_integ", "cp_prop", "loop_filter", "divider", "pfd", "outbuf"]
+DRAWN = ["vco"]  # fitted from Magic's extraction, as signoff simulates them
 STANDARD_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SPICEINIT = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
@@ -114,12 +115,19 @@ def corner_from_limits(name):
 
 
 def cells_netlist(folder):
-    """The leaf cells: signoff's netlist when it gives one, else the xschem netlists and the kit's cells."""
+    """The leaf cells: signoff's netlist when it gives one, else the extracted drawn cells, the xschem
+    netlists of the others and the kit's cells."""
     given = os.environ.get("SIGNOFF_NETLIST")
     if given:
         return Path(given)
     parts = []
     for leaf in LEAVES:
+        if leaf in DRAWN:
+            path = ROOT / "build" / "extracted" / f"{leaf}.spice"
+            if not path.is_file():
+                raise FitError(f"no extracted netlist at {path}; run make ring-layout")
+            parts.append(path.read_text())
+            continue
         path = ROOT / "build" / "netlist" / f"{leaf}.spice"
         if not path.is_file():
             raise FitError(f"no netlist at {path}; run make netlists")

@@ -54,20 +54,20 @@ let ftarget = 0.8e9
 let half = vsup/2
 
 * BAND, START POINT AND TUNING SLOPE BY CORNER SUPPLY
-* typical band 1 near 0.530 V, slow band 0 near 0.514 V, fast band 4 near 0.515 V; the slopes
-* were measured with 10 mV steps on the 12 samples of each corner (within 2 %)
+* typical band 1 near 0.481 V, slow band 0 near 0.439 V, fast band 3 near 0.525 V, read off the
+* ring bench's band ends on the extracted vco, with each band's mean slope over the window
 let code = 1
-let v_a = 0.530
-let slope = -4.09e9
+let v_a = 0.481
+let slope = -3.35e9
 if vsup < 1.17
   let code = 0
-  let v_a = 0.514
-  let slope = -4.22e9
+  let v_a = 0.439
+  let slope = -3.16e9
 end
 if vsup > 1.23
-  let code = 4
-  let v_a = 0.515
-  let slope = -3.29e9
+  let code = 3
+  let v_a = 0.525
+  let slope = -3.31e9
 end
 let b2 = floor(code / 4)
 let b1 = floor((code - 4 * b2) / 2)

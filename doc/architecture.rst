@@ -6,7 +6,7 @@ Allstow is a self-biased ring PLL after Maneatis ("Low-Jitter Process-Independen
 Blocks
 ------
 
-Every analog block is one xschem schematic in ``xschem/``, drawn by hand and netlisted by xschem. A repeated structure is a subcell of its own (a ring stage, a band bank, a CML latch, a pump output unit, a preset ladder unit). The top cell ``allstow_pll`` joins the blocks, with estimated wire loads on the nets between them.
+Every analog block is one xschem schematic in ``xschem/``, drawn by hand and netlisted by xschem. A repeated structure is a subcell of its own (a ring stage, a band bank, a CML latch, a pump output unit, a preset ladder unit). The top cell ``allstow_pll`` joins the blocks, with estimated wire loads on the nets between them. The vco is also drawn in Magic (see Ring layout), and every bench simulates its extracted layout in place of its schematic.
 
 .. list-table::
    :header-rows: 1

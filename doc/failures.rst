@@ -311,3 +311,20 @@ Three model benches in one folder
 ---------------------------------
 
 ``make model`` at three corners side by side stopped the typical run with "the bench printed no coldstart_us", since all three wrote build/model/run (own runs). Each corner now runs in build/model/CORNER; signoff's own runs of the model bench already had a folder each.
+
+The first drawn ring ran at 0.57 of its schematic
+-------------------------------------------------
+
+The first layout that passed DRC and LVS gave range_high 1.506 GHz at fast and about 0.97 GHz at typical, 0.59 and 0.57 of the schematic's 2.572 and 1.720 GHz, and at slow its ring had not made 18 periods in the 12 ns that the bench then ran (own runs on its extraction; the typical figure from a 25 ns run). Each ring node carried 58 to 63 fF of wiring against the 9.5 fF that the schematic estimated. Inside each stage the output tracks ran side by side across the whole stage, beside en and both inputs (outp 20.5 fF, 4.0 fF of it to outn, whose swing is opposite), the inputs had tracks of their own (11 fF), and the node tracks ran over the whole ring at 1.3 µm pitch. Removing every capacitance on the six nodes from that extraction raised band 0 at typical to 1.76 GHz, while removing those on the band plates gave 1.06 GHz, so the nodes' wiring was the cause.
+
+The ring is now fed crossed at every stage, so each output comes down on the side where the next stage's gate pad waits. The outputs share one level, each over its own half of the stage, the inputs stay on the gate pads, and each node runs from its output's column to the next gate pad at 2 µm pitch. Drain and source vias sit at opposite ends of their stripes. Each node now carries 31.7 to 34.7 fF, and range_high is 1.313, 0.900 and 2.017 GHz at typical, slow and fast, 0.76, 0.75 and 0.78 of the schematic, against the 0.88 GHz limit at slow (own runs of signoff/ring.toml on this layout).
+
+Magic's resistor had no EXTBlock
+--------------------------------
+
+The vbp drive's rppd, placed by the kit's Magic generator, was no device to LVS: Magic writes the resistor's PolyRes marker but not EXTBlock, and the kit's decks need both. Adding EXTBlock over the 128/0 marker alone did not help either, because Magic writes the body as PolyRes only and the heads as GatPoly. The script now writes the generated resistor to GDS, adds EXTBlock over body and heads by 0.18 µm (Rppd.d), and reads that cell back read-only, which keeps its layers. DRC and LVS then pass.
+
+Small generated devices broke Magic's DRC
+-----------------------------------------
+
+The kit's Magic generator, asked for a 0.15 to 0.5 µm single finger with a guard ring and vias on its contacts, drew metal1, metal2 and via1 closer than their spacing rules (44 metal1 and 64 metal2 errors in one 0.3 µm start-up PMOS). Those devices are now placed with neither ring nor vias, and their terminals are led out on metal1; their well or substrate is tied by the ringed devices beside them.

@@ -18,7 +18,10 @@ gds write vbp_res.gds
 load vco_stage
 cellname delete scratch
 cellname delete vbp_res
-exec $env(PYTHON_EXE) [file join $layout_dir .. allstow extblock.py] vbp_res.gds
+if {[catch {exec $env(PYTHON_EXE) [file join $layout_dir .. allstow extblock.py] vbp_res.gds} message]} {
+    puts stderr "vbp_res: $message"
+    quit -noprompt
+}
 gds readonly true
 gds read vbp_res.gds
 gds readonly false

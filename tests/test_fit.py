@@ -196,3 +196,20 @@ def test_tuning_table_of_some_bands():
     assert table[1, 0] == pytest.approx(1.1e9)
     with pytest.raises(MeasureError):
         read_tuning(text + "tune 3 0 8.0e8\n", [4, 2], 2)
+
+
+# CELLS NETLIST
+
+def test_drawn_vco_comes_from_its_extraction(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setattr(fit, "ROOT", tmp_path)
+    (tmp_path / "build" / "netlist").mkdir(parents=True)
+    for leaf in fit.LEAVES:
+        (tmp_path / "build" / "netlist" / f"{leaf}.spice").write_text(f"**.subckt {leaf} a\n**.ends\n")
+    with pytest.raises(fit.FitError, match="make ring-layout"):
+        fit.cells_netlist(tmp_path)
+    (tmp_path / "build" / "extracted").mkdir()
+    (tmp_path / "build" / "extracted" / "vco.spice").write_text(".subckt vco a\n* extracted\n.ends vco\n")
+    cells = fit.cells_netlist(tmp_path).read_text()
+    assert "* extracted" in cells
+    assert cells.count(".subckt vco ") == 1
