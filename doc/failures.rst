@@ -328,3 +328,10 @@ Small generated devices broke Magic's DRC
 -----------------------------------------
 
 The kit's Magic generator, asked for a 0.15 to 0.5 µm single finger with a guard ring and vias on its contacts, drew metal1, metal2 and via1 closer than their spacing rules (44 metal1 and 64 metal2 errors in one 0.3 µm start-up PMOS). Those devices are now placed with neither ring nor vias, and their terminals are led out on metal1; their well or substrate is tied by the ringed devices beside them.
+
+The model lost the slow loop on the extracted vco
+-------------------------------------------------
+
+With the extracted vco the transistor loop locked at three corners, and the model still followed it within the 20 % limit at typical (18.0 and 16.9 % for the phase and frequency steps) and fast (15.9 and 10.5 %), but not at slow (26.1 and 37.6 %, own runs of this version). On the schematic vco the same bench gave 16.7 and 13.7 % at slow. The transistor loop's bandwidth read from its phase step rose from 6.3 to 7.2 MHz at slow, while the model's fell from 4.2 to 3.9 MHz.
+
+At slow the loop now locks in band 0 at 0.437 V, near the low end of the window, since the drawn ring is slower. The fits measure the proportional gain at 0.42 of vdd, which there is 666 MHz, and the model takes it to 800 MHz along a line through the origin (2.63e12 cycles/C). A fit at the lock point itself measured 2.34e12 cycles/C going in and 2.22e12 going out (own run), so the model's proportional gain is 12 % high, not low, and does not explain a model that is slower than the transistors. The tuning table's segment slope at the lock point (-3.29 GHz/V) agrees with a quadratic through its three points (-3.32 GHz/V). The cause is not isolated yet, and the row stays on the pending list with these figures.
