@@ -582,13 +582,14 @@ def settling_time(time, value, start, fraction=SETTLE_FRACTION):
 
 # FITS
 
-def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS, bands=range(8), kq_points=None):
+def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS, bands=range(8), kq_points=None, pump_fraction=None):
     """The model's parameters at the corner's temperature and at each of temps, and the CPU seconds of the fits.
 
     Only the tuning curves of bands are measured, and only theirs are written. The proportional gain is
     measured at each (band, fraction of vdd) of kq_points, by default the band nearest 800 MHz at 0.42 of vdd.
     The model interpolates between the lowest and highest of their frequencies, or from one point along a
-    line through the origin. The block decks are
+    line through the origin. The pumps' currents, which follow the replica's bias and so vctrl, are
+    measured at pump_fraction of vdd, by default the window's middle. The block decks are
     independent, so up to workers of them run side by side, each ngspice on one thread. The CPU time
     is that of every child reaped during the fits.
     """
@@ -641,7 +642,8 @@ def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS, bands=range(8), kq
         tuning_jobs = {temp: pool.submit(tuning, temp) for temp in all_temps}
         train_jobs = [pool.submit(train, band, fraction) for band, fraction in kq_points]
         bias_job = pool.submit(bias)
-        pumps_job = pool.submit(lambda: pump_currents(read_pumps(runner.run("pumps", pump_body(sum(WINDOW) / 2)))))
+        pumps_at = sum(WINDOW) / 2 if pump_fraction is None else pump_fraction
+        pumps_job = pool.submit(lambda: pump_currents(read_pumps(runner.run("pumps", pump_body(pumps_at)))))
         hold_job = pool.submit(hold_figures, runner)
         gains = sorted(proportional_gains(*job.result()) for job in train_jobs)
         params["bias_settle_s"] = bias_job.result()

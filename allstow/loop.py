@@ -635,10 +635,14 @@ class Bench:
             raise LoopError(f"ngspice exited with {code}; see {session.log_path}")
         return np.loadtxt(self.folder / "loop.dat")
 
-    def fit(self):
-        # The model's steps stay in the bench's band, so only that band's tuning curve is measured.
+    def fit(self, vctrl):
+        # The model's steps stay in the bench's band, so only that band's tuning curve is measured. The
+        # pumps' currents follow the replica's bias, and the proportional gain the ring's frequency, so
+        # both are measured at the loop's own lock point.
+        fraction = round(vctrl / self.vdd, 4)
         results, self.fit_cpu_s = fit.fit_corner(self.corner, self.folder / "fit", workers=self.arguments.fit_workers,
-                                                 bands=[self.band], kq_points=[(self.band, fit.KQ_FRACTION)])
+                                                 bands=[self.band], kq_points=[(self.band, fraction)],
+                                                 pump_fraction=fraction)
         params = self.folder / f"{self.corner.name}.txt"
         fit.write_params(results[self.corner.temp], params, f"allstow.fit at the {self.corner.name} corner, loop bench")
         return params
@@ -652,17 +656,21 @@ def whole_loop(bench):
         runner = bench.runner() if bench.band is None or bench.vctrl is None else None
         if bench.band is None:
             bench.band = calibration_band(band_frequencies(runner, bench.corner))
-        fit_job = pool.submit(bench.fit) if bench.arguments.compare else None
         cosim_job = pool.submit(build_cosim, bench.folder, bench.band) if bench.arguments.logic == "cosim" else None
-        cosim_object = cosim_job.result() if cosim_job else None
+        fit_job = None
         if bench.vctrl is None:
             target = RATIO * REFERENCE_HZ
             table = band_tuning(runner, bench.corner, bench.band)
             fixture = lock_point(table, bench.band, target)
+            fit_job = pool.submit(bench.fit, fixture) if bench.arguments.compare else None
+            cosim_object = cosim_job.result() if cosim_job else None
             ring = bench.start_run(fixture, cosim_object)
             bench.vctrl = fixture + (target - ring) / kvco(table, bench.band, fixture)
             figures["vctrl_fixture_v"] = fixture
             figures["ring_start_run_mhz"] = ring / 1e6
+        else:
+            fit_job = pool.submit(bench.fit, bench.vctrl) if bench.arguments.compare else None
+            cosim_object = cosim_job.result() if cosim_job else None
         figures["band"] = bench.band
         figures["vctrl_preset_v"] = bench.vctrl
         data = bench.transient(bench.vctrl, cosim_object)

@@ -31,6 +31,9 @@ meas tran ta when diff=0 rise=8
 meas tran tb when diff=0 rise=18
 let fmax_ghz = 10 / (tb - ta) / 1e9
 print fmax_ghz
+
+* CPU TIME OF THIS RUN
+shell python3 $ROOT/allstow/cputime.py
 .endc
 
 .end

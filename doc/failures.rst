@@ -334,4 +334,4 @@ The model lost the slow loop on the extracted vco
 
 With the extracted vco the transistor loop locked at three corners, and the model still followed it within the 20 % limit at typical (18.0 and 16.9 % for the phase and frequency steps) and fast (15.9 and 10.5 %), but not at slow (26.1 and 37.6 %, own runs of this version). On the schematic vco the same bench gave 16.7 and 13.7 % at slow. The transistor loop's bandwidth read from its phase step rose from 6.3 to 7.2 MHz at slow, while the model's fell from 4.2 to 3.9 MHz.
 
-At slow the loop now locks in band 0 at 0.437 V, near the low end of the window, since the drawn ring is slower. The fits measure the proportional gain at 0.42 of vdd, which there is 666 MHz, and the model takes it to 800 MHz along a line through the origin (2.63e12 cycles/C). A fit at the lock point itself measured 2.34e12 cycles/C going in and 2.22e12 going out (own run), so the model's proportional gain is 12 % high, not low, and does not explain a model that is slower than the transistors. The tuning table's segment slope at the lock point (-3.29 GHz/V) agrees with a quadratic through its three points (-3.32 GHz/V). The cause is not isolated yet, and the row stays on the pending list with these figures.
+At slow the loop now locks in band 0 at 0.437 V, near the low end of the window, since the drawn ring is slower. The fits measure the proportional gain at 0.42 of vdd, which there is 666 MHz, and the model takes it to 800 MHz along a line through the origin (2.63e12 cycles/C). A fit at the lock point itself measured 2.34e12 cycles/C going in and 2.22e12 going out (own run), so the model's proportional gain is 12 % high, not low, and does not explain a model that is slower than the transistors. The tuning table's segment slope at the lock point (-3.29 GHz/V) agrees with a quadratic through its three points (-3.32 GHz/V). The pumps' currents were the larger part. Both are mirrored from the replica's vbn, whose current grows as vctrl falls, and the fits measured them at mid-window (0.479 V at slow), well above the lock point. With the loop bench's fits taking the pump currents and the proportional gain at the lock point itself, the model's bandwidth from the phase step rose to 4.5 MHz and its errors fell to 20.5 and 20.7 % at slow (own run of this version), still just over the limit. The model keeps its pump currents at their fitted point while the transistors' follow vctrl through the steps, which is what we expect is left; the row stays on the pending list with these figures.

@@ -87,7 +87,7 @@ Nothing of the start is a constant of the bench. Before the loop deck we measure
 - The logic's cosim object is built for the run into its folder (``cosim/build.sh FOLDER BAND NSEL``), with the band as ``RESET_BAND`` and the bench start (``BENCH_START``, ``BIAS_CYCLES`` = 2). The ring therefore runs in its band from the deck's start, and no register write comes before the release. ``make cosim`` builds only the product object.
 - The logic's outputs read low until its first clock edge, in the deck's operating point too. The controls that it holds high in reset (en_analog, div_rst, the band's and ratio's high bits) are held high in the bench's digital domain, through an OR with a level that falls half a reference cycle after that edge, so that the operating point is the reset state with the ring's bias on. Without it the bias started cold at time zero and was still settling at the pumps' enable (see the design failures).
 
-``--band`` and ``--vctrl`` override the measured band and vctrl. The block fits that the model needs run beside the transistor deck, niced, up to three ngspice runs at a time (``--fit-workers``), and measure the bench's band alone.
+``--band`` and ``--vctrl`` override the measured band and vctrl. The block fits that the model needs run beside the transistor deck, niced, up to three ngspice runs at a time (``--fit-workers``), and measure the bench's band alone, with the pumps' currents and the proportional gain taken at the loop's lock point (vctrl_fixture_v), since both follow the ring's bias.
 
 Run
 ~~~
