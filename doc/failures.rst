@@ -317,7 +317,7 @@ The first drawn ring ran at 0.57 of its schematic
 
 The first layout that passed DRC and LVS gave range_high 1.506 GHz at fast and about 0.97 GHz at typical, 0.59 and 0.57 of the schematic's 2.572 and 1.720 GHz, and at slow its ring had not made 18 periods in the 12 ns that the bench then ran (own runs on its extraction; the typical figure from a 25 ns run). Each ring node carried 58 to 63 fF of wiring against the 9.5 fF that the schematic estimated. Inside each stage the output tracks ran side by side across the whole stage, beside en and both inputs (outp 20.5 fF, 4.0 fF of it to outn, whose swing is opposite), the inputs had tracks of their own (11 fF), and the node tracks ran over the whole ring at 1.3 µm pitch. Removing every capacitance on the six nodes from that extraction raised band 0 at typical to 1.76 GHz, while removing those on the band plates gave 1.06 GHz, so the nodes' wiring was the cause.
 
-The ring is now fed crossed at every stage, so each output comes down on the side where the next stage's gate pad waits. The outputs share one level, each over its own half of the stage, the inputs stay on the gate pads, and each node runs from its output's column to the next gate pad at 2 µm pitch. Drain and source vias sit at opposite ends of their stripes. Each node now carries 31.7 to 34.7 fF, and range_high is 1.313, 0.900 and 2.017 GHz at typical, slow and fast, 0.76, 0.75 and 0.78 of the schematic, against the 0.88 GHz limit at slow (own runs of signoff/ring.toml on this layout).
+The ring is now fed crossed at every stage, so each output comes down on the side where the next stage's gate pad waits. The outputs share one level, each over its own half of the stage, the inputs stay on the gate pads, and each node runs from its output's column to the next gate pad at 2 µm pitch. Drain and source vias sit at opposite ends of their stripes. Each node now carries 31.7 to 34.7 fF, and range_high is 1.313, 0.900 and 2.017 GHz at typical, slow and fast, 0.76, 0.75 and 0.78 of the schematic, against the 0.88 GHz limit at slow (own runs of signoff/ring.toml on this layout, repeated in the clean-clone CI run of dacfadc).
 
 Magic's resistor had no EXTBlock
 --------------------------------
@@ -332,6 +332,6 @@ The kit's Magic generator, asked for a 0.15 to 0.5 µm single finger with a guar
 The model lost the slow loop on the extracted vco
 -------------------------------------------------
 
-With the extracted vco the transistor loop locked at three corners, and the model still followed it within the 20 % limit at typical (18.0 and 16.9 % for the phase and frequency steps) and fast (15.9 and 10.5 %), but not at slow (26.1 and 37.6 %, own runs of this version). On the schematic vco the same bench gave 16.7 and 13.7 % at slow. The transistor loop's bandwidth read from its phase step rose from 6.3 to 7.2 MHz at slow, while the model's fell from 4.2 to 3.9 MHz.
+With the extracted vco the transistor loop locked at three corners, and the model still followed it within the 20 % limit at typical (18.0 and 16.9 % for the phase and frequency steps) and fast (15.9 and 10.5 %), but not at slow (26.1 and 37.6 %, own runs before the fix below). On the schematic vco the same bench gave 16.7 and 13.7 % at slow. The transistor loop's bandwidth read from its phase step rose from 6.3 to 7.2 MHz at slow, while the model's fell from 4.2 to 3.9 MHz.
 
-At slow the loop now locks in band 0 at 0.437 V, near the low end of the window, since the drawn ring is slower. The fits measure the proportional gain at 0.42 of vdd, which there is 666 MHz, and the model takes it to 800 MHz along a line through the origin (2.63e12 cycles/C). A fit at the lock point itself measured 2.34e12 cycles/C going in and 2.22e12 going out (own run), so the model's proportional gain is 12 % high, not low, and does not explain a model that is slower than the transistors. The tuning table's segment slope at the lock point (-3.29 GHz/V) agrees with a quadratic through its three points (-3.32 GHz/V). The pumps' currents were the larger part. Both are mirrored from the replica's vbn, whose current grows as vctrl falls, and the fits measured them at mid-window (0.479 V at slow), well above the lock point. With the loop bench's fits taking the pump currents and the proportional gain at the lock point itself, the model's bandwidth from the phase step rose to 4.5 MHz and its errors fell to 20.5 and 20.7 % at slow (own run of this version), still just over the limit. The model keeps its pump currents at their fitted point while the transistors' follow vctrl through the steps, which is what we expect is left; the row stays on the pending list with these figures.
+At slow the loop now locks in band 0 at 0.437 V, near the low end of the window, since the drawn ring is slower. The fits measure the proportional gain at 0.42 of vdd, which there is 666 MHz, and the model takes it to 800 MHz along a line through the origin (2.63e12 cycles/C). A fit at the lock point itself measured 2.34e12 cycles/C going in and 2.22e12 going out (own run), so the model's proportional gain is 12 % high, not low, and does not explain a model that is slower than the transistors. The tuning table's segment slope at the lock point (-3.29 GHz/V) agrees with a quadratic through its three points (-3.32 GHz/V). The pumps' currents were the larger part. Both are mirrored from the replica's vbn, whose current grows as vctrl falls, and the fits measured them at mid-window (0.479 V at slow), well above the lock point. With the loop bench's fits taking the pump currents and the proportional gain at the lock point itself, the model's bandwidth from the phase step rose to 4.5 MHz and its errors fell to 20.5 and 20.7 % at slow, still just over the limit, and to 15.6 and 9.1 % at typical and 15.2 and 9.0 % at fast (clean-clone CI run of dacfadc). The model keeps its pump currents at their fitted point while the transistors' follow vctrl through the steps, which is what we expect is left; the row stays on the pending list with these figures.

@@ -20,59 +20,65 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 ## Results
 
-"Schematic" means the xschem netlists with the kit's junction areas and estimated wire loads; nothing has been extracted yet. "Model" means the real-number SystemVerilog model fitted to block simulations of the schematic at that corner. Every figure below comes from `signoff run signoff/allstow.toml` in a clean-clone run of `.ci/run` with an empty HOME at commit 57f8530 (2026-12-23), read from its spec/values.csv and the loop bench's log. That run ended SIGNOFF FAIL only because the pending list still held model_agreement, which it met; commit f3d20b6 removes that row and changes nothing else that CI runs, and its clean-clone run ended SIGNOFF OPEN (exit 0; spec 39 of 46 items, every failed item on the pending list; faults 3 of 3) with the same figures, in 44.8 minutes of wall and 235 CPU-minutes (spec check 2484 s, faults 142 s). The 57f8530 run took 48.0 minutes of wall and 254 CPU-minutes for all of .ci/run (signoff's spec check 2643 s, planted faults 149 s), over the 30 minutes and 200 CPU-minutes that CI aims at; signoff/pending says why. The runs are deterministic, with fixed mismatch seeds.
+"Extracted" means that the vco is Magic's extraction of its drawn layout (capacitance only) and every other block its xschem netlist with the kit's junction areas and estimated wire loads; every bench that holds the vco simulates it so. "Schematic" means xschem netlists alone. "Model" means the real-number SystemVerilog model fitted to block simulations at that corner, the vco's extracted. Every figure below comes from `signoff run` in a clean-clone run of `.ci/run` with an empty HOME at commit dacfadc (2026-12-24), read from its spec/values.csv and the loop bench's log. That run ended green (exit 0): signoff/allstow.toml SIGNOFF OPEN (spec 38 of 46 items, every failed item on the pending list; faults 3 of 3) and signoff/ring.toml SIGNOFF PASS (DRC, LVS, extraction, range_high at three corners, its layout fault caught). It took 54.6 minutes of wall and about 270 CPU-minutes for all of .ci/run (signoff's spec check 2969 s, planted faults 184 s), over the 30 minutes and 200 CPU-minutes that CI aims at; signoff/pending says why. The runs are deterministic, with fixed mismatch seeds.
 
 | figure | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
-| lock on transistors at 800 MHz | locked | locked | locked | locked (lock_typical, lock_corners) | loop bench, schematic |
-| settled after the phase step / lock flag (µs) | 0.59 / 0.30 | 0.77 / 0.31 | 0.45 / 0.29 | a 1 ns step settles within 1 µs (plan) | loop bench, schematic |
-| first phase error after the release and step (ps) | 1435 | 2200 | 1202 | at least 1000 (plan) | loop bench, schematic |
-| static phase offset (ps) | 13.2 | 20.8 | 1.9 | at most 50 (own row) | loop bench, schematic |
-| move of the phase error over ten cycles after en_out rises, from the trend before (ps) | 13.2 | 2.9 | 8.3 | 20 at slow (plan) | loop bench, schematic |
-| largest model error, phase step / frequency step (% of the first error / of the largest move) | 13.4 / 9.5 | 16.7 / 13.7 | 12.4 / 8.9 | at most 20 | loop bench, model against schematic |
-| bandwidth / peaking from the phase step, transistors against model (MHz / dB) | 7.9 / 0.76 against 6.1 / 0.39 | 6.3 / 0.77 against 4.2 / 0.75 | 10.1 / 0.87 against 8.4 / 0.24 | none (printed for the reader; a 1.2 to 2.2 ns first error is outside the linear range) | loop bench, schematic and model |
-| CPU time of the loop with its fits (s) | 2181 | 2144 | 2352 | 1800 (stretch) | loop bench, in CI beside the other benches |
+| lock on transistors at 800 MHz | locked | locked | locked | locked (lock_typical, lock_corners) | loop bench, extracted |
+| settled after the phase step / lock flag (µs) | 0.50 / 0.30 | 0.75 / 0.30 | 0.57 / 0.29 | a 1 ns step settles within 1 µs (plan) | loop bench, extracted |
+| first phase error after the release and step (ps) | 1236 | 1740 | 1969 | at least 1000 (plan) | loop bench, extracted |
+| static phase offset (ps) | 7.2 | 3.4 | 4.4 | at most 50 (own row) | loop bench, extracted |
+| move of the phase error over ten cycles after en_out rises, from the trend before (ps) | 5.6 | 1.6 | 11.4 | 20 at slow (plan) | loop bench, extracted |
+| largest model error, phase step / frequency step (% of the first error / of the largest move) | 15.6 / 9.1 | 20.5 / 20.7 (missed, pending) | 15.2 / 9.0 | at most 20 | loop bench, model against extracted |
+| bandwidth / peaking from the phase step, transistors against model (MHz / dB) | 8.7 / 0.75 against 6.3 / 0.27 | 7.2 / 0.85 against 4.5 / 0.48 | 11.2 / 0.95 against 8.3 / 0.31 | none (printed for the reader; a 1.2 to 2.0 ns first error is outside the linear range) | loop bench, extracted and model |
+| CPU time of the loop with its fits (s) | 2332 | 2450 | 2875 | 1800 (stretch) | loop bench, in CI beside the other benches |
 | pump current error / up-down match (%), integral, 7.8 µA | 1.6 / 0.6 | 5.0 / 2.2 | 7.3 / 1.2 | 10 / 5 (own) | pump bench, schematic |
 | pump current error / up-down match (%), proportional, 64 µA | 1.4 / 0.8 | 4.0 / 0.5 | 7.0 / 1.3 | 10 / 5 (own) | pump bench, schematic |
-| proportional pump: charge against current times width, isolated / overlapping pairs (%) | 1.5 / 2.4 | 7.2 / 2.6 | 2.1 / 3.9 | 10 / 10 (own) | pump pulse bench, schematic |
+| proportional pump: charge against current times width, isolated / overlapping pairs (%) | 1.5 / 2.4 | 7.2 / 2.6 | 2.1 / 4.0 | 10 / 10 (own) | pump pulse bench, schematic |
 | proportional pump: dummy node's excursion over ten one-sided cycles (mV) | 27.2 | 25.8 | 30.0 | 50 (own) | pump pulse bench, schematic |
-| vbp drive resistance (kohm) | 1.05 | 1.26 | 0.88 | 0.7 to 1.5 (own) | vbp bench, schematic |
-| C1 (60 pF) droop over 100 µs of hold (mV) | 0.03 | 1.14 | 0.06 (1.78 at 105 °C, 1.14 V) | 10 (own) | hold bench, schematic |
-| output duty at 800 MHz, 12 mismatch samples (%) | 49.31 to 50.16 | 49.19 to 50.35 | 49.48 to 50.07 | 47 to 53 | duty bench, schematic |
+| vbp drive resistance (kohm) | 1.05 | 1.26 | 0.88 | 0.7 to 1.5 (own) | vbp bench, extracted |
+| C1 (60 pF) droop over 100 µs of hold (mV) | 0.03 | 1.15 | 0.06 (1.78 at 105 °C, 1.14 V) | 10 (own) | hold bench, schematic |
+| output duty at 800 MHz, 12 mismatch samples (%) | 48.79 to 50.11 | 48.77 to 50.18 | 48.95 to 50.20 | 47 to 53 | duty bench, extracted |
 | output buffer duty, no mismatch (%) | 49.86 | 50.53 | 49.66 | 48 to 52 (own) | outbuf bench, schematic |
 | output buffer standby current (µA) | 0.004 | 0.012 | 0.004 | at most 1 (own) | outbuf bench, schematic |
 | logic bench failures / cases / unknown outputs after reset | 0 / 59 / 0 | | | 0 / at least 8 / 0 | logic bench, model around the RTL |
 
 | figure, N = 4 / 5 / 6 and both step signs (range over them) | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
-| closed-loop bandwidth (MHz) | 6.19 to 6.57 | 4.38 to 4.53 | 8.35 to 9.19 | 4 to 10 | model bench, model |
-| peaking (dB) | 0.76 to 0.83 | 0.87 to 0.97 | 0.67 to 0.75 | at most 1.5 | model bench, model |
-| cold start with band search to lock (µs) | 7.57 to 7.94 | 8.01 to 10.10 | 7.62 to 7.85 | at most 15 | model bench, model around the RTL |
+| closed-loop bandwidth (MHz) | 6.13 to 6.47 | 4.25 to 4.50 | 8.27 to 9.20 | 4 to 10 | model bench, model |
+| peaking (dB) | 0.71 to 0.78 | 0.80 to 0.95 | 0.68 to 0.73 | at most 1.5 | model bench, model |
+| cold start with band search to lock (µs) | 7.70 to 10.00 | 9.99 to 13.61 | 7.33 to 7.62 | at most 15 | model bench, model around the RTL |
 | relock after 100 µs of standby (µs) | 0.52 to 0.53 | 0.52 | 0.52 | at most 1.5 (stretch 0.75) | model bench, model around the RTL |
-| relock after a temperature drift, −40 °C to 105 °C and back (µs) | 1.12 to 1.43 | 1.29 to 1.74 | 0.91 to 1.21 | at most 2 (own) | model bench, model around the RTL |
+| relock after a temperature drift, −40 °C to 105 °C and back (µs) | 1.12 to 1.43 | 1.15 to 1.69 | 0.96 to 1.17 | at most 2 (own) | model bench, model around the RTL |
 
 | ring figure | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
-| highest frequency, band 0 at V_lo (GHz) | 1.720 | 1.204 | 2.572 | at least 0.88 | ring bench, schematic |
-| lowest frequency, band 7 at V_hi (GHz) | 0.188 | 0.120 | 0.338 | at most 0.48 | ring bench, schematic |
-| least band overlap (%) | 47.55 | 40.98 | 50.46 | at least 10 | ring bench, schematic |
+| highest frequency, band 0 at V_lo, vco alone with 14 fF loads (GHz) | 1.313 | 0.900 | 2.017 | at least 0.88 (range_high, drawn ring) | ring bench of signoff/ring.toml, extracted |
+| highest frequency, band 0 at V_lo, with outbuf, divider and top-level loads (GHz) | 1.291 | 0.890 | 1.976 | at least 0.88 | ring bench, extracted |
+| the same on the schematic vco with estimated wire loads (GHz) | 1.720 | 1.204 | 2.572 | | ring bench, schematic (CI run of 57f8530) |
+| lowest frequency, band 7 at V_hi (GHz) | 0.178 | 0.114 | 0.318 | at most 0.48 | ring bench, extracted |
+| least band overlap (%) | 62.51 | 58.25 | 63.83 | at least 10 | ring bench, extracted |
+
+The drawn ring (doc/layout.rst) passes the kit's KLayout DRC and netgen LVS in signoff/ring.toml, with 31.7 to 34.7 fF of extracted wiring on each ring node; its planted open band switch is caught by LVS. The pump, pump pulse, hold and output buffer benches hold no vco, so their rows are of schematics alone.
 
 ![bands](doc/img/tuning.png) ![lock](doc/img/lock.png)
 
-The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from the CI run of 57f8530. The transistor loop's bandwidth is read from its phase step, whose first error of 1.2 to 2.2 ns drives the PFD and pumps far outside their linear range, so it is printed beside the model's and held to no row; the model's figures come from 200 ps steps of both signs. The rows of the specification that are not met or not built yet are listed with their reasons and best figures in signoff/pending, which CI prints: everything of the next stages (jitter budget, spur, power, standby, the logic's flow, the layout, the datasheet) and CI's time.
+![layout](doc/img/ring_layout.png)
+
+The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from the CI run of dacfadc, and the layout's by `make ring-plot`. The transistor loop's bandwidth is read from its phase step, whose first error of 1.2 to 2.0 ns drives the PFD and pumps far outside their linear range, so it is printed beside the model's and held to no row; the model's figures come from 200 ps steps of both signs. The rows of the specification that are not met or not built yet are listed with their reasons and best figures in signoff/pending, which CI prints: the model's agreement at slow, everything of the next stages (jitter budget, spur, power, standby, the logic's flow, the datasheet) and CI's time.
 
 ## Set-up and use
 
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, Verilator, Icarus Verilog and Yosys on the path, `$PYTHON_EXE` naming a Python with the klayout module, and the sign-off command `signoff`, which is the project's sign-off tool. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. Two commands set up and check a fresh clone:
 
 ```
-make loop CORNER=typical     # netlists, the logic's cosim object, and the closed loop at 800 MHz
+make loop CORNER=typical     # netlists, the ring's layout, the logic's cosim object, and the closed loop at 800 MHz
 make test                    # logic testbench around the model, reset test, measurement tests
 ```
 
 `make loop` runs `signoff sim` on the loop bench, which prints every figure of the run and one line for each row of the specification that the bench feeds, met or not met, and ends with "Not a sign-off". Its exit status is not zero while any of those rows is unmet or not built yet, so a loop that locked ends with make's Error 1 as long as a row of the loop bench is open: today the spur and power rows, which read the loop bench but are not built yet, and any row listed in signoff/pending. Whether the loop locked is the lock_typical or lock_corners line of the run (`locked = 1`), and the run's figures are in build/sim/loop-CORNER; a broken run prints an error and no figures.
 
-`bash .ci/run` runs everything as CI does: it installs the Python packages, netlists every schematic, runs `make test` and `signoff run` on each configuration in signoff/, prints each bench's CPU time (every run prints its own as cpu_s, and `python3 -m allstow.benchcpu` adds them up), and prints signoff/pending. The whole transistor loop with its fits took 36 to 39 CPU-minutes a corner in the CI run of 57f8530, over the 30 minutes a corner beyond which the specification's two runs should stand in; they are not built yet, so CI runs the whole loop at every corner and signoff/pending lists the overrun (ci-time).
+`bash .ci/run` runs everything as CI does: it installs the Python packages, netlists every schematic, runs `make test` and `signoff run` on each configuration in signoff/, prints each bench's CPU time (every run prints its own as cpu_s, and `python3 -m allstow.benchcpu` adds them up), and prints signoff/pending. The whole transistor loop with its fits took 39 to 48 CPU-minutes a corner in the CI run of dacfadc, over the 30 minutes a corner beyond which the specification's two runs should stand in; they are not built yet, so CI runs the whole loop at every corner and signoff/pending lists the overrun (ci-time).
 
 | target | what it runs |
 |---|---|
@@ -80,7 +86,7 @@ make test                    # logic testbench around the model, reset test, mea
 | `make ring-layout` | the vco drawn by Magic into build/layout (layout/vco.tcl); `signoff run signoff/ring.toml` checks it |
 | `make ring-plot` | the layout's picture, doc/img/ring_layout.png |
 | `make cosim` | the logic as a d_cosim object for ngspice (Verilator); the loop bench builds its own with the bench start and its band |
-| `make loop CORNER=typical` | the closed loop on transistors at 800 MHz from its own lock point, through a phase step and a frequency step, with the block fits beside it, then the model's steps from the same measured states (also slow, fast); 36 to 39 minutes of CPU a corner with its fits (CI run of 57f8530) |
+| `make loop CORNER=typical` | the closed loop on transistors at 800 MHz from its own lock point, through a phase step and a frequency step, with the block fits beside it, then the model's steps from the same measured states (also slow, fast); 39 to 48 minutes of CPU a corner with its fits (CI run of dacfadc) |
 | `make ring CORNER=...` | the ring bench: eight bands at both ends of the control window |
 | `make blocks CORNER=...` | the ring, duty, pump, pump pulse, vbp drive, hold, divider, PFD and output buffer benches, then `make params` |
 | `make params CORNER=...` | the block fits alone, which rewrite model/params/CORNER.txt |
