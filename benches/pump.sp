@@ -73,11 +73,11 @@ let id_integ = i(vint)
 let id_prop = i(vprop)
 
 * FIGURES
-* Deviation is from the nominal currents: six units of 1.3 uA in cp_integ and eight of 8 uA in cp_prop.
+* Deviation is from the nominal currents: six units of 1.3 uA in cp_integ and seven of 8 uA in cp_prop.
 let iu_integ = {$upplot}.iu_integ
 let iu_prop = {$upplot}.iu_prop
 let integ_nom = 6*1.3e-6
-let prop_nom = 8*8e-6
+let prop_nom = 7*8e-6
 let integ_dev_pct = 100*max(vecmax(abs(iu_integ/integ_nom - 1)), vecmax(abs(id_integ/integ_nom - 1)))
 let prop_dev_pct = 100*max(vecmax(abs(iu_prop/prop_nom - 1)), vecmax(abs(id_prop/prop_nom - 1)))
 let integ_match_pct = 100*vecmax(abs(iu_integ - id_integ))/integ_nom

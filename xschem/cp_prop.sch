@@ -71,7 +71,7 @@ T {MRC: cascode on vdd, holds MR near the tail's Vds. MR conducts
 whenever vbn is up, since a mirror that turned on at the enable
 put its channel charge onto vbn: 11 mV there and the ring 4 % fast
 for about 10 ns, with both pumps switched (own run, typical)} 480 520 0 0 0.2 0.2 {}
-T {MR: 4.25u/0.5u, 106 uA from vbn, so that eight units carry 64 uA} 480 650 0 0 0.2 0.2 {}
+T {MR: 4.25u/0.5u, 106 uA from vbn, so that a unit carries 8 uA} 480 650 0 0 0.2 0.2 {}
 C {prop_unit.sym} 1000 300 0 0 {name=xu1}
 C {devices/lab_pin.sym} 970 230 3 0 {name=lv0 lab=vdd}
 C {devices/lab_pin.sym} 1000 230 3 0 {name=lp0 lab=pd}
@@ -142,19 +142,12 @@ N 1990 230 1990 160 {}
 N 1990 370 1990 440 {}
 N 1990 160 2150 160 {}
 N 1990 440 2150 440 {}
-C {prop_unit.sym} 2120 300 0 0 {name=xu8}
-C {devices/lab_pin.sym} 2090 230 3 0 {name=lv7 lab=vdd}
-C {devices/lab_pin.sym} 2120 230 3 0 {name=lp7 lab=pd}
-C {devices/lab_pin.sym} 2090 370 1 0 {name=lg7 lab=vss}
-C {devices/lab_pin.sym} 2110 370 1 0 {name=la7 lab=na}
-C {devices/lab_pin.sym} 2130 370 1 0 {name=lb7 lab=nb}
-N 2150 230 2150 160 {}
-N 2150 370 2150 440 {}
 N 2150 160 2620 160 {}
 N 2150 440 2620 440 {}
-T {eight units of 8 uA, 64 uA. The current is set by the number of
-units instanced: six give 48 uA and eleven 88 uA, and the follower's
-tail holds the dummy node over that range.} 1000 500 0 0 0.2 0.2 {}
+T {seven units of 8 uA, 56 uA, for a loop about 12 % slower than
+with eight, which put the transistor loop over 10 MHz at fast, N = 4.
+The current is set by the number of units instanced: six give 48 uA
+and eleven 88 uA, and the follower's tail holds the dummy node over that range.} 1000 500 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1900 620 0 0 {name=cwpd m=1 value=10f}
 C {devices/capa.sym} 2020 620 0 0 {name=cwna m=1 value=6f}
 C {devices/capa.sym} 2140 620 0 0 {name=cwnb m=1 value=6f}
