@@ -1,5 +1,6 @@
 """Waveform and table measurements shared by the benches."""
 
+import math
 import re
 
 import numpy as np
@@ -141,3 +142,47 @@ def read_band_log(text, bands=8):
     if not found:
         raise MeasureError("the log holds no line f_bK_lo or f_bK_hi")
     return found
+
+
+
+# SPECTRUM
+
+def bessel(order, x, terms=12):
+    """Bessel function of the first kind, from its series (small arguments)."""
+    return sum((-1) ** m * (x / 2) ** (2 * m + order) / (math.factorial(m) * math.factorial(m + order))
+               for m in range(terms))
+
+
+def spur_dbc(time, value, level, reference_edges, ratio, periods=32):
+    """Reference spur of a locked clock (dBc), from the phase modulation of its rising edges at f_ref.
+
+    The last periods whole reference periods, between two reference edges, must hold exactly
+    periods * ratio rising edges. Each edge's phase against an even grid over that span is one
+    sample a carrier cycle, and its DFT at periods cycles gives the peak phase deviation at f_ref.
+    The sideband at f0 +- f_ref is then J1 over J0 of that deviation, the same on both sides.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    reference = np.asarray(reference_edges, dtype=float)
+    if not np.all(np.isfinite(reference)):
+        raise MeasureError("a reference edge is not a number")
+    if ratio < 2 or periods < 4:
+        raise MeasureError("a spur needs a ratio of 2 or more and at least 4 reference periods")
+    edges = crossings(time, value, level)
+    inside = reference[(reference >= time[0]) & (reference <= time[-1])]
+    if inside.size < periods + 1:
+        raise MeasureError(f"only {max(inside.size - 1, 0)} whole reference periods in the record, {periods} needed")
+    if np.any(np.diff(inside) <= 0):
+        raise MeasureError("reference edges must rise strictly")
+    start, stop = inside[-1 - periods], inside[-1]
+    # half a carrier cycle on, so that an edge in phase with a reference edge is counted once
+    count = periods * ratio
+    cycle = (stop - start) / count
+    edges = edges[(edges >= start - cycle / 2) & (edges < stop - cycle / 2)]
+    if edges.size != count:
+        raise MeasureError(f"{edges.size} clock edges in {periods} reference periods, not {count}: not locked at {ratio}")
+
+    index = np.arange(count)
+    phase = 2 * np.pi * (edges - start - index * cycle) / cycle
+    deviation = 2 * abs(np.sum(phase * np.exp(-2j * np.pi * periods * index / count))) / count
+    return float(20 * np.log10(max(bessel(1, deviation), 1e-300) / bessel(0, deviation)))
