@@ -10,7 +10,7 @@ SIM = signoff sim $(CONFIG) $(1) --corner $(call corner_name,$(CORNER)) --out bu
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists cosim loop ring blocks params test logic model budget ring-layout ring-plot datasheet signoff clean
+.PHONY: all netlists cosim loop loop-steps ring blocks params test logic model budget ring-layout ring-plot datasheet signoff clean
 
 all: netlists cosim
 
@@ -28,6 +28,11 @@ include cosim/cosim.mk
 # LOOP AND BENCHES
 loop: netlists cosim ring-layout
 	$(call SIM,loop)
+
+# Steps of both signs from one start in lock, not run in CI: N = 6, and N = 4 as well at fast; S2=1 adds half the step.
+loop-steps: netlists cosim ring-layout
+	signoff sim sweeps/loop_steps.toml loop_steps --corner $(call corner_name,$(CORNER)) --out build/sim/loop_steps-n6-$(call corner_name,$(CORNER)) -D steps_options="$(if $(S2),--half)"
+	$(if $(filter fast,$(call corner_name,$(CORNER))),signoff sim sweeps/loop_steps.toml loop_steps --corner fast --out build/sim/loop_steps-n4-fast -D steps_options="--ratio 4 $(if $(S2),--half)")
 
 ring: netlists ring-layout
 	$(call SIM,ring)
@@ -51,7 +56,7 @@ params: netlists ring-layout
 
 # REAL-NUMBER MODEL AROUND THE LOGIC
 model:
-	SIGNOFF_DIR=build/model/$(call corner_name,$(CORNER)) $(PYTHON) -m allstow.model --params model/params/$(call corner_name,$(CORNER)).txt --no-drift --strict
+	SIGNOFF_DIR=build/model/$(call corner_name,$(CORNER)) $(PYTHON) -m allstow.model --params model/params/$(call corner_name,$(CORNER)).txt --strict
 
 # TESTS
 test: logic

@@ -35,6 +35,10 @@ KQ_WIDTHS_S = (0.3e-9, 1.5e-9)
 KQ_FIRST_S = 80e-9
 KQ_SPACING_S = 40e-9
 KQ_EDGE_S = 50e-12
+# A kick on vbp moves vbn through the replica's feedback, and vbn recovers in about 18 ns at slow, so
+# 11 to 14 % of a kick's phase comes after the 40 ns that a pulse is given (one 1.5 ns pulse recorded
+# for 400 ns at slow, band 0, own run). The tail is fitted to the whole train's lag record instead.
+KQ_TAIL_TAUS_S = tuple(np.geomspace(6e-9, 120e-9, 121))
 # Band of the proportional-gain point, the one nearest 800 MHz at 0.42 of vdd: band 1 at typical
 # (890 MHz), band 0 at slow (932 MHz) and band 4 at fast (734 MHz). With the replica's load on vbp the
 # gain per charge follows the ring's frequency (means of both signs and widths, own fits of two bands:
@@ -166,6 +170,7 @@ class Runner:
 
     def __init__(self, folder, corner, cells):
         self.folder, self.corner, self.cells = folder, corner, cells
+        self.deck_cpu = {}
         spiceinit = Path(SPICEINIT.replace("$PDK_ROOT", KIT_ENVIRONMENT["PDK_ROOT"]))
         if spiceinit.is_file():
             shutil.copy(spiceinit, folder / ".spiceinit")
@@ -184,15 +189,21 @@ class Runner:
         ]))
         with open(self.folder / f"{name}.log", "w") as log:
             # Niced, so that the transistor loop beside the fits keeps its core: it is the sign-off's longest run.
-            done = subprocess.run(["nice", "-n", str(FIT_NICENESS), "ngspice", "-b", deck.name], cwd=self.folder,
-                                  stdout=log, stderr=subprocess.STDOUT, env=KIT_ENVIRONMENT)
+            child = subprocess.Popen(["nice", "-n", str(FIT_NICENESS), "ngspice", "-b", deck.name], cwd=self.folder,
+                                     stdout=log, stderr=subprocess.STDOUT, env=KIT_ENVIRONMENT)
+            # wait4 gives this deck's own CPU time while other decks run beside it
+            _, status, usage = os.wait4(child.pid, 0)
+            child.returncode = os.waitstatus_to_exitcode(status)
+        self.deck_cpu[name] = usage.ru_utime + usage.ru_stime
+        with open(self.folder / "decks.cpu", "a") as record:
+            record.write(f"{name} {self.deck_cpu[name]:.1f}\n")
         text = (self.folder / f"{name}.log").read_text(errors="replace")
         if data and not (self.folder / data).is_file():
             raise FitError(f"{name}: ngspice wrote no {data}")
         # a failed meas keeps its old value, so any failure voids the run
         # A non-strict run (the tuning sweep, the hold deck) is judged by its caller from what it printed, since
         # ngspice exits non-zero where one transient of a sweep stops early.
-        if strict and (done.returncode != 0 or "failed!" in text or "Error" in text) or "simulation interrupted" in text:
+        if strict and (child.returncode != 0 or "failed!" in text or "Error" in text) or "simulation interrupted" in text:
             raise FitError(f"{name}: ngspice failed; see {self.folder / (name + '.log')}")
         return text
 
@@ -490,14 +501,11 @@ def pump_currents(found):
     return result
 
 
-def pulse_gains(twin, train, pulses, spacing=KQ_SPACING_S):
-    """Ring phase (cycles, positive = lag) and charge into vbp (C) of each pulse of a train, against its twin.
+def lag_record(twin, train, first):
+    """Ring edge times of the twin, the train's lag on it there (cycles) and the ring's period before first.
 
-    twin and train are wrdata columns (time, ring difference, time, vbp, time, current into vbp).
-    Both runs are the same until the first pulse, so ring edge k of one is edge k of the other. A
-    pulse's phase is the change of the train's lag on the twin from the last ring edges before the
-    pulse to the last ones before the next pulse; its charge is the train's current less the twin's
-    over the same span.
+    twin and train are wrdata columns (time, ring difference, ...). Both runs are the same until first,
+    so ring edge k of one is edge k of the other.
     """
     for data in (twin, train):
         if data.ndim != 2 or data.shape[1] < 6 or data.shape[0] < 100:
@@ -507,19 +515,31 @@ def pulse_gains(twin, train, pulses, spacing=KQ_SPACING_S):
     if abs(edges_train.size - edges_twin.size) > 2:
         raise MeasureError(f"the train has {edges_train.size} ring edges and its twin {edges_twin.size}")
     count = min(edges_twin.size, edges_train.size)
-    first = pulses[0][0]
+    edges_twin, edges_train = edges_twin[:count], edges_train[:count]
     before = edges_twin[(edges_twin > first - 30e-9) & (edges_twin < first - 1e-9)]
     if before.size < 8:
         raise MeasureError(f"too few ring edges before the first pulse ({before.size})")
     period = float(np.mean(np.diff(before)))
-    if np.max(np.abs(edges_train[:count][edges_twin[:count] < first] - edges_twin[:count][edges_twin[:count] < first])) > 1e-12:
+    if np.max(np.abs(edges_train[edges_twin < first] - edges_twin[edges_twin < first])) > 1e-12:
         raise MeasureError("the train and its twin differ before the first pulse")
+    return edges_twin, (edges_train - edges_twin) / period, period
+
+
+def pulse_gains(twin, train, pulses, spacing=KQ_SPACING_S):
+    """Ring phase (cycles, positive = lag) and charge into vbp (C) of each pulse of a train, against its twin.
+
+    twin and train are wrdata columns (time, ring difference, time, vbp, time, current into vbp). A
+    pulse's phase is the change of the train's lag on the twin from the last ring edges before the
+    pulse to the last ones before the next pulse; its charge is the train's current less the twin's
+    over the same span. The phase still to come after that span is left out here (tail_gains).
+    """
+    edges, lags, period = lag_record(twin, train, pulses[0][0])
 
     def lag_at(moment):
-        index = np.nonzero(edges_twin[:count] < moment - 0.5e-9)[0][-5:]
+        index = np.nonzero(edges < moment - 0.5e-9)[0][-5:]
         if index.size < 5:
             raise MeasureError(f"too few ring edges before {moment:.3g} s")
-        return float(np.mean(edges_train[index] - edges_twin[index])) / period
+        return float(np.mean(lags[index]))
 
     def current_area(data, start, stop):
         time = data[:, 0]
@@ -537,6 +557,53 @@ def pulse_gains(twin, train, pulses, spacing=KQ_SPACING_S):
             raise MeasureError("a pulse put no charge into vbp")
         results.append((start, width, way, lag, charge))
     return 1 / period, results
+
+
+def kick_shapes(time, moment, tau, tail_tau):
+    """Phase of a unit kick at moment through vbp alone (time constant tau) and through the tail that follows it
+    (tail_tau), each rising from 0 to 1."""
+    after = np.clip(np.asarray(time, dtype=float) - moment, 0.0, None)
+    fast = 1 - np.exp(-after / tau)
+    tail = 1 - (tail_tau * np.exp(-after / tail_tau) - tau * np.exp(-after / tau)) / (tail_tau - tau)
+    return fast, tail
+
+
+def tail_gains(edges, lags, pulses, charges, tau, tail_taus=KQ_TAIL_TAUS_S):
+    """Gains (cycles/C) of the fast path for charge into and out of vbp, of the tail, and the tail's time constant,
+    fitted to the whole lag record of a train.
+
+    Each pulse's charge is taken to act at its middle. For each tail time constant of tail_taus the
+    three gains follow by least squares, and the time constant with the least misfit is taken; one at
+    either end of tail_taus means that the tail lies outside it, which fails.
+    """
+    edges, lags = np.asarray(edges, dtype=float), np.asarray(lags, dtype=float)
+    if edges.shape != lags.shape or edges.size < 50 or not np.all(np.isfinite(lags)):
+        raise MeasureError("the lag record must be 50 or more finite edges")
+    if len(charges) != len(pulses) or not tau > 0:
+        raise MeasureError("one charge a pulse and a positive vbp time constant are needed")
+    ways = {way for _, _, way in pulses}
+    if ways != {"in", "out"}:
+        raise MeasureError("the train must hold pulses into and out of vbp")
+    keep = edges > pulses[0][0] - 5e-9
+    edges, lags = edges[keep], lags[keep]
+    fits = []
+    for tail_tau in tail_taus:
+        if tail_tau < 1.05 * tau:
+            continue
+        columns = np.zeros((edges.size, 3))
+        for (start, width, way), charge in zip(pulses, charges):
+            fast, tail = kick_shapes(edges, start + KQ_EDGE_S + width / 2, tau, tail_tau)
+            columns[:, 0 if way == "in" else 1] += charge * fast
+            columns[:, 2] += charge * tail
+        gains, *_ = np.linalg.lstsq(columns, lags, rcond=None)
+        fits.append((float(np.sqrt(np.mean((columns @ gains - lags) ** 2))), tail_tau, *gains))
+    if not fits:
+        raise MeasureError("no tail time constant to try")
+    best = min(range(len(fits)), key=lambda k: fits[k][0])
+    if best in (0, len(fits) - 1):
+        raise MeasureError(f"the tail's time constant lies outside {tail_taus[0]:.3g} to {tail_taus[-1]:.3g} s")
+    _, tail_tau, gain_in, gain_out, gain_tail = fits[best]
+    return float(gain_in), float(gain_out), float(gain_tail), float(tail_tau)
 
 
 def decay_time(time, value, start, stop):
@@ -582,8 +649,12 @@ def settling_time(time, value, start, fraction=SETTLE_FRACTION):
 
 # FITS
 
-def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS, bands=range(8), kq_points=None, pump_fraction=None):
+def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS, bands=range(8), kq_points=None, pump_fraction=None,
+               tuning_temps=None):
     """The model's parameters at the corner's temperature and at each of temps, and the CPU seconds of the fits.
+
+    The tuning curves are measured at each of tuning_temps where it is given, in place of the corner's
+    temperature and temps, and every other block at the corner's temperature only.
 
     Only the tuning curves of bands are measured, and only theirs are written. The proportional gain is
     measured at each (band, fraction of vdd) of kq_points, by default the band nearest 800 MHz at 0.42 of vdd.
@@ -620,7 +691,9 @@ def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS, bands=range(8), kq
         start, width = max((pulse for pulse in pulses if pulse[2] == "in"), key=lambda pulse: pulse[1])[:2]
         rise = pulsed[:, 3] - np.interp(pulsed[:, 0], twin[:, 0], twin[:, 3])
         tau = decay_time(pulsed[:, 0], rise, start + width + 2 * KQ_EDGE_S, start + KQ_SPACING_S)
-        return ring_hz, results, tau
+        edges, lags, _ = lag_record(twin, pulsed, pulses[0][0])
+        tail = tail_gains(edges, lags, pulses, [result[4] for result in results], tau)
+        return ring_hz, results, tau, tail
 
     def bias():
         runner.run("bias", bias_body(enable_at, 150e-9), data="bias.dat")
@@ -636,7 +709,7 @@ def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS, bands=range(8), kq
         required = range(len(fractions)) if temp == corner.temp else []
         return fractions, read_tuning(text, bands, len(fractions), required)
 
-    all_temps = [corner.temp, *temps]
+    all_temps = list(tuning_temps) if tuning_temps is not None else [corner.temp, *temps]
     with ThreadPoolExecutor(workers) as pool:
         # the longest decks first
         tuning_jobs = {temp: pool.submit(tuning, temp) for temp in all_temps}
@@ -645,19 +718,24 @@ def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS, bands=range(8), kq
         pumps_at = sum(WINDOW) / 2 if pump_fraction is None else pump_fraction
         pumps_job = pool.submit(lambda: pump_currents(read_pumps(runner.run("pumps", pump_body(pumps_at)))))
         hold_job = pool.submit(hold_figures, runner)
-        gains = sorted(proportional_gains(*job.result()) for job in train_jobs)
+        gains = sorted((proportional_gains(*job.result()) for job in train_jobs), key=lambda gain: gain["hz"])
         params["bias_settle_s"] = bias_job.result()
         currents = pumps_job.result()
         hold = hold_job.result()
         tables = {temp: job.result() for temp, job in tuning_jobs.items()}
 
     # From one point the gain is taken to follow the ring's frequency, a line through the origin.
-    low = gains[0][:3] if len(gains) > 1 else (0.0, 0.0, 0.0)
-    params["kq_low_hz"], params["kq_low_cycles_per_c"], params["kq_low_out_cycles_per_c"] = low
-    params["kq_high_hz"], params["kq_high_cycles_per_c"], params["kq_high_out_cycles_per_c"] = gains[-1][:3]
-    params["vbp_tau_s"] = float(np.mean([gain[3] for gain in gains]))
+    low = gains[0] if len(gains) > 1 else {"hz": 0.0, "in": 0.0, "out": 0.0, "tail": 0.0}
+    high = gains[-1]
+    for end, values in (("low", low), ("high", high)):
+        params[f"kq_{end}_hz"] = values["hz"]
+        params[f"kq_{end}_cycles_per_c"] = values["in"]
+        params[f"kq_{end}_out_cycles_per_c"] = values["out"]
+        params[f"kq_{end}_tail_cycles_per_c"] = values["tail"]
+    params["vbp_tau_s"] = float(np.mean([gain["vbp_tau_s"] for gain in gains]))
+    params["kq_tail_tau_s"] = float(np.mean([gain["tail_tau_s"] for gain in gains]))
     for gain in gains:
-        params.update(gain[4])
+        params.update(gain["detail"])
     # Both pumps carry six units at every ratio, so the one measured current is written for each N.
     for ratio in (4, 5, 6):
         params[f"i_integral_n{ratio}"] = currents["integ"]
@@ -680,21 +758,24 @@ def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS, bands=range(8), kq
     return result, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
-def proportional_gains(ring_hz, results, tau):
-    """The ring's phase lag per charge into vbp and per charge out of it, each the mean over the train's widths.
+def proportional_gains(ring_hz, results, tau, tail):
+    """The proportional path's parameters at one ring frequency: {"hz", "in", "out", "tail", "vbp_tau_s",
+    "tail_tau_s", "detail"}.
 
-    Returns the ring frequency, both gains, vbp's decay time and the gain of each pulse by name
-    (kq_MHz_in_0.3ns, cycles/C) for the fit's printout. The gains of the two widths differ by the ring's bend
-    over the swing of vbp, which the model does not hold: it takes one gain for each sign of vbp - vctrl.
+    in and out are the gains (cycles/C) through vbp alone for charge into and out of vbp, and tail the
+    gain through the tail, as tail_gains fits them. detail holds each pulse's phase per charge over its
+    own span (kq_MHz_in_0.3ns, cycles/C) for the fit's printout. The gains of the two widths differ by
+    the ring's bend over the swing of vbp, which the model does not hold: it takes one gain for each sign
+    of vbp - vctrl.
     """
-    by_way = {"in": [], "out": []}
-    detail = {}
-    for start, width, way, lag, charge in results:
-        by_way[way].append(lag / charge)
-        detail[f"kq_{ring_hz / 1e6:.0f}MHz_{way}_{width * 1e9:.1f}ns"] = lag / charge
-    if not by_way["in"] or not by_way["out"]:
+    ways = {way for _, _, way, _, _ in results}
+    if ways != {"in", "out"}:
         raise FitError("the pulse train holds no pulse of one way")
-    return ring_hz, float(np.mean(by_way["in"])), float(np.mean(by_way["out"])), tau, detail
+    detail = {f"kq_{ring_hz / 1e6:.0f}MHz_{way}_{width * 1e9:.1f}ns": lag / charge
+              for start, width, way, lag, charge in results}
+    gain_in, gain_out, gain_tail, tail_tau = tail
+    return {"hz": ring_hz, "in": gain_in, "out": gain_out, "tail": gain_tail, "vbp_tau_s": tau,
+            "tail_tau_s": tail_tau, "detail": detail}
 
 
 def hold_figures(runner):
@@ -724,7 +805,8 @@ def hold_figures(runner):
 
 
 ORDER = ["vdd", "temp", "window_lo", "window_hi", "c1", "c2", "kq_low_hz", "kq_low_cycles_per_c",
-         "kq_low_out_cycles_per_c", "kq_high_hz", "kq_high_cycles_per_c", "kq_high_out_cycles_per_c", "vbp_tau_s", "bias_settle_s",
+         "kq_low_out_cycles_per_c", "kq_high_hz", "kq_high_cycles_per_c", "kq_high_out_cycles_per_c", "kq_low_tail_cycles_per_c",
+         "kq_high_tail_cycles_per_c", "kq_tail_tau_s", "vbp_tau_s", "bias_settle_s",
          "preset_settle_s", "droop_v_per_s", "wake_step_v", "i_integral_n4", "i_integral_n5", "i_integral_n6",
          "i_proportional_n4", "i_proportional_n5", "i_proportional_n6", "pump_up_excess", "pfd_reset_delay_s",
          "pfd_window_s", "div_delay_s", "div_freerun_period_s"]

@@ -14,7 +14,7 @@ import numpy as np
 from allstow.deck import DeckError, subcircuits, top_netlist
 from allstow import fit
 from allstow.fit import FitError
-from allstow.measure import MeasureError, crossings, phase_errors, settle_time
+from allstow.measure import MeasureError, crossings, phase_errors, settle_time, spur_dbc
 from allstow.model import ModelError, frequency_step, kvco, phase_step, read_params, transfer, tuning
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,7 +23,6 @@ STANDARD_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdc
 
 REFERENCE_HZ = 133.33e6
 RATIO = 6
-PHASE_STEP_S = -0.6e-9      # reference phase step after the divider's release, early, added to its latency
 # The ring runs from the deck's start. While its bias still started from zero in the operating
 # point, the start-up lifted vbp on C2 by 0.13 to 0.21 V, which then decayed with the replica's time
 # constant (21 ns at slow with C2 of 8 pF), and a release after the seventh edge met the ring about
@@ -38,6 +37,12 @@ RESET_EDGE = 13
 # cycle slips, and vctrl moves by 1.5 to 1.9 mV, over which K_vco and the pump currents stay put.
 # A rise rather than a fall, because at the same size the fall peaks higher (about 230 ps at fast).
 FREQUENCY_STEP = 0.008
+# The reference's phase step from quiet lock, late. At 300 ps the first correction's net pump pulse
+# is 0.3 ns, the shortest over which the fits measure the ring's gain per charge, and puts about
+# 17 fC of cp_prop (56 uA) into vbp, 2 mV on C2; the static offset's few ps of dither stay near 1 %
+# of it. It is just over the narrowest lock window (0.284 ns, fast), so a late cycle can be seen
+# there, while lock holds, since the detector drops it only at four late cycles in eight.
+PHASE_STEP_S = 300e-12
 
 SETTLED_S = 20e-12          # distance from the final phase error, for settled
 # Largest move of the error over the last 20 cycles before the frequency step. The loop's slow
@@ -64,13 +69,25 @@ FREQUENCY_RECORD_CYCLES = 60
 MODEL_LOCK_CYCLES = 600     # cycles in which the model settles into its own lock before its frequency step
 CHECK_CYCLES = 4            # reference cycles between two looks at the running deck
 RING_CYCLES = 6             # ring cycles over which the ring's frequency is taken before an event
-# The start run: the loop deck alone up to the pumps' enable, whose ring frequency over its last
-# 20 cycles corrects the fixture's lock point by one Newton step along the band's fitted slope.
-# The fixture's 800 MHz point left the loop deck's ring 0.8 to 1.2 % slow at the release at every
-# corner (own runs of the 64 uA pump); the fixture's own ring at the same vctrl ran 796.5 MHz at
-# typical where the loop deck's ran 793.0, with vbp 0.9 mV higher and vbn 0.6 mV lower, and the
-# divider's reset and the output buffer's enable changed the fixture's ring by under 0.01 MHz.
-START_CYCLES = 20
+START_CYCLES = 20           # ring cycles before the pumps' enable over which the pre-run's ring is timed
+# Quiet lock before the phase step. The stretch starts ten cycles after en_out rises, since the
+# output buffer's enable moves the error by a few ps, and the step waits until the error's slope
+# over the stretch is under 0.5 ps a cycle. A preset off by 0.1 mV at slow held about 13 ps for
+# most of a microsecond, so a slope at that level is a C1 start that is still off.
+ENABLE_CYCLES = 10
+QUIET_CYCLES = 20
+QUIET_DRIFT_S = 0.5e-12     # largest slope of the phase error over the quiet stretch, a reference cycle
+QUIET_LIMIT_CYCLES = 160    # reference cycles after the release within which the stretch must be quiet
+# The pre-run: the loop deck from the fixture's lock point through the release and 24 reference
+# cycles, whose mean error over its last eight corrects C1's start for the main run.
+PRE_CYCLES = 24
+PRE_WINDOW_CYCLES = 8
+STEPS_RECORD_CYCLES = 64    # record of each run of the steps after its phase step
+# Whole reference periods of clk_out in lock over which the reference spur is read: the last ones
+# before the frequency step, at 800 MHz, where the phase step has settled. Thirty-two periods are
+# 192 carrier cycles, so the spur falls on one DFT bin and the settled loop's few ps of creep over
+# the stretch leak into it some 90 dB down.
+SPUR_PERIODS = 32
 COUNT_CYCLES = 256          # the logic's band count, over which the divided edges should number 256
 
 
@@ -119,7 +136,7 @@ def edge_time(index, period=1 / REFERENCE_HZ, start=2e-9):
     return start + index * period
 
 
-def logic_fragment(mode, vdd, band, reset_edge, cosim_object=None):
+def logic_fragment(mode, vdd, band, reset_edge, cosim_object=None, ratio=RATIO):
     """The controls of allstow_pll: the logic in d_cosim, or sources while the logic is not in the loop.
 
     The cosim object is built for the bench with its band as the reset band, and starts in band
@@ -129,7 +146,7 @@ def logic_fragment(mode, vdd, band, reset_edge, cosim_object=None):
     bits = {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
     if mode == "sources":
         lines = ["* controls from sources, each through the kit buffers at allstow_pll's inputs"]
-        levels = {**bits, "nsel1": 1, "nsel0": 0, "en_analog": 1, "en_out": 1, "hold": 0, "preset": 0, "psel1": 0,
+        levels = {**bits, "nsel1": ((ratio - 4) >> 1) & 1, "nsel0": (ratio - 4) & 1, "en_analog": 1, "en_out": 1, "hold": 0, "preset": 0, "psel1": 0,
                   "psel0": 0}
         closing, release = edge_time(reset_edge + 6), edge_time(reset_edge + 7)
         for name, level in levels.items():
@@ -166,7 +183,7 @@ def logic_fragment(mode, vdd, band, reset_edge, cosim_object=None):
     # Until its first clock edge the logic's outputs read low, in the deck's operating point too. The
     # controls that it holds high in reset are held high until half a reference cycle after that edge,
     # so that the operating point has the state that reset gives.
-    high = reset_high(band)
+    high = reset_high(band, ratio)
     held_until = edge_time(0) + 0.5 / REFERENCE_HZ
     lines.append(f"vreset_levels reset_levels_source 0 pwl(0 {vdd:g} {held_until:.4e} {vdd:g} {held_until + 30e-12:.4e} 0)")
     lines.append("areset_levels [reset_levels_source] [reset_levels_d] logic_adc")
@@ -207,11 +224,11 @@ def build_cosim(folder, band, ratio=RATIO):
 
 
 # columns of the data after time: reference and divided clock at the pfd, lock flag, vctrl, late, the enables,
-# vbp, the ring's outputs and vbn
+# vbp, the ring's outputs, vbn, C1 behind the hold switch and the output
 SAVED = ["v(xpll.ref_i)", "v(xpll.div)", "v(lock_pin)", "v(xpll.vctrl)", "v(late)", "v(en_out)", "v(en_pump)",
-         "v(div_rst)", "v(xpll.vbp)", "v(xpll.outp)", "v(xpll.outn)", "v(xpll.vbn)"]
+         "v(div_rst)", "v(xpll.vbp)", "v(xpll.outp)", "v(xpll.outn)", "v(xpll.vbn)", "v(xpll.xfilter.c1)", "v(clk_out)"]
 COLUMN = {name: 2 * index + 1 for index, name in enumerate(SAVED)}
-CHECKED = ["v(xpll.ref_i)", "v(xpll.div)", "v(lock_pin)"]
+CHECKED = ["v(xpll.ref_i)", "v(xpll.div)", "v(lock_pin)", "v(en_out)"]
 
 
 def top_ports(top):
@@ -221,8 +238,12 @@ def top_ports(top):
     return match[1].replace("\n+", " ").split()
 
 
-def compose(header, cells, top, logic, vdd, vctrl, stop, step_at, step_s=PHASE_STEP_S, extra=""):
-    """The loop deck without a control section, since the bench drives ngspice through its pipe."""
+def compose(header, cells, top, logic, vdd, vctrl, stop, extra=""):
+    """The loop deck without a control section, since the bench drives ngspice through its pipe.
+
+    The reference is a steady clock here. The bench turns it into a pulse source at the divider's
+    release, shifted by the release's latency, and again at each step.
+    """
     return "\n".join([
         "* allstow_pll closed loop at 800 MHz",
         f'.include "{header}"',
@@ -233,7 +254,7 @@ def compose(header, cells, top, logic, vdd, vctrl, stop, step_at, step_s=PHASE_S
         "",
         "* SUPPLY AND REFERENCE",
         f"vsupply vdd 0 {vdd:g}",
-        f"vreference ref_source 0 pwl({reference_pwl(vdd, stop, step_at, step_s)})",
+        f"vreference ref_source 0 pwl({reference_pwl(vdd, stop, stop, 0.0)})",
         "xsource ref_source ref sub! rppd w=2u l=1u m=1 b=0",
         "vsubstrate sub! 0 0",
         "",
@@ -486,6 +507,118 @@ def step_transfer(errors):
     return transfer(errors, baseline - float(errors[0]), baseline_s=baseline)
 
 
+# START IN LOCK
+
+def release_latency(reference, divided, release):
+    """The divider's first edge after its release less the reference edge that it pairs with (s)."""
+    later = np.asarray(divided, dtype=float)
+    later = later[later > release]
+    if later.size == 0:
+        raise MeasureError("the divider gave no edge after its release")
+    errors, _ = phase_errors(reference, later[:1])
+    return float(errors[0])
+
+
+def quiet_drift(errors, cycles=QUIET_CYCLES):
+    """Slope (s a reference cycle) of the straight line through the last cycles of a phase-error record."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < cycles or cycles < 2 or not np.all(np.isfinite(errors)):
+        raise MeasureError(f"a drift needs {cycles} finite phase errors")
+    return float(np.polyfit(np.arange(cycles), errors[-cycles:], 1)[0])
+
+
+def quiet_stretch(divided, errors, lock_rise, enable_rise):
+    """The last QUIET_CYCLES errors once lock is flagged and en_out has been high for ENABLE_CYCLES before them,
+    else None."""
+    if lock_rise is None or enable_rise is None:
+        return None
+    if np.count_nonzero(np.asarray(divided) > enable_rise) < ENABLE_CYCLES + QUIET_CYCLES:
+        return None
+    return np.asarray(errors, dtype=float)[-QUIET_CYCLES:]
+
+
+def loop_constants(params, band, ratio=RATIO, vctrl=None):
+    """The held error's gain and the loop's two time constants from the fitted gains.
+
+    Returns the volts of C1 off its lock point per second of static error that the proportional
+    path holds against it, the reference cycles over which the proportional path takes back an
+    error, and those over which the integral path takes back C1's offset.
+    """
+    needed = ["kq_low_hz", "kq_low_cycles_per_c", "kq_low_out_cycles_per_c", "kq_high_hz", "kq_high_cycles_per_c",
+              "kq_high_out_cycles_per_c", f"i_integral_n{ratio}", f"i_proportional_n{ratio}", "c1"]
+    missing = [name for name in needed if name not in params]
+    if missing:
+        raise MeasureError(f"the parameters lack {', '.join(missing)}")
+    ring_hz = ratio * REFERENCE_HZ
+    # the kick's tail through the replica adds to the held error's gain as much as vbp's own part
+    low = (params["kq_low_cycles_per_c"] + params["kq_low_out_cycles_per_c"]) / 2 + params.get("kq_low_tail_cycles_per_c", 0.0)
+    high = (params["kq_high_cycles_per_c"] + params["kq_high_out_cycles_per_c"]) / 2 + params.get("kq_high_tail_cycles_per_c", 0.0)
+    span = params["kq_high_hz"] - params["kq_low_hz"]
+    kq = low + (high - low) * (ring_hz - params["kq_low_hz"]) / span if span > 0 else low
+    if vctrl is None:
+        vctrl = lock_point(params, band, ring_hz)
+    slope = abs(kvco(params, band, vctrl))
+    integral, proportional = params[f"i_integral_n{ratio}"], params[f"i_proportional_n{ratio}"]
+    values = (kq, slope, integral, proportional, params["c1"])
+    if not all(np.isfinite(value) and value > 0 for value in values):
+        raise MeasureError("the fitted gain per charge, tuning slope, pump currents and C1 must be positive")
+    correction = kq * proportional                    # ring cycles a second of phase error
+    volts_per_second = correction * REFERENCE_HZ / slope
+    proportional_cycles = ring_hz / correction
+    integral_cycles = volts_per_second * params["c1"] / integral
+    return volts_per_second, proportional_cycles, integral_cycles
+
+
+def offset_response(proportional_cycles, integral_cycles, cycles):
+    """Phase error of the sampled loop at each cycle from the release with C1 off its lock point, as a share of
+    the error that the proportional path alone would hold."""
+    if not proportional_cycles > 1 or not integral_cycles > 0 or cycles < 1:
+        raise MeasureError("the loop's time constants must be positive, the proportional one over a cycle")
+    error, frequency, response = 0.0, 1.0 / proportional_cycles, []
+    for _ in range(cycles):
+        response.append(error)
+        error, frequency = (error + frequency - error / proportional_cycles,
+                            frequency - error / (proportional_cycles * integral_cycles))
+    return np.array(response)
+
+
+def preset_correction(errors, constants, window=PRE_WINDOW_CYCLES):
+    """Move of C1's start (V) that takes out the mean error over the last window cycles of a run from the release,
+    where record 0 is the release's own pair. Positive errors (divided clock late, ring slow) lower C1."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < window + 2 or not np.all(np.isfinite(errors)):
+        raise MeasureError(f"a preset correction needs {window + 2} finite phase errors from the release")
+    volts_per_second, proportional_cycles, integral_cycles = constants
+    share = float(np.mean(offset_response(proportional_cycles, integral_cycles, errors.size)[-window:]))
+    if share < 0.05:
+        raise MeasureError(f"C1's offset shows only {share:.3g} of its held error in the window")
+    return -float(np.mean(errors[-window:])) * volts_per_second / share
+
+
+# STEP RECORDS
+
+def record_difference(stepped, unstepped, cycles):
+    """The first cycles of a stepped run's phase errors less those of its unstepped twin."""
+    stepped = np.asarray(stepped, dtype=float)
+    unstepped = np.asarray(unstepped, dtype=float)
+    if stepped.size < cycles or unstepped.size < cycles:
+        raise MeasureError(f"each record needs {cycles} cycles after the step")
+    if not np.all(np.isfinite(stepped[:cycles])) or not np.all(np.isfinite(unstepped[:cycles])):
+        raise MeasureError("a phase error is not a number")
+    return stepped[:cycles] - unstepped[:cycles]
+
+
+def half_sum(plus, minus, unstepped, cycles):
+    """What the steps of both signs share, cycle by cycle, read against the unstepped run."""
+    return (record_difference(plus, unstepped, cycles) + record_difference(minus, unstepped, cycles)) / 2
+
+
+def bandwidth_difference_pct(model_hz, transistor_hz):
+    if not np.isfinite(model_hz) or not np.isfinite(transistor_hz) or transistor_hz <= 0 or model_hz <= 0:
+        raise MeasureError("both bandwidths must be positive numbers")
+    return float(100 * abs(model_hz - transistor_hz) / transistor_hz)
+
+
 # JUDGEMENT
 
 def enable_kick(divided, errors, enable_rise, before=8, after=10):
@@ -560,14 +693,14 @@ class Bench:
         self.folder, self.arguments, self.vdd, self.header, self.cells = folder, arguments, vdd, header, cells
         self.top = top_netlist(ROOT / "build" / "netlist" / "allstow_pll.spice", LEAVES)
         self.corner = fit.corner_from_environment()
+        self.ratio = arguments.ratio
         self.band, self.vctrl = arguments.band, arguments.vctrl
-        if self.corner is None and (self.band is None or self.vctrl is None or arguments.compare):
+        if self.corner is None and (self.band is None or self.vctrl is None or arguments.params is None):
             raise LoopError("no corner in the environment for the start measurement or the model's fits")
-        # pumps and pfd on at the sixth edge after reset, the divider released on the seventh,
-        # and the reference moves from the eighth on
+        # pumps and pfd on at the sixth edge after reset, the divider released on the seventh
         self.reset_edge = arguments.reset_edge
-        self.step_at = edge_time(self.reset_edge + 8) - 0.5 / REFERENCE_HZ
-        self.frequency_at = None
+        self.enable_edge = edge_time(self.reset_edge + 6)
+        self.release_edge = edge_time(self.reset_edge + 7)
         self.fit_cpu_s = 0.0
 
     def runner(self):
@@ -576,64 +709,106 @@ class Bench:
         fit.learn_ports(self.cells)
         return fit.Runner(folder, self.corner, self.cells)
 
-    def start_run(self, vctrl, cosim_object):
-        """The ring's frequency (Hz) in the loop deck from vctrl, just before the pumps are enabled."""
-        stop = edge_time(self.reset_edge + 6) - 0.5e-9
-        logic = logic_fragment(self.arguments.logic, self.vdd, self.band, self.reset_edge, cosim_object)
-        deck = self.folder / "start_run.sp"
-        deck.write_text(compose(self.header, self.cells, self.top, logic, self.vdd, vctrl, self.arguments.stop,
-                                self.step_at))
-        session = Session(deck, self.folder)
-        try:
-            session.send("save v(xpll.outp) v(xpll.outn)")
-            if not session.run_to(stop, 1 / REFERENCE_HZ / RATIO / 50, self.arguments.stop):
-                raise LoopError("the start run ended before the pumps' enable")
-            session.send("wrdata start_run.dat v(xpll.outp) v(xpll.outn)")
-        finally:
-            code = session.close()
-        if code != 0:
-            raise LoopError(f"ngspice exited with {code}; see {session.log_path}")
-        data = np.loadtxt(self.folder / "start_run.dat")
-        return ring_frequency(data[:, 0], data[:, 1] - data[:, 3], stop, cycles=START_CYCLES)
+    def run(self, name, vctrl, cosim_object, step_s=0.0, frequency=False, record=STEPS_RECORD_CYCLES, cycles=None):
+        """One run of the loop deck from vctrl: its saved data and the times and levels that the bench acted on.
 
-    def transient(self, vctrl, cosim_object):
-        """The loop deck to its frequency step's settling, or to --stop; the data of the saved nodes."""
-        stop, period = self.arguments.stop, 1 / REFERENCE_HZ
-        logic = logic_fragment(self.arguments.logic, self.vdd, self.band, self.reset_edge, cosim_object)
-        deck = self.folder / "loop.sp"
-        deck.write_text(compose(self.header, self.cells, self.top, logic, self.vdd, vctrl, stop, self.step_at))
+        With cycles the run ends that many reference cycles after the release. Otherwise the reference
+        steps by step_s once the quiet stretch is still, and then either steps its frequency once the
+        phase step has settled or, without frequency, ends record cycles after the step.
+        """
+        period, stop = 1 / REFERENCE_HZ, self.arguments.stop
+        logic = logic_fragment(self.arguments.logic, self.vdd, self.band, self.reset_edge, cosim_object, self.ratio)
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(compose(self.header, self.cells, self.top, logic, self.vdd, vctrl, stop))
+        check = self.folder / f"{name}_check.dat"
+        events = {}
         session = Session(deck, self.folder)
         try:
             session.send("save " + " ".join(SAVED))
-            edges = reference_edges(stop, self.step_at, PHASE_STEP_S)
-            index = int(np.searchsorted(edges, self.step_at)) + PHASE_RECORD_CYCLES
-            max_step = period / RATIO / 50
-            # each look falls in the reference's low half, three quarters into its cycle
-            while session.run_to(edges[index] + 0.75 * period if index < edges.size else 2 * stop, max_step, stop):
-                session.send("wrdata check.dat " + " ".join(CHECKED))
-                data = np.loadtxt(self.folder / "check.dat")
-                divided, errors, paired, reference = step_records(data, self.vdd, self.step_at)
-                lock_rise = rise_time(data[:, 0], data[:, 5], self.vdd)
-                if self.frequency_at is None:
-                    if ready_to_step(divided, errors, lock_rise) and index + 1 < edges.size:
-                        # the source is low here, so the pulse takes over at the next rise without a glitch
-                        self.frequency_at = float(edges[index + 1])
-                        period = period / (1 + FREQUENCY_STEP)
-                        session.send("alter @vreference[pulse] = " + reference_pulse(self.vdd, self.frequency_at, period))
-                        edges = self.frequency_at + period * np.arange(int((stop - self.frequency_at) / period) + 1)
-                        index = FREQUENCY_RECORD_CYCLES
+            max_step = period / self.ratio / 50
+
+            def look(at):
+                if not session.run_to(at, max_step, stop):
+                    return None
+                session.send(f"wrdata {check.name} " + " ".join(CHECKED))
+                return np.loadtxt(check)
+
+            def shift(first, new_period):
+                # each look falls in the reference's low half, so the pulse takes over at its next rise
+                session.send("alter @vreference[pulse] = " + reference_pulse(self.vdd, first, new_period))
+                return first + new_period * np.arange(max(int((stop - first) / new_period), 0) + 1)
+
+            # RELEASE
+            data = look(self.release_edge + 0.75 * period)
+            if data is None:
+                raise LoopError(f"{name} ended before the divider's release")
+            reference = crossings(data[:, 0], data[:, 1], self.vdd / 2)
+            divided = crossings(data[:, 0], data[:, 3], self.vdd / 2)
+            events["latency_s"] = release_latency(reference, divided, self.release_edge)
+            edges = shift(self.release_edge + period + events["latency_s"], period)
+
+            # QUIET LOCK, STEPS AND RECORDS
+            stage = "pre" if cycles is not None else "quiet"
+            index = cycles - 2 if cycles is not None else ENABLE_CYCLES + QUIET_CYCLES + 10
+            while index + 1 < edges.size:
+                data = look(edges[index] + 0.75 * period)
+                if data is None:
+                    break
+                time = data[:, 0]
+                divided, errors, paired, reference = step_records(data, self.vdd, events.get("step_at", self.release_edge))
+                lock_rise = rise_time(time, data[:, 5], self.vdd)
+                if stage == "pre":
+                    break
+                if stage == "quiet":
+                    stretch = quiet_stretch(divided, errors, lock_rise, rise_time(time, data[:, 7], self.vdd))
+                    if stretch is not None and abs(quiet_drift(stretch)) < QUIET_DRIFT_S:
+                        at = float(edges[index + 1])
+                        events.update(step_at=at - period / 2, quiet_drift_s=quiet_drift(stretch),
+                                      quiet_level_s=float(np.mean(stretch)))
+                        edges = shift(at + step_s, period)
+                        index, stage = (PHASE_RECORD_CYCLES if frequency else record), "phase"
+                        continue
+                    if divided.size >= QUIET_LIMIT_CYCLES:
+                        if stretch is None:
+                            raise LoopError(f"{name}: lock or en_out was not up {divided.size} cycles after the release")
+                        raise LoopError(f"{name}: the phase error still drifted {quiet_drift(stretch) * 1e12:.3g} ps a "
+                                        f"cycle {divided.size} cycles after the release, over the "
+                                        f"{QUIET_DRIFT_S * 1e12:g} ps that the phase step waits for")
+                elif stage == "phase":
+                    if not frequency:
+                        break
+                    if ready_to_step(divided, errors, lock_rise):
+                        events["frequency_at"] = float(edges[index + 1])
+                        edges = shift(events["frequency_at"], period / (1 + FREQUENCY_STEP))
+                        index, stage = FREQUENCY_RECORD_CYCLES, "frequency"
                         continue
                 else:
-                    later = paired >= first_edge(reference, self.frequency_at)
-                    if ready_to_end(errors[later], lock_rise, self.frequency_at):
+                    later = paired >= first_edge(reference, events["frequency_at"])
+                    if ready_to_end(errors[later], lock_rise, events["frequency_at"]):
                         break
                 index += CHECK_CYCLES
-            session.send("wrdata loop.dat " + " ".join(SAVED))
+            session.send(f"wrdata {name}.dat " + " ".join(SAVED))
         finally:
             code = session.close()
         if code != 0:
             raise LoopError(f"ngspice exited with {code}; see {session.log_path}")
-        return np.loadtxt(self.folder / "loop.dat")
+        if stage == "quiet":
+            raise LoopError(f"{name} reached its stop before its quiet stretch")
+        return np.loadtxt(self.folder / f"{name}.dat"), events
+
+    def prerun(self, vctrl, cosim_object):
+        """Phase errors from the release of a short run from vctrl, and its figures."""
+        data, events = self.run("prerun", vctrl, cosim_object, cycles=PRE_CYCLES)
+        time = data[:, 0]
+        difference = data[:, COLUMN["v(xpll.outp)"]] - data[:, COLUMN["v(xpll.outn)"]]
+        _, errors, _, _ = step_records(data, self.vdd, self.release_edge)
+        return errors, {
+            "ring_start_run_mhz": ring_frequency(time, difference, self.enable_edge - 0.5e-9, START_CYCLES) / 1e6,
+            "prerun_latency_ps": events["latency_s"] * 1e12,
+            "prerun_error_ps": float(np.mean(errors[-PRE_WINDOW_CYCLES:])) * 1e12,
+            "prerun_drift_ps": quiet_drift(errors, PRE_WINDOW_CYCLES) * 1e12,
+            "prerun_us": float(time[-1]) * 1e6,
+        }
 
     def fit(self, vctrl):
         # The model's steps stay in the bench's band, so only that band's tuning curve is measured. The
@@ -648,41 +823,99 @@ class Bench:
         return params
 
 
-def whole_loop(bench):
-    """Band and vctrl from the ring's tuning at the corner, the logic built with that band, then the transistor
-    loop, and beside it the block fits that the model's steps need."""
+def start_in_lock(bench):
+    """Band and fixture point from the ring's tuning at the corner, the logic built with that band and the block
+    fits beside the pre-run, then C1's start corrected from the pre-run's held error. Returns the cosim object, the
+    parameter file and the figures."""
     figures = {}
     with ThreadPoolExecutor(3) as pool:
         runner = bench.runner() if bench.band is None or bench.vctrl is None else None
         if bench.band is None:
-            bench.band = calibration_band(band_frequencies(runner, bench.corner))
-        cosim_job = pool.submit(build_cosim, bench.folder, bench.band) if bench.arguments.logic == "cosim" else None
-        fit_job = None
-        if bench.vctrl is None:
-            target = RATIO * REFERENCE_HZ
-            table = band_tuning(runner, bench.corner, bench.band)
-            fixture = lock_point(table, bench.band, target)
-            fit_job = pool.submit(bench.fit, fixture) if bench.arguments.compare else None
-            cosim_object = cosim_job.result() if cosim_job else None
-            ring = bench.start_run(fixture, cosim_object)
-            bench.vctrl = fixture + (target - ring) / kvco(table, bench.band, fixture)
+            bench.band = calibration_band(band_frequencies(runner, bench.corner), ratio=bench.ratio)
+        cosim_job = (pool.submit(build_cosim, bench.folder, bench.band, bench.ratio)
+                     if bench.arguments.logic == "cosim" else None)
+        fixture = bench.vctrl
+        if fixture is None:
+            fixture = lock_point(band_tuning(runner, bench.corner, bench.band), bench.band, bench.ratio * REFERENCE_HZ)
             figures["vctrl_fixture_v"] = fixture
-            figures["ring_start_run_mhz"] = ring / 1e6
-        else:
-            fit_job = pool.submit(bench.fit, bench.vctrl) if bench.arguments.compare else None
-            cosim_object = cosim_job.result() if cosim_job else None
-        figures["band"] = bench.band
-        figures["vctrl_preset_v"] = bench.vctrl
-        data = bench.transient(bench.vctrl, cosim_object)
-        params = fit_job.result() if fit_job else None
+        fit_job = pool.submit(bench.fit, fixture) if bench.arguments.params is None else None
+        cosim_object = cosim_job.result() if cosim_job else None
+        if bench.vctrl is None:
+            errors, pre = bench.prerun(fixture, cosim_object)
+            figures.update(pre)
+        params = fit_job.result() if fit_job else Path(bench.arguments.params).resolve()
 
-    figures.update(judge(data, bench.vdd, bench.step_at, bench.frequency_at))
-    figures.update(start_state(data, bench.vdd, bench.frequency_at))
-    figures.update(creep(data, bench.vdd, bench.step_at, bench.frequency_at))
-    if params is not None:
-        figures.update(compare(bench.folder, data, bench.vdd, bench.step_at, bench.frequency_at, bench.band, params))
+    constants = loop_constants(read_params(params), bench.band, bench.ratio)
+    figures["held_error_ps_per_mv"] = 1e-3 / constants[0] * 1e12
+    figures["proportional_cycles"], figures["integral_cycles"] = constants[1:]
+    if bench.vctrl is None:
+        correction = preset_correction(errors, constants)
+        bench.vctrl = fixture + correction
+        figures["vctrl_correction_mv"] = correction * 1e3
+    figures["band"] = bench.band
+    figures["vctrl_preset_v"] = bench.vctrl
+    return cosim_object, params, figures
+
+
+def whole_loop(bench):
+    """The transistor loop from its start in lock through the phase and frequency steps, and the model beside it.
+    Returns the figures and the problems of the measurements that could not be made."""
+    cosim_object, params, figures = start_in_lock(bench)
+    data, events = bench.run("loop", bench.vctrl, cosim_object, step_s=PHASE_STEP_S, frequency=True)
+    step_at, frequency_at = events["step_at"], events.get("frequency_at")
+
+    figures.update(judge(data, bench.vdd, step_at, frequency_at))
+    figures.update(release_figures(data, bench.vdd, bench.release_edge, events))
+    figures.update(start_state(data, bench.vdd, frequency_at))
+    figures.update(creep(data, bench.vdd, step_at, frequency_at))
+    problems = []
+    try:
+        figures["spur_dbc"] = locked_spur(data, bench.vdd, frequency_at, bench.ratio)
+    except MeasureError as problem:
+        problems.append(f"no reference spur: {problem}")
+    if bench.arguments.compare:
+        try:
+            figures.update(compare(bench.folder, data, bench.vdd, events, bench.band, params, bench.ratio))
+        except (MeasureError, LoopError) as problem:
+            problems.append(f"no comparison with the model: {problem}")
         figures["fit_cpu_s"] = bench.fit_cpu_s
     figures["simulated_us"] = float(data[-1, 0]) * 1e6
+    return figures, problems
+
+
+def locked_spur(data, vdd, frequency_at, ratio=RATIO):
+    """Reference spur of clk_out (dBc) over the last SPUR_PERIODS whole reference periods at the pfd before the
+    frequency step, or before the run's end where there was none."""
+    time = data[:, 0]
+    kept = time <= frequency_at if frequency_at is not None else np.ones(time.size, dtype=bool)
+    reference = crossings(time[kept], data[kept, COLUMN["v(xpll.ref_i)"]], vdd / 2)
+    return spur_dbc(time[kept], data[kept, COLUMN["v(clk_out)"]], vdd / 2, reference, ratio, SPUR_PERIODS)
+
+
+def release_figures(data, vdd, release_edge, events):
+    """The release's own pair, the transient after it, lock and en_out from the release, and the quiet stretch."""
+    time = data[:, 0]
+    divided, errors, _, _ = step_records(data, vdd, release_edge)
+    before = divided < events["step_at"]
+    transient = errors[before][1:]
+    peak = int(np.argmax(np.abs(transient)))
+    figures = {
+        "release_latency_ps": events["latency_s"] * 1e12,
+        "release_pair_ps": float(errors[0]) * 1e12,
+        "release_peak_ps": float(transient[peak]) * 1e12,
+        "release_peak_cycle": peak + 1,
+        "quiet_level_ps": events["quiet_level_s"] * 1e12,
+        "quiet_drift_ps": events["quiet_drift_s"] * 1e12,
+        "quiet_end_cycles": int(np.count_nonzero(before)),
+    }
+    lock_rise = rise_time(time, data[:, COLUMN["v(lock_pin)"]], vdd)
+    enable_rise = rise_time(time, data[:, COLUMN["v(en_out)"]], vdd)
+    if lock_rise is not None and lock_rise < events["step_at"]:
+        figures["lock_after_release_cycles"] = int(np.count_nonzero(divided < lock_rise))
+    if enable_rise is not None and enable_rise < events["step_at"]:
+        figures["en_out_kick_ps"] = enable_kick(divided[before], errors[before], enable_rise) * 1e12
+    late = crossings(time, data[:, COLUMN["v(late)"]], vdd / 2)
+    figures["late_after_step"] = int(np.count_nonzero(late > events["step_at"]))
     return figures
 
 
@@ -701,6 +934,15 @@ def start_state(data, vdd, frequency_at):
     return figures
 
 
+def phase_state(data, vdd, step_at):
+    """The ring's frequency (Hz) and vctrl just before the phase step's first reference edge at the pfd."""
+    time = data[:, 0]
+    difference = data[:, COLUMN["v(xpll.outp)"]] - data[:, COLUMN["v(xpll.outn)"]]
+    at = first_edge(crossings(time, data[:, 1], vdd / 2), step_at)
+    cycle = (time >= at - 1 / REFERENCE_HZ) & (time < at)
+    return ring_frequency(time, difference, at), float(np.mean(data[cycle, COLUMN["v(xpll.vctrl)"]]))
+
+
 def creep(data, vdd, step_at, frequency_at):
     """How far the error still moved over the last cycles before the frequency step and before the run's end."""
     divided, errors, paired, reference = step_records(data, vdd, step_at)
@@ -710,10 +952,17 @@ def creep(data, vdd, step_at, frequency_at):
     return figures
 
 
-def compare(folder, data, vdd, step_at, frequency_at, band, params):
-    """The model, fitted at this corner, through the phase step from the release and through the frequency step from
-    the state at the step, each from the vctrl at which its ring runs at the transistor ring's measured frequency and
-    with the transistor loop's error there."""
+def model_locked(params, band, ratio, vctrl, errors, folder):
+    """The model's phase errors from lock with the first error of a transistor record, as many as it holds."""
+    return phase_step(params, band, ratio - 4, vctrl, 0.0, len(errors), folder=folder, initial_error_s=float(errors[0]),
+                      locked=True)
+
+
+def compare(folder, data, vdd, events, band, params, ratio=RATIO):
+    """The model, fitted at this corner, through the phase and the frequency step, each from the vctrl at which
+    its ring runs at the transistor ring's frequency measured just before the step, and with the transistor
+    loop's error there."""
+    step_at, frequency_at = events["step_at"], events.get("frequency_at")
     if frequency_at is None:
         raise LoopError("the phase step did not settle within the run, so no frequency step was made to compare")
     divided, errors, paired, reference = step_records(data, vdd, step_at)
@@ -721,46 +970,112 @@ def compare(folder, data, vdd, step_at, frequency_at, band, params):
     phase, frequency = errors[paired <= at], errors[paired >= at]
     state = start_state(data, vdd, frequency_at)
     model_params = read_params(params)
-    nsel = RATIO - 4
+    ring_hz, vctrl = phase_state(data, vdd, step_at)
+    model_folder = folder / "model"
 
-    release_vctrl = lock_point(model_params, band, state["ring_release_mhz"] * 1e6)
-    model_phase = phase_step(params, band, nsel, release_vctrl, 0.0, phase.size, folder=folder / "model",
-                             initial_error_s=float(phase[0]))
+    # The phase step is read against the quiet stretch's level, and the model's against its own run from
+    # the quiet level with no step, since neither static offset is the other's.
+    phase_vctrl = lock_point(model_params, band, ring_hz)
+    model_phase = model_locked(params, band, ratio, phase_vctrl, phase, model_folder)
+    model_rest = model_locked(params, band, ratio, phase_vctrl, np.full(phase.size, events["quiet_level_s"]),
+                              model_folder)
+    bw_transistor, peaking_transistor = transfer(phase, PHASE_STEP_S, baseline_s=events["quiet_level_s"])
+    bw_model, peaking_model = transfer(record_difference(model_phase, model_rest, phase.size), PHASE_STEP_S)
+
     step_vctrl = lock_point(model_params, band, state["ring_step_mhz"] * 1e6)
     # The judged comparison lets the model settle into its own lock first, since the transistor
     # loop's error at the step is not the model's own static offset, and the one from the state
     # itself is printed beside it.
-    model_frequency = frequency_step(params, band, nsel, step_vctrl, FREQUENCY_STEP, frequency.size,
-                                     folder=folder / "model", initial_error_s=float(frequency[0]),
+    model_frequency = frequency_step(params, band, ratio - 4, step_vctrl, FREQUENCY_STEP, frequency.size,
+                                     folder=model_folder, initial_error_s=float(frequency[0]),
                                      settle_cycles=MODEL_LOCK_CYCLES)
-    model_state = frequency_step(params, band, nsel, step_vctrl, FREQUENCY_STEP, frequency.size,
-                                 folder=folder / "model", initial_error_s=float(frequency[0]))
+    model_state = frequency_step(params, band, ratio - 4, step_vctrl, FREQUENCY_STEP, frequency.size,
+                                 folder=model_folder, initial_error_s=float(frequency[0]))
     # The settling rule lets the transistor loop step while its integral tail still creeps, so its
     # creep over the cycles before the step is carried on as a line and taken out of its response.
     response = detrended(phase, frequency)
 
     phase_pct = model_error(phase, model_phase)
     frequency_pct = frequency_model_error(response, model_frequency)
-    figures = {
+    return {
         "model_error_pct": [phase_pct, frequency_pct],
         "model_error_phase_pct": phase_pct,
         "model_error_frequency_pct": frequency_pct,
         "model_error_frequency_state_pct": frequency_model_error(frequency, model_state),
-        "model_release_vctrl_v": release_vctrl,
+        "ring_phase_step_mhz": ring_hz / 1e6,
+        "vctrl_phase_step_v": vctrl,
+        "model_phase_vctrl_v": phase_vctrl,
         "model_step_vctrl_v": step_vctrl,
         "frequency_move_ps": float(np.max(np.abs(response))) * 1e12,
         "model_frequency_move_ps": float(np.max(np.abs(model_frequency - model_frequency[0]))) * 1e12,
+        "bw_transistor_mhz": bw_transistor / 1e6,
+        "peaking_transistor_db": peaking_transistor,
+        "bw_model_mhz": bw_model / 1e6,
+        "peaking_model_db": peaking_model,
+        "bw_model_diff_pct": bandwidth_difference_pct(bw_model, bw_transistor),
     }
-    for loop, record in (("transistor", phase), ("model", model_phase)):
-        try:
-            bandwidth, peaking = step_transfer(record)
-        except MeasureError as problem:
-            # printed for the reader and judged by no row, so a response that gives no reading leaves them out
-            print(f"loop: no bandwidth from the {loop}'s phase step: {problem}", file=sys.stderr)
+
+
+# STEPS OF BOTH SIGNS
+
+def loop_steps(bench):
+    """From one start in lock, runs unstepped and with steps of both signs (and half the step), each sign read
+    against the unstepped run beside the model's from the same start."""
+    cosim_object, params, figures = start_in_lock(bench)
+    sizes = {"unstepped": 0.0, "plus": PHASE_STEP_S, "minus": -PHASE_STEP_S}
+    if bench.arguments.half:
+        sizes["half"] = PHASE_STEP_S / 2
+    with ThreadPoolExecutor(len(sizes)) as pool:
+        jobs = {name: pool.submit(bench.run, f"steps_{name}", bench.vctrl, cosim_object, step_s=size)
+                for name, size in sizes.items()}
+        runs = {name: job.result() for name, job in jobs.items()}
+
+    step_at = runs["unstepped"][1]["step_at"]
+    if any(abs(events["step_at"] - step_at) > 1e-12 for _, events in runs.values()):
+        raise LoopError("the runs stepped at different cycles, so their records cannot be compared cycle by cycle")
+    data = runs["unstepped"][0]
+    cycles = STEPS_RECORD_CYCLES
+    records = {name: step_records(run_data, bench.vdd, step_at)[1] for name, (run_data, _) in runs.items()}
+    unstepped = records["unstepped"]
+    ring_hz, vctrl = phase_state(data, bench.vdd, step_at)
+    model_vctrl = lock_point(read_params(params), bench.band, ring_hz)
+    model_folder = bench.folder / "model"
+    model_rest = model_locked(params, bench.band, bench.ratio, model_vctrl, unstepped[:cycles], model_folder)
+    figures.update({
+        "ratio": bench.ratio,
+        "release_latency_ps": runs["unstepped"][1]["latency_s"] * 1e12,
+        "quiet_level_ps": runs["unstepped"][1]["quiet_level_s"] * 1e12,
+        "quiet_drift_ps": runs["unstepped"][1]["quiet_drift_s"] * 1e12,
+        "step_at_us": step_at * 1e6,
+        "ring_phase_step_mhz": ring_hz / 1e6,
+        "vctrl_phase_step_v": vctrl,
+        "model_phase_vctrl_v": model_vctrl,
+    })
+    for name, size in sizes.items():
+        if name == "unstepped":
             continue
-        figures[f"bw_{loop}_mhz"] = bandwidth / 1e6
-        figures[f"peaking_{loop}_db"] = peaking
-    return figures
+        difference = record_difference(records[name], unstepped, cycles)
+        model = model_locked(params, bench.band, bench.ratio, model_vctrl, records[name][:cycles], model_folder)
+        bandwidth, peaking = transfer(difference, size)
+        model_bandwidth, model_peaking = transfer(record_difference(model, model_rest, cycles), size)
+        figures.update({
+            f"first_error_{name}_ps": float(records[name][0]) * 1e12,
+            f"bw_{name}_mhz": bandwidth / 1e6,
+            f"peaking_{name}_db": peaking,
+            f"bw_model_{name}_mhz": model_bandwidth / 1e6,
+            f"peaking_model_{name}_db": model_peaking,
+            f"bw_model_diff_{name}_pct": bandwidth_difference_pct(model_bandwidth, bandwidth),
+        })
+    shared = half_sum(records["plus"], records["minus"], unstepped, cycles)
+    peak = int(np.argmax(np.abs(shared)))
+    figures.update({
+        "half_sum_peak_ps": float(shared[peak]) * 1e12,
+        "half_sum_peak_cycle": peak,
+        "half_sum_end_ps": float(np.mean(shared[-FINAL_CYCLES:])) * 1e12,
+        "simulated_us": sum(float(run_data[-1, 0]) for run_data, _ in runs.values()) * 1e6,
+        "fit_cpu_s": bench.fit_cpu_s,
+    })
+    return figures, []
 
 
 def main(argv=None):
@@ -773,6 +1088,11 @@ def main(argv=None):
     parser.add_argument("--reset-edge", type=int, default=RESET_EDGE, help="reference edge after which reset is released")
     parser.add_argument("--compare", action="store_true", help="fit the blocks and compare the model")
     parser.add_argument("--fit-workers", type=int, default=fit.FIT_WORKERS, help="block fits run side by side")
+    parser.add_argument("--params", help="the model's parameter file, instead of the block fits")
+    parser.add_argument("--ratio", type=int, choices=(4, 5, 6), default=RATIO, help="the divider's ratio N")
+    parser.add_argument("--steps", action="store_true",
+                        help="runs unstepped and with steps of both signs from one start, instead of the bench")
+    parser.add_argument("--half", action="store_true", help="with --steps, a run with half the step as well")
     arguments = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/loop")).resolve()
@@ -790,7 +1110,8 @@ def main(argv=None):
         absent = [name for name in LEAVES if name not in present]
         if absent:
             raise LoopError(f"the cells' netlist lacks {', '.join(absent)}")
-        figures = whole_loop(Bench(folder, arguments, vdd, header, cells))
+        bench = Bench(folder, arguments, vdd, header, cells)
+        figures, problems = loop_steps(bench) if arguments.steps else whole_loop(bench)
     except (LoopError, DeckError, MeasureError, ModelError, FitError, OSError, ValueError) as problem:
         print(f"loop: {problem}", file=sys.stderr)
         return 1
@@ -799,7 +1120,9 @@ def main(argv=None):
     for name, values in figures.items():
         for value in values if isinstance(values, list) else [values]:
             print(f"{name} = {value:.6g}", flush=True)
-    return 0
+    for problem in problems:
+        print(f"loop: {problem}", file=sys.stderr)
+    return 1 if problems else 0
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
-"""The real-number model around the logic: block fits at the corner, then loop figures, cold start and relock."""
+"""The real-number model around the logic: block fits at the corner, then loop figures, cold start and relock,
+or the relock after a temperature move in standby."""
 
 import argparse
 import math
@@ -252,85 +253,105 @@ def frequency_step(params, band, nsel, vctrl, step, cycles, folder=None, initial
     return errors[settle_cycles:]
 
 
-# COMMAND BENCH
+# COMMAND BENCHES
 
-def ratio_figures(built, params_path, params, ratio, folder, drift=None):
+def ratio_figures(built, params_path, ratio, folder, drift=None, name=None):
     plusargs = [f"+params={params_path}", f"+ratio={ratio}", f"+step_ps={STEP_PS}"]
     if drift:
         plusargs.append(f"+drift={drift}")
-    return run_bench(built["allstow_model_tb"], plusargs, folder, f"n{ratio}" + ("_drift" if drift else ""))
+    return run_bench(built["allstow_model_tb"], plusargs, folder, name or f"n{ratio}")
+
+
+def loop_lines(built, params_path, folder):
+    """Cold start, bandwidth and peaking of both step signs, relock and static offset at N = 4, 5, 6."""
+    params = read_params(params_path)
+    lines, problems, cpu = [], [], 0.0
+    for ratio in RATIOS:
+        figures, records, failed, seconds = ratio_figures(built, params_path, ratio, folder)
+        cpu += seconds
+        problems += [f"N = {ratio}: {line}" for line in failed]
+        for name in ("coldstart_us", "band", "vctrl_v"):
+            if name not in figures:
+                raise ModelError(f"N = {ratio}: the bench printed no {name}; " + "; ".join(failed))
+        band = int(figures["band"][0])
+        vctrl = figures["vctrl_v"][0]
+        lines.append(f"coldstart_us = {figures['coldstart_us'][0]:.4g}")
+        if "phase" in records or "phase_back" in records:
+            for sign, (bandwidth, peaking) in step_figures(figures, records).items():
+                lines.append(f"bw_mhz = {bandwidth / 1e6:.4g}")
+                lines.append(f"peaking_db = {peaking:.3g}")
+                lines.append(f"bw_n{ratio}_ref_{sign}_mhz = {bandwidth / 1e6:.4g}")
+                lines.append(f"peaking_n{ratio}_ref_{sign}_db = {peaking:.3g}")
+        zeta, f3db = analytic(params, band, ratio, vctrl)
+        lines.append(f"band_n{ratio} = {band}")
+        lines.append(f"vctrl_n{ratio}_v = {vctrl:.4g}")
+        lines.append(f"zeta_analytic_n{ratio} = {zeta:.3g}")
+        lines.append(f"bw_analytic_n{ratio}_mhz = {f3db:.4g}")
+        for name in ("relock_us", "relock_short_us", "static_offset_ps"):
+            if name in figures:
+                lines.append(f"{name} = {figures[name][0]:.4g}")
+    return lines, problems, cpu
+
+
+def drift_lines(built, files, folder):
+    """Relock after standby with the band and vctrl held at one temperature extreme and the die at the
+    other, both ways, N = 4, 5, 6. files maps each temperature to its parameter file."""
+    lines, problems, cpu = [], [], 0.0
+    for ratio in RATIOS:
+        for cold, hot in (DRIFT_TEMPS, DRIFT_TEMPS[::-1]):
+            figures, _, failed, seconds = ratio_figures(built, files[cold], ratio, folder, drift=files[hot],
+                                                        name=f"drift_n{ratio}_{cold:g}_to_{hot:g}")
+            cpu += seconds
+            if "drift_relock_us" not in figures or figures["drift_relock_us"][0] <= 0:
+                raise ModelError(f"N = {ratio}, {cold:g} C to {hot:g} C: no lock within 20 us of the wake; "
+                                 + "; ".join(failed))
+            lines.append(f"relock_us = {figures['drift_relock_us'][0]:.4g}")
+            problems += [f"N = {ratio}, {cold:g} C to {hot:g} C: {line}" for line in failed]
+    return lines, problems, cpu
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="allstow.model")
-    parser.add_argument("--params", help="use this parameter file instead of fitting the blocks")
-    parser.add_argument("--no-drift", action="store_true", help="skip the temperature-drift relock")
+    parser.add_argument("--params", nargs="+", metavar="FILE",
+                        help="use these parameter files instead of fitting the blocks (with --drift, one for "
+                             f"{DRIFT_TEMPS[0]:g} C and one for {DRIFT_TEMPS[1]:g} C)")
+    parser.add_argument("--drift", action="store_true",
+                        help="relock after a temperature move in standby, from fits at both extremes")
     parser.add_argument("--strict", action="store_true", help="exit non-zero on any failed check of the bench")
     arguments = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model/run")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     started = time.process_time()
-    problems = []
+    wanted = len(DRIFT_TEMPS) if arguments.drift else 1
+    if arguments.params and len(arguments.params) != wanted:
+        print(f"model: --params takes {wanted} file{'s' if wanted > 1 else ''} here", file=sys.stderr)
+        return 2
 
     try:
         fit_cpu = 0.0
-        drift_files = {}
         if arguments.params:
-            params_path = Path(arguments.params).resolve()
+            files = dict(zip(DRIFT_TEMPS if arguments.drift else [None], (Path(path).resolve() for path in arguments.params)))
         else:
             corner = fit.corner_from_environment()
             if corner is None:
                 raise ModelError("no corner: run under signoff or give --params")
-            temps = [] if arguments.no_drift else [temp for temp in DRIFT_TEMPS if temp != corner.temp]
-            results, fit_cpu = fit.fit_corner(corner, folder / "fit", temps)
-            params_path = folder / f"{corner.name}.txt"
-            fit.write_params(results[corner.temp], params_path,
-                             f"allstow.fit at the {corner.name} corner (model bench)")
-            for temp, values in results.items():
-                path = folder / f"{corner.name}_{temp:g}C.txt"
-                fit.write_params(values, path, f"allstow.fit at the {corner.name} corner's process and supply, {temp:g} C")
-                drift_files[temp] = path
-        params = read_params(params_path)
+            temps = DRIFT_TEMPS if arguments.drift else (corner.temp,)
+            results, fit_cpu = fit.fit_corner(corner, folder / "fit", tuning_temps=temps)
+            files = {}
+            for temp in temps:
+                if arguments.drift:
+                    path = folder / f"{corner.name}_{temp:g}C.txt"
+                    note = f"allstow.fit at the {corner.name} corner's process and supply, {temp:g} C (drift bench)"
+                else:
+                    path = folder / f"{corner.name}.txt"
+                    note = f"allstow.fit at the {corner.name} corner (model bench)"
+                fit.write_params(results[temp], path, note)
+                files[temp if arguments.drift else None] = path
         built = build(folder / "vvp")
-        sim_cpu = 0.0
-        lines = []
-        for ratio in RATIOS:
-            figures, records, failed, cpu = ratio_figures(built, params_path, params, ratio, folder)
-            sim_cpu += cpu
-            problems += [f"N = {ratio}: {line}" for line in failed]
-            for name in ("coldstart_us", "band", "vctrl_v"):
-                if name not in figures:
-                    raise ModelError(f"N = {ratio}: the bench printed no {name}; " + "; ".join(failed))
-            band = int(figures["band"][0])
-            vctrl = figures["vctrl_v"][0]
-            lines.append(f"coldstart_us = {figures['coldstart_us'][0]:.4g}")
-            if "phase" in records or "phase_back" in records:
-                for sign, (bandwidth, peaking) in step_figures(figures, records).items():
-                    lines.append(f"bw_mhz = {bandwidth / 1e6:.4g}")
-                    lines.append(f"peaking_db = {peaking:.3g}")
-                    lines.append(f"bw_n{ratio}_ref_{sign}_mhz = {bandwidth / 1e6:.4g}")
-                    lines.append(f"peaking_n{ratio}_ref_{sign}_db = {peaking:.3g}")
-            zeta, f3db = analytic(params, band, ratio, vctrl)
-            lines.append(f"band_n{ratio} = {band}")
-            lines.append(f"vctrl_n{ratio}_v = {vctrl:.4g}")
-            lines.append(f"zeta_analytic_n{ratio} = {zeta:.3g}")
-            lines.append(f"bw_analytic_n{ratio}_mhz = {f3db:.4g}")
-            for name in ("relock_us", "relock_short_us", "static_offset_ps"):
-                if name in figures:
-                    lines.append(f"{name} = {figures[name][0]:.4g}")
-
-            if drift_files and not arguments.no_drift:
-                for cold, hot in ((DRIFT_TEMPS[0], DRIFT_TEMPS[1]), (DRIFT_TEMPS[1], DRIFT_TEMPS[0])):
-                    figures, _, failed, cpu = run_bench(
-                        built["allstow_model_tb"],
-                        [f"+params={drift_files[cold]}", f"+drift={drift_files[hot]}", f"+ratio={ratio}",
-                         f"+step_ps={STEP_PS}"], folder, f"drift_n{ratio}_{cold:g}_to_{hot:g}")
-                    sim_cpu += cpu
-                    if "drift_relock_us" not in figures or figures["drift_relock_us"][0] <= 0:
-                        raise ModelError(f"N = {ratio}, {cold:g} C to {hot:g} C: no lock within 20 us of the wake; "
-                                         + "; ".join(failed))
-                    lines.append(f"drift_relock_us = {figures['drift_relock_us'][0]:.4g}")
-                    problems += [f"N = {ratio}, {cold:g} C to {hot:g} C: {line}" for line in failed]
+        if arguments.drift:
+            lines, problems, sim_cpu = drift_lines(built, files, folder)
+        else:
+            lines, problems, sim_cpu = loop_lines(built, files[None], folder)
     except (ModelError, MeasureError, fit.FitError, OSError, ValueError, subprocess.TimeoutExpired) as problem:
         print(f"model: {problem}", file=sys.stderr)
         return 1

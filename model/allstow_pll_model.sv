@@ -116,6 +116,9 @@ module allstow_pll_model (
     else if (name == "kq_high_cycles_per_c") u_ring.kq_high = value;
     else if (name == "kq_low_out_cycles_per_c") u_ring.kq_low_out = value;
     else if (name == "kq_high_out_cycles_per_c") u_ring.kq_high_out = value;
+    else if (name == "kq_low_tail_cycles_per_c") u_ring.kq_low_tail = value;
+    else if (name == "kq_high_tail_cycles_per_c") u_ring.kq_high_tail = value;
+    else if (name == "kq_tail_tau_s") u_ring.tail_tau_s = value;
     else if (name == "vbp_tau_s") u_ring.vbp_tau_s = value;
     else if (name == "bias_settle_s") u_bias.settle_s = value;
     else if (name == "i_integral_n4") u_pumps.integral_a[0] = value;

@@ -277,19 +277,6 @@ def first_order_errors(bandwidth, first, offset, cycles=300):
     return offset + (first - offset) * np.exp(-2 * np.pi * bandwidth * np.arange(cycles) * PERIOD)
 
 
-def test_step_transfer_reads_bandwidth_from_the_first_error():
-    from allstow.loop import step_transfer
-    for first, offset in ((1.3e-9, 30e-12), (-1.3e-9, -20e-12)):
-        bandwidth, peaking = step_transfer(first_order_errors(5e6, first, offset))
-        assert bandwidth == pytest.approx(5e6, rel=0.05)
-        assert peaking < 0.05
-    assert step_transfer(first_order_errors(10e6, 1.3e-9, 0.0))[0] == pytest.approx(10e6, rel=0.05)
-    with pytest.raises(MeasureError):
-        step_transfer(first_order_errors(5e6, 1.3e-9, 0.0, cycles=30))
-    with pytest.raises(MeasureError):
-        step_transfer(np.full(100, 30e-12))
-
-
 def test_step_records_split_at_the_frequency_step():
     from allstow.loop import first_edge, step_records
     data = loop_data(lambda k: 0.5e-9 if k >= 10 else 0.1e-9, lock_at=40 * PERIOD)
@@ -362,3 +349,163 @@ def test_controls_high_in_reset_are_held_until_the_first_clock_edge():
     level = next(line for line in lines if line.startswith("vreset_levels"))
     # high through the first edge at 2 ns and low half a reference cycle after it
     assert f"pwl(0 {VDD:g} 5.7501e-09 {VDD:g}" in level
+
+
+# START IN LOCK
+
+def test_release_latency_is_the_first_divided_edge_from_its_reference_edge():
+    from allstow.loop import release_latency
+    reference = 2e-9 + PERIOD * np.arange(30)
+    release = reference[20]
+    divided = reference[20:] + 1.1e-9
+    assert release_latency(reference, divided, release) == pytest.approx(1.1e-9, abs=1e-15)
+    # an edge early of its reference edge reads negative, and edges before the release are not counted
+    early = np.concatenate(([reference[5] + 0.2e-9], reference[21:] - 0.3e-9))
+    assert release_latency(reference, early, release) == pytest.approx(-0.3e-9, abs=1e-15)
+    with pytest.raises(MeasureError):
+        release_latency(reference, reference[:10] + 1e-9, release)
+
+
+def test_quiet_drift_is_the_slope_of_the_last_cycles():
+    from allstow.loop import QUIET_CYCLES, quiet_drift
+    k = np.arange(60)
+    assert quiet_drift(5e-12 + 0.3e-12 * k) == pytest.approx(0.3e-12, rel=1e-6)
+    assert quiet_drift(5e-12 - 0.3e-12 * k) == pytest.approx(-0.3e-12, rel=1e-6)
+    # a transient before the stretch does not count
+    settled = np.where(k < 60 - QUIET_CYCLES, 200e-12, 4e-12)
+    assert quiet_drift(settled) == pytest.approx(0.0, abs=1e-16)
+    with pytest.raises(MeasureError):
+        quiet_drift(k[:QUIET_CYCLES - 1] * 1e-12)
+    with pytest.raises(MeasureError):
+        quiet_drift(np.where(k == 55, np.nan, 0.0))
+
+
+def test_quiet_stretch_needs_lock_and_the_output_enable_settled():
+    from allstow.loop import ENABLE_CYCLES, QUIET_CYCLES, quiet_stretch
+    divided = PERIOD * np.arange(80)
+    errors = 1e-12 * np.arange(80)
+    enable = divided[80 - ENABLE_CYCLES - QUIET_CYCLES] - 1e-9
+    assert quiet_stretch(divided, errors, enable - 1e-9, enable) == pytest.approx(errors[-QUIET_CYCLES:])
+    assert quiet_stretch(divided, errors, None, enable) is None
+    assert quiet_stretch(divided, errors, enable - 1e-9, None) is None
+    assert quiet_stretch(divided, errors, enable - 1e-9, enable + PERIOD) is None
+
+
+def gains(kq=2.5e12, slope_hz_per_v=-4e9, integral=8e-6, proportional=56e-6):
+    """A parameter set of one band (band 1) whose tuning line has the given slope through 800 MHz at 0.5 V, with
+    the gain per charge fitted at N = 6."""
+    return {"kq_low_hz": 0.0, "kq_low_cycles_per_c": 0.0, "kq_low_out_cycles_per_c": 0.0,
+            "kq_high_hz": 6 * REFERENCE_HZ, "kq_high_cycles_per_c": kq * 1.2, "kq_high_out_cycles_per_c": kq * 0.8,
+            "i_integral_n6": integral, "i_proportional_n6": proportional, "c1": 60e-12,
+            "tune_v0": 0.4, "tune_v1": 0.6, "tune_f1_0": 800e6 - 0.1 * slope_hz_per_v,
+            "tune_f1_1": 800e6 + 0.1 * slope_hz_per_v}
+
+
+def test_loop_constants_from_the_fitted_gains():
+    from allstow.loop import loop_constants
+    volts_per_second, proportional_cycles, integral_cycles = loop_constants(gains(), 1)
+    # 2.5e12 cycles/C times 56 uA corrects 1.4e8 ring cycles a second of error, against 4 GHz/V over 7.5 ns
+    assert volts_per_second == pytest.approx(1.4e8 * REFERENCE_HZ / 4e9, rel=1e-6)
+    assert proportional_cycles == pytest.approx(6 * REFERENCE_HZ / 1.4e8, rel=1e-6)
+    assert integral_cycles == pytest.approx(volts_per_second * 60e-12 / 8e-6, rel=1e-6)
+    # the gain per charge follows the ring's frequency, so N = 6 at half the fitted point's frequency doubles it
+    doubled = dict(gains(), kq_high_hz=12 * REFERENCE_HZ)
+    assert loop_constants(doubled, 1)[0] == pytest.approx(volts_per_second / 2, rel=1e-6)
+    with pytest.raises(MeasureError):
+        loop_constants(gains(integral=0.0), 1)
+    with pytest.raises(MeasureError):
+        loop_constants({key: value for key, value in gains().items() if key != "c1"}, 1)
+
+
+def test_offset_response_rises_to_the_held_share_and_decays():
+    from allstow.loop import offset_response
+    alone = offset_response(5.0, 1e9, 40)
+    assert alone[0] == 0.0
+    assert alone == pytest.approx(1 - 0.8 ** np.arange(40), rel=1e-6)
+    integral = offset_response(5.0, 40.0, 200)
+    assert integral[10] < alone[10] and abs(integral[-1]) < 0.05
+    with pytest.raises(MeasureError):
+        offset_response(0.5, 40.0, 10)
+    with pytest.raises(MeasureError):
+        offset_response(5.0, -1.0, 10)
+
+
+def test_preset_correction_lowers_c1_for_a_slow_ring():
+    from allstow.loop import PRE_WINDOW_CYCLES, offset_response, preset_correction
+    constants = (4.5e6, 5.0, 40.0)
+    share = float(np.mean(offset_response(5.0, 40.0, 24)[-PRE_WINDOW_CYCLES:]))
+    late = np.concatenate(([1.1e-9], np.full(23, 20e-12)))
+    assert preset_correction(late, constants) == pytest.approx(-20e-12 * 4.5e6 / share, rel=1e-6)
+    assert preset_correction(-late, constants) == pytest.approx(20e-12 * 4.5e6 / share, rel=1e-6)
+    # a C1 start off by 0.2 mV gives the errors of the sampled loop, and the correction takes it back
+    offset = 0.2e-3
+    errors = offset / 4.5e6 * offset_response(5.0, 40.0, 24)
+    assert preset_correction(errors, constants) == pytest.approx(-offset, rel=1e-6)
+    with pytest.raises(MeasureError):
+        preset_correction(late[:PRE_WINDOW_CYCLES + 1], constants)
+    with pytest.raises(MeasureError):
+        preset_correction(np.where(np.arange(24) == 20, np.nan, late), constants)
+
+
+# STEPS OF BOTH SIGNS
+
+def test_record_difference_and_half_sum():
+    from allstow.loop import half_sum, record_difference
+    k = np.arange(70)
+    shared = -100e-12 * np.exp(-k / 4)
+    response = 300e-12 * np.exp(-k / 10)
+    unstepped = 5e-12 + shared
+    plus, minus = unstepped - response, unstepped + 0.9 * response
+    assert record_difference(plus, unstepped, 64) == pytest.approx(-response[:64])
+    # what both signs share is taken out by the unstepped run, and only the signs' difference is left
+    assert half_sum(plus, minus, unstepped, 64) == pytest.approx(-0.05 * response[:64])
+    assert half_sum(unstepped + shared - response, unstepped + shared + response, unstepped, 64) == pytest.approx(
+        shared[:64])
+    with pytest.raises(MeasureError):
+        record_difference(plus[:60], unstepped, 64)
+    with pytest.raises(MeasureError):
+        record_difference(np.where(k == 3, np.nan, plus), unstepped, 64)
+
+
+def test_each_sign_reads_its_own_bandwidth_against_the_unstepped_run():
+    from allstow.loop import PHASE_STEP_S, record_difference
+    from allstow.model import transfer
+    k = np.arange(70)
+    unstepped = 5e-12 - 120e-12 * np.exp(-k / 3)
+    for sign, bandwidth in ((1, 5e6), (-1, 8e6)):
+        response = sign * PHASE_STEP_S * np.exp(-2 * np.pi * bandwidth * k * PERIOD)
+        difference = record_difference(unstepped - response, unstepped, 64)
+        assert transfer(difference, sign * PHASE_STEP_S)[0] == pytest.approx(bandwidth, rel=0.05)
+        # read with the wrong sign, the response starts at twice the step
+        with pytest.raises(MeasureError):
+            transfer(difference, -sign * PHASE_STEP_S)
+
+
+def test_quiet_level_reading_of_a_step_from_lock():
+    from allstow.loop import PHASE_STEP_S
+    from allstow.model import transfer
+    k = np.arange(64)
+    level = 6e-12
+    errors = level - PHASE_STEP_S * np.exp(-2 * np.pi * 6e6 * k * PERIOD)
+    assert transfer(errors, PHASE_STEP_S, baseline_s=level)[0] == pytest.approx(6e6, rel=0.05)
+    # half the rate at half the bandwidth
+    slower = level - PHASE_STEP_S * np.exp(-2 * np.pi * 3e6 * k * PERIOD)
+    assert transfer(slower, PHASE_STEP_S, baseline_s=level)[0] == pytest.approx(3e6, rel=0.05)
+
+
+def test_bandwidth_difference_in_both_orders():
+    from allstow.loop import bandwidth_difference_pct
+    assert bandwidth_difference_pct(11e6, 10e6) == pytest.approx(10.0)
+    assert bandwidth_difference_pct(10e6, 11e6) == pytest.approx(100 / 11)
+    assert bandwidth_difference_pct(5e6, 10e6) == pytest.approx(50.0)
+    for bad in ((0.0, 10e6), (10e6, 0.0), (np.nan, 10e6), (10e6, -1e6)):
+        with pytest.raises(MeasureError):
+            bandwidth_difference_pct(*bad)
+
+
+def test_sources_carry_the_ratio():
+    from allstow.loop import logic_fragment
+    four = logic_fragment("sources", VDD, 6, 13, ratio=4).splitlines()
+    assert "vnsel1 nsel1 0 0" in four and "vnsel0 nsel0 0 0" in four
+    six = logic_fragment("sources", VDD, 6, 13).splitlines()
+    assert f"vnsel1 nsel1 0 {VDD:g}" in six and "vnsel0 nsel0 0 0" in six

@@ -61,3 +61,22 @@ def test_a_garbled_record_fails():
         spur_dbc(time, value, 0.6, edges, RATIO)
     with pytest.raises(MeasureError):
         spur_dbc(time[:-1], value, 0.6, edges, RATIO)
+
+
+def test_the_loop_bench_reads_the_spur_before_its_frequency_step():
+    from allstow import loop
+    beta = 0.04
+    time, value, edges = clock(periods=48, beta=beta)
+    # the loop's saved columns, each after a time column; a reference square wave at the pfd and the
+    # modulated clock at clk_out, and after the frequency step a clock unlocked from the reference
+    data = np.zeros((time.size, 2 * len(loop.SAVED) + 1))
+    data[:, 0] = time
+    reference = 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * REFERENCE_HZ * time + 0.3))
+    data[:, loop.COLUMN["v(xpll.ref_i)"]] = reference
+    frequency_at = 40 / REFERENCE_HZ
+    clk = value.copy()
+    later = time > frequency_at
+    clk[later] = 0.6 + 0.6 * np.tanh(3 * np.sin(2 * np.pi * 5.3 * REFERENCE_HZ * time[later]))
+    data[:, loop.COLUMN["v(clk_out)"]] = clk
+    expected = 20 * np.log10(bessel(1, beta) / bessel(0, beta))
+    assert loop.locked_spur(data, 1.2, frequency_at) == pytest.approx(expected, abs=0.1)
