@@ -650,11 +650,12 @@ def settling_time(time, value, start, fraction=SETTLE_FRACTION):
 # FITS
 
 def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS, bands=range(8), kq_points=None, pump_fraction=None,
-               tuning_temps=None):
+               tuning_temps=None, known_tuning=None):
     """The model's parameters at the corner's temperature and at each of temps, and the CPU seconds of the fits.
 
     The tuning curves are measured at each of tuning_temps where it is given, in place of the corner's
-    temperature and temps, and every other block at the corner's temperature only.
+    temperature and temps, and every other block at the corner's temperature only. known_tuning maps a
+    temperature to (fractions, table) of bands already measured by the caller, which is not measured again.
 
     Only the tuning curves of bands are measured, and only theirs are written. The proportional gain is
     measured at each (band, fraction of vdd) of kq_points, by default the band nearest 800 MHz at 0.42 of vdd.
@@ -712,7 +713,8 @@ def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS, bands=range(8), kq
     all_temps = list(tuning_temps) if tuning_temps is not None else [corner.temp, *temps]
     with ThreadPoolExecutor(workers) as pool:
         # the longest decks first
-        tuning_jobs = {temp: pool.submit(tuning, temp) for temp in all_temps}
+        known = dict(known_tuning or {})
+        tuning_jobs = {temp: pool.submit(tuning, temp) for temp in all_temps if temp not in known}
         train_jobs = [pool.submit(train, band, fraction) for band, fraction in kq_points]
         bias_job = pool.submit(bias)
         pumps_at = sum(WINDOW) / 2 if pump_fraction is None else pump_fraction
@@ -722,7 +724,7 @@ def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS, bands=range(8), kq
         params["bias_settle_s"] = bias_job.result()
         currents = pumps_job.result()
         hold = hold_job.result()
-        tables = {temp: job.result() for temp, job in tuning_jobs.items()}
+        tables = {**known, **{temp: job.result() for temp, job in tuning_jobs.items()}}
 
     # From one point the gain is taken to follow the ring's frequency, a line through the origin.
     low = gains[0] if len(gains) > 1 else {"hz": 0.0, "in": 0.0, "out": 0.0, "tail": 0.0}

@@ -1,6 +1,7 @@
 """The whole closed loop at 800 MHz on transistors, and the model's phase and frequency steps from the same states."""
 
 import argparse
+import json
 import os
 import re
 import resource
@@ -340,13 +341,14 @@ def band_frequencies(runner, corner):
 
 
 def band_tuning(runner, corner, band):
-    """The band's tuning at the window's three points, as a model parameter table of that band alone."""
+    """The band's tuning at the window's three points, as a model parameter table of that band alone and as the
+    fits' (fractions, table)."""
     fractions = fit.TUNING_FRACTIONS
     text = runner.run(f"tuning_b{band}", fit.tuning_body(corner, fractions, [band]), strict=False)
     table = fit.read_tuning(text, [band], len(fractions))
     params = {f"tune_v{point}": fraction * corner.vdd for point, fraction in enumerate(fractions)}
     params.update({f"tune_f{band}_{point}": float(table[0, point]) for point in range(len(fractions))})
-    return params
+    return params, (fractions, table)
 
 
 def calibration_band(frequencies, reference_hz=REFERENCE_HZ, ratio=RATIO, cycles=COUNT_CYCLES):
@@ -702,6 +704,7 @@ class Bench:
         self.enable_edge = edge_time(self.reset_edge + 6)
         self.release_edge = edge_time(self.reset_edge + 7)
         self.fit_cpu_s = 0.0
+        self.tuning = None      # the band's tuning as the start measured it, which the fits take over
 
     def runner(self):
         folder = self.folder / "start"
@@ -817,7 +820,8 @@ class Bench:
         fraction = round(vctrl / self.vdd, 4)
         results, self.fit_cpu_s = fit.fit_corner(self.corner, self.folder / "fit", workers=self.arguments.fit_workers,
                                                  bands=[self.band], kq_points=[(self.band, fraction)],
-                                                 pump_fraction=fraction)
+                                                 pump_fraction=fraction,
+                                                 known_tuning={self.corner.temp: self.tuning} if self.tuning else None)
         params = self.folder / f"{self.corner.name}.txt"
         fit.write_params(results[self.corner.temp], params, f"allstow.fit at the {self.corner.name} corner, loop bench")
         return params
@@ -836,7 +840,8 @@ def start_in_lock(bench):
                      if bench.arguments.logic == "cosim" else None)
         fixture = bench.vctrl
         if fixture is None:
-            fixture = lock_point(band_tuning(runner, bench.corner, bench.band), bench.band, bench.ratio * REFERENCE_HZ)
+            table, bench.tuning = band_tuning(runner, bench.corner, bench.band)
+            fixture = lock_point(table, bench.band, bench.ratio * REFERENCE_HZ)
             figures["vctrl_fixture_v"] = fixture
         fit_job = pool.submit(bench.fit, fixture) if bench.arguments.params is None else None
         cosim_object = cosim_job.result() if cosim_job else None
@@ -863,6 +868,8 @@ def whole_loop(bench):
     cosim_object, params, figures = start_in_lock(bench)
     data, events = bench.run("loop", bench.vctrl, cosim_object, step_s=PHASE_STEP_S, frequency=True)
     step_at, frequency_at = events["step_at"], events.get("frequency_at")
+    # the bench's own event times, so that the model can be run again on the saved record
+    (bench.folder / "loop_events.json").write_text(json.dumps(events, indent=1))
 
     figures.update(judge(data, bench.vdd, step_at, frequency_at))
     figures.update(release_figures(data, bench.vdd, bench.release_edge, events))

@@ -188,9 +188,9 @@ def analytic(params, band, ratio, vctrl):
     """zeta and f_-3dB of the continuous-time loop with the fitted gains."""
     rbias = params["vbp_tau_s"] / params["c2"]
     f_ring = tuning(params, band, vctrl)
-    # the mean of the gains for charge into and out of vbp
-    low = (params["kq_low_cycles_per_c"] + params["kq_low_out_cycles_per_c"]) / 2
-    high = (params["kq_high_cycles_per_c"] + params["kq_high_out_cycles_per_c"]) / 2
+    # the mean of the gains for charge into and out of vbp, with the kick's tail, whose delay is left out here
+    low = (params["kq_low_cycles_per_c"] + params["kq_low_out_cycles_per_c"]) / 2 + params.get("kq_low_tail_cycles_per_c", 0.0)
+    high = (params["kq_high_cycles_per_c"] + params["kq_high_out_cycles_per_c"]) / 2 + params.get("kq_high_tail_cycles_per_c", 0.0)
     span = params["kq_high_hz"] - params["kq_low_hz"]
     kq = low + (high - low) * (f_ring - params["kq_low_hz"]) / span if span > 0 else low
     kbias = max(kq, 0.0) / rbias

@@ -91,10 +91,11 @@ let fmhz = f_a/1e6
 echo "start: vctrl $&v_a V, $&fmhz MHz"
 
 * DUTY AT CLK_OUT
-* 24 whole periods after 8 ns of settling
+* 24 whole periods after 8 ns of settling; the run stops one period after the count needs
 alterparam vctl = $&v_now
 reset
-tran 12.5p 48n 0 12.5p
+let tstop = 8e-9 + 26 / ftarget
+tran 12.5p $&tstop 0 12.5p
 let diff = v(outp) - v(outn)
 meas tran ta when diff=0 rise=8
 meas tran tb when diff=0 rise=20

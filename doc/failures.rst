@@ -335,3 +335,15 @@ The model lost the slow loop on the extracted vco
 With the extracted vco the transistor loop locked at three corners, and the model still followed it within the 20 % limit at typical (18.0 and 16.9 % for the phase and frequency steps) and fast (15.9 and 10.5 %), but not at slow (26.1 and 37.6 %, own runs before the fix below). On the schematic vco the same bench gave 16.7 and 13.7 % at slow. The transistor loop's bandwidth read from its phase step rose from 6.3 to 7.2 MHz at slow, while the model's fell from 4.2 to 3.9 MHz.
 
 At slow the loop now locks in band 0 at 0.437 V, near the low end of the window, since the drawn ring is slower. The fits measure the proportional gain at 0.42 of vdd, which there is 666 MHz, and the model takes it to 800 MHz along a line through the origin (2.63e12 cycles/C). A fit at the lock point itself measured 2.34e12 cycles/C going in and 2.22e12 going out (own run), so the model's proportional gain is 12 % high, not low, and does not explain a model that is slower than the transistors. The tuning table's segment slope at the lock point (-3.29 GHz/V) agrees with a quadratic through its three points (-3.32 GHz/V). The pumps' currents were the larger part. Both are mirrored from the replica's vbn, whose current grows as vctrl falls, and the fits measured them at mid-window (0.479 V at slow), well above the lock point. With the loop bench's fits taking the pump currents and the proportional gain at the lock point itself, the model's bandwidth from the phase step rose to 4.5 MHz and its errors fell to 20.5 and 20.7 % at slow, still just over the limit, and to 15.6 and 9.1 % at typical and 15.2 and 9.0 % at fast (clean-clone CI run of dacfadc). The model keeps its pump currents at their fitted point while the transistors' follow vctrl through the steps, which is what we expect is left; the row stays on the pending list with these figures.
+
+The model's proportional kick ended with vbp
+--------------------------------------------
+
+Held to the transistor loop from the same start, the model was still too slow: the design review's ±200 ps steps gave 6.81, 8.03 and 9.54 MHz on transistors at slow, typical and fast, and 4.68, 6.54 and 8.68 MHz in the model. The first two cycles agreed, and from the fourth the transistors kept correcting 25 to 30 ps a cycle at slow where the model slowed to 8 to 15 ps. A kick on vbp also moves vbn through the replica's feedback, and vbn recovers more slowly than vbp relaxes on C2, so a large part of each kick's phase comes later than vbp's 7.7 ns. The fit read each pulse of its train over the 40 ns before the next, which split that part among the pulses, and the model applied all of it with vbp's time constant.
+
+The model's ring now has a second state that follows vbp - vctrl with its own time constant, and the fit takes the gains through vbp (one each way) and through that tail, with the tail's time constant, from a least-squares fit to the whole lag record of the train. At slow the tail carries 1.61·10^12 of 2.7 to 2.8·10^12 cycles/C with 16.7 ns, where the pulses read alone gave 2.15 to 2.40·10^12. From the same state in lock the model's linear bandwidth is then 5.75 MHz against the transistors' 5.67 MHz, and its errors 2.0 % and 5.8 % for the phase and frequency steps. The same transistor record against the model without the tail, with the gains of each pulse alone, gives 4.31 MHz and 8.9 % and 18.7 % (own run at slow, with the model part run again on its record). This is the third recorded attempt on the model agreement.
+
+The pre-run's correction left out the kick's tail
+-------------------------------------------------
+
+The first start in lock at slow moved C1 by 0.158 mV from the pre-run's −40.7 ps, and the loop then held −15 ps for twenty cycles and crept for fifty more before the quiet stretch was still, which cost about 0.1 µs of run. The correction's held-error gain took K_q through vbp alone (417 ps/mV), while the whole kick's is 173 ps/mV. With the tail counted the same pre-run gives 0.295 mV, against the 0.287 mV that two runs at two starts showed was needed (own runs at slow).

@@ -74,61 +74,80 @@ Runs 0 to 3 used a behavioural ring with the gain of 1 GHz/V first assumed.
 Transistor loop bench
 ---------------------
 
-The bench ``loop`` (``python3 -m allstow.loop --compare``) writes the corner's deck from signoff's header and the cells' netlist, joins it to the top cell's netlist without its leaf cells, and runs ``allstow_pll`` with the logic in d_cosim (Verilator). The reference comes from a source with 60 ps edges through a kit rppd resistor, and clk_out drives 200 fF of cap_cmim. The run puts the loop through a reference phase step at its release and, once that has settled, through a step of the reference's frequency, and compares both with the model.
+The bench ``loop`` (``python3 -m allstow.loop --compare``) writes the corner's deck from signoff's header and the cells' netlist, joins it to the top cell's netlist without its leaf cells, and runs ``allstow_pll`` with the logic in d_cosim (Verilator). The reference comes from a source with 60 ps edges through a kit rppd resistor, and clk_out drives 200 fF of cap_cmim. The loop starts in lock, rests through a quiet stretch, takes a reference phase step of 300 ps and, once that has settled, a step of the reference's frequency, and the model is run from the states measured before each step.
 
 Start point
 ~~~~~~~~~~~
 
 Nothing of the start is a constant of the bench. Before the loop deck we measure the ring at the corner with the block fits' ring fixture (vco loaded by its output buffer, divider, both pumps and C2):
 
-- One deck runs every band at mid-window (0.42 of vdd). The band is the one whose divided count over 256 reference cycles at N = 6 comes nearest 256, as calibration picks it.
-- A second deck runs that band at the window's three points (0.36, 0.42 and 0.48 of vdd). Its 800 MHz point is vctrl_fixture_v.
-- The start run is the loop deck itself from vctrl_fixture_v up to the pumps' enable. Its ring's frequency over the last 20 cycles (ring_start_run_mhz) corrects vctrl by one Newton step along the band's fitted slope, and the loop deck starts from that vctrl (vctrl_preset_v), with C1 and vbp there too. The fixture's point alone left the loop deck's ring 0.8 to 1.2 % slow (start offset, below).
+- One deck runs every band at mid-window (0.42 of vdd). The band is the one whose divided count over 256 reference cycles comes nearest 256, as calibration picks it.
+- A second deck runs that band at the window's three points (0.36, 0.42 and 0.48 of vdd). Its lock point is vctrl_fixture_v.
 - The logic's cosim object is built for the run into its folder (``cosim/build.sh FOLDER BAND NSEL``), with the band as ``RESET_BAND`` and the bench start (``BENCH_START``, ``BIAS_CYCLES`` = 2). The ring therefore runs in its band from the deck's start, and no register write comes before the release. ``make cosim`` builds only the product object.
-- The logic's outputs read low until its first clock edge, in the deck's operating point too. The controls that it holds high in reset (en_analog, div_rst, the band's and ratio's high bits) are held high in the bench's digital domain, through an OR with a level that falls half a reference cycle after that edge, so that the operating point is the reset state with the ring's bias on. Without it the bias started cold at time zero and was still settling at the pumps' enable (see the design failures).
+- The logic's outputs read low until its first clock edge, in the deck's operating point too. The controls that it holds high in reset (en_analog, div_rst, the band's and ratio's high bits) are held high in the bench's digital domain, through an OR with a level that falls half a reference cycle after that edge, so that the operating point is the reset state with the ring's bias on.
+- The block fits that the model needs run beside a pre-run of the loop deck, niced, up to three ngspice runs at a time (``--fit-workers``). They measure the bench's band alone, with the pumps' currents and the proportional gain taken at vctrl_fixture_v, since both follow the ring's bias.
 
-``--band`` and ``--vctrl`` override the measured band and vctrl. The block fits that the model needs run beside the transistor deck, niced, up to three ngspice runs at a time (``--fit-workers``), and measure the bench's band alone, with the pumps' currents and the proportional gain taken at the loop's lock point (vctrl_fixture_v), since both follow the ring's bias.
+``--band``, ``--vctrl`` and ``--ratio`` override the measured band, the preset and N = 6.
 
-Run
-~~~
+Start in lock
+~~~~~~~~~~~~~
 
-- Reset is released after the thirteenth reference edge. The logic enables the pumps and PFD on the sixth edge after it and releases the divider on the seventh (152 ns into the run). The deck's operating point has the ring's bias on, and vbp, which starts at vctrl, rises by about 8 mV to its running level on C2 with a time constant of about 21 ns at slow; the ring at slow came within 0.2 MHz of its final frequency by 100 ns and within 0.05 MHz by 125 ns (own run of this version, pumps held off). The release was placed there while the bias still started from zero in the operating point (see the design failures and the start offset below). The reference edge after the release comes 0.6 ns early, which adds to the divider's own latency.
-- The deck runs with KLU and reltol 2e-3. On 150 ns of the loop at typical these took 179 s and 172 s of CPU against 211 s with the defaults, and own whole runs at the three corners with both gave the model error of the CI run of 8aefe84 (defaults) to within 0.1 of a point and its static offset to within 7 ps.
-- ngspice runs in pipe mode, so that the bench can look at the run while it goes on. Every four reference cycles the transient stops in the reference's low half and the bench reads the phase error so far.
-- Once the phase step has settled and lock has held (below), with at least 60 cycles of record for its transfer reading, the reference source is altered into a pulse source of the same edges that runs 0.8 % faster from its next rising edge. The run ends 60 cycles after that edge, with the step's peak and fifty cycles of its tail recorded, if lock has stayed high since before the step, or at ``--stop``. Its integral tail would need about 0.5 µs more at slow to come within 20 ps of its end, and that is not needed by any figure.
-- The frequency step gains 60 ps a cycle on the divided clock until the loop catches up. In the model it peaks 157 to 232 ps from the settled error (fast to slow), well clear of the cycle-to-cycle spread, and inside the narrowest lock window with the static offset added, so the loop stays linear and vctrl moves by 1.5 to 1.9 mV. A fall of the same size peaks about 230 ps at fast, so the step is a rise.
+Reset is released after the thirteenth reference edge. The logic enables the pumps and PFD on the sixth edge after it and releases the divider on the seventh (152 ns into the run). The divider's first edge follows that reference edge by its release latency, 0.99 to 1.09 ns at slow. The bench reads the latency from that first edge and turns the reference into a pulse source whose edges, from the next one on, come that much later, so that from the second pair on the divided clock meets the reference in phase.
+
+The pre-run is the same deck from vctrl_fixture_v through the release and 24 reference cycles. The mean error over its last eight cycles is what C1's offset from its lock point holds against the proportional path, and C1's start (vctrl_preset_v) is moved by that error over the held error's gain, K_vco / (K_q I_p f_ref) with the kick's tail counted in K_q, divided by the share of the held error that a sampled two-pole loop with the fitted constants shows by then. At slow the pre-run read −40.7 ps, and the first version of the correction, whose K_q left out the tail, moved C1 by 0.158 mV. The loop then held −15 ps for twenty cycles. Two runs at two starts gave 142 ps/mV over that window, so 0.287 mV was needed, and the correction with the tail gives 0.295 mV from the same pre-run (own runs at slow).
+
+After the release the bench waits for a quiet stretch: lock flagged, en_out high for ten cycles, since its enable moves the error by a few ps (en_out_kick_ps), and then twenty cycles whose straight-line slope is under 0.5 ps a cycle. The phase step comes at the next reference edge. A stretch that is not quiet within 160 cycles of the release fails the run. quiet_level_ps, quiet_drift_ps and quiet_end_cycles print the stretch.
+
+Release transient
+~~~~~~~~~~~~~~~~~
+
+The release pair carries the divider's latency as a phase error, 1.09 ns at slow, because the reference edge that releases the divider is the one that the PFD pairs with the divider's first edge. No reference phase can take it off, since the logic is clocked by the same edge. The pumps therefore run one pulse of that width. At slow cp_prop takes 52 µA × 1.09 ns = 57 fC out of vbp, which by the fitted gains (1.21·10^12 cycles/C through vbp and 1.61·10^12 through the replica's tail) advances the ring by 0.16 cycles, 200 ps, over two to three reference cycles. The loop takes it back while it lands, so the error peaks at −128 ps at the fifth cycle (release_peak_ps) and is gone after about sixteen. cp_integ puts 7.9 fC on C1 in the same pulse, which the pre-run's correction takes out with the rest of C1's offset. The model started at the release without that pulse went the other way (design review, R25), which is why the bench no longer compares the release. The pulse is the product's own behaviour at every release, and a relock from an unknown phase is not harmed by it.
+
+Steps
+~~~~~
+
+- The phase step is 300 ps late. It lies just outside the narrowest lock window (0.284 ns, fast), so that a late cycle can be seen there, while the lock detector keeps lock, since it drops it only at four late cycles in eight. At that size the first correction's net pump pulse is 0.3 ns, the shortest width at which the fits measure the ring's gain per charge, it puts about 17 fC of cp_prop into vbp (2 mV on C2), and the static offset's few ps of dither stay near 1 % of it. Half the step gave the same bandwidth within 0.3 % at slow (loop steps, below), so the size is linear.
+- Once the phase step has settled and lock has held, with at least 60 cycles of record, the reference source is altered into a pulse source of the same edges that runs 0.8 % faster from its next rising edge. The run ends 60 cycles after that edge, with the step's peak and fifty cycles of its tail recorded, if lock has stayed high since before the step.
+- The frequency step gains 60 ps a cycle on the divided clock until the loop catches up, and peaks about 310 ps from the settled error at slow, so the loop stays linear and vctrl moves by under 2 mV.
+- The deck runs with KLU and reltol 2e-3, and ngspice runs in pipe mode, so that the bench can look at the run while it goes on. Every four reference cycles the transient stops in the reference's low half and the bench reads the phase error so far.
 
 Judgement
 ~~~~~~~~~
 
 - The phase error is taken between the reference and divided clocks at the PFD's inputs. A record has settled when its error stays within 20 ps of its final value (the mean of its last four cycles) for at least 20 reference cycles. Lock has held when the logic's lock flag has been high for at least 20 reference cycles.
-- The loop is locked when the phase step's record up to the frequency step has settled, its final value lies inside the narrowest lock window (0.284 ns, fast), lock has held for 20 cycles before the frequency step, and the lock flag has stayed high from then to the end of the run. The static phase offset is the size of that final value, and settle_us the phase step's settling. A run that ends at ``--stop`` with no frequency step is judged the same way at its end.
-- The settling rule lets a slow integral tail of up to about 1 ps a cycle pass as settled. drift_step_ps and drift_end_ps give the move of the error over the last 20 cycles before the frequency step and before the end (between the means of the first and last four), so that a static offset read on such a tail can be told apart.
-- en_out_kick_ps is the largest move of the phase error over the ten cycles after en_out rises, from the straight line through the eight cycles before. At slow the loop is still settling when en_out rises, 32 cycles after lock, and a mean of the cycles before counted that drift as a kick (27.8 ps against 1.3 ps from the trend, own run).
+- The loop is locked when the phase step's record up to the frequency step has settled, its final value lies inside the narrowest lock window, lock has held for 20 cycles before the frequency step, and the lock flag has stayed high from then to the end of the run. The static phase offset is the size of that final value, and settle_us the phase step's settling.
+- The settling rule lets the integral path's slow tail pass as settled. At slow the phase step settled to 27 ps above the quiet stretch's level and still fell by 3.4 ps over the 20 cycles before the frequency step (drift_step_ps), so static_offset_ps there is read on that tail. The quiet stretch's level is the static offset proper (1.2 ps at slow, own run).
 
 Comparison with the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With ``--compare`` the bench runs the model fitted at the corner beside the transistor loop, from the transistor loop's own measured states:
 
-- The ring's frequency is taken from its outputs over its last six cycles before an event (ring_release_mhz before the divider's release, ring_step_mhz before the frequency step's edge). The model starts where its ring, on the band's fitted tuning curve, runs at that frequency.
-- The model's phase step starts from the release with the transistor loop's first error. model_error_phase_pct is the largest difference of the two trajectories up to the frequency step, as a share of that first error.
-- For the frequency step the model starts in lock, where its ring runs at the transistor ring's measured frequency before the step, and settles into its own lock for 600 cycles first, since the transistor loop's error at the step is not the model's own static offset. The transistor loop's creep over the 20 cycles before the step is carried on as a line and taken out of its response. model_error_frequency_pct is the largest difference of the two responses, each from its error at the step, as a share of the transistor loop's largest move. model_error_frequency_state_pct is the same from the measured state without the model's own lock, for the reader.
-- model_error_pct is printed once for each step, and each is held to the model agreement row.
-- bw_transistor_mhz, peaking_transistor_db, bw_model_mhz and peaking_model_db come from the two phase-step records through the model bench's transfer reading, each from its own settled offset (the mean of its last four cycles before the frequency step). No row holds them.
+- For the phase step the model starts in lock where its ring, on the band's fitted tuning curve, runs at the transistor ring's frequency over its last six cycles before the step (ring_phase_step_mhz), with the transistor loop's first error. The model's own unstepped run from the quiet level is taken off its record, since neither static offset is the other's. model_error_phase_pct is the largest difference of the two trajectories up to the frequency step, as a share of the first error.
+- For the frequency step the model starts in lock at the ring's frequency before that step and settles into its own lock for 600 cycles first. The transistor loop's creep over the 20 cycles before the step is carried on as a line and taken out of its response. model_error_frequency_pct is the largest difference of the two responses as a share of the transistor loop's largest move. model_error_frequency_state_pct is the same from the measured state without the model's own lock.
+- bw_transistor_mhz and peaking_transistor_db come from the transistor loop's phase step against its quiet level, and bw_model_mhz and peaking_model_db from the model's against its unstepped run, both through the model bench's transfer reading. bw_model_diff_pct is their difference as a share of the transistor figure, held to at most 10 % by the model_bandwidth row.
+- The bench writes its event times to loop_events.json in its folder, so that the model can be run again on the saved record.
+
+At slow the transistor loop gave 5.67 MHz and 0.27 dB from its 300 ps step and the model 5.75 MHz and 0.55 dB, 1.3 % apart, with model errors of 2.0 % and 5.8 % (own run at slow). The same record against the model without the kick's tail, with the gains that each pulse gave over its own 40 ns (2.34 and 2.23·10^12 cycles/C), gives 4.31 MHz and 8.9 % and 18.7 % (design failures).
+
+Loop steps
+~~~~~~~~~~
+
+``make loop-steps CORNER=...`` runs the transistor loop from the same start in lock three times side by side, unstepped, with the reference 300 ps late (+S) and 300 ps early (−S), at N = 6, and at fast also at N = 4 (``S2=1`` adds a run with half the step). Each run ends 64 cycles after its step. Each sign is read against the unstepped run, cycle by cycle, so that a pump or ring that answers the two signs differently is not averaged away, and the model is run from the same state beside it. half_sum_peak_ps is half the sum of the two signs' differences, which holds what they share. The results are in the README with their run. It is not part of CI.
+
+Reference spur
+~~~~~~~~~~~~~~
+
+loop.spur_dbc is read from clk_out over the last 32 whole reference periods before the frequency step, at 800 MHz, where the phase step has settled. Between the first and last reference edge at the PFD of that stretch the clock must show exactly 32 N rising edges. Each edge's time against an even grid over the stretch is a phase sample, and the DFT of those N·32 samples at 32 cycles gives the peak phase deviation β at the reference frequency. A sinusoidal phase modulation puts J1(β)/J0(β) of the carrier into each of f0 ± f_ref, and that ratio in dB is the figure. Thirty-two periods put the spur on one DFT bin, and a creep of a few ps over the stretch leaks into it some 90 dB down. The tests hold the computation to a clock with a known modulation of 0.04 rad (−33.98 dBc), to a modulation twice as large (6.02 dB more) and to one at twice the reference (none), and check that a clock locked at the wrong ratio, a short record and a garbled one fail. At slow the loop gave −64.2 dBc (own run).
 
 vctrl at the pump pulses
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 vctrl dips and rises by a few mV at each pump pulse in the loop's waveforms. The node is small: C1 sits behind the hold switch, so what vctrl shows is the gate feedthrough and charge injection of cp_integ's output switches onto the switch's near side. In an own run at slow (60 µA pump, before the follower and unit changes), vctrl moved −0.6 and +2.3 mV as the two sides turned on and +0.2 and −1.05 mV as they turned off, and relaxed through the hold switch in 0.1 to 0.2 ns, while C1 itself moved 4 µV. The ring follows vctrl only through the replica amplifier, which is far slower than those spikes, and their net effect on the ring came to about 0.3 ps a cycle, a static term that the loop's offset absorbs.
 
-Start offset
-~~~~~~~~~~~~
+Integral tail
+~~~~~~~~~~~~~
 
-The fixture's 800 MHz point is not quite the loop deck's, and the start run measures the difference rather than assuming it. In the CI run of 401dda8 the fixture's point left the loop deck's ring 0.5 to 1.2 % slow just before the pumps' enable (790.4, 794.7 and 796.4 MHz at slow, typical and fast), and after the Newton step the ring still sped up by 0.4 to 0.6 % at the same vctrl between the release and the frequency step (ring_release_mhz 800.6, 798.2 and 796.8 MHz at vctrl_preset_v, ring_step_mhz 799.9 to 800.0 MHz at a vctrl 0.2 to 1.3 mV higher). Two causes were found and removed (design failures): the ring's bias started from zero in the deck's operating point and was still settling at the start run's end, and the band capacitors' floating plates pumped themselves up and sped the ring by 0.7 to 1.7 MHz/µs at a fixed C1.
-
-With both removed, the start run at the fixture's point read 798.5, 797.8 and 797.6 MHz at slow, typical and fast, moving by 0.22 MHz over its last 40 ns at slow and by under 0.03 MHz at typical and fast (own runs of this version, before the integral pump's follower was changed, which the start run does not use), so 0.2 to 0.3 % of the fixture's offset is left; its cause is not isolated (signoff/pending, loop-start-offset), and the start run's Newton step takes it out.
-
-What the transistor loop's error still does after the phase step's fast part is the loop's own slow pole. The fast part leaves C1 off its lock point by the integral pump's charge over that part, and the integral path takes it back with the time constant of the loop's zero, R_b C1 I_p / I_i, about 0.6 µs at slow (1.26 kohm, 60 pF, 64 and 7.8 µA), 0.5 µs at typical and 0.4 µs at fast. A closed loop of 0.9 µs at slow (own run, pumps and PFD driven from sources) held the ring within 0.15 MHz of the reference times six (799.98 MHz) from 0.42 µs on while C1 rose 0.55 mV/µs, which is 7.8 µA times the 30 ps of error left, over 60 pF. The model has the same zero, so this tail is part of the comparison; it is why the slow corner needs about 1.2 µs of phase record before its frequency step.
+What the transistor loop's error still does after the phase step's fast part is the loop's own slow pole. The fast part leaves C1 off its lock point by the integral pump's charge over that part, and the integral path takes it back with the time constant of the loop's zero, R_b C1 I_p / I_i, about 0.6 µs at slow. The model has the same zero, so this tail is part of the comparison. The fixture's lock point left the loop deck's ring 0.15 % off before the start runs were dropped (clean-clone CI run of dacfadc), and the pre-run's correction now takes that offset out with the rest of C1's: at slow the ring ran at 799.96 MHz just before the phase step (own run).
 
 Bring-up showed that the first bench held the ring off during the logic's reset, so vbp charged to 1.1 V and the divider was released onto an unsettled ring, which caused the start-up dip of the first loop (see the design failures).

@@ -213,3 +213,44 @@ def test_drawn_vco_comes_from_its_extraction(tmp_path, monkeypatch):
     cells = fit.cells_netlist(tmp_path).read_text()
     assert "* extracted" in cells
     assert cells.count(".subckt vco ") == 1
+
+
+# KICK TAIL
+
+def synthetic_lags(gains, tau=7.7e-9, tail_tau=17e-9, charge=20e-15):
+    """Ring edges and lag (cycles) of a train whose kicks act through vbp and through a slower tail."""
+    pulses = kq_pulses()
+    charges = [charge if way == "in" else -charge for _, _, way in pulses]
+    edges = np.arange(40e-9, pulses[-1][0] + 80e-9, 1.25e-9)
+    lags = np.zeros(edges.size)
+    for (start, width, way), amount in zip(pulses, charges):
+        fast, tail = fit.kick_shapes(edges, start + fit.KQ_EDGE_S + width / 2, tau, tail_tau)
+        lags += amount * ((gains[0] if way == "in" else gains[1]) * fast + gains[2] * tail)
+    return edges, lags, pulses, charges
+
+
+def test_tail_gains_recover_the_kick_and_its_tail():
+    gains = (1.1e12, 1.2e12, 1.6e12)
+    edges, lags, pulses, charges = synthetic_lags(gains)
+    gain_in, gain_out, gain_tail, tail_tau = fit.tail_gains(edges, lags, pulses, charges, 7.7e-9)
+    assert gain_in == pytest.approx(gains[0], rel=0.03)
+    assert gain_out == pytest.approx(gains[1], rel=0.03)
+    assert gain_tail == pytest.approx(gains[2], rel=0.03)
+    assert tail_tau == pytest.approx(17e-9, rel=0.05)
+
+
+def test_a_train_without_a_tail_fits_none():
+    edges, lags, pulses, charges = synthetic_lags((1.5e12, 1.5e12, 0.0))
+    # with no tail every tail time constant fits alike, and the search ends at the grid's edge or finds a zero gain
+    try:
+        gain_in, gain_out, gain_tail, _ = fit.tail_gains(edges, lags, pulses, charges, 7.7e-9)
+    except MeasureError:
+        return
+    assert abs(gain_tail) < 0.02e12
+    assert gain_in == pytest.approx(1.5e12, rel=0.03)
+
+
+def test_a_tail_slower_than_the_grid_fails():
+    edges, lags, pulses, charges = synthetic_lags((1.1e12, 1.2e12, 1.6e12), tail_tau=400e-9)
+    with pytest.raises(MeasureError):
+        fit.tail_gains(edges, lags, pulses, charges, 7.7e-9)
