@@ -21,7 +21,7 @@ Every analog block is one xschem schematic in ``xschem/``, drawn by hand and net
      - integral pump into vctrl, six units of 1.3 µA mirrored from vbn; each pump's mirror conducts whenever vbn is up, and its enable acts on the units alone
      - vdd vss up upb dn dnb vbn en out
    * - cp_prop
-     - proportional pump into vbp, eight units of 7.5 µA mirrored from vbn, with a dummy node held at vbp by a follower that sources and sinks the steered current
+     - proportional pump into vbp, seven units of 8 µA mirrored from vbn, with a dummy node held at vbp by a follower that sources and sinks the steered current
      - vdd vss up upb dn dnb vbn en out
    * - loop_filter
      - C1 (60 pF) behind a T-shaped hold switch with its standby buffer, the three-level preset, C2 (8 pF) on vbp

@@ -10,11 +10,11 @@ in series with C1, with a pole at 1 / (R_b C2). Both pump currents are mirrored 
 Sizing
 ------
 
-The loop is sized from gains measured on the schematic, not from hand estimates. The block fits of the model (``allstow.fit``) measure at each corner the ring's tuning curves (K_vco), the ring's phase shift for a known charge from the real cp_prop into vbp (K_q, both signs, pulses of 0.3 and 1.5 ns against an unpulsed twin), vbp's time constant on C2, and both pump currents with the ring's own vbn. At typical, K_vco is about 4.3 GHz/V at 800 MHz and K_q 2.5·10^12 cycles per coulomb for charge into vbp and 2.6·10^12 out of it (877 MHz, band 1), and both scale with the ring's frequency.
+The loop is sized from gains measured on the schematic, not from hand estimates. The block fits of the model (``allstow.fit``) measure at each corner the ring's tuning curves (K_vco), the ring's phase for a known charge from the real cp_prop into vbp (K_q), vbp's time constant on C2, and both pump currents with the ring's own vbn. K_q comes from one train of pulses of 0.3 and 1.5 ns each way against an unpulsed twin. A kick on vbp also moves vbn through the replica's feedback, which recovers more slowly than vbp, so the fit takes a gain through vbp for each sign and a gain through a slower tail with its own time constant, from the whole lag record of the train. At slow, band 0 at the lock point, these are 1.06 and 1.21·10^12 cycles/C through vbp (7.7 ns) and 1.61·10^12 through the tail (16.7 ns) (loop bench, clean-clone CI run of a9880ab).
 
-Because calibration picks the band that puts vctrl near mid-window, the ring's bias and so the pump currents are about the same at every ratio, while K_vco and K_q grow with N. The loop gain over N is therefore independent of the ratio with fixed pump currents. The pumps carry 7.8 µA and 64 µA at every N, with C1 = 60 pF and C2 = 8 pF.
+Because calibration picks the band that puts vctrl near mid-window, the ring's bias and so the pump currents are about the same at every ratio, while K_vco and K_q grow with N. The loop gain over N is therefore independent of the ratio with fixed pump currents. The pumps carry 7.8 µA and 56 µA at every N, with C1 = 60 pF and C2 = 8 pF.
 
-.. list-table:: Loop figures from the model (model bench of the clean-clone CI run of 57f8530, which fits its parameters at each corner)
+.. list-table:: Loop figures from the model (model bench of the clean-clone CI run of a9880ab, which fits its parameters at each corner)
    :header-rows: 1
 
    * - Corner
@@ -23,24 +23,24 @@ Because calibration picks the band that puts vctrl near mid-window, the ring's b
      - f_-3dB from the step (MHz), reference late / early, N = 4 to 6
      - peaking (dB), late / early
    * - typical
-     - 1.43 / 1.43 / 1.44
-     - 7.18 / 7.16 / 7.16
-     - 6.19 to 6.33 / 6.53 to 6.57
-     - 0.76 to 0.83 / 0.78 to 0.79
+     - 1.37 / 1.36 / 1.42
+     - 6.67 / 6.68 / 6.62
+     - 6.63 to 6.73 / 6.97 to 7.01
+     - 0.85 to 0.91 / 0.88 to 0.95
    * - slow
-     - 1.24 / 1.32 / 1.25
-     - 4.88 / 4.80 / 4.86
-     - 4.45 to 4.53 / 4.38 to 4.52
-     - 0.87 to 0.97 / 0.87 to 0.95
+     - 1.39 / 1.35 / 1.48
+     - 5.16 / 5.19 / 5.09
+     - 5.36 to 5.48 / 5.47 to 5.68
+     - 0.81 to 0.98 / 0.85 to 0.99
    * - fast
-     - 1.57 / 1.57 / 1.53
-     - 9.91 / 9.91 / 9.93
-     - 8.35 to 8.54 / 9.04 to 9.19
-     - 0.69 to 0.71 / 0.67 to 0.75
+     - 1.39 / 1.38 / 1.40
+     - 8.77 / 8.79 / 8.77
+     - 8.14 to 8.24 / 8.62 to 8.78
+     - 0.88 to 0.90 / 0.89 to 0.95
 
-The analytic figures take the continuous-time loop with the mean of the two proportional gains; the step figures come from the model's sampled loop, with the pump's sampling delay and the C2 pole, and are the ones held to the limits. Each is read from a 200 ps step of the reference, late and then early (the model's reasons for that size are beside ``STEP_PS``), for N = 4, 5 and 6.
+The analytic figures take the continuous-time loop with the mean of the two gains through vbp plus the tail's; the step figures come from the model's sampled loop, with the pump's sampling delay, the C2 pole and the tail, and are the ones held to the limits. Each is read from a 200 ps step of the reference, late and then early (the model's reasons for that size are beside ``STEP_PS``), for N = 4, 5 and 6. The model bench takes the pump currents at mid-window, where they are lower than at the slow corner's lock point (0.437 V), so its slow figures read below the transistors' (5.81 MHz from the loop bench's 300 ps step, N = 6).
 
-The bandwidth spreads about 2:1 over the corners (4.4 MHz at slow, 9.2 MHz at fast), because both pumps mirror the ring's tail current, which is 2.5 times larger at fast than at slow, while the gain per charge at 800 MHz is only 1.4 times smaller there (2.6·10^12 and 1.9·10^12 cycles/C, taken along the fitted lines). With 60 µA the model gave 4.15 to 4.42 MHz at slow and 7.66 to 8.38 MHz at fast (own runs of the 60 µA fits), so the slow corner sat 4 % above its limit. Scaling that pump's current in the model by 1.067 and 1.125 gave 4.41 to 9.13 MHz and 4.70 to 9.68 MHz over the corners, so 64 µA put the two ends 11 % and 9 % inside the limits (4.43 and 9.09 MHz in own runs before the band plates and cp_integ's follower changed; 4.38 and 9.19 MHz in the table), about as central as a 2:1 spread allows in a 2.5:1 range. A narrower spread would need pump currents that follow the band's capacitance rather than the tail current. ``python3 -m allstow.sizing`` remains as the continuous-time hand model used for the first sizing.
+The bandwidth spreads about 1.6:1 over the corners, because both pumps mirror the ring's tail current, which is 2.5 times larger at fast than at slow, while the gain per charge at 800 MHz is smaller there. Held to the transistors from a start in lock, with eight units of 8 µA, the loop read 10.05 MHz for one sign at fast, N = 4, over the limit (design review, R24), so cp_prop now carries seven. On transistors the worse sign then reads 5.94 MHz at slow and 8.94 MHz at fast, N = 4 (README, loop steps), 49 % above the floor and 11 % under the ceiling. A narrower spread would need pump currents that follow the band's capacitance rather than the tail current. ``python3 -m allstow.sizing`` remains as the continuous-time hand model used for the first sizing.
 
 Bring-up
 --------
@@ -92,7 +92,7 @@ Nothing of the start is a constant of the bench. Before the loop deck we measure
 Start in lock
 ~~~~~~~~~~~~~
 
-Reset is released after the thirteenth reference edge. The logic enables the pumps and PFD on the sixth edge after it and releases the divider on the seventh (152 ns into the run). The divider's first edge follows that reference edge by its release latency, 0.99 to 1.09 ns at slow. The bench reads the latency from that first edge and turns the reference into a pulse source whose edges, from the next one on, come that much later, so that from the second pair on the divided clock meets the reference in phase.
+Reset is released after the thirteenth reference edge. The logic enables the pumps and PFD on the sixth edge after it and releases the divider on the seventh (152 ns into the run). The divider's first edge follows that reference edge by its release latency, 0.66, 1.18 and 1.53 ns at typical, slow and fast in the CI run of a9880ab (it moves with the ring's phase at the release, and the pre-run at slow read 0.99 ns). The bench reads the latency from that first edge and turns the reference into a pulse source whose edges, from the next one on, come that much later, so that from the second pair on the divided clock meets the reference in phase.
 
 The pre-run is the same deck from vctrl_fixture_v through the release and 24 reference cycles. The mean error over its last eight cycles is what C1's offset from its lock point holds against the proportional path, and C1's start (vctrl_preset_v) is moved by that error over the held error's gain, K_vco / (K_q I_p f_ref) with the kick's tail counted in K_q, divided by the share of the held error that a sampled two-pole loop with the fitted constants shows by then. At slow the pre-run read −40.7 ps, and the first version of the correction, whose K_q left out the tail, moved C1 by 0.158 mV. The loop then held −15 ps for twenty cycles. Two runs at two starts gave 142 ps/mV over that window, so 0.287 mV was needed, and the correction with the tail gives 0.295 mV from the same pre-run (own runs at slow).
 
@@ -101,7 +101,7 @@ After the release the bench waits for a quiet stretch: lock flagged, en_out high
 Release transient
 ~~~~~~~~~~~~~~~~~
 
-The release pair carries the divider's latency as a phase error, 1.09 ns at slow, because the reference edge that releases the divider is the one that the PFD pairs with the divider's first edge. No reference phase can take it off, since the logic is clocked by the same edge. The pumps therefore run one pulse of that width. At slow cp_prop takes 52 µA × 1.09 ns = 57 fC out of vbp, which by the fitted gains (1.21·10^12 cycles/C through vbp and 1.61·10^12 through the replica's tail) advances the ring by 0.16 cycles, 200 ps, over two to three reference cycles. The loop takes it back while it lands, so the error peaks at −128 ps at the fifth cycle (release_peak_ps) and is gone after about sixteen. cp_integ puts 7.9 fC on C1 in the same pulse, which the pre-run's correction takes out with the rest of C1's offset. The model started at the release without that pulse went the other way (design review, R25), which is why the bench no longer compares the release. The pulse is the product's own behaviour at every release, and a relock from an unknown phase is not harmed by it.
+The release pair carries the divider's latency as a phase error, 1.09 ns at slow, because the reference edge that releases the divider is the one that the PFD pairs with the divider's first edge. No reference phase can take it off, since the logic is clocked by the same edge. The pumps therefore run one pulse of that width. At slow cp_prop takes 52 µA × 1.09 ns = 57 fC out of vbp, which by the fitted gains (1.21·10^12 cycles/C through vbp and 1.61·10^12 through the replica's tail) advances the ring by 0.16 cycles, 200 ps, over two to three reference cycles. The loop takes it back while it lands, so the error peaks at −128 ps at the fifth cycle (release_peak_ps, own run) and is gone after about sixteen. In the CI run of a9880ab it peaked at −102, −122 and −279 ps at typical, slow and fast, where the latencies were 0.66, 1.18 and 1.53 ns. cp_integ puts 7.9 fC on C1 in the same pulse, which the pre-run's correction takes out with the rest of C1's offset. The model started at the release without that pulse went the other way (design review, R25), which is why the bench no longer compares the release. The pulse is the product's own behaviour at every release, and a relock from an unknown phase is not harmed by it.
 
 Steps
 ~~~~~
@@ -116,7 +116,7 @@ Judgement
 
 - The phase error is taken between the reference and divided clocks at the PFD's inputs. A record has settled when its error stays within 20 ps of its final value (the mean of its last four cycles) for at least 20 reference cycles. Lock has held when the logic's lock flag has been high for at least 20 reference cycles.
 - The loop is locked when the phase step's record up to the frequency step has settled, its final value lies inside the narrowest lock window, lock has held for 20 cycles before the frequency step, and the lock flag has stayed high from then to the end of the run. The static phase offset is the size of that final value, and settle_us the phase step's settling.
-- The settling rule lets the integral path's slow tail pass as settled. At slow the phase step settled to 27 ps above the quiet stretch's level and still fell by 3.4 ps over the 20 cycles before the frequency step (drift_step_ps), so static_offset_ps there is read on that tail. The quiet stretch's level is the static offset proper (1.2 ps at slow, own run).
+- The settling rule lets the integral path's slow tail pass as settled. At slow the phase step settled to 29.2 ps against the quiet stretch's 6.7 ps and still fell by 2.4 ps over the 20 cycles before the frequency step (drift_step_ps), so static_offset_ps is read on that tail. The quiet stretch's level is the static offset proper: 0.1, 6.7 and 5.0 ps at typical, slow and fast (clean-clone CI run of a9880ab).
 
 Comparison with the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -128,7 +128,7 @@ With ``--compare`` the bench runs the model fitted at the corner beside the tran
 - bw_transistor_mhz and peaking_transistor_db come from the transistor loop's phase step against its quiet level, and bw_model_mhz and peaking_model_db from the model's against its unstepped run, both through the model bench's transfer reading. bw_model_diff_pct is their difference as a share of the transistor figure, held to at most 10 % by the model_bandwidth row.
 - The bench writes its event times to loop_events.json in its folder, so that the model can be run again on the saved record.
 
-At slow the transistor loop gave 5.67 MHz and 0.27 dB from its 300 ps step and the model 5.75 MHz and 0.55 dB, 1.3 % apart, with model errors of 2.0 % and 5.8 % (own run at slow). The same record against the model without the kick's tail, with the gains that each pulse gave over its own 40 ns (2.34 and 2.23·10^12 cycles/C), gives 4.31 MHz and 8.9 % and 18.7 % (design failures).
+In the clean-clone CI run of a9880ab the transistor loop gave 6.79, 5.81 and 8.44 MHz at typical, slow and fast from its 300 ps step and the model 6.77, 5.79 and 8.09 MHz, 0.27, 0.25 and 4.2 % apart, with model errors of 1.7 and 3.3 %, 1.8 and 4.3 %, and 3.4 and 2.8 % for the phase and frequency steps. An own run at slow before the pre-run's correction counted the tail gave 5.67 and 5.75 MHz. That record against the model without the kick's tail, with the gains that each pulse gave over its own 40 ns (2.34 and 2.23·10^12 cycles/C), gives 4.31 MHz and 8.9 % and 18.7 % (design failures).
 
 Loop steps
 ~~~~~~~~~~
@@ -138,7 +138,7 @@ Loop steps
 Reference spur
 ~~~~~~~~~~~~~~
 
-loop.spur_dbc is read from clk_out over the last 32 whole reference periods before the frequency step, at 800 MHz, where the phase step has settled. Between the first and last reference edge at the PFD of that stretch the clock must show exactly 32 N rising edges. Each edge's time against an even grid over the stretch is a phase sample, and the DFT of those N·32 samples at 32 cycles gives the peak phase deviation β at the reference frequency. A sinusoidal phase modulation puts J1(β)/J0(β) of the carrier into each of f0 ± f_ref, and that ratio in dB is the figure. Thirty-two periods put the spur on one DFT bin, and a creep of a few ps over the stretch leaks into it some 90 dB down. The tests hold the computation to a clock with a known modulation of 0.04 rad (−33.98 dBc), to a modulation twice as large (6.02 dB more) and to one at twice the reference (none), and check that a clock locked at the wrong ratio, a short record and a garbled one fail. At slow the loop gave −64.2 dBc (own run).
+loop.spur_dbc is read from clk_out over the last 32 whole reference periods before the frequency step, at 800 MHz, where the phase step has settled. Between the first and last reference edge at the PFD of that stretch the clock must show exactly 32 N rising edges. Each edge's time against an even grid over the stretch is a phase sample, and the DFT of those N·32 samples at 32 cycles gives the peak phase deviation β at the reference frequency. A sinusoidal phase modulation puts J1(β)/J0(β) of the carrier into each of f0 ± f_ref, and that ratio in dB is the figure. Thirty-two periods put the spur on one DFT bin, and a creep of a few ps over the stretch leaks into it some 90 dB down. The tests hold the computation to a clock with a known modulation of 0.04 rad (−33.98 dBc), to a modulation twice as large (6.02 dB more) and to one at twice the reference (none), and check that a clock locked at the wrong ratio, a short record and a garbled one fail. The loop gave −67.4, −63.8 and −65.5 dBc at typical, slow and fast (clean-clone CI run of a9880ab).
 
 vctrl at the pump pulses
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -148,6 +148,6 @@ vctrl dips and rises by a few mV at each pump pulse in the loop's waveforms. The
 Integral tail
 ~~~~~~~~~~~~~
 
-What the transistor loop's error still does after the phase step's fast part is the loop's own slow pole. The fast part leaves C1 off its lock point by the integral pump's charge over that part, and the integral path takes it back with the time constant of the loop's zero, R_b C1 I_p / I_i, about 0.6 µs at slow. The model has the same zero, so this tail is part of the comparison. The fixture's lock point left the loop deck's ring 0.15 % off before the start runs were dropped (clean-clone CI run of dacfadc), and the pre-run's correction now takes that offset out with the rest of C1's: at slow the ring ran at 799.96 MHz just before the phase step (own run).
+What the transistor loop's error still does after the phase step's fast part is the loop's own slow pole. The fast part leaves C1 off its lock point by the integral pump's charge over that part, and the integral path takes it back with the time constant of the loop's zero, R_b C1 I_p / I_i, about 0.6 µs at slow. The model has the same zero, so this tail is part of the comparison. The fixture's lock point left the loop deck's ring 0.15 % off before the start runs were dropped (clean-clone CI run of dacfadc), and the pre-run's correction now takes that offset out with the rest of C1's: the ring ran at 799.97 MHz just before the phase step at every corner, and the quiet stretch drifted 0.16 to 0.27 ps a cycle (clean-clone CI run of a9880ab).
 
 Bring-up showed that the first bench held the ring off during the logic's reset, so vbp charged to 1.1 V and the divider was released onto an unsettled ring, which caused the start-up dip of the first loop (see the design failures).

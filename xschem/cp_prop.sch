@@ -280,14 +280,14 @@ C {devices/lab_pin.sym} 3620 340 0 1 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 3620 370 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 3820 340 0 1 {name=l64 lab=vss}
 C {devices/lab_pin.sym} 3820 370 0 1 {name=l65 lab=vss}
-T {72 fingers on pd, 191 uA, three times the steered current: the
-follower sinks or sources all of it at every corner, and twice it
-with eleven units. Off with the pump.} 3660 55 0 0 0.2 0.2 {}
+T {72 fingers on pd, 191 uA, over three times the steered 56 uA:
+the follower sinks or sources all of it at every corner, and
+twice it with eleven units. Off with the pump.} 3660 55 0 0 0.2 0.2 {}
 T {MFA: PMOS pair, bulk on source for headroom at the top of the window,
 wide and short (5u/0.25u fingers): gm at 96 uA a side, little load on out
 MFB: same as MFA, unity-gain feedback holds dummy at out} 3940 205 0 0 0.2 0.2 {}
 T {mirror load, L 1u; 16u: 0.39 to 0.44 V of Vgs at 96 uA,
 so MFLB stays saturated at the window's bottom} 3940 325 0 0 0.2 0.2 {}
-T {CDA and CDB, 8 pF: 64 uA for 1.5 ns moves the dummy
-node 12 mV before the follower answers, and 117 uA
-(the loop's current at fast) 22 mV} 4050 725 0 0 0.2 0.2 {}
+T {CDA and CDB, 8 pF: 56 uA for 1.5 ns moves the dummy
+node about 10 mV before the follower answers, and
+twice that current 21 mV} 4050 725 0 0 0.2 0.2 {}

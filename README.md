@@ -20,24 +20,26 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 ## Results
 
-"Extracted" means that the vco is Magic's extraction of its drawn layout (capacitance only) and every other block its xschem netlist with the kit's junction areas and estimated wire loads; every bench that holds the vco simulates it so. "Schematic" means xschem netlists alone. "Model" means the real-number SystemVerilog model fitted to block simulations at that corner, the vco's extracted. Every figure below comes from `signoff run` in a clean-clone run of `.ci/run` with an empty HOME at commit dacfadc (2026-12-24), read from its spec/values.csv and the loop bench's log. That run ended green (exit 0): signoff/allstow.toml SIGNOFF OPEN (spec 38 of 46 items, every failed item on the pending list; faults 3 of 3) and signoff/ring.toml SIGNOFF PASS (DRC, LVS, extraction, range_high at three corners, its layout fault caught). It took 54.6 minutes of wall and about 270 CPU-minutes for all of .ci/run (signoff's spec check 2969 s, planted faults 184 s), over the 30 minutes and 200 CPU-minutes that CI aims at; signoff/pending says why. The runs are deterministic, with fixed mismatch seeds.
+"Extracted" means that the vco is Magic's extraction of its drawn layout (capacitance only) and every other block its xschem netlist with the kit's junction areas and estimated wire loads; every bench that holds the vco simulates it so. "Schematic" means xschem netlists alone. "Model" means the real-number SystemVerilog model fitted to block simulations at that corner, the vco's extracted. Every figure below comes from `signoff run` in a clean-clone run of `.ci/run` with an empty HOME at commit a9880ab (2026-12-24), read from each bench's log, except the loop steps, which name their own runs. In that run every row of the specification that is built was met at every corner, and all four planted faults were caught; the run failed only because two rows of signoff/pending (spur, model agreement) were met and had to be removed, which the next commit did. CI's time is given below the tables. The runs are deterministic, with fixed mismatch seeds.
 
 | figure | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
 | lock on transistors at 800 MHz | locked | locked | locked | locked (lock_typical, lock_corners) | loop bench, extracted |
-| settled after the phase step / lock flag (µs) | 0.50 / 0.30 | 0.75 / 0.30 | 0.57 / 0.29 | a 1 ns step settles within 1 µs (plan) | loop bench, extracted |
-| first phase error after the release and step (ps) | 1236 | 1740 | 1969 | at least 1000 (plan) | loop bench, extracted |
-| static phase offset (ps) | 7.2 | 3.4 | 4.4 | at most 50 (own row) | loop bench, extracted |
-| move of the phase error over ten cycles after en_out rises, from the trend before (ps) | 5.6 | 1.6 | 11.4 | 20 at slow (plan) | loop bench, extracted |
-| largest model error, phase step / frequency step (% of the first error / of the largest move) | 15.6 / 9.1 | 20.5 / 20.7 (missed, pending) | 15.2 / 9.0 | at most 20 | loop bench, model against extracted |
-| bandwidth / peaking from the phase step, transistors against model (MHz / dB) | 8.7 / 0.75 against 6.3 / 0.27 | 7.2 / 0.85 against 4.5 / 0.48 | 11.2 / 0.95 against 8.3 / 0.31 | none (printed for the reader; a 1.2 to 2.0 ns first error is outside the linear range) | loop bench, extracted and model |
-| CPU time of the loop with its fits (s) | 2332 | 2450 | 2875 | 1800 (stretch) | loop bench, in CI beside the other benches |
+| release latency of the divider, taken off by the reference's phase (ns) | 0.66 | 1.18 | 1.53 | | loop bench, extracted |
+| drift of the phase error over the quiet stretch before the step (ps a cycle) | 0.23 | 0.27 | 0.16 | under 0.5 before the step (plan) | loop bench, extracted |
+| static phase offset, quiet stretch / after the step's settling on the integral tail (ps) | 0.1 / 16.5 | 6.7 / 29.2 | 5.0 / 15.3 | at most 50 (own row, on the second) | loop bench, extracted |
+| settled after the 300 ps phase step (µs) | 0.15 | 0.15 | 0.15 | | loop bench, extracted |
+| largest model error, phase step / frequency step (% of the first error / of the largest move) | 1.7 / 3.3 | 1.8 / 4.3 | 3.4 / 2.8 | at most 20 (model_agreement) | loop bench, model against extracted |
+| linear bandwidth / peaking from the 300 ps step, transistors against model (MHz / dB) | 6.79 / 0.59 against 6.77 / 0.66 | 5.81 / 0.36 against 5.79 / 0.59 | 8.44 / 0.75 against 8.09 / 0.76 | | loop bench, extracted and model |
+| difference of the model's linear bandwidth from the transistors' (%) | 0.27 | 0.25 | 4.2 | at most 10 (model_bandwidth, own) | loop bench, model against extracted |
+| reference spur at f0 ± 133.33 MHz (dBc) | −67.4 | −63.8 | −65.5 | at most −30 at slow (spur) | loop bench, extracted |
+| CPU time of the loop with its fits (s) | 2799 | 2535 | 3272 | 1800 (stretch) | loop bench, in CI beside the other benches |
 | pump current error / up-down match (%), integral, 7.8 µA | 1.6 / 0.6 | 5.0 / 2.2 | 7.3 / 1.2 | 10 / 5 (own) | pump bench, schematic |
-| pump current error / up-down match (%), proportional, 64 µA | 1.4 / 0.8 | 4.0 / 0.5 | 7.0 / 1.3 | 10 / 5 (own) | pump bench, schematic |
-| proportional pump: charge against current times width, isolated / overlapping pairs (%) | 1.5 / 2.4 | 7.2 / 2.6 | 2.1 / 4.0 | 10 / 10 (own) | pump pulse bench, schematic |
-| proportional pump: dummy node's excursion over ten one-sided cycles (mV) | 27.2 | 25.8 | 30.0 | 50 (own) | pump pulse bench, schematic |
+| pump current error / up-down match (%), proportional, 56 µA | 1.4 / 0.7 | 3.9 / 0.5 | 7.0 / 1.2 | 10 / 5 (own) | pump bench, schematic |
+| proportional pump: charge against current times width, isolated / overlapping pairs (%) | 1.1 / 2.6 | 6.4 / 2.2 | 2.0 / 4.3 | 10 / 10 (own) | pump pulse bench, schematic |
+| proportional pump: dummy node's excursion over ten one-sided cycles (mV) | 24.6 | 23.1 | 27.3 | 50 (own) | pump pulse bench, schematic |
 | vbp drive resistance (kohm) | 1.05 | 1.26 | 0.88 | 0.7 to 1.5 (own) | vbp bench, extracted |
-| C1 (60 pF) droop over 100 µs of hold (mV) | 0.03 | 1.15 | 0.06 (1.78 at 105 °C, 1.14 V) | 10 (own) | hold bench, schematic |
+| C1 (60 pF) droop over 100 µs of hold (mV) | 0.03 | 1.14 | 0.06 | 10 (own) | hold bench, schematic |
 | output duty at 800 MHz, 12 mismatch samples (%) | 48.79 to 50.11 | 48.77 to 50.18 | 48.95 to 50.20 | 47 to 53 | duty bench, extracted |
 | output buffer duty, no mismatch (%) | 49.86 | 50.53 | 49.66 | 48 to 52 (own) | outbuf bench, schematic |
 | output buffer standby current (µA) | 0.004 | 0.012 | 0.004 | at most 1 (own) | outbuf bench, schematic |
@@ -45,27 +47,40 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 | figure, N = 4 / 5 / 6 and both step signs (range over them) | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
-| closed-loop bandwidth (MHz) | 6.13 to 6.47 | 4.25 to 4.50 | 8.27 to 9.20 | 4 to 10 | model bench, model |
-| peaking (dB) | 0.71 to 0.78 | 0.80 to 0.95 | 0.68 to 0.73 | at most 1.5 | model bench, model |
-| cold start with band search to lock (µs) | 7.70 to 10.00 | 9.99 to 13.61 | 7.33 to 7.62 | at most 15 | model bench, model around the RTL |
-| relock after 100 µs of standby (µs) | 0.52 to 0.53 | 0.52 | 0.52 | at most 1.5 (stretch 0.75) | model bench, model around the RTL |
-| relock after a temperature drift, −40 °C to 105 °C and back (µs) | 1.12 to 1.43 | 1.15 to 1.69 | 0.96 to 1.17 | at most 2 (own) | model bench, model around the RTL |
+| closed-loop bandwidth (MHz) | 6.63 to 7.01 | 5.36 to 5.68 | 8.14 to 8.78 | 4 to 10 | model bench, model |
+| peaking (dB) | 0.85 to 0.95 | 0.81 to 0.99 | 0.88 to 0.95 | at most 1.5 | model bench, model |
+| cold start with band search to lock (µs) | 7.68 to 9.99 | 10.07 to 13.71 | 7.33 to 7.61 | at most 15 | model bench, model around the RTL |
+| relock after 100 µs of standby (µs) | 0.52 to 0.53 | 0.52 | 0.52 to 0.53 | at most 1.5 (stretch 0.75) | model bench, model around the RTL |
+| relock after a temperature drift, −40 °C to 105 °C and back (µs) | 1.12 to 1.39 | 1.23 to 1.79 | 0.94 to 1.13 | at most 2 (own) | drift bench, model around the RTL |
 
 | ring figure | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
-| highest frequency, band 0 at V_lo, vco alone with 14 fF loads (GHz) | 1.313 | 0.900 | 2.017 | at least 0.88 (range_high, drawn ring) | ring bench of signoff/ring.toml, extracted |
 | highest frequency, band 0 at V_lo, with outbuf, divider and top-level loads (GHz) | 1.291 | 0.890 | 1.976 | at least 0.88 | ring bench, extracted |
-| the same on the schematic vco with estimated wire loads (GHz) | 1.720 | 1.204 | 2.572 | | ring bench, schematic (CI run of 57f8530) |
 | lowest frequency, band 7 at V_hi (GHz) | 0.178 | 0.114 | 0.318 | at most 0.48 | ring bench, extracted |
 | least band overlap (%) | 62.51 | 58.25 | 63.83 | at least 10 | ring bench, extracted |
 
-The drawn ring (doc/layout.rst) passes the kit's KLayout DRC and netgen LVS in signoff/ring.toml, with 31.7 to 34.7 fF of extracted wiring on each ring node; its planted open band switch is caught by LVS. The pump, pump pulse, hold and output buffer benches hold no vco, so their rows are of schematics alone.
+The drawn ring (doc/layout.rst) passes the kit's KLayout DRC and netgen LVS in signoff/ring.toml, with 31.7 to 34.7 fF of extracted wiring on each ring node; its planted open band switch is caught by LVS. The pump, pump pulse, hold and output buffer benches hold no vco, so their rows are of schematics alone. The model bench takes the pump currents at mid-window, below the slow corner's lock point, so its slow bandwidth reads under the transistors' (loop design notes, Sizing).
+
+### Loop steps on transistors
+
+`make loop-steps` runs the transistor loop from its start in lock three times side by side, unstepped and with the reference 300 ps late (+S) and early (−S), and reads each sign against the unstepped run, cycle by cycle. The model is run from the same measured state beside it. The runs are own runs of `make loop-steps`, not part of CI: typical and fast at commit a90b39a, slow (with S/2) at 48bd671, whose changes touch no deck of these runs. Figures are bandwidth (MHz) and peaking (dB), transistors and then the model from the same state, with their difference.
+
+| corner, N | +S (300 ps late) | −S (300 ps early) | S/2 (150 ps late) | half the sum of both signs, peak (ps) | limit |
+|---|---|---|---|---|---|
+| slow, N = 6 | 5.97 / 0.51, model 5.85 / 0.60 (2.0 %) | 5.94 / 0.66, model 5.87 / 0.63 (1.2 %) | 5.99 / 0.61, model 5.91 / 0.64 (1.4 %) | −1.9 | 4 to 10 MHz, 1.5 dB; model within 10 % |
+| typical, N = 6 | 6.90 / 0.72, model 6.83 / 0.67 (1.0 %) | 6.97 / 0.78, model 7.04 / 0.75 (0.9 %) | | −1.2 | |
+| fast, N = 6 | 8.54 / 0.77, model 8.13 / 0.77 (4.8 %) | 8.64 / 0.90, model 8.67 / 0.81 (0.3 %) | | −2.3 | |
+| fast, N = 4 | 8.57 / 0.81, model 8.36 / 0.75 (2.4 %) | 8.94 / 0.87, model 8.83 / 0.83 (1.2 %) | | −3.8 | |
+
+The worse sign is 8.94 MHz and 0.87 dB at fast, N = 4, 11 % inside the bandwidth limit, and 5.94 MHz at slow, 49 % above its floor. The two signs differ by 4.3 % at most, and half the step reads within 0.4 % of the whole one, so the step is linear. Half the sum of the two signs stays within 4 ps, so no transient is shared by the stepped runs.
 
 ![bands](doc/img/tuning.png) ![lock](doc/img/lock.png)
 
 ![layout](doc/img/ring_layout.png)
 
-The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from the CI run of dacfadc, and the layout's by `make ring-plot`. The transistor loop's bandwidth is read from its phase step, whose first error of 1.2 to 2.0 ns drives the PFD and pumps far outside their linear range, so it is printed beside the model's and held to no row; the model's figures come from 200 ps steps of both signs. The rows of the specification that are not met or not built yet are listed with their reasons and best figures in signoff/pending, which CI prints: the model's agreement at slow, everything of the next stages (jitter budget, spur, power, standby, the logic's flow, the datasheet) and CI's time.
+The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img`, from the CI run of dacfadc (the loop's start has changed since), and the layout's by `make ring-plot`. The rows of the specification that are not met or not built yet are listed with their reasons in signoff/pending, which CI prints: everything of the next stages (jitter budget, power, standby, the logic's flow, the datasheet) and CI's time.
+
+CI's whole time for the run of the commit that follows a9880ab, with its table by bench, is given in signoff/pending (ci-time).
 
 ## Set-up and use
 
