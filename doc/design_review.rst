@@ -153,26 +153,26 @@ C1 to C4 come from a second reading of the plan, and R11 to R18 from a review of
      - From ±200 ps steps at N = 6 the transistors gave 6.81, 8.03 and 9.54 MHz at slow, typical and fast and the model 4.68, 6.54 and 8.68 MHz from the same start. From the fourth cycle the transistors kept correcting 25 to 30 ps a cycle at slow where the model slowed to 8 to 15 ps. At fast, N = 4, the transistors read 10.05 MHz for one sign, over the limit, where the model bench gave 8.47 to 8.90 MHz.
      - serious
      - The model's ring has a second state, the kick's tail through the replica's feedback, with its own gain and time constant, fitted with the gains through vbp to the whole lag record of the pulse train. The loop bench prints the transistors' linear bandwidth beside the model's from the same step, held to the model_bandwidth row (10 %). cp_prop carries seven 8 µA units (56 µA) in place of eight.
-     - model_bandwidth and model_agreement (loop bench); bandwidth and peaking (model bench); ``make loop-steps`` (README) (CIRUN)
+     - model_bandwidth and model_agreement (loop bench); bandwidth and peaking (model bench); ``make loop-steps`` (README) (clean-clone CI run of a9880ab)
    * - R25
      - The transistor loop's release carried a transient, −106 ps at slow and −166 ps at fast in half the sum of the two steps, gone after about 16 cycles, which the model reproduced with the opposite sign.
      - serious
      - The loop starts in lock: the reference's edges after the release come later by the divider's measured release latency, a pre-run of the same deck corrects C1's start, and the phase step waits for a quiet stretch under 0.5 ps a cycle. The transient is the release pair's own pump pulse, as wide as the divider's latency (loop design notes, Release transient), and the release is no longer compared.
-     - quiet_drift_ps, release_peak_ps and the model rows (loop bench) (CIRUN)
+     - quiet_drift_ps, release_peak_ps and the model rows (loop bench) (clean-clone CI run of a9880ab)
    * - R26
      - No planted fault moved a row of the model, since the vbp fault is caught by the vbp bench.
      - moderate
      - cp_prop's reference diode drawn with half its fingers, so each unit mirrors twice its current, is planted and must fail the bandwidth row through the model's fitted pump current.
-     - fault prop_mirror_diode_halved (CIRUN)
+     - fault prop_mirror_diode_halved (clean-clone CI run of a9880ab)
    * - R27
      - CI took 304 CPU-minutes and 61 minutes of wall, a third of it in fits.
      - moderate
      - The drift relock has a bench of its own, so the model bench and the fault on its row fit at the corner's temperature only. The loop's linear step from a start in lock replaces the 1.2 to 2.0 ns step from the release.
-     - each bench's printed CPU time and CI's table by bench (CIRUN); ci-time in signoff/pending while over
+     - each bench's printed CPU time and CI's table by bench (clean-clone CI run of a9880ab); ci-time in signoff/pending while over
    * - R28
      - Margins to watch: range_high at slow 1.1 % over its limit with the divider and buffer not drawn; cold start at slow 9 % inside; the lock point at slow at 0.38 of vdd.
      - minor
      - Watched; no change.
-     - ring and model benches (CIRUN)
+     - ring and model benches (clean-clone CI run of a9880ab)
 
 The CPU time of the transistor loop was estimated at 10 to 40 minutes a corner before it was built. The first loop took 1805 to 2432 s of CPU for 2 µs of loop in a clean CI run, so a loop that settles within 1 µs fits whole at every corner, and a corner over 30 minutes uses the specification's two runs in its place.

@@ -78,7 +78,7 @@ The worse sign is 8.94 MHz and 0.87 dB at fast, N = 4, 11 % inside the bandwidth
 
 ![layout](doc/img/ring_layout.png)
 
-The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img`, from the CI run of dacfadc (the loop's start has changed since), and the layout's by `make ring-plot`. The rows of the specification that are not met or not built yet are listed with their reasons in signoff/pending, which CI prints: everything of the next stages (jitter budget, power, standby, the logic's flow, the datasheet) and CI's time.
+The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from the CI run of a9880ab (the phase error is left out at the release pair, which carries the divider's latency), and the layout's by `make ring-plot`. The rows of the specification that are not met or not built yet are listed with their reasons in signoff/pending, which CI prints: everything of the next stages (jitter budget, power, standby, the logic's flow, the datasheet) and CI's time.
 
 CI's whole time for the run of the commit that follows a9880ab, with its table by bench, is given in signoff/pending (ci-time).
 
@@ -91,9 +91,9 @@ make loop CORNER=typical     # netlists, the ring's layout, the logic's cosim ob
 make test                    # logic testbench around the model, reset test, measurement tests
 ```
 
-`make loop` runs `signoff sim` on the loop bench, which prints every figure of the run and one line for each row of the specification that the bench feeds, met or not met, and ends with "Not a sign-off". Its exit status is not zero while any of those rows is unmet or not built yet, so a loop that locked ends with make's Error 1 as long as a row of the loop bench is open: today the spur and power rows, which read the loop bench but are not built yet, and any row listed in signoff/pending. Whether the loop locked is the lock_typical or lock_corners line of the run (`locked = 1`), and the run's figures are in build/sim/loop-CORNER; a broken run prints an error and no figures.
+`make loop` runs `signoff sim` on the loop bench, which prints every figure of the run and one line for each row of the specification that the bench feeds, met or not met, and ends with "Not a sign-off". Its exit status is not zero while any of those rows is unmet or not built yet, so a loop that locked ends with make's Error 1 as long as a row of the loop bench is open: today the power rows, which read the loop bench but are not built yet, and any row listed in signoff/pending. Whether the loop locked is the lock_typical or lock_corners line of the run (`locked = 1`), and the run's figures are in build/sim/loop-CORNER; a broken run prints an error and no figures.
 
-`bash .ci/run` runs everything as CI does: it installs the Python packages, netlists every schematic, runs `make test` and `signoff run` on each configuration in signoff/, prints each bench's CPU time (every run prints its own as cpu_s, and `python3 -m allstow.benchcpu` adds them up), and prints signoff/pending. The whole transistor loop with its fits took 39 to 48 CPU-minutes a corner in the CI run of dacfadc, over the 30 minutes a corner beyond which the specification's two runs should stand in; they are not built yet, so CI runs the whole loop at every corner and signoff/pending lists the overrun (ci-time).
+`bash .ci/run` runs everything as CI does: it installs the Python packages, netlists every schematic, runs `make test` and `signoff run` on each configuration in signoff/, prints each bench's CPU time (every run prints its own as cpu_s, and `python3 -m allstow.benchcpu` adds them up), and prints signoff/pending. The whole transistor loop with its fits took 42 to 55 CPU-minutes a corner in the CI run of a9880ab, over the 30 minutes a corner beyond which the specification's two runs should stand in; they are not built yet, so CI runs the whole loop at every corner and signoff/pending lists the overrun (ci-time).
 
 | target | what it runs |
 |---|---|
@@ -101,14 +101,15 @@ make test                    # logic testbench around the model, reset test, mea
 | `make ring-layout` | the vco drawn by Magic into build/layout (layout/vco.tcl); `signoff run signoff/ring.toml` checks it |
 | `make ring-plot` | the layout's picture, doc/img/ring_layout.png |
 | `make cosim` | the logic as a d_cosim object for ngspice (Verilator); the loop bench builds its own with the bench start and its band |
-| `make loop CORNER=typical` | the closed loop on transistors at 800 MHz from its own lock point, through a phase step and a frequency step, with the block fits beside it, then the model's steps from the same measured states (also slow, fast); 39 to 48 minutes of CPU a corner with its fits (CI run of dacfadc) |
+| `make loop CORNER=typical` | the closed loop on transistors at 800 MHz, started in lock after a pre-run, through a 300 ps phase step and a frequency step, with the block fits beside it, then the model's steps from the same measured states (also slow, fast); 42 to 55 minutes of CPU a corner with its fits (CI run of a9880ab) |
+| `make loop-steps CORNER=...` | the transistor loop from the same start unstepped, 300 ps late and 300 ps early side by side, each sign read against the unstepped run beside the model (N = 6, and N = 4 as well at fast; `S2=1` adds half the step); 79 to 93 minutes of CPU a run (own runs), not in CI |
 | `make ring CORNER=...` | the ring bench: eight bands at both ends of the control window |
 | `make blocks CORNER=...` | the ring, duty, pump, pump pulse, vbp drive, hold, divider, PFD and output buffer benches, then `make params` |
 | `make params CORNER=...` | the block fits alone, which rewrite model/params/CORNER.txt |
 | `make model CORNER=...` | the real-number model around the logic from model/params/CORNER.txt, with its assertions: cold start for N = 4, 5, 6, phase and frequency steps, standby and wake |
 | `make test` | logic testbench and reset test in Icarus, measurement tests |
 
-Runs land in build/sim/BENCH-CORNER. The targets `budget` and `datasheet` are not built yet and say so. The files model/params/*.txt are generated by `make params` and committed so that the logic bench and `make model` run without transistors; the model bench in CI fits its own at each corner.
+Runs land in build/sim/BENCH-CORNER. The targets `budget` and `datasheet` are not built yet and say so. The files model/params/*.txt are generated by `make params` and committed so that the logic bench and `make model` run without transistors; the model bench in CI fits its own at each corner, and the drift bench (`python3 -m allstow.model --drift` under signoff) fits the tuning at −40 °C and 105 °C.
 
 ## Layout of the project
 
