@@ -20,7 +20,7 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 ## Results
 
-"Extracted" means that the vco is Magic's extraction of its drawn layout (capacitance only) and every other block its xschem netlist with the kit's junction areas and estimated wire loads; every bench that holds the vco simulates it so. "Schematic" means xschem netlists alone. "Model" means the real-number SystemVerilog model fitted to block simulations at that corner, the vco's extracted. Every figure below comes from `signoff run` in a clean-clone run of `.ci/run` with an empty HOME at commit a9880ab (2026-12-24), read from each bench's log, except the loop steps, which name their own runs. In that run every row of the specification that is built was met at every corner, and all four planted faults were caught; the run failed only because two rows of signoff/pending (spur, model agreement) were met and had to be removed, which the next commit did. CI's time is given below the tables. The runs are deterministic, with fixed mismatch seeds.
+"Extracted" means that the vco is Magic's extraction of its drawn layout (capacitance only) and every other block its xschem netlist with the kit's junction areas and estimated wire loads; every bench that holds the vco simulates it so. "Schematic" means xschem netlists alone. "Model" means the real-number SystemVerilog model fitted to block simulations at that corner, the vco's extracted. Every figure below comes from `signoff run` in a clean-clone run of `.ci/run` with an empty HOME at commit a9880ab (2026-12-24), read from each bench's log, except the loop steps, which name their own runs. That run failed only because two rows of signoff/pending (spur, model agreement) were met and had to be removed. The clean-clone run of d15ba9f, which removed them, gave the same figures in every loop, model and drift bench and ended green (exit 0): signoff/allstow.toml SIGNOFF OPEN (spec 41 of 47 items, every failed item on the pending list; faults 4 of 4, one of them on the model's bandwidth row) and signoff/ring.toml SIGNOFF PASS. CI's time is given below the tables. The runs are deterministic, with fixed mismatch seeds.
 
 | figure | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
@@ -80,7 +80,7 @@ The worse sign is 8.94 MHz and 0.87 dB at fast, N = 4, 11 % inside the bandwidth
 
 The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from the CI run of a9880ab (the phase error is left out at the release pair, which carries the divider's latency), and the layout's by `make ring-plot`. The rows of the specification that are not met or not built yet are listed with their reasons in signoff/pending, which CI prints: everything of the next stages (jitter budget, power, standby, the logic's flow, the datasheet) and CI's time.
 
-CI's whole time for the run of the commit that follows a9880ab, with its table by bench, is given in signoff/pending (ci-time).
+The run of d15ba9f took 82.8 minutes of wall and 391 CPU-minutes for all of .ci/run (signoff's spec check 3942 s, planted faults 883 s), over CI's cap of 250 CPU-minutes and 45 minutes; signoff/pending (ci-time) gives the table by bench and the reasons. By bench, in CPU seconds: loop 9343, drift 3829, model 2602, duty 1929, ring 1046, divider 536, pump pulse 436, outbuf 241, pfd 238, and the bandwidth fault's model reruns 2496.
 
 ## Set-up and use
 
