@@ -334,21 +334,21 @@ class Session:
 
 # START POINT
 
-def band_frequencies(runner, corner):
-    """The ring's frequency in every band at mid-window, band 0 first."""
-    text = runner.run("bands", fit.tuning_body(corner, [sum(fit.WINDOW) / 2]), strict=False)
-    return fit.read_tuning(text, 8, 1)[:, 0]
+def corner_tuning(runner, corner):
+    """Every band's tuning at the window's three points, band 0 first, from the model bench's own sweep at the
+    corner's temperature, which the benches share (fit.SHARED)."""
+    fractions = fit.TUNING_FRACTIONS
+    text = runner.run(f"tuning_{corner.temp:g}", fit.tuning_body(corner, fractions, range(8)), temp=corner.temp,
+                      strict=False)
+    return fractions, fit.read_tuning(text, range(8), len(fractions), range(len(fractions)))
 
 
-def band_tuning(runner, corner, band):
+def band_tuning(corner, fractions, table, band):
     """The band's tuning at the window's three points, as a model parameter table of that band alone and as the
     fits' (fractions, table)."""
-    fractions = fit.TUNING_FRACTIONS
-    text = runner.run(f"tuning_b{band}", fit.tuning_body(corner, fractions, [band]), strict=False)
-    table = fit.read_tuning(text, [band], len(fractions))
     params = {f"tune_v{point}": fraction * corner.vdd for point, fraction in enumerate(fractions)}
-    params.update({f"tune_f{band}_{point}": float(table[0, point]) for point in range(len(fractions))})
-    return params, (fractions, table)
+    params.update({f"tune_f{band}_{point}": float(table[band, point]) for point in range(len(fractions))})
+    return params, (fractions, table[[band]])
 
 
 def calibration_band(frequencies, reference_hz=REFERENCE_HZ, ratio=RATIO, cycles=COUNT_CYCLES):
@@ -834,13 +834,16 @@ def start_in_lock(bench):
     figures = {}
     with ThreadPoolExecutor(3) as pool:
         runner = bench.runner() if bench.band is None or bench.vctrl is None else None
+        if runner is not None:
+            fractions, table = corner_tuning(runner, bench.corner)
         if bench.band is None:
-            bench.band = calibration_band(band_frequencies(runner, bench.corner), ratio=bench.ratio)
+            middle = int(np.argmin(np.abs(np.asarray(fractions) - sum(fit.WINDOW) / 2)))
+            bench.band = calibration_band(table[:, middle], ratio=bench.ratio)
         cosim_job = (pool.submit(build_cosim, bench.folder, bench.band, bench.ratio)
                      if bench.arguments.logic == "cosim" else None)
         fixture = bench.vctrl
         if fixture is None:
-            table, bench.tuning = band_tuning(runner, bench.corner, bench.band)
+            table, bench.tuning = band_tuning(bench.corner, fractions, table, bench.band)
             fixture = lock_point(table, bench.band, bench.ratio * REFERENCE_HZ)
             figures["vctrl_fixture_v"] = fixture
         fit_job = pool.submit(bench.fit, fixture) if bench.arguments.params is None else None

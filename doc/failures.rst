@@ -347,3 +347,14 @@ The pre-run's correction left out the kick's tail
 -------------------------------------------------
 
 The first start in lock at slow moved C1 by 0.158 mV from the pre-run's −40.7 ps, and the loop then held −15 ps for twenty cycles and crept for fifty more before the quiet stretch was still, which cost about 0.1 µs of run. The correction's held-error gain took K_q through vbp alone (417 ps/mV), while the whole kick's is 173 ps/mV. With the tail counted the same pre-run gives 0.295 mV, against the 0.287 mV that two runs at two starts showed was needed (own runs at slow).
+
+CI over its cap of 250 CPU-minutes and 45 minutes
+-------------------------------------------------
+
+The clean-clone CI run of 20d54ca took 304 CPU-minutes and 61 minutes of wall, and the start in lock with its pre-run and quiet stretch, the frequency step's record and the fault on the model's bandwidth row then took it to 391 CPU-minutes and 82.8 minutes (clean-clone run of d15ba9f). Three attempts on the cost, each without weakening a row's evidence:
+
+- First attempt (d15ba9f): duty runs stop one period after their count, the loop's fits take over its band tuning, the model bench fits at the corner's temperature only, and the drift relock has a bench of its own. CI: 391 CPU-minutes, 82.8 minutes.
+- Second attempt, not kept: ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an XSPICE device, which the loop deck does (the logic in d_cosim and its bridges). With ``set xtrtol`` the first 0.49 µs of the loop deck at typical, from the CI run's preset and band, took 665 s of CPU at 3 and 684 s at 7 against 743 s at 1, the logic's build included, three runs side by side: 8 to 10 % less, while the phase error went up to 12.2 ps (3) and 8.8 ps (7) from the CI record, which trtol 1 reproduced to 0.001 ps (own runs). That is 3 to 4 % of the 300 ps step, against the 5.8 % left of the model_bandwidth row at fast, so the loop keeps ngspice's setting.
+- Third attempt: the benches share their identical fit decks (loop design notes, Shared fit decks). At slow the drift bench then took 503 s of CPU against 1443 s, with the same six relock times, and the model bench 695 s with the same figures (own runs of this version, one corner).
+
+What is left is the transistor loop's own time. At 17 to 23 CPU-minutes a simulated microsecond (slow to fast), each corner's pre-run (0.33 µs) and main run (1.62 µs: the release, the lock detector's 36 cycles, the quiet stretch, the 300 ps step's 60 cycles and the frequency step's 60) cost 33 to 45 CPU-minutes, 115 for the three corners before any other bench (CI run of d15ba9f), and the loop's chain at one corner (the tuning sweep, the pre-run, the main run) takes 40 to 52 minutes of wall on its own core. Forty-five minutes of wall for all of .ci/run cannot hold while the whole transistor loop runs at every corner, which the model's comparison rows need; the specification's two runs, which stand in at a corner over 30 CPU-minutes, are not built. ci-time stays in signoff/pending with the best figure.

@@ -254,3 +254,59 @@ def test_a_tail_slower_than_the_grid_fails():
     edges, lags, pulses, charges = synthetic_lags((1.1e12, 1.2e12, 1.6e12), tail_tau=400e-9)
     with pytest.raises(MeasureError):
         fit.tail_gains(edges, lags, pulses, charges, 7.7e-9)
+
+
+def shared_runner(tmp_path, monkeypatch, folder):
+    """A Runner on a one-resistor cells file, with the shared decks under tmp_path."""
+    monkeypatch.setattr(fit, "SHARED", tmp_path / "shared")
+    cells = tmp_path / "cells.spice"
+    if not cells.exists():
+        cells.write_text(".subckt half a b\nr1 a b 1k\n.ends\n")
+    work = tmp_path / folder
+    work.mkdir()
+    corner = fit.Corner("typical", "tt", 1.2, 27, "typ", "typ", "typ")
+    runner = fit.Runner(work, corner, cells)
+    # the kit's models are not needed by the resistor, so the header is only what it says
+    runner.corner.header = lambda temp=None: "* plain header\n"
+    return runner
+
+
+BODY = "\n".join(["v1 in 0 1", "x1 in mid half", "r2 mid 0 1k", ".control", "op", "echo mid $&v(mid)",
+                  "wrdata mid.dat v(mid)", ".endc"])
+
+
+def test_a_deck_run_twice_is_simulated_once(tmp_path, monkeypatch):
+    first = shared_runner(tmp_path, monkeypatch, "first")
+    text = first.run("divider", BODY)
+    assert "mid 0.5" in text and (tmp_path / "first" / "mid.dat").is_file()
+    second = shared_runner(tmp_path, monkeypatch, "second")
+    assert second.run("divider", BODY) == text
+    assert second.deck_cpu["divider"] == 0.0
+    assert (tmp_path / "second" / "mid.dat").read_text() == (tmp_path / "first" / "mid.dat").read_text()
+    assert "shared: divider simulated in" in (tmp_path / "second" / "decks.cpu").read_text()
+
+
+def test_a_changed_cell_or_body_is_simulated_again(tmp_path, monkeypatch):
+    shared_runner(tmp_path, monkeypatch, "first").run("divider", BODY)
+    other = shared_runner(tmp_path, monkeypatch, "second")
+    other.run("divider", BODY.replace("r2 mid 0 1k", "r2 mid 0 3k"))
+    assert "shared" not in (tmp_path / "second" / "decks.cpu").read_text()
+    (tmp_path / "cells.spice").write_text(".subckt half a b\nr1 a b 3k\n.ends\n")
+    again = shared_runner(tmp_path, monkeypatch, "third")
+    assert "mid 0.25" in again.run("divider", BODY)
+    assert "shared" not in (tmp_path / "third" / "decks.cpu").read_text()
+
+
+def test_a_failed_deck_is_not_shared(tmp_path, monkeypatch):
+    broken = BODY.replace("x1 in mid half", "x1 in mid nothing")
+    with pytest.raises(fit.FitError):
+        shared_runner(tmp_path, monkeypatch, "first").run("divider", broken)
+    assert not any(path.is_dir() for path in (tmp_path / "shared").iterdir())
+
+
+def test_cells_that_differ_in_comments_only_share_their_decks(tmp_path, monkeypatch):
+    shared_runner(tmp_path, monkeypatch, "first").run("divider", BODY)
+    text = (tmp_path / "cells.spice").read_text()
+    (tmp_path / "cells.spice").write_text("* The cells of bench loop\n" + text)
+    shared_runner(tmp_path, monkeypatch, "second").run("divider", BODY)
+    assert "shared" in (tmp_path / "second" / "decks.cpu").read_text()
