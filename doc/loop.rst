@@ -132,7 +132,7 @@ With ``--compare`` the bench runs the model fitted at the corner beside the tran
 - bw_transistor_mhz and peaking_transistor_db come from the transistor loop's phase step against its quiet level, and bw_model_mhz and peaking_model_db from the model's against its unstepped run, both through the model bench's transfer reading. bw_model_diff_pct is their difference as a share of the transistor figure, held to at most 10 % by the model_bandwidth row.
 - The bench writes its event times to loop_events.json in its folder, so that the model can be run again on the saved record.
 
-In the clean-clone CI run of a9880ab the transistor loop gave 6.79, 5.81 and 8.44 MHz at typical, slow and fast from its 300 ps step and the model 6.77, 5.79 and 8.09 MHz, 0.27, 0.25 and 4.2 % apart, with model errors of 1.7 and 3.3 %, 1.8 and 4.3 %, and 3.4 and 2.8 % for the phase and frequency steps. An own run at slow before the pre-run's correction counted the tail gave 5.67 and 5.75 MHz. That record against the model without the kick's tail, with the gains that each pulse gave over its own 40 ns (2.34 and 2.23·10^12 cycles/C), gives 4.31 MHz and 8.9 % and 18.7 % (design failures).
+In the clean-clone CI run of a9880ab the transistor loop gave 6.79, 5.81 and 8.44 MHz at typical, slow and fast from its 300 ps step and the model 6.77, 5.79 and 8.09 MHz, 0.27, 0.25 and 4.2 % apart, with model errors of 1.7 and 3.3 %, 1.8 and 4.3 %, and 3.4 and 2.8 % for the phase and frequency steps. In the clean-clone CI run of 63f5f18, whose fixture point at typical and fast comes from the model's tuning sweep, they were 6.76, 5.81 and 8.39 MHz against 6.78, 5.79 and 8.13 MHz (0.20, 0.25 and 3.2 %), with model errors of 2.1 and 2.8 %, 1.8 and 4.3 %, and 3.3 and 3.2 %. An own run at slow before the pre-run's correction counted the tail gave 5.67 and 5.75 MHz. That record against the model without the kick's tail, with the gains that each pulse gave over its own 40 ns (2.34 and 2.23·10^12 cycles/C), gives 4.31 MHz and 8.9 % and 18.7 % (design failures).
 
 Loop steps
 ~~~~~~~~~~

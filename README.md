@@ -20,20 +20,20 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 ## Results
 
-"Extracted" means that the vco is Magic's extraction of its drawn layout (capacitance only) and every other block its xschem netlist with the kit's junction areas and estimated wire loads; every bench that holds the vco simulates it so. "Schematic" means xschem netlists alone. "Model" means the real-number SystemVerilog model fitted to block simulations at that corner, the vco's extracted. Every figure below comes from `signoff run` in a clean-clone run of `.ci/run` with an empty HOME at commit a9880ab (2026-12-24), read from each bench's log, except the loop steps, which name their own runs. That run failed only because two rows of signoff/pending (spur, model agreement) were met and had to be removed. The clean-clone run of d15ba9f, which removed them, gave the same figures in every loop, model and drift bench and ended green (exit 0): signoff/allstow.toml SIGNOFF OPEN (spec 41 of 47 items, every failed item on the pending list; faults 4 of 4, one of them on the model's bandwidth row) and signoff/ring.toml SIGNOFF PASS. CI's time is given below the tables. The runs are deterministic, with fixed mismatch seeds.
+"Extracted" means that the vco is Magic's extraction of its drawn layout (capacitance only) and every other block its xschem netlist with the kit's junction areas and estimated wire loads; every bench that holds the vco simulates it so. "Schematic" means xschem netlists alone. "Model" means the real-number SystemVerilog model fitted to block simulations at that corner, the vco's extracted. Every figure below comes from `signoff run` in a clean-clone run of `.ci/run` with an empty HOME at commit 63f5f18 (2026-12-24), read from each bench's log, except the loop steps, which name their own runs. That run ended green (exit 0): signoff/allstow.toml SIGNOFF OPEN (spec 41 of 47 items, every failed item on the pending list; faults 4 of 4, one of them on the model's bandwidth row) and signoff/ring.toml SIGNOFF PASS. Against the earlier clean-clone run of a9880ab, only the transistor loop's figures at typical and fast moved, since the loop now takes its fixture point from the model's tuning sweep (loop design notes, Shared fit decks); every model, drift and block figure is the same. CI's time is given below the tables. The runs are deterministic, with fixed mismatch seeds.
 
 | figure | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
 | lock on transistors at 800 MHz | locked | locked | locked | locked (lock_typical, lock_corners) | loop bench, extracted |
-| release latency of the divider, taken off by the reference's phase (ns) | 0.66 | 1.18 | 1.53 | | loop bench, extracted |
-| drift of the phase error over the quiet stretch before the step (ps a cycle) | 0.23 | 0.27 | 0.16 | under 0.5 before the step (plan) | loop bench, extracted |
-| static phase offset, quiet stretch / after the step's settling on the integral tail (ps) | 0.1 / 16.5 | 6.7 / 29.2 | 5.0 / 15.3 | at most 50 (own row, on the second) | loop bench, extracted |
+| release latency of the divider, taken off by the reference's phase (ns) | 0.67 | 1.18 | 1.53 | | loop bench, extracted |
+| drift of the phase error over the quiet stretch before the step (ps a cycle) | 0.24 | 0.27 | 0.18 | under 0.5 before the step (plan) | loop bench, extracted |
+| static phase offset, quiet stretch / after the step's settling on the integral tail (ps) | 0.2 / 16.6 | 6.7 / 29.2 | 4.9 / 16.3 | at most 50 (own row, on the second) | loop bench, extracted |
 | settled after the 300 ps phase step (µs) | 0.15 | 0.15 | 0.15 | | loop bench, extracted |
-| largest model error, phase step / frequency step (% of the first error / of the largest move) | 1.7 / 3.3 | 1.8 / 4.3 | 3.4 / 2.8 | at most 20 (model_agreement) | loop bench, model against extracted |
-| linear bandwidth / peaking from the 300 ps step, transistors against model (MHz / dB) | 6.79 / 0.59 against 6.77 / 0.66 | 5.81 / 0.36 against 5.79 / 0.59 | 8.44 / 0.75 against 8.09 / 0.76 | | loop bench, extracted and model |
-| difference of the model's linear bandwidth from the transistors' (%) | 0.27 | 0.25 | 4.2 | at most 10 (model_bandwidth, own) | loop bench, model against extracted |
-| reference spur at f0 ± 133.33 MHz (dBc) | −67.4 | −63.8 | −65.5 | at most −30 at slow (spur) | loop bench, extracted |
-| CPU time of the loop with its fits (s) | 2799 | 2535 | 3272 | 1800 (stretch) | loop bench, in CI beside the other benches |
+| largest model error, phase step / frequency step (% of the first error / of the largest move) | 2.1 / 2.8 | 1.8 / 4.3 | 3.3 / 3.2 | at most 20 (model_agreement) | loop bench, model against extracted |
+| linear bandwidth / peaking from the 300 ps step, transistors against model (MHz / dB) | 6.76 / 0.59 against 6.78 / 0.69 | 5.81 / 0.36 against 5.79 / 0.59 | 8.39 / 0.74 against 8.13 / 0.76 | | loop bench, extracted and model |
+| difference of the model's linear bandwidth from the transistors' (%) | 0.20 | 0.25 | 3.2 | at most 10 (model_bandwidth, own) | loop bench, model against extracted |
+| reference spur at f0 ± 133.33 MHz (dBc) | −67.7 | −63.8 | −64.5 | at most −30 at slow (spur) | loop bench, extracted |
+| CPU time of the loop with its fits (s) | 2566 | 2226 | 2901 | 1800 (stretch) | loop bench, in CI beside the other benches |
 | pump current error / up-down match (%), integral, 7.8 µA | 1.6 / 0.6 | 5.0 / 2.2 | 7.3 / 1.2 | 10 / 5 (own) | pump bench, schematic |
 | pump current error / up-down match (%), proportional, 56 µA | 1.4 / 0.7 | 3.9 / 0.5 | 7.0 / 1.2 | 10 / 5 (own) | pump bench, schematic |
 | proportional pump: charge against current times width, isolated / overlapping pairs (%) | 1.1 / 2.6 | 6.4 / 2.2 | 2.0 / 4.3 | 10 / 10 (own) | pump pulse bench, schematic |
@@ -78,9 +78,9 @@ The worse sign is 8.94 MHz and 0.87 dB at fast, N = 4, 11 % inside the bandwidth
 
 ![layout](doc/img/ring_layout.png)
 
-The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from the CI run of a9880ab (the phase error is left out at the release pair, which carries the divider's latency), and the layout's by `make ring-plot`. The rows of the specification that are not met or not built yet are listed with their reasons in signoff/pending, which CI prints: everything of the next stages (jitter budget, power, standby, the logic's flow, the datasheet) and CI's time.
+The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from the CI run of 63f5f18 (the phase error is left out at the release pair, which carries the divider's latency), and the layout's by `make ring-plot`. The rows of the specification that are not met or not built yet are listed with their reasons in signoff/pending, which CI prints: everything of the next stages (jitter budget, power, standby, the logic's flow, the datasheet) and CI's time.
 
-The run of d15ba9f took 82.8 minutes of wall and 391 CPU-minutes for all of .ci/run (signoff's spec check 3942 s, planted faults 883 s), over CI's cap of 250 CPU-minutes and 45 minutes; signoff/pending (ci-time) gives the table by bench and the reasons. By bench, in CPU seconds: loop 9343, drift 3829, model 2602, duty 1929, ring 1046, divider 536, pump pulse 436, outbuf 241, pfd 238, and the bandwidth fault's model reruns 2496.
+The run of 63f5f18 took 71.7 minutes of wall and 307 CPU-minutes for all of .ci/run (signoff's spec check 3448 s, planted faults 717 s), over CI's cap of 250 CPU-minutes and 45 minutes; signoff/pending (ci-time) gives the table by bench and the reasons, and the design failures (CI over its cap) the three attempts on it. By bench, in CPU seconds: loop 7693, model 2253, duty 1733, drift 1628, ring 951, divider 561, pump pulse 425, pfd 231, outbuf 217, and the bandwidth fault's model reruns 2060. The benches share the fit decks that they have in common (loop design notes, Shared fit decks), which took the drift bench from 3829 s to 1628 s and the loop's fits from 779 to 875 s a corner to 592 to 696 s, against the run of d15ba9f (82.8 minutes, 391 CPU-minutes).
 
 ## Set-up and use
 
@@ -93,7 +93,7 @@ make test                    # logic testbench around the model, reset test, mea
 
 `make loop` runs `signoff sim` on the loop bench, which prints every figure of the run and one line for each row of the specification that the bench feeds, met or not met, and ends with "Not a sign-off". Its exit status is not zero while any of those rows is unmet or not built yet, so a loop that locked ends with make's Error 1 as long as a row of the loop bench is open: today the power rows, which read the loop bench but are not built yet, and any row listed in signoff/pending. Whether the loop locked is the lock_typical or lock_corners line of the run (`locked = 1`), and the run's figures are in build/sim/loop-CORNER; a broken run prints an error and no figures.
 
-`bash .ci/run` runs everything as CI does: it installs the Python packages, netlists every schematic, runs `make test` and `signoff run` on each configuration in signoff/, prints each bench's CPU time (every run prints its own as cpu_s, and `python3 -m allstow.benchcpu` adds them up), and prints signoff/pending. The whole transistor loop with its fits took 42 to 55 CPU-minutes a corner in the CI run of a9880ab, over the 30 minutes a corner beyond which the specification's two runs should stand in; they are not built yet, so CI runs the whole loop at every corner and signoff/pending lists the overrun (ci-time).
+`bash .ci/run` runs everything as CI does: it installs the Python packages, netlists every schematic, runs `make test` and `signoff run` on each configuration in signoff/, prints each bench's CPU time (every run prints its own as cpu_s, and `python3 -m allstow.benchcpu` adds them up), and prints signoff/pending. The whole transistor loop with its fits took 37 to 48 CPU-minutes a corner in the CI run of 63f5f18, over the 30 minutes a corner beyond which the specification's two runs should stand in; they are not built yet, so CI runs the whole loop at every corner and signoff/pending lists the overrun (ci-time).
 
 | target | what it runs |
 |---|---|
@@ -101,7 +101,7 @@ make test                    # logic testbench around the model, reset test, mea
 | `make ring-layout` | the vco drawn by Magic into build/layout (layout/vco.tcl); `signoff run signoff/ring.toml` checks it |
 | `make ring-plot` | the layout's picture, doc/img/ring_layout.png |
 | `make cosim` | the logic as a d_cosim object for ngspice (Verilator); the loop bench builds its own with the bench start and its band |
-| `make loop CORNER=typical` | the closed loop on transistors at 800 MHz, started in lock after a pre-run, through a 300 ps phase step and a frequency step, with the block fits beside it, then the model's steps from the same measured states (also slow, fast); 42 to 55 minutes of CPU a corner with its fits (CI run of a9880ab) |
+| `make loop CORNER=typical` | the closed loop on transistors at 800 MHz, started in lock after a pre-run, through a 300 ps phase step and a frequency step, with the block fits beside it, then the model's steps from the same measured states (also slow, fast); 37 to 48 minutes of CPU a corner with its fits (CI run of 63f5f18) |
 | `make loop-steps CORNER=...` | the transistor loop from the same start unstepped, 300 ps late and 300 ps early side by side, each sign read against the unstepped run beside the model (N = 6, and N = 4 as well at fast; `S2=1` adds half the step); 79 to 93 minutes of CPU a run (own runs), not in CI |
 | `make ring CORNER=...` | the ring bench: eight bands at both ends of the control window |
 | `make blocks CORNER=...` | the ring, duty, pump, pump pulse, vbp drive, hold, divider, PFD and output buffer benches, then `make params` |
@@ -109,7 +109,7 @@ make test                    # logic testbench around the model, reset test, mea
 | `make model CORNER=...` | the real-number model around the logic from model/params/CORNER.txt, with its assertions: cold start for N = 4, 5, 6, phase and frequency steps, standby and wake |
 | `make test` | logic testbench and reset test in Icarus, measurement tests |
 
-Runs land in build/sim/BENCH-CORNER. The targets `budget` and `datasheet` are not built yet and say so. The files model/params/*.txt are generated by `make params` and committed so that the logic bench and `make model` run without transistors; the model bench in CI fits its own at each corner, and the drift bench (`python3 -m allstow.model --drift` under signoff) fits the tuning at −40 °C and 105 °C.
+Runs land in build/sim/BENCH-CORNER. Fit decks that the model, drift and loop benches share are kept under build/fitshare, each named by a hash of all that ngspice reads for it, and simulated once (loop design notes, Shared fit decks). The targets `budget` and `datasheet` are not built yet and say so. The files model/params/*.txt are generated by `make params` and committed so that the logic bench and `make model` run without transistors; the model bench in CI fits its own at each corner, and the drift bench (`python3 -m allstow.model --drift` under signoff) fits the tuning at −40 °C and 105 °C.
 
 ## Layout of the project
 
