@@ -171,7 +171,7 @@ def filter_capacitors(cells):
 # run several of the same decks at a corner (the tuning sweep, the proportional-gain train, vbp's
 # settling, the hold droop); each is simulated once, by whichever bench reaches it first, while the
 # others wait on its lock and read what it wrote. An entry is named by a hash of all that ngspice reads:
-# its version, the kit's .spiceinit, the header, the cells' netlist and the deck's body. A changed
+# its version, the kit's .spiceinit, the header, the cells' netlist less its comment lines and the deck's body. A changed
 # cell (a planted fault among them) therefore misses and is simulated afresh.
 SHARED = ROOT / "build" / "fitshare"
 
