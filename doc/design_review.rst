@@ -167,7 +167,7 @@ C1 to C4 come from a second reading of the plan, and R11 to R18 from a review of
    * - R27
      - CI took 304 CPU-minutes and 61 minutes of wall, a third of it in fits.
      - moderate
-     - The drift relock has a bench of its own, so the model bench and the fault on its row fit at the corner's temperature only. The loop's linear step from a start in lock replaces the 1.2 to 2.0 ns step from the release. The model, drift and loop benches simulate each fit deck that they share once in a run. The transistor loop's own 1.9 µs at 17 to 23 CPU-minutes a µs keeps CI over 45 minutes of wall while it runs whole at every corner.
+     - The drift relock has a bench of its own, so the model bench and the fault on its row fit at the corner's temperature only. The loop's linear step from a start in lock replaces the 1.2 to 2.0 ns step from the release. The model, drift and loop benches simulate each fit deck that they share once in a run. The transistor loop's own 1.92 µs at 14 to 19 CPU-minutes a µs (42 to 51 minutes of wall for its bench at one corner, CI run of 63f5f18) keeps CI over 45 minutes of wall while it runs whole at every corner.
      - each bench's printed CPU time and CI's table by bench (clean-clone CI runs of a9880ab and 63f5f18, whose benches share their common fit decks: 307 CPU-minutes and 71.7 minutes); ci-time in signoff/pending, with the three attempts in the design failures (CI over its cap)
    * - R28
      - Margins to watch: range_high at slow 1.1 % over its limit with the divider and buffer not drawn; cold start at slow 9 % inside; the lock point at slow at 0.38 of vdd.
