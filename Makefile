@@ -76,8 +76,14 @@ ring-layout:
 ring-plot: ring-layout
 	$(PYTHON_EXE) -m allstow.layout_plot build/layout/vco.gds doc/img/ring_layout.png
 
+# DATASHEET
+RUN ?= build/signoff/allstow/spec
+datasheet:
+	$(if $(strip $(RUN_NAME)),,$(error make datasheet needs RUN_NAME, the name of the run in $(RUN), for example RUN_NAME="clean-clone CI run of 63f5f18"))
+	$(PYTHON) -m allstow.datasheet --run $(RUN) --run-name "$(RUN_NAME)" --plots-run "$(or $(PLOTS_RUN_NAME),$(RUN_NAME))" --config $(CONFIG) --out doc/datasheet.rst
+
 # NOT BUILT YET
-budget datasheet:
+budget:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1
 
 signoff: netlists cosim
