@@ -11,19 +11,47 @@ module allstow_div_counter #(
 );
 
   // DIVIDED CLOCK DOMAIN
-  logic [WIDTH-1:0] binary;
-  logic [WIDTH-1:0] binary_next;
-  logic [WIDTH-1:0] gray;
+  // The count runs in groups of four bits, and the carry into each group above
+  // the first is a register set one edge ahead (when every bit below is one
+  // short of all ones). No carry then runs further than a group, which the
+  // counter needs to keep up with the ring over 4 at the slow corner.
+  localparam int GROUP = 4;
+  localparam int GROUPS = (WIDTH + GROUP - 1) / GROUP;
 
-  assign binary_next = binary + 1'b1;
+  logic [WIDTH-1:0]  binary;
+  logic [WIDTH-1:0]  binary_next;
+  logic [WIDTH-1:0]  gray;
+  logic [WIDTH-1:0]  toggle;
+  logic [GROUPS-1:1] carry_ahead;
+  logic [GROUPS-1:1] carry_ahead_next;
+  logic [GROUPS-1:0] carry;
+
+  assign carry = {carry_ahead, 1'b1};
+
+  for (genvar i = 0; i < WIDTH; i++) begin : g_toggle
+    localparam int LOW = (i / GROUP) * GROUP;
+    if (i == LOW) begin : g_first
+      assign toggle[i] = carry[i/GROUP];
+    end else begin : g_above
+      assign toggle[i] = carry[i/GROUP] & (&binary[i-1:LOW]);
+    end
+  end
+
+  for (genvar k = 1; k < GROUPS; k++) begin : g_carry
+    assign carry_ahead_next[k] = !binary[0] && (&binary[k*GROUP-1:1]);
+  end
+
+  assign binary_next = binary ^ toggle;
 
   always_ff @(posedge div_clk or negedge rst_n) begin
     if (!rst_n) begin
-      binary <= '0;
-      gray   <= '0;
+      binary      <= '0;
+      gray        <= '0;
+      carry_ahead <= '0;
     end else begin
-      binary <= binary_next;
-      gray   <= binary_next ^ (binary_next >> 1);
+      binary      <= binary_next;
+      gray        <= binary_next ^ (binary_next >> 1);
+      carry_ahead <= carry_ahead_next;
     end
   end
 
