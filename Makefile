@@ -10,7 +10,7 @@ SIM = signoff sim $(CONFIG) $(1) --corner $(call corner_name,$(CORNER)) --out bu
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists cosim loop loop-steps ring blocks params test logic model budget ring-layout ring-plot datasheet signoff clean
+.PHONY: all netlists cosim loop loop-steps ring blocks params test logic model flow flow-plot budget ring-layout ring-plot datasheet signoff clean
 
 all: netlists cosim
 
@@ -61,6 +61,18 @@ model:
 # TESTS
 test: logic
 	$(PYTHON) -m pytest -q tests
+
+# LOGIC FLOW
+# the stock OpenROAD flow on allstow_ctrl, at the slow and fast corners in one run
+FLOW_GDS := build/flow/spec/flow/typical/results/ihp-sg13g2/allstow_ctrl/base/6_final.gds
+
+flow:
+	signoff sim $(CONFIG) flow --corner typical --out build/flow
+
+# the routed logic's picture in the docs
+flow-plot:
+	@test -s $(FLOW_GDS) || { echo "no routed logic in $(FLOW_GDS): run make flow first"; exit 1; }
+	$(PYTHON_EXE) -m allstow.layout_plot $(FLOW_GDS) doc/img/logic_layout.png --size 600
 
 # RING LAYOUT
 PYTHON_EXE ?= python3

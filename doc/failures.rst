@@ -358,3 +358,10 @@ The clean-clone CI run of 20d54ca took 304 CPU-minutes and 61 minutes of wall, a
 - Third attempt: the benches share their identical fit decks (loop design notes, Shared fit decks). At slow the drift bench then took 503 s of CPU against 1443 s, with the same six relock times, and the model bench 695 s with the same figures (own runs of this version, one corner). CI (clean-clone run of 63f5f18): 307 CPU-minutes and 71.7 minutes of wall, with loop 7693 s, model 2253 s, drift 1628 s and the bandwidth fault's model reruns 2060 s; every model, drift and block figure as before.
 
 What is left is the transistor loop's own time. At 17 to 23 CPU-minutes a simulated microsecond (slow to fast), each corner's pre-run (0.33 µs) and main run (1.59 to 1.62 µs: the release, the lock detector's 36 cycles, the quiet stretch, the 300 ps step's 60 cycles and the frequency step's 60) cost 33 to 45 CPU-minutes, 115 for the three corners before any other bench (CI run of d15ba9f), and the loop's chain at one corner (the tuning sweep, the pre-run, the main run) takes 40 to 52 minutes of wall on its own core. In the run of 63f5f18, on a machine less loaded by the fits, the same 1.92 µs ran at 14 to 19 CPU-minutes a µs, 27 to 37 CPU-minutes a corner, and the loop bench took 42 to 51 minutes of wall at each corner. Forty-five minutes of wall for all of .ci/run cannot hold while the whole transistor loop runs at every corner, which the model's comparison rows need; the specification's two runs, which stand in at a corner over 30 CPU-minutes, are not built. ci-time stays in signoff/pending with the best figure.
+
+The divided-clock counter missed 1.48 ns at the slow corner
+-----------------------------------------------------------
+
+The first run of the logic flow ended with −0.49 ns of setup slack at slow, on 13 endpoints, every one in the ``div_clk`` domain (own run of ``flow/run.sh``, TNS −3.93 ns). The 12-bit count and its Gray copy took the whole carry chain in one cycle: from ``binary[0]`` to ``gray[10]`` the path went through eight cells, 1.37 ns of logic behind a clock-to-output of 0.31 ns, against 1.48 ns less a setup time of 0.19 ns and 0.10 ns of uncertainty. Repair in placement and after global routing moved it by 20 ps.
+
+The count now runs in groups of four bits (``allstow_div_counter``). The carry into each group above the first is a register set one edge ahead, when the bits below are one short of all ones, so no carry path runs further than a group. The binary and Gray registers hold the same value at every edge as before. An Icarus run of the old and new counters side by side over 19200 divided-clock edges with two resets, for widths 12 and 11, found no difference in either register or in the reference-domain count, and the logic bench gave 0 failures in 59 cases with 0 unknown outputs (own runs). With the same constraints the routed design then gave 0.162 ns of setup slack at slow, on the same counter (``gray[9]``). This was the first of the three attempts allowed on the flow's slack.
