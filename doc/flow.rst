@@ -66,7 +66,7 @@ The flow is given ``CORNERS = slow fast`` with the kit's ``sg13g2_stdcell_slow_1
 Results
 -------
 
-Own run of ``make flow`` at commit 3a6e1d0 (the flow, constraints and RTL of 0d63312), with an empty HOME. The figures are from the routed and extracted layout:
+Own run of ``make flow`` in a clean clone of commit ac18f26 with an empty HOME. The figures are from the routed and extracted layout:
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,7 @@ Own run of ``make flow`` at commit 3a6e1d0 (the flow, constraints and RTL of 0d6
      - 0.900
      - 0.053
 
-The detailed router left 0 violations. It found 404 in its first pass and 16 in its fourth, and one stayed from the fifth pass to the nineteenth and was cleared in the twentieth. The worst setup path is the divided-clock counter at slow (``binary`` into ``gray[9]``), the worst hold path the Gray synchroniser in the reference domain at fast. ``check_setup`` reports no unclocked register and no unconstrained endpoint. The whole run took 5 min 21 s of wall and 546 s of CPU (531 s user, 15 s system) with ``NUM_CORES = 2``, and the bench prints 545 s. Two runs of the same version gave the same figures.
+The detailed router left 0 violations. It found 404 in its first pass and 16 in its fourth, and one stayed from the fifth pass to the nineteenth and was cleared in the twentieth. The worst setup path is the divided-clock counter at slow (``binary`` into ``gray[9]``), the worst hold path the Gray synchroniser in the reference domain at fast. ``check_setup`` reports no unclocked register and no unconstrained endpoint. The whole run took 6 min 10 s of wall and 639 s of CPU (622 s user, 17 s system) with ``NUM_CORES = 2`` on a shared machine, and the bench printed 637 s. An earlier run of the same flow, constraints and RTL in the working tree took 5 min 21 s and 546 s, and wrote the same routed DEF.
 
 Checks not made
 ---------------
