@@ -76,8 +76,13 @@ ring-layout:
 ring-plot: ring-layout
 	$(PYTHON_EXE) -m allstow.layout_plot build/layout/vco.gds doc/img/ring_layout.png
 
+# NOISE BUDGET AT THREE CORNERS, WITH ITS PLOT
+budget: netlists ring-layout
+	$(foreach corner,typical slow fast,signoff sim $(CONFIG) budget --corner $(corner) --out build/sim/budget-$(corner) &&) true
+	$(PYTHON) -m allstow.budget_plot build/sim/budget-typical doc/img/phase_noise.png
+
 # NOT BUILT YET
-budget datasheet:
+datasheet:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1
 
 signoff: netlists cosim
