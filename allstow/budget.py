@@ -188,13 +188,15 @@ def isf_figures(phases, shifts, charges, period, capacitance, swing, full=KICK_P
     largest = np.max(np.abs(sensitivity[:full]))
     if not largest > 0:
         raise MeasureError("no kick moved the ring's phase")
+    order = np.argsort(phases[:full])
+    # The ring's period is not the plan's, so a half kick is judged against the full kicks at its own phase.
     deviations = []
-    for index, k in enumerate(half, full):
-        if abs(sensitivity[k]) > 0.3 * largest:
-            deviations.append(abs(sensitivity[index] / sensitivity[k] - 1))
+    for index in range(full, phases.size):
+        whole = periodic_interp(phases[index], phases[:full][order], sensitivity[:full][order])
+        if abs(whole) > 0.3 * largest:
+            deviations.append(abs(sensitivity[index] / whole - 1))
     if not deviations:
         raise MeasureError("no half kick fell where the sensitivity is large enough to judge its linearity")
-    order = np.argsort(phases[:full])
     q_max = capacitance * swing
     gamma = sensitivity[:full][order] * q_max
     uniform = np.linspace(0, 1, 240, endpoint=False)
@@ -360,7 +362,7 @@ def pump_noise_body(band, vctrl):
 
 
 def bias_noise_body(band, vctrl):
-    """The vco in its fixture at the lock point; the noise of vbp referred to vctrl."""
+    """The vco in its fixture at the lock point; the noise of the replica amplifier's output vbn referred to vctrl."""
     fixture = quiet_control(fit.ring_fixture(f"{vctrl:.5g}", band)).replace(".ic v(outp)=0.9 v(outn)=0.7", "")
     source = f"vctl vctrl_src 0 {vctrl:.5g}"
     if source not in fixture:
@@ -369,7 +371,7 @@ def bias_noise_body(band, vctrl):
         fixture.replace(source, source + " ac 1"),
         ".control",
         "set num_threads=1",
-        f"noise v(vbp) vctl {NOISE_SWEEP}",
+        f"noise v(vbn) vctl {NOISE_SWEEP}",
         "setplot previous",
         "wrdata bias.dat inoise_spectrum",
         ".endc",
@@ -485,6 +487,14 @@ def read_spectrum(path, grid=None):
     return grid, on_grid(frequency, density, grid)
 
 
+def gated(frequency, density, duty, grid):
+    """Low-frequency density of a noise current passed for duty of every reference cycle. The white part, the
+    spectrum's floor, is kept as duty times its level, and the flicker part above it, which hardly changes
+    within a cycle, as duty squared."""
+    white = float(np.min(density))
+    return on_grid(frequency, duty * white + duty ** 2 * (density - white), grid)
+
+
 def edge_jitter(path, slew, vdd):
     """Rms jitter (s) of one edge from an output's voltage noise at its threshold point and its slew there."""
     frequency, density = read_spectrum(path)
@@ -597,7 +607,7 @@ def budget(corner, folder, workers=FIT_WORKERS):
     duty = params["pfd_reset_delay_s"] * REFERENCE_HZ
     pumps = np.zeros_like(grid)
     for (share, current), cell in zip(shares[:2], ("integ", "prop")):
-        current_noise = duty * sum(read_spectrum(folder / f"pump_{cell}_{way}.dat", grid)[1] for way in ("up", "dn"))
+        current_noise = sum(gated(*read_spectrum(folder / f"pump_{cell}_{way}.dat"), duty, grid) for way in ("up", "dn"))
         pumps += np.abs(RATIO * closed * share) ** 2 * (2 * np.pi / current) ** 2 * current_noise
     densities["pumps"] = pumps
 

@@ -180,3 +180,11 @@ def test_closed_loop_refuses_a_step_of_the_wrong_sign():
     response = 1 - 0.8 ** np.arange(1, 201)
     with pytest.raises(MeasureError):
         budget.closed_loop((response - 1) * 200e-12, np.zeros(200), -200e-12, np.array([1e4]))
+
+
+def test_gated_noise_keeps_white_by_duty_and_flicker_by_its_square():
+    frequency = np.array([1e4, 1e5, 1e6, 1e7])
+    white = 1e-24
+    density = white + 1e-20 / frequency
+    found = budget.gated(frequency, density, 0.1, frequency)
+    assert found == pytest.approx(0.1 * white + 0.01 * 1e-20 / frequency, rel=1e-9)
