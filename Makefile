@@ -77,9 +77,13 @@ ring-plot: ring-layout
 	$(PYTHON_EXE) -m allstow.layout_plot build/layout/vco.gds doc/img/ring_layout.png
 
 # NOISE BUDGET AT THREE CORNERS, WITH ITS PLOT
+# Every corner is run even when one misses its rows; make fails if any did.
 budget: netlists ring-layout
-	$(foreach corner,typical slow fast,signoff sim $(CONFIG) budget --corner $(corner) --out build/sim/budget-$(corner) &&) true
-	$(PYTHON) -m allstow.budget_plot build/sim/budget-typical doc/img/phase_noise.png
+	status=0; for corner in typical slow fast; do \
+	  signoff sim $(CONFIG) budget --corner $$corner --out build/sim/budget-$$corner || status=1; \
+	done; \
+	$(PYTHON) -m allstow.budget_plot build/sim/budget-typical doc/img/phase_noise.png || status=1; \
+	exit $$status
 
 # NOT BUILT YET
 datasheet:

@@ -1,0 +1,94 @@
+Noise budget
+============
+
+The jitter row of the specification is judged on an estimate, since ngspice has no periodic noise analysis and its devices are silent in transient. ``allstow.budget`` (the ``budget`` bench, ``make budget`` for the three corners) builds it from simulated sensitivities and device noise at 800 MHz, N = 6, in the band that calibration picks at the corner with vctrl at its lock point, and integrates it from 10 kHz to 40 MHz. Every source is a phase noise density at the output, and the jitter is
+
+    σ_t = sqrt( ∫ S_φ(f) df ) / (2π f0),  with S_φ = 2 L(f) and f0 = 800 MHz,
+
+summed in power over the six sources. Between the points of a spectrum the integral takes a power law, so a flat or a 1/f² segment is integrated exactly.
+
+Loop at the corner
+------------------
+
+The bench fits the model's parameters at its own corner as the loop bench does: the tuning sweep gives the band and the lock point, and the proportional gain and the pump currents are fitted at that point. These decks are the loop bench's own, so within a sign-off run they are simulated once (loop design notes, Shared fit decks). The closed-loop response H(f), from the reference to the divided clock, is the DTFT of the impulse response of the model's locked 200 ps phase step, read against an unstepped run from the same start. The pumps' branches split the loop gain as the analytic loop of ``allstow.sizing`` does.
+
+Sources
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Simulation
+     - Shaping at the output
+   * - ring
+     - impulse sensitivity h(x) (rad/C) of a ring node from charge kicks, and the stage's noise current into that node at eight bias points over its cycle (.noise)
+     - S_φ = 6 [mean(h² S_white) + mean(h sqrt(S_1/f))²] / (2πf)², then |1 − H|²
+   * - pumps
+     - output current noise of both pumps, up and dn sides on, at the lock point (.noise)
+     - white part times the conducting share d, flicker part times d², referred to phase by 2π/I of each pump and its branch's share of the loop gain, then |N H|²
+   * - bias
+     - noise of the replica amplifier's output vbn, referred to vctrl (.noise)
+     - K_vco² S_v / f², then |1 − H|²
+   * - divider, pfd
+     - voltage noise of the first switching stage at its threshold (.noise) over its slew (transient)
+     - white timing over the reference's Nyquist band, then |H|²
+   * - outbuf
+     - the same, for the self-biased inverter after the input stage
+     - white timing over the output's Nyquist band
+
+The impulse sensitivity comes from one transient at the slow corner, which has the highest temperature and the lowest supply, and so the most thermal noise on the smallest swing. The vco is the extracted one, loaded as in the ring bench and running at the slow lock point. Thirty triangular kicks of 10 ps into outp are read against an unkicked twin in the same deck. Twenty-four of them carry 2 fC at phases spread over the cycle, and six carry 1 fC, each judged against the full kicks at its own phase, so that a kick that is not small fails the bench (more than 20 % off half the shift). A kick's shift is the change of the kicked run's lag on the twin over the four edges before it and the four before the next kick. The node's capacitance comes from its voltage step at the kick's end, and q_max is that capacitance times the node's peak-to-peak swing. The bench at every corner reads the same transient, which is simulated once.
+
+The stage's bias points are the voltages of one ring stage over the last cycle of a short transient at the bench's own corner. The schematic stage is held at each point with its output on an ammeter, and the current noise is read through a controlled source. The floor at 1 GHz is taken as white, and the rest as flicker, which is one process modulated by the bias and so enters through the mean sensitivity (Γ_dc). The pumps conduct in lock for the pfd's reset pulse, the model's pfd_reset_delay_s in every reference cycle (8 % at typical). Every noise spectrum is checked for negative or non-numeric values, which the kit gives for a fully-on nfet_g5v0d10v5.
+
+The divider's and the pfd's .noise points need care, because a DC point of a block with feedback or state leaves its output at a rail. The bench reads the first switching stage instead: the divider's clock buffer (ck − ckb) with its inputs at the ring's common level, the inverter at the clock input of each of the pfd's two clock gates with ref and div at its trip point (found by a DC sweep), and the outbuf's self-biased inverter. The later stages of each path are not in the figure.
+
+Figures
+-------
+
+Own run of ``signoff sim signoff/allstow.toml budget --corner typical`` at commit COMMIT, on the extracted vco (the other blocks from their schematics). Band 1, vctrl 0.479 V, K_vco −3.50 GHz/V at the lock point. Impulse sensitivity at slow, band 0, vctrl 0.437 V: Γ_rms 0.48, Γ_dc −0.008, q_max 47.2 fC, half kicks within 5.2 % of half the shift.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Jitter at typical (ps rms)
+     - Share of the power (%)
+     - Target (ps)
+   * - ring
+     - 3.88
+     - 2.6
+     - 5
+   * - pumps
+     - 1.15
+     - 0.2
+     - 3
+   * - bias
+     - 23.9
+     - 97.2
+     - 3
+   * - divider
+     - 0.14
+     - < 0.01
+     - 2
+   * - pfd
+     - 0.06
+     - < 0.01
+     - 2
+   * - outbuf
+     - 0.14
+     - < 0.01
+     - 1
+   * - sum
+     - 24.2
+     -
+     - 8 (stretch 6)
+
+The phase noise by source at typical is in ``doc/img/phase_noise.png``, made by ``python3 -m allstow.budget_plot build/sim/budget-typical doc/img/phase_noise.png`` (the last step of ``make budget``). Above about 20 MHz the loop's |H| is small and the curves shaped by it carry the model's 1 ps steps of phase error, which do not move the sums.
+
+The bias dominates. The replica amplifier's input pair (2 µm / 0.5 µm) and its mirror (1 µm / 0.5 µm) give 73 nV/√Hz at 1 MHz and 41 nV/√Hz at 10 MHz referred to vctrl, which K_vco turns into L(f) of −88.6 dBc/Hz at 0.8 MHz. At frequencies well inside the loop the 1/f³ of its flicker is taken out by |1 − H|², and above the bandwidth its white part falls as 1/f². To reach 8 ps with the ring and the pumps as they are, the bias must come down to about 6.9 ps, that is 3.5 times less noise voltage at vctrl, which needs about twelve times the amplifier's transconductance and device area, or a K_vco several times smaller. Both change the replica loop and the proportional path, so the loop must be sized again with them.
+
+CPU
+---
+
+The first run at typical took 1911 s of CPU, of which the shared decks were the tuning sweeps at typical (385 s) and slow (350 s), the loop's fits (about 335 s) and the kicked transient (779 s). The bench's own decks (the stage's bias points, the noise decks and the pfd's edges) take about 150 s a corner. In a sign-off run the tuning sweeps and fits are shared with the model and loop benches, and the kicked transient with the other corners' budget benches.
