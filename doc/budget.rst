@@ -23,16 +23,16 @@ Sources
      - Shaping at the output
    * - ring
      - impulse sensitivity h(x) (rad/C) of a ring node from charge kicks, and the stage's noise current into that node at eight bias points over its cycle (.noise)
-     - S_φ = 6 [mean(h² S_white) + mean(h sqrt(S_1/f))²] / (2πf)², then |1 − H|²
+     - S_φ = 6 [mean(h² S_white) + mean(h sqrt(S_1/f))²] / (2πf)², then ``|1 − H|²``
    * - pumps
      - output current noise of both pumps, up and dn sides on, at the lock point (.noise)
-     - white part times the conducting share d, flicker part times d², referred to phase by 2π/I of each pump and its branch's share of the loop gain, then |N H|²
+     - white part times the conducting share d, flicker part times d², referred to phase by 2π/I of each pump and its branch's share of the loop gain, then ``|N H|²``
    * - bias
      - noise of the replica amplifier's output vbn, referred to vctrl (.noise)
-     - K_vco² S_v / f², then |1 − H|²
+     - K_vco² S_v / f², then ``|1 − H|²``
    * - divider, pfd
      - voltage noise of the first switching stage at its threshold (.noise) over its slew (transient)
-     - white timing over the reference's Nyquist band, then |H|²
+     - white timing over the reference's Nyquist band, then ``|H|²``
    * - outbuf
      - the same, for the self-biased inverter after the input stage
      - white timing over the output's Nyquist band
@@ -46,49 +46,74 @@ The divider's and the pfd's .noise points need care, because a DC point of a blo
 Figures
 -------
 
-Own run of ``signoff sim signoff/allstow.toml budget --corner typical`` at commit COMMIT, on the extracted vco (the other blocks from their schematics). Band 1, vctrl 0.479 V, K_vco −3.50 GHz/V at the lock point. Impulse sensitivity at slow, band 0, vctrl 0.437 V: Γ_rms 0.48, Γ_dc −0.008, q_max 47.2 fC, half kicks within 5.2 % of half the shift.
+The figures below are from own runs of ``make budget`` (``signoff sim signoff/allstow.toml budget`` at each corner) with the bench of commit 25de3c3, on the extracted vco and the other blocks' schematics. The impulse sensitivity, read at slow in band 0 with vctrl at 0.437 V, gives Γ_rms 0.48, Γ_dc −0.008 and q_max 47.2 fC, and the half kicks land within 5.2 % of half the full kicks' shift.
 
-.. list-table::
+.. list-table:: Jitter by source (ps rms, 10 kHz to 40 MHz at 800 MHz; estimate)
    :header-rows: 1
 
    * - Source
-     - Jitter at typical (ps rms)
-     - Share of the power (%)
-     - Target (ps)
+     - typical
+     - slow
+     - fast
+     - target
    * - ring
      - 3.88
-     - 2.6
+     - 4.11
+     - 3.71
      - 5
    * - pumps
      - 1.15
-     - 0.2
+     - 1.68
+     - 0.67
      - 3
    * - bias
      - 23.9
-     - 97.2
+     - 32.5
+     - 16.7
      - 3
    * - divider
      - 0.14
-     - < 0.01
+     - 0.16
+     - 0.12
      - 2
    * - pfd
      - 0.06
-     - < 0.01
+     - 0.08
+     - 0.05
      - 2
    * - outbuf
      - 0.14
-     - < 0.01
+     - 0.18
+     - 0.12
      - 1
    * - sum
      - 24.2
-     -
+     - 32.8
+     - 17.1
      - 8 (stretch 6)
+   * - bias share of the power (%)
+     - 97.2
+     - 98.2
+     - 95.1
+     -
+   * - band, vctrl at lock (V)
+     - 1, 0.479
+     - 0, 0.437
+     - 3, 0.522
+     -
+   * - pumps' conducting share (%)
+     - 8.0
+     - 10.7
+     - 5.3
+     -
 
-The phase noise by source at typical is in ``doc/img/phase_noise.png``, made by ``python3 -m allstow.budget_plot build/sim/budget-typical doc/img/phase_noise.png`` (the last step of ``make budget``). Above about 20 MHz the loop's |H| is small and the curves shaped by it carry the model's 1 ps steps of phase error, which do not move the sums.
+The phase noise by source at typical is in ``doc/img/phase_noise.png``, made by ``python3 -m allstow.budget_plot build/sim/budget-typical doc/img/phase_noise.png`` (the last step of ``make budget``). Above about 20 MHz the loop's ``|H|`` is small and the curves shaped by it carry the model's 1 ps steps of phase error, more than 25 dB below the sum there.
 
-The bias dominates. The replica amplifier's input pair (2 µm / 0.5 µm) and its mirror (1 µm / 0.5 µm) give 73 nV/√Hz at 1 MHz and 41 nV/√Hz at 10 MHz referred to vctrl, which K_vco turns into L(f) of −88.6 dBc/Hz at 0.8 MHz. At frequencies well inside the loop the 1/f³ of its flicker is taken out by |1 − H|², and above the bandwidth its white part falls as 1/f². To reach 8 ps with the ring and the pumps as they are, the bias must come down to about 6.9 ps, that is 3.5 times less noise voltage at vctrl, which needs about twelve times the amplifier's transconductance and device area, or a K_vco several times smaller. Both change the replica loop and the proportional path, so the loop must be sized again with them.
+.. image:: img/phase_noise.png
+
+The bias dominates. The replica amplifier's input pair (2 µm / 0.5 µm) and its mirror (1 µm / 0.5 µm) give 73 nV/√Hz at 1 MHz and 41 nV/√Hz at 10 MHz referred to vctrl, at typical, which K_vco (−3.50 GHz/V at the lock point) turns into L(f) of −88.6 dBc/Hz at 0.8 MHz. At frequencies well inside the loop the 1/f³ of its flicker is taken out by ``|1 − H|²``, and above the bandwidth its white part falls as 1/f². To reach 8 ps at slow with the ring and the pumps as they are, the bias must come down from 32.5 to about 6.6 ps, that is 4.9 times less noise voltage at vctrl. That needs about 24 times the amplifier's transconductance and device area, or a K_vco several times smaller. Both change the replica loop and the proportional path, so the loop must be sized again with them.
 
 CPU
 ---
 
-The first run at typical took 1911 s of CPU, of which the shared decks were the tuning sweeps at typical (385 s) and slow (350 s), the loop's fits (about 335 s) and the kicked transient (779 s). The bench's own decks (the stage's bias points, the noise decks and the pfd's edges) take about 150 s a corner. In a sign-off run the tuning sweeps and fits are shared with the model and loop benches, and the kicked transient with the other corners' budget benches.
+The first run at typical took 1911 s of CPU, of which the shared decks were the tuning sweeps at typical (385 s) and slow (350 s), the loop's fits (about 335 s) and the kicked transient (779 s). With those in place the slow run took 475 s and the fast run, with its own tuning sweep and fits, 991 s (cpu_s as the bench printed it). The bench's own decks (the stage's bias points, the noise decks and the pfd's edges) take about 150 s a corner. In a sign-off run the tuning sweeps and fits are shared with the model and loop benches, and the kicked transient with the other corners' budget benches.
