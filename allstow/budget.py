@@ -495,7 +495,7 @@ def gated(frequency, density, duty, grid):
     return on_grid(frequency, duty * white + duty ** 2 * (density - white), grid)
 
 
-def edge_jitter(path, slew, vdd):
+def edge_jitter(path, slew):
     """Rms jitter (s) of one edge from an output's voltage noise at its threshold point and its slew there."""
     frequency, density = read_spectrum(path)
     sigma = math.sqrt(integrate(frequency, density, frequency[0], frequency[-1]))
@@ -624,7 +624,7 @@ def budget(corner, folder, workers=FIT_WORKERS):
     slews = {"outbuf": states["outbuf_slew"], "divider": states["divider_slew"],
              "pfd_ref": output_slew(pfd_data[:, 0], pfd_data[:, 1], 2e-9),
              "pfd_div": output_slew(pfd_data[:, 0], pfd_data[:, 3], 2e-9)}
-    first = {name: edge_jitter(folder / f"edge_{name}.dat", slews[name], corner.vdd) for name in EDGE_NODES}
+    first = {name: edge_jitter(folder / f"edge_{name}.dat", slews[name]) for name in EDGE_NODES}
     edges = {"outbuf": first["outbuf"], "divider": first["divider"], "pfd": math.hypot(first["pfd_ref"], first["pfd_div"])}
     # An edge's timing error is white over the Nyquist band of its edge rate.
     for name, rate in (("divider", REFERENCE_HZ), ("pfd", REFERENCE_HZ), ("outbuf", f0)):

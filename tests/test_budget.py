@@ -157,7 +157,7 @@ def test_edge_jitter_is_noise_over_slew(tmp_path):
     frequency = np.geomspace(1e4, 1e10, 61)
     np.savetxt(path, np.column_stack([frequency, np.full(frequency.size, 1e-8)]))
     sigma = math.sqrt(1e-16 * (1e10 - 1e4))
-    assert budget.edge_jitter(path, 1e10, 1.2) == pytest.approx(sigma / 1e10, rel=1e-9)
+    assert budget.edge_jitter(path, 1e10) == pytest.approx(sigma / 1e10, rel=1e-9)
 
 
 # LOOP
