@@ -88,15 +88,21 @@ ring-layout:
 ring-plot: ring-layout
 	$(PYTHON_EXE) -m allstow.layout_plot build/layout/vco.gds doc/img/ring_layout.png
 
+# NOISE BUDGET AT THREE CORNERS, WITH ITS PLOT
+# Every corner is run even when one misses its rows; make fails if any did.
+budget: netlists ring-layout
+	status=0; for corner in typical slow fast; do \
+	  signoff sim $(CONFIG) budget --corner $$corner --out build/sim/budget-$$corner || status=1; \
+	done; \
+	$(PYTHON) -m allstow.budget_plot build/sim/budget-typical doc/img/phase_noise.png || status=1; \
+	exit $$status
+
+
 # DATASHEET
 RUN ?= build/signoff/allstow/spec
 datasheet:
 	$(if $(strip $(RUN_NAME)),,$(error make datasheet needs RUN_NAME, the name of the run in $(RUN), for example RUN_NAME="clean-clone CI run of 63f5f18"))
 	$(PYTHON) -m allstow.datasheet --run $(RUN) --run-name "$(RUN_NAME)" --plots-run "$(or $(PLOTS_RUN_NAME),$(RUN_NAME))" --config $(CONFIG) --out doc/datasheet.rst
-
-# NOT BUILT YET
-budget:
-	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1
 
 signoff: netlists cosim
 	signoff run $(CONFIG)

@@ -365,3 +365,8 @@ The divided-clock counter missed 1.48 ns at the slow corner
 The first run of the logic flow ended with −0.49 ns of setup slack at slow, on 13 endpoints, every one in the ``div_clk`` domain (own run of ``flow/run.sh``, TNS −3.93 ns). The 12-bit count and its Gray copy took the whole carry chain in one cycle: from ``binary[0]`` to ``gray[10]`` the path went through eight cells, 1.37 ns of logic behind a clock-to-output of 0.31 ns, against 1.48 ns less a setup time of 0.19 ns and 0.10 ns of uncertainty. Repair in placement and after global routing moved it by 20 ps.
 
 The count now runs in groups of four bits (``allstow_div_counter``). The carry into each group above the first is a register set one edge ahead, when the bits below are one short of all ones, so no carry path runs further than a group. The binary and Gray registers hold the same value at every edge as before. An Icarus run of the old and new counters side by side over 19200 divided-clock edges with two resets, for widths 12 and 11, found no difference in either register or in the reference-domain count, and the logic bench gave 0 failures in 59 cases with 0 unknown outputs (own runs). With the same constraints the routed design then gave 0.162 ns of setup slack at slow, on the same counter (``gray[9]``). This was the first of the three attempts allowed on the flow's slack.
+
+The budget's edge noise read the outputs at a rail
+--------------------------------------------------
+
+The first edge deck of the noise budget held the outbuf and divider inputs at the ring's common level and the pfd's ref and div at half the supply, and read .noise at clk_out, div and the pfd's gated clocks. At that DC point clk_out and div sat at 0.07 µV and the gated clocks at 63 mV (own run at typical), since the outbuf's enable flip-flop, the divider's latches and the pfd's clock gates each settle into a state, so a noise figure there would have read near zero. The deck now reads each block's first switching stage, which a DC point does hold at its threshold: the outbuf's self-biased inverter, the divider's clock buffer, and the pfd's clock inverters with ref and div at their trip point from a DC sweep (at half the supply they sat at 0.435 V, 14 % off). The bench fails when any of these lies more than a tenth of the supply from its threshold. The later stages of each path are left out of the budget.
