@@ -97,7 +97,6 @@ budget: netlists ring-layout
 	$(PYTHON) -m allstow.budget_plot build/sim/budget-typical doc/img/phase_noise.png || status=1; \
 	exit $$status
 
-
 # DATASHEET
 RUN ?= build/signoff/allstow/spec
 datasheet:
