@@ -10,7 +10,7 @@ SIM = signoff sim $(CONFIG) $(1) --corner $(call corner_name,$(CORNER)) --out bu
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists cosim loop loop-steps ring blocks params test logic model budget ring-layout ring-plot datasheet signoff clean
+.PHONY: all netlists cosim gates loop loop-steps ring blocks params test logic model budget ring-layout ring-plot datasheet signoff clean
 
 all: netlists cosim
 
@@ -24,6 +24,14 @@ build/netlist/%.spice: xschem/%.sch $(SCHEMATICS) $(wildcard xschem/*.sym)
 
 # LOGIC IN D_COSIM
 include cosim/cosim.mk
+
+# LOGIC ON KIT CELLS
+gates: build/gates/allstow_ctrl.spice
+
+build/gates/allstow_ctrl.spice: $(wildcard rtl/*.sv) synth/allstow_ctrl.tcl
+	@mkdir -p $(@D)
+	yosys -q -l build/gates/yosys.log -c synth/allstow_ctrl.tcl
+	$(PYTHON) -m allstow.gates --check $@
 
 # LOOP AND BENCHES
 loop: netlists cosim ring-layout
