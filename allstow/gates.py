@@ -27,10 +27,10 @@ STEPS_PER_CYCLE = 50
 RESET_EDGE = 3
 BAND_WRITE_EDGE = 6
 CTRL_WRITE_EDGE = 7
-LOCK_BY_EDGE = 200            # override start: write + BIAS_CYCLES + 3, then 32 clean cycles
-LOCK_START_EDGE = 202
-LOCK_CYCLES = 64
-SLEEP_EDGE = 270
+LOCK_BY_EDGE = 186            # lock at 174 in the RTL: write + BIAS_CYCLES + 3, then 32 clean cycles
+LOCK_START_EDGE = 188
+LOCK_CYCLES = 32
+SLEEP_EDGE = 222
 DIVIDER_STOP_CYCLES = 7       # div_rst rises on the sixth edge after sleep is seen
 STANDBY_START_CYCLES = 12
 STANDBY_CYCLES = 136          # 1.02 us
@@ -226,7 +226,7 @@ def body(vdd, netlist, cells_text, steps_per_cycle=STEPS_PER_CYCLE):
 
     saved = ["i(vlogic)", "v(clk_ref)", "v(rst_n)", "v(sleep)", "v(div_clk)", f"v({GATED_CLOCK})"] + [f"v({name})" for name in OUTPUTS]
     lines += ["",
-              ".options klu",
+              ".options klu reltol=2e-3",
               ".control",
               "set num_threads=1",
               "set wr_singlescale",

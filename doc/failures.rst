@@ -358,3 +358,8 @@ The clean-clone CI run of 20d54ca took 304 CPU-minutes and 61 minutes of wall, a
 - Third attempt: the benches share their identical fit decks (loop design notes, Shared fit decks). At slow the drift bench then took 503 s of CPU against 1443 s, with the same six relock times, and the model bench 695 s with the same figures (own runs of this version, one corner). CI (clean-clone run of 63f5f18): 307 CPU-minutes and 71.7 minutes of wall, with loop 7693 s, model 2253 s, drift 1628 s and the bandwidth fault's model reruns 2060 s; every model, drift and block figure as before.
 
 What is left is the transistor loop's own time. At 17 to 23 CPU-minutes a simulated microsecond (slow to fast), each corner's pre-run (0.33 µs) and main run (1.59 to 1.62 µs: the release, the lock detector's 36 cycles, the quiet stretch, the 300 ps step's 60 cycles and the frequency step's 60) cost 33 to 45 CPU-minutes, 115 for the three corners before any other bench (CI run of d15ba9f), and the loop's chain at one corner (the tuning sweep, the pre-run, the main run) takes 40 to 52 minutes of wall on its own core. In the run of 63f5f18, on a machine less loaded by the fits, the same 1.92 µs ran at 14 to 19 CPU-minutes a µs, 27 to 37 CPU-minutes a corner, and the loop bench took 42 to 51 minutes of wall at each corner. Forty-five minutes of wall for all of .ci/run cannot hold while the whole transistor loop runs at every corner, which the model's comparison rows need; the specification's two runs, which stand in at a corner over 30 CPU-minutes, are not built. ci-time stays in signoff/pending with the best figure.
+
+The first gate netlist had no supplies
+--------------------------------------
+
+The first ``write_spice`` of the synthesised logic gave every kit cell its Liberty pins alone, in the Liberty's order, and wrote the top cell's instances with no ``.SUBCKT`` around them, since the design kept its top attribute. No cell had VDD or VSS, and the pin order did not match the kit's subcircuits. The synthesis script now gives each cell used the port order of its kit subcircuit, joins VDD and VSS to two new ports of ``allstow_ctrl``, and clears the top attribute before writing.
