@@ -31,7 +31,9 @@ gates: build/gates/allstow_ctrl.spice
 build/gates/allstow_ctrl.spice: $(wildcard rtl/*.sv) synth/allstow_ctrl.tcl
 	@mkdir -p $(@D)
 	yosys -q -l build/gates/yosys.log -c synth/allstow_ctrl.tcl
-	$(PYTHON) -m allstow.gates --check $@
+	$(PYTHON) -m allstow.gates --trees build/gates/allstow_ctrl.mapped.spice $@.partial
+	$(PYTHON) -m allstow.gates --check $@.partial
+	mv $@.partial $@
 
 # LOOP AND BENCHES
 loop: netlists cosim ring-layout

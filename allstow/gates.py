@@ -49,6 +49,13 @@ CLOCK_PINS = {"dfrbp": "CLK", "dfrbpq": "CLK", "sdfbbp": "CLK", "sdfrbp": "CLK",
               "dlhr": "GATE", "dlhrq": "GATE", "dllr": "GATE_N", "dllrq": "GATE_N"}
 REFERENCE_DOMAIN_FLOPS = 4    # reset and sleep synchronisers
 
+# Buffer trees in place of the flow's, on the nets that reach every register
+TREE_NETS = ("clk_gated", "rst_sync_n")
+TREE_ROOT = "sg13g2_buf_4"
+TREE_LEAF = "sg13g2_buf_2"
+TREE_LEAF_FANOUT = 16
+OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "GCLK", "Z", "L_HI", "L_LO", "VDD", "VSS"}
+
 
 class GatesError(RuntimeError):
     pass
@@ -106,25 +113,72 @@ def clock_tree(text, ports):
     if gate["CLK"] != "clk_ref":
         raise GatesError(f"the clock gate takes its clock from {gate['CLK']}, not from clk_ref")
 
+    # the gated clock and the buffers that it passes
+    gated = {gate["GCLK"]}
+    grown = True
+    while grown:
+        grown = False
+        for name, cell, _ in instances:
+            if cell.startswith("sg13g2_buf_") and pins[name]["A"] in gated and pins[name]["X"] not in gated:
+                gated.add(pins[name]["X"])
+                grown = True
+
     domains = {}
     for name, cell, _ in instances:
         kind = re.sub(r"^sg13g2_|_\d+$", "", cell)
         if kind in CLOCK_PINS:
             net = pins[name][CLOCK_PINS[kind]]
-            domains[net] = domains.get(net, 0) + 1
-    unknown = set(domains) - {"clk_ref", gate["GCLK"], "div_clk"}
+            domain = "gated" if net in gated else net
+            domains[domain] = domains.get(domain, 0) + 1
+    unknown = set(domains) - {"clk_ref", "gated", "div_clk"}
     if unknown:
         raise GatesError(f"registers clocked by {', '.join(sorted(unknown))}, which is neither clk_ref, the gated clock nor div_clk")
     if domains.get("clk_ref", 0) != REFERENCE_DOMAIN_FLOPS:
         raise GatesError(f"{domains.get('clk_ref', 0)} registers take clk_ref ahead of the gate, not the {REFERENCE_DOMAIN_FLOPS} of the synchronisers")
     for name, cell, _ in instances:
+        kind = re.sub(r"^sg13g2_|_\d+$", "", cell)
         for pin, net in pins[name].items():
-            if net == gate["GCLK"] and name != gates[0]:
-                kind = re.sub(r"^sg13g2_|_\d+$", "", cell)
-                if CLOCK_PINS.get(kind) != pin:
-                    raise GatesError(f"the gated clock reaches {name} ({cell}) at {pin}, which is not a clock pin")
-    return {"cells": len(instances), "gated": domains.get(gate["GCLK"], 0), "reference": domains.get("clk_ref", 0),
+            if net not in gated or pin in OUTPUT_PINS:
+                continue
+            if not (CLOCK_PINS.get(kind) == pin or cell.startswith("sg13g2_buf_") and pin == "A"):
+                raise GatesError(f"the gated clock reaches {name} ({cell}) at {pin}, which is not a clock pin")
+    return {"cells": len(instances), "gated": domains.get("gated", 0), "reference": domains.get("clk_ref", 0),
             "divided": domains.get("div_clk", 0)}
+
+
+def buffer_trees(text, ports, nets=TREE_NETS, leaf_fanout=TREE_LEAF_FANOUT):
+    """The netlist with each named net split into a root buffer and leaf buffers of at most leaf_fanout sinks.
+
+    Yosys inserts no clock tree, and one sg13g2_lgcp_1 on the 191 clock pins rose over more than
+    3 ns and never reached 90 % of vdd in a reference half cycle, which drew crowbar current in
+    every register (own trial at typical). The leaves keep the order in which the sinks appear.
+    """
+    match = re.search(r"(?ims)^(\.subckt\s+allstow_ctrl\b[^\n]*\n)(.*?)(^\.ends[^\n]*)", text)
+    if not match:
+        raise GatesError("the netlist defines no allstow_ctrl")
+    lines = match[2].split("\n")
+    for net in nets:
+        sinks = []
+        for index, line in enumerate(lines):
+            words = line.split()
+            if not words or not words[0].lower().startswith("x"):
+                continue
+            pins = dict(zip(ports.get(words[-1].lower(), []), words[1:-1]))
+            if any(net == pins[pin] for pin in pins if pin not in OUTPUT_PINS):
+                sinks.append(index)
+        if len(sinks) <= leaf_fanout:
+            raise GatesError(f"net {net} has {len(sinks)} sinks, too few for a tree, or is not in the netlist")
+        added = [f"Xtree_{net}_root {net}_root {net} vdd vss {TREE_ROOT}"]
+        for group, start in enumerate(range(0, len(sinks), leaf_fanout)):
+            leaf = f"{net}_leaf{group}"
+            added.append(f"Xtree_{net}_leaf{group} {leaf} {net}_root vdd vss {TREE_LEAF}")
+            for index in sinks[start:start + leaf_fanout]:
+                words = lines[index].split()
+                names = ports[words[-1].lower()]
+                words[1:-1] = [leaf if word == net and pin not in OUTPUT_PINS else word for pin, word in zip(names, words[1:-1])]
+                lines[index] = " ".join(words)
+        lines = added + lines
+    return text[:match.start(2)] + "\n".join(lines) + text[match.end(2):]
 
 
 # DECK
@@ -398,11 +452,17 @@ def logic_figures(runner, vdd, steps_per_cycle=STEPS_PER_CYCLE, netlist=NETLIST)
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="allstow.gates")
     parser.add_argument("--check", metavar="NETLIST", help="check the clock tree of a gate netlist and stop")
+    parser.add_argument("--trees", nargs=2, metavar=("MAPPED", "NETLIST"), help="add the buffer trees to Yosys's netlist and stop")
     parser.add_argument("--corner", help="corner of the limits (default: signoff's)")
     parser.add_argument("--folder", default="build/gates/run")
     parser.add_argument("--steps", type=int, default=STEPS_PER_CYCLE, help="largest time step, as steps a reference cycle")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.trees:
+            mapped, written = arguments.trees
+            text = buffer_trees(Path(mapped).read_text(), kit_ports())
+            Path(written).write_text(f"* generated by make gates: {mapped} with buffer trees on {', '.join(TREE_NETS)}\n" + text)
+            return 0
         if arguments.check:
             summary = clock_tree(Path(arguments.check).read_text(), kit_ports())
             print(f"{arguments.check}: {summary['cells']} cells; clock gate at clk_ref's root; registers behind it "

@@ -62,4 +62,4 @@ yosys cd
 
 # SPICE
 setattr -mod -unset top allstow_ctrl
-write_spice -big_endian -pos vdd -neg vss $out/allstow_ctrl.spice
+write_spice -big_endian -pos vdd -neg vss $out/allstow_ctrl.mapped.spice

@@ -157,3 +157,37 @@ def test_clock_tree_unknown_cell():
     text = (CASES / "gates_good.spice").read_text().replace("sg13g2_inv_1", "nokit_inv_1")
     with pytest.raises(GatesError):
         gates.clock_tree(text, PORTS)
+
+
+# BUFFER TREES
+
+def wide_netlist(registers):
+    lines = [".SUBCKT allstow_ctrl clk_ref rst_n div_clk sleep vdd vss",
+             "X0 rst_first clk_ref vdd rst_n vdd vss sg13g2_dfrbpq_1",
+             "X1 rst_sync_n clk_ref rst_first rst_n vdd vss sg13g2_dfrbpq_1",
+             "X2 sleep_first clk_ref sleep rst_sync_n vdd vss sg13g2_dfrbpq_1",
+             "X3 sleep_synced clk_ref sleep_first rst_sync_n vdd vss sg13g2_dfrbpq_1",
+             "X4 clk_gated clk_ref enable vdd vss sg13g2_lgcp_1",
+             "X5 enable sleep_synced vdd vss sg13g2_inv_1"]
+    for index in range(registers):
+        lines.append(f"X{10 + index} q{index} clk_gated q{index - 1 if index else 'first'} rst_sync_n vdd vss sg13g2_dfrbpq_1")
+    return "\n".join(lines + [".ENDS allstow_ctrl", ""])
+
+
+def test_buffer_trees_split_sinks():
+    text = gates.buffer_trees(wide_netlist(40), {**PORTS, "sg13g2_buf_2": ["X", "A", "VDD", "VSS"], "sg13g2_buf_4": ["X", "A", "VDD", "VSS"]})
+    words = [line.split() for line in text.splitlines() if line.startswith("X")]
+    clocks = [w[2] for w in words if w[-1] == "sg13g2_dfrbpq_1" and w[1].startswith("q")]
+    assert sorted(set(clocks)) == ["clk_gated_leaf0", "clk_gated_leaf1", "clk_gated_leaf2"]
+    assert max(clocks.count(leaf) for leaf in set(clocks)) == 16
+    # the driver's own output keeps its name; reset sinks move to the reset tree
+    assert any(w[1] == "clk_gated" and w[-1] == "sg13g2_lgcp_1" for w in words)
+    assert any(w[1] == "rst_sync_n" and w[-1] == "sg13g2_dfrbpq_1" for w in words)
+    assert all(w[4] != "rst_sync_n" for w in words if w[-1] == "sg13g2_dfrbpq_1")
+    summary = gates.clock_tree(text, {**PORTS, "sg13g2_buf_2": ["X", "A", "VDD", "VSS"], "sg13g2_buf_4": ["X", "A", "VDD", "VSS"]})
+    assert summary["gated"] == 40 and summary["reference"] == 4
+
+
+def test_buffer_trees_need_the_net():
+    with pytest.raises(GatesError):
+        gates.buffer_trees(wide_netlist(4), {**PORTS, "sg13g2_buf_2": ["X", "A", "VDD", "VSS"]})
