@@ -363,3 +363,8 @@ The first gate netlist had no supplies
 --------------------------------------
 
 The first ``write_spice`` of the synthesised logic gave every kit cell its Liberty pins alone, in the Liberty's order, and wrote the top cell's instances with no ``.SUBCKT`` around them, since the design kept its top attribute. No cell had VDD or VSS, and the pin order did not match the kit's subcircuits. The synthesis script now gives each cell used the port order of its kit subcircuit, joins VDD and VSS to two new ports of ``allstow_ctrl``, and clears the top attribute before writing.
+
+The clock gate drove every register
+-----------------------------------
+
+In the first gate-level trial at typical, the kit's ``sg13g2_lgcp_1`` drove the clock pins of 191 registers (about 0.53 pF) on its own. Its output took 1.4 ns from 10 to 50 % of vdd, never reached 90 % within a half cycle, and reached the registers 1.7 ns after the reference, so every register's clock inverters conducted through much of each cycle. The logic drew 1.54 mA over cycles 2 to 11 (own run). Yosys builds no clock tree, so a buffer tree (one ``sg13g2_buf_4``, leaves of ``sg13g2_buf_2`` with 16 sinks at most) is now added on the gated clock and on the synchronised reset. The gated clock then switches in about 50 ps, and the same cycles drew 0.721 mA (own run).

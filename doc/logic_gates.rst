@@ -12,9 +12,11 @@ Synthesis
 - The design is flattened and mapped to the typical Liberty (``sg13g2_stdcell_typ_1p20V_25C``) by dfflibmap and abc. The delay cells and ``sg13g2_sighold`` are kept out of abc's choice.
 - Constants become kit tie cells, and a net that joins two ports passes a ``sg13g2_buf_1``, so the netlist holds kit cells alone.
 - The Liberty cells have no supply pins. The script therefore gives each cell used the port order of its subcircuit in the kit's SPICE library and joins its VDD and VSS to two new ports, ``vdd`` and ``vss``.
-- ``write_spice -big_endian`` writes ``build/gates/allstow_ctrl.spice``. Bus bits are named ``band.2`` and so on.
+- ``write_spice -big_endian`` writes ``build/gates/allstow_ctrl.mapped.spice``. Bus bits are named ``band.2`` and so on.
 
-``python3 -m allstow.gates --check`` then reads the netlist and fails unless exactly one clock gate takes ``clk_ref``, the gated clock reaches nothing but clock pins, and exactly four registers (the reset and ``sleep`` synchronisers) take ``clk_ref`` ahead of the gate.
+Yosys builds no clock tree, so ``python3 -m allstow.gates --trees`` adds one buffer tree on each of the two nets that reach every register, the gated clock and the synchronised reset. Each tree is a ``sg13g2_buf_4`` at the root and ``sg13g2_buf_2`` leaves of at most 16 sinks. It stands in for the flow's clock tree, which is not available to this netlist. The result is ``build/gates/allstow_ctrl.spice``.
+
+``python3 -m allstow.gates --check`` then reads the netlist and fails unless exactly one clock gate takes ``clk_ref``, the gated clock reaches nothing but clock pins and its own tree's buffers, and exactly four registers (the reset and ``sleep`` synchronisers) take ``clk_ref`` ahead of the gate.
 
 .. list-table:: Netlist at the commit of this note
    :header-rows: 1
@@ -22,7 +24,7 @@ Synthesis
    * - Figure
      - Value
    * - cells
-     - 1118
+     - 1146, of which 28 are tree buffers
    * - flip-flops (all ``sg13g2_dfrbpq_1``)
      - 218
    * - behind the clock gate
@@ -31,11 +33,11 @@ Synthesis
      - 4
    * - on ``div_clk`` (the divided-clock counter's own domain)
      - 23
-   * - cell area, Liberty (µm²)
+   * - cell area before the trees, Liberty (µm²)
      - 19720, 54 % of it in flip-flops
    * - MOSFETs
-     - 12788
-   * - leakage, Liberty sum at typical (µW)
+     - 12900
+   * - leakage before the trees, Liberty sum at typical (µW)
      - 0.23
 
 The 23 registers on ``div_clk`` count the divided clock in its own domain. They are not behind the gate, but in standby the divider is held by ``div_rst`` and the ring is off, so their clock is still.
@@ -75,7 +77,9 @@ Both averages are taken over whole reference cycles by the trapezoidal rule on n
 
 The standby entry follows the sequencer, counted in reference edges after the first edge that sees ``sleep`` at the logic's input: ``en_out`` falls on edge 2, ``en_pump`` on 4, ``hold`` rises and ``lock`` falls on 5, and ``en_analog`` and ``en_pfd`` fall with ``div_rst`` rising on 6. From then on ``asleep`` holds the gate closed.
 
-Cost
-----
+Trials and cost
+---------------
 
-The gate-level deck is slow, because every one of the 12788 MOSFETs is a PSP model evaluated at every time point. A trial of the first 20 reference cycles at typical with ngspice's default ``reltol`` took 947 s of CPU for 2564 time points, 0.37 s a point and 6.2 s a simulated nanosecond (own run). The whole run covers 371 reference cycles (2.78 µs), since the product's bias wait alone is 133 cycles and standby must be averaged over 1 µs.
+Two trials of the deck's first cycles at typical (own runs, schematic of kit cells on transistors) show where the power goes before lock. Over reference cycles 2 to 11, which hold the reset release, both register writes and the start of the bias wait, the logic drew 0.721 mA (0.87 mW) with the buffer trees, and 1.54 mA without them. Every register is clocked in that stretch, as it is in lock, so the figure in lock is expected near it. That is most of the 1 mW that the architecture gives to the pumps, the pfd and the logic together. The clock pins of the 214 registers that run in lock take the larger part, and the 60 bits of search state (``count_start``, ``measured``, ``last_count`` and the two bracketing counts) and the 36 bits of the divided-clock counter and its synchroniser are clocked on every reference edge, whether they change or not.
+
+The gate-level deck is slow, because every one of its 12900 MOSFETs is a PSP model evaluated at every time point. It runs at about 6 s of CPU a simulated nanosecond, about 120 time points a reference cycle (20 cycles without the trees took 947 s for 2564 points). The whole run covers 371 reference cycles (2.78 µs), since the product's bias wait alone is 133 cycles and standby must be averaged over 1 µs, so it costs about 4.5 CPU-hours at one corner.
