@@ -436,16 +436,22 @@ def logic_figures(runner, vdd, steps_per_cycle=STEPS_PER_CYCLE, netlist=NETLIST)
     netlist = Path(netlist)
     if not netlist.is_file():
         raise GatesError(f"no gate netlist at {netlist}; run make gates")
-    text = body(vdd, netlist.read_text(), Path(runner.cells).read_text(), steps_per_cycle)
+    # The deck needs the kit's cells alone. A runner of its own that includes nothing else lets the loop
+    # and standby benches share the deck even where their own cell netlists differ.
+    cells = Path(runner.folder) / "gates_cells.spice"
+    cells.write_text(f'.include "{KIT_CELLS}"\n')
+    own = fit.Runner(Path(runner.folder), runner.corner, cells)
+    text = body(vdd, netlist.read_text(), cells.read_text(), steps_per_cycle)
     try:
-        runner.run("gates", text, data=DATA)
+        own.run("gates", text, data=DATA)
     except FitError as problem:
         raise GatesError(f"the gate-level run failed: {problem}") from None
     try:
         figures = figures_from_record(read_record(runner.folder / DATA), vdd)
     except MeasureError as problem:
         raise GatesError(f"the gate-level record cannot be read: {problem}") from None
-    figures["cpu_s"] = runner.deck_cpu.get("gates", 0.0)
+    figures["cpu_s"] = own.deck_cpu.get("gates", 0.0)
+    runner.deck_cpu["gates"] = figures["cpu_s"]
     return figures
 
 
@@ -474,10 +480,7 @@ def main(argv=None):
             return 2
         folder = Path(arguments.folder).resolve()
         folder.mkdir(parents=True, exist_ok=True)
-        # the logic needs the kit's cells alone
-        cells = folder / "cells.spice"
-        cells.write_text(f'.include "{KIT_CELLS}"\n')
-        runner = fit.Runner(folder, corner, cells)
+        runner = fit.Runner(folder, corner, folder / "gates_cells.spice")
         figures = logic_figures(runner, corner.vdd, arguments.steps)
     except (GatesError, FitError, MeasureError, OSError) as problem:
         print(f"gates: {problem}", file=sys.stderr)

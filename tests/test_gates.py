@@ -191,3 +191,37 @@ def test_buffer_trees_split_sinks():
 def test_buffer_trees_need_the_net():
     with pytest.raises(GatesError):
         gates.buffer_trees(wide_netlist(4), {**PORTS, "sg13g2_buf_2": ["X", "A", "VDD", "VSS"]})
+
+
+# RUN
+
+def write_record(record, path):
+    names = ["time"] + [name for name in record if name != "time"]
+    rows = np.column_stack([record[name] for name in names])
+    np.savetxt(path, rows, fmt="%.9e", header=" ".join(names), comments=" ")
+
+
+def test_logic_figures_reads_its_run(tmp_path, monkeypatch):
+    def run(self, name, body, temp=None, data=None, strict=True):
+        assert "xlogic " in body and "tran " in body
+        write_record(known_record(), self.folder / data)
+        self.deck_cpu[name] = 12.5
+        return ""
+
+    monkeypatch.setattr(gates.fit.Runner, "run", run)
+    runner = gates.fit.Runner(tmp_path, gates.fit.Corner("typical", "tt", VDD, 27, "typ", "typ", "typ"), tmp_path / "cells.spice")
+    figures = gates.logic_figures(runner, VDD, netlist=CASES / "gates_ports.spice")
+    assert figures["logic_power_mw"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["cpu_s"] == 12.5
+
+
+def test_logic_figures_failed_run(tmp_path, monkeypatch):
+    def run(self, name, body, temp=None, data=None, strict=True):
+        raise gates.FitError("gates: ngspice failed")
+
+    monkeypatch.setattr(gates.fit.Runner, "run", run)
+    runner = gates.fit.Runner(tmp_path, gates.fit.Corner("typical", "tt", VDD, 27, "typ", "typ", "typ"), tmp_path / "cells.spice")
+    with pytest.raises(GatesError):
+        gates.logic_figures(runner, VDD, netlist=CASES / "gates_ports.spice")
+    with pytest.raises(GatesError):
+        gates.logic_figures(runner, VDD, netlist=tmp_path / "missing.spice")
