@@ -370,3 +370,13 @@ The budget's edge noise read the outputs at a rail
 --------------------------------------------------
 
 The first edge deck of the noise budget held the outbuf and divider inputs at the ring's common level and the pfd's ref and div at half the supply, and read .noise at clk_out, div and the pfd's gated clocks. At that DC point clk_out and div sat at 0.07 µV and the gated clocks at 63 mV (own run at typical), since the outbuf's enable flip-flop, the divider's latches and the pfd's clock gates each settle into a state, so a noise figure there would have read near zero. The deck now reads each block's first switching stage, which a DC point does hold at its threshold: the outbuf's self-biased inverter, the divider's clock buffer, and the pfd's clock inverters with ref and div at their trip point from a DC sweep (at half the supply they sat at 0.435 V, 14 % off). The bench fails when any of these lies more than a tenth of the supply from its threshold. The later stages of each path are left out of the budget.
+
+The first gate netlist had no supplies
+--------------------------------------
+
+The first ``write_spice`` of the synthesised logic gave every kit cell its Liberty pins alone, in the Liberty's order, and wrote the top cell's instances with no ``.SUBCKT`` around them, since the design kept its top attribute. No cell had VDD or VSS, and the pin order did not match the kit's subcircuits. The synthesis script now gives each cell used the port order of its kit subcircuit, joins VDD and VSS to two new ports of ``allstow_ctrl``, and clears the top attribute before writing.
+
+The clock gate drove every register
+-----------------------------------
+
+In the first gate-level trial at typical, the kit's ``sg13g2_lgcp_1`` drove the clock pins of 191 registers (about 0.53 pF) on its own. Its output took 1.4 ns from 10 to 50 % of vdd, never reached 90 % within a half cycle, and reached the registers 1.7 ns after the reference, so every register's clock inverters conducted through much of each cycle. The logic drew 1.54 mA over cycles 2 to 11 (own run). Yosys builds no clock tree, so a buffer tree (one ``sg13g2_buf_4``, leaves of ``sg13g2_buf_2`` with 16 sinks at most) is now added on the gated clock and on the synchronised reset. The gated clock then switches in about 50 ps, and the same cycles drew 0.721 mA (own run).
