@@ -15,7 +15,7 @@ import numpy as np
 from allstow.deck import DeckError, subcircuits, top_netlist
 from allstow import fit
 from allstow.fit import FitError
-from allstow.measure import MeasureError, crossings, phase_errors, settle_time, spur_dbc
+from allstow.measure import MeasureError, crossings, mean_between, phase_errors, settle_time, spur_dbc
 from allstow.model import ModelError, frequency_step, kvco, phase_step, read_params, transfer, tuning
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -225,9 +225,10 @@ def build_cosim(folder, band, ratio=RATIO):
 
 
 # columns of the data after time: reference and divided clock at the pfd, lock flag, vctrl, late, the enables,
-# vbp, the ring's outputs, vbn, C1 behind the hold switch and the output
+# vbp, the ring's outputs, vbn, C1 behind the hold switch, the output and the supply's current
 SAVED = ["v(xpll.ref_i)", "v(xpll.div)", "v(lock_pin)", "v(xpll.vctrl)", "v(late)", "v(en_out)", "v(en_pump)",
-         "v(div_rst)", "v(xpll.vbp)", "v(xpll.outp)", "v(xpll.outn)", "v(xpll.vbn)", "v(xpll.xfilter.c1)", "v(clk_out)"]
+         "v(div_rst)", "v(xpll.vbp)", "v(xpll.outp)", "v(xpll.outn)", "v(xpll.vbn)", "v(xpll.xfilter.c1)", "v(clk_out)",
+         "i(vsupply)"]
 COLUMN = {name: 2 * index + 1 for index, name in enumerate(SAVED)}
 CHECKED = ["v(xpll.ref_i)", "v(xpll.div)", "v(lock_pin)", "v(en_out)"]
 
@@ -868,8 +869,11 @@ def start_in_lock(bench):
 def whole_loop(bench):
     """The transistor loop from its start in lock through the phase and frequency steps, and the model beside it.
     Returns the figures and the problems of the measurements that could not be made."""
-    cosim_object, params, figures = start_in_lock(bench)
-    data, events = bench.run("loop", bench.vctrl, cosim_object, step_s=PHASE_STEP_S, frequency=True)
+    with ThreadPoolExecutor(1) as pool:
+        logic_job = pool.submit(logic_power, bench)
+        cosim_object, params, figures = start_in_lock(bench)
+        data, events = bench.run("loop", bench.vctrl, cosim_object, step_s=PHASE_STEP_S, frequency=True)
+        logic, logic_problem = logic_job.result()
     step_at, frequency_at = events["step_at"], events.get("frequency_at")
     # the bench's own event times, so that the model can be run again on the saved record
     (bench.folder / "loop_events.json").write_text(json.dumps(events, indent=1))
@@ -878,7 +882,15 @@ def whole_loop(bench):
     figures.update(release_figures(data, bench.vdd, bench.release_edge, events))
     figures.update(start_state(data, bench.vdd, frequency_at))
     figures.update(creep(data, bench.vdd, step_at, frequency_at))
-    problems = []
+    problems = [logic_problem] if logic_problem else []
+    try:
+        figures["analog_power_mw"] = locked_power(data, bench.vdd, step_at) * 1e3
+    except MeasureError as problem:
+        problems.append(f"no supply power: {problem}")
+    if logic is not None:
+        figures["logic_power_mw"] = logic
+        if "analog_power_mw" in figures:
+            figures["power_mw"] = figures["analog_power_mw"] + logic
     try:
         figures["spur_dbc"] = locked_spur(data, bench.vdd, frequency_at, bench.ratio)
     except MeasureError as problem:
@@ -893,6 +905,21 @@ def whole_loop(bench):
     return figures, problems
 
 
+def logic_power(bench):
+    """The synthesised logic's power in lock (mW) from its own gate-level run at the corner, or None and the
+    reason it failed. Any failure of that run is the bench's failure."""
+    try:
+        from allstow import gates
+        folder = bench.folder / "logic"
+        folder.mkdir(parents=True, exist_ok=True)
+        fit.learn_ports(bench.cells)
+        figures = gates.logic_figures(fit.Runner(folder, bench.corner, bench.cells), bench.vdd)
+        return float(figures["logic_power_mw"]), None
+    # The gate-level run is another module's, so whatever it raises is reported rather than let through.
+    except Exception as problem:
+        return None, f"no logic power: {type(problem).__name__}: {problem}"
+
+
 def locked_spur(data, vdd, frequency_at, ratio=RATIO):
     """Reference spur of clk_out (dBc) over the last SPUR_PERIODS whole reference periods at the pfd before the
     frequency step, or before the run's end where there was none."""
@@ -900,6 +927,26 @@ def locked_spur(data, vdd, frequency_at, ratio=RATIO):
     kept = time <= frequency_at if frequency_at is not None else np.ones(time.size, dtype=bool)
     reference = crossings(time[kept], data[kept, COLUMN["v(xpll.ref_i)"]], vdd / 2)
     return spur_dbc(time[kept], data[kept, COLUMN["v(clk_out)"]], vdd / 2, reference, ratio, SPUR_PERIODS)
+
+
+def locked_power(data, vdd, step_at, periods=QUIET_CYCLES):
+    """Supply power (W) of allstow_pll over the last whole reference periods at the pfd before the phase step,
+    with en_out high over all of them. vsupply feeds allstow_pll alone, and its current reads negative while
+    it delivers."""
+    if data.ndim != 2 or data.shape[1] <= COLUMN["i(vsupply)"]:
+        raise MeasureError("the loop's data holds no supply current")
+    time = data[:, 0]
+    reference = crossings(time, data[:, COLUMN["v(xpll.ref_i)"]], vdd / 2)
+    reference = reference[reference < step_at]
+    if reference.size < periods + 1:
+        raise MeasureError(f"only {max(reference.size - 1, 0)} whole reference periods before the phase step, "
+                           f"{periods} needed")
+    start, stop = reference[-1 - periods], reference[-1]
+    enable = data[:, COLUMN["v(en_out)"]]
+    span = (time >= start) & (time <= stop)
+    if not np.all(enable[span] > vdd / 2):
+        raise MeasureError("en_out is not high over the whole window of the supply power")
+    return -vdd * mean_between(time, data[:, COLUMN["i(vsupply)"]], start, stop)
 
 
 def release_figures(data, vdd, release_edge, events):

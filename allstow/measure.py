@@ -39,6 +39,24 @@ def crossings(time, value, level, edge="rise"):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def mean_between(time, value, start, stop):
+    """Time average of a waveform from start to stop, trapezoidal on its own points, the ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal 1-d arrays of two or more points")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
+        raise MeasureError("waveform holds a value that is not a number")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the span {start:.4g} to {stop:.4g} s is not inside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]])
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (stop - start))
+
+
 def frequency(time, value, level, start=0.0):
     """Mean frequency from the rising crossings after start."""
     edges = crossings(time, value, level)
