@@ -30,6 +30,14 @@ xmirror_prop vdd vbn 0 0 sg13_lv_nmos w=4.25u l=0.5u ng=1 m=1
 * TEST CURRENT INTO VBP
 itest 0 vbp dc 0
 
+* DRIVE'S SUPPLY CURRENT
+* The drive's whole current flows through its diode load (XMLV and XMDV, 20 fingers of 3u/0.26u).
+* A copy of that load sees the same gate and drain voltage through esense, so its current is the
+* drive's at the DC point; the vco's own devices are renumbered by extraction and cannot be probed.
+vcopy vdd copy_source 0
+xcopy copy_drain xdut.vbp_drive copy_source vdd sg13_lv_pmos w=60u l=0.26u ng=20 m=1
+esense copy_drain 0 xdut.vbp_drive 0 1
+
 .control
 set num_threads=1
 alter itest dc = 20e-6
@@ -44,10 +52,12 @@ alter itest dc = 0
 op
 let vbp_mv = v(vbp)*1e3
 let vbp_over_vctrl_mv = (v(vbp) - v(vctrl))*1e3
+let vbp_drive_ua = i(vcopy)*1e6
 let vbp_drive_kohm = ($vin - $vout)/40e-6/1e3
 echo "vbp_drive_kohm = $&vbp_drive_kohm"
 echo "vbp_mv = $&vbp_mv"
 echo "vbp_over_vctrl_mv = $&vbp_over_vctrl_mv"
+echo "vbp_drive_ua = $&vbp_drive_ua"
 
 * CPU TIME OF THIS RUN
 shell python3 $ROOT/allstow/cputime.py
