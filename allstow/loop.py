@@ -905,16 +905,21 @@ def whole_loop(bench):
     return figures, problems
 
 
+def logic_figures(folder, corner, vdd):
+    """The synthesised logic's gate-level run at the corner. Its deck holds the kit's cells alone, so that the
+    loop and standby benches of a run share it."""
+    from allstow import gates
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = folder / "cells.spice"
+    cells.write_text(f'.include "{os.path.expandvars(STANDARD_CELLS)}"\n')
+    return gates.logic_figures(fit.Runner(folder, corner, cells), vdd)
+
+
 def logic_power(bench):
     """The synthesised logic's power in lock (mW) from its own gate-level run at the corner, or None and the
     reason it failed. Any failure of that run is the bench's failure."""
     try:
-        from allstow import gates
-        folder = bench.folder / "logic"
-        folder.mkdir(parents=True, exist_ok=True)
-        fit.learn_ports(bench.cells)
-        figures = gates.logic_figures(fit.Runner(folder, bench.corner, bench.cells), bench.vdd)
-        return float(figures["logic_power_mw"]), None
+        return float(logic_figures(bench.folder / "logic", bench.corner, bench.vdd)["logic_power_mw"]), None
     # The gate-level run is another module's, so whatever it raises is reported rather than let through.
     except Exception as problem:
         return None, f"no logic power: {type(problem).__name__}: {problem}"

@@ -96,5 +96,6 @@ def test_a_failed_logic_run_is_a_problem_of_the_bench(monkeypatch, tmp_path):
     monkeypatch.setitem(sys.modules, "allstow.gates", stand_in)
     monkeypatch.setattr(allstow, "gates", stand_in, raising=False)
     monkeypatch.setattr(loop.fit, "Runner", lambda folder, corner, cells: None)
+    Bench.folder = tmp_path
     value, problem = loop.logic_power(Bench)
     assert value is None and "nokit" in problem
