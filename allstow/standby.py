@@ -107,6 +107,37 @@ def controls_fragment(vdd, band, ratio, reset_edge, sleep_edge, controls):
     return "\n".join(lines), last
 
 
+def input_loads(vdd, netlist_text, ports):
+    """The logic's cells on ref_clk, div_clk and late, as loads of the buffers of allstow_pll that drive them.
+    Each is on a supply of its own, since the logic's run counts their internal power; its other inputs are
+    tied low and its outputs left open."""
+    from allstow import gates
+    nets = {"clk_ref": "ref_clk", "div_clk": "div_clk", "late": "late"}
+    _, instances = gates.read_netlist(netlist_text)
+    lines = ["* LOGIC INPUTS AS LOADS", f"vloads vdd_loads 0 {vdd:g}"]
+    for index, (_, cell, pins) in enumerate(instances):
+        if not any(net in nets for net in pins):
+            continue
+        names = ports.get(cell)
+        if names is None or len(names) != len(pins):
+            raise StandbyError(f"the kit defines no {cell} with {len(pins)} pins")
+        wired = []
+        for name, net in zip(names, pins):
+            upper = name.upper()
+            if upper == "VDD":
+                wired.append("vdd_loads")
+            elif upper == "VSS":
+                wired.append("0")
+            elif upper in ("Q", "Q_N", "GCLK", "X", "Y"):
+                wired.append(f"load{index}_{name.lower()}")
+            else:
+                wired.append(nets.get(net, "0"))
+        lines.append(f"xload{index} " + " ".join(wired) + f" {cell}")
+    if len(lines) < 3:
+        raise StandbyError("the logic's netlist has no cell on clk_ref, div_clk or late")
+    return "\n".join(lines)
+
+
 # MEASUREMENTS
 
 def standby_power(data, vdd, stretch_s, reference_hz=REFERENCE_HZ):
@@ -173,7 +204,9 @@ def standby(folder, vdd, header, cells, ratio=RATIO):
 
     top = top_netlist(loop.ROOT / "build" / "netlist" / "allstow_pll.spice", LEAVES)
     deck = folder / "standby.sp"
-    deck.write_text(compose(header, cells, top, fragment, vdd, vctrl, stop))
+    from allstow import gates
+    loads = input_loads(vdd, gates.NETLIST.read_text(), gates.kit_ports())
+    deck.write_text(compose(header, cells, top, fragment, vdd, vctrl, stop, loads))
     session = Session(deck, folder)
     try:
         session.send("save " + " ".join(SAVED))

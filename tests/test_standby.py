@@ -99,3 +99,23 @@ def test_ring_edges_and_c1_move():
     assert c1_move(data, 20 * PERIOD, 30 * PERIOD) * 1e3 == pytest.approx(-1e3 * 10 * PERIOD * 1e3, rel=1e-6)
     with pytest.raises(MeasureError):
         c1_move(data, 20 * PERIOD, 60 * PERIOD)
+
+
+def test_the_logic_inputs_load_the_clocks_on_their_own_supply():
+    from allstow.standby import input_loads
+    netlist = """.SUBCKT allstow_ctrl clk_ref div_clk late q vdd vss
+X1 a clk_ref d r vdd vss sg13g2_dfrbpq_1
+X2 g clk_ref e vdd vss sg13g2_lgcp_1
+X3 q div_clk late r vdd vss sg13g2_dfrbpq_1
+X4 y a vdd vss sg13g2_inv_1
+.ENDS
+"""
+    ports = {"sg13g2_dfrbpq_1": ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"], "sg13g2_lgcp_1": ["GCLK", "CLK", "GATE", "VDD", "VSS"],
+             "sg13g2_inv_1": ["Y", "A", "VDD", "VSS"]}
+    lines = input_loads(VDD, netlist, ports).splitlines()
+    assert "xload0 load0_q ref_clk 0 0 vdd_loads 0 sg13g2_dfrbpq_1" in lines
+    assert "xload1 load1_gclk ref_clk 0 vdd_loads 0 sg13g2_lgcp_1" in lines
+    assert "xload2 load2_q div_clk late 0 vdd_loads 0 sg13g2_dfrbpq_1" in lines
+    assert not any("inv_1" in line for line in lines)
+    with pytest.raises(StandbyError):
+        input_loads(VDD, netlist, {})
