@@ -1,5 +1,7 @@
 """allstow_pll on transistors from lock into standby, with the standby entry of the synthesised logic."""
 
+import argparse
+import json
 import os
 import resource
 import sys
@@ -184,15 +186,28 @@ def lock_start(folder, corner, cells, ratio):
     return band, lock_point(params, band, ratio * REFERENCE_HZ)
 
 
-def standby(folder, vdd, header, cells, ratio=RATIO):
+def read_logic(path):
+    """The logic's figures from a JSON file, in the form that the gate-level run returns."""
+    try:
+        logic = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as problem:
+        raise StandbyError(f"no logic figures in {path}: {problem}") from None
+    missing = [key for key in ("standby_entry", "standby_levels", "standby_stretch_s") if key not in logic]
+    if missing:
+        raise StandbyError(f"{path} lacks {', '.join(missing)}")
+    logic["standby_entry"] = [tuple(item) for item in logic["standby_entry"]]
+    return logic
+
+
+def standby(folder, vdd, header, cells, ratio=RATIO, logic_file=None):
     corner = fit.corner_from_environment()
     if corner is None:
         raise StandbyError("no corner in the environment")
     fit.learn_ports(cells)
     with ThreadPoolExecutor(2) as pool:
-        logic_job = pool.submit(logic_figures, folder / "logic", corner, vdd)
+        logic_job = pool.submit(logic_figures, folder / "logic", corner, vdd) if logic_file is None else None
         band, vctrl = lock_start(folder, corner, cells, ratio)
-        logic = logic_job.result()
+        logic = logic_job.result() if logic_job else read_logic(logic_file)
 
     stretch = float(logic["standby_stretch_s"])
     if not np.isfinite(stretch) or stretch <= 0:
@@ -228,8 +243,11 @@ def standby(folder, vdd, header, cells, ratio=RATIO):
         "band": band,
         "vctrl_preset_v": vctrl,
         "analog_standby_uw": power * 1e6,
-        "logic_standby_uw": float(logic["logic_standby_uw"]),
-        "standby_uw": power * 1e6 + float(logic["logic_standby_uw"]),
+    }
+    if "logic_standby_uw" in logic:
+        figures["logic_standby_uw"] = float(logic["logic_standby_uw"])
+        figures["standby_uw"] = power * 1e6 + float(logic["logic_standby_uw"])
+    figures.update({
         "standby_stretch_us": (end - start) * 1e6,
         "entry_end_us": last * 1e6,
         "ring_edges_standby": edges,
@@ -237,7 +255,7 @@ def standby(folder, vdd, header, cells, ratio=RATIO):
         "c1_v": float(np.interp(end, data[:, 0], data[:, COLUMN["v(xpll.xfilter.c1)"]])),
         "logic_cpu_s": float(logic.get("cpu_s", 0.0)),
         "simulated_us": float(data[-1, 0]) * 1e6,
-    }
+    })
     problems = []
     if edges:
         problems.append(f"the ring ran on in standby ({edges} edges over the measured stretch)")
@@ -247,6 +265,11 @@ def standby(folder, vdd, header, cells, ratio=RATIO):
 
 
 def main(argv=None):
+    parser = argparse.ArgumentParser(prog="allstow.standby")
+    parser.add_argument("--logic", metavar="JSON",
+                        help="the logic's standby entry, levels and stretch from a file, instead of its gate-level run; "
+                             "standby_uw is printed only where the file gives logic_standby_uw")
+    arguments = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/standby")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
@@ -262,7 +285,7 @@ def main(argv=None):
         absent = [name for name in LEAVES if name not in subcircuits(Path(cells).read_text())]
         if absent:
             raise StandbyError(f"the cells' netlist lacks {', '.join(absent)}")
-        figures, problems = standby(folder, vdd, header, cells)
+        figures, problems = standby(folder, vdd, header, cells, logic_file=arguments.logic)
     # The logic's gate-level run is another module's, so whatever it raises fails the bench here.
     except Exception as problem:
         print(f"standby: {type(problem).__name__}: {problem}", file=sys.stderr)

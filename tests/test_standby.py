@@ -119,3 +119,19 @@ X4 y a vdd vss sg13g2_inv_1
     assert not any("inv_1" in line for line in lines)
     with pytest.raises(StandbyError):
         input_loads(VDD, netlist, {})
+
+
+def test_logic_figures_from_a_file(tmp_path):
+    from allstow.standby import read_logic
+    logic = read_logic("tests/cases/standby_entry_sequencer.json")
+    controls = control_levels(logic["standby_entry"], logic["standby_levels"])
+    assert controls["hold"] == (0, [(5.0, 1)]) and controls["en_analog"] == (1, [(6.0, 0)])
+    broken = tmp_path / "broken.json"
+    broken.write_text('{"standby_entry": []}')
+    with pytest.raises(StandbyError):
+        read_logic(broken)
+    broken.write_text("{")
+    with pytest.raises(StandbyError):
+        read_logic(broken)
+    with pytest.raises(StandbyError):
+        read_logic(tmp_path / "absent.json")
