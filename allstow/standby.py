@@ -224,6 +224,7 @@ def standby(folder, vdd, header, cells, ratio=RATIO, logic_file=None):
     deck.write_text(compose(header, cells, top, fragment, vdd, vctrl, stop, loads))
     session = Session(deck, folder)
     try:
+        session.send("set num_threads=1")
         session.send("save " + " ".join(SAVED))
         if session.run_to(stop, 1 / REFERENCE_HZ / ratio / 50, stop):
             raise StandbyError("the standby run stopped before its end")
