@@ -363,3 +363,8 @@ The first gate netlist had no supplies
 --------------------------------------
 
 The first ``write_spice`` of the synthesised logic gave every kit cell its Liberty pins alone, in the Liberty's order, and wrote the top cell's instances with no ``.SUBCKT`` around them, since the design kept its top attribute. No cell had VDD or VSS, and the pin order did not match the kit's subcircuits. The synthesis script now gives each cell used the port order of its kit subcircuit, joins VDD and VSS to two new ports of ``allstow_ctrl``, and clears the top attribute before writing.
+
+The logic's gate-level run outlasted the benches that wait for it
+-----------------------------------------------------------------
+
+The loop and standby benches take the logic's power from its gate-level run (doc/logic_gates.rst), which they share at a corner. The first loop bench at typical with that run beside its pre-run and main run did not get the logic's figures in time: the gate-level deck had taken 13 CPU-minutes of a run that its own notes put at 6.2 s of CPU a simulated nanosecond (12788 PSP transistors) over 2.78 µs, several CPU-hours, while the loop's main run needs about 30 minutes. The loop bench would then have waited past its 90-minute limit and printed nothing. We stopped the gate-level ngspice by its process id, and the loop bench ended as designed for a failed logic run: every loop figure printed, analog_power_mw among them, no logic_power_mw or power_mw, and a non-zero exit (own run at typical). The standby bench was run by hand with the sequencer's entry from a case file (``--logic``), which gives its analog part alone. Both power rows need a gate-level run that ends within the loop's own run, which is the logic's to provide.

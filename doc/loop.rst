@@ -144,6 +144,19 @@ Reference spur
 
 loop.spur_dbc is read from clk_out over the last 32 whole reference periods before the frequency step, at 800 MHz, where the phase step has settled. Between the first and last reference edge at the PFD of that stretch the clock must show exactly 32 N rising edges. Each edge's time against an even grid over the stretch is a phase sample, and the DFT of those N·32 samples at 32 cycles gives the peak phase deviation β at the reference frequency. A sinusoidal phase modulation puts J1(β)/J0(β) of the carrier into each of f0 ± f_ref, and that ratio in dB is the figure. Thirty-two periods put the spur on one DFT bin, and a creep of a few ps over the stretch leaks into it some 90 dB down. The tests hold the computation to a clock with a known modulation of 0.04 rad (−33.98 dBc), to a modulation twice as large (6.02 dB more) and to one at twice the reference (none), and check that a clock locked at the wrong ratio, a short record and a garbled one fail. The loop gave −67.4, −63.8 and −65.5 dBc at typical, slow and fast (clean-clone CI run of a9880ab).
 
+Power in lock
+~~~~~~~~~~~~~
+
+``allstow_pll`` has one vdd, so the loop deck's supply is not split by block. The bench saves the current of ``vsupply``, which feeds ``allstow_pll`` alone, and splits what it can:
+
+- analog_power_mw is vdd times the mean supply current over the quiet stretch's last 20 whole reference periods at the PFD before the phase step, with en_out high throughout and clk_out driving its 200 fF. The kit buffers of ``allstow_pll`` are part of it.
+- logic_power_mw is the synthesised logic's power in lock from its gate-level run at the corner (doc/logic_gates.rst), which runs in a thread of its own beside the pre-run and the main run.
+- power_mw is their sum, and the power rows read it. A failed logic run fails the bench, with every other figure still printed.
+
+In the loop deck the logic's inputs are d_cosim bridges, which load nothing, so the buffers that drive ``ref_clk``, ``div_clk`` and ``late`` miss the logic's 29 clock pins, about 0.01 mW by C V² f. The standby bench loads them with the logic's own cells.
+
+The vbp drive's supply current is printed by the vbp bench at its DC point (vbp_drive_ua), from a copy of the drive's diode load in the bench, since extraction renumbers the vco's devices. It reads 854, 557 and 1421 µA at typical, slow and fast (own runs of the vbp bench, extracted vco), 1.02 mW at typical. The schematic's own tail and input devices carry the same 854.0 µA at typical (own run with ``--schematic``, read with ``@``). The drive's tail is mirrored from vbn at 2.5 times its former size, so the added part is three fifths of that, about 510 µA at typical, where 330 µA had been estimated.
+
 vctrl at the pump pulses
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
