@@ -153,7 +153,7 @@ Power in lock
 - logic_power_mw is the synthesised logic's power in lock from its gate-level run at the corner (doc/logic_gates.rst), which runs in a thread of its own beside the pre-run and the main run.
 - power_mw is their sum, and the power rows read it. A failed logic run fails the bench, with every other figure still printed.
 
-In an own run of the loop bench at typical (this version, extracted vco) the analog part read 6.66 mW. The gate-level run beside it had not ended when the loop's main run did and was stopped (design failures), so that run printed no logic_power_mw or power_mw and exited non-zero. Every other figure of that run is the same as in the clean-clone CI run of 63f5f18 to the digits printed in the README (static offset 16.6 ps, quiet stretch 0.2 ps, 6.76 MHz and 0.59 dB against the model's 6.78 MHz and 0.69 dB, model errors 2.1 and 2.8 %, spur −67.7 dBc). The bench took 3550 s of CPU, 790 s of them in the stopped gate-level run, and 44 minutes of wall.
+In an own run of the loop bench at typical (this version, extracted vco) the analog part read 6.66 mW. The gate-level run beside it had not ended when the loop's main run did and was stopped (design failures), so that run printed no logic_power_mw or power_mw and exited non-zero. Every other figure of that run is the same as in the clean-clone CI run of 63f5f18 to the digits printed in the README (static offset 16.6 ps, quiet stretch 0.2 ps, 6.76 MHz and 0.59 dB against the model's 6.78 MHz and 0.69 dB, model errors 2.1 and 2.8 %, spur −67.7 dBc). The bench took 3550 s of CPU, about 790 s of them in the stopped gate-level run, and 44 minutes of wall.
 
 In the loop deck the logic's inputs are d_cosim bridges, which load nothing, so the buffers that drive ``ref_clk``, ``div_clk`` and ``late`` miss the logic's 29 clock pins, about 0.01 mW by C V² f. The standby bench loads them with the logic's own cells.
 
