@@ -22,4 +22,4 @@ The architecture gives the analog part at most 40 µW, the hold buffer included,
 Results
 -------
 
-No run of the bench with the gate-level logic has ended yet, because that run takes several CPU-hours (design failures), so standby_uw has no figure. An own run by hand at typical with the sequencer's entry from the case file (``--logic``), which gives analog_standby_uw alone, was still running at the time of this note.
+No run of the bench with the gate-level logic has ended yet, because that run takes several CPU-hours (design failures), so standby_uw has no figure. An own run by hand at typical with the sequencer's entry from the case file (``--logic``), which gives analog_standby_uw alone, was stopped unfinished after 34 CPU-minutes for 1.54 µs of simulated time.
