@@ -380,3 +380,8 @@ The clock gate drove every register
 -----------------------------------
 
 In the first gate-level trial at typical, the kit's ``sg13g2_lgcp_1`` drove the clock pins of 191 registers (about 0.53 pF) on its own. Its output took 1.4 ns from 10 to 50 % of vdd, never reached 90 % within a half cycle, and reached the registers 1.7 ns after the reference, so every register's clock inverters conducted through much of each cycle. The logic drew 1.54 mA over cycles 2 to 11 (own run). Yosys builds no clock tree, so a buffer tree (one ``sg13g2_buf_4``, leaves of ``sg13g2_buf_2`` with 16 sinks at most) is now added on the gated clock and on the synchronised reset. The gated clock then switches in about 50 ps, and the same cycles drew 0.721 mA (own run).
+
+The logic's gate-level run outlasted the benches that wait for it
+-----------------------------------------------------------------
+
+The loop and standby benches take the logic's power from its gate-level run (doc/logic_gates.rst), which they share at a corner. The first loop bench at typical with that run beside its pre-run and main run did not get the logic's figures in time: the gate-level deck had taken 13 CPU-minutes of a run that its own notes put at 6.2 s of CPU a simulated nanosecond (12788 PSP transistors) over 2.78 µs, several CPU-hours, while the loop's main run needs about 30 minutes. The loop bench would then have waited past its 90-minute limit and printed nothing. We stopped the gate-level ngspice by its process id, and the loop bench ended as designed for a failed logic run: every loop figure printed, analog_power_mw among them, no logic_power_mw or power_mw, and a non-zero exit (own run at typical). The standby bench was run by hand with the sequencer's entry from a case file (``--logic``), which gives its analog part alone. Both power rows need a gate-level run that ends within the loop's own run, which is the logic's to provide.
