@@ -10,7 +10,7 @@ SIM = signoff sim $(CONFIG) $(1) --corner $(call corner_name,$(CORNER)) --out bu
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists cosim gates loop loop-steps ring blocks params test logic model flow flow-plot budget ring-layout ring-plot datasheet signoff clean
+.PHONY: all netlists cosim gates loop loop-steps power standby ring blocks params test logic model flow flow-plot budget ring-layout ring-plot datasheet signoff clean
 
 all: netlists cosim
 
@@ -43,6 +43,13 @@ loop: netlists cosim ring-layout
 loop-steps: netlists cosim ring-layout
 	signoff sim sweeps/loop_steps.toml loop_steps --corner $(call corner_name,$(CORNER)) --out build/sim/loop_steps-n6-$(call corner_name,$(CORNER)) -D steps_options="$(if $(S2),--half)"
 	$(if $(filter fast,$(call corner_name,$(CORNER))),signoff sim sweeps/loop_steps.toml loop_steps --corner fast --out build/sim/loop_steps-n4-fast -D steps_options="--ratio 4 $(if $(S2),--half)")
+
+# Power in lock and standby with the logic's gate-level run beside them: several CPU-hours a corner, not in CI.
+power: netlists cosim ring-layout gates
+	signoff sim sweeps/power.toml loop --corner $(call corner_name,$(CORNER)) --out build/sim/power-$(call corner_name,$(CORNER))
+
+standby: netlists ring-layout gates
+	signoff sim sweeps/power.toml standby --corner $(call corner_name,$(CORNER)) --out build/sim/standby-$(call corner_name,$(CORNER))
 
 ring: netlists ring-layout
 	$(call SIM,ring)

@@ -869,11 +869,13 @@ def start_in_lock(bench):
 def whole_loop(bench):
     """The transistor loop from its start in lock through the phase and frequency steps, and the model beside it.
     Returns the figures and the problems of the measurements that could not be made."""
+    # The logic's gate-level run takes several CPU-hours, longer than the loop itself, so the bench runs it
+    # only when asked (make power), and prints the analog part alone otherwise.
     with ThreadPoolExecutor(1) as pool:
-        logic_job = pool.submit(logic_power, bench)
+        logic_job = pool.submit(logic_power, bench) if bench.arguments.logic_power else None
         cosim_object, params, figures = start_in_lock(bench)
         data, events = bench.run("loop", bench.vctrl, cosim_object, step_s=PHASE_STEP_S, frequency=True)
-        logic, logic_problem = logic_job.result()
+        logic, logic_problem = logic_job.result() if logic_job else (None, None)
     step_at, frequency_at = events["step_at"], events.get("frequency_at")
     # the bench's own event times, so that the model can be run again on the saved record
     (bench.folder / "loop_events.json").write_text(json.dumps(events, indent=1))
@@ -1155,6 +1157,8 @@ def main(argv=None):
     parser.add_argument("--steps", action="store_true",
                         help="runs unstepped and with steps of both signs from one start, instead of the bench")
     parser.add_argument("--half", action="store_true", help="with --steps, a run with half the step as well")
+    parser.add_argument("--logic-power", action="store_true",
+                        help="the synthesised logic's gate-level run beside the loop, for power_mw (several CPU-hours)")
     arguments = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/loop")).resolve()

@@ -385,3 +385,10 @@ The logic's gate-level run outlasted the benches that wait for it
 -----------------------------------------------------------------
 
 The loop and standby benches take the logic's power from its gate-level run (doc/logic_gates.rst), which they share at a corner. The first loop bench at typical with that run beside its pre-run and main run did not get the logic's figures in time: the gate-level deck had taken 13 CPU-minutes of a run that its own notes put at 6.2 s of CPU a simulated nanosecond (12788 PSP transistors) over 2.78 µs, several CPU-hours, while the loop's main run needs about 30 minutes. The loop bench would then have waited past its 90-minute limit and printed nothing. We stopped the gate-level ngspice by its process id, and the loop bench ended as designed for a failed logic run: every loop figure printed, analog_power_mw among them, no logic_power_mw or power_mw, and a non-zero exit (own run at typical). The standby bench was run by hand with the sequencer's entry from a case file (``--logic``), which gives its analog part alone. Both power rows need a gate-level run that ends within the loop's own run, which is the logic's to provide.
+
+The jitter estimate is three times its limit
+--------------------------------------------
+
+The first noise budget (doc/budget.rst, own runs of ``make budget`` with the bench of 25de3c3) gave 24.2 ps at typical, 32.8 ps at slow and 17.1 ps at fast, against the specification's 8 ps. The ring itself, the pumps and the edge blocks stay inside their shares of the architecture's budget (ring 3.7 to 4.1 ps, pumps 0.7 to 1.7 ps, divider, pfd and outbuf under 0.2 ps each). The replica bias amplifier is 95 to 98 % of the power. Its input pair (2 µm / 0.5 µm) and mirror (1 µm / 0.5 µm) put 73 nV/√Hz at 1 MHz and 41 nV/√Hz at 10 MHz on vctrl's equivalent at typical, and K_vco of about 3.5 GHz/V turns that into frequency noise that the loop passes above its bandwidth.
+
+The amplifier was sized for the replica loop's speed and headroom, and its noise was never budgeted against K_vco. To reach 8 ps at slow its noise at vctrl must fall about 4.9 times, which takes about 24 times its transconductance and device area, or a K_vco several times smaller with more bands. Either change moves the replica loop's pole and the proportional path's gain, so the loop must be sized again and the vco redrawn. This is the first recorded attempt on the jitter row, and the row stays pending with its figure.
