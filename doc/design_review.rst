@@ -174,5 +174,15 @@ C1 to C4 come from a second reading of the plan, and R11 to R18 from a review of
      - minor
      - Watched; no change.
      - ring and model benches (clean-clone CI run of a9880ab)
+   * - R29
+     - The plan gave the standby bench 5 CPU-minutes and the logic's power run about 100 reference cycles. The product's bias wait (133 cycles) and lock detector (32) put lock at the 174th edge, and the synthesised logic on kit cells (1146 cells, 12900 transistors) runs at about 6 CPU-s a simulated ns, so its run from reset through lock and 1 µs of standby takes about 4.5 CPU-hours at one corner.
+     - serious
+     - The loop bench in CI prints the analog power in lock alone. The loop with the logic's run beside it and the standby bench run by hand (``make power``, ``make standby``), and the power and standby rows stay open until a shorter logic run is found.
+     - power and standby_power, gates-cost (signoff/pending); doc/logic_gates.rst
+   * - R30
+     - The plan's jitter budget gave the pumps and bias 3 ps. The noise budget puts the replica bias amplifier's noise at 16.7 to 32.5 ps alone (own runs of ``make budget``), since its small input pair and mirror put 41 to 73 nV/√Hz on vctrl's equivalent and K_vco is about 3.5 GHz/V.
+     - serious
+     - None yet. About 24 times the amplifier's transconductance and area, or a smaller K_vco with more bands, with the loop sized again and the vco redrawn (design failures, The jitter estimate is three times its limit).
+     - jitter (budget bench, estimate), pending
 
 The CPU time of the transistor loop was estimated at 10 to 40 minutes a corner before it was built. The first loop took 1805 to 2432 s of CPU for 2 µs of loop in a clean CI run, so a loop that settles within 1 µs fits whole at every corner, and a corner over 30 minutes uses the specification's two runs in its place.

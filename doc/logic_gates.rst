@@ -18,34 +18,34 @@ Yosys builds no clock tree, so ``python3 -m allstow.gates --trees`` adds one buf
 
 ``python3 -m allstow.gates --check`` then reads the netlist and fails unless exactly one clock gate takes ``clk_ref``, the gated clock reaches nothing but clock pins and its own tree's buffers, and exactly four registers (the reset and ``sleep`` synchronisers) take ``clk_ref`` ahead of the gate.
 
-.. list-table:: Netlist at the commit of this note
+.. list-table:: Netlist of commit 956434b (make gates, own run), with the divided-clock counter's carry registers of the flow (doc/flow.rst)
    :header-rows: 1
 
    * - Figure
      - Value
    * - cells
-     - 1146, of which 28 are tree buffers
+     - 1166, of which 28 are tree buffers
    * - flip-flops (all ``sg13g2_dfrbpq_1``)
-     - 218
+     - 220
    * - behind the clock gate
      - 191
    * - on ``clk_ref`` ahead of the gate (reset and ``sleep`` synchronisers)
      - 4
    * - on ``div_clk`` (the divided-clock counter's own domain)
-     - 23
+     - 25
    * - cell area before the trees, Liberty (µm²)
      - 19720, 54 % of it in flip-flops
    * - MOSFETs
-     - 12900
+     - 13014
    * - leakage before the trees, Liberty sum at typical (µW)
      - 0.23
 
-The 23 registers on ``div_clk`` count the divided clock in its own domain. They are not behind the gate, but in standby the divider is held by ``div_rst`` and the ring is off, so their clock is still.
+The 25 registers on ``div_clk`` count the divided clock in its own domain. They are not behind the gate, but in standby the divider is held by ``div_rst`` and the ring is off, so their clock is still.
 
 Gate-level run
 --------------
 
-``allstow.gates.logic_figures`` simulates the netlist alone on transistors at one corner and returns the logic's supply power in lock (``logic_power_mw``) and in standby (``logic_standby_uw``), the reference cycle of the lock flag, every output's level at the end of standby and every output transition of the standby entry. The loop and standby benches both call it with their own ``fit.Runner``, which simulates the deck once in a run and lets the other bench read it. ``python3 -m allstow.gates --corner typical`` runs the same deck on its own.
+``allstow.gates.logic_figures`` simulates the netlist alone on transistors at one corner and returns the logic's supply power in lock (``logic_power_mw``) and in standby (``logic_standby_uw``), the reference cycle of the lock flag, every output's level at the end of standby and every output transition of the standby entry. The loop bench (given ``--logic-power``, as ``make power`` runs it) and the standby bench both call it with their own ``fit.Runner``, which simulates the deck once in a run and lets the other bench read it. Neither runs in CI, because the deck takes several CPU-hours. ``python3 -m allstow.gates --corner typical`` runs the same deck on its own.
 
 The deck holds the logic on its own supply source (``vlogic``), so that the figure is the logic's alone. Every input enters through a kit rppd (w = 2 µm, l = 1 µm) from its source with 60 ps edges:
 
@@ -80,6 +80,6 @@ The standby entry follows the sequencer, counted in reference edges after the fi
 Trials and cost
 ---------------
 
-Two trials of the deck's first cycles at typical (own runs, schematic of kit cells on transistors) show where the power goes before lock. Over reference cycles 2 to 11, which hold the reset release, both register writes and the start of the bias wait, the logic drew 0.721 mA (0.87 mW) with the buffer trees, and 1.54 mA without them. Every register is clocked in that stretch, as it is in lock, so the figure in lock is expected near it. That is most of the 1 mW that the architecture gives to the pumps, the pfd and the logic together. The clock pins of the 218 registers, every one of which runs in lock, take the larger part. None of them has a clock enable, so the 60 bits of search state (``count_start``, ``measured``, ``last_count`` and the two bracketing counts), which hold still in lock, are clocked on every reference edge, as are the 23 registers of the divided-clock counter and the 36 that carry its count into the reference domain.
+Two trials of the deck's first cycles at typical (own runs, schematic of kit cells on transistors) show where the power goes before lock. Over reference cycles 2 to 11, which hold the reset release, both register writes and the start of the bias wait, the logic drew 0.721 mA (0.87 mW) with the buffer trees, and 1.54 mA without them. Every register is clocked in that stretch, as it is in lock, so the figure in lock is expected near it. That is most of the 1 mW that the architecture gives to the pumps, the pfd and the logic together. The clock pins of the registers (218 in those trials, 220 with the counter's carry registers), every one of which runs in lock, take the larger part. None of them has a clock enable, so the 60 bits of search state (``count_start``, ``measured``, ``last_count`` and the two bracketing counts), which hold still in lock, are clocked on every reference edge, as are the 23 registers of the divided-clock counter (25 now) and the 36 that carry its count into the reference domain.
 
-The gate-level deck is slow, because every one of its 12900 MOSFETs is a PSP model evaluated at every time point. It runs at about 6 s of CPU a simulated nanosecond, about 120 time points a reference cycle (20 cycles without the trees took 947 s for 2564 points). The whole run covers 371 reference cycles (2.78 µs), since the product's bias wait alone is 133 cycles and standby must be averaged over 1 µs, so it costs about 4.5 CPU-hours at one corner.
+The gate-level deck is slow, because every one of its 12900 MOSFETs (13014 now) is a PSP model evaluated at every time point. It runs at about 6 s of CPU a simulated nanosecond, about 120 time points a reference cycle (20 cycles without the trees took 947 s for 2564 points). The whole run covers 371 reference cycles (2.78 µs), since the product's bias wait alone is 133 cycles and standby must be averaged over 1 µs, so it costs about 4.5 CPU-hours at one corner.

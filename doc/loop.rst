@@ -150,8 +150,10 @@ Power in lock
 ``allstow_pll`` has one vdd, so the loop deck's supply is not split by block. The bench saves the current of ``vsupply``, which feeds ``allstow_pll`` alone, and splits what it can:
 
 - analog_power_mw is vdd times the mean supply current over the quiet stretch's last 20 whole reference periods at the PFD before the phase step, with en_out high throughout and clk_out driving its 200 fF. The kit buffers of ``allstow_pll`` are part of it.
-- logic_power_mw is the synthesised logic's power in lock from its gate-level run at the corner (doc/logic_gates.rst), which runs in a thread of its own beside the pre-run and the main run.
+- logic_power_mw is the synthesised logic's power in lock from its gate-level run at the corner (doc/logic_gates.rst), which runs in a thread of its own beside the pre-run and the main run when the bench is given ``--logic-power``.
 - power_mw is their sum, and the power rows read it. A failed logic run fails the bench, with every other figure still printed.
+
+The gate-level run takes several CPU-hours at a corner, longer than the loop itself, so the loop bench in CI prints analog_power_mw alone and the power rows stay open there. ``make power CORNER=...`` runs the loop bench with the logic beside it (sweeps/power.toml), outside CI.
 
 In an own run of the loop bench at typical (this version, extracted vco) the analog part read 6.66 mW. The gate-level run beside it had not ended when the loop's main run did and was stopped (design failures), so that run printed no logic_power_mw or power_mw and exited non-zero. Every other figure of that run is the same as in the clean-clone CI run of 63f5f18 to the digits printed in the README (static offset 16.6 ps, quiet stretch 0.2 ps, 6.76 MHz and 0.59 dB against the model's 6.78 MHz and 0.69 dB, model errors 2.1 and 2.8 %, spur −67.7 dBc). The bench took 3550 s of CPU, about 790 s of them in the stopped gate-level run, and 44 minutes of wall.
 

@@ -6,7 +6,7 @@ In standby the logic drops ``en_out`` first, turns off the pumps, raises ``hold`
 Standby bench
 -------------
 
-The bench ``standby`` (``python3 -m allstow.standby``) runs ``allstow_pll`` on transistors from lock into standby, at every corner:
+The bench ``standby`` (``python3 -m allstow.standby``) runs ``allstow_pll`` on transistors from lock into standby at one corner (``make standby CORNER=...``, sweeps/power.toml). It waits on the logic's gate-level run, which takes several CPU-hours, so it is not part of CI:
 
 - The band is the one that calibration picks at the corner, from the shared tuning sweep, and C1 starts at that band's lock point for N = 6, as in the loop bench. The reference enters through a kit rppd with 60 ps edges, and clk_out drives 200 fF.
 - Every control comes from a source through the kit buffer at its input of ``allstow_pll``, with 50 ps edges. The lock levels are those of the loop bench's sources mode: the pumps and PFD are enabled on the sixth reference edge after reset and the divider is released on the seventh.
