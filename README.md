@@ -20,7 +20,7 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 ## Results
 
-"Extracted" means that the vco is Magic's extraction of its drawn layout (capacitance only) and every other block its xschem netlist with the kit's junction areas and estimated wire loads; every bench that holds the vco simulates it so. "Schematic" means xschem netlists alone. "Model" means the real-number SystemVerilog model fitted to block simulations at that corner, the vco's extracted. Every figure below comes from `signoff run` in a clean-clone run of `.ci/run` with an empty HOME at commit 63f5f18 (2026-12-24), read from each bench's log, except the loop steps, which name their own runs. That run ended green (exit 0): signoff/allstow.toml SIGNOFF OPEN (spec 41 of 47 items, every failed item on the pending list; faults 4 of 4, one of them on the model's bandwidth row) and signoff/ring.toml SIGNOFF PASS. Against the earlier clean-clone run of a9880ab, only the transistor loop's figures at typical and fast moved, since the loop now takes its fixture point from the model's tuning sweep (loop design notes, Shared fit decks); every model, drift and block figure is the same. CI's time is given below the tables. The runs are deterministic, with fixed mismatch seeds.
+"Extracted" means that the vco is Magic's extraction of its drawn layout (capacitance only) and every other block its xschem netlist with the kit's junction areas and estimated wire loads; every bench that holds the vco simulates it so. "Schematic" means xschem netlists alone. "Model" means the real-number SystemVerilog model fitted to block simulations at that corner, the vco's extracted. Every figure below comes from `signoff run` in a clean-clone run of `.ci/run` with an empty HOME at commit 956434b (2026-12-24), read from each bench's log, except the loop steps, which name their own runs, and the plots, which name theirs. That run ended green (exit 0): signoff/allstow.toml SIGNOFF OPEN (spec 44 of 47 items, every failed item on the pending list: jitter, power and standby_power; faults 4 of 4, one of them on the model's bandwidth row) and signoff/ring.toml SIGNOFF PASS. Every loop, model, drift and block figure is the same as in the earlier clean-clone run of 63f5f18; the new ones are the routed logic's slack, the jitter estimate, the loop's analog power and the vbp drive's current. CI's time is given below the tables. The runs are deterministic, with fixed mismatch seeds.
 
 | figure | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
@@ -44,6 +44,11 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 | output buffer duty, no mismatch (%) | 49.86 | 50.53 | 49.66 | 48 to 52 (own) | outbuf bench, schematic |
 | output buffer standby current (µA) | 0.004 | 0.012 | 0.004 | at most 1 (own) | outbuf bench, schematic |
 | logic bench failures / cases / unknown outputs after reset | 0 / 59 / 0 | | | 0 / at least 8 / 0 | logic bench, model around the RTL |
+| routed logic: worst setup / hold slack over the slow and fast corners, 5 % derate (ns); violations left by the router | 0.162 / 0.053; 0 | | | at least 0 / at least 0; 0 (setup_slack, hold_slack, route_clean) | flow bench, routed logic (stock OpenROAD flow) |
+| integrated jitter, 10 kHz to 40 MHz at 800 MHz (ps), estimate | 24.2 | 32.8 | 17.1 | at most 8, stretch 6 (jitter): not met | budget bench, extracted vco and block schematics, estimate |
+| of which the replica bias amplifier / ring / pumps (ps) | 23.9 / 3.9 / 1.2 | 32.5 / 4.1 / 1.7 | 16.7 / 3.7 / 0.7 | | budget bench, estimate |
+| analog supply power in lock at 800 MHz, clk_out into 200 fF (mW) | 6.66 | 4.82 | 9.65 | 16 with the logic (power): the logic's part is not in CI | loop bench, extracted |
+| vbp drive's supply current at its DC point (µA) | 854 | 557 | 1421 | | vbp bench, extracted |
 
 | figure, N = 4 / 5 / 6 and both step signs (range over them) | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
@@ -76,11 +81,13 @@ The worse sign is 8.94 MHz and 0.87 dB at fast, N = 4, 11 % inside the bandwidth
 
 ![bands](doc/img/tuning.png) ![lock](doc/img/lock.png)
 
-![layout](doc/img/ring_layout.png)
+![layout](doc/img/ring_layout.png) ![logic](doc/img/logic_layout.png)
 
-The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from the CI run of 63f5f18 (the phase error is left out at the release pair, which carries the divider's latency), and the layout's by `make ring-plot`. The rows of the specification that are not met or not built yet are listed with their reasons in signoff/pending, which CI prints: everything of the next stages (jitter budget, power, standby, the logic's flow, the datasheet) and CI's time.
+![phase noise](doc/img/phase_noise.png)
 
-The run of 63f5f18 took 71.7 minutes of wall and 307 CPU-minutes for all of .ci/run (signoff's spec check 3448 s, planted faults 717 s), over CI's cap of 250 CPU-minutes and 45 minutes; signoff/pending (ci-time) gives the table by bench and the reasons, and the design failures (CI over its cap) the three attempts on it. By bench, in CPU seconds: loop 7693, model 2253, duty 1733, drift 1628, ring 951, divider 561, pump pulse 425, pfd 231, outbuf 217, and the bandwidth fault's model reruns 2060. The benches share the fit decks that they have in common (loop design notes, Shared fit decks), which took the drift bench from 3829 s to 1628 s and the loop's fits from 779 to 875 s a corner to 592 to 696 s, against the run of d15ba9f (82.8 minutes, 391 CPU-minutes).
+The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from the CI run of 63f5f18 (the phase error is left out at the release pair, which carries the divider's latency), and the layout's by `make ring-plot`. The routed logic's picture is made by `make flow-plot` from an own run of `make flow` (doc/flow.rst), and the phase noise by source at typical by `make budget` from own runs with the bench of 25de3c3, whose figures the CI run repeats (doc/budget.rst). The rows of the specification that are not met or not measured are listed with their reasons and best figures in signoff/pending, which CI prints: the jitter estimate, three times its limit because of the replica bias amplifier's noise (design failures, The jitter estimate is three times its limit), the power and standby rows, whose logic part takes a gate-level run of several CPU-hours that CI does not make (doc/logic_gates.rst), and CI's time. The datasheet, doc/datasheet.rst, is generated by `make datasheet` from a run's spec table and values.
+
+The run of 956434b took 84.8 minutes of wall and 390 CPU-minutes for all of .ci/run (signoff's spec check 4055 s, planted faults 850 s), over CI's cap of 280 CPU-minutes and 50 minutes with the budget and flow benches in; a release run of the same commit shared the machine at a lower priority from its start, so the wall time reads long. signoff/pending (ci-time) gives the table by bench and the reasons, and the design failures (CI over its cap) the three attempts on it. By bench, in CPU seconds: loop 8272, model 2445, budget 2324, drift 2023, duty 1967, ring 1091, flow 576, divider 567, pump pulse 433, pfd 267, outbuf 254, logic 80, and the bandwidth fault's model reruns 2398. The earlier run of 63f5f18, without the budget and flow benches and alone on the machine, took 71.7 minutes and 307 CPU-minutes.
 
 ## Set-up and use
 
@@ -91,9 +98,9 @@ make loop CORNER=typical     # netlists, the ring's layout, the logic's cosim ob
 make test                    # logic testbench around the model, reset test, measurement tests
 ```
 
-`make loop` runs `signoff sim` on the loop bench, which prints every figure of the run and one line for each row of the specification that the bench feeds, met or not met, and ends with "Not a sign-off". Its exit status is not zero while any of those rows is unmet or not built yet, so a loop that locked ends with make's Error 1 as long as a row of the loop bench is open: today the power rows, which read the loop bench but are not built yet, and any row listed in signoff/pending. Whether the loop locked is the lock_typical or lock_corners line of the run (`locked = 1`), and the run's figures are in build/sim/loop-CORNER; a broken run prints an error and no figures.
+`make loop` runs `signoff sim` on the loop bench, which prints every figure of the run and one line for each row of the specification that the bench feeds, met or not met, and ends with "Not a sign-off". Its exit status is not zero while any of those rows is unmet or not built yet, so a loop that locked ends with make's Error 1 as long as a row of the loop bench is open: today the power rows, whose logic part the loop bench in CI does not run (`make power` runs it), and any row listed in signoff/pending. Whether the loop locked is the lock_typical or lock_corners line of the run (`locked = 1`), and the run's figures are in build/sim/loop-CORNER; a broken run prints an error and no figures.
 
-`bash .ci/run` runs everything as CI does: it installs the Python packages, netlists every schematic, runs `make test` and `signoff run` on each configuration in signoff/, prints each bench's CPU time (every run prints its own as cpu_s, and `python3 -m allstow.benchcpu` adds them up), and prints signoff/pending. The whole transistor loop with its fits took 37 to 48 CPU-minutes a corner in the CI run of 63f5f18, over the 30 minutes a corner beyond which the specification's two runs should stand in; they are not built yet, so CI runs the whole loop at every corner and signoff/pending lists the overrun (ci-time).
+`bash .ci/run` runs everything as CI does: it installs the Python packages, netlists every schematic, runs `make test` and `signoff run` on each configuration in signoff/, prints each bench's CPU time (every run prints its own as cpu_s, and `python3 -m allstow.benchcpu` adds them up), and prints signoff/pending. The whole transistor loop with its fits took 41 to 53 CPU-minutes a corner in the CI run of 956434b, over the 30 minutes a corner beyond which the specification's two runs should stand in; they are not built yet, so CI runs the whole loop at every corner and signoff/pending lists the overrun (ci-time).
 
 | target | what it runs |
 |---|---|
