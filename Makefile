@@ -10,7 +10,7 @@ SIM = signoff sim $(CONFIG) $(1) --corner $(call corner_name,$(CORNER)) --out bu
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists cosim gates loop loop-steps power standby ring blocks params test logic model flow flow-plot budget ring-layout ring-plot datasheet signoff clean
+.PHONY: all netlists cosim gates loop loop-steps power logic-power standby ring blocks params test logic model flow flow-plot budget ring-layout ring-plot datasheet signoff clean
 
 all: netlists cosim
 
@@ -47,6 +47,10 @@ loop-steps: netlists cosim ring-layout
 # Power in lock and standby with the logic's gate-level run beside them: several CPU-hours a corner, not in CI.
 power: netlists cosim ring-layout gates
 	signoff sim sweeps/power.toml loop --corner $(call corner_name,$(CORNER)) --out build/sim/power-$(call corner_name,$(CORNER))
+
+# The logic's power in lock alone, from a gate-level run that ends before sleep: about 2.8 CPU-hours, not in CI.
+logic-power: gates
+	$(PYTHON) -m allstow.gates --lock-only --corner $(call corner_name,$(CORNER)) --folder build/sim/logic-power-$(call corner_name,$(CORNER))
 
 standby: netlists ring-layout gates
 	signoff sim sweeps/power.toml standby --corner $(call corner_name,$(CORNER)) --out build/sim/standby-$(call corner_name,$(CORNER))

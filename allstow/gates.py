@@ -31,6 +31,7 @@ LOCK_BY_EDGE = 186            # lock at 174 in the RTL: write + BIAS_CYCLES + 3,
 LOCK_START_EDGE = 188
 LOCK_CYCLES = 32
 SLEEP_EDGE = 222
+LOCK_ONLY_STOP_EDGE = LOCK_START_EDGE + LOCK_CYCLES + 1  # a run for the power in lock alone ends here, before sleep
 DIVIDER_STOP_CYCLES = 7       # div_rst rises on the sixth edge after sleep is seen
 STANDBY_START_CYCLES = 12
 STANDBY_CYCLES = 136          # 1.02 us
@@ -234,9 +235,10 @@ def port_net(port):
     return port.replace(".", "")
 
 
-def body(vdd, netlist, cells_text, steps_per_cycle=STEPS_PER_CYCLE):
+def body(vdd, netlist, cells_text, steps_per_cycle=STEPS_PER_CYCLE, lock_only=False):
+    """The deck; with lock_only it ends one edge after the stretch of lock that is measured, before sleep."""
     ports, _ = read_netlist(netlist)
-    stop_edge = SLEEP_EDGE + STANDBY_START_CYCLES + STANDBY_CYCLES + 1
+    stop_edge = LOCK_ONLY_STOP_EDGE if lock_only else SLEEP_EDGE + STANDBY_START_CYCLES + STANDBY_CYCLES + 1
     stop = edge_time(stop_edge)
     step = PERIOD / steps_per_cycle
     lines = ["* GATE-LEVEL LOGIC", netlist.strip(), ""]
@@ -362,11 +364,12 @@ def edges_between(edges, after, until):
     return int(np.count_nonzero((edges > after) & (edges <= until)))
 
 
-def figures_from_record(record, vdd):
+def figures_from_record(record, vdd, lock_only=False):
+    """The figures of a whole run; with lock_only, those of a run that ends after the stretch of lock."""
     time = column(record, "time")
     half = vdd / 2
     reference = crossings(time, column(record, "v(clk_ref)"), half)
-    if reference.size < SLEEP_EDGE:
+    if reference.size < (LOCK_START_EDGE + LOCK_CYCLES if lock_only else SLEEP_EDGE):
         raise GatesError(f"the reference shows {reference.size} edges at the logic's input, too few for the run")
 
     release = crossings(time, column(record, "v(rst_n)"), half)
@@ -387,6 +390,8 @@ def figures_from_record(record, vdd):
     current = column(record, "i(vlogic)")
     # the source's current flows into its positive terminal
     lock_power = -vdd * cycle_average(time, current, lock_start, PERIOD, LOCK_CYCLES)
+    if lock_only:
+        return {"logic_power_mw": lock_power * 1e3, "lock_cycle": edges_between(reference, release[0], lock_at)}
 
     sleep = column(record, "v(sleep)")
     seen = [edge for edge in reference if np.interp(edge, time, sleep) > half]
@@ -431,8 +436,9 @@ def figures_from_record(record, vdd):
 
 # RUN
 
-def logic_figures(runner, vdd, steps_per_cycle=STEPS_PER_CYCLE, netlist=NETLIST):
-    """Power of the synthesised logic on transistors in lock and in standby, from one deck that the benches of a run share."""
+def logic_figures(runner, vdd, steps_per_cycle=STEPS_PER_CYCLE, netlist=NETLIST, lock_only=False):
+    """Power of the synthesised logic on transistors in lock and in standby, from one deck that the benches of a run share.
+    With lock_only, the power in lock alone, from a deck that ends before sleep (about 60 % of the whole run)."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise GatesError(f"no gate netlist at {netlist}; run make gates")
@@ -441,17 +447,18 @@ def logic_figures(runner, vdd, steps_per_cycle=STEPS_PER_CYCLE, netlist=NETLIST)
     cells = Path(runner.folder) / "gates_cells.spice"
     cells.write_text(f'.include "{KIT_CELLS}"\n')
     own = fit.Runner(Path(runner.folder), runner.corner, cells)
-    text = body(vdd, netlist.read_text(), cells.read_text(), steps_per_cycle)
+    text = body(vdd, netlist.read_text(), cells.read_text(), steps_per_cycle, lock_only)
+    name = "gates_lock" if lock_only else "gates"
     try:
-        own.run("gates", text, data=DATA)
+        own.run(name, text, data=DATA)
     except FitError as problem:
         raise GatesError(f"the gate-level run failed: {problem}") from None
     try:
-        figures = figures_from_record(read_record(runner.folder / DATA), vdd)
+        figures = figures_from_record(read_record(runner.folder / DATA), vdd, lock_only)
     except MeasureError as problem:
         raise GatesError(f"the gate-level record cannot be read: {problem}") from None
-    figures["cpu_s"] = own.deck_cpu.get("gates", 0.0)
-    runner.deck_cpu["gates"] = figures["cpu_s"]
+    figures["cpu_s"] = own.deck_cpu.get(name, 0.0)
+    runner.deck_cpu[name] = figures["cpu_s"]
     return figures
 
 
@@ -462,6 +469,7 @@ def main(argv=None):
     parser.add_argument("--corner", help="corner of the limits (default: signoff's)")
     parser.add_argument("--folder", default="build/gates/run")
     parser.add_argument("--steps", type=int, default=STEPS_PER_CYCLE, help="largest time step, as steps a reference cycle")
+    parser.add_argument("--lock-only", action="store_true", help="the power in lock alone, from a run that ends before sleep")
     arguments = parser.parse_args(argv)
     try:
         if arguments.trees:
@@ -481,10 +489,14 @@ def main(argv=None):
         folder = Path(arguments.folder).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         runner = fit.Runner(folder, corner, folder / "gates_cells.spice")
-        figures = logic_figures(runner, corner.vdd, arguments.steps)
+        figures = logic_figures(runner, corner.vdd, arguments.steps, lock_only=arguments.lock_only)
     except (GatesError, FitError, MeasureError, OSError) as problem:
         print(f"gates: {problem}", file=sys.stderr)
         return 1
+    if arguments.lock_only:
+        for name in ("logic_power_mw", "lock_cycle", "cpu_s"):
+            print(f"{name} = {figures[name]:.6g}")
+        return 0
     for cycle, name, level in figures["standby_entry"]:
         print(f"# standby entry: cycle {cycle}, {name} -> {level}")
     for name in OUTPUTS:

@@ -45,7 +45,7 @@ The 25 registers on ``div_clk`` count the divided clock in its own domain. They 
 Gate-level run
 --------------
 
-``allstow.gates.logic_figures`` simulates the netlist alone on transistors at one corner and returns the logic's supply power in lock (``logic_power_mw``) and in standby (``logic_standby_uw``), the reference cycle of the lock flag, every output's level at the end of standby and every output transition of the standby entry. The loop bench (given ``--logic-power``, as ``make power`` runs it) and the standby bench both call it with their own ``fit.Runner``, which simulates the deck once in a run and lets the other bench read it. Neither runs in CI, because the deck takes several CPU-hours. ``python3 -m allstow.gates --corner typical`` runs the same deck on its own.
+``allstow.gates.logic_figures`` simulates the netlist alone on transistors at one corner and returns the logic's supply power in lock (``logic_power_mw``) and in standby (``logic_standby_uw``), the reference cycle of the lock flag, every output's level at the end of standby and every output transition of the standby entry. The loop bench (given ``--logic-power``, as ``make power`` runs it) and the standby bench both call it with their own ``fit.Runner``, which simulates the deck once in a run and lets the other bench read it. Neither runs in CI, because the deck takes several CPU-hours. ``python3 -m allstow.gates --corner typical`` runs the same deck on its own. ``make logic-power CORNER=typical`` (``python3 -m allstow.gates --lock-only``) runs the same deck cut one edge after the stretch of lock that is measured (edge 221, before ``sleep``), which gives ``logic_power_mw`` and the lock cycle alone for about 60 % of the whole run's time.
 
 The deck holds the logic on its own supply source (``vlogic``), so that the figure is the logic's alone. Every input enters through a kit rppd (w = 2 µm, l = 1 µm) from its source with 60 ps edges:
 

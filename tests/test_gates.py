@@ -133,6 +133,43 @@ def test_no_lock_fails():
         gates.figures_from_record(known_record(lock=False), VDD)
 
 
+def lock_only_record(lock=True):
+    """The known record cut where a lock-only run ends."""
+    record = known_record(lock)
+    keep = record["time"] <= edge_time(gates.LOCK_ONLY_STOP_EDGE)
+    return {name: values[keep] for name, values in record.items()}
+
+
+def test_lock_only_figures_from_known_record():
+    figures = gates.figures_from_record(lock_only_record(), VDD, lock_only=True)
+    assert figures["logic_power_mw"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["lock_cycle"] == LOCK_EDGE - gates.RESET_EDGE + 1
+    assert "logic_standby_uw" not in figures
+
+
+def test_lock_only_record_fails_for_the_whole_figures():
+    with pytest.raises(GatesError):
+        gates.figures_from_record(lock_only_record(), VDD)
+
+
+def test_lock_only_no_lock_fails():
+    with pytest.raises(GatesError):
+        gates.figures_from_record(lock_only_record(lock=False), VDD, lock_only=True)
+
+
+def test_lock_only_deck_ends_before_sleep():
+    netlist = (CASES / "gates_ports.spice").read_text()
+    stops = {}
+    for lock_only in (False, True):
+        text = gates.body(VDD, netlist, ".include sg13g2_stdcell.spice", lock_only=lock_only)
+        tran = [line for line in text.splitlines() if line.startswith("tran ")]
+        assert len(tran) == 1
+        stops[lock_only] = float(tran[0].split()[2])
+    assert stops[True] == pytest.approx(edge_time(gates.LOCK_ONLY_STOP_EDGE))
+    assert edge_time(gates.LOCK_START_EDGE - 0.5 + gates.LOCK_CYCLES) < stops[True] < edge_time(SLEEP_EDGE - 0.5)
+    assert stops[False] > edge_time(SLEEP_EDGE + gates.STANDBY_START_CYCLES + gates.STANDBY_CYCLES)
+
+
 def test_missing_output_fails():
     record = known_record()
     del record["v(psel0)"]
@@ -213,6 +250,20 @@ def test_logic_figures_reads_its_run(tmp_path, monkeypatch):
     figures = gates.logic_figures(runner, VDD, netlist=CASES / "gates_ports.spice")
     assert figures["logic_power_mw"] == pytest.approx(0.6, rel=1e-3)
     assert figures["cpu_s"] == 12.5
+
+
+def test_logic_figures_lock_only_reads_its_run(tmp_path, monkeypatch):
+    def run(self, name, body, temp=None, data=None, strict=True):
+        assert name == "gates_lock"
+        write_record(lock_only_record(), self.folder / data)
+        self.deck_cpu[name] = 7.5
+        return ""
+
+    monkeypatch.setattr(gates.fit.Runner, "run", run)
+    runner = gates.fit.Runner(tmp_path, gates.fit.Corner("typical", "tt", VDD, 27, "typ", "typ", "typ"), tmp_path / "cells.spice")
+    figures = gates.logic_figures(runner, VDD, netlist=CASES / "gates_ports.spice", lock_only=True)
+    assert figures["logic_power_mw"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["cpu_s"] == 7.5 and runner.deck_cpu["gates_lock"] == 7.5
 
 
 def test_logic_figures_failed_run(tmp_path, monkeypatch):
