@@ -392,3 +392,5 @@ The jitter estimate is three times its limit
 The first noise budget (doc/budget.rst, own runs of ``make budget`` with the bench of 25de3c3) gave 24.2 ps at typical, 32.8 ps at slow and 17.1 ps at fast, against the specification's 8 ps. The ring itself, the pumps and the edge blocks stay inside their shares of the architecture's budget (ring 3.7 to 4.1 ps, pumps 0.7 to 1.7 ps, divider, pfd and outbuf under 0.2 ps each). The replica bias amplifier is 95 to 98 % of the power. Its input pair (2 µm / 0.5 µm) and mirror (1 µm / 0.5 µm) put 73 nV/√Hz at 1 MHz and 41 nV/√Hz at 10 MHz on vctrl's equivalent at typical, and K_vco of about 3.5 GHz/V turns that into frequency noise that the loop passes above its bandwidth.
 
 The amplifier was sized for the replica loop's speed and headroom, and its noise was never budgeted against K_vco. To reach 8 ps at slow its noise at vctrl must fall about 4.9 times, which takes about 24 times its transconductance and device area, or a K_vco several times smaller with more bands. Either change moves the replica loop's pole and the proportional path's gain, so the loop must be sized again and the vco redrawn. This is the first recorded attempt on the jitter row, and the row stays pending with its figure.
+
+The second attempt was a sizing study of the replica amplifier and the replica on the schematic vco (own runs of the budget's bias noise deck at slow, band 0, vctrl 0.437 V, with device sizes changed in a copy of the vco's netlist, not kept). ngspice's per-device contributions at 10 MHz put 88 % of the noise power at vbn in the amplifier (each of MOA, MOB, MOM and MON 17 to 21 nV/√Hz, mostly channel thermal noise with some induced gate noise) and 11 % in the half-size replica (MLR, MDR, MTR). Referred to vctrl the density at 10 MHz was 51.7 nV/√Hz as drawn. With the pair at 8 times its area and MOT 4 times wider it was 35.0, with the pair at 16 times its area, the mirror at 16 times and MOT 16 times wider 26.3, with that and the replica at four times its size 21.3, and with the pair at 32 times its area, a long mirror (8 µm / 4 µm) and MOT 128 µm / 0.5 µm 22.1. About 10.5 is needed. Scaling the bias term of the slow corner's budget by the ratio of each integral (weighted by a second-order loop's ``|1 − H|² / f²`` with a 4 MHz natural frequency, an approximation to the budget's own shaping) gives 16.8, 12.9 and 14.4 ps for the last three, against the 6.6 ps that the row leaves for it. The study shows why sizing alone falls short. The tail node of the PMOS pair sits at 1.03 V (1.13 V in the widest trial) with vctrl at 0.44 V, so MOT works in triode with under 0.2 V across it, and a wider MOT or pair adds little current. The amplifier needs another input stage that has headroom at the lowest vctrl, or the ring a smaller K_vco, and the replica needs more current as well. This is the second recorded attempt. The row stays pending with its figure from the drawn design.
