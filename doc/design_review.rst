@@ -182,7 +182,7 @@ C1 to C4 come from a second reading of the plan, and R11 to R18 from a review of
    * - R30
      - The plan's jitter budget gave the pumps and bias 3 ps. The noise budget puts the replica bias amplifier's noise at 16.7 to 32.5 ps alone (own runs of ``make budget``), since its small input pair and mirror put 41 to 73 nV/√Hz on vctrl's equivalent and K_vco is about 3.5 GHz/V.
      - serious
-     - None yet. About 24 times the amplifier's transconductance and area, or a smaller K_vco with more bands, with the loop sized again and the vco redrawn (design failures, The jitter estimate is three times its limit).
+     - Two sizing studies on the schematic at slow, not kept (design failures, The jitter estimate is three times its limit): a larger pair, mirror and tail reached 21.3 nV/√Hz at 10 MHz, since the tail works in triode at the lowest vctrl, and a mirrored current-source tail with a replica four times larger reached 16.5 nV/√Hz, about 11 ps at slow by scaling. The bias alone cannot meet the row; a K_vco about 1.6 times smaller is needed as well, with the band plan, the loop and the vco's layout done again.
      - jitter (budget bench, estimate), pending
 
 The CPU time of the transistor loop was estimated at 10 to 40 minutes a corner before it was built. The first loop took 1805 to 2432 s of CPU for 2 µs of loop in a clean CI run, so a loop that settles within 1 µs fits whole at every corner, and a corner over 30 minutes uses the specification's two runs in its place.
