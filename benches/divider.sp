@@ -1,12 +1,13 @@
 * divider counting test, N = 4 5 6 from 0.4 GHz to above the ring's highest frequency, with no input and at the ring's smallest swing
 
-.param fin=1.8e9 nratio=6 mode=0
+.param fin=1.8e9 nratio=6 mode=0 standby=0
 .param per={1/fin} edge={0.25/fin}
 .param vfrac=0.45 cm_drop=0.29
 * Input levels: mode 0 from vctrl to vdd, mode 1 no swing at the ring's common mode,
-* mode 2 the ring's smallest swing (slow, band 0 at the top of the window: 1.074 V to 0.626 V at 1.14 V)
-.param vhi_in={mode < 0.5 ? vdd : (mode < 1.5 ? vdd - cm_drop : vdd - 0.066)}
-.param vlo_in={mode < 0.5 ? vfrac*vdd : (mode < 1.5 ? vdd - cm_drop : vdd - 0.066 - 0.448)}
+* mode 2 the ring's smallest swing (slow, band 0 at the top of the window: 1.074 V to 0.626 V at 1.14 V);
+* in standby the ring is off and its loads pull both outputs to vdd
+.param vhi_in={standby > 0.5 ? vdd : (mode < 0.5 ? vdd : (mode < 1.5 ? vdd - cm_drop : vdd - 0.066))}
+.param vlo_in={standby > 0.5 ? vdd : (mode < 0.5 ? vfrac*vdd : (mode < 1.5 ? vdd - cm_drop : vdd - 0.066 - 0.448))}
 .param trel={6/fin} tend={trel + 5.5*nratio/fin}
 .param n1={nratio > 5.5 ? 1 : 0} n0={abs(nratio - 5) < 0.5 ? 1 : 0}
 
@@ -22,8 +23,9 @@ xrp srcp inp 0 rppd w=0.5e-6 l=1.67e-6 m=1 b=0
 xrn srcn inn 0 rppd w=0.5e-6 l=1.67e-6 m=1 b=0
 
 * CONTROL FROM KIT CELLS
-vrst rst_src 0 pulse({vdd} 0 {trel} 30p 30p 1 2)
-ven en_src 0 {vdd}
+* in standby en is low and rst stays high, as the logic leaves them
+vrst rst_src 0 pulse({vdd} {standby > 0.5 ? vdd : 0} {trel} 30p 30p 1 2)
+ven en_src 0 {standby > 0.5 ? 0 : vdd}
 vn1 n1_src 0 {n1*vdd}
 vn0 n0_src 0 {n0*vdd}
 xbrst rst rst_src vdl 0 sg13g2_buf_1
@@ -72,6 +74,7 @@ let freerun = 0
 let freerun_mhz = 0
 let small_ok = 1
 let reset_toggles = 0
+let standby_ua = 0
 let fmax_ok = 0
 let climbing = 1
 let above = 0
@@ -224,6 +227,15 @@ foreach nval 4 5 6
 end
 alterparam mode = 0
 
+* STANDBY
+* en low, rst high and both inputs at vdd
+alterparam standby = 1
+reset
+tran 31.25p 20n
+meas tran isb avg i(vs) from=15n to=20n
+let standby_ua = -1e6*isb
+alterparam standby = 0
+
 * SUPPLY CURRENT
 * 800 MHz input, N = 6, over eight output periods
 alterparam fin = 0.8e9
@@ -242,6 +254,7 @@ echo "freerun = $&freerun"
 echo "freerun_mhz = $&freerun_mhz"
 echo "small_swing_ok = $&small_ok"
 echo "freerun_in_reset = $&reset_toggles"
+echo "standby_ua = $&standby_ua"
 
 * CPU TIME OF THIS RUN
 shell python3 $ROOT/allstow/cputime.py

@@ -396,3 +396,9 @@ The amplifier was sized for the replica loop's speed and headroom, and its noise
 The second attempt was a sizing study of the replica amplifier and the replica on the schematic vco (own runs of the budget's bias noise deck at slow, band 0, vctrl 0.437 V, with device sizes changed in a copy of the vco's netlist, not kept). ngspice's per-device contributions at 10 MHz put 88 % of the noise power at vbn in the amplifier (each of MOA, MOB, MOM and MON 17 to 21 nV/√Hz, mostly channel thermal noise with some induced gate noise) and 11 % in the half-size replica (MLR, MDR, MTR). Referred to vctrl the density at 10 MHz was 51.7 nV/√Hz as drawn. With the pair at 8 times its area and MOT 4 times wider it was 35.0, with the pair at 16 times its area, the mirror at 16 times and MOT 16 times wider 26.3, with that and the replica at four times its size 21.3, and with the pair at 32 times its area, a long mirror (8 µm / 4 µm) and MOT 128 µm / 0.5 µm 22.1. About 10.5 is needed. Scaling the bias term of the slow corner's budget by the ratio of each integral (weighted by a second-order loop's ``|1 − H|² / f²`` with a 4 MHz natural frequency, an approximation to the budget's own shaping) gives 16.8, 12.9 and 14.4 ps for the last three, against the 6.6 ps that the row leaves for it. The study shows why sizing alone falls short. The tail node of the PMOS pair sits at 1.03 V (1.13 V in the widest trial) with vctrl at 0.44 V, so MOT works in triode with under 0.2 V across it, and a wider MOT or pair adds little current. The amplifier needs another input stage that has headroom at the lowest vctrl, or the ring a smaller K_vco, and the replica needs more current as well. This is the second recorded attempt.
 
 The third attempt, in the same own runs on the schematic at slow (not kept), gave the amplifier a tail with headroom and the replica more current. MOT became a PMOS current source, 64 µm / 0.5 µm, mirrored from an 8 µm diode fed by an NMOS on vbn (1.65 µm / 0.5 µm), so that the tail follows the stage current, at about 0.3 mA. The pair became 80 µm / 0.5 µm, the mirror 8 µm / 1 µm, and the replica four times its size (MLR, MDR and MAR 24 µm, MTR 26.4 µm). The density at vctrl fell to 16.5 nV/√Hz at 10 MHz, and the response from vctrl to vbn stayed flat to 32 MHz with no peaking. A cap_cmim of 0.6 or 1.9 pF on vbn brought that corner down to 20 and 12.6 MHz and left the density referred to vctrl as it was. Scaled as above, the bias term would be about 10.2 ps at slow and the sum about 11 ps, for about 1 mW more supply. The pair's own thermal noise and its induced gate noise are then the largest terms (8.1 and 4.0 nV/√Hz each at vbn), and a still larger pair adds gate noise as fast as it removes channel noise. Bias noise alone cannot bring the estimate to 8 ps with the ring's K_vco of 3.5 GHz/V; a K_vco about 1.6 times smaller is needed beside this bias, which moves the band plan. This is the third recorded attempt. The row stays printed as unmet with the drawn design's figures (24.2, 32.8 and 17.1 ps), since neither study was carried into the drawn vco.
+
+The divider's reset drew 0.34 mA in standby
+-------------------------------------------
+
+The first run of the standby bench that ended (own run by hand at typical, with the sequencer's entry from tests/cases/standby_entry_sequencer.json in place of the logic's gate-level run, commit 620942b) gave analog_standby_uw of 426 µW, against the specification's 100 µW for the whole macro and the plan's 40 µW for the analog part. The supply current in standby sat at 312 to 340 µA between the reference's edges. An operating point of each block with its own supply source, at the standby levels, put 338.7 µA in the divider and 4.6 µA in the loop filter's hold buffer, with every other block under 0.1 µA. In standby the logic holds ``div_rst`` high while ``en`` is low, and the divider's reset device MRST_m0 then pulled the first latch's output node to ground through its 2.4 kΩ load with nothing in series, while the bias that it was meant to override was off. The fix puts MRSTEN (4 µm / 0.13 µm, gate on ``en``) in series with MRST_m0, so that the reset acts only while the divider is biased, which is when it is needed (own runs of the divider bench: the reset still holds the output at typical, and the supply current in standby is 0.018 µA at typical and 0.003 µA at fast). The divider bench now measures that current (``standby_ua``, en low, rst high, both inputs at vdd) against a row of 4 µA, which the old divider misses with 338.7 µA (own run at typical on a copy with MRSTEN taken out).
+

@@ -212,7 +212,14 @@ T {60 um to six latches} 1380 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -250 0 0 {name=MRST_m0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -250 0 0 {name=l58 lab=rst}
 C {devices/lab_pin.sym} 1420 -250 0 1 {name=l59 lab=vss}
-C {devices/lab_pin.sym} 1420 -220 0 1 {name=l60 lab=vss}
+N 1420 -220 1420 -170 {lab=rst_s}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -140 0 0 {name=MRSTEN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1380 -140 0 0 {name=l200 lab=en}
+C {devices/lab_pin.sym} 1420 -140 0 1 {name=l201 lab=vss}
+C {devices/lab_pin.sym} 1420 -110 0 1 {name=l60 lab=vss}
+T {MRSTEN 4u/0.13u: resets
+only while biased, so rst
+in standby draws no current} 1330 -25 0 0 0.2 0.2 {}
 T {sinks more than the
 tail, so m0 reads 0} 1320 -200 0 0 0.2 0.2 {}
 N 1420 -280 1420 -320 {lab=m0}
