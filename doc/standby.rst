@@ -22,4 +22,22 @@ The architecture gives the analog part at most 40 µW, the hold buffer included,
 Results
 -------
 
-No run of the bench with the gate-level logic has ended yet, because that run takes several CPU-hours (design failures), so standby_uw has no figure. An own run by hand at typical with the sequencer's entry from the case file (``--logic``), which gives analog_standby_uw alone, was stopped unfinished after 34 CPU-minutes for 1.54 µs of simulated time.
+No run of the bench with the gate-level logic has ended yet, because that run takes several CPU-hours (design failures), so standby_uw has no figure. Own runs by hand at typical with the sequencer's entry from the case file (``--logic``) give analog_standby_uw alone, over 1.54 µs of simulated time for about 35 CPU-minutes:
+
+.. list-table:: The analog part in standby at typical (own runs by hand, ``--logic`` with the sequencer's entry, extracted vco and block schematics)
+   :header-rows: 1
+
+   * - Commit
+     - analog_standby_uw
+     - Ring edges in standby
+     - C1's move (mV)
+   * - 620942b
+     - 426.0
+     - 0
+     - 0.0003
+   * - 6d702b1, reset of the divider gated by ``en``
+     - 19.65
+     - 0
+     - 0.0003
+
+The first figure is ten times the plan's 40 µW for the analog part. The divider's reset drew 0.34 mA through the first latch's load while ``div_rst`` held it in standby (design failures, The divider's reset drew 0.34 mA in standby). With the reset gated by ``en`` the divider draws 0.018 µA at typical in standby (divider bench), and the 19.65 µW left are the loop filter's hold buffer, about 4.6 µA by an operating point of the blocks at their standby levels, and the reference's buffers, which keep switching. The logic's part in standby on transistors waits on the gate-level run. By the kit's Liberty its cells leak 0.23 µW, and the sleep synchroniser and the clock gate are then the only clocked cells.

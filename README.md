@@ -119,6 +119,7 @@ make test                    # logic testbench around the model, reset test, mea
 | `make flow` | the kit's stock OpenROAD flow on allstow_ctrl to the routed design, timed at the slow and fast corners with a 5 % derate, into build/flow (doc/flow.rst); `make flow-plot` draws doc/img/logic_layout.png |
 | `make budget` | the noise budget at typical, slow and fast (an estimate, doc/budget.rst), and doc/img/phase_noise.png |
 | `make power CORNER=...` | the loop bench with the synthesised logic's gate-level run beside it, for power_mw; several CPU-hours, not in CI |
+| `make logic-power CORNER=...` | the synthesised logic's gate-level run alone, cut after its stretch in lock, for logic_power_mw; about 2.5 CPU-hours, not in CI (doc/logic_gates.rst) |
 | `make standby CORNER=...` | allstow_pll from lock into standby with the logic's gate-level entry and its standby power; several CPU-hours, not in CI (doc/standby.rst) |
 | `make datasheet RUN_NAME="..."` | doc/datasheet.rst from the spec table and values that a signoff run leaves (`RUN=`, by default build/signoff/allstow/spec), with each figure's bench and source, the loop steps from this README and the plots in doc/img; `RUN_NAME` names the run |
 
