@@ -359,6 +359,8 @@ The clean-clone CI run of 20d54ca took 304 CPU-minutes and 61 minutes of wall, a
 
 What is left is the transistor loop's own time. At 17 to 23 CPU-minutes a simulated microsecond (slow to fast), each corner's pre-run (0.33 µs) and main run (1.59 to 1.62 µs: the release, the lock detector's 36 cycles, the quiet stretch, the 300 ps step's 60 cycles and the frequency step's 60) cost 33 to 45 CPU-minutes, 115 for the three corners before any other bench (CI run of d15ba9f), and the loop's chain at one corner (the tuning sweep, the pre-run, the main run) takes 40 to 52 minutes of wall on its own core. In the run of 63f5f18, on a machine less loaded by the fits, the same 1.92 µs ran at 14 to 19 CPU-minutes a µs, 27 to 37 CPU-minutes a corner, and the loop bench took 42 to 51 minutes of wall at each corner. Forty-five minutes of wall for all of .ci/run cannot hold while the whole transistor loop runs at every corner, which the model's comparison rows need; the specification's two runs, which stand in at a corner over 30 CPU-minutes, are not built. ci-time stays in signoff/pending with the best figure.
 
+The clean-clone CI run of 6d702b1 took 271 CPU-minutes, within the cap of 280 that holds with the budget and flow benches in, and 59.4 minutes of wall, over its 50 (two own runs by hand shared the machine). The loop bench took 37 to 40 minutes of wall a corner and 1701 to 2213 CPU-s with its fits. The CPU fell from the 390 CPU-minutes of 956434b mostly because that run shared the machine with a release run, which slowed every deck; no deck changed between the two but the divider's. The wall time is still the miss.
+
 The divided-clock counter missed 1.48 ns at the slow corner
 -----------------------------------------------------------
 

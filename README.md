@@ -20,40 +20,41 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 ## Results
 
-"Extracted" means that the vco is Magic's extraction of its drawn layout (capacitance only) and every other block its xschem netlist with the kit's junction areas and estimated wire loads; every bench that holds the vco simulates it so. "Schematic" means xschem netlists alone. "Model" means the real-number SystemVerilog model fitted to block simulations at that corner, the vco's extracted. Every figure below comes from `signoff run` in a clean-clone run of `.ci/run` with an empty HOME at commit 956434b (2026-12-24), read from each bench's log, except the loop steps, which name their own runs, and the plots, which name theirs. That run ended green (exit 0): signoff/allstow.toml SIGNOFF OPEN (spec 44 of 47 items, every failed item on the pending list: jitter, power and standby_power; faults 4 of 4, one of them on the model's bandwidth row) and signoff/ring.toml SIGNOFF PASS. Every loop, model, drift and block figure is the same as in the earlier clean-clone run of 63f5f18; the new ones are the routed logic's slack, the jitter estimate, the loop's analog power and the vbp drive's current. CI's time is given below the tables. The runs are deterministic, with fixed mismatch seeds.
+"Extracted" means that the vco is Magic's extraction of its drawn layout (capacitance only) and every other block its xschem netlist with the kit's junction areas and estimated wire loads; every bench that holds the vco simulates it so. "Schematic" means xschem netlists alone. "Model" means the real-number SystemVerilog model fitted to block simulations at that corner, the vco's extracted. Every figure below comes from `signoff run` in a clean-clone run of `.ci/run` with an empty HOME at commit 6d702b1 (2026-12-25), read from each bench's log, except the loop steps, the standby figure and the logic's power, which name their own runs, and the plots, which name theirs. That run ended green (exit 0): signoff/allstow.toml SIGNOFF OPEN (spec 45 of 48 items, every failed item on the pending list: jitter, power and standby_power; faults 4 of 4, one of them on the model's bandwidth row) and signoff/ring.toml SIGNOFF PASS. Against the run of 956434b, the divider's reset is gated by its enable (design failures, The divider's reset drew 0.34 mA in standby) and the divider bench measures its standby current. The block figures are the same; the loop, model and budget figures moved a little at some corners, since every deck of those benches holds the divider. CI's time is given below the tables. The runs are deterministic, with fixed mismatch seeds.
 
 | figure | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
 | lock on transistors at 800 MHz | locked | locked | locked | locked (lock_typical, lock_corners) | loop bench, extracted |
 | release latency of the divider, taken off by the reference's phase (ns) | 0.67 | 1.18 | 1.53 | | loop bench, extracted |
-| drift of the phase error over the quiet stretch before the step (ps a cycle) | 0.24 | 0.27 | 0.18 | under 0.5 before the step (plan) | loop bench, extracted |
-| static phase offset, quiet stretch / after the step's settling on the integral tail (ps) | 0.2 / 16.6 | 6.7 / 29.2 | 4.9 / 16.3 | at most 50 (own row, on the second) | loop bench, extracted |
+| drift of the phase error over the quiet stretch before the step (ps a cycle) | 0.24 | 0.27 | 0.16 | under 0.5 before the step (plan) | loop bench, extracted |
+| static phase offset, quiet stretch / after the step's settling on the integral tail (ps) | 0.1 / 16.6 | 6.7 / 29.2 | 5.0 / 16.1 | at most 50 (own row, on the second) | loop bench, extracted |
 | settled after the 300 ps phase step (µs) | 0.15 | 0.15 | 0.15 | | loop bench, extracted |
-| largest model error, phase step / frequency step (% of the first error / of the largest move) | 2.1 / 2.8 | 1.8 / 4.3 | 3.3 / 3.2 | at most 20 (model_agreement) | loop bench, model against extracted |
-| linear bandwidth / peaking from the 300 ps step, transistors against model (MHz / dB) | 6.76 / 0.59 against 6.78 / 0.69 | 5.81 / 0.36 against 5.79 / 0.59 | 8.39 / 0.74 against 8.13 / 0.76 | | loop bench, extracted and model |
-| difference of the model's linear bandwidth from the transistors' (%) | 0.20 | 0.25 | 3.2 | at most 10 (model_bandwidth, own) | loop bench, model against extracted |
-| reference spur at f0 ± 133.33 MHz (dBc) | −67.7 | −63.8 | −64.5 | at most −30 at slow (spur) | loop bench, extracted |
-| CPU time of the loop with its fits (s) | 2566 | 2226 | 2901 | 1800 (stretch) | loop bench, in CI beside the other benches |
+| largest model error, phase step / frequency step (% of the first error / of the largest move) | 2.1 / 2.9 | 2.0 / 3.8 | 3.5 / 3.2 | at most 20 (model_agreement) | loop bench, model against extracted |
+| linear bandwidth / peaking from the 300 ps step, transistors against model (MHz / dB) | 6.78 / 0.58 against 6.78 / 0.65 | 5.77 / 0.32 against 5.81 / 0.59 | 8.47 / 0.76 against 8.13 / 0.76 | | loop bench, extracted and model |
+| difference of the model's linear bandwidth from the transistors' (%) | 0.02 | 0.66 | 4.0 | at most 10 (model_bandwidth, own) | loop bench, model against extracted |
+| reference spur at f0 ± 133.33 MHz (dBc) | −67.8 | −63.8 | −63.8 | at most −30 at slow (spur) | loop bench, extracted |
+| CPU time of the loop with its fits (s) | 1912 | 1701 | 2213 | 1800 (stretch) | loop bench, in CI beside the other benches |
 | pump current error / up-down match (%), integral, 7.8 µA | 1.6 / 0.6 | 5.0 / 2.2 | 7.3 / 1.2 | 10 / 5 (own) | pump bench, schematic |
 | pump current error / up-down match (%), proportional, 56 µA | 1.4 / 0.7 | 3.9 / 0.5 | 7.0 / 1.2 | 10 / 5 (own) | pump bench, schematic |
 | proportional pump: charge against current times width, isolated / overlapping pairs (%) | 1.1 / 2.6 | 6.4 / 2.2 | 2.0 / 4.3 | 10 / 10 (own) | pump pulse bench, schematic |
 | proportional pump: dummy node's excursion over ten one-sided cycles (mV) | 24.6 | 23.1 | 27.3 | 50 (own) | pump pulse bench, schematic |
 | vbp drive resistance (kohm) | 1.05 | 1.26 | 0.88 | 0.7 to 1.5 (own) | vbp bench, extracted |
 | C1 (60 pF) droop over 100 µs of hold (mV) | 0.03 | 1.14 | 0.06 | 10 (own) | hold bench, schematic |
-| output duty at 800 MHz, 12 mismatch samples (%) | 48.79 to 50.11 | 48.77 to 50.18 | 48.95 to 50.20 | 47 to 53 | duty bench, extracted |
+| output duty at 800 MHz, 12 mismatch samples (%) | 48.79 to 50.11 | 48.77 to 50.19 | 48.95 to 50.20 | 47 to 53 | duty bench, extracted |
 | output buffer duty, no mismatch (%) | 49.86 | 50.53 | 49.66 | 48 to 52 (own) | outbuf bench, schematic |
+| divider supply current in standby, en low and rst high (µA) | 0.018 | 0.095 | 0.003 | at most 4 (own) | divider bench, schematic |
 | output buffer standby current (µA) | 0.004 | 0.012 | 0.004 | at most 1 (own) | outbuf bench, schematic |
 | logic bench failures / cases / unknown outputs after reset | 0 / 59 / 0 | | | 0 / at least 8 / 0 | logic bench, model around the RTL |
 | routed logic: worst setup / hold slack over the slow and fast corners, 5 % derate (ns); violations left by the router | 0.162 / 0.053; 0 | | | at least 0 / at least 0; 0 (setup_slack, hold_slack, route_clean) | flow bench, routed logic (stock OpenROAD flow) |
-| integrated jitter, 10 kHz to 40 MHz at 800 MHz (ps), estimate | 24.2 | 32.8 | 17.1 | at most 8, stretch 6 (jitter): not met | budget bench, extracted vco and block schematics, estimate |
-| of which the replica bias amplifier / ring / pumps (ps) | 23.9 / 3.9 / 1.2 | 32.5 / 4.1 / 1.7 | 16.7 / 3.7 / 0.7 | | budget bench, estimate |
+| integrated jitter, 10 kHz to 40 MHz at 800 MHz (ps), estimate | 24.2 | 31.4 | 17.1 | at most 8, stretch 6 (jitter): not met | budget bench, extracted vco and block schematics, estimate |
+| of which the replica bias amplifier / ring / pumps (ps) | 23.9 / 3.9 / 1.1 | 31.1 / 4.1 / 1.7 | 16.7 / 3.7 / 0.7 | | budget bench, estimate |
 | analog supply power in lock at 800 MHz, clk_out into 200 fF (mW) | 6.66 | 4.82 | 9.65 | 16 with the logic (power): the logic's part is not in CI | loop bench, extracted |
 | vbp drive's supply current at its DC point (µA) | 854 | 557 | 1421 | | vbp bench, extracted |
 
 | figure, N = 4 / 5 / 6 and both step signs (range over them) | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
-| closed-loop bandwidth (MHz) | 6.63 to 7.01 | 5.36 to 5.68 | 8.14 to 8.78 | 4 to 10 | model bench, model |
-| peaking (dB) | 0.85 to 0.95 | 0.81 to 0.99 | 0.88 to 0.95 | at most 1.5 | model bench, model |
+| closed-loop bandwidth (MHz) | 6.58 to 7.00 | 5.37 to 5.69 | 8.18 to 8.71 | 4 to 10 | model bench, model |
+| peaking (dB) | 0.85 to 0.95 | 0.80 to 0.99 | 0.86 to 0.93 | at most 1.5 | model bench, model |
 | cold start with band search to lock (µs) | 7.68 to 9.99 | 10.07 to 13.71 | 7.33 to 7.61 | at most 15 | model bench, model around the RTL |
 | relock after 100 µs of standby (µs) | 0.52 to 0.53 | 0.52 | 0.52 to 0.53 | at most 1.5 (stretch 0.75) | model bench, model around the RTL |
 | relock after a temperature drift, −40 °C to 105 °C and back (µs) | 1.12 to 1.39 | 1.23 to 1.79 | 0.94 to 1.13 | at most 2 (own) | drift bench, model around the RTL |
@@ -68,7 +69,7 @@ The drawn ring (doc/layout.rst) passes the kit's KLayout DRC and netgen LVS in s
 
 ### Loop steps on transistors
 
-`make loop-steps` runs the transistor loop from its start in lock three times side by side, unstepped and with the reference 300 ps late (+S) and early (−S), and reads each sign against the unstepped run, cycle by cycle. The model is run from the same measured state beside it. The runs are own runs of `make loop-steps`, not part of CI: typical and fast at commit a90b39a, slow (with S/2) at 48bd671, whose changes touch no deck of these runs. Figures are bandwidth (MHz) and peaking (dB), transistors and then the model from the same state, with their difference.
+`make loop-steps` runs the transistor loop from its start in lock three times side by side, unstepped and with the reference 300 ps late (+S) and early (−S), and reads each sign against the unstepped run, cycle by cycle. The model is run from the same measured state beside it. The runs are own runs of `make loop-steps`, not part of CI: typical and fast at commit a90b39a, slow (with S/2) at 48bd671, whose changes touch no deck of these runs; the divider's reset gating of 6d702b1, which acts only before the release, is not in them. Figures are bandwidth (MHz) and peaking (dB), transistors and then the model from the same state, with their difference.
 
 | corner, N | +S (300 ps late) | −S (300 ps early) | S/2 (150 ps late) | half the sum of both signs, peak (ps) | limit |
 |---|---|---|---|---|---|
@@ -85,9 +86,9 @@ The worse sign is 8.94 MHz and 0.87 dB at fast, N = 4, 11 % inside the bandwidth
 
 ![phase noise](doc/img/phase_noise.png)
 
-The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from the CI run of 63f5f18 (the phase error is left out at the release pair, which carries the divider's latency), and the layout's by `make ring-plot`. The routed logic's picture is made by `make flow-plot` from an own run of `make flow` (doc/flow.rst), and the phase noise by source at typical by `make budget` from own runs with the bench of 25de3c3, whose figures the CI run repeats (doc/budget.rst). The rows of the specification that are not met or not measured are listed with their reasons and best figures in signoff/pending, which CI prints: the jitter estimate, three times its limit because of the replica bias amplifier's noise (design failures, The jitter estimate is three times its limit), the power and standby rows, whose logic part takes a gate-level run of several CPU-hours that CI does not make (doc/logic_gates.rst), and CI's time. The datasheet, doc/datasheet.rst, is generated by `make datasheet` from a run's spec table and values.
+The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from the CI run of 63f5f18 (the phase error is left out at the release pair, which carries the divider's latency), and the layout's by `make ring-plot`. The routed logic's picture is made by `make flow-plot` from an own run of `make flow` (doc/flow.rst), and the phase noise by source at typical by `make budget` from own runs with the bench of 25de3c3, whose figures the CI run of 956434b repeated; with the divider of 6d702b1 the slow corner reads 31.4 ps in place of 32.8 and typical and fast are unchanged (doc/budget.rst). The rows of the specification that are not met or not measured are listed with their reasons and best figures in signoff/pending, which CI prints: the jitter estimate, three times its limit because of the replica bias amplifier's noise, with three attempts recorded (design failures, The jitter estimate is three times its limit), the power and standby rows, whose logic part takes a gate-level run of CPU-hours that CI does not make (doc/logic_gates.rst; the analog part in standby drew 19.65 µW at typical in an own run by hand, doc/standby.rst), and CI's wall time. The datasheet, doc/datasheet.rst, is generated by `make datasheet` from a run's spec table and values.
 
-The run of 956434b took 84.8 minutes of wall and 390 CPU-minutes for all of .ci/run (signoff's spec check 4055 s, planted faults 850 s), over CI's cap of 280 CPU-minutes and 50 minutes with the budget and flow benches in; a release run of the same commit shared the machine at a lower priority from its start, so the wall time reads long. signoff/pending (ci-time) gives the table by bench and the reasons, and the design failures (CI over its cap) the three attempts on it. By bench, in CPU seconds: loop 8272, model 2445, budget 2324, drift 2023, duty 1967, ring 1091, flow 576, divider 567, pump pulse 433, pfd 267, outbuf 254, logic 80, and the bandwidth fault's model reruns 2398. The earlier run of 63f5f18, without the budget and flow benches and alone on the machine, took 71.7 minutes and 307 CPU-minutes.
+The run of 6d702b1 took 59.4 minutes of wall and 271 CPU-minutes for all of .ci/run (signoff's spec check 2946 s, planted faults 525 s), within CI's cap of 280 CPU-minutes with the budget and flow benches in but over its 50 minutes of wall and its 30-minute aim. It shared the machine with two own runs by hand: the logic's gate-level run (niced, one core throughout) and, for its first 40 minutes, a standby run. By bench, in CPU seconds: loop 5827 (1701 to 2213 a corner), model 1837, budget 1757, drift 1311, duty 1276, ring 677, flow 520, divider 412, pump pulse 303, outbuf 172, pfd 163, logic 54, hold 30, and the bandwidth fault's model reruns 1524. The earlier run of 956434b took 84.8 minutes and 390 CPU-minutes beside a release run of the same commit, and that of 63f5f18, without the budget and flow benches and alone, 71.7 minutes and 307 CPU-minutes. signoff/pending (ci-time) gives the reasons, and the design failures (CI over its cap) the attempts on it.
 
 ## Set-up and use
 
