@@ -107,7 +107,7 @@ The figures below are from own runs of ``make budget`` (``signoff sim signoff/al
      - 5.3
      -
 
-In the clean-clone CI run of 6d702b1, whose divider has its reset gated by its enable, the budget bench gave 24.24 ps at typical and 17.10 ps at fast, as above, and 31.44 ps at slow (bias 31.13, ring 4.08, pumps 1.67), since the slow corner's fitted loop moved a little with the divider. The sizing studies on the bias that the design failures record (The jitter estimate is three times its limit) scaled this slow term to about 13 and 10 ps for a larger amplifier and replica, not enough for the row.
+In the clean-clone CI run of 6d702b1, whose divider has its reset gated by its enable, the budget bench gave 24.24 ps at typical and 17.10 ps at fast, as above, and 31.44 ps at slow (bias 31.13, ring 4.08, pumps 1.67). Every deck of the bench's loop fits holds the divider; which deck moved the slow figure from the own run's 32.8 ps was not traced. The sizing studies on the bias that the design failures record (The jitter estimate is three times its limit) scaled this slow term to about 13 and 10 ps for a larger amplifier and replica, not enough for the row.
 
 The phase noise by source at typical is in ``doc/img/phase_noise.png``, made by ``python3 -m allstow.budget_plot build/sim/budget-typical doc/img/phase_noise.png`` (the last step of ``make budget``). Above about 20 MHz the loop's ``|H|`` is small and the curves shaped by it carry the model's 1 ps steps of phase error, more than 25 dB below the sum there.
 
