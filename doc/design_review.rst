@@ -177,7 +177,7 @@ C1 to C4 come from a second reading of the plan, and R11 to R18 from a review of
    * - R29
      - The plan gave the standby bench 5 CPU-minutes and the logic's power run about 100 reference cycles. The product's bias wait (133 cycles) and lock detector (32) put lock at the 174th edge, and the synthesised logic on kit cells (1146 cells, 12900 transistors) runs at about 6 CPU-s a simulated ns, so its run from reset through lock and 1 µs of standby takes about 4.5 CPU-hours at one corner.
      - serious
-     - The loop bench in CI prints the analog power in lock alone. The loop with the logic's run beside it and the standby bench run by hand (``make power``, ``make standby``), and the power and standby rows stay open until a shorter logic run is found.
+     - The loop bench in CI prints the analog power in lock alone. The loop with the logic's run beside it and the standby bench run by hand (``make power``, ``make standby``), and the power and standby rows stay open until a shorter logic run is found. ``make logic-power`` cuts the run after the stretch in lock: 0.858 mW at typical for 8149 CPU-s (own run of 620942b), 7.51 mW with the analog part. The standby bench's first run found the divider's reset drawing 0.34 mA in standby (design failures); with the fix the analog part draws 19.65 µW (own run of 6d702b1).
      - power and standby_power, gates-cost (signoff/pending); doc/logic_gates.rst
    * - R30
      - The plan's jitter budget gave the pumps and bias 3 ps. The noise budget puts the replica bias amplifier's noise at 16.7 to 32.5 ps alone (own runs of ``make budget``), since its small input pair and mirror put 41 to 73 nV/√Hz on vctrl's equivalent and K_vco is about 3.5 GHz/V.

@@ -80,6 +80,8 @@ The standby entry follows the sequencer, counted in reference edges after the fi
 Trials and cost
 ---------------
 
+The first gate-level run to end is an own run of ``make logic-power CORNER=typical`` at commit 620942b (the deck cut after the stretch in lock): logic_power_mw 0.858 mW over the 32 cycles in lock, with ``lock`` flagged on reference cycle 172 after the release, for 8149 s of CPU (2 h 40 min of wall beside other runs). With the loop's analog part at typical, 6.66 mW (CI run of 6d702b1), the supply power in lock is 7.51 mW against the specification's 16, a sum of two runs that CI does not make.
+
 Two trials of the deck's first cycles at typical (own runs, schematic of kit cells on transistors) show where the power goes before lock. Over reference cycles 2 to 11, which hold the reset release, both register writes and the start of the bias wait, the logic drew 0.721 mA (0.87 mW) with the buffer trees, and 1.54 mA without them. Every register is clocked in that stretch, as it is in lock, so the figure in lock is expected near it. That is most of the 1 mW that the architecture gives to the pumps, the pfd and the logic together. The clock pins of the registers (218 in those trials, 220 with the counter's carry registers), every one of which runs in lock, take the larger part. None of them has a clock enable, so the 60 bits of search state (``count_start``, ``measured``, ``last_count`` and the two bracketing counts), which hold still in lock, are clocked on every reference edge, as are the 23 registers of the divided-clock counter (25 now) and the 36 that carry its count into the reference domain.
 
 The gate-level deck is slow, because every one of its 12900 MOSFETs (13014 now) is a PSP model evaluated at every time point. It runs at about 6 s of CPU a simulated nanosecond, about 120 time points a reference cycle (20 cycles without the trees took 947 s for 2564 points). The whole run covers 371 reference cycles (2.78 µs), since the product's bias wait alone is 133 cycles and standby must be averaged over 1 µs, so it costs about 4.5 CPU-hours at one corner.

@@ -49,6 +49,8 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 | integrated jitter, 10 kHz to 40 MHz at 800 MHz (ps), estimate | 24.2 | 31.4 | 17.1 | at most 8, stretch 6 (jitter): not met | budget bench, extracted vco and block schematics, estimate |
 | of which the replica bias amplifier / ring / pumps (ps) | 23.9 / 3.9 / 1.1 | 31.1 / 4.1 / 1.7 | 16.7 / 3.7 / 0.7 | | budget bench, estimate |
 | analog supply power in lock at 800 MHz, clk_out into 200 fF (mW) | 6.66 | 4.82 | 9.65 | 16 with the logic (power): the logic's part is not in CI | loop bench, extracted |
+| the logic's supply power in lock, gate-level run (mW) | 0.858 | | | with the analog part, 16 (power): 7.51 in all at typical | own run of make logic-power at 620942b, kit cells on transistors |
+| analog supply power in standby (µW) | 19.65 | | | 100 with the logic (standby_power): the logic's part is not measured | own run by hand of the standby bench at 6d702b1, sequencer's entry from a case file, extracted |
 | vbp drive's supply current at its DC point (µA) | 854 | 557 | 1421 | | vbp bench, extracted |
 
 | figure, N = 4 / 5 / 6 and both step signs (range over them) | typical | slow | fast | limit | run, source |
