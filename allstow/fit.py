@@ -1,9 +1,6 @@
 """Block simulations at one corner, fitted into the parameters of the real-number model."""
 
 import argparse
-import fcntl
-import functools
-import hashlib
 import os
 import re
 import resource
@@ -167,41 +164,6 @@ def filter_capacitors(cells):
 
 # NGSPICE
 
-# A fit deck's results, shared by the benches of one sign-off run. The model, drift and loop benches
-# run several of the same decks at a corner (the tuning sweep, the proportional-gain train, vbp's
-# settling, the hold droop); each is simulated once, by whichever bench reaches it first, while the
-# others wait on its lock and read what it wrote. An entry is named by a hash of all that ngspice reads:
-# its version, the kit's .spiceinit, the header, the cells' netlist less its comment lines and the deck's body. A changed
-# cell (a planted fault among them) therefore misses and is simulated afresh.
-SHARED = ROOT / "build" / "fitshare"
-
-
-@functools.lru_cache(maxsize=None)
-def ngspice_version():
-    done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, env=KIT_ENVIRONMENT)
-    if done.returncode != 0 or "ngspice" not in done.stdout:
-        raise FitError("ngspice -v did not answer")
-    return done.stdout
-
-
-def deck_key(*texts):
-    digest = hashlib.sha256()
-    for text in (ngspice_version(), *texts):
-        digest.update(text.encode())
-        digest.update(b"\0")
-    return digest.hexdigest()[:32]
-
-
-def without_comments(text):
-    """A netlist less its comment lines, which ngspice does not read (signoff's first line names the bench)."""
-    return "\n".join(line for line in text.split("\n") if not line.lstrip().startswith("*"))
-
-
-def written_files(body):
-    """The data files that a deck writes with wrdata."""
-    return re.findall(r"(?m)^\s*wrdata\s+(\S+)", body)
-
-
 class Runner:
     """ngspice runs of the fits. None has a time-out of its own: a transient ends at its stop time, and a
     hung run is caught by the bench's time limit in signoff, so that a loaded machine never fails a fit."""
@@ -225,40 +187,7 @@ class Runner:
             ".end",
             "",
         ]))
-        spiceinit = self.folder / ".spiceinit"
-        key = deck_key(spiceinit.read_text() if spiceinit.is_file() else "", header.read_text(),
-                       without_comments(Path(self.cells).read_text()), body)
-        entry = SHARED / key
-        SHARED.mkdir(parents=True, exist_ok=True)
-        with open(SHARED / f"{key}.lock", "w") as lock:
-            fcntl.flock(lock, fcntl.LOCK_EX)
-            if (entry / "made").is_file():
-                return self._read_shared(name, entry, data, strict)
-            text = self._simulate(name, deck, data, strict)
-            self._share(name, entry, body)
-            return text
-
-    def _read_shared(self, name, entry, data, strict):
-        """The log and data files of a deck simulated before with the same inputs."""
-        for path in entry.iterdir():
-            if path.name not in ("made", "log"):
-                shutil.copy(path, self.folder / path.name)
-        shutil.copy(entry / "log", self.folder / f"{name}.log")
-        self.deck_cpu[name] = 0.0
-        with open(self.folder / "decks.cpu", "a") as record:
-            record.write(f"{name} 0.0 shared: {(entry / 'made').read_text().strip()}\n")
-        return self._judge(name, 0, data, strict)
-
-    def _share(self, name, entry, body):
-        partial = entry.with_name(entry.name + ".partial")
-        shutil.rmtree(partial, ignore_errors=True)
-        partial.mkdir()
-        for file in written_files(body):
-            if (self.folder / file).is_file():
-                shutil.copy(self.folder / file, partial / file)
-        shutil.copy(self.folder / f"{name}.log", partial / "log")
-        (partial / "made").write_text(f"{name} simulated in {self.folder} in {self.deck_cpu[name]:.1f} s of CPU\n")
-        partial.rename(entry)
+        return self._simulate(name, deck, data, strict)
 
     def _simulate(self, name, deck, data, strict):
         with open(self.folder / f"{name}.log", "w") as log:

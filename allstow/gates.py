@@ -437,13 +437,12 @@ def figures_from_record(record, vdd, lock_only=False):
 # RUN
 
 def logic_figures(runner, vdd, steps_per_cycle=STEPS_PER_CYCLE, netlist=NETLIST, lock_only=False):
-    """Power of the synthesised logic on transistors in lock and in standby, from one deck that the benches of a run share.
+    """Power of the synthesised logic on transistors in lock and in standby, from one gate-level deck in the runner's folder.
     With lock_only, the power in lock alone, from a deck that ends before sleep (about 60 % of the whole run)."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise GatesError(f"no gate netlist at {netlist}; run make gates")
-    # The deck needs the kit's cells alone. A runner of its own that includes nothing else lets the loop
-    # and standby benches share the deck even where their own cell netlists differ.
+    # The deck needs the kit's cells alone, so it gets a runner of its own that includes nothing else.
     cells = Path(runner.folder) / "gates_cells.spice"
     cells.write_text(f'.include "{KIT_CELLS}"\n')
     own = fit.Runner(Path(runner.folder), runner.corner, cells)

@@ -336,8 +336,8 @@ class Session:
 # START POINT
 
 def corner_tuning(runner, corner):
-    """Every band's tuning at the window's three points, band 0 first, from the model bench's own sweep at the
-    corner's temperature, which the benches share (fit.SHARED)."""
+    """Every band's tuning at the window's three points, band 0 first, from the same sweep as the model bench's at
+    the corner's temperature, simulated in this bench's own folder."""
     fractions = fit.TUNING_FRACTIONS
     text = runner.run(f"tuning_{corner.temp:g}", fit.tuning_body(corner, fractions, range(8)), temp=corner.temp,
                       strict=False)
@@ -854,7 +854,8 @@ def start_in_lock(bench):
             figures.update(pre)
         params = fit_job.result() if fit_job else Path(bench.arguments.params).resolve()
 
-    constants = loop_constants(read_params(params), bench.band, bench.ratio)
+    fitted = read_params(params)
+    constants = loop_constants(fitted, bench.band, bench.ratio)
     figures["held_error_ps_per_mv"] = 1e-3 / constants[0] * 1e12
     figures["proportional_cycles"], figures["integral_cycles"] = constants[1:]
     if bench.vctrl is None:
@@ -863,6 +864,8 @@ def start_in_lock(bench):
         figures["vctrl_correction_mv"] = correction * 1e3
     figures["band"] = bench.band
     figures["vctrl_preset_v"] = bench.vctrl
+    # frequency falls as vctrl rises, so the gain is printed as its size
+    figures["kvco_ghz_per_v"] = abs(kvco(fitted, bench.band, bench.vctrl)) / 1e9
     return cosim_object, params, figures
 
 
@@ -908,8 +911,8 @@ def whole_loop(bench):
 
 
 def logic_figures(folder, corner, vdd):
-    """The synthesised logic's gate-level run at the corner. Its deck holds the kit's cells alone, so that the
-    loop and standby benches of a run share it."""
+    """The synthesised logic's gate-level run at the corner, in the bench's own folder. Its deck holds the kit's
+    cells alone."""
     from allstow import gates
     folder.mkdir(parents=True, exist_ok=True)
     cells = folder / "cells.spice"

@@ -176,7 +176,7 @@ def c1_move(data, start, stop):
 # BENCH
 
 def lock_start(folder, corner, cells, ratio):
-    """Band as calibration picks it at the corner and its lock point, from the shared tuning sweep."""
+    """Band as calibration picks it at the corner and its lock point, from its own tuning sweep."""
     start_folder = folder / "start"
     start_folder.mkdir(parents=True, exist_ok=True)
     fractions, table = corner_tuning(fit.Runner(start_folder, corner, cells), corner)

@@ -81,17 +81,17 @@ Start point
 
 Nothing of the start is a constant of the bench. Before the loop deck we measure the ring at the corner with the block fits' ring fixture (vco loaded by its output buffer, divider, both pumps and C2):
 
-- The model bench's tuning sweep at the corner's temperature (every band at the window's three points, 0.36, 0.42 and 0.48 of vdd) gives the band: the one whose divided count over 256 reference cycles at mid-window comes nearest 256, as calibration picks it. The band's lock point on its three points is vctrl_fixture_v. The sweep is one deck shared by the benches (Shared fit decks, below), so at a corner it is simulated once, by the model, drift or loop bench that reaches it first.
+- A tuning sweep at the corner's temperature (every band at the window's three points, 0.36, 0.42 and 0.48 of vdd, the same deck as the model bench's) gives the band: the one whose divided count over 256 reference cycles at mid-window comes nearest 256, as calibration picks it. The band's lock point on its three points is vctrl_fixture_v, and the fitted band's slope there is printed as kvco_ghz_per_v.
 - The logic's cosim object is built for the run into its folder (``cosim/build.sh FOLDER BAND NSEL``), with the band as ``RESET_BAND`` and the bench start (``BENCH_START``, ``BIAS_CYCLES`` = 2). The ring therefore runs in its band from the deck's start, and no register write comes before the release. ``make cosim`` builds only the product object.
 - The logic's outputs read low until its first clock edge, in the deck's operating point too. The controls that it holds high in reset (en_analog, div_rst, the band's and ratio's high bits) are held high in the bench's digital domain, through an OR with a level that falls half a reference cycle after that edge, so that the operating point is the reset state with the ring's bias on.
 - The block fits that the model needs run beside a pre-run of the loop deck, niced, up to three ngspice runs at a time (``--fit-workers``). They measure the proportional gain in the bench's band and the pumps' currents at vctrl_fixture_v, since both follow the ring's bias, and take the band's tuning from the sweep above.
 
 ``--band``, ``--vctrl`` and ``--ratio`` override the measured band, the preset and N = 6.
 
-Shared fit decks
-~~~~~~~~~~~~~~~~
+Own fit decks
+~~~~~~~~~~~~~
 
-The model, drift and loop benches run several of the same block decks at a corner: the tuning sweep, the proportional-gain train at the model's point, vbp's settling, the pump currents at mid-window and the hold deck. ``allstow.fit`` names each deck by a hash of everything that ngspice reads for it (its version, the kit's .spiceinit, the corner's header, the cells' netlist less its comment lines, and the deck's body), and keeps its log and data files under build/fitshare once it has ended without error. The bench that reaches a deck first simulates it under a lock on that name; the others wait on the lock and copy what it wrote, and their decks.cpu records the deck as shared, with the bench folder that made it and its CPU time. A changed cell, a planted fault among them, changes the hash, so its decks are simulated again. The loop's own points (the proportional gain and the pump currents at its lock point) are not shared. ngspice gives the same output for the same input: the sweep at slow, 105 °C printed the same 24 frequencies in the model, drift and loop benches, and the pulse train the same waveforms in the model and drift benches, when each still simulated its own (own runs of this version before sharing).
+Every bench simulates each deck that it reads in its own run folder, and reads nothing from another bench's folder. The model, drift, loop and budget benches therefore each run their own tuning sweep and block fits at a corner, and the loop and standby benches each run their own gate-level deck of the logic. Up to commit 7a28388 the benches shared identical decks through a folder named by a hash of their inputs; that hash left out the kit's model files, so a changed kit could have reused old results, and a bench that waited on another's deck was not judged on its own work. The sharing was removed, and CI's cost grew by the decks that the benches had read from each other (README, CI time).
 
 Start in lock
 ~~~~~~~~~~~~~

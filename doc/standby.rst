@@ -8,7 +8,7 @@ Standby bench
 
 The bench ``standby`` (``python3 -m allstow.standby``) runs ``allstow_pll`` on transistors from lock into standby at one corner (``make standby CORNER=...``, sweeps/power.toml). It waits on the logic's gate-level run, which takes several CPU-hours, so it is not part of CI:
 
-- The band is the one that calibration picks at the corner, from the shared tuning sweep, and C1 starts at that band's lock point for N = 6, as in the loop bench. The reference enters through a kit rppd with 60 ps edges, and clk_out drives 200 fF.
+- The band is the one that calibration picks at the corner, from its own tuning sweep, and C1 starts at that band's lock point for N = 6, as in the loop bench. The reference enters through a kit rppd with 60 ps edges, and clk_out drives 200 fF.
 - Every control comes from a source through the kit buffer at its input of ``allstow_pll``, with 50 ps edges. The lock levels are those of the loop bench's sources mode: the pumps and PFD are enabled on the sixth reference edge after reset and the divider is released on the seventh.
 - ``sleep`` is first seen 16 reference cycles after the release. From that edge each control moves at the reference cycle that the logic's gate-level run gives for it (``standby_entry``), 0.2 ns after the edge, and ends at the logic's standby level (``standby_levels``). The bench fails if the entry and the levels disagree, if a control that the loop needs in lock starts at another level, or if the entry moves the band or the ratio.
 - The logic's cells on ``ref_clk``, ``div_clk`` and ``late`` (four flip-flops and the clock gate on the reference, 23 flip-flops on the divided clock, one on ``late``) load the buffers that drive them. They sit on a supply of their own, since the logic's run counts their internal power.

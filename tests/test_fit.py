@@ -256,9 +256,8 @@ def test_a_tail_slower_than_the_grid_fails():
         fit.tail_gains(edges, lags, pulses, charges, 7.7e-9)
 
 
-def shared_runner(tmp_path, monkeypatch, folder):
-    """A Runner on a one-resistor cells file, with the shared decks under tmp_path."""
-    monkeypatch.setattr(fit, "SHARED", tmp_path / "shared")
+def plain_runner(tmp_path, folder):
+    """A Runner on a one-resistor cells file, in a folder of its own under tmp_path."""
     cells = tmp_path / "cells.spice"
     if not cells.exists():
         cells.write_text(".subckt half a b\nr1 a b 1k\n.ends\n")
@@ -275,38 +274,27 @@ BODY = "\n".join(["v1 in 0 1", "x1 in mid half", "r2 mid 0 1k", ".control", "op"
                   "wrdata mid.dat v(mid)", ".endc"])
 
 
-def test_a_deck_run_twice_is_simulated_once(tmp_path, monkeypatch):
-    first = shared_runner(tmp_path, monkeypatch, "first")
-    text = first.run("divider", BODY)
-    assert "mid 0.5" in text and (tmp_path / "first" / "mid.dat").is_file()
-    second = shared_runner(tmp_path, monkeypatch, "second")
-    assert second.run("divider", BODY) == text
-    assert second.deck_cpu["divider"] == 0.0
-    assert (tmp_path / "second" / "mid.dat").read_text() == (tmp_path / "first" / "mid.dat").read_text()
-    assert "shared: divider simulated in" in (tmp_path / "second" / "decks.cpu").read_text()
+def test_every_bench_simulates_its_own_decks(tmp_path):
+    first = plain_runner(tmp_path, "first")
+    assert "mid 0.5" in first.run("divider", BODY)
+    before = sorted(path.name for path in tmp_path.iterdir())
+    second = plain_runner(tmp_path, "second")
+    assert "mid 0.5" in second.run("divider", BODY)
+    for runner in (first, second):
+        assert (runner.folder / "mid.dat").is_file() and (runner.folder / "divider.log").is_file()
+        assert runner.deck_cpu["divider"] > 0.0
+        assert "shared" not in (runner.folder / "decks.cpu").read_text()
+    # nothing is written beside the two run folders
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(before + ["second"])
 
 
-def test_a_changed_cell_or_body_is_simulated_again(tmp_path, monkeypatch):
-    shared_runner(tmp_path, monkeypatch, "first").run("divider", BODY)
-    other = shared_runner(tmp_path, monkeypatch, "second")
-    other.run("divider", BODY.replace("r2 mid 0 1k", "r2 mid 0 3k"))
-    assert "shared" not in (tmp_path / "second" / "decks.cpu").read_text()
+def test_a_changed_cell_is_simulated_afresh(tmp_path):
+    plain_runner(tmp_path, "first").run("divider", BODY)
     (tmp_path / "cells.spice").write_text(".subckt half a b\nr1 a b 3k\n.ends\n")
-    again = shared_runner(tmp_path, monkeypatch, "third")
-    assert "mid 0.25" in again.run("divider", BODY)
-    assert "shared" not in (tmp_path / "third" / "decks.cpu").read_text()
+    assert "mid 0.25" in plain_runner(tmp_path, "second").run("divider", BODY)
 
 
-def test_a_failed_deck_is_not_shared(tmp_path, monkeypatch):
+def test_a_failed_deck_fails(tmp_path):
     broken = BODY.replace("x1 in mid half", "x1 in mid nothing")
     with pytest.raises(fit.FitError):
-        shared_runner(tmp_path, monkeypatch, "first").run("divider", broken)
-    assert not any(path.is_dir() for path in (tmp_path / "shared").iterdir())
-
-
-def test_cells_that_differ_in_comments_only_share_their_decks(tmp_path, monkeypatch):
-    shared_runner(tmp_path, monkeypatch, "first").run("divider", BODY)
-    text = (tmp_path / "cells.spice").read_text()
-    (tmp_path / "cells.spice").write_text("* The cells of bench loop\n" + text)
-    shared_runner(tmp_path, monkeypatch, "second").run("divider", BODY)
-    assert "shared" in (tmp_path / "second" / "decks.cpu").read_text()
+        plain_runner(tmp_path, "first").run("divider", broken)
