@@ -5,13 +5,14 @@ import math
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from allstow import fit, model
 from allstow.deck import restore_top
-from allstow.loop import band_tuning, calibration_band, corner_tuning, lock_point
+from allstow.loop import calibration_band, lock_point
 from allstow.measure import MeasureError, crossings
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,11 +22,8 @@ BAND_LOW_HZ, BAND_HIGH_HZ = 10e3, 40e6
 GRID_POINTS = 241
 SOURCES = ("ring", "pumps", "bias", "divider", "pfd", "outbuf")
 RING_NODES = 6                 # three stages, two outputs each, alike by symmetry
-FIT_WORKERS = 2
+FIT_WORKERS = 2                # the kicked transient runs beside them, so three ngspice at most
 
-# Worst corner of the impulse sensitivity: highest temperature and lowest supply, so the most
-# thermal noise on the smallest swing. Every corner's bench reads the one transient there.
-ISF_CORNER = "slow"
 KICK_CHARGE_C = 2e-15
 KICK_WIDTH_S = 10e-12
 KICK_PHASES = 24
@@ -43,6 +41,11 @@ WHITE_HZ = 1e9                         # the stage's noise taken as white there,
 EDGE_NOISE_TOP_HZ = 1e11
 STEP_PS = 200.0
 STEP_CYCLES = 400
+
+FORCED_STEP_V = 10e-3                  # step of vbn and vbp about their lock levels
+FORCED_RUNS = (("lock", 0, 0), ("vbn_up", 1, 0), ("vbn_down", -1, 0), ("vbp_up", 0, 1), ("vbp_down", 0, -1))
+FORCED_PERIODS = 19
+C1_UNITS = 10
 
 ESTIMATE = ("budget: an estimate from simulated sensitivities and device noise; ngspice has no periodic noise "
             "analysis and its devices are silent in transient")
@@ -231,6 +234,52 @@ def ring_density(grid, h_at_states, stage_noise, white):
     return RING_NODES * rate / (2 * np.pi * np.asarray(grid)) ** 2
 
 
+# SOURCES AT THE OUTPUT
+
+def phase_from_frequency(grid, frequency_noise):
+    """S_phi (rad^2/Hz) of a free-running ring from the one-sided density of its frequency (Hz^2/Hz), S_f / f^2."""
+    frequency_noise = np.asarray(frequency_noise, dtype=float)
+    if not np.all(np.isfinite(frequency_noise)) or np.any(frequency_noise < 0):
+        raise MeasureError("a noise density is negative or not a number")
+    return frequency_noise / np.asarray(grid, dtype=float) ** 2
+
+
+def pump_density(closed, branches, current_noise, ratio=RATIO):
+    """S_phi at the output from each pump's current noise as the pump passes it (A^2/Hz), referred to the
+    reference's phase by 2 pi / I and carried by the pump's share of the loop gain and N H.
+
+    branches holds (share, current) of each pump, as branch_shares gives them.
+    """
+    if len(branches) != len(current_noise):
+        raise MeasureError(f"{len(branches)} pumps and {len(current_noise)} noise spectra")
+    density = np.zeros(np.shape(closed))
+    for (share, current), noise in zip(branches, current_noise):
+        if not current > 0:
+            raise MeasureError("a pump's current must be positive")
+        density = density + np.abs(ratio * closed * share) ** 2 * (2 * np.pi / current) ** 2 * np.asarray(noise)
+    return density
+
+
+def edge_density(grid, sigma_s, rate_hz, carrier_hz, shape=1.0):
+    """S_phi at the carrier from an edge's white timing jitter, spread evenly over the Nyquist band of its edge
+    rate and shaped by shape (|H|^2 for an edge inside the loop)."""
+    if not sigma_s >= 0 or not rate_hz > 0:
+        raise MeasureError("an edge needs a jitter and a rate")
+    return (2 * np.pi * carrier_hz) ** 2 * sigma_s ** 2 / (rate_hz / 2) * shape * np.ones(np.shape(grid))
+
+
+def assemble(grid, densities, carrier_hz, sources=SOURCES):
+    """Each source's jitter (s), their sum in power and each source's share of that power."""
+    missing = [name for name in sources if name not in densities]
+    if missing:
+        raise MeasureError(f"no density of {', '.join(missing)}")
+    jitters = {name: jitter_s(grid, densities[name], carrier_hz) for name in sources}
+    total = math.sqrt(sum(value ** 2 for value in jitters.values()))
+    if not total > 0:
+        raise MeasureError("the sources add to no jitter")
+    return jitters, total, {name: jitters[name] ** 2 / total ** 2 for name in sources}
+
+
 # DECKS
 
 def stage_netlist():
@@ -282,9 +331,10 @@ def states_body(band, vctrl):
 
 
 def read_states(data, count=STATE_POINTS):
-    """Stage bias points at count phases of the last whole cycle, the ring's period, and the slew of the first
-    switching stage of outbuf and of the divider: {"states": rows of inp inn outp outn vbp vbn, "period",
-    "outbuf_slew", "divider_slew", "common"}."""
+    """Stage bias points at count phases of the last whole cycle, the ring's period, the mean levels of the
+    outputs, vbp and vbn over its last cycles, and the slew of the first switching stage of outbuf and of the
+    divider: {"states": rows of inp inn outp outn vbp vbn, "period", "common", "vbp", "vbn", "outbuf_slew",
+    "divider_slew"}."""
     if data.ndim != 2 or data.shape[1] < 2 * (len(STATE_NODES) + 1) or data.shape[0] < 100:
         raise MeasureError("the states run's data has the wrong shape")
     time_s, difference = data[:, 0], data[:, 1]
@@ -296,8 +346,9 @@ def read_states(data, count=STATE_POINTS):
     moments = start + (stop - start) * np.arange(count) / count
     columns = [data[:, 2 * k + 3] for k in range(len(STATE_NODES))]
     states = np.array([[np.interp(moment, time_s, column) for column in columns[:6]] for moment in moments])
-    result = {"states": states, "period": float(stop - start),
-              "common": float(np.mean(columns[2][(time_s > rises[-4]) & (time_s < stop)]))}
+    last = (time_s > rises[-4]) & (time_s < stop)
+    result = {"states": states, "period": float(stop - start), "common": float(np.mean(columns[2][last])),
+              "vbp": float(np.mean(columns[4][last])), "vbn": float(np.mean(columns[5][last]))}
     for name, column in (("outbuf_slew", columns[6]), ("divider_slew", columns[7] - columns[8])):
         result[name] = output_slew(time_s, column, time_s[time_s > STATES_STOP_S / 2][0])
     return result
@@ -361,21 +412,97 @@ def pump_noise_body(band, vctrl):
     return "\n".join(lines)
 
 
-def bias_noise_body(band, vctrl):
-    """The vco in its fixture at the lock point; the noise of the replica amplifier's output vbn referred to vctrl."""
+def forced_bias_body(band, vctrl, vbn, vbp, step_v=FORCED_STEP_V, runs=FORCED_RUNS):
+    """The vco in its fixture at the lock point with vbn and vbp forced through wide rppd, at their lock levels
+    and a step up and down of each. Each run's frequency is counted as the tuning sweep counts it, on its time
+    step, and printed with the mean vbn and vbp over the count, as forced NAME HZ VBN VBP."""
+    f0 = RATIO * REFERENCE_HZ
+    step_s = 1 / (30 * f0)
+    span = fit.TUNING_LAST_CROSSING - fit.TUNING_FIRST_CROSSING
+    lines = [
+        fit.ring_fixture(f"{vctrl:.5g}", band),
+        f"vforce_n vbn_src 0 {vbn:.6g}",
+        "xrforce_n vbn_src vbn 0 rppd w=20e-6 l=0.5e-6 b=0 m=1",
+        f"vforce_p vbp_src 0 {vbp:.6g}",
+        "xrforce_p vbp_src vbp 0 rppd w=20e-6 l=0.5e-6 b=0 m=1",
+        ".control",
+        "set num_threads=1",
+    ]
+    for name, way_n, way_p in runs:
+        lines += [
+            f"alter vforce_n dc = {vbn + way_n * step_v:.6g}",
+            f"alter vforce_p dc = {vbp + way_p * step_v:.6g}",
+            f"tran {step_s:.4e} {FORCED_PERIODS / (0.9 * f0):.4e} 0 {step_s:.4e}",
+            "let diff = v(outp) - v(outn)",
+            f"meas tran ta when diff=0 rise={fit.TUNING_FIRST_CROSSING}",
+            f"meas tran tb when diff=0 rise={fit.TUNING_LAST_CROSSING}",
+            "meas tran nmean avg v(vbn) from=$&ta to=$&tb",
+            "meas tran pmean avg v(vbp) from=$&ta to=$&tb",
+            f"let fmeas = {span} / (tb - ta)",
+            f"echo forced {name} $&fmeas $&nmean $&pmean",
+            "destroy all",
+        ]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def bias_gains(text, step_v=FORCED_STEP_V, runs=FORCED_RUNS):
+    """K_n and K_p (Hz/V), the ring's sensitivities to vbn and vbp, and its frequency at the forced lock levels,
+    by a least-squares plane through the forced runs' frequencies against their measured vbn and vbp."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 5 and words[0] == "forced":
+            try:
+                found[words[1]] = [float(word) for word in words[2:]]
+            except ValueError:
+                raise MeasureError(f"garbled forced-bias line: {line!r}") from None
+    missing = [name for name, _, _ in runs if name not in found]
+    if missing:
+        raise MeasureError(f"the forced-bias deck printed no run {', '.join(missing)}")
+    rows = np.array([found[name] for name, _, _ in runs])
+    if not np.all(np.isfinite(rows)) or np.any(rows[:, 0] <= 0):
+        raise MeasureError("a forced-bias run has no frequency")
+    moves = rows[:, 1:] - rows[0, 1:]
+    # The amplifier and the vbp driver still pull on the forced nodes, so each run's measured levels are used.
+    planned = np.array([[way_n, way_p] for _, way_n, way_p in runs], dtype=float) * step_v
+    if np.any(np.abs(moves - planned) > 0.3 * step_v):
+        raise MeasureError("the forced runs did not hold vbn and vbp at their steps")
+    design = np.column_stack([np.ones(len(rows)), moves])
+    solution = np.linalg.lstsq(design, rows[:, 0], rcond=None)[0]
+    return float(solution[1]), float(solution[2]), float(solution[0])
+
+
+def bias_noise_body(band, vctrl, gain_n, gain_p):
+    """The vco in its fixture at the lock point, vctrl held through a wide rppd and C1 as the closed hold arms
+    hold it in lock. The noise of the ring's frequency K_n v(vbn) + K_p v(vbp), in GHz, is read as the
+    difference of two scaled copies of vbn and vbp outside the blocks."""
     fixture = quiet_control(fit.ring_fixture(f"{vctrl:.5g}", band)).replace(".ic v(outp)=0.9 v(outn)=0.7", "")
     source = f"vctl vctrl_src 0 {vctrl:.5g}"
     if source not in fixture:
         raise BudgetError("the ring fixture no longer sets vctrl from the source vctl")
     return "\n".join([
         fixture.replace(source, source + " ac 1"),
+        *[f"xc1{index} vctrl 0 cap_cmim w=63.2e-6 l=63.2e-6 m=1" for index in range(C1_UNITS)],
+        f"esense_n sense_n 0 vbn 0 {gain_n / 1e9:.6g}",
+        f"esense_p sense_p 0 vbp 0 {-gain_p / 1e9:.6g}",
         ".control",
         "set num_threads=1",
-        f"noise v(vbn) vctl {NOISE_SWEEP}",
+        f"noise v(sense_n,sense_p) vctl {NOISE_SWEEP}",
         "setplot previous",
-        "wrdata bias.dat inoise_spectrum",
+        "wrdata bias.dat onoise_spectrum inoise_spectrum",
         ".endc",
     ])
+
+
+def bias_spectrum(path, grid):
+    """S_f (Hz^2/Hz) on grid from the bias deck's spectrum of the ring's frequency in GHz, and the gain from
+    vctrl to the ring's frequency at the spectrum's lowest point (Hz/V)."""
+    frequency, density = read_spectrum(path)
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] < 4 or not data[0, 3] > 0:
+        raise MeasureError(f"{path} holds no input-referred spectrum")
+    return 1e18 * on_grid(frequency, density, grid), 1e9 * data[0, 1] / data[0, 3]
 
 
 EDGE_NODES = {"outbuf": "v(xbuffer.oa)", "divider": "v(xdivider.ck,xdivider.ckb)", "pfd_ref": "v(xpfd.xrefgate.clkb)",
@@ -542,27 +669,25 @@ def branch_shares(params, band, vctrl, grid, ratio=RATIO):
 # BENCH
 
 def lock_setting(runner, corner):
-    """Calibration band at 800 MHz and vctrl at its lock point, from the corner's tuning sweep, as the loop bench
-    takes them."""
-    fractions, table = corner_tuning(runner, corner)
-    middle = int(np.argmin(np.abs(np.asarray(fractions) - sum(fit.WINDOW) / 2)))
-    band = calibration_band(table[:, middle], ratio=RATIO)
-    band_table, tuning = band_tuning(corner, fractions, table, band)
-    return band, lock_point(band_table, band, RATIO * REFERENCE_HZ), tuning
+    """The band that calibration picks at 800 MHz from every band at mid-window, vctrl at its lock point on that
+    band's three window points, and the band's (fractions, table) as the fits take it."""
+    text = runner.run("search", fit.tuning_body(corner, [sum(fit.WINDOW) / 2]), temp=corner.temp, strict=False)
+    band = calibration_band(fit.read_tuning(text, range(8), 1)[:, 0], ratio=RATIO)
+    fractions = fit.TUNING_FRACTIONS
+    text = runner.run(f"tuning_b{band}", fit.tuning_body(corner, fractions, [band]), temp=corner.temp, strict=False)
+    table = fit.read_tuning(text, [band], len(fractions))
+    params = {f"tune_v{point}": fraction * corner.vdd for point, fraction in enumerate(fractions)}
+    params.update({f"tune_f{band}_{point}": float(table[0, point]) for point in range(len(fractions))})
+    return band, lock_point(params, band, RATIO * REFERENCE_HZ), (fractions, table)
 
 
-def sensitivity(folder, cells):
-    """The ring's impulse sensitivity at ISF_CORNER, from one kicked transient and its twin."""
-    corner = fit.corner_from_limits(ISF_CORNER)
-    isf_folder = folder / "isf"
-    isf_folder.mkdir(parents=True, exist_ok=True)
-    runner = fit.Runner(isf_folder, corner, cells)
-    band, vctrl, _ = lock_setting(runner, corner)
+def sensitivity(runner, band, vctrl):
+    """The ring's impulse sensitivity at the lock point, from one kicked transient and its twin."""
     plan = kick_plan()
     runner.run("isf", isf_body(band, vctrl, plan), data="isf_kicked.dat")
-    twin = np.loadtxt(isf_folder / "isf_twin.dat", ndmin=2)
-    kicked = np.loadtxt(isf_folder / "isf_kicked.dat", ndmin=2)
-    return isf_figures(*read_isf(twin, kicked, plan)), band, vctrl, sum(runner.deck_cpu.values())
+    twin = np.loadtxt(runner.folder / "isf_twin.dat", ndmin=2)
+    kicked = np.loadtxt(runner.folder / "isf_kicked.dat", ndmin=2)
+    return isf_figures(*read_isf(twin, kicked, plan))
 
 
 def budget(corner, folder, workers=FIT_WORKERS):
@@ -570,82 +695,83 @@ def budget(corner, folder, workers=FIT_WORKERS):
     cells = fit.cells_netlist(folder)
     fit.learn_ports(cells)
     runner = fit.Runner(folder, corner, cells)
+    grid = np.geomspace(BAND_LOW_HZ, BAND_HIGH_HZ, GRID_POINTS)
+    f0 = RATIO * REFERENCE_HZ
     figures = {}
 
     # LOOP AT THE CORNER
     band, vctrl, tuning = lock_setting(runner, corner)
     fraction = round(vctrl / corner.vdd, 4)
-    results, fit_cpu = fit.fit_corner(corner, folder / "fit", workers=workers, bands=[band],
-                                      kq_points=[(band, fraction)], pump_fraction=fraction,
-                                      known_tuning={corner.temp: tuning})
-    params_path = folder / f"{corner.name}.txt"
-    fit.write_params(results[corner.temp], params_path, f"allstow.fit at the {corner.name} corner, budget bench")
-    params = model.read_params(params_path)
-    grid = np.geomspace(BAND_LOW_HZ, BAND_HIGH_HZ, GRID_POINTS)
-    step_folder = folder / "step"
-    baseline = model.phase_step(params_path, band, RATIO - 4, vctrl, 0.0, STEP_CYCLES, step_folder, locked=True)
-    stepped = model.phase_step(params_path, band, RATIO - 4, vctrl, STEP_PS * 1e-12, STEP_CYCLES, step_folder, locked=True)
-    closed = closed_loop(stepped, baseline, STEP_PS * 1e-12, grid)
-    shares = branch_shares(params, band, vctrl, grid)
-    f0 = RATIO * REFERENCE_HZ
-    figures.update(band=band, vctrl_v=vctrl)
+    with ThreadPoolExecutor(1) as pool:
+        isf_job = pool.submit(sensitivity, runner, band, vctrl)
+        results, fit_cpu = fit.fit_corner(corner, folder / "fit", workers=workers, bands=[band],
+                                          kq_points=[(band, fraction)], pump_fraction=fraction,
+                                          known_tuning={corner.temp: tuning})
+        params_path = folder / f"{corner.name}.txt"
+        fit.write_params(results[corner.temp], params_path, f"allstow.fit at the {corner.name} corner, budget bench")
+        params = model.read_params(params_path)
+        step_folder = folder / "step"
+        baseline = model.phase_step(params_path, band, RATIO - 4, vctrl, 0.0, STEP_CYCLES, step_folder, locked=True)
+        stepped = model.phase_step(params_path, band, RATIO - 4, vctrl, STEP_PS * 1e-12, STEP_CYCLES, step_folder,
+                                   locked=True)
+        closed = closed_loop(stepped, baseline, STEP_PS * 1e-12, grid)
+        high_pass = np.abs(1 - closed) ** 2
+        shares = branch_shares(params, band, vctrl, grid)
+        figures.update(band=band, vctrl_v=vctrl, kvco_ghz_per_v=shares[2] / 1e9)
+        densities = {}
 
-    # RING
-    isf, isf_band, isf_vctrl, isf_cpu = sensitivity(folder, cells)
-    runner.run("states", states_body(band, vctrl), data="states.dat")
-    states = read_states(np.loadtxt(folder / "states.dat", ndmin=2))
-    runner.run("stage_noise", stage_noise_body(states["states"]), data=f"stage_{STATE_POINTS - 1}.dat")
-    noise = np.array([read_spectrum(folder / f"stage_{k}.dat", grid)[1] for k in range(STATE_POINTS)])
-    white = np.array([on_grid(*read_spectrum(folder / f"stage_{k}.dat"), [WHITE_HZ])[0] for k in range(STATE_POINTS)])
-    h_states = periodic_interp(np.arange(STATE_POINTS) / STATE_POINTS, isf["phases"], isf["h"])
-    free_running = ring_density(grid, h_states, noise, white)
-    high_pass = np.abs(1 - closed) ** 2
-    densities = {"ring": free_running * high_pass}
+        # BIAS THROUGH THE RING'S SENSITIVITIES TO VBN AND VBP
+        runner.run("states", states_body(band, vctrl), data="states.dat")
+        states = read_states(np.loadtxt(folder / "states.dat", ndmin=2))
+        text = runner.run("forced_bias", forced_bias_body(band, vctrl, states["vbn"], states["vbp"]))
+        gain_n, gain_p, forced_hz = bias_gains(text)
+        runner.run("bias_noise", bias_noise_body(band, vctrl, gain_n, gain_p), data="bias.dat")
+        frequency_noise, bias_gain = bias_spectrum(folder / "bias.dat", grid)
+        densities["bias"] = phase_from_frequency(grid, frequency_noise) * high_pass
+        figures.update(vbn_v=states["vbn"], vbp_v=states["vbp"], kn_ghz_per_v=gain_n / 1e9, kp_ghz_per_v=gain_p / 1e9,
+                       forced_mhz=forced_hz / 1e6, bias_kvco_ghz_per_v=bias_gain / 1e9)
 
-    # PUMPS, WEIGHTED BY THEIR CONDUCTING SHARE OF THE REFERENCE CYCLE
-    runner.run("pump_noise", pump_noise_body(band, vctrl), data="pump_prop_dn.dat")
-    duty = params["pfd_reset_delay_s"] * REFERENCE_HZ
-    pumps = np.zeros_like(grid)
-    for (share, current), cell in zip(shares[:2], ("integ", "prop")):
-        current_noise = sum(gated(*read_spectrum(folder / f"pump_{cell}_{way}.dat"), duty, grid) for way in ("up", "dn"))
-        pumps += np.abs(RATIO * closed * share) ** 2 * (2 * np.pi / current) ** 2 * current_noise
-    densities["pumps"] = pumps
+        # PUMPS, WEIGHTED BY THEIR CONDUCTING SHARE OF THE REFERENCE CYCLE
+        runner.run("pump_noise", pump_noise_body(band, vctrl), data="pump_prop_dn.dat")
+        duty = params["pfd_reset_delay_s"] * REFERENCE_HZ
+        current_noise = [sum(gated(*read_spectrum(folder / f"pump_{cell}_{way}.dat"), duty, grid) for way in ("up", "dn"))
+                         for cell in ("integ", "prop")]
+        densities["pumps"] = pump_density(closed, shares[:2], current_noise)
 
-    # BIAS, REFERRED TO VCTRL
-    runner.run("bias_noise", bias_noise_body(band, vctrl), data="bias.dat")
-    slope = shares[2]
-    densities["bias"] = slope ** 2 * read_spectrum(folder / "bias.dat", grid)[1] / grid ** 2 * high_pass
+        # EDGES: DIVIDER, PFD, OUTBUF
+        text = runner.run("edge_noise", edge_noise_body(states["common"], corner.vdd), data="edge_pfd_div.dat")
+        threshold_levels(text, corner.vdd)
+        runner.run("pfd_edges", pfd_slew_body(), data="pfd_edges.dat")
+        pfd_data = np.loadtxt(folder / "pfd_edges.dat", ndmin=2)
+        slews = {"outbuf": states["outbuf_slew"], "divider": states["divider_slew"],
+                 "pfd_ref": output_slew(pfd_data[:, 0], pfd_data[:, 1], 2e-9),
+                 "pfd_div": output_slew(pfd_data[:, 0], pfd_data[:, 3], 2e-9)}
+        first = {name: edge_jitter(folder / f"edge_{name}.dat", slews[name]) for name in EDGE_NODES}
+        edges = {"outbuf": first["outbuf"], "divider": first["divider"], "pfd": math.hypot(first["pfd_ref"], first["pfd_div"])}
+        for name, rate in (("divider", REFERENCE_HZ), ("pfd", REFERENCE_HZ), ("outbuf", f0)):
+            shape = np.abs(closed) ** 2 if name != "outbuf" else 1.0
+            densities[name] = edge_density(grid, edges[name], rate, f0, shape)
+            figures[f"edge_{name}_fs"] = edges[name] * 1e15
 
-    # EDGES: DIVIDER, PFD, OUTBUF
-    text = runner.run("edge_noise", edge_noise_body(states["common"], corner.vdd), data="edge_pfd_div.dat")
-    threshold_levels(text, corner.vdd)
-    runner.run("pfd_edges", pfd_slew_body(), data="pfd_edges.dat")
-    pfd_data = np.loadtxt(folder / "pfd_edges.dat", ndmin=2)
-    slews = {"outbuf": states["outbuf_slew"], "divider": states["divider_slew"],
-             "pfd_ref": output_slew(pfd_data[:, 0], pfd_data[:, 1], 2e-9),
-             "pfd_div": output_slew(pfd_data[:, 0], pfd_data[:, 3], 2e-9)}
-    first = {name: edge_jitter(folder / f"edge_{name}.dat", slews[name]) for name in EDGE_NODES}
-    edges = {"outbuf": first["outbuf"], "divider": first["divider"], "pfd": math.hypot(first["pfd_ref"], first["pfd_div"])}
-    # An edge's timing error is white over the Nyquist band of its edge rate.
-    for name, rate in (("divider", REFERENCE_HZ), ("pfd", REFERENCE_HZ), ("outbuf", f0)):
-        timing = edges[name] ** 2 / (rate / 2) * np.ones_like(grid)
-        shape = np.abs(closed) ** 2 if name != "outbuf" else 1.0
-        densities[name] = (2 * np.pi * f0) ** 2 * timing * shape
-        figures[f"edge_{name}_fs"] = edges[name] * 1e15
-
-    # SUMS
-    jitters = {name: jitter_s(grid, densities[name], f0) for name in SOURCES}
-    total = math.sqrt(sum(value ** 2 for value in jitters.values()))
-    figures["jitter_ps"] = total * 1e12
-    for name in SOURCES:
-        figures[f"jitter_{name}_ps"] = jitters[name] * 1e12
-        figures[f"share_{name}_pct"] = 100 * jitters[name] ** 2 / total ** 2
-    figures.update(gamma_rms=isf["gamma_rms"], gamma_dc=isf["gamma_dc"], q_max_fc=isf["q_max"] * 1e15,
-                   isf_linearity_pct=100 * isf["linearity"], isf_band=isf_band, isf_vctrl_v=isf_vctrl,
-                   pump_duty_pct=100 * duty, fit_cpu_s=fit_cpu)
+        # RING
+        runner.run("stage_noise", stage_noise_body(states["states"]), data=f"stage_{STATE_POINTS - 1}.dat")
+        noise = np.array([read_spectrum(folder / f"stage_{k}.dat", grid)[1] for k in range(STATE_POINTS)])
+        white = np.array([on_grid(*read_spectrum(folder / f"stage_{k}.dat"), [WHITE_HZ])[0] for k in range(STATE_POINTS)])
+        isf = isf_job.result()
     if isf["linearity"] > LINEARITY_LIMIT:
         raise BudgetError(f"half a kick moved the ring by {100 * isf['linearity']:.0f} % more or less than half a "
                           "whole one's shift: the kicks are not small")
+    h_states = periodic_interp(np.arange(STATE_POINTS) / STATE_POINTS, isf["phases"], isf["h"])
+    densities["ring"] = ring_density(grid, h_states, noise, white) * high_pass
+
+    # SUMS
+    jitters, total, power_shares = assemble(grid, densities, f0)
+    figures["jitter_ps"] = total * 1e12
+    for name in SOURCES:
+        figures[f"jitter_{name}_ps"] = jitters[name] * 1e12
+        figures[f"share_{name}_pct"] = 100 * power_shares[name]
+    figures.update(gamma_rms=isf["gamma_rms"], gamma_dc=isf["gamma_dc"], q_max_fc=isf["q_max"] * 1e15,
+                   isf_linearity_pct=100 * isf["linearity"], pump_duty_pct=100 * duty, fit_cpu_s=fit_cpu)
     np.savez(folder / "budget.npz", frequency=grid, **{name: densities[name] for name in SOURCES})
     return figures
 
