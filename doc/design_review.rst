@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand with the kit's Liberty tables and model libraries; nothing was simulated at that stage. Every finding below changed the plan. The last column names the bench or row that must show the fix; where that bench is not built yet, the finding stands in signoff/pending under the same name.
 
-C1 to C4 come from a second reading of the plan, and R11 to R18 from a review of the revised plan with the first transistor loop's figures and waveforms. Both were done by hand, with nothing simulated. R19 to R23 come from a third round, which read the transistor loop's waveforms at three corners, reran the model with other steps and measured the proportional gain again on transistors. R24 to R28 come from a fourth round, which ran the transistor loop from the bench's own start with only the reference's phase changed, at three corners, and the model the same way.
+C1 to C4 come from a second reading of the plan, and R11 to R18 from a review of the revised plan with the first transistor loop's figures and waveforms. Both were done by hand, with nothing simulated. R19 to R23 come from a third round, which read the transistor loop's waveforms at three corners, reran the model with other steps and measured the proportional gain again on transistors. R24 to R28 come from a fourth round, which ran the transistor loop from the bench's own start with only the reference's phase changed, at three corners, and the model the same way. R34 to R43 come from a fifth round, which recomputed the noise budget from the bench's own spectra and read the revised plan's jitter and band sections and its CI cap by hand.
 
 .. list-table::
    :header-rows: 1
@@ -184,5 +184,55 @@ C1 to C4 come from a second reading of the plan, and R11 to R18 from a review of
      - serious
      - Two sizing studies on the schematic at slow, not kept (design failures, The jitter estimate is three times its limit): a larger pair, mirror and tail reached 21.3 nV/√Hz at 10 MHz, since the tail works in triode at the lowest vctrl, and a mirrored current-source tail with a replica four times larger reached 16.5 nV/√Hz, about 11 ps at slow by scaling. The bias alone cannot meet the row; a K_vco about 1.6 times smaller is needed as well, with the band plan, the loop and the vco's layout done again.
      - jitter (budget bench, estimate), pending
+   * - R34
+     - The model, drift, loop and budget benches read each other's fit decks from a folder named by a hash of the deck, and the loop and standby benches share the logic's gate-level run. The hash left out the kit's model files, so a changed kit could reuse old results, and a bench that waited on another's deck was not judged on its own work.
+     - serious
+     - Every bench simulates each deck that it reads in its own run folder. The shared folder, its hash and its lock are gone.
+     - tests/test_fit.py (two runners simulate the same deck each in its own folder and write nothing beside them); each bench's decks.cpu; CI's table by bench
+   * - R35
+     - The jitter row is missed three to four times over (24.2, 31.4 and 17.1 ps at typical, slow and fast), with the replica amplifier 95 to 98 % of the power and K_vco 3.3 to 3.5 GHz/V.
+     - serious
+     - A lower window for K_vco at most 2.2 GHz/V, the amplifier's noise at vctrl at most 20 nV/√Hz at 1 MHz and 15 at 10 MHz, a pole on vbn, bands of near-equal steps, the vco redrawn and the loop sized again (plan, Jitter and the band plan). Not built yet.
+     - jitter (budget bench, estimate), pending with vco-redesign and loop-resize
+   * - R36
+     - The bias term multiplied the amplifier's noise at vctrl by the DC K_vco, 9 to 13 % high, and every corner read the slow corner's impulse sensitivity in band 0. No test checked a source's formula against an independent answer.
+     - moderate
+     - The amplifier's noise is taken through the ring's sensitivities to vbn and vbp, measured by forced-bias runs at the lock point, as the noise of their weighted sum. The impulse sensitivity is simulated at each corner's own lock band and vctrl. Each source's formula has a textbook test.
+     - tests/test_budget.py; budget bench (own runs at slow and fast: 28.05 and 16.61 ps, noise budget notes)
+   * - R37
+     - Power and standby are not judged in CI, since the logic's gate-level run takes CPU-hours.
+     - serious
+     - The logic's part from its gate-level deck started in lock or in standby by initial conditions. Not built yet.
+     - power and standby_power, pending
+   * - R38
+     - Margins to watch: range_high at slow 1.1 % over its limit, cold start at slow 13.7 µs against 15, the drift relock at slow 1.79 µs against 2.
+     - minor
+     - Watched; the redrawn vco must hold range_high 10 % beyond its limit.
+     - ring, model and drift benches
+   * - R39
+     - A K_vco of 1.3 GHz/V needs vctrl of 0.076 V at slow, since K_vco = f0 / V_ov in every band of this ring.
+     - serious
+     - K_vco at most 2.2 GHz/V from the lowest window that the integral pump's sink and the ring's NMOS side hold at slow, 105 °C, the amplifier's targets tightened, a pole on vbn between the integral zero and the crossover, and the budget recomputed before the redraw. The budget and loop benches print K_vco at the lock point (3.29 GHz/V at slow and 3.48 at fast in the budget's own runs). The window, amplifier and pole are not built yet.
+     - budget and loop benches (kvco_ghz_per_v); vco-redesign, pending
+   * - R40
+     - A fixed 15 % overlap leaves the held band no room for its temperature drift, so a wake after the die has crossed the range can time out into a cold start.
+     - serious
+     - The overlap is sized from the search's margin, the held band's drift, one count and the preset's error. The drift relock gains cases with the lock point near both ends of the held band, with the band plan that they guard. Not built yet.
+     - drift bench; drift-relock-band-ends, pending
+   * - R41
+     - The band arithmetic held at one corner only, and the span rule was wrong.
+     - moderate
+     - Overlap judged at slow, coverage at fast, S ≥ (r − O)/(1 − O). Not built yet.
+     - ring bench (overlap and range rows); vco-redesign, pending
+   * - R42
+     - The CI cap did not hold the plan's own benches: the drift bench and the faults were left out of the sum, and the logic's power came from a run of CPU-hours.
+     - serious
+     - The cap is set from the sum by bench, 400 CPU-minutes and 70 minutes of wall. The budget bench fits the lock band alone. The rest of the structure is not built yet.
+     - CI's table by bench; ci-time, pending
+   * - R43
+     - The kit's Liberty power is not a transistor figure.
+     - moderate
+     - No Liberty path in CI; the logic's power from its gate-level deck on transistors. Not built yet.
+     - power and standby_power, pending
 
 The CPU time of the transistor loop was estimated at 10 to 40 minutes a corner before it was built. The first loop took 1805 to 2432 s of CPU for 2 µs of loop in a clean CI run, so a loop that settles within 1 µs fits whole at every corner, and a corner over 30 minutes uses the specification's two runs in its place.
