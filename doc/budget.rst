@@ -63,7 +63,7 @@ Missing, negative or non-numeric spectra, garbled or missing forced-bias runs an
 Figures
 -------
 
-The figures below are from own runs of ``make budget`` (``signoff sim signoff/allstow.toml budget`` at each corner) with the bench of commit 25de3c3, on the extracted vco and the other blocks' schematics. The impulse sensitivity, read at slow in band 0 with vctrl at 0.437 V, gives Γ_rms 0.48, Γ_dc −0.008 and q_max 47.2 fC, and the half kicks land within 5.2 % of half the full kicks' shift.
+We hold each source to a share of the stretch row at every corner: the ring 4.5 ps, the bias 3 ps (4 at most), the pumps 2 ps and the divider, pfd and outbuf 1 ps together. They add in power to 5.85 ps, or 6.42 ps with the bias at 4. The figures below are from the clean-clone CI run of 42dcce5 (the budget bench at each corner, extracted vco and the other blocks' schematics, estimate), with the bias referred through K_n and K_p and the impulse sensitivity at each corner's own lock band. The half kicks landed within 5.2 to 6.7 % of half the full kicks' shift.
 
 .. list-table:: Jitter by source (ps rms, 10 kHz to 40 MHz at 800 MHz; estimate)
    :header-rows: 1
@@ -72,51 +72,61 @@ The figures below are from own runs of ``make budget`` (``signoff sim signoff/al
      - typical
      - slow
      - fast
-     - target
+     - share of the budget
    * - ring
-     - 3.88
-     - 4.11
-     - 3.71
-     - 5
+     - 2.93
+     - 4.08
+     - 1.96
+     - 4.5
    * - pumps
      - 1.15
-     - 1.68
+     - 1.67
      - 0.67
-     - 3
+     - 2
    * - bias
-     - 23.9
-     - 32.5
-     - 16.7
-     - 3
+     - 21.61
+     - 27.70
+     - 16.48
+     - 3 (at most 4)
    * - divider
      - 0.14
      - 0.16
      - 0.12
-     - 2
+     - 1 with pfd and outbuf
    * - pfd
      - 0.06
      - 0.08
      - 0.05
-     - 2
+     -
    * - outbuf
      - 0.14
      - 0.18
      - 0.12
-     - 1
+     -
    * - sum
-     - 24.2
-     - 32.8
-     - 17.1
-     - 8 (stretch 6)
+     - 21.83
+     - 28.05
+     - 16.61
+     - 5.85 (row 8, stretch 6)
    * - bias share of the power (%)
-     - 97.2
-     - 98.2
-     - 95.1
+     - 97.9
+     - 97.5
+     - 98.4
      -
    * - band, vctrl at lock (V)
      - 1, 0.479
-     - 0, 0.437
+     - 0, 0.438
      - 3, 0.522
+     -
+   * - K_vco at lock, K_n, K_p (GHz/V)
+     - 3.53, 2.40, −1.17
+     - 3.29, 1.75, −1.43
+     - 3.48, 2.64, −1.00
+     -
+   * - Γ_rms, q_max (fC)
+     - 0.41, 52.0
+     - 0.48, 47.2
+     - 0.41, 75.4
      -
    * - pumps' conducting share (%)
      - 8.0
@@ -124,15 +134,13 @@ The figures below are from own runs of ``make budget`` (``signoff sim signoff/al
      - 5.3
      -
 
-In the clean-clone CI run of 6d702b1, whose divider has its reset gated by its enable, the budget bench gave 24.24 ps at typical and 17.10 ps at fast, as above, and 31.44 ps at slow (bias 31.13, ring 4.08, pumps 1.67). Every deck of the bench's loop fits holds the divider; which deck moved the slow figure from the own run's 32.8 ps was not traced. The sizing studies on the bias that the design failures record (The jitter estimate is three times its limit) scaled this slow term to about 13 and 10 ps for a larger amplifier and replica, not enough for the row.
+Against the clean-clone CI run of 6d702b1 (24.24, 31.44 and 17.10 ps, the bias taken with the DC K_vco and every corner's ring from slow's band 0), the bias term fell 10 to 11 % at every corner, since the roll-off of the gain from vctrl to frequency above about 3 MHz is now kept (its power at 10 MHz is 0.43 of its DC value at slow). The ring term fell from 3.88 to 2.93 ps at typical and from 3.71 to 1.96 ps at fast, where the lock bands' larger capacitors lower the impulse sensitivity per charge. Each noise deck's gain from vctrl at 10 kHz (3.45, 3.27 and 3.33 GHz/V) lands within 4.5 % of the tuning's slope at the lock point. The ring, pumps and edges sit inside their shares at every corner. The bias is five to nine times its share.
 
-The bench with the bias referred through K_n and K_p, and the impulse sensitivity at each corner's own lock band, has been run at slow only (own run of ``signoff sim signoff/allstow.toml budget --corner slow`` on the tree after 3e7f525, extracted vco and the other blocks' schematics). It gave 28.05 ps (bias 27.70, ring 4.08, pumps 1.67, divider, pfd and outbuf under 0.2 ps each), with K_n 1.75 GHz/V and K_p −1.43 GHz/V at vbn 0.600 V and vbp 0.449 V. The noise deck's gain from vctrl was 3.27 GHz/V at 10 kHz against the tuning's 3.29 GHz/V, and its power at 10 MHz was 0.43 of that. The bias term is 11 % below the CI run's, since the roll-off of that gain is now kept. The ring term is unchanged at slow, whose own band is band 0. The table above predates this method.
-
-The phase noise by source at typical is in ``doc/img/phase_noise.png``, made by ``python3 -m allstow.budget_plot build/sim/budget-typical doc/img/phase_noise.png`` (the last step of ``make budget``). Above about 20 MHz the loop's ``|H|`` is small and the curves shaped by it carry the model's 1 ps steps of phase error, more than 25 dB below the sum there.
+The phase noise by source at typical is in ``doc/img/phase_noise.png``, made by ``python3 -m allstow.budget_plot`` from the typical budget bench's folder of the clean-clone CI run of 42dcce5 (``make budget`` ends with the same step on its own runs). Above about 20 MHz the loop's ``|H|`` is small and the curves shaped by it carry the model's 1 ps steps of phase error, more than 25 dB below the sum there.
 
 .. image:: img/phase_noise.png
 
-The bias dominates. The replica amplifier's input pair (2 µm / 0.5 µm) and its mirror (1 µm / 0.5 µm) give 73 nV/√Hz at 1 MHz and 41 nV/√Hz at 10 MHz referred to vctrl, at typical, which K_vco (−3.50 GHz/V at the lock point) turns into L(f) of −88.6 dBc/Hz at 0.8 MHz. At frequencies well inside the loop the 1/f³ of its flicker is taken out by ``|1 − H|²``, and above the bandwidth its white part falls as 1/f². To reach 8 ps at slow with the ring and the pumps as they are, the bias must come down from 32.5 to about 6.6 ps, that is 4.9 times less noise voltage at vctrl. That needs about 24 times the amplifier's transconductance and device area, or a K_vco several times smaller. Both change the replica loop and the proportional path, so the loop must be sized again with them.
+The bias dominates. The replica amplifier's input pair (2 µm / 0.5 µm) and its mirror (1 µm / 0.5 µm) give 73 nV/√Hz at 1 MHz and 41 nV/√Hz at 10 MHz referred to vctrl at typical, and K_vco of 3.3 to 3.5 GHz/V turns that into frequency noise. At frequencies well inside the loop the 1/f³ of its flicker is taken out by ``|1 − H|²``, and above the bandwidth its white part falls as 1/f². The redesign that cuts both factors is sized on the schematic in the window, bands and bias notes; it is not built yet.
 
 CPU
 ---

@@ -399,6 +399,18 @@ The second attempt was a sizing study of the replica amplifier and the replica o
 
 The third attempt, in the same own runs on the schematic at slow (not kept), gave the amplifier a tail with headroom and the replica more current. MOT became a PMOS current source, 64 µm / 0.5 µm, mirrored from an 8 µm diode fed by an NMOS on vbn (1.65 µm / 0.5 µm), so that the tail follows the stage current, at about 0.3 mA. The pair became 80 µm / 0.5 µm, the mirror 8 µm / 1 µm, and the replica four times its size (MLR, MDR and MAR 24 µm, MTR 26.4 µm). The density at vctrl fell to 16.5 nV/√Hz at 10 MHz, and the response from vctrl to vbn stayed flat to 32 MHz with no peaking. A cap_cmim of 0.6 or 1.9 pF on vbn brought that corner down to 20 and 12.6 MHz and left the density referred to vctrl as it was. Scaled as above, the bias term would be about 10.2 ps at slow and the sum about 11 ps, for about 1 mW more supply. The pair's own thermal noise and its induced gate noise are then the largest terms (8.1 and 4.0 nV/√Hz each at vbn), and a still larger pair adds gate noise as fast as it removes channel noise. Bias noise alone cannot bring the estimate to 8 ps with the ring's K_vco of 3.5 GHz/V; a K_vco about 1.6 times smaller is needed beside this bias, which moves the band plan. This is the third recorded attempt. The row stays printed as unmet with the drawn design's figures (24.2, 32.8 and 17.1 ps), since neither study was carried into the drawn vco.
 
+K_vco of 2.2 GHz/V is out of this ring's reach at 800 MHz
+---------------------------------------------------------
+
+The redesign for the jitter row set K_vco at the worst lock point at most 2.2 GHz/V, from a window whose bottom the integral pump's sink and the ring's NMOS side hold at slow, 105 °C. The sizing on the schematic (window, bands and bias notes) put that bottom at 0.21 of vdd, 0.239 V at slow, with a pair four times and a tail 16 times today's width and a sink widened to near weak inversion. There, K_vco at the worst lock point at 800 MHz is 2.68, 2.63 and 2.43 GHz/V at slow, typical and fast (own study runs on the schematic, thermometer bands, window 0.21 to 0.32 of vdd). The cause is the range row at slow. Band 0 must reach 0.97 GHz at the window's bottom, where the overdrive is 0.39 V, and every band is a line in the overdrive, so a lock at 800 MHz in band 0 gives about 2.5 GHz/V whatever the top. A bottom near 0.19 V would be needed, and the tail's saturation voltage flattens near 0.165 V while the pair's gate-source voltage stays at 0.45 to 0.48 V. The target holds at N = 4 and at N = 5 at fast.
+
+No fix is built yet. The remaining factor must come from the amplifier's noise, the pole on vbn and the bandwidth, and the budget is recomputed with K_vco of 2.5 to 2.7 GHz/V in place of 2.2 before the vco is redrawn.
+
+The replica's loads dominate the bias noise at the lower window
+---------------------------------------------------------------
+
+A folded amplifier sized for the lower window (window, bands and bias notes) met its own targets at every corner, at most 12.9 nV/√Hz at 1 MHz and 12.3 at 10 MHz referred to vctrl, but the whole bias still put 36 to 43 nV/√Hz at 1 MHz on vctrl (own study runs on the schematic, not kept). The replica's PMOS loads (6 µm / 0.26 µm) were up to 24 nV/√Hz each of flicker at slow, and the replica loop amplified their noise and the pole filter's rppd through vbp, which drives XMLR's gate. At the drawn window the amplifier's small pair had hidden them (88 % of the noise at 10 MHz in the second attempt on the jitter row). Seven times the replica would bring them down at 1.1 to 3.3 mA more supply. With XMLR's gate on the replica's own output the replica's share fell from 33.3 to 18.6 nV/√Hz at 1 MHz (fast, 0.40 V). The fix, a replica with larger, longer loads and its load gate off vbp, is part of the ring's redesign and is not built yet.
+
 The divider's reset drew 0.34 mA in standby
 -------------------------------------------
 

@@ -20,7 +20,7 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 ## Results
 
-"Extracted" means that the vco is Magic's extraction of its drawn layout (capacitance only) and every other block its xschem netlist with the kit's junction areas and estimated wire loads; every bench that holds the vco simulates it so. "Schematic" means xschem netlists alone. "Model" means the real-number SystemVerilog model fitted to block simulations at that corner, the vco's extracted. Every figure below comes from `signoff run` in a clean-clone run of `.ci/run` with an empty HOME at commit 6d702b1 (2026-12-25), read from each bench's log, except the loop steps, the standby figure and the logic's power, which name their own runs, and the plots, which name theirs. That run ended green (exit 0): signoff/allstow.toml SIGNOFF OPEN (spec 45 of 48 items, every failed item on the pending list: jitter, power and standby_power; faults 4 of 4, one of them on the model's bandwidth row) and signoff/ring.toml SIGNOFF PASS. Against the run of 956434b, the divider's reset is gated by its enable (design failures, The divider's reset drew 0.34 mA in standby) and the divider bench measures its standby current. The block figures are the same; the loop, model and budget figures moved a little at some corners, since every deck of those benches holds the divider. CI's time is given below the tables. The runs are deterministic, with fixed mismatch seeds.
+"Extracted" means that the vco is Magic's extraction of its drawn layout (capacitance only) and every other block its xschem netlist with the kit's junction areas and estimated wire loads; every bench that holds the vco simulates it so. "Schematic" means xschem netlists alone. "Model" means the real-number SystemVerilog model fitted to block simulations at that corner, the vco's extracted. Every figure below comes from `signoff run` in a clean-clone run of `.ci/run` with an empty HOME at commit 42dcce5 (2026-12-25), read from each bench's log, except the loop steps, the standby figure and the logic's power, which name their own runs, and the plots, which name theirs. That run ended green (exit 0): signoff/allstow.toml SIGNOFF OPEN (spec 45 of 48 items, every failed item on the pending list: jitter, power and standby_power; faults 4 of 4, one of them on the model's bandwidth row) and signoff/ring.toml SIGNOFF PASS. Against the run of 6d702b1, every bench simulates each deck that it reads in its own folder (loop design notes, Own fit decks), and the noise budget takes the bias through the ring's sensitivities to vbn and vbp and the impulse sensitivity at each corner's own lock band (noise budget notes). Every figure of the table is the same as in that run except the budget's and the CPU times. CI's time is given below the tables. The runs are deterministic, with fixed mismatch seeds.
 
 | figure | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
@@ -46,8 +46,9 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 | output buffer standby current (µA) | 0.004 | 0.012 | 0.004 | at most 1 (own) | outbuf bench, schematic |
 | logic bench failures / cases / unknown outputs after reset | 0 / 59 / 0 | | | 0 / at least 8 / 0 | logic bench, model around the RTL |
 | routed logic: worst setup / hold slack over the slow and fast corners, 5 % derate (ns); violations left by the router | 0.162 / 0.053; 0 | | | at least 0 / at least 0; 0 (setup_slack, hold_slack, route_clean) | flow bench, routed logic (stock OpenROAD flow) |
-| integrated jitter, 10 kHz to 40 MHz at 800 MHz (ps), estimate | 24.2 | 31.4 | 17.1 | at most 8, stretch 6 (jitter): not met | budget bench, extracted vco and block schematics, estimate |
-| of which the replica bias amplifier / ring / pumps (ps) | 23.9 / 3.9 / 1.1 | 31.1 / 4.1 / 1.7 | 16.7 / 3.7 / 0.7 | | budget bench, estimate |
+| integrated jitter, 10 kHz to 40 MHz at 800 MHz (ps), estimate | 21.8 | 28.1 | 16.6 | at most 8, stretch 6 (jitter): not met | budget bench, extracted vco and block schematics, estimate |
+| of which the replica bias / ring / pumps (ps) | 21.6 / 2.9 / 1.1 | 27.7 / 4.1 / 1.7 | 16.5 / 2.0 / 0.7 | 3 (at most 4) / 4.5 / 2, the budget's shares | budget bench, estimate |
+| K_vco at the lock point, budget bench / loop bench (GHz/V) | 3.53 / 3.50 | 3.29 / 3.29 | 3.48 / 3.45 | 2.2 (plan's target for the redesign) | budget and loop benches, extracted |
 | analog supply power in lock at 800 MHz, clk_out into 200 fF (mW) | 6.66 | 4.82 | 9.65 | 16 with the logic (power): the logic's part is not in CI | loop bench, extracted |
 | the logic's supply power in lock, gate-level run (mW) | 0.858 | | | with the analog part, 16 (power): 7.51 in all at typical | own run of make logic-power at 620942b, kit cells on transistors |
 | analog supply power in standby (µW) | 19.65 | | | 100 with the logic (standby_power): the logic's part is not measured | own run by hand of the standby bench at 6d702b1, sequencer's entry from a case file, extracted |
@@ -88,7 +89,7 @@ The worse sign is 8.94 MHz and 0.87 dB at fast, N = 4, 11 % inside the bandwidth
 
 ![phase noise](doc/img/phase_noise.png)
 
-The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from the CI run of 63f5f18 (the phase error is left out at the release pair, which carries the divider's latency), and the layout's by `make ring-plot`. The routed logic's picture is made by `make flow-plot` from an own run of `make flow` (doc/flow.rst), and the phase noise by source at typical by `make budget` from own runs with the bench of 25de3c3, whose figures the CI run of 956434b repeated; with the divider of 6d702b1 the slow corner reads 31.4 ps in place of 32.8 and typical and fast are unchanged (doc/budget.rst). The rows of the specification that are not met or not measured are listed with their reasons and best figures in signoff/pending, which CI prints: the jitter estimate, three times its limit because of the replica bias amplifier's noise, with three attempts recorded (design failures, The jitter estimate is three times its limit), the power and standby rows, whose logic part takes a gate-level run of CPU-hours that CI does not make (doc/logic_gates.rst; the analog part in standby drew 19.65 µW at typical in an own run by hand, doc/standby.rst), and CI's wall time. The datasheet, doc/datasheet.rst, is generated by `make datasheet` from a run's spec table and values.
+The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from the CI run of 63f5f18 (the phase error is left out at the release pair, which carries the divider's latency), and the layout's by `make ring-plot`. The routed logic's picture is made by `make flow-plot` from an own run of `make flow` (doc/flow.rst), and the phase noise by source at typical by `python3 -m allstow.budget_plot` from the typical budget bench of the CI run of 42dcce5, the last step of `make budget` (doc/budget.rst). The rows of the specification that are not met or not measured are listed with their reasons and best figures in signoff/pending, which CI prints: the jitter estimate, about three times its limit because of the replica bias's noise and a K_vco of 3.3 to 3.5 GHz/V, whose redesign (a lower window, thermometer bands, resized pumps and a low-noise amplifier with a pole on vbn) is sized on the schematic in doc/band_plan.rst but not built yet, the power and standby rows, whose logic part takes a gate-level run of CPU-hours that CI does not make (doc/logic_gates.rst; the analog part in standby drew 19.65 µW at typical in an own run by hand, doc/standby.rst), and CI's wall time. The datasheet, doc/datasheet.rst, is generated by `make datasheet` from a run's spec table and values.
 
 The run of 6d702b1 took 59.4 minutes of wall and 271 CPU-minutes for all of .ci/run (signoff's spec check 2946 s, planted faults 525 s), within CI's cap of 280 CPU-minutes with the budget and flow benches in but over its 50 minutes of wall and its 30-minute aim. It shared the machine with two own runs by hand: the logic's gate-level run (niced, one core throughout) and, for its first 40 minutes, a standby run. By bench, in CPU seconds: loop 5827 (1701 to 2213 a corner), model 1837, budget 1757, drift 1311, duty 1276, ring 677, flow 520, divider 412, pump pulse 303, outbuf 172, pfd 163, logic 54, hold 30, and the bandwidth fault's model reruns 1524. The earlier run of 956434b took 84.8 minutes and 390 CPU-minutes beside a release run of the same commit, and that of 63f5f18, without the budget and flow benches and alone, 71.7 minutes and 307 CPU-minutes. signoff/pending (ci-time) gives the reasons, and the design failures (CI over its cap) the attempts on it.
 
