@@ -361,6 +361,8 @@ What is left is the transistor loop's own time. At 17 to 23 CPU-minutes a simula
 
 The clean-clone CI run of 6d702b1 took 271 CPU-minutes, within the cap of 280 that holds with the budget and flow benches in, and 59.4 minutes of wall, over its 50 (two own runs by hand shared the machine). The loop bench took 37 to 40 minutes of wall a corner and 1701 to 2213 CPU-s with its fits. The CPU fell from the 390 CPU-minutes of 956434b mostly because that run shared the machine with a release run, which slowed every deck; no deck changed between the two but the divider's. The wall time is still the miss.
 
+Once the benches stopped sharing fit decks, the clean-clone CI run of 42dcce5 took 390 CPU-minutes and 92.7 minutes of wall, against the cap of 400 and 70 that holds with power and standby in CI. Four own design-study runs shared the machine for its first 75 minutes. The budget, loop and drift benches grew by 2652, 2022 and 1832 CPU-s over the run of 7fae070, since each runs its own tuning sweep and fits. The fix is the structure that fits less, which is not built yet.
+
 The divided-clock counter missed 1.48 ns at the slow corner
 -----------------------------------------------------------
 
