@@ -192,13 +192,13 @@ C1 to C4 come from a second reading of the plan, and R11 to R18 from a review of
    * - R35
      - The jitter row is missed three to four times over (24.2, 31.4 and 17.1 ps at typical, slow and fast), with the replica amplifier 95 to 98 % of the power and K_vco 3.3 to 3.5 GHz/V.
      - serious
-     - A lower window for K_vco at most 2.2 GHz/V, the amplifier's noise at vctrl at most 20 nV/√Hz at 1 MHz and 15 at 10 MHz, a pole on vbn, bands of near-equal steps, the vco redrawn and the loop sized again (plan, Jitter and the band plan). Not built yet.
+     - A lower window for K_vco at most 2.2 GHz/V, the amplifier's noise at vctrl at most 20 nV/√Hz at 1 MHz and 15 at 10 MHz, a pole on vbn, bands of near-equal steps, the vco redrawn and the loop sized again (plan, Jitter and the band plan). Sized on the schematic (window, bands and bias notes), not built yet.
      - jitter (budget bench, estimate), pending with vco-redesign and loop-resize
    * - R36
      - The bias term multiplied the amplifier's noise at vctrl by the DC K_vco, 9 to 13 % high, and every corner read the slow corner's impulse sensitivity in band 0. No test checked a source's formula against an independent answer.
      - moderate
      - The amplifier's noise is taken through the ring's sensitivities to vbn and vbp, measured by forced-bias runs at the lock point, as the noise of their weighted sum. The impulse sensitivity is simulated at each corner's own lock band and vctrl. Each source's formula has a textbook test.
-     - tests/test_budget.py; budget bench (own runs at slow and fast: 28.05 and 16.61 ps, noise budget notes)
+     - tests/test_budget.py; budget bench (clean-clone CI run of 42dcce5: 21.83, 28.05 and 16.61 ps at typical, slow and fast, noise budget notes)
    * - R37
      - Power and standby are not judged in CI, since the logic's gate-level run takes CPU-hours.
      - serious
@@ -212,12 +212,12 @@ C1 to C4 come from a second reading of the plan, and R11 to R18 from a review of
    * - R39
      - A K_vco of 1.3 GHz/V needs vctrl of 0.076 V at slow, since K_vco = f0 / V_ov in every band of this ring.
      - serious
-     - K_vco at most 2.2 GHz/V from the lowest window that the integral pump's sink and the ring's NMOS side hold at slow, 105 °C, the amplifier's targets tightened, a pole on vbn between the integral zero and the crossover, and the budget recomputed before the redraw. The budget and loop benches print K_vco at the lock point (3.29 GHz/V at slow and 3.48 at fast in the budget's own runs). The window, amplifier and pole are not built yet.
+     - K_vco at most 2.2 GHz/V from the lowest window that the integral pump's sink and the ring's NMOS side hold at slow, 105 °C, the amplifier's targets tightened, a pole on vbn between the integral zero and the crossover, and the budget recomputed before the redraw. The budget and loop benches print K_vco at the lock point (3.53, 3.29 and 3.48 GHz/V at typical, slow and fast in the budget bench of the clean-clone CI run of 42dcce5). The window, amplifier and pole are sized on the schematic (window, bands and bias notes), where K_vco at the worst lock point at 800 MHz stays 2.43 to 2.68 GHz/V, and are not built yet.
      - budget and loop benches (kvco_ghz_per_v); vco-redesign, pending
    * - R40
      - A fixed 15 % overlap leaves the held band no room for its temperature drift, so a wake after the die has crossed the range can time out into a cold start.
      - serious
-     - The overlap is sized from the search's margin, the held band's drift, one count and the preset's error. The drift relock gains cases with the lock point near both ends of the held band, with the band plan that they guard. Not built yet.
+     - The overlap is sized from the search's margin, the held band's drift, one count and the preset's error (57 to 60 % with seven geometric steps of about 1.22 on the schematic, window, bands and bias notes). The drift relock gains cases with the lock point near both ends of the held band, with the band plan that they guard. Not built yet.
      - drift bench; drift-relock-band-ends, pending
    * - R41
      - The band arithmetic held at one corner only, and the span rule was wrong.
