@@ -45,7 +45,7 @@ Every band is a line f = k_band (vdd − vctrl − V_T), so at a lock frequency 
      - 1.85 (2.06)
      - 2.18 (2.43)
 
-The target is met at N = 4 and missed at 800 MHz by 10 to 22 %. The drawn vco gives 3.29 and 3.48 GHz/V at slow and fast (budget bench, own runs at 3e7f525 and c6136b1, extracted).
+The target is met at N = 4 and missed at 800 MHz by 10 to 22 %. The drawn vco gives 3.53, 3.29 and 3.48 GHz/V at typical, slow and fast (budget bench of the clean-clone CI run of 42dcce5, extracted).
 
 Ring
 ----

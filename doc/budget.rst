@@ -145,4 +145,4 @@ The bias dominates. The replica amplifier's input pair (2 µm / 0.5 µm) and its
 CPU
 ---
 
-The own run at slow took 1210 s of CPU (cpu_s as the bench printed it) and 12.8 minutes of wall. The kicked transient took 596 s and runs beside the loop's fits (264 s). The search over every band at mid-window took 131 s and the lock band's three points 41 s. The states transient, the forced-bias runs, the noise decks and the pfd's edges took 177 s together. Every deck is simulated in the bench's own folder.
+In the clean-clone CI run of 42dcce5 the bench took 1418, 1435 and 1432 s of CPU at typical, slow and fast (cpu_s as the bench printed it), on a machine that four design-study runs shared. The kicked transient took 720 to 745 s of it and runs beside the loop's fits. The search over every band at mid-window took 112 to 150 s and the lock band's three points 49 to 52 s. An own run at slow of the same bench alone on the machine took 1210 s and 12.8 minutes of wall. Every deck is simulated in the bench's own folder.
