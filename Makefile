@@ -10,7 +10,7 @@ SIM = signoff sim $(CONFIG) $(1) --corner $(call corner_name,$(CORNER)) --out bu
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists cosim gates loop loop-steps power logic-power standby ring blocks params test logic model flow flow-plot budget ring-layout ring-plot datasheet signoff clean
+.PHONY: all netlists cosim gates loop loop-steps crossings power logic-power standby ring blocks params test logic model flow flow-plot budget ring-layout ring-plot datasheet signoff clean
 
 all: netlists cosim
 
@@ -44,6 +44,14 @@ loop-steps: netlists cosim ring-layout
 	signoff sim sweeps/loop_steps.toml loop_steps --corner $(call corner_name,$(CORNER)) --out build/sim/loop_steps-n6-$(call corner_name,$(CORNER)) -D steps_options="$(if $(S2),--half)"
 	$(if $(filter fast,$(call corner_name,$(CORNER))),signoff sim sweeps/loop_steps.toml loop_steps --corner fast --out build/sim/loop_steps-n4-fast -D steps_options="--ratio 4 $(if $(S2),--half)")
 
+# The divider's benches at ss with bcs passives and ff with wcs passives, and the transistor loop at the
+# first for N = 4, 5 and 6 from the band that calibration picks: about 4.5 CPU-hours, not in CI.
+crossings: netlists cosim ring-layout
+	signoff sim sweeps/crossings.toml divider divider_search --corner slow_bcs,fast_wcs --out build/sim/crossings
+	for ratio in 4 5 6; do \
+	  signoff sim sweeps/crossings.toml loop --corner slow_bcs -D ratio=$$ratio --out build/sim/crossings-loop-n$$ratio || exit 1; \
+	done
+
 # Power in lock and standby with the logic's gate-level run beside them: several CPU-hours a corner, not in CI.
 power: netlists cosim ring-layout gates
 	signoff sim sweeps/power.toml loop --corner $(call corner_name,$(CORNER)) --out build/sim/power-$(call corner_name,$(CORNER))
@@ -66,6 +74,7 @@ blocks: netlists ring-layout
 	$(call SIM,vbp)
 	$(call SIM,hold)
 	$(call SIM,divider)
+	$(call SIM,divider_search)
 	$(call SIM,pfd)
 	$(call SIM,outbuf)
 	$(MAKE) params CORNER=$(CORNER)

@@ -12,7 +12,7 @@ import numpy as np
 
 from allstow import fit, model
 from allstow.deck import restore_top
-from allstow.loop import calibration_band, lock_point
+from allstow.loop import band_tuning, lock_band, lock_point
 from allstow.measure import MeasureError, crossings
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -671,14 +671,9 @@ def branch_shares(params, band, vctrl, grid, ratio=RATIO):
 def lock_setting(runner, corner):
     """The band that calibration picks at 800 MHz from every band at mid-window, vctrl at its lock point on that
     band's three window points, and the band's (fractions, table) as the fits take it."""
-    text = runner.run("search", fit.tuning_body(corner, [sum(fit.WINDOW) / 2]), temp=corner.temp, strict=False)
-    band = calibration_band(fit.read_tuning(text, range(8), 1)[:, 0], ratio=RATIO)
-    fractions = fit.TUNING_FRACTIONS
-    text = runner.run(f"tuning_b{band}", fit.tuning_body(corner, fractions, [band]), temp=corner.temp, strict=False)
-    table = fit.read_tuning(text, [band], len(fractions))
-    params = {f"tune_v{point}": fraction * corner.vdd for point, fraction in enumerate(fractions)}
-    params.update({f"tune_f{band}_{point}": float(table[0, point]) for point in range(len(fractions))})
-    return band, lock_point(params, band, RATIO * REFERENCE_HZ), (fractions, table)
+    band, fractions, table = lock_band(runner, corner, RATIO)
+    params, tuning = band_tuning(corner, fractions, table, band)
+    return band, lock_point(params, band, RATIO * REFERENCE_HZ), tuning
 
 
 def sensitivity(runner, band, vctrl):

@@ -50,8 +50,12 @@ KQ_BANDS_DEFAULT = (1,)
 KQ_FRACTION = 0.42
 FIT_WORKERS = 3              # block decks of a fit run side by side, each ngspice on one thread
 FIT_NICENESS = 10
+# A tuning sweep over many bands runs as this many decks side by side, each taking every second band
+# (bands 0, 2, 4, 6 and 1, 3, 5, 7), so that the sweep takes the wall of half its points; each deck's run
+# lengths follow its own bands as tuning_body sets them.
+TUNING_DECKS = 2
 SETTLE_FRACTION = 0.01
-LATCH_STEP_S = 100e-12        # largest time step of the tuning sweep
+LATCH_STEP_S = 50e-12         # largest time step of the tuning sweep
 # The ring runs about 0.7 % fast while its swing builds up from the kick (slow, band 0: 799.5 MHz over
 # crossings 3 to 8, 794.1 MHz from crossing 16 on, own run), so each point is counted over crossings
 # 9 to 15, within 0.1 % of the ring's steady frequency.
@@ -166,10 +170,13 @@ def filter_capacitors(cells):
 
 class Runner:
     """ngspice runs of the fits. None has a time-out of its own: a transient ends at its stop time, and a
-    hung run is caught by the bench's time limit in signoff, so that a loaded machine never fails a fit."""
+    hung run is caught by the bench's time limit in signoff, so that a loaded machine never fails a fit.
 
-    def __init__(self, folder, corner, cells):
-        self.folder, self.corner, self.cells = folder, corner, cells
+    The decks are niced by niceness, so that a transistor loop beside them keeps its core; the loop bench runs
+    its own fits at 0, since its main run waits on them."""
+
+    def __init__(self, folder, corner, cells, niceness=FIT_NICENESS):
+        self.folder, self.corner, self.cells, self.niceness = folder, corner, cells, niceness
         self.deck_cpu = {}
         spiceinit = Path(SPICEINIT.replace("$PDK_ROOT", KIT_ENVIRONMENT["PDK_ROOT"]))
         if spiceinit.is_file():
@@ -191,8 +198,7 @@ class Runner:
 
     def _simulate(self, name, deck, data, strict):
         with open(self.folder / f"{name}.log", "w") as log:
-            # Niced, so that the transistor loop beside the fits keeps its core: it is the sign-off's longest run.
-            child = subprocess.Popen(["nice", "-n", str(FIT_NICENESS), "ngspice", "-b", deck.name], cwd=self.folder,
+            child = subprocess.Popen(["nice", "-n", str(self.niceness), "ngspice", "-b", deck.name], cwd=self.folder,
                                      stdout=log, stderr=subprocess.STDOUT, env=KIT_ENVIRONMENT)
             # wait4 gives this deck's own CPU time while other decks run beside it
             _, status, usage = os.wait4(child.pid, 0)
@@ -332,8 +338,8 @@ def tuning_body(corner, fractions, bands=range(8)):
                 "reset",
                 "let tstep = 1 / (30 * $fcur)",
                 # The step follows the ring's period, but the divider's latches flip in a time of their own.
-                # With steps of 0.2 to 0.5 ns on the slowest points (slow, -40 C) Newton fails as they flip
-                # ("Timestep too small"), so the step is capped.
+                # With steps of 0.1 ns on the slowest points (typical, bands 5 and 6 at V_hi) Newton fails as
+                # they flip ("Timestep too small", at vctrl), so the step is capped at 50 ps.
                 "let tmax = tstep",
                 f"if tmax > {LATCH_STEP_S:g}",
                 f"let tmax = {LATCH_STEP_S:g}",
@@ -360,6 +366,25 @@ def tuning_body(corner, fractions, bands=range(8)):
             control.append("destroy all")
     control += [".endc"]
     return "\n".join(lines + control)
+
+
+def tuning_decks(name, bands, decks=TUNING_DECKS):
+    """The decks of a sweep over bands as (deck name, bands): every decks-th band from each of the first ones,
+    fastest first, named name_a, name_b and so on, or name alone for one deck."""
+    bands = list(bands)
+    groups = [group for group in (bands[start::decks] for start in range(max(1, decks))) if group]
+    if len(groups) == 1:
+        return [(name, groups[0])]
+    return [(f"{name}_{chr(ord('a') + index)}", group) for index, group in enumerate(groups)]
+
+
+def tuning_sweep(runner, name, corner, fractions, bands, temp, decks=TUNING_DECKS):
+    """The tune lines of every band at fractions, from the sweep's decks run side by side, for read_tuning."""
+    parts = tuning_decks(name, bands, decks)
+    with ThreadPoolExecutor(len(parts)) as pool:
+        jobs = [pool.submit(runner.run, deck, tuning_body(corner, fractions, group), temp=temp, strict=False)
+                for deck, group in parts]
+        return "\n".join(job.result() for job in jobs)
 
 
 def kq_pulses(widths=KQ_WIDTHS_S, first=KQ_FIRST_S, spacing=KQ_SPACING_S):
@@ -656,7 +681,7 @@ def settling_time(time, value, start, fraction=SETTLE_FRACTION):
 # FITS
 
 def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS, bands=range(8), kq_points=None, pump_fraction=None,
-               tuning_temps=None, known_tuning=None):
+               tuning_temps=None, known_tuning=None, niceness=FIT_NICENESS):
     """The model's parameters at the corner's temperature and at each of temps, and the CPU seconds of the fits.
 
     The tuning curves are measured at each of tuning_temps where it is given, in place of the corner's
@@ -668,14 +693,14 @@ def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS, bands=range(8), kq
     The model interpolates between the lowest and highest of their frequencies, or from one point along a
     line through the origin. The pumps' currents, which follow the replica's bias and so vctrl, are
     measured at pump_fraction of vdd, by default the window's middle. The block decks are
-    independent, so up to workers of them run side by side, each ngspice on one thread. The CPU time
-    is that of every child reaped during the fits.
+    independent, so up to workers of them run side by side, each ngspice on one thread and niced by
+    niceness; each tuning sweep is TUNING_DECKS of them. The CPU time is that of every child reaped during the fits.
     """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     folder.mkdir(parents=True, exist_ok=True)
     cells = cells_netlist(folder)
     learn_ports(cells)
-    runner = Runner(folder, corner, cells)
+    runner = Runner(folder, corner, cells, niceness)
     c_one, c_two = filter_capacitors(cells)
     params = {"vdd": corner.vdd, "temp": corner.temp,
               "window_lo": WINDOW[0] * corner.vdd, "window_hi": WINDOW[1] * corner.vdd, "c1": c_one, "c2": c_two}
@@ -707,10 +732,10 @@ def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS, bands=range(8), kq
         data = np.loadtxt(folder / "bias.dat")
         return settling_time(data[:, 0], data[:, 1], enable_at)
 
-    def tuning(temp):
+    def tuning(temp, parts):
         fractions = TUNING_FRACTIONS
         # ngspice reports the points where the ring does not run as errors; read_tuning judges them
-        text = runner.run(f"tuning_{temp:g}", tuning_body(corner, fractions, bands), temp=temp, strict=False)
+        text = "\n".join(part.result() for part in parts)
         # At the drift temperatures, the far corners of process, supply and temperature, a slow band can stop
         # near V_hi; such a point is extended from its neighbours, so the drift row sees a tuning curve there.
         required = range(len(fractions)) if temp == corner.temp else []
@@ -718,9 +743,12 @@ def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS, bands=range(8), kq
 
     all_temps = list(tuning_temps) if tuning_temps is not None else [corner.temp, *temps]
     with ThreadPoolExecutor(workers) as pool:
-        # the longest decks first
+        # the longest decks first, each sweep as its decks side by side
         known = dict(known_tuning or {})
-        tuning_jobs = {temp: pool.submit(tuning, temp) for temp in all_temps if temp not in known}
+        tuning_parts = {temp: [pool.submit(runner.run, deck, tuning_body(corner, TUNING_FRACTIONS, group), temp=temp,
+                                           strict=False)
+                               for deck, group in tuning_decks(f"tuning_{temp:g}", bands)]
+                        for temp in all_temps if temp not in known}
         train_jobs = [pool.submit(train, band, fraction) for band, fraction in kq_points]
         bias_job = pool.submit(bias)
         pumps_at = sum(WINDOW) / 2 if pump_fraction is None else pump_fraction
@@ -730,7 +758,7 @@ def fit_corner(corner, folder, temps=(), workers=FIT_WORKERS, bands=range(8), kq
         params["bias_settle_s"] = bias_job.result()
         currents = pumps_job.result()
         hold = hold_job.result()
-        tables = {**known, **{temp: job.result() for temp, job in tuning_jobs.items()}}
+        tables = {**known, **{temp: tuning(temp, parts) for temp, parts in tuning_parts.items()}}
 
     # From one point the gain is taken to follow the ring's frequency, a line through the origin.
     low = gains[0] if len(gains) > 1 else {"hz": 0.0, "in": 0.0, "out": 0.0, "tail": 0.0}

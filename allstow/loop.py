@@ -335,21 +335,29 @@ class Session:
 
 # START POINT
 
-def corner_tuning(runner, corner):
-    """Every band's tuning at the window's three points, band 0 first, from the same sweep as the model bench's at
-    the corner's temperature, simulated in this bench's own folder."""
+def lock_band(runner, corner, ratio, band=None):
+    """The band that calibration picks at ratio times the reference and that band's tuning, as (band, fractions,
+    table of the band alone).
+
+    The search measures every band at mid-window, the points that calibration counts at, and the band it picks
+    is then measured at the window's three points; a given band skips the search. Both sweeps are those of the
+    model bench's tuning deck, simulated in this bench's own folder.
+    """
+    if band is None:
+        middle = [sum(fit.WINDOW) / 2]
+        text = fit.tuning_sweep(runner, "search", corner, middle, range(8), corner.temp)
+        band = calibration_band(fit.read_tuning(text, range(8), 1)[:, 0], ratio=ratio)
     fractions = fit.TUNING_FRACTIONS
-    text = runner.run(f"tuning_{corner.temp:g}", fit.tuning_body(corner, fractions, range(8)), temp=corner.temp,
-                      strict=False)
-    return fractions, fit.read_tuning(text, range(8), len(fractions), range(len(fractions)))
+    text = runner.run(f"tuning_b{band}", fit.tuning_body(corner, fractions, [band]), temp=corner.temp, strict=False)
+    return band, fractions, fit.read_tuning(text, [band], len(fractions))
 
 
 def band_tuning(corner, fractions, table, band):
-    """The band's tuning at the window's three points, as a model parameter table of that band alone and as the
-    fits' (fractions, table)."""
+    """The band's tuning at the window's three points (table of the band alone), as a model parameter table of that
+    band and as the fits' (fractions, table)."""
     params = {f"tune_v{point}": fraction * corner.vdd for point, fraction in enumerate(fractions)}
-    params.update({f"tune_f{band}_{point}": float(table[band, point]) for point in range(len(fractions))})
-    return params, (fractions, table[[band]])
+    params.update({f"tune_f{band}_{point}": float(table[0, point]) for point in range(len(fractions))})
+    return params, (fractions, table)
 
 
 def calibration_band(frequencies, reference_hz=REFERENCE_HZ, ratio=RATIO, cycles=COUNT_CYCLES):
@@ -700,6 +708,8 @@ class Bench:
         self.band, self.vctrl = arguments.band, arguments.vctrl
         if self.corner is None and (self.band is None or self.vctrl is None or arguments.params is None):
             raise LoopError("no corner in the environment for the start measurement or the model's fits")
+        if self.vctrl is not None and self.band is None:
+            raise LoopError("a preset control voltage needs its band")
         # pumps and pfd on at the sixth edge after reset, the divider released on the seventh
         self.reset_edge = arguments.reset_edge
         self.enable_edge = edge_time(self.reset_edge + 6)
@@ -711,7 +721,8 @@ class Bench:
         folder = self.folder / "start"
         folder.mkdir(parents=True, exist_ok=True)
         fit.learn_ports(self.cells)
-        return fit.Runner(folder, self.corner, self.cells)
+        # not niced: the main run waits on the start and the fits
+        return fit.Runner(folder, self.corner, self.cells, niceness=0)
 
     def run(self, name, vctrl, cosim_object, step_s=0.0, frequency=False, record=STEPS_RECORD_CYCLES, cycles=None):
         """One run of the loop deck from vctrl: its saved data and the times and levels that the bench acted on.
@@ -822,7 +833,8 @@ class Bench:
         results, self.fit_cpu_s = fit.fit_corner(self.corner, self.folder / "fit", workers=self.arguments.fit_workers,
                                                  bands=[self.band], kq_points=[(self.band, fraction)],
                                                  pump_fraction=fraction,
-                                                 known_tuning={self.corner.temp: self.tuning} if self.tuning else None)
+                                                 known_tuning={self.corner.temp: self.tuning} if self.tuning else None,
+                                                 niceness=0)
         params = self.folder / f"{self.corner.name}.txt"
         fit.write_params(results[self.corner.temp], params, f"allstow.fit at the {self.corner.name} corner, loop bench")
         return params
@@ -834,12 +846,8 @@ def start_in_lock(bench):
     parameter file and the figures."""
     figures = {}
     with ThreadPoolExecutor(3) as pool:
-        runner = bench.runner() if bench.band is None or bench.vctrl is None else None
-        if runner is not None:
-            fractions, table = corner_tuning(runner, bench.corner)
-        if bench.band is None:
-            middle = int(np.argmin(np.abs(np.asarray(fractions) - sum(fit.WINDOW) / 2)))
-            bench.band = calibration_band(table[:, middle], ratio=bench.ratio)
+        if bench.vctrl is None:
+            bench.band, fractions, table = lock_band(bench.runner(), bench.corner, bench.ratio, bench.band)
         cosim_job = (pool.submit(build_cosim, bench.folder, bench.band, bench.ratio)
                      if bench.arguments.logic == "cosim" else None)
         fixture = bench.vctrl

@@ -13,7 +13,7 @@ import numpy as np
 from allstow import fit, loop
 from allstow.deck import subcircuits, top_netlist
 from allstow.loop import (LEAVES, PLL_CONTROLS, REFERENCE_HZ, RESET_EDGE, Session, band_tuning,
-                          calibration_band, compose, corner_tuning, edge_time, lock_point, logic_figures)
+                          compose, edge_time, lock_band, lock_point, logic_figures)
 from allstow.measure import MeasureError, crossings, mean_between
 
 RATIO = 6
@@ -179,9 +179,7 @@ def lock_start(folder, corner, cells, ratio):
     """Band as calibration picks it at the corner and its lock point, from its own tuning sweep."""
     start_folder = folder / "start"
     start_folder.mkdir(parents=True, exist_ok=True)
-    fractions, table = corner_tuning(fit.Runner(start_folder, corner, cells), corner)
-    middle = int(np.argmin(np.abs(np.asarray(fractions) - sum(fit.WINDOW) / 2)))
-    band = calibration_band(table[:, middle], ratio=ratio)
+    band, fractions, table = lock_band(fit.Runner(start_folder, corner, cells), corner, ratio)
     params, _ = band_tuning(corner, fractions, table, band)
     return band, lock_point(params, band, ratio * REFERENCE_HZ)
 

@@ -1,4 +1,4 @@
-* divider counting test, N = 4 5 6 from 0.4 GHz to above the ring's highest frequency, with no input and at the ring's smallest swing
+* divider counting test, N = 4 5 6 from 0.1 GHz to above the ring's highest frequency, with no input and at the ring's smallest swing
 
 .param fin=1.8e9 nratio=6 mode=0 standby=0
 .param per={1/fin} edge={0.25/fin}
@@ -49,13 +49,15 @@ bsafe dsafe 0 v = time < {tend} ? v(div) : v(fake)
 
 .control
 set num_threads=1
-let ladder = vector(6)
-let ladder[0] = 0.4e9
-let ladder[1] = 1.5e9
-let ladder[2] = 1.8e9
-let ladder[3] = 2.2e9
-let ladder[4] = 2.6e9
-let ladder[5] = 3.0e9
+let ladder = vector(8)
+let ladder[0] = 0.1e9
+let ladder[1] = 0.2e9
+let ladder[2] = 0.4e9
+let ladder[3] = 1.5e9
+let ladder[4] = 1.8e9
+let ladder[5] = 2.2e9
+let ladder[6] = 2.6e9
+let ladder[7] = 3.0e9
 
 * REQUIRED FREQUENCY BY CORNER SUPPLY
 let freq_req = 1.8e9
@@ -99,7 +101,13 @@ while i < length(ladder)
       reset
       let tstop = 6/f + 5.5*$nval/f + 5/f
       let tstep = 1/(32*f)
-      tran $&tstep $&tstop
+      * With steps of 0.1 ns on the quarter-period edges below 0.3 GHz, Newton fails at inp
+      * as the latches flip (typical, 0.1 GHz), so the step is capped at 50 ps.
+      let tmax = tstep
+      if tmax > 5e-11
+        let tmax = 5e-11
+      end
+      tran $&tstep $&tstop 0 $&tmax
       let td_meas = 6/f
       meas tran t2 when v(dsafe)=$&half rise=2 td=$&td_meas
       meas tran t3 when v(dsafe)=$&half rise=3 td=$&td_meas

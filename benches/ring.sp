@@ -68,11 +68,11 @@ foreach side 0 1
 
     let tstep = 1 / (50 * $fstep)
     let tstop = 23 / $fexpect
-    * The divider's latches flip in a time of their own, and with steps of 0.2 ns on the
-    * slowest bands at slow, -40 C Newton fails as they flip, so the step is capped.
+    * The divider's latches flip in a time of their own, and with steps of 0.1 ns on the
+    * slowest bands (typical, band 6 at V_hi) Newton fails as they flip, so the step is capped.
     let tmax = tstep
-    if tmax > 1e-10
-      let tmax = 1e-10
+    if tmax > 5e-11
+      let tmax = 5e-11
     end
     tran $&tstep $&tstop 0 $&tmax
     let diff = v(outp) - v(outn)

@@ -10,7 +10,7 @@ summed in power over the six sources. Between the points of a spectrum the integ
 Loop at the corner
 ------------------
 
-The bench finds the band and the lock point as calibration does. Every band is run at mid-window (0.42 of vdd), and the band whose divided count over 256 reference cycles comes nearest 256 is taken. That band alone is then run at the window's three points (0.36, 0.42 and 0.48 of vdd), and vctrl at its lock point is found on them. These are the tuning sweep's decks, cut to the bands that the choice needs (11 transients in place of 24). The slope of the band's tuning at the lock point is printed as kvco_ghz_per_v, as a magnitude. The proportional gain and the pump currents are fitted at the lock point as the loop bench fits them. The closed-loop response H(f), from the reference to the divided clock, is the DTFT of the impulse response of the model's locked 200 ps phase step, read against an unstepped run from the same start. The pumps' branches split the loop gain as the analytic loop of ``allstow.sizing`` does.
+The bench finds the band and the lock point as calibration does. Every band is run at mid-window (0.42 of vdd), as two decks side by side (bands 0, 2, 4, 6 and 1, 3, 5, 7), and the band whose divided count over 256 reference cycles comes nearest 256 is taken. That band alone is then run at the window's three points (0.36, 0.42 and 0.48 of vdd), and vctrl at its lock point is found on them. These are the tuning sweep's decks, cut to the bands that the choice needs (11 transients in place of 24). The slope of the band's tuning at the lock point is printed as kvco_ghz_per_v, as a magnitude. The proportional gain and the pump currents are fitted at the lock point as the loop bench fits them. The closed-loop response H(f), from the reference to the divided clock, is the DTFT of the impulse response of the model's locked 200 ps phase step, read against an unstepped run from the same start. The pumps' branches split the loop gain as the analytic loop of ``allstow.sizing`` does.
 
 Sources
 -------

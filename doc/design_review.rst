@@ -234,5 +234,10 @@ C1 to C4 come from a second reading of the plan, and R11 to R18 from a review of
      - moderate
      - No Liberty path in CI; the logic's power from its gate-level deck on transistors. Not built yet.
      - power and standby_power, pending
+   * - R44
+     - At ss with bcs passives a ring edge of 1 ns passes master and slave together, so the search miscounts its slow bands.
+     - serious
+     - Two CML gain stages before the divider's clock stage.
+     - divider_search_counts; make crossings
 
 The CPU time of the transistor loop was estimated at 10 to 40 minutes a corner before it was built. The first loop took 1805 to 2432 s of CPU for 2 µs of loop in a clean CI run, so a loop that settles within 1 µs fits whole at every corner, and a corner over 30 minutes uses the specification's two runs in its place.

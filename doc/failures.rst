@@ -186,7 +186,7 @@ The transistor loop's start (typical) showed vbp rising from its preset 0.53 V t
 Ring bench stops at slow, −40 °C
 --------------------------------
 
-With the divider loading the ring, ngspice's time step collapses in the V_hi sweep of the slowest bands at slow and −40 °C (``Timestep too small``, at vctrl), with the divider netlists of this round and the one before, and not without the divider. The ring covers 0.48 to 0.88 GHz with band 0 alone there (0.402 to 1.160 GHz), and the single-band runs without the divider give overlaps of 67 % and more. The ring bench now caps its time step at 0.1 ns, as the tuning fits do, and at slow, -40 C it gives 0.069 to 1.160 GHz with a least overlap of 66.8 % (own run, schematic).
+With the divider loading the ring, ngspice's time step collapses in the V_hi sweep of the slowest bands at slow and −40 °C (``Timestep too small``, at vctrl), with the divider netlists of this round and the one before, and not without the divider. The ring covers 0.48 to 0.88 GHz with band 0 alone there (0.402 to 1.160 GHz), and the single-band runs without the divider give overlaps of 67 % and more. The ring bench now caps its time step at 0.1 ns, as the tuning fits do, and at slow, -40 C and 1.2 V it gives 0.069 to 1.160 GHz with a least overlap of 66.8 % (own run, schematic). At slow, -40 C and 1.14 V band 0 at V_lo reaches only 0.816 GHz (own run of signoff/ring.toml, extracted vco), which misses range_high.
 
 Output duty under mismatch
 --------------------------
@@ -363,6 +363,17 @@ The clean-clone CI run of 6d702b1 took 271 CPU-minutes, within the cap of 280 th
 
 Once the benches stopped sharing fit decks, the clean-clone CI run of 42dcce5 took 390 CPU-minutes and 92.7 minutes of wall, against the cap of 400 and 70 that holds with power and standby in CI. Four own design-study runs shared the machine for its first 75 minutes. The budget, loop and drift benches grew by 2652, 2022 and 1832 CPU-s over the run of 7fae070, since each runs its own tuning sweep and fits. The fix is the structure that fits less, which is not built yet.
 
+The clean-clone CI run of 7faf8ce, alone on the machine, ran past the benches' own time-outs: the model bench at 20 minutes at every corner, the loop bench at 90 minutes at every corner (its main run past 1.13 µs of 1.59 at typical and slow) and the drift bench at 30 minutes at typical and slow. It was stopped at 127 minutes of wall. The machine of this run is about 2.2 times slower than that of 42dcce5, since the flow, which no change touched, took 1028 CPU-s against 452 and the pfd bench 370 against 186. On the same machine, run by hand, the model bench met its rows at 1512 to 1678 CPU-s a corner and the loop bench at 5154 to 6784 CPU-s. The fix is still the structure that fits less.
+
+The CI run of 4e75f4e did not end within CI's 7200 s either, on a machine of the same speed (its logic bench printed cpu_s = 175.5 against 174.4 in the run of 7faf8ce). Summed by bench from the run of 7faf8ce and the own runs beside it (the faults' model runs taken at the model bench's own cost), signoff/allstow.toml with its faults and signoff/ring.toml need about 950 CPU-minutes there, about all that eight cores give in 120 minutes with none idle, so no order of the same work can end in time. Three more attempts on the cost were made at 6f5b77a, each read against the own runs of 7faf8ce at typical:
+
+- Kept: every tuning sweep over many bands runs as two decks side by side (bands 0, 2, 4, 6 and 1, 3, 5, 7). In the model bench at typical the two took 403 and 422 s of CPU against 824 s for the one deck, so the fits' wall is that of the proportional-gain train (547 s); the bench took 1514 CPU-s against 1536. The first point of a band now starts from the step of the band two above, which moved band 1 to 3 at V_lo by 0.11 to 0.17 % and no other point by more than 0.03 %; the model's bandwidths moved by at most 2.2 % (N = 4, early step: 7.035 against 6.884 MHz) and its cold start by 0.1 %. The drift bench at slow, whose two sweeps now run as four decks on three workers, gave the same six relock times (1.228 to 1.79 µs) for 3279 CPU-s against 3079, the retries of each second deck's first point included.
+- Kept: the loop bench's start runs the search at mid-window and the picked band's three points, 11 transients in place of 24, as the budget bench does, and its fits are no longer niced, since its main run waits on them. At typical the start took 503 CPU-s against 838, and the loop 5412 CPU-s against 5754; its fixture point moved by 0.16 mV, which the pre-run corrected to within 2 µV of the old preset, and every loop row was met (static offset 14.54 against 14.09 ps, spur −64.3 against −63.8 dBc, model errors 1.62 and 3.25 against 1.69 and 3.73 %, bandwidths 6.95 and 6.78 against 6.97 and 6.78 MHz). The budget bench, whose search is split the same way, gave every figure of the CI run of 7faf8ce at typical unchanged.
+- Not kept: the loop deck's step cap at a thirtieth of the ring's period in place of a fiftieth, from the same band and preset. The spur went from −63.8 to −56.7 dBc, the static offset from 14.1 to 16.3 ps and the phase step's model error from 1.7 to 2.5 %, so the cap is part of the figures' accuracy.
+- Not kept: the impulse-sensitivity transient of the noise budget with 25 ps steps in place of 10 ps. It took 717 s of CPU against 1491 s, but half a kick then moved the ring by 26 % more or less than half a whole one's shift, past the bench's 20 % check (11.2 % at 10 ps), so the bench failed at typical.
+
+The whole loop at every corner (86 to 113 CPU-minutes a corner here), the model, drift and budget benches' own fits, and the duty bench's twelve samples a corner stay the bulk, as the plan's structure has them.
+
 The divided-clock counter missed 1.48 ns at the slow corner
 -----------------------------------------------------------
 
@@ -417,4 +428,37 @@ The divider's reset drew 0.34 mA in standby
 -------------------------------------------
 
 The first run of the standby bench that ended (own run by hand at typical, with the sequencer's entry from tests/cases/standby_entry_sequencer.json in place of the logic's gate-level run, commit 620942b) gave analog_standby_uw of 426 µW, against the specification's 100 µW for the whole macro and the plan's 40 µW for the analog part. The supply current in standby sat at 312 to 340 µA between the reference's edges. An operating point of each block with its own supply source, at the standby levels, put 338.7 µA in the divider and 4.6 µA in the loop filter's hold buffer, with every other block under 0.1 µA. In standby the logic holds ``div_rst`` high while ``en`` is low, and the divider's reset device MRST_m0 then pulled the first latch's output node to ground through its 2.4 kΩ load with nothing in series, while the bias that it was meant to override was off. The fix puts MRSTEN (4 µm / 0.13 µm, gate on ``en``) in series with MRST_m0, so that the reset acts only while the divider is biased, which is when it is needed (own runs of the divider bench: the reset still holds the output at typical, and the supply current in standby is 0.018 µA at typical and 0.003 µA at fast). The divider bench now measures that current (``standby_ua``, en low, rst high, both inputs at vdd) against a row of 4 µA, which the old divider misses with 338.7 µA (own run at typical on a copy with MRSTEN taken out).
+
+
+Divider miscounted the band search's slow bands
+-----------------------------------------------
+
+At ss, 1.14 V, 105 °C with bcs passives, the band search counted band 4 three times high at N = 6, kept the wrong bit, and the loop locked at 267 MHz with the lock flag up and no calibration error. The divider driven by the extracted ring at mid-window counted 3 for 4 in band 1 (0.502 GHz), 4 for 5 in band 2 and 2 for 4 and 4 for 6 in band 3 (0.333 GHz), while band 0 (0.665 GHz) counted right (own run of the search bench on the old divider). With the bench's stand-in it counted 2 for every N from 0.1 to 0.15 GHz and 3 for 4 at 0.2 GHz (own study runs at that crossing). The divider bench counted only from 0.4 GHz up, where its quarter-period edges are 0.625 ns or shorter, and the logic bench's model divider counts ideally, so no bench reached a search step in the slow bands.
+
+The clock path had too little gain. With bcs resistors at ss and 105 °C the preamplifier's pair runs at a high overdrive, and its differential gain fell to 1.3 and that of the whole clock path to 1.8 (DC sweeps of the path, own study runs). A ring crossing of about 1 ns or longer then gave a clock crossing of 0.3 to 0.9 ns, during which master and slave both tracked, and a state passed through a whole flip-flop in one clock edge.
+
+Two CML gain stages (``cml_buffer``, 16 µm pairs near moderate inversion on 190 µA tails, 2.4 kΩ loads) now sit between the preamplifier and the clock stage, whose pair was widened from 5 µm to 20 µm. The clock path's gain at that crossing is 13, the ring's input load is unchanged, and the divider draws about 0.4 mA more (1.95 mA against 1.56 mA at 800 MHz at that crossing, divider bench). The divider now counts 4, 5 and 6 exactly at every point where the search counts, at the three corners and at both crossings of process and passives, and from 0.1 GHz in the divider bench (own runs, search and divider benches). A new bench, the divider on the extracted ring at every band at mid-window and at both ends of the window in the end bands, holds the search's points as a row (divider_search_counts), and ``make crossings`` keeps the two crossings of process and passives as recorded rows. At ss with bcs passives the transistor loop now locks at N = 4, 5 and 6 in the band that calibration picks, bands 1, 0 and 0 (loop design notes, Crossings of process and passives). On the old divider the search bench also failed at the slow corner itself, from band 4 (0.249 GHz) down, so the row would have caught the fault in CI.
+
+Each of the two new decks first failed on ``Timestep too small`` with steps of 0.1 ns, at ``inp`` on the stand-in's 2.5 ns edges (typical, 0.1 GHz) and at ``vctrl`` in band 6 of the search (typical), as the latches flipped. Both cap the step at 50 ps. The other decks that load the ring with the divider failed the same way with the new divider in the clean-clone CI run of 4f2d4a8, which was red for it: the ring bench at typical in band 6 at V_hi, and the loop bench's tuning sweep at typical in bands 5 and 6 at V_hi, where the sweep took its expected frequency in place of the two lost points, and at slow in band 6, after that point's crossings had been measured. The ring bench and the tuning sweep now cap the step at 50 ps too, and in the clean-clone CI run of 7faf8ce the ring bench and every tuning sweep that ended ran with no failed step at the three corners.
+
+In that run the noise budget's divider term was 0.60 to 0.77 ps, against under 0.2 ps with the old divider (CI run of 42dcce5), and the jitter estimate 21.87, 28.08 and 15.20 ps at typical, slow and fast, against 21.83, 28.05 and 16.61 ps.
+
+Band 0 missed 0.88 GHz at slow, 1.14 V, −40 °C
+-----------------------------------------------
+
+At 1.14 V the ring runs slower cold than hot: at V_lo the PMOS loads have about 0.16 V of overdrive at −40 °C, and their threshold's rise outweighs their mobility's gain there. Band 0 had been sized against the slow corner at 105 °C, where it reached 0.890 GHz, 1.1 % over the limit. With range_high held at every crossing of 1.14 and 1.26 V with −40 and 105 °C (signoff/ring.toml), band 0 at V_lo gave 0.816 GHz at slow, 1.14 V, −40 °C (own run, extracted vco).
+
+Edits of that extraction, run on the ring bench's deck at slow, 1.14 V, at −40 and 105 °C (own study runs, not kept), sorted the causes:
+
+- Without the band capacitors band 0 rose to 1.059 GHz, so about a quarter of a node's capacitance in band 0 is the switched groups' off load: each switch's drain junction and the plates' wiring, in series with the capacitors.
+- Switches at half and a third of their width gave 0.860 and 0.876 GHz. Pairs and loads at 0.22 µm in place of 0.26 µm gave 0.917 GHz, but 17 % more at 105 °C, and band 0's slope between 0.36 and 0.42 of vdd at slow, 105 °C 19 % steeper (3.93 against 3.29 GHz/V). A tail 1.5 times wider gave 0.839 GHz, and a pair 1.5 times wider was slower.
+- The NMOS pair at half width gave 0.867 GHz with that slope unchanged (3.30 against 3.29 GHz/V), since its gate is much of the node that drives it; at 0.4 of its width it gave no more.
+- Pairs at half width with every switch at a third gave 0.938 GHz, and the noise budget on that netlist gave 23.94, 30.20 and 16.34 ps at typical, slow and fast against 21.87, 28.08 and 15.20 (+9.5, +7.5 and +7.5 %), since the faster lock band moves the lock point up the window, where the curve is steeper (K_vco 4.03 against 3.53 GHz/V at typical). That is too near the tenth that the jitter estimate may lose.
+- Pairs at half width with the switches of bits 0 and 2 at half gave 0.904 GHz with that slope 4 % steeper (3.42 GHz/V), the smallest rise for the margin.
+
+The first drawn attempt took the last: the stage's NMOS pair 6 µm in place of 12, the replica's pair 3 µm and the vbp drive's 15 µm (half, with the stage), bit 0's switch 1.375 µm and bit 2's 5.5 µm in two fingers in place of 11 µm in four; bit 1's stays 5.5 µm. Each bit's RC is 11 to 22 ps, under a twentieth of the period of the fastest band that switches one in (0.60 ns, band 1 at fast, 1.67 GHz). The narrow fingers first put the metal2 strap pads of the kit generator's stripes within 0.2 µm of the gate bar (M2.b); on the branch lay::sd sets a strap a quarter of a finger off the centre for fingers under 2 µm, and the pairs sit 1.5 µm higher so that their gates meet the node tracks as before.
+
+On the redrawn extraction band 0 at V_lo reached 0.930 GHz at slow, 1.14 V, −40 °C, 5.6 % over the limit, and every other row of signoff/ring.toml and of the ring bench held (own runs). The loop at slow locked in band 0 with every loop row met (static offset 19.0 ps, spur −74.0 dBc, model errors 1.4 and 4.2 %, 5.81 MHz against the model's 5.70), and the vbp drive, the model at slow and duty at typical met theirs. The noise budget gave 22.64 ps at typical and 14.97 at fast, but failed at slow: a half kick at phase 0.53 moved the ring 27 % less than half the whole kick's shift, against the bench's 20 % check, since the smaller pairs give the swing less gain to recover in the 10 ns between kicks. With the kicks 20 ns apart (own study run, not kept) the half kicks agreed within 4.9 %, and the estimate at slow was 31.38 ps against 28.08, 11.8 % worse: band 0's lock point rose from 0.438 to 0.463 V, and the ring's sensitivity to vbp there by 15 %. That is over the tenth that a change may cost the listed jitter miss, so this attempt is not kept; it stays on its branch. The pair at half width alone, which raised band 0 by 6.2 % on the edited extraction with its slope at slow, 105 °C unchanged, is where a second attempt starts.
+
+The second attempt, on branch ring-resize-2, keeps the pairs at half width and halves only bit 2's switch, the largest of the off loads (5.5 µm in two fingers; bits 0 and 1 as before). The pairs alone, drawn, gave 0.871 GHz at slow, 1.14 V, −40 °C, short of the limit. With bit 2's switch, band 0 at V_lo reaches 0.916 GHz there and signoff/ring.toml passes at every crossing (own run), and the ring bench gives 1.422, 0.973 and 2.180 GHz for band 0 at V_lo, 0.176, 0.111 and 0.316 GHz for band 7 at V_hi and overlaps of 54.1, 48.8 and 55.5 % at typical, slow and fast. The noise budget with its 10 ns kick spacing gave 29.41 ps at slow and 15.43 at fast, 4.7 and 1.5 % worse than 28.08 and 15.20, and failed its half-kick check at typical (29 % against 20 %), so the estimate at typical is not read yet. With the kicks 20 ns apart (own study run at slow, not kept) the half kicks agreed within 7.7 % and the estimate was 29.42 ps, so the spacing moves the check and not the figure. The loop, model, drift, divider search and duty benches are not run on it yet (own runs).
 

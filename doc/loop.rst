@@ -81,17 +81,19 @@ Start point
 
 Nothing of the start is a constant of the bench. Before the loop deck we measure the ring at the corner with the block fits' ring fixture (vco loaded by its output buffer, divider, both pumps and C2):
 
-- A tuning sweep at the corner's temperature (every band at the window's three points, 0.36, 0.42 and 0.48 of vdd, the same deck as the model bench's) gives the band: the one whose divided count over 256 reference cycles at mid-window comes nearest 256, as calibration picks it. The band's lock point on its three points is vctrl_fixture_v, and the fitted band's slope there is printed as kvco_ghz_per_v.
+- A search at the corner's temperature runs every band at mid-window (0.42 of vdd), as two decks side by side (bands 0, 2, 4, 6 and 1, 3, 5, 7), and gives the band: the one whose divided count over 256 reference cycles comes nearest 256, as calibration picks it. That band alone is then run at the window's three points (0.36, 0.42 and 0.48 of vdd). These are the model bench's tuning decks cut to the points that the choice and the lock point need, 11 transients in place of 24, as in the noise budget. The band's lock point on its three points is vctrl_fixture_v, and the fitted band's slope there is printed as kvco_ghz_per_v. ``--band`` skips the search.
 - The logic's cosim object is built for the run into its folder (``cosim/build.sh FOLDER BAND NSEL``), with the band as ``RESET_BAND`` and the bench start (``BENCH_START``, ``BIAS_CYCLES`` = 2). The ring therefore runs in its band from the deck's start, and no register write comes before the release. ``make cosim`` builds only the product object.
 - The logic's outputs read low until its first clock edge, in the deck's operating point too. The controls that it holds high in reset (en_analog, div_rst, the band's and ratio's high bits) are held high in the bench's digital domain, through an OR with a level that falls half a reference cycle after that edge, so that the operating point is the reset state with the ring's bias on.
-- The block fits that the model needs run beside a pre-run of the loop deck, niced, up to three ngspice runs at a time (``--fit-workers``). They measure the proportional gain in the bench's band and the pumps' currents at vctrl_fixture_v, since both follow the ring's bias, and take the band's tuning from the sweep above.
+- The block fits that the model needs run beside a pre-run of the loop deck, up to three ngspice runs at a time (``--fit-workers``). Unlike the other benches' fits they are not niced, since the main run waits on them and is the sign-off's longest chain. They measure the proportional gain in the bench's band and the pumps' currents at vctrl_fixture_v, since both follow the ring's bias, and take the band's tuning from the sweep above.
 
-``--band``, ``--vctrl`` and ``--ratio`` override the measured band, the preset and N = 6.
+``--band``, ``--vctrl`` and ``--ratio`` override the measured band, the preset and N = 6; a preset needs its band.
 
 Own fit decks
 ~~~~~~~~~~~~~
 
 Every bench simulates each deck that it reads in its own run folder, and reads nothing from another bench's folder. The model, drift, loop and budget benches therefore each run their own tuning sweep and block fits at a corner, and the loop and standby benches each run their own gate-level deck of the logic. Up to commit 7a28388 the benches shared identical decks through a folder named by a hash of their inputs; that hash left out the kit's model files, so a changed kit could have reused old results, and a bench that waited on another's deck was not judged on its own work. The sharing was removed, and CI's cost grew by the decks that the benches had read from each other (README, CI time).
+
+A tuning sweep over many bands runs as two decks side by side, bands 0, 2, 4, 6 and 1, 3, 5, 7, so that the model and drift benches' sweeps take about half their wall; each deck's run lengths follow its own bands, and the first point of each band starts from the step of the band two above (design failures, CI over its cap).
 
 Start in lock
 ~~~~~~~~~~~~~
@@ -139,6 +141,51 @@ Loop steps
 
 ``make loop-steps CORNER=...`` runs the transistor loop from the same start in lock three times side by side, unstepped, with the reference 300 ps late (+S) and 300 ps early (−S), at N = 6, and at fast also at N = 4 (``S2=1`` adds a run with half the step). Each run ends 64 cycles after its step. Each sign is read against the unstepped run, cycle by cycle, so that a pump or ring that answers the two signs differently is not averaged away, and the model is run from the same state beside it. half_sum_peak_ps is half the sum of the two signs' differences, which holds what they share. The results are in the README with their run. It is not part of CI.
 
+Crossings of process and passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` (sweeps/crossings.toml) runs the divider and divider search benches at ss, 1.14 V, 105 °C with bcs passives and at ff, 1.26 V, −40 °C with wcs passives, then the transistor loop (``python3 -m allstow.loop --ratio N``, without the model beside it) at the first for N = 4, 5 and 6, each from the band that calibration picks from that corner's own tuning sweep at mid-window. The loop's band is the one that the search reaches when every count is exact, which the divider search bench shows there. It is not part of CI.
+
+In own runs of ``make crossings``'s configuration at commit e136dc3 (the divider of this version, extracted vco) every divider count was exact, and the loop locked at every ratio (lock flag up and the phase error settled, locked = 1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - band
+     - ring at the release (MHz)
+     - static offset (ps)
+     - K_vco at the lock point (GHz/V)
+     - spur (dBc)
+     - analog power (mW)
+     - CPU (s)
+   * - 4
+     - 1
+     - 532.2
+     - 16.1
+     - 2.59
+     - −73.5
+     - 4.95
+     - 4727
+   * - 5
+     - 0
+     - 665.2
+     - 18.7
+     - 3.06
+     - −61.8
+     - 4.85
+     - 5036
+   * - 6
+     - 0
+     - 798.0
+     - 24.6
+     - 3.30
+     - −60.4
+     - 5.46
+     - 5411
+
+The three loops ran side by side with a CI run, so their CPU times are above what they take alone.
+
 Reference spur
 ~~~~~~~~~~~~~~
 
@@ -155,7 +202,9 @@ Power in lock
 
 The gate-level run takes several CPU-hours at a corner, longer than the loop itself, so the loop bench in CI prints analog_power_mw alone and the power rows stay open there. ``make power CORNER=...`` runs the loop bench with the logic beside it (sweeps/power.toml), outside CI.
 
-In an own run of the loop bench at typical (this version, extracted vco) the analog part read 6.66 mW. The gate-level run beside it had not ended when the loop's main run did and was stopped (design failures), so that run printed no logic_power_mw or power_mw and exited non-zero. Every other figure of that run is the same as in the clean-clone CI run of 63f5f18 to the digits printed in the README (static offset 16.6 ps, quiet stretch 0.2 ps, 6.76 MHz and 0.59 dB against the model's 6.78 MHz and 0.69 dB, model errors 2.1 and 2.8 %, spur −67.7 dBc). The bench took 3550 s of CPU, about 790 s of them in the stopped gate-level run, and 44 minutes of wall.
+In an own run of the loop bench at typical (6d702b1, extracted vco) the analog part read 6.66 mW. The gate-level run beside it had not ended when the loop's main run did and was stopped (design failures), so that run printed no logic_power_mw or power_mw and exited non-zero. Every other figure of that run is the same as in the clean-clone CI run of 63f5f18 to the digits printed in the README (static offset 16.6 ps, quiet stretch 0.2 ps, 6.76 MHz and 0.59 dB against the model's 6.78 MHz and 0.69 dB, model errors 2.1 and 2.8 %, spur −67.7 dBc). The bench took 3550 s of CPU, about 790 s of them in the stopped gate-level run, and 44 minutes of wall.
+
+With the divider's two added gain stages the analog part reads 7.16 mW at typical (own run of the loop bench at 7faf8ce, extracted vco).
 
 In the loop deck the logic's inputs are d_cosim bridges, which load nothing, so the buffers that drive ``ref_clk``, ``div_clk`` and ``late`` miss the logic's 29 clock pins, about 0.01 mW by C V² f. The standby bench loads them with the logic's own cells.
 

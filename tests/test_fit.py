@@ -178,7 +178,8 @@ def test_tuning_step_is_capped(cell_ports):
     assert all(run[2] == "$&tmax" for run in runs)
     caps = re.findall(r"(?m)^if tmax > (\S+)\nlet tmax = (\S+)\nend$", deck)
     assert len(caps) == 4
-    assert all(float(a) == float(b) == pytest.approx(100e-12) for a, b in caps)
+    assert fit.LATCH_STEP_S == pytest.approx(50e-12)
+    assert all(float(a) == float(b) == pytest.approx(fit.LATCH_STEP_S) for a, b in caps)
 
 
 def test_tuning_runs_follow_the_band_above(cell_ports):
@@ -187,6 +188,31 @@ def test_tuning_runs_follow_the_band_above(cell_ports):
     assert expected == [f"{fit.TUNING_FIRST_HZ:g}", f"$f3_0 * {fit.TUNING_RATIO}", f"$f3_0 * {fit.TUNING_RATIO}",
                         "$f4_0 * $f3_1 / $f3_0"]
     assert deck.count("if fmeas = 0") == 4
+
+
+def test_tuning_sweep_is_dealt_to_decks_by_alternate_bands():
+    assert fit.tuning_decks("tuning_27", range(8)) == [("tuning_27_a", [0, 2, 4, 6]), ("tuning_27_b", [1, 3, 5, 7])]
+    assert fit.tuning_decks("search", [5, 2, 7], decks=2) == [("search_a", [5, 7]), ("search_b", [2])]
+    assert fit.tuning_decks("tuning_b3", [3]) == [("tuning_b3", [3])]
+    assert fit.tuning_decks("tuning_27", range(8), decks=1) == [("tuning_27", list(range(8)))]
+    assert fit.tuning_decks("t", range(7), decks=3) == [("t_a", [0, 3, 6]), ("t_b", [1, 4]), ("t_c", [2, 5])]
+
+
+def test_tuning_sweep_joins_its_decks_for_the_table(tmp_path, cell_ports):
+    class Printed:
+        def __init__(self):
+            self.decks = []
+
+        def run(self, name, body, temp=None, strict=True):
+            self.decks.append(name)
+            bands = sorted({int(band) for band in re.findall(r"(?m)^echo tune (\d) ", body)})
+            return "".join(f"tune {band} 0 {1e9 / (band + 1):.6e}\n" for band in bands)
+
+    runner = Printed()
+    text = fit.tuning_sweep(runner, "search", None, [0.42], range(8), 27)
+    assert sorted(runner.decks) == ["search_a", "search_b"]
+    table = read_tuning(text, range(8), 1)
+    assert table[:, 0] == pytest.approx([1e9 / (band + 1) for band in range(8)])
 
 
 def test_tuning_table_of_some_bands():

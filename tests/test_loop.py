@@ -509,3 +509,14 @@ def test_sources_carry_the_ratio():
     assert "vnsel1 nsel1 0 0" in four and "vnsel0 nsel0 0 0" in four
     six = logic_fragment("sources", VDD, 6, 13).splitlines()
     assert f"vnsel1 nsel1 0 {VDD:g}" in six and "vnsel0 nsel0 0 0" in six
+
+
+def test_band_tuning_takes_the_band_alone():
+    from types import SimpleNamespace
+    from allstow.loop import band_tuning
+    table = np.array([[9.0e8, 8.0e8, 7.0e8]])
+    params, (fractions, kept) = band_tuning(SimpleNamespace(vdd=1.2), [0.36, 0.42, 0.48], table, 3)
+    assert params["tune_v1"] == pytest.approx(0.504)
+    assert [params[f"tune_f3_{point}"] for point in range(3)] == pytest.approx([9.0e8, 8.0e8, 7.0e8])
+    assert "tune_f0_0" not in params
+    assert kept is table and fractions == [0.36, 0.42, 0.48]

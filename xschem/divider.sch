@@ -10,6 +10,26 @@ T {CLOCK BUFFER} 800 -660 0 0 0.4 0.4 {}
 T {FLIP-FLOP 0 MASTER} 1380 -660 0 0 0.4 0.4 {}
 T {FLIP-FLOPS 0 TO 2} 2200 -660 0 0 0.4 0.4 {}
 T {OUTPUT CONVERTER} 2400 -60 0 0 0.4 0.4 {}
+N 1080 -260 1110 -260 {lab=pan}
+N 1110 -260 1110 60 {lab=pan}
+N 1110 60 900 60 {lab=pan}
+N 900 60 900 120 {lab=pan}
+N 900 120 920 120 {lab=pan}
+N 1080 -250 1100 -250 {lab=pap}
+N 1100 -250 1100 50 {lab=pap}
+N 1100 50 890 50 {lab=pap}
+N 890 50 890 140 {lab=pap}
+N 890 140 920 140 {lab=pap}
+N 1080 120 1160 120 {lab=ga}
+N 1080 140 1160 140 {lab=gb}
+N 1320 120 1340 120 {lab=gca}
+N 1340 120 1340 -260 {lab=gca}
+N 1340 -260 1250 -260 {lab=gca}
+N 1320 140 1330 140 {lab=gcb}
+N 1330 140 1330 270 {lab=gcb}
+N 1330 270 1130 270 {lab=gcb}
+N 1130 270 1130 -250 {lab=gcb}
+N 1130 -250 1140 -250 {lab=gcb}
 C {devices/iopin.sym} 0 -600 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} 0 -580 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} 0 -450 0 0 {name=p3 lab=en}
@@ -64,9 +84,9 @@ C {devices/lab_pin.sym} 420 -270 0 1 {name=l14 lab=vss}
 T {off: grounds nbias} 380 -250 0 0 0.2 0.2 {}
 N 420 -350 520 -350 {lab=nbias}
 N 520 -350 520 -330 {lab=nbias}
-C {devices/capa.sym} 520 -300 0 0 {name=cw_nbias m=1 value=8f}
+C {devices/capa.sym} 520 -300 0 0 {name=cw_nbias m=1 value=10f}
 C {devices/lab_pin.sym} 520 -270 0 1 {name=l15 lab=vss}
-T {80 um along nine tails} 540 -320 0 0 0.2 0.2 {}
+T {100 um along eleven tails} 540 -320 0 0 0.2 0.2 {}
 N 520 -350 600 -350 {lab=nbias}
 C {devices/lab_pin.sym} 600 -350 0 1 {name=l16 lab=nbias}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MSA_P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -138,8 +158,7 @@ C {sg13g2_pr/rppd.sym} 900 -300 0 0 {name=RL_PA_N w=0.5e-6 l=4.4e-6 model=rppd b
 C {devices/lab_pin.sym} 900 -330 0 1 {name=l39 lab=vdd}
 C {sg13g2_pr/rppd.sym} 1020 -300 0 0 {name=RL_PA_P w=0.5e-6 l=4.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1020 -330 0 1 {name=l40 lab=vdd}
-T {2.4 kohm: gain 3
-sharpens slow ring edges} 860 -420 0 0 0.2 0.2 {}
+T {2.4 kohm: 0.45 V swing} 860 -420 0 0 0.2 0.2 {}
 N 900 -270 900 -230 {lab=pan}
 N 1020 -270 1020 -230 {lab=pap}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 -200 0 0 {name=MI_P l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -158,13 +177,11 @@ C {devices/lab_pin.sym} 960 -100 0 1 {name=l44 lab=vss}
 C {devices/lab_pin.sym} 960 -70 0 1 {name=l45 lab=vss}
 T {4x MREF: 190 uA} 980 -80 0 0 0.2 0.2 {}
 N 1020 -250 1080 -250 {lab=pap}
-N 1080 -250 1140 -250 {lab=pap}
-N 1140 -250 1140 -200 {lab=pap}
-N 1140 -200 1160 -200 {lab=pap}
+N 1140 -250 1140 -200 {lab=gcb}
+N 1140 -200 1160 -200 {lab=gcb}
 N 900 -260 1080 -260 {lab=pan}
-N 1080 -260 1250 -260 {lab=pan}
-N 1250 -260 1250 -200 {lab=pan}
-N 1250 -200 1280 -200 {lab=pan}
+N 1250 -260 1250 -200 {lab=gca}
+N 1250 -200 1280 -200 {lab=gca}
 C {devices/capa.sym} 1080 -290 2 0 {name=cw_pan m=1 value=1f}
 C {devices/lab_pin.sym} 1080 -320 0 1 {name=l46 lab=vss}
 C {devices/capa.sym} 1080 -220 0 0 {name=cw_pap m=1 value=1f}
@@ -183,12 +200,12 @@ C {sg13g2_pr/rppd.sym} 1320 -330 0 0 {name=RL_CB_P w=0.5e-6 l=2.26e-6 model=rppd
 T {1.3 kohm: 0.48 V clock swing} 1340 -360 0 0 0.2 0.2 {}
 N 1200 -300 1200 -230 {lab=ckb}
 N 1320 -300 1320 -230 {lab=ck}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -200 0 0 {name=MK_P l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -200 0 0 {name=MK_P l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -200 0 1 {name=l49 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -200 0 0 {name=MK_N l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -200 0 0 {name=MK_N l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -200 0 1 {name=l50 lab=vss}
-T {steer 380 uA on the
-0.45 V preamp swing} 1340 -200 0 0 0.2 0.2 {}
+T {20u: gain 2 at slow
+with bcs resistors} 1360 -330 0 0 0.2 0.2 {}
 N 1200 -170 1200 -150 {lab=t_cb}
 N 1320 -170 1320 -150 {lab=t_cb}
 N 1200 -150 1320 -150 {lab=t_cb}
@@ -532,3 +549,15 @@ N 3380 160 3420 160 {lab=div}
 C {devices/capa.sym} 3380 190 0 0 {name=cw_div m=1 value=2f}
 C {devices/lab_pin.sym} 3380 220 0 1 {name=l161 lab=vss}
 T {20 um to the PFD} 3390 220 0 0 0.2 0.2 {}
+C {cml_buffer.sym} 1000 160 0 0 {name=xg1}
+C {devices/lab_pin.sym} 1000 80 0 1 {name=l202 lab=vdd}
+C {devices/lab_pin.sym} 1000 240 0 1 {name=l203 lab=vss}
+C {devices/lab_pin.sym} 920 180 0 0 {name=l204 lab=nbias}
+C {cml_buffer.sym} 1240 160 0 0 {name=xg2}
+C {devices/lab_pin.sym} 1240 80 0 1 {name=l205 lab=vdd}
+C {devices/lab_pin.sym} 1240 240 0 1 {name=l206 lab=vss}
+C {devices/lab_pin.sym} 1160 180 0 0 {name=l207 lab=nbias}
+T {two gain stages: the preamp gives only 1.3 at slow
+with bcs resistors, and a ring edge of 1 ns or more
+must reach the latches as a clock edge near 0.25 ns,
+or a state passes master and slave in one crossing} 860 300 0 0 0.2 0.2 {}
