@@ -54,20 +54,20 @@ let ftarget = 0.8e9
 let half = vsup/2
 
 * BAND, START POINT AND TUNING SLOPE BY CORNER SUPPLY
-* typical band 1 near 0.481 V, slow band 0 near 0.439 V, fast band 3 near 0.525 V, read off the
+* typical band 1 near 0.482 V, slow band 0 near 0.452 V, fast band 3 near 0.517 V, read off the
 * ring bench's band ends on the extracted vco, with each band's mean slope over the window
 let code = 1
-let v_a = 0.481
-let slope = -3.35e9
+let v_a = 0.482
+let slope = -3.46e9
 if vsup < 1.17
   let code = 0
-  let v_a = 0.439
-  let slope = -3.16e9
+  let v_a = 0.452
+  let slope = -3.38e9
 end
 if vsup > 1.23
   let code = 3
-  let v_a = 0.525
-  let slope = -3.31e9
+  let v_a = 0.517
+  let slope = -3.28e9
 end
 let b2 = floor(code / 4)
 let b1 = floor((code - 4 * b2) / 2)

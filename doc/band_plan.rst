@@ -62,7 +62,7 @@ Ring
      - 8.64 µm / 0.26 µm
      - less load capacitance for the range at slow with the pair's larger gate
    * - pair MA, MB
-     - 12 µm / 0.26 µm
+     - 6 µm / 0.26 µm
      - 34.56 µm / 0.26 µm
      - four times the load, so the on side drops little below vctrl
    * - tail MT

@@ -37,7 +37,7 @@ Sources
      - the same, for the self-biased inverter after the input stage
      - white timing over the output's Nyquist band
 
-The impulse sensitivity comes from one transient at the bench's own corner, in its lock band and at its lock vctrl, because the band's capacitors set the node's capacitance (the nodes of band 1 at typical and band 3 at fast carry about 1.3 and 2.1 times that of band 0 at slow). The vco is the extracted one, loaded as in the ring bench. Thirty triangular kicks of 10 ps into outp are read against an unkicked twin in the same deck. Twenty-four of them carry 2 fC at phases spread over the cycle, and six carry 1 fC, each judged against the full kicks at its own phase, so that a kick that is not small fails the bench (more than 20 % off half the shift). A kick's shift is the change of the kicked run's lag on the twin over the four edges before it and the four before the next kick. The node's capacitance comes from its voltage step at the kick's end, and q_max is that capacitance times the node's peak-to-peak swing. The kicked transient is the bench's longest deck, so it runs beside the loop's fits, and the bench runs at most three ngspice processes.
+The impulse sensitivity comes from one transient at the bench's own corner, in its lock band and at its lock vctrl, because the band's capacitors set the node's capacitance (the nodes of band 1 at typical and band 3 at fast carry about 1.3 and 2.1 times that of band 0 at slow). The vco is the extracted one, loaded as in the ring bench. Thirty triangular kicks of 10 ps into outp are read against an unkicked twin in the same deck. Twenty-four of them carry 2 fC at phases spread over the cycle, and six carry 1 fC, each judged against the full kicks at its own phase, so that a kick that is not small fails the bench (more than 20 % off half the shift). A kick's shift is the change of the kicked run's lag on the twin over the four edges before it and the four before the next kick. The kicks come 20 ns apart, since the ring's half-width pairs take longer than 10 ns to restore the swing (at typical a half kick was 29 % off with 10 ns and 4.2 % with 20 ns, own runs). The node's capacitance comes from its voltage step at the kick's end, and q_max is that capacitance times the node's peak-to-peak swing. The kicked transient is the bench's longest deck, so it runs beside the loop's fits, and the bench runs at most three ngspice processes.
 
 The bias term refers the replica amplifier's noise to the ring's frequency through the ring's own sensitivities to vbn and vbp. The vco in the ring bench's fixture is held at the lock point with vbn and vbp forced through wide rppd at their lock levels (their means over the last cycles of the states transient), and then with each stepped 10 mV up and down. Each run's frequency is counted as the tuning sweep counts it. The amplifier and the vbp driver still pull on the forced nodes, so K_n = ∂f/∂vbn and K_p = ∂f/∂vbp are fitted as a plane through the five runs against the levels that each run measured. They are printed as kn_ghz_per_v and kp_ghz_per_v.
 

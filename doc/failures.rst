@@ -186,7 +186,7 @@ The transistor loop's start (typical) showed vbp rising from its preset 0.53 V t
 Ring bench stops at slow, −40 °C
 --------------------------------
 
-With the divider loading the ring, ngspice's time step collapses in the V_hi sweep of the slowest bands at slow and −40 °C (``Timestep too small``, at vctrl), with the divider netlists of this round and the one before, and not without the divider. The ring covers 0.48 to 0.88 GHz with band 0 alone there (0.402 to 1.160 GHz), and the single-band runs without the divider give overlaps of 67 % and more. The ring bench now caps its time step at 0.1 ns, as the tuning fits do, and at slow, -40 C and 1.2 V it gives 0.069 to 1.160 GHz with a least overlap of 66.8 % (own run, schematic). At slow, -40 C and 1.14 V band 0 at V_lo reaches only 0.816 GHz (own run of signoff/ring.toml, extracted vco), which misses range_high.
+With the divider loading the ring, ngspice's time step collapses in the V_hi sweep of the slowest bands at slow and −40 °C (``Timestep too small``, at vctrl), with the divider netlists of this round and the one before, and not without the divider. The ring covers 0.48 to 0.88 GHz with band 0 alone there (0.402 to 1.160 GHz), and the single-band runs without the divider give overlaps of 67 % and more. The ring bench now caps its time step at 0.1 ns, as the tuning fits do, and at slow, -40 C and 1.2 V it gives 0.069 to 1.160 GHz with a least overlap of 66.8 % (own run, schematic). At slow, −40 °C and 1.14 V band 0 at V_lo reached only 0.816 GHz on the drawn ring of that time (own run of signoff/ring.toml, extracted vco), which missed range_high; the resized ring reaches 0.916 GHz there (next but one section below, Band 0 missed 0.88 GHz).
 
 Output duty under mismatch
 --------------------------
@@ -458,7 +458,7 @@ Edits of that extraction, run on the ring bench's deck at slow, 1.14 V, at −40
 
 The first drawn attempt took the last: the stage's NMOS pair 6 µm in place of 12, the replica's pair 3 µm and the vbp drive's 15 µm (half, with the stage), bit 0's switch 1.375 µm and bit 2's 5.5 µm in two fingers in place of 11 µm in four; bit 1's stays 5.5 µm. Each bit's RC is 11 to 22 ps, under a twentieth of the period of the fastest band that switches one in (0.60 ns, band 1 at fast, 1.67 GHz). The narrow fingers first put the metal2 strap pads of the kit generator's stripes within 0.2 µm of the gate bar (M2.b); on the branch lay::sd sets a strap a quarter of a finger off the centre for fingers under 2 µm, and the pairs sit 1.5 µm higher so that their gates meet the node tracks as before.
 
-On the redrawn extraction band 0 at V_lo reached 0.930 GHz at slow, 1.14 V, −40 °C, 5.6 % over the limit, and every other row of signoff/ring.toml and of the ring bench held (own runs). The loop at slow locked in band 0 with every loop row met (static offset 19.0 ps, spur −74.0 dBc, model errors 1.4 and 4.2 %, 5.81 MHz against the model's 5.70), and the vbp drive, the model at slow and duty at typical met theirs. The noise budget gave 22.64 ps at typical and 14.97 at fast, but failed at slow: a half kick at phase 0.53 moved the ring 27 % less than half the whole kick's shift, against the bench's 20 % check, since the smaller pairs give the swing less gain to recover in the 10 ns between kicks. With the kicks 20 ns apart (own study run, not kept) the half kicks agreed within 4.9 %, and the estimate at slow was 31.38 ps against 28.08, 11.8 % worse: band 0's lock point rose from 0.438 to 0.463 V, and the ring's sensitivity to vbp there by 15 %. That is over the tenth that a change may cost the listed jitter miss, so this attempt is not kept; it stays on its branch. The pair at half width alone, which raised band 0 by 6.2 % on the edited extraction with its slope at slow, 105 °C unchanged, is where a second attempt starts.
+On the redrawn extraction band 0 at V_lo reached 0.930 GHz at slow, 1.14 V, −40 °C, 5.6 % over the limit, and every other row of signoff/ring.toml and of the ring bench held (own runs). The loop at slow locked in band 0 with every loop row met (static offset 19.0 ps, spur −74.0 dBc, model errors 1.4 and 4.2 %, 5.81 MHz against the model's 5.70), and the vbp drive, the model at slow and duty at typical met theirs. The noise budget gave 22.64 ps at typical and 14.97 at fast, but failed at slow: a half kick at phase 0.53 moved the ring 27 % less than half the whole kick's shift, against the bench's 20 % check, since the smaller pairs give the swing less gain to recover in the 10 ns between kicks. With the kicks 20 ns apart (own study run, not kept) the half kicks agreed within 4.9 %, and the estimate at slow was 31.38 ps against 28.08, 11.8 % worse: band 0's lock point rose from 0.438 to 0.463 V, and the ring's sensitivity to vbp there by 15 %. That is over the tenth that a change may cost the listed jitter miss, so this attempt was not kept. The pair at half width alone, which raised band 0 by 6.2 % on the edited extraction with its slope at slow, 105 °C unchanged, is where a second attempt starts.
 
 The second attempt, on branch ring-resize-2, keeps the pairs at half width and halves only bit 2's switch, the largest of the off loads (5.5 µm in two fingers; bits 0 and 1 as before). The pairs alone, drawn, gave 0.871 GHz at slow, 1.14 V, −40 °C, short of the limit. With bit 2's switch, band 0 at V_lo reaches 0.916 GHz there and signoff/ring.toml passes at every crossing (own run), and the ring bench gives 1.422, 0.973 and 2.180 GHz for band 0 at V_lo, 0.176, 0.111 and 0.316 GHz for band 7 at V_hi and overlaps of 54.1, 48.8 and 55.5 % at typical, slow and fast. The noise budget with its 10 ns kick spacing gave 29.41 ps at slow and 15.43 at fast, 4.7 and 1.5 % worse than 28.08 and 15.20, and failed its half-kick check at typical (29 % against 20 %), so the estimate at typical is not read yet. With the kicks 20 ns apart (own study run at slow, not kept) the half kicks agreed within 7.7 % and the estimate was 29.42 ps, so the spacing moves the check and not the figure. The loop, model, drift, divider search and duty benches are not run on it yet (own runs).
 

@@ -19,7 +19,7 @@ The cell is 117 µm wide and 81 µm tall (9506 µm², as signoff reports it). Fr
 
 - Each stage is mirrored about its centre: tail at the bottom, the pair above it, the bias and output tracks, then the loads MUN MLN MDN | MDP MLP MUP under the vdd rail in one well. Every multi-finger device has its own guard ring; the 0.15 to 0.5 µm single fingers (start-up pull-ups, enable inverter, band plate holders) have none and sit in a ringed device's well or beside ringed NMOS.
 - The three stages are one cell, and the six band cells are one cell, so every stage and every node sees the same devices and the same wiring inside its cell.
-- The replica (MLR, MDR, MAR, MTR) is drawn like half a stage and stands next to stage 1. The 30 µm pairs of the vbp drive (MLV with MDV, MAV with MTV) are drawn side by side.
+- The replica (MLR, MDR, MAR, MTR) is drawn like half a stage and stands next to stage 1. The vbp drive's 30 µm loads (MLV, MDV) and its pair and tail (MAV 15 µm, MTV 33 µm) are drawn side by side.
 - Each band cell holds one node's seven capacitors in a column, the plates of a group joined on metal5, with the group's switch and plate holder beside it. The capacitors' top plates are joined by one TopMetal1 sheet, which continues down over the stage as the node's riser.
 
 Ring wiring
@@ -27,7 +27,7 @@ Ring wiring
 
 Every stage takes the one before crossed, so the ring has three inversions and its three links are alike. Inside a stage, outn and outp share one metal3 level, each over its own half, and the inputs stay on the pair's gate pads. Each node then runs on metal5 from its output's column straight to the next stage's gate pad, at 2 µm pitch, with the two nodes of a pair drawn to one length (30 µm for the links from stage 1 and 2, 53 µm for the wrap from stage 3). Drain and source vias of the stage devices sit at opposite ends of their stripes, so a node's stripes meet their neighbours on metal1 alone.
 
-The extracted wiring is 31.7 to 34.7 fF on each node (own extraction of this layout). The p node of each pair carries 1.6 to 2.6 fF more than the n node, since its track lies lower, nearer the vbn track and the vss rail.
+The extracted wiring is 30.9 to 33.9 fF on each node (own extraction of this layout, signoff/ring.toml). The node of each pair whose track lies lower, nearer the vbn track and the vss rail, carries 1.5 to 2.6 fF more than the other.
 
 Resistor
 --------

@@ -36,7 +36,7 @@ proc draw_vco_band {} {
     # metal3 riser at plate_x, which climbs onto a metal5 tab of the bottom plate.
     set plate_x 7.85
     set vss_x 12.15
-    foreach {k ng wtot y col} {0 1 2.75 5.6 8.99  1 2 5.5 13.3 10.75  2 4 11 27.3 11.45} {
+    foreach {k ng wtot y col} {0 1 2.75 5.6 8.99  1 2 5.5 13.3 10.75  2 2 5.5 27.3 11.45} {
         set ms MS$k
         set mr MR$k
         lay::mos $ms nmos $wtot 0.13 $ng 8.2 $y

@@ -18,7 +18,7 @@ proc draw_vco_bias {} {
     # replica of the stage's half
     lay::mos MLR pmos 6   0.26 2 -3.3   20.0
     lay::mos MDR pmos 6   0.26 2 -6.6   20.0
-    lay::mos MAR nmos 6   0.26 2 -4.95  9.4
+    lay::mos MAR nmos 3   0.26 2 -4.95  9.4
     lay::mos MTR nmos 6.6 0.5  2 -5.19  1.6
     # op-amp
     lay::mos MOA pmos 2 0.5 1 -9.5  20.0
@@ -42,7 +42,7 @@ proc draw_vco_bias {} {
     lay::mos MDV pmos 30 0.26 10 -27.95 20.0
     lay::mos MLV pmos 30 0.26 10 -36.57 20.0
     lay::mos MTV nmos 33 0.5  10 -29.92 1.6
-    lay::mos MAV nmos 30 0.26 10 -38.34 1.6
+    lay::mos MAV nmos 15 0.26 10 -38.34 2.35
     box values -25.98um 8.0um -25.98um 8.0um
     getcell vbp_res
     identify RVBP
@@ -274,7 +274,8 @@ proc draw_vco_bias {} {
     lassign [lay::sd MTV b 1] tx1 tx2 ty
     lay::gate MTV top 0.44
     lassign [lay::sd MAV a 1] x1 x2 y
-    lay::H metal3 $ty $x2 $tx1
+    # MAV's narrower fingers put its strap off the tail's, so a wider piece joins the two
+    lay::R metal3 [expr {$x2 - 0.3}] [expr {min($y, $ty) - 0.2}] $tx1 [expr {max($y, $ty) + 0.2}]
     lassign [lay::sd MAV b -1] x1 x2 y
     set x [expr {$lay::D(MAV,cx) - 1.28}]
     lay::via 3 $x $y

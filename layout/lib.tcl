@@ -156,7 +156,10 @@ proc lay::sd {name which {side 0}} {
         return [list $px $px $cy]
     }
     if {$side == 0} { set side [expr {$which eq "a" ? 1 : -1}] }
-    set y [expr {$cy + $side * 0.6}]
+    # Below 2 um a strap 0.6 off the centre would crowd the gate bar on metal2, so it sits
+    # over the generator's vias a quarter finger off the centre.
+    set offset [expr {$D($name,wf) < 2.0 ? 0.25 * $D($name,wf) : 0.6}]
+    set y [expr {$cy + $side * $offset}]
     set k0 [expr {$which eq "a" ? 0 : 1}]
     set xs {}
     for {set k $k0} {$k <= $ng} {incr k 2} {

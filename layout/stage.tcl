@@ -19,8 +19,8 @@ proc draw_vco_stage {} {
     # Drain and source vias sit at opposite ends of the stripes, so that a node's stripes
     # meet its neighbours on metal1 only.
     lay::mos MT  nmos 13.2 0.5  4 10.42 1.6  [lay::split_vias -1]
-    lay::mos MA  nmos 12   0.26 4 8.61  9.4  [lay::split_vias -1]
-    lay::mos MB  nmos 12   0.26 4 13.19 9.4  [lay::split_vias -1]
+    lay::mos MA  nmos 6    0.26 4 8.61  10.9 [lay::split_vias -1]
+    lay::mos MB  nmos 6    0.26 4 13.19 10.9 [lay::split_vias -1]
     lay::mos1 MUN pmos 0.3 0.13 1.6 21.7
     lay::mos MLN pmos 12   0.26 4 4.0   20.0 [lay::split_vias 1]
     lay::mos MDN pmos 12   0.26 4 8.6   20.0 [lay::split_vias 1]

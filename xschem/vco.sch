@@ -45,7 +45,7 @@ T {MSS 1u/0.5u: drops the kick
 near vbn = 0.3 V} -1240 270 0 0 0.2 0.2 {}
 T {MSK 1u/0.13u: lifts vbn out of
 the zero-current state} -1080 330 0 0 0.2 0.2 {}
-T {MAR 6u/0.26u: half of
+T {MAR 3u/0.26u: half of
 the stage's pair device} -880 270 0 0 0.2 0.2 {}
 T {MTR 6.6u/0.5u: half-size
 replica at the same density} -880 330 0 0 0.2 0.2 {}
@@ -55,7 +55,7 @@ T {MOM, MON 1u/0.5u: mirror
 load, long L for gain} -340 270 0 0 0.2 0.2 {}
 T {MTV 33u/0.5u: 2.5 times the stage's
 tail, 1/gm about 190 ohm at typical} -140 330 0 0 0.2 0.2 {}
-T {MAV 30u/0.26u: 2.5 times
+T {MAV 15u/0.26u: 2.5 times
 the stage's pair} 90 330 0 0 0.2 0.2 {}
 N -2200 400 -2080 400 {lab=en}
 N -2080 400 -1900 400 {lab=en}
@@ -282,7 +282,7 @@ C {devices/lab_pin.sym} -800 -200 2 0 {name=l24 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -700 -200 0 0 {name=MDR l=0.26u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -680 -260 1 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} -640 -200 2 0 {name=l26 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 0 0 0 {name=MAR l=0.26u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 0 0 0 {name=MAR l=0.26u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -740 0 0 0 {name=l28 lab=vdd}
 C {devices/lab_pin.sym} -640 0 2 0 {name=l29 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 160 0 0 {name=MTR l=0.5u w=6.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -313,7 +313,7 @@ C {devices/lab_pin.sym} 300 -200 2 0 {name=l50 lab=vdd}
 C {devices/lab_pin.sym} 420 -130 2 0 {name=l52 lab=vbp}
 C {sg13g2_pr/rppd.sym} 340 -130 1 0 {name=RVBP w=2u l=2.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 160 -130 3 0 {name=l89 lab=vbp_drive}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MAV l=0.26u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MAV l=0.26u w=15u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 200 0 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 300 0 2 0 {name=l54 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 160 0 0 {name=MTV l=0.5u w=33u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}

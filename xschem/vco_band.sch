@@ -11,7 +11,9 @@ T {bit 2, four units} 860 -210 0 0 0.2 0.2 {}
 T {2.75u/0.13u a unit: 240 ohm,
 a tenth of the unit's reactance} 20 150 0 0 0.2 0.2 {}
 T {2 units of 2.75u} 340 150 0 0 0.2 0.2 {}
-T {4 units of 2.75u} 820 150 0 0 0.2 0.2 {}
+T {2 units of 2.75u for four plates:
+480 ohm a plate, a fifth of its reactance,
+and half the off load on the node} 820 150 0 0 0.2 0.2 {}
 T {MR0 to MR2 0.15u/0.3u: node to plate while the
 bit is off, so the plate sits at the node's mean
 (0.82 V, swinging 0.59 to 1.08 V at slow, band 0)
@@ -93,7 +95,7 @@ C {sg13g2_pr/cap_cmim.sym} 1240 -100 0 0 {name=C22 model=cap_cmim w=5.5e-6 l=5.5
 C {sg13g2_pr/cap_cmim.sym} 1420 -100 0 0 {name=C23 model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 40 0 0 {name=MS0 l=0.13u w=2.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 40 0 0 {name=MS1 l=0.13u w=5.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 40 0 0 {name=MS2 l=0.13u w=11u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 40 0 0 {name=MS2 l=0.13u w=5.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 40 40 0 0 {name=l1 lab=band[0]}
 C {devices/lab_pin.sym} 340 40 0 0 {name=l2 lab=band[1]}
 C {devices/lab_pin.sym} 820 40 0 0 {name=l3 lab=band[2]}

@@ -11,8 +11,9 @@ the diode load} 180 -125 0 0 0.2 0.2 {}
 T {12u/0.26u: diode and biased load
 carry the tail at vdd-vctrl} 440 -130 0 0 0.2 0.2 {}
 T {loads as on the outn side} 840 -125 0 0 0.2 0.2 {}
-T {12u/0.26u: steers the whole
-tail at the smallest swing} 120 20 0 0 0.2 0.2 {}
+T {6u/0.26u: steers the whole tail
+at the smallest swing, half the
+load width to keep the nodes light} 120 20 0 0 0.2 0.2 {}
 T {13.2u/0.5u: 330 uA at mid-window,
 4 um per 100 uA as in the pump mirrors} 200 150 0 0 0.2 0.2 {}
 N 20 -300 220 -300 {lab=vdd}
@@ -98,8 +99,8 @@ C {devices/lab_pin.sym} 940 -220 0 0 {name=l6 lab=vdd}
 C {devices/lab_pin.sym} 1140 -220 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 160 -220 0 0 {name=l8 lab=vbp}
 C {devices/lab_pin.sym} 1040 -220 2 0 {name=l9 lab=vbp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MA l=0.26u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 1 {name=MB l=0.26u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MA l=0.26u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 1 {name=MB l=0.26u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 460 0 2 0 {name=l10 lab=vss}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l11 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 160 0 0 {name=MT l=0.5u w=13.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
