@@ -38,7 +38,7 @@ BENCH_SOURCES = {
     "pump_pulse": "schematic",
     "hold": "schematic",
     "divider": "schematic",
-    "divider_search": "schematic divider on the extracted ring",
+    "divider_search": "extracted",
     "pfd": "schematic",
     "outbuf": "schematic",
     "model": "model",

@@ -63,7 +63,7 @@ Missing, negative or non-numeric spectra, garbled or missing forced-bias runs an
 Figures
 -------
 
-We hold each source to a share of the stretch row at every corner: the ring 4.5 ps, the bias 3 ps (4 at most), the pumps 2 ps and the divider, pfd and outbuf 1 ps together. They add in power to 5.85 ps, or 6.42 ps with the bias at 4. The figures below are from the clean-clone CI run of 42dcce5 (the budget bench at each corner, extracted vco and the other blocks' schematics, estimate), with the bias referred through K_n and K_p and the impulse sensitivity at each corner's own lock band. The half kicks landed within 5.2 to 6.7 % of half the full kicks' shift.
+We hold each source to a share of the stretch row at every corner: the ring 4.5 ps, the bias 3 ps (4 at most), the pumps 2 ps and the divider, pfd and outbuf 1 ps together. They add in power to 5.85 ps, or 6.42 ps with the bias at 4. The figures below are from the clean-clone CI run of becd947 (the budget bench at each corner, extracted vco and the other blocks' schematics, estimate), with the bias referred through K_n and K_p and the impulse sensitivity at each corner's own lock band. The half kicks landed within 4.2 to 14.7 % of half the full kicks' shift.
 
 .. list-table:: Jitter by source (ps rms, 10 kHz to 40 MHz at 800 MHz; estimate)
    :header-rows: 1
@@ -74,24 +74,24 @@ We hold each source to a share of the stretch row at every corner: the ring 4.5 
      - fast
      - share of the budget
    * - ring
-     - 2.93
-     - 4.08
-     - 1.96
+     - 2.95
+     - 4.35
+     - 1.85
      - 4.5
    * - pumps
-     - 1.15
-     - 1.67
-     - 0.67
+     - 1.20
+     - 1.83
+     - 0.68
      - 2
    * - bias
      - 21.61
-     - 27.70
-     - 16.48
+     - 30.44
+     - 15.28
      - 3 (at most 4)
    * - divider
-     - 0.14
-     - 0.16
-     - 0.12
+     - 0.68
+     - 0.60
+     - 0.78
      - 1 with pfd and outbuf
    * - pfd
      - 0.06
@@ -134,9 +134,11 @@ We hold each source to a share of the stretch row at every corner: the ring 4.5 
      - 5.3
      -
 
-Against the clean-clone CI run of 6d702b1 (24.24, 31.44 and 17.10 ps, the bias taken with the DC K_vco and every corner's ring from slow's band 0), the bias term fell 10 to 11 % at every corner, since the roll-off of the gain from vctrl to frequency above about 3 MHz is now kept (its power at 10 MHz is 0.43 of its DC value at slow). The ring term fell from 3.88 to 2.93 ps at typical and from 3.71 to 1.96 ps at fast, where the lock bands' larger capacitors lower the impulse sensitivity per charge. Each noise deck's gain from vctrl at 10 kHz (3.45, 3.27 and 3.33 GHz/V) lands within 4.5 % of the tuning's slope at the lock point. The ring, pumps and edges sit inside their shares at every corner. The bias is five to nine times its share.
+The sum is 21.85, 30.81 and 15.43 ps at typical, slow and fast. The divider's share grew with its two added gain stages, and the resized ring (design failures, Band 0 missed 0.88 GHz) moved the sum by −0.1, +9.7 and +1.5 % against the CI run of 7faf8ce, mostly through the bias term at slow, where band 0's lock point rose from 0.438 to 0.460 V.
 
-The phase noise by source at typical is in ``doc/img/phase_noise.png``, made by ``python3 -m allstow.budget_plot`` from the typical budget bench's folder of the clean-clone CI run of 42dcce5 (``make budget`` ends with the same step on its own runs). Above about 20 MHz the loop's ``|H|`` is small and the curves shaped by it carry the model's 1 ps steps of phase error, more than 25 dB below the sum there.
+In the clean-clone CI run of 42dcce5, against that of 6d702b1 (24.24, 31.44 and 17.10 ps, the bias taken with the DC K_vco and every corner's ring from slow's band 0), the bias term fell 10 to 11 % at every corner, since the roll-off of the gain from vctrl to frequency above about 3 MHz is now kept (its power at 10 MHz is 0.43 of its DC value at slow). The ring term fell from 3.88 to 2.93 ps at typical and from 3.71 to 1.96 ps at fast, where the lock bands' larger capacitors lower the impulse sensitivity per charge. Each noise deck's gain from vctrl at 10 kHz (3.45, 3.27 and 3.33 GHz/V) lands within 4.5 % of the tuning's slope at the lock point. The ring, pumps and edges sit inside their shares at every corner. The bias is five to ten times its share.
+
+The phase noise by source at typical is in ``doc/img/phase_noise.png``, made by ``python3 -m allstow.budget_plot`` from the typical budget bench's folder of the clean-clone CI run of becd947 (``make budget`` ends with the same step on its own runs). Above about 20 MHz the loop's ``|H|`` is small and the curves shaped by it carry the model's 1 ps steps of phase error, more than 25 dB below the sum there.
 
 .. image:: img/phase_noise.png
 
@@ -145,4 +147,4 @@ The bias dominates. The replica amplifier's input pair (2 µm / 0.5 µm) and its
 CPU
 ---
 
-In the clean-clone CI run of 42dcce5 the bench took 1418, 1435 and 1432 s of CPU at typical, slow and fast (cpu_s as the bench printed it), on a machine that four design-study runs shared. The kicked transient took 720 to 745 s of it and runs beside the loop's fits. The search over every band at mid-window took 112 to 150 s and the lock band's three points 49 to 52 s. An own run at slow of the same bench alone on the machine took 1210 s and 12.8 minutes of wall. Every deck is simulated in the bench's own folder.
+In the clean-clone CI run of becd947 the bench took 2304, 2309 and 2276 s of CPU at typical, slow and fast (cpu_s as the bench printed it). The kicked transient, with its kicks 20 ns apart, took 1440 to 1472 s of it and runs beside the loop's fits. The search over every band at mid-window, as two decks, took 136 to 226 s and the lock band's three points 43 to 48 s. Its fits and decks are niced, so beside the transistor loops the bench took 48 to 50 minutes of wall in that run. Every deck is simulated in the bench's own folder.

@@ -242,7 +242,7 @@ C1 to C4 come from a second reading of the plan, and R11 to R18 from a review of
    * - R45
      - At slow, 1.14 V, −40 °C band 0 reached 0.816 GHz against 0.88, since the ring runs slower cold at low supply.
      - moderate
-     - NMOS pairs at half width and bit 2's switch at half, which cut the nodes' load.
+     - NMOS pairs and bit 2's switch at half width.
      - range_high at every crossing (signoff/ring.toml)
 
 The CPU time of the transistor loop was estimated at 10 to 40 minutes a corner before it was built. The first loop took 1805 to 2432 s of CPU for 2 µs of loop in a clean CI run, so a loop that settles within 1 µs fits whole at every corner, and a corner over 30 minutes uses the specification's two runs in its place.

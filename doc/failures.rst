@@ -374,6 +374,8 @@ The CI run of 4e75f4e did not end within CI's 7200 s either, on a machine of the
 
 The whole loop at every corner (86 to 113 CPU-minutes a corner here), the model, drift and budget benches' own fits, and the duty bench's twelve samples a corner stay the bulk, as the plan's structure has them.
 
+On a machine of the speed of 42dcce5's (the logic testbench in make test printing cpu_s = 38.2 against 174.4 for 7faf8ce), the clean-clone run of 8c8a808 was green in 102 minutes of wall beside own runs, and that of becd947, with the resized ring and the budget's kicks 20 ns apart, in 80 minutes alone on the machine and about 525 CPU-minutes. The benches' wall time-outs were raised (model 40, drift 60, budget 150 and loop 120 minutes), since they are meant to catch a hung run and not a loaded or slower machine. The loop bench at fast is the critical path: signoff gives each bench command one of its eight slots, the model, budget and loop benches at three corners fill them, and the loop at fast waits for the first model bench to end. The wall cap and the slower machines still need the structure that fits less.
+
 The divided-clock counter missed 1.48 ns at the slow corner
 -----------------------------------------------------------
 
@@ -456,9 +458,9 @@ Edits of that extraction, run on the ring bench's deck at slow, 1.14 V, at −40
 - Pairs at half width with every switch at a third gave 0.938 GHz, and the noise budget on that netlist gave 23.94, 30.20 and 16.34 ps at typical, slow and fast against 21.87, 28.08 and 15.20 (+9.5, +7.5 and +7.5 %), since the faster lock band moves the lock point up the window, where the curve is steeper (K_vco 4.03 against 3.53 GHz/V at typical). That is too near the tenth that the jitter estimate may lose.
 - Pairs at half width with the switches of bits 0 and 2 at half gave 0.904 GHz with that slope 4 % steeper (3.42 GHz/V), the smallest rise for the margin.
 
-The first drawn attempt took the last: the stage's NMOS pair 6 µm in place of 12, the replica's pair 3 µm and the vbp drive's 15 µm (half, with the stage), bit 0's switch 1.375 µm and bit 2's 5.5 µm in two fingers in place of 11 µm in four; bit 1's stays 5.5 µm. Each bit's RC is 11 to 22 ps, under a twentieth of the period of the fastest band that switches one in (0.60 ns, band 1 at fast, 1.67 GHz). The narrow fingers first put the metal2 strap pads of the kit generator's stripes within 0.2 µm of the gate bar (M2.b); on the branch lay::sd sets a strap a quarter of a finger off the centre for fingers under 2 µm, and the pairs sit 1.5 µm higher so that their gates meet the node tracks as before.
+The first drawn attempt took the last: the stage's NMOS pair 6 µm in place of 12, the replica's pair 3 µm and the vbp drive's 15 µm (half, with the stage), bit 0's switch 1.375 µm and bit 2's 5.5 µm in two fingers in place of 11 µm in four; bit 1's stays 5.5 µm. Each bit's RC is 11 to 22 ps, under a twentieth of the period of the fastest band that switches one in (0.60 ns, band 1 at fast, 1.67 GHz). The narrow fingers first put the metal2 strap pads of the kit generator's stripes within 0.2 µm of the gate bar (M2.b); lay::sd now sets a strap a quarter of a finger off the centre for fingers under 2 µm, and the pairs sit 1.5 µm higher so that their gates meet the node tracks as before.
 
 On the redrawn extraction band 0 at V_lo reached 0.930 GHz at slow, 1.14 V, −40 °C, 5.6 % over the limit, and every other row of signoff/ring.toml and of the ring bench held (own runs). The loop at slow locked in band 0 with every loop row met (static offset 19.0 ps, spur −74.0 dBc, model errors 1.4 and 4.2 %, 5.81 MHz against the model's 5.70), and the vbp drive, the model at slow and duty at typical met theirs. The noise budget gave 22.64 ps at typical and 14.97 at fast, but failed at slow: a half kick at phase 0.53 moved the ring 27 % less than half the whole kick's shift, against the bench's 20 % check, since the smaller pairs give the swing less gain to recover in the 10 ns between kicks. With the kicks 20 ns apart (own study run, not kept) the half kicks agreed within 4.9 %, and the estimate at slow was 31.38 ps against 28.08, 11.8 % worse: band 0's lock point rose from 0.438 to 0.463 V, and the ring's sensitivity to vbp there by 15 %. That is over the tenth that a change may cost the listed jitter miss, so this attempt was not kept. The pair at half width alone, which raised band 0 by 6.2 % on the edited extraction with its slope at slow, 105 °C unchanged, is where a second attempt starts.
 
-The second attempt, on branch ring-resize-2, keeps the pairs at half width and halves only bit 2's switch, the largest of the off loads (5.5 µm in two fingers; bits 0 and 1 as before). The pairs alone, drawn, gave 0.871 GHz at slow, 1.14 V, −40 °C, short of the limit. With bit 2's switch, band 0 at V_lo reaches 0.916 GHz there and signoff/ring.toml passes at every crossing (own run), and the ring bench gives 1.422, 0.973 and 2.180 GHz for band 0 at V_lo, 0.176, 0.111 and 0.316 GHz for band 7 at V_hi and overlaps of 54.1, 48.8 and 55.5 % at typical, slow and fast. The noise budget with its 10 ns kick spacing gave 29.41 ps at slow and 15.43 at fast, 4.7 and 1.5 % worse than 28.08 and 15.20, and failed its half-kick check at typical (29 % against 20 %), so the estimate at typical is not read yet. With the kicks 20 ns apart (own study run at slow, not kept) the half kicks agreed within 7.7 % and the estimate was 29.42 ps, so the spacing moves the check and not the figure. The loop, model, drift, divider search and duty benches are not run on it yet (own runs).
+The second attempt is the ring drawn now. It keeps the pairs at half width and halves only bit 2's switch, the largest of the off loads (5.5 µm in two fingers; bits 0 and 1 as before). The pairs alone, drawn, gave 0.871 GHz at slow, 1.14 V, −40 °C, short of the limit. With bit 2's switch, band 0 at V_lo reaches 0.916 GHz there, and signoff/ring.toml holds range_high at every crossing of 1.14 and 1.26 V with −40 and 105 °C at each corner's process. With the divider and buffer as loads the ring bench gives at least 0.902 GHz for band 0 at V_lo, at most 0.367 GHz for band 7 at V_hi and overlaps of at least 33.1 % over those crossings (own runs of 73a68fc). The noise budget's kicks now come 20 ns apart, since with 10 ns a half kick at typical moved the ring 29 % off half a whole kick's shift; with 20 ns it agreed within 4.2 % (own runs). In the clean-clone CI run of becd947 the budget gave 21.85, 30.81 and 15.43 ps at typical, slow and fast against 21.87, 28.08 and 15.20 (−0.1, +9.7 and +1.5 %), just inside the tenth that a change may cost the listed jitter miss; band 0's lock point at slow rose from 0.438 to 0.460 V, where the curve is steeper (K_vco 3.46 against 3.29 GHz/V). Own runs of the same sizes on an earlier drawing of this attempt, the budget run by hand on an extraction of its own, had read 29.41 and 29.42 ps at slow with the kicks 10 and 20 ns apart; the move to 30.81 ps was not traced. Every other row held at each corner in that run: the ring bench gives 1.422, 0.973 and 2.180 GHz for band 0 at V_lo, 0.176, 0.111 and 0.316 GHz for band 7 at V_hi and overlaps of 54.1, 48.8 and 55.5 % at typical, slow and fast, the duty bench 48.76 to 50.62 % with its start points moved to the new tuning, and the loop and model benches their rows (README, Results).
 

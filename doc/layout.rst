@@ -10,7 +10,7 @@ Building and checking
 
 ``make ring-layout`` runs ``layout/vco.tcl`` in Magic with the kit's magicrc and writes ``build/layout/vco.mag`` with its subcells and ``vco.gds``. The script sources one file a cell: ``lib.tcl`` (placing and wiring helpers), ``stage.tcl``, ``band.tcl``, ``bias.tcl`` and ``top.tcl``. Every device is placed by the kit's own Magic generators (``sg13g2::sg13_lv_nmos``, ``sg13_lv_pmos``, ``cap_cmim``, ``rppd``), and every wire and via is painted by the script. ``make ring-plot`` redraws the picture above from the GDS.
 
-``signoff run signoff/ring.toml`` checks the drawn vco alone: DRC in the kit's KLayout deck, netgen LVS against the xschem netlist, extraction of capacitance only, and the range_high row on the extracted ring. Its ``ring`` bench runs the vco with 14.0 fF kit capacitors on outp and outn, which is the input capacitance of outbuf and divider together (13.7 to 13.9 fF on either output from 0.6 to 1.0 V at typical, own AC run of their schematics). The planted fault ``band_switch_open`` leaves out the via stack from the band-2 switch to its plates, and LVS refuses it. In the clean-clone CI run of dacfadc the drawn ring passed DRC and LVS, and range_high on its extraction was 1.313, 0.900 and 2.017 GHz at typical, slow and fast, against at least 0.88 GHz; the schematic gave 1.720, 1.204 and 2.572 GHz with its estimated wire loads.
+``signoff run signoff/ring.toml`` checks the drawn vco alone: DRC in the kit's KLayout deck, netgen LVS against the xschem netlist, extraction of capacitance only, and the range_high row on the extracted ring at every crossing of 1.14 and 1.26 V with −40 and 105 °C at each corner's process. Its ``ring`` bench runs the vco with 14.0 fF kit capacitors on outp and outn, which is the input capacitance of outbuf and divider together (13.7 to 13.9 fF on either output from 0.6 to 1.0 V at typical, own AC run of their schematics). The planted fault ``band_switch_open`` leaves out the via stack from the band-2 switch to its plates, and LVS refuses it. In the clean-clone CI run of becd947 the drawn ring passed DRC and LVS, and range_high on its extraction over those crossings was 1.256 to 1.737, 0.916 to 1.342 and 1.650 to 2.231 GHz at typical, slow and fast, against at least 0.88 GHz, the least at slow, 1.14 V, −40 °C.
 
 Floorplan
 ---------

@@ -204,7 +204,7 @@ The gate-level run takes several CPU-hours at a corner, longer than the loop its
 
 In an own run of the loop bench at typical (6d702b1, extracted vco) the analog part read 6.66 mW. The gate-level run beside it had not ended when the loop's main run did and was stopped (design failures), so that run printed no logic_power_mw or power_mw and exited non-zero. Every other figure of that run is the same as in the clean-clone CI run of 63f5f18 to the digits printed in the README (static offset 16.6 ps, quiet stretch 0.2 ps, 6.76 MHz and 0.59 dB against the model's 6.78 MHz and 0.69 dB, model errors 2.1 and 2.8 %, spur −67.7 dBc). The bench took 3550 s of CPU, about 790 s of them in the stopped gate-level run, and 44 minutes of wall.
 
-With the divider's two added gain stages the analog part reads 7.16 mW at typical (own run of the loop bench at 7faf8ce, extracted vco).
+With the divider's two added gain stages and the resized ring the analog part reads 6.90 mW at typical (clean-clone CI run of becd947, extracted vco).
 
 In the loop deck the logic's inputs are d_cosim bridges, which load nothing, so the buffers that drive ``ref_clk``, ``div_clk`` and ``late`` miss the logic's 29 clock pins, about 0.01 mW by C V² f. The standby bench loads them with the logic's own cells.
 

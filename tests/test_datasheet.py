@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from allstow.datasheet import (DatasheetError, check_ports, loop_steps, main, module_ports, read_run, read_table,
-                               read_values, schematic_pins, source_of, MACRO_PORTS, LOGIC_PORTS)
+                               read_values, schematic_pins, source_of, BENCH_SOURCES, FIGURE_SOURCES, MACRO_PORTS,
+                               LOGIC_PORTS, SOURCES)
 
 ROOT = Path(__file__).resolve().parents[1]
 # rows cut from the spec folder of the clean-clone CI run of 63f5f18, with their [[spec]] rows
@@ -45,6 +46,12 @@ def test_known_rows_with_their_sources():
     ]
     duty = results[1].row
     assert (duty.worst, duty.where, duty.least, duty.greatest) == ("48.775", "slow sample 5", "48.775", "50.197")
+
+
+def test_every_source_is_explained():
+    # the datasheet's legend lists each source once, so a bench's source must be one of them
+    for source in [*BENCH_SOURCES.values(), *FIGURE_SOURCES.values()]:
+        assert source in SOURCES
 
 
 def test_datasheet_from_the_case(tmp_path):

@@ -20,56 +20,57 @@ Allstow is the clock PLL of a DDR3 PHY in IHP SG13G2 1.2 V CMOS. From a 133.33 M
 
 ## Results
 
-"Extracted" means that the vco is Magic's extraction of its drawn layout (capacitance only) and every other block its xschem netlist with the kit's junction areas and estimated wire loads; every bench that holds the vco simulates it so. "Schematic" means xschem netlists alone. "Model" means the real-number SystemVerilog model fitted to block simulations at that corner, the vco's extracted. The block, ring and budget figures below come from `signoff run` in a clean-clone run of `.ci/run` with an empty HOME at commit 7faf8ce (2026-12-26), read from each bench's log. The loop, model and drift figures come from own runs of `signoff sim` on that clone at the three corners (patience 3, the three loop benches beside the model bench and then the drift bench), since in the CI run those benches were stopped at their time-outs; the drift figures at fast come from the CI run. The loop steps, the standby figure and the logic's power name their own runs, and the plots name theirs. The CI run of 7faf8ce was red. make test passed, and signoff/allstow.toml ended with an error at 35 of 49 items, since the model, loop and drift benches ran past their time-outs on a machine about 2.2 times slower than the one of the last green run, 42dcce5 (signoff/pending, ci-time). It was stopped in the planted faults, before signoff/ring.toml, which was SIGNOFF OPEN in the CI run of 4f2d4a8 with range_high missed at slow, 1.14 V, −40 °C (signoff/pending). Since 42dcce5 the divider has two more CML gain stages in its clock path (design failures, Divider miscounted the band search's slow bands), which add about 0.4 mA at 800 MHz and 0.12 to 0.17 ns to its release latency, and the ring bench and the tuning sweeps cap their time step at 50 ps. At 6f5b77a each tuning sweep runs as two decks and the loop's start measures 11 tuning points: own runs at typical gave the model bench 6.62 to 7.04 MHz, 0.85 to 0.96 dB and 7.71 to 9.98 µs (its bandwidths up to 2.2 % off the table's, from sweep points up to 0.17 % off), the loop bench every loop row within 0.5 ps of static offset and 0.6 dB of spur of the table's, and the budget bench the table's figures unchanged, and the drift bench at slow the table's relock times (design failures, CI over its cap). The runs are deterministic, with fixed mismatch seeds.
+"Extracted" means that the vco is Magic's extraction of its drawn layout (capacitance only) and every other block its xschem netlist with the kit's junction areas and estimated wire loads; every bench that holds the vco simulates it so. "Schematic" means xschem netlists alone. "Model" means the real-number SystemVerilog model fitted to block simulations at that corner, the vco's extracted. The figures below come from `signoff run` in a clean-clone run of `.ci/run` with an empty HOME at commit becd947 (2026-12-26), alone on the machine, read from each bench's log; the crossings of signoff/ring.toml come from the same run. The loop steps, the standby figure and the logic's power name their own runs, and the plots name theirs. The runs are deterministic, with fixed mismatch seeds.
 
 | figure | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
 | lock on transistors at 800 MHz | locked | locked | locked | locked (lock_typical, lock_corners) | loop bench, extracted |
-| release latency of the divider, taken off by the reference's phase (ns) | 0.81 | 1.35 | 1.65 | | loop bench, extracted |
-| drift of the phase error over the quiet stretch before the step (ps a cycle) | 0.19 | 0.22 | 0.18 | under 0.5 before the step (plan) | loop bench, extracted |
-| static phase offset, quiet stretch / after the step's settling on the integral tail (ps) | −1.9 / 14.1 | 7.6 / 28.4 | 4.0 / 14.0 | at most 50 (own row, on the second) | loop bench, extracted |
-| settled after the 300 ps phase step (µs) | 0.15 | 0.15 | 0.16 | | loop bench, extracted |
-| largest model error, phase step / frequency step (% of the first error / of the largest move) | 1.7 / 3.7 | 1.7 / 5.9 | 3.5 / 3.4 | at most 20 (model_agreement) | loop bench, model against extracted |
-| linear bandwidth / peaking from the 300 ps step, transistors against model (MHz / dB) | 6.97 / 0.62 against 6.78 / 0.66 | 5.76 / 0.36 against 5.78 / 0.60 | 8.44 / 0.79 against 8.13 / 0.78 | | loop bench, extracted and model |
-| difference of the model's linear bandwidth from the transistors' (%) | 2.7 | 0.34 | 3.7 | at most 10 (model_bandwidth, own) | loop bench, model against extracted |
-| reference spur at f0 ± 133.33 MHz (dBc) | −63.8 | −71.7 | −62.6 | at most −30 at slow (spur) | loop bench, extracted |
-| CPU time of the loop with its fits (s) | 5754 | 5154 | 6784 | 1800 (stretch) | loop bench, own runs beside the model and drift benches |
+| release latency of the divider, taken off by the reference's phase (ns) | 1.40 | 1.83 | 1.26 | | loop bench, extracted |
+| drift of the phase error over the quiet stretch before the step (ps a cycle) | 0.16 | 0.24 | 0.13 | under 0.5 before the step (plan) | loop bench, extracted |
+| static phase offset, quiet stretch / after the step's settling on the integral tail (ps) | −3.1 / 13.3 | 0.6 / 19.1 | 4.3 / 15.0 | at most 50 (own row, on the second) | loop bench, extracted |
+| settled after the 300 ps phase step (µs) | 0.14 | 0.16 | 0.14 | | loop bench, extracted |
+| largest model error, phase step / frequency step (% of the first error / of the largest move) | 1.4 / 3.4 | 1.3 / 5.1 | 3.1 / 4.3 | at most 20 (model_agreement) | loop bench, model against extracted |
+| linear bandwidth / peaking from the 300 ps step, transistors against model (MHz / dB) | 7.13 / 0.55 against 6.95 / 0.64 | 5.85 / 0.41 against 5.77 / 0.60 | 8.67 / 0.68 against 8.49 / 0.72 | | loop bench, extracted and model |
+| difference of the model's linear bandwidth from the transistors' (%) | 2.4 | 1.3 | 2.0 | at most 10 (model_bandwidth, own) | loop bench, model against extracted |
+| reference spur at f0 ± 133.33 MHz (dBc) | −64.2 | −73.9 | −63.2 | at most −30 at slow (spur) | loop bench, extracted |
+| CPU time of the loop with its fits (s) | 2808 | 2475 | 3479 | 1800 (stretch) | loop bench, extracted |
 | pump current error / up-down match (%), integral, 7.8 µA | 1.6 / 0.6 | 5.0 / 2.2 | 7.3 / 1.2 | 10 / 5 (own) | pump bench, schematic |
 | pump current error / up-down match (%), proportional, 56 µA | 1.4 / 0.7 | 3.9 / 0.5 | 7.0 / 1.2 | 10 / 5 (own) | pump bench, schematic |
 | proportional pump: charge against current times width, isolated / overlapping pairs (%) | 1.1 / 2.6 | 6.4 / 2.2 | 2.0 / 4.3 | 10 / 10 (own) | pump pulse bench, schematic |
 | proportional pump: dummy node's excursion over ten one-sided cycles (mV) | 24.6 | 23.1 | 27.3 | 50 (own) | pump pulse bench, schematic |
-| vbp drive resistance (kohm) | 1.05 | 1.26 | 0.88 | 0.7 to 1.5 (own) | vbp bench, extracted |
+| vbp drive resistance (kohm) | 1.06 | 1.26 | 0.88 | 0.7 to 1.5 (own) | vbp bench, extracted |
 | C1 (60 pF) droop over 100 µs of hold (mV) | 0.03 | 1.14 | 0.06 | 10 (own) | hold bench, schematic |
-| output duty at 800 MHz, 12 mismatch samples (%) | 48.79 to 50.11 | 48.77 to 50.18 | 48.95 to 50.20 | 47 to 53 | duty bench, extracted |
+| output duty at 800 MHz, 12 mismatch samples (%) | 48.76 to 50.26 | 48.83 to 50.62 | 48.91 to 50.28 | 47 to 53 | duty bench, extracted |
 | output buffer duty, no mismatch (%) | 49.86 | 50.53 | 49.66 | 48 to 52 (own) | outbuf bench, schematic |
 | divider supply current in standby, en low and rst high (µA) | 0.021 | 0.115 | 0.004 | at most 4 (own) | divider bench, schematic |
-| divider counts 4, 5 and 6 exactly: stand-in from 0.1 GHz up to (GHz) / ring in every search point down to (GHz) | 2.6 / 0.178 | 2.2 / 0.114 | 3.0 / 0.319 | from 0.1 to 1.1 times the ring's highest; every search point (divider_counts, divider_search_counts, own) | divider and divider search benches, schematic divider on the extracted ring |
+| divider counts 4, 5 and 6 exactly: stand-in from 0.1 GHz up to (GHz) / ring in every search point down to (GHz) | 2.6 / 0.176 | 2.2 / 0.111 | 3.0 / 0.316 | from 0.1 to 1.1 times the ring's highest; every search point (divider_counts, divider_search_counts, own) | divider and divider search benches, schematic divider on the extracted ring |
 | output buffer standby current (µA) | 0.004 | 0.012 | 0.004 | at most 1 (own) | outbuf bench, schematic |
 | logic bench failures / cases / unknown outputs after reset | 0 / 59 / 0 | | | 0 / at least 8 / 0 | logic bench, model around the RTL |
 | routed logic: worst setup / hold slack over the slow and fast corners, 5 % derate (ns); violations left by the router | 0.162 / 0.053; 0 | | | at least 0 / at least 0; 0 (setup_slack, hold_slack, route_clean) | flow bench, routed logic (stock OpenROAD flow) |
-| integrated jitter, 10 kHz to 40 MHz at 800 MHz (ps), estimate | 21.9 | 28.1 | 15.2 | at most 8, stretch 6 (jitter): not met | budget bench, extracted vco and block schematics, estimate |
-| of which the replica bias / ring / pumps (ps) | 21.6 / 2.9 / 1.1 | 27.7 / 4.1 / 1.7 | 15.0 / 1.9 / 0.7 | 3 (at most 4) / 4.5 / 2, the budget's shares | budget bench, estimate |
-| K_vco at the lock point, budget bench / loop bench (GHz/V) | 3.53 / 3.51 | 3.29 / 3.29 | 3.48 / 3.45 | 2.2 (plan's target for the redesign) | budget and loop benches, extracted |
-| analog supply power in lock at 800 MHz, clk_out into 200 fF (mW) | 7.16 | 5.20 | 10.33 | 16 with the logic (power): the logic's part is not in CI | loop bench, extracted |
-| the logic's supply power in lock, gate-level run (mW) | 0.858 | | | with the analog part, 16 (power): 8.02 in all at typical | own run of make logic-power at 620942b, kit cells on transistors |
+| integrated jitter, 10 kHz to 40 MHz at 800 MHz (ps), estimate | 21.9 | 30.8 | 15.4 | at most 8, stretch 6 (jitter): not met | budget bench, extracted vco and block schematics, estimate |
+| of which the replica bias / ring / pumps (ps) | 21.6 / 2.9 / 1.2 | 30.4 / 4.3 / 1.8 | 15.3 / 1.9 / 0.7 | 3 (at most 4) / 4.5 / 2, the budget's shares | budget bench, estimate |
+| K_vco at the lock point, budget bench / loop bench (GHz/V) | 3.58 / 3.58 | 3.47 / 3.46 | 3.38 / 3.38 | 2.2 (plan's target for the redesign) | budget and loop benches, extracted |
+| analog supply power in lock at 800 MHz, clk_out into 200 fF (mW) | 6.90 | 4.89 | 10.18 | 16 with the logic (power): the logic's part is not in CI | loop bench, extracted |
+| the logic's supply power in lock, gate-level run (mW) | 0.858 | | | with the analog part, 16 (power): 7.76 in all at typical | own run of make logic-power at 620942b, kit cells on transistors |
 | analog supply power in standby (µW) | 19.65 | | | 100 with the logic (standby_power): the logic's part is not measured | own run by hand of the standby bench at 6d702b1, sequencer's entry from a case file, extracted |
-| vbp drive's supply current at its DC point (µA) | 854 | 557 | 1421 | | vbp bench, extracted |
+| vbp drive's supply current at its DC point (µA) | 853 | 556 | 1419 | | vbp bench, extracted |
 
 | figure, N = 4 / 5 / 6 and both step signs (range over them) | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
-| closed-loop bandwidth (MHz) | 6.61 to 6.98 | 5.37 to 5.64 | 8.09 to 8.64 | 4 to 10 | model bench, model |
-| peaking (dB) | 0.84 to 0.96 | 0.80 to 0.98 | 0.85 to 0.93 | at most 1.5 | model bench, model |
-| cold start with band search to lock (µs) | 7.71 to 9.99 | 10.06 to 13.71 | 7.33 to 7.60 | at most 15 | model bench, model around the RTL |
-| relock after 100 µs of standby (µs) | 0.52 to 0.53 | 0.52 | 0.52 to 0.53 | at most 1.5 (stretch 0.75) | model bench, model around the RTL |
-| relock after a temperature drift, −40 °C to 105 °C and back (µs) | 1.12 to 1.39 | 1.23 to 1.79 | 0.94 to 1.13 | at most 2 (own) | drift bench, model around the RTL |
+| closed-loop bandwidth (MHz) | 6.89 to 7.29 | 5.66 to 5.95 | 8.49 to 9.41 | 4 to 10 | model bench, model |
+| peaking (dB) | 0.81 to 0.94 | 0.82 to 1.01 | 0.76 to 0.81 | at most 1.5 | model bench, model |
+| cold start with band search to lock (µs) | 7.74 to 9.78 | 9.99 to 13.30 | 7.30 to 7.65 | at most 15 | model bench, model around the RTL |
+| relock after 100 µs of standby (µs) | 0.52 to 0.53 | 0.52 | 0.52 | at most 1.5 (stretch 0.75) | model bench, model around the RTL |
+| relock after a temperature drift, −40 °C to 105 °C and back (µs) | 1.08 to 1.37 | 1.21 to 1.77 | 0.67 to 0.95 | at most 2 (own) | drift bench, model around the RTL |
 
 | ring figure | typical | slow | fast | limit | run, source |
 |---|---|---|---|---|---|
-| highest frequency, band 0 at V_lo, with outbuf, divider and top-level loads (GHz) | 1.293 | 0.890 | 1.979 | at least 0.88 | ring bench, extracted |
-| lowest frequency, band 7 at V_hi (GHz) | 0.178 | 0.114 | 0.319 | at most 0.48 | ring bench, extracted |
-| least band overlap (%) | 62.46 | 58.22 | 63.74 | at least 10 | ring bench, extracted |
+| highest frequency, band 0 at V_lo, with outbuf, divider and top-level loads (GHz) | 1.422 | 0.973 | 2.180 | at least 0.88 | ring bench, extracted |
+| lowest frequency, band 7 at V_hi (GHz) | 0.176 | 0.111 | 0.316 | at most 0.48 | ring bench, extracted |
+| least band overlap (%) | 54.10 | 48.83 | 55.53 | at least 10 | ring bench, extracted |
+| band 0 at V_lo over the crossings of 1.14 and 1.26 V with −40 and 105 °C, kit capacitors as loads (GHz) | 1.256 to 1.737 | 0.916 to 1.342 | 1.650 to 2.231 | at least 0.88 (range_high) | ring bench of signoff/ring.toml, extracted |
 
-The drawn ring (doc/layout.rst) passes the kit's KLayout DRC and netgen LVS in signoff/ring.toml, with 31.7 to 34.7 fF of extracted wiring on each ring node; its planted open band switch is caught by LVS. The pump, pump pulse, hold and output buffer benches hold no vco, so their rows are of schematics alone. The model bench takes the pump currents at mid-window, below the slow corner's lock point, so its slow bandwidth reads under the transistors' (loop design notes, Sizing).
+The drawn ring (doc/layout.rst) passes the kit's KLayout DRC and netgen LVS in signoff/ring.toml, with 30.9 to 33.9 fF of extracted wiring on each ring node; its planted open band switch is caught by LVS. The pump, pump pulse, hold and output buffer benches hold no vco, so their rows are of schematics alone. The model bench takes the pump currents at mid-window, below the slow corner's lock point, so its slow bandwidth reads under the transistors' (loop design notes, Sizing).
 
 ### Loop steps on transistors
 
@@ -92,7 +93,7 @@ The worse sign is 8.94 MHz and 0.87 dB at fast, N = 4, 11 % inside the bandwidth
 
 The plots are made by `python3 -m allstow.plots build/signoff/allstow doc/img` from the CI run of 63f5f18 (the phase error is left out at the release pair, which carries the divider's latency), and the layout's by `make ring-plot`. The routed logic's picture is made by `make flow-plot` from an own run of `make flow` (doc/flow.rst), and the phase noise by source at typical by `python3 -m allstow.budget_plot` from the typical budget bench of the CI run of 42dcce5, the last step of `make budget` (doc/budget.rst). The rows of the specification that are not met or not measured are listed with their reasons and best figures in signoff/pending, which CI prints: the jitter estimate, about three times its limit because of the replica bias's noise and a K_vco of 3.3 to 3.5 GHz/V, whose redesign (a lower window, thermometer bands, resized pumps and a low-noise amplifier with a pole on vbn) is sized on the schematic in doc/band_plan.rst but not built yet, the power and standby rows, whose logic part takes a gate-level run of CPU-hours that CI does not make (doc/logic_gates.rst; the analog part in standby drew 19.65 µW at typical in an own run by hand, doc/standby.rst), and CI's wall time. The datasheet, doc/datasheet.rst, is generated by `make datasheet` from a run's spec table and values.
 
-CI's time on today's machine is past the benches' own time-outs and CI's 120 minutes (signoff/pending, ci-time). The CI run of 7faf8ce was stopped at 127 minutes of wall, after signoff's spec check had taken 7359 s. By bench, in CPU seconds, in that run: budget 9071, duty 3860, divider search 2934, ring 2257, divider 1739, flow 1028, pump pulse 705, outbuf 417, pfd 370, logic 132, hold 76, and drift 2364 at fast. In the own runs, the loop bench took 5754 and 5154 at typical and slow (6784 at fast), the model bench 1512 to 1678 a corner and the drift bench 2297 and 3079 at typical and slow. The last green run, of 42dcce5, took 92.7 minutes of wall and 390 CPU-minutes on a machine about 2.2 times faster (the flow took 452 CPU-s there against 1028). The design failures (CI over its cap) give the attempts on CI's time.
+The clean-clone CI run of becd947, alone on the machine, was green and took 80 minutes of wall and about 525 CPU-minutes for all of `.ci/run`, over CI's cap of 70 minutes and 400 CPU-minutes and its 30-minute aim (signoff/pending, ci-time). By bench, in CPU seconds: loop 8763, budget 6888, drift 4098, model 2416, divider search 1544, duty 1489, ring 851, divider 757, flow 616, pump pulse 350, pfd 206, outbuf 195, and the planted faults 2715, most of it the bandwidth fault's model reruns. The CI runs of 7faf8ce and 4e75f4e, on slower machines (the logic testbench in make test printed cpu_s = 174.4 and 175.5 there against 38.2 here), did not end within CI's 120 minutes. The design failures (CI over its cap) give the attempts on CI's time.
 
 ## Set-up and use
 
@@ -105,7 +106,7 @@ make test                    # logic testbench around the model, reset test, mea
 
 `make loop` runs `signoff sim` on the loop bench, which prints every figure of the run and one line for each row of the specification that the bench feeds, met or not met, and ends with "Not a sign-off". Its exit status is not zero while any of those rows is unmet or not built yet, so a loop that locked ends with make's Error 1 as long as a row of the loop bench is open: today the power rows, whose logic part the loop bench in CI does not run (`make power` runs it), and any row listed in signoff/pending. Whether the loop locked is the lock_typical or lock_corners line of the run (`locked = 1`), and the run's figures are in build/sim/loop-CORNER; a broken run prints an error and no figures.
 
-`bash .ci/run` runs everything as CI does: it installs the Python packages, netlists every schematic, runs `make test` and `signoff run` on each configuration in signoff/, prints each bench's CPU time (every run prints its own as cpu_s, and `python3 -m allstow.benchcpu` adds them up), and prints signoff/pending. The whole transistor loop with its fits took 86 to 113 CPU-minutes a corner in own runs at 7faf8ce, over the 30 minutes a corner beyond which the specification's two runs should stand in; they are not built yet, so CI runs the whole loop at every corner and signoff/pending lists the overrun (ci-time). Since 6f5b77a the loop bench's start measures 11 tuning points in place of 24 and each tuning sweep over many bands runs as two decks side by side; an own run of the loop bench at typical then took 90 CPU-minutes and met every row, within 0.5 ps of static offset, 0.6 dB of spur and 0.5 point of model error of the run of 7faf8ce (design failures, CI over its cap). On the machines of the last two CI runs the benches need about 950 CPU-minutes, about all that eight cores give in CI's 120 minutes, so `.ci/run` does not end there in time.
+`bash .ci/run` runs everything as CI does: it installs the Python packages, netlists every schematic, runs `make test` and `signoff run` on each configuration in signoff/, prints each bench's CPU time (every run prints its own as cpu_s, and `python3 -m allstow.benchcpu` adds them up), and prints signoff/pending. The whole transistor loop with its fits took 41 to 58 CPU-minutes a corner in the CI run of becd947, over the 30 minutes a corner beyond which the specification's two runs should stand in; they are not built yet, so CI runs the whole loop at every corner and signoff/pending lists the overrun (ci-time). On the slower machines of the CI runs of 7faf8ce and 4e75f4e the same benches needed about 950 CPU-minutes, about all that eight cores give in CI's 120 minutes, so `.ci/run` does not end there in time.
 
 | target | what it runs |
 |---|---|
@@ -113,7 +114,7 @@ make test                    # logic testbench around the model, reset test, mea
 | `make ring-layout` | the vco drawn by Magic into build/layout (layout/vco.tcl); `signoff run signoff/ring.toml` checks it |
 | `make ring-plot` | the layout's picture, doc/img/ring_layout.png |
 | `make cosim` | the logic as a d_cosim object for ngspice (Verilator); the loop bench builds its own with the bench start and its band |
-| `make loop CORNER=typical` | the closed loop on transistors at 800 MHz, started in lock after a pre-run, through a 300 ps phase step and a frequency step, with the block fits beside it, then the model's steps from the same measured states (also slow, fast); 86 to 113 minutes of CPU a corner with its fits (own runs at 7faf8ce), 90 at typical at 6f5b77a |
+| `make loop CORNER=typical` | the closed loop on transistors at 800 MHz, started in lock after a pre-run, through a 300 ps phase step and a frequency step, with the block fits beside it, then the model's steps from the same measured states (also slow, fast); 41 to 58 minutes of CPU a corner with its fits (CI run of becd947) |
 | `make loop-steps CORNER=...` | the transistor loop from the same start unstepped, 300 ps late and 300 ps early side by side, each sign read against the unstepped run beside the model (N = 6, and N = 4 as well at fast; `S2=1` adds half the step); 79 to 93 minutes of CPU a run (own runs), not in CI |
 | `make ring CORNER=...` | the ring bench: eight bands at both ends of the control window |
 | `make blocks CORNER=...` | the ring, duty, pump, pump pulse, vbp drive, hold, divider, divider search, PFD and output buffer benches, then `make params` |
