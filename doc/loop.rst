@@ -146,7 +146,7 @@ Crossings of process and passives
 
 ``make crossings`` (sweeps/crossings.toml) runs the divider and divider search benches at ss, 1.14 V, 105 °C with bcs passives and at ff, 1.26 V, −40 °C with wcs passives, then the transistor loop (``python3 -m allstow.loop --ratio N``, without the model beside it) at the first for N = 4, 5 and 6, each from the band that calibration picks from that corner's own tuning sweep at mid-window. The loop's band is the one that the search reaches when every count is exact, which the divider search bench shows there. It is not part of CI.
 
-In own runs of ``make crossings``'s configuration at commit e136dc3 (the divider of this version, extracted vco) every divider count was exact, and the loop locked at every ratio (lock flag up and the phase error settled, locked = 1):
+In own runs of the loop in ``make crossings``'s configuration at commit becd947 (the divider with its gain stages and the resized ring, extracted vco), and of the divider search bench there at 73a68fc (the same circuits), every search count was exact and the loop locked at every ratio (lock flag up and the phase error settled, locked = 1):
 
 .. list-table::
    :header-rows: 1
@@ -161,30 +161,30 @@ In own runs of ``make crossings``'s configuration at commit e136dc3 (the divider
      - CPU (s)
    * - 4
      - 1
-     - 532.2
-     - 16.1
-     - 2.59
-     - −73.5
-     - 4.95
-     - 4727
+     - 532.7
+     - 14.4
+     - 2.50
+     - −68.9
+     - 4.81
+     - 2116
    * - 5
      - 0
-     - 665.2
-     - 18.7
-     - 3.06
-     - −61.8
-     - 4.85
-     - 5036
+     - 665.8
+     - 18.3
+     - 3.30
+     - −60.9
+     - 4.61
+     - 2179
    * - 6
      - 0
-     - 798.0
-     - 24.6
-     - 3.30
-     - −60.4
-     - 5.46
-     - 5411
+     - 797.7
+     - 22.0
+     - 3.47
+     - −59.6
+     - 5.15
+     - 2359
 
-The three loops ran side by side with a CI run, so their CPU times are above what they take alone.
+The three loops ran side by side, with a one-minute clean-clone test run beside them.
 
 Reference spur
 ~~~~~~~~~~~~~~
