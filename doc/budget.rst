@@ -142,7 +142,7 @@ The phase noise by source at typical is in ``doc/img/phase_noise.png``, made by 
 
 .. image:: img/phase_noise.png
 
-The bias dominates. The replica amplifier's input pair (2 µm / 0.5 µm) and its mirror (1 µm / 0.5 µm) give 73 nV/√Hz at 1 MHz and 41 nV/√Hz at 10 MHz referred to vctrl at typical, and K_vco of 3.3 to 3.5 GHz/V turns that into frequency noise. At frequencies well inside the loop the 1/f³ of its flicker is taken out by ``|1 − H|²``, and above the bandwidth its white part falls as 1/f². The redesign that cuts both factors is sized on the schematic in the window, bands and bias notes; it is not built yet.
+The bias dominates. The replica amplifier's input pair (2 µm / 0.5 µm) and its mirror (1 µm / 0.5 µm) give 73 nV/√Hz at 1 MHz and 41 nV/√Hz at 10 MHz referred to vctrl at typical, and K_vco of 3.4 to 3.6 GHz/V turns that into frequency noise. At frequencies well inside the loop the 1/f³ of its flicker is taken out by ``|1 − H|²``, and above the bandwidth its white part falls as 1/f². The redesign that cuts both factors is sized on the schematic in the window, bands and bias notes; it is not built yet.
 
 CPU
 ---

@@ -462,5 +462,11 @@ The first drawn attempt took the last: the stage's NMOS pair 6 µm in place of 1
 
 On the redrawn extraction band 0 at V_lo reached 0.930 GHz at slow, 1.14 V, −40 °C, 5.6 % over the limit, and every other row of signoff/ring.toml and of the ring bench held (own runs). The loop at slow locked in band 0 with every loop row met (static offset 19.0 ps, spur −74.0 dBc, model errors 1.4 and 4.2 %, 5.81 MHz against the model's 5.70), and the vbp drive, the model at slow and duty at typical met theirs. The noise budget gave 22.64 ps at typical and 14.97 at fast, but failed at slow: a half kick at phase 0.53 moved the ring 27 % less than half the whole kick's shift, against the bench's 20 % check, since the smaller pairs give the swing less gain to recover in the 10 ns between kicks. With the kicks 20 ns apart (own study run, not kept) the half kicks agreed within 4.9 %, and the estimate at slow was 31.38 ps against 28.08, 11.8 % worse: band 0's lock point rose from 0.438 to 0.463 V, and the ring's sensitivity to vbp there by 15 %. That is over the tenth that a change may cost the listed jitter miss, so this attempt was not kept. The pair at half width alone, which raised band 0 by 6.2 % on the edited extraction with its slope at slow, 105 °C unchanged, is where a second attempt starts.
 
+The redraw of the second attempt first failed DRC on one rule (M3.a, a metal3 sliver 0.025 µm tall across MAV and MTV). The joint between MAV's source strap and the tail's drain strap had been drawn from the tail strap's lower edge to MAV's strap's upper edge, assuming MAV's strap sat above the tail's, and with the narrower fingers it sits 0.375 µm below it, so the two edges overlapped by 0.025 µm. The joint now spans from the lower strap's lower edge to the upper strap's upper edge, whichever is which, and DRC is clean with LVS matched.
+
 The second attempt is the ring drawn now. It keeps the pairs at half width and halves only bit 2's switch, the largest of the off loads (5.5 µm in two fingers; bits 0 and 1 as before). The pairs alone, drawn, gave 0.871 GHz at slow, 1.14 V, −40 °C, short of the limit. With bit 2's switch, band 0 at V_lo reaches 0.916 GHz there, and signoff/ring.toml holds range_high at every crossing of 1.14 and 1.26 V with −40 and 105 °C at each corner's process. With the divider and buffer as loads the ring bench gives at least 0.902 GHz for band 0 at V_lo, at most 0.367 GHz for band 7 at V_hi and overlaps of at least 33.1 % over those crossings (own runs of 73a68fc). The noise budget's kicks now come 20 ns apart, since with 10 ns a half kick at typical moved the ring 29 % off half a whole kick's shift; with 20 ns it agreed within 4.2 % (own runs). In the clean-clone CI run of becd947 the budget gave 21.85, 30.81 and 15.43 ps at typical, slow and fast against 21.87, 28.08 and 15.20 (−0.1, +9.7 and +1.5 %), just inside the tenth that a change may cost the listed jitter miss; band 0's lock point at slow rose from 0.438 to 0.460 V, where the curve is steeper (K_vco 3.46 against 3.29 GHz/V). Own runs of the same sizes on an earlier drawing of this attempt, the budget run by hand on an extraction of its own, had read 29.41 and 29.42 ps at slow with the kicks 10 and 20 ns apart; the move to 30.81 ps was not traced. Every other row held at each corner in that run: the ring bench gives 1.422, 0.973 and 2.180 GHz for band 0 at V_lo, 0.176, 0.111 and 0.316 GHz for band 7 at V_hi and overlaps of 54.1, 48.8 and 55.5 % at typical, slow and fast, the duty bench 48.76 to 50.62 % with its start points moved to the new tuning, and the loop and model benches their rows (README, Results).
 
+Datasheet refused the divider search bench's source
+---------------------------------------------------
+
+The first make datasheet on a green run with the divider search bench stopped with a ValueError: the bench's source had been written as "schematic divider on the extracted ring", which is not one of the sources that the datasheet's legend explains, and no test held the two lists together. The bench holds the extracted vco with the other blocks' schematics, which the legend calls extracted, so its source is now "extracted", and a test checks that every bench's and figure's source is in the legend.
