@@ -74,16 +74,16 @@ The drawn ring (doc/layout.rst) passes the kit's KLayout DRC and netgen LVS in s
 
 ### Loop steps on transistors
 
-`make loop-steps` runs the transistor loop from its start in lock three times side by side, unstepped and with the reference 300 ps late (+S) and early (−S), and reads each sign against the unstepped run, cycle by cycle. The model is run from the same measured state beside it. The runs are own runs of `make loop-steps`, not part of CI: typical and fast at commit a90b39a, slow (with S/2) at 48bd671, whose changes touch no deck of these runs; the divider's reset gating of 6d702b1, which acts only before the release, is not in them, and neither are the divider's two added gain stages, which lengthen its latency by 0.12 to 0.17 ns (signoff/pending, loop-steps-divider). Figures are bandwidth (MHz) and peaking (dB), transistors and then the model from the same state, with their difference.
+`make loop-steps` runs the transistor loop from its start in lock three times side by side, unstepped and with the reference 300 ps late (+S) and early (−S), and reads each sign against the unstepped run, cycle by cycle. The model is run from the same measured state beside it. The runs are own runs of `make loop-steps`, not part of CI: slow (with S/2) and typical at commit becd947, the version of the CI run above; fast at commit a90b39a, before the divider's reset gating (which acts only before the release), its two added gain stages (0.12 to 0.17 ns more latency) and the ring's resize, so the fast rows are of an earlier design (signoff/pending, loop-steps-divider). Figures are bandwidth (MHz) and peaking (dB), transistors and then the model from the same state, with their difference.
 
 | corner, N | +S (300 ps late) | −S (300 ps early) | S/2 (150 ps late) | half the sum of both signs, peak (ps) | limit |
 |---|---|---|---|---|---|
-| slow, N = 6 | 5.97 / 0.51, model 5.85 / 0.60 (2.0 %) | 5.94 / 0.66, model 5.87 / 0.63 (1.2 %) | 5.99 / 0.61, model 5.91 / 0.64 (1.4 %) | −1.9 | 4 to 10 MHz, 1.5 dB; model within 10 % |
-| typical, N = 6 | 6.90 / 0.72, model 6.83 / 0.67 (1.0 %) | 6.97 / 0.78, model 7.04 / 0.75 (0.9 %) | | −1.2 | |
-| fast, N = 6 | 8.54 / 0.77, model 8.13 / 0.77 (4.8 %) | 8.64 / 0.90, model 8.67 / 0.81 (0.3 %) | | −2.3 | |
-| fast, N = 4 | 8.57 / 0.81, model 8.36 / 0.75 (2.4 %) | 8.94 / 0.87, model 8.83 / 0.83 (1.2 %) | | −3.8 | |
+| slow, N = 6 (becd947) | 5.94 / 0.57, model 5.82 / 0.57 (2.2 %) | 6.01 / 0.52, model 5.83 / 0.61 (3.1 %) | 5.91 / 0.56, model 5.89 / 0.60 (0.3 %) | −2.4 | 4 to 10 MHz, 1.5 dB; model within 10 % |
+| typical, N = 6 (becd947) | 7.23 / 0.73, model 6.99 / 0.65 (3.3 %) | 7.16 / 0.57, model 7.22 / 0.68 (0.8 %) | | 2.5 | |
+| fast, N = 6 (a90b39a) | 8.54 / 0.77, model 8.13 / 0.77 (4.8 %) | 8.64 / 0.90, model 8.67 / 0.81 (0.3 %) | | −2.3 | |
+| fast, N = 4 (a90b39a) | 8.57 / 0.81, model 8.36 / 0.75 (2.4 %) | 8.94 / 0.87, model 8.83 / 0.83 (1.2 %) | | −3.8 | |
 
-The worse sign is 8.94 MHz and 0.87 dB at fast, N = 4, 11 % inside the bandwidth limit, and 5.94 MHz at slow, 49 % above its floor. The two signs differ by 4.3 % at most, and half the step reads within 0.4 % of the whole one, so the step is linear. Half the sum of the two signs stays within 4 ps, so no transient is shared by the stepped runs.
+On this version the worse sign is 7.23 MHz and 0.73 dB at typical and 5.94 MHz at slow, 49 % above its floor, and the model is within 3.3 % of the transistors for either sign. At slow the two signs differ by 1.1 % and half the step reads within 0.7 % of the whole one, so the step is linear, and half the sum of the two signs stays within 2.5 ps, so no transient is shared by the stepped runs. In the earlier design's runs at fast the worse sign was 8.94 MHz and 0.87 dB at N = 4, 11 % inside the bandwidth limit; the model bench gives 8.49 to 9.41 MHz for both signs at N = 4 to 6 at fast on this version.
 
 ![bands](doc/img/tuning.png) ![lock](doc/img/lock.png)
 
